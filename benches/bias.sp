@@ -1,0 +1,128 @@
+bias start-up bench: 10 us supply ramp, en and byp from kit buf_2 cells, vbp bypass settling and release
+* Supply: 0 -> {vdd} in 10 us through 1 ohm and 1 nH in series (pad, bond wire and package trace).
+* en and byp: PWL sources with 100 ps edges into sky130_fd_sc_hd__buf_2 at transistor level.
+* en rises at 10 us (supply up); byp is high from en to the end of the bias wait
+* (64 reference cycles = 1.28 us) and then falls.
+* Loads: 18 unit PMOS gates on vbp (~200 fF), 18 unit NMOS gates on vbn, one unit PMOS and one
+* unit NMOS with their drains at vdd/2 to read the unit current.
+* The bias cell's own supply current is read through vmeas (0 V) in series with its vdd pin.
+* vbp_err_mv and vbp_step_mv are read on vsg = vdd - vbp, the voltage the PMOS mirrors see;
+* vbp_step_abs_mv is the peak-to-peak of vbp itself (it carries the supply bounce of the edge).
+* Figures: vbp_err_mv, vbp_step_mv, vbp_step_abs_mv, start_us, i_u_ua, i_u_wait_err_pct, i_un_ua, bias_power_uw, ioff_na, vbp_off_mv.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param ten=10u twait=1.28u tend=36.28u
+
+* supply through its source impedance
+vsrc src 0 PWL(0 0 10u {vdd})
+rsrc src sl 1
+lsrc sl vdd 1n
+vmeas vdd vddb 0
+
+* logic inputs: PWL with 100 ps edges into buf_2 cells (A VGND VNB VPB VPWR X)
+ven ena 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
+vbyp bypa 0 PWL(0 0 {ten} 0 {ten+100p} {vdd} {ten+twait} {vdd} {ten+twait+100p} 0)
+xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbbyp bypa 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2
+
+* the cell
+xbias vddb 0 en byp vbp vbn bias
+
+* loads: unit gates on vbp and vbn; drains at vdd/2 (ramped with the supply)
+vdl dl 0 PWL(0 0 10u {vdd/2})
+xlp1 dl vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=18 m=18
+xln1 dl vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=18 m=18
+* the reading units
+vup dup dl 0
+xup dup vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+vun dl dun 0
+xun dun vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* Gear: this bench measures settling, not frequency; it damps the supply LC, which a 1-2 ns
+* step does not resolve (trap kept it ringing without loss, a numerical artefact).
+.options method=gear
+.tran 0.5n {tend} 0 1n
+
+.control
+set num_threads=1
+run
+let vd = v(vdd)[length(v(vdd))-1]
+let half = vd/2
+* times at the cell pins
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_bf when v(byp)=$&half fall=1
+let t_bf100 = t_bf + 100e-9
+let iu = i(vup)
+* the mirrors see vsg = vdd - vbp: both vbp figures are read on it
+let vsg = v(vdd) - v(vbp)
+let iun = i(vun)
+let ib = i(vmeas)
+let nn = length(time)
+let tstop = time[nn-1]
+let iu_end = iu[nn-1]
+let vsg_end = vsg[nn-1]
+let vbp_end = v(vbp)[nn-1]
+* end of the bias wait: the logic's byp edge (start of the fall at the buffer input,
+* en + 1.28 us), before the buffer switches
+let hi = 0.99 * vd
+meas tran tw when v(bypa)=$&hi fall=1
+meas tran vbp_w find vsg at=$&tw
+* largest move of vbp (as vsg) within 100 ns after byp falls, from its value at the byp edge
+meas tran vbp_bf find vsg at=$&t_bf
+meas tran vmax max vsg from=$&t_bf to=$&t_bf100
+meas tran vmin min vsg from=$&t_bf to=$&t_bf100
+meas tran amax max v(vbp) from=$&t_bf to=$&t_bf100
+meas tran amin min v(vbp) from=$&t_bf to=$&t_bf100
+let vbp_step_abs_mv = 1e3 * (amax - amin)
+let step1 = abs(vmax - vbp_bf)
+let step2 = abs(vmin - vbp_bf)
+let vbp_step_mv = 1e3 * step1
+if step2 > step1
+  let vbp_step_mv = 1e3 * step2
+end
+let vbp_err_mv = 1e3 * abs(vbp_w - vsg_end)
+* start: last time between en and the end of the wait at which the unit current is outside
+* 1 % of its final value (after the wait the unit reading carries the supply bounce of the
+* byp edge through its junction capacitance; vbp_step_mv covers that edge)
+let dev = abs(iu - iu_end) - 0.01 * abs(iu_end)
+let k = nn - 1
+let tlast = t_en
+while k > 0
+  if time[k] < tw
+    if dev[k] > 0
+      let tlast = time[k]
+      break
+    end
+  end
+  let k = k - 1
+end
+meas tran iu_w find i(vup) at=$&tw
+let i_u_wait_err_pct = 100 * (iu_w - iu_end) / iu_end
+let start_us = 1e6 * (tlast - t_en)
+* settled power: mean supply current of the cell over the last 1 us
+let tav = tstop - 1e-6
+meas tran ibav avg i(vmeas) from=$&tav to=$&tstop
+let bias_power_uw = 1e6 * vd * abs(ibav)
+* powered down, supply up: current and vbp just before en
+meas tran ioff find i(vmeas) at=9.99u
+meas tran vbpoff find v(vbp) at=9.99u
+meas tran vddoff find v(vdd) at=9.99u
+let ioff_na = 1e9 * abs(ioff)
+let vbp_off_mv = 1e3 * (vddoff - vbpoff)
+let i_u_ua = 1e6 * iu_end
+let i_un_ua = 1e6 * iun[nn-1]
+let tau_check_us = 1e6 * (tstop - t_bf)
+echo "vbp_err_mv = $&vbp_err_mv"
+echo "vbp_step_mv = $&vbp_step_mv"
+echo "vbp_step_abs_mv = $&vbp_step_abs_mv"
+echo "start_us = $&start_us"
+echo "i_u_ua = $&i_u_ua"
+echo "i_u_wait_err_pct = $&i_u_wait_err_pct"
+echo "i_un_ua = $&i_un_ua"
+echo "bias_power_uw = $&bias_power_uw"
+echo "ioff_na = $&ioff_na"
+echo "vbp_off_mv = $&vbp_off_mv"
+echo "vbp_settled_v = $&vbp_end"
+echo "settle_window_us = $&tau_check_us"
+.endc
+.end

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Figures of the dco bench from the runs the deck wrote (dco_runs.txt in $SIGNOFF_DIR).
+
+The deck prints `name = value` lines with ngspice's print: for every band and fine code a
+record (band, fine, f_hz), then two temperature records (tc_band, tc_fine, tc_temp, tc_f_hz,
+dco_w) at the code nearest 1.0 GHz. This writes band_table.csv (band, f_fine0_ghz,
+f_fine2047_ghz) beside it and prints:
+
+    f_min_ghz        slowest band at fine 0
+    f_max_ghz        fastest band at full fine
+    overlap_min_pct  least overlap of adjacent bands, share of the smaller fine span:
+                     (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower
+    tc_pct_per_c     fixed-code temperature coefficient, signed
+    u_ppm            fine LSB as a share of frequency at the band nearest 1.0 GHz
+    dco_power_mw     dco supply power at that code and the point's temperature
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 64
+FINE_MAX = 2047
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    """The deck's output is missing, empty or not what the deck writes."""
+
+
+def parse(text):
+    """The (name, value) pairs of the file in order; any other non-blank line is an error."""
+    pairs = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise BenchError(f"line {number} is not 'name = number': {line.strip()!r}")
+        try:
+            pairs.append((match[1], float(match[2])))
+        except ValueError:
+            raise BenchError(f"line {number} has no number: {line.strip()!r}") from None
+    if not pairs:
+        raise BenchError("no records")
+    return pairs
+
+
+def records(pairs, names):
+    """Group consecutive pairs into records of the given field names (in that order)."""
+    found = [value for value in pairs if value[0] in names]
+    if len(found) % len(names):
+        raise BenchError(f"incomplete record of {', '.join(names)}")
+    out = []
+    for start in range(0, len(found), len(names)):
+        chunk = found[start:start + len(names)]
+        if [name for name, _ in chunk] != list(names):
+            raise BenchError(f"record out of order: {[name for name, _ in chunk]}")
+        out.append({name: value for name, value in chunk})
+    return out
+
+
+def band_table(runs):
+    """Array (64, 2) of frequencies in Hz: column 0 at fine 0, column 1 at full fine."""
+    table = np.full((BANDS, 2), np.nan)
+    for run in runs:
+        band, fine = int(round(run["band"])), int(round(run["fine"]))
+        if not 0 <= band < BANDS or fine not in (0, FINE_MAX):
+            raise BenchError(f"unexpected code band {band} fine {fine}")
+        table[band, 0 if fine == 0 else 1] = run["f_hz"]
+    missing = [f"{b}/{'0' if c == 0 else FINE_MAX}" for b, c in zip(*np.nonzero(np.isnan(table)))]
+    if missing:
+        raise BenchError(f"missing band/fine: {', '.join(missing)}")
+    dead = [f"{b}/{'0' if c == 0 else FINE_MAX}" for b, c in zip(*np.nonzero(table <= 0))]
+    if dead:
+        raise BenchError(f"no oscillation measured at band/fine: {', '.join(dead)}")
+    return table
+
+
+def overlaps_pct(table):
+    """Overlap of band b and the slower band b+1, per cent of the smaller fine span."""
+    lo, hi = table[:, 0], table[:, 1]
+    span = hi - lo
+    if np.any(span <= 0):
+        raise BenchError("a band's frequency does not rise with the fine code")
+    if np.any(np.diff(lo) >= 0):
+        raise BenchError("frequency does not fall from each band to the next (band order)")
+    return (hi[1:] - lo[:-1]) / np.minimum(span[:-1], span[1:]) * 100.0
+
+
+def nearest_band(table, target_hz=1.0e9):
+    """The band whose fine-span middle lies nearest the target."""
+    return int(np.argmin(np.abs(table.mean(axis=1) - target_hz)))
+
+
+def lsb_ppm(table, band):
+    """The mean fine LSB of a band as a share of its mid frequency, ppm."""
+    lo, hi = table[band]
+    return (hi - lo) / FINE_MAX / ((hi + lo) / 2) * 1e6
+
+
+def tc_pct_per_c(temps):
+    """Signed temperature coefficient from two (temperature, frequency) records, %/C."""
+    if len(temps) != 2:
+        raise BenchError(f"expected 2 temperature records, got {len(temps)}")
+    (t0, f0), (t1, f1) = [(r["tc_temp"], r["tc_f_hz"]) for r in temps]
+    if f0 <= 0 or f1 <= 0 or t0 == t1:
+        raise BenchError("temperature runs did not measure a frequency")
+    return (f1 - f0) / ((f1 + f0) / 2) / (t1 - t0) * 100.0
+
+
+def figures(text):
+    """All figures of one point from the text the deck wrote."""
+    pairs = parse(text)
+    table = band_table(records(pairs, ("band", "fine", "f_hz")))
+    temps = records(pairs, ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "dco_w"))
+    band = nearest_band(table)
+    out = {
+        "f_min_ghz": table[:, 0].min() / 1e9,
+        "f_max_ghz": table[:, 1].max() / 1e9,
+        "overlap_min_pct": overlaps_pct(table).min(),
+        "tc_pct_per_c": tc_pct_per_c(temps),
+        "u_ppm": lsb_ppm(table, band),
+    }
+    if temps and temps[0]["dco_w"] > 0:
+        out["dco_power_mw"] = temps[0]["dco_w"] * 1e3
+    return out, table
+
+
+def write_table(path, table):
+    lines = ["band,f_fine0_ghz,f_fine2047_ghz"]
+    lines += [f"{b},{lo / 1e9:.6f},{hi / 1e9:.6f}" for b, (lo, hi) in enumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    source = folder / "dco_runs.txt"
+    try:
+        if not source.is_file():
+            raise BenchError(f"{source} is missing (did the deck run?)")
+        values, table = figures(source.read_text())
+    except BenchError as error:
+        print(f"dco_post: {source}: {error}", file=sys.stderr)
+        return 1
+    write_table(folder / "band_table.csv", table)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

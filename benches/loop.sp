@@ -1,0 +1,55 @@
+ashbang loop bench: the whole loop on transistors at one corner, from a phase step through the gear shift
+* Every analog block is its transistor cell (spice/pll_analog.spice over build/cells); the logic
+* (rtl/pll_ctrl.sv) runs in d_cosim as ./pll_cosim.so, built with this run's presets; its outputs
+* reach the cells through sky130_fd_sc_hd__buf_2 at transistor level (spice/logic_if.spice).
+* benches/loop.py writes, in the run folder, before each run:
+*   loop_run.inc  .param tstop, tmax and the probe window; the reference source vref (PWL,
+*                 200 ps edges, with the phase step); the fine-step breakpoints for the jitter window
+* Signoff's header (models, .temp, {vdd}) and the cells' netlists come first in the composed deck.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/logic_if.spice
+.include spice/pll_analog.spice
+.include loop_run.inc
+
+* ---------------------------------------------------------------- supply: bench source impedance
+* The supply pin through 0.5 ohm and 1 nH (package and board), with the die's 1 nF decoupling
+* (0.2 ohm series).
+vsup vsrc 0 {vdd}
+rsup vsrc vl 0.5
+lsup vl vdd 1n
+cdec vdd vd 1n
+rdec vd 0 0.2
+
+* ---------------------------------------------------------------- reference: 50 ohm and 1 pF
+rref refsrc ref_in 50
+cpin ref_in 0 1p
+
+* chip reset: released between two logic clock edges, through 50 ohm
+vrst rsts 0 PWL(0 0 30n 0 30.2n {vdd})
+rrst rsts rst_n 50
+
+* ---------------------------------------------------------------- the IP
+xana vdd 0 ref_in en byp band5 band4 band3 band2 band1 band0
++ fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ n4 n3 n2 n1 n0 rst ref refb q qb div clk_out pll_analog
+xlogic vdd 0 rst_n refb ref q div en byp
++ band5 band4 band3 band2 band1 band0
++ fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ n4 n3 n2 n1 n0 rst gear pll_logic
+
+* loads: the core's clock tree on clk_out; the detector's qb as its q (an equal buf_2 input)
+cload clk_out 0 100f
+xqbd qb 0 0 vdd vdd qbd_y sky130_fd_sc_hd__buf_2
+
+* observation only (no load on the IP): the fine code the cells see, as a number
+bcode fcode 0 V = 1024*u(v(fine10)-{vdd/2}) + 512*u(v(fine9)-{vdd/2}) + 256*u(v(fine8)-{vdd/2})
++ + 128*u(v(fine7)-{vdd/2}) + 64*u(v(fine6)-{vdd/2}) + 32*u(v(fine5)-{vdd/2}) + 16*u(v(fine4)-{vdd/2})
++ + 8*u(v(fine3)-{vdd/2}) + 4*u(v(fine2)-{vdd/2}) + 2*u(v(fine1)-{vdd/2}) + u(v(fine0)-{vdd/2})
+
+.options method=trap
+.tran {tmax} {tstop} 0 {tmax}
+.control
+run
+wrdata loop_wave.txt v(ref) v(div) v(clk_out) v(gear) v(fcode) i(vsup)
+.endc
+.end

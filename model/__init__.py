@@ -1,0 +1,1 @@
+"""ashbang's loop model, its fits and the measurements on simulated waveforms."""

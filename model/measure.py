@@ -1,0 +1,173 @@
+"""Measurements on simulated waveforms: crossing times, detector phase error, lock, period jitter.
+
+Every function refuses input it cannot measure (empty, unequal lengths, time running backwards,
+not-a-number), raising MeasureError, so that a broken run is never read as a figure.
+
+Sign convention (the detector's): the phase error of a reference cycle is
+    e_k = t_div,k - t_ref,k
+the divided edge at the detector input minus the reference edge at the detector clock pin.
+e > 0: the divided edge came late, the DCO is slow; the detector then says q = 0.
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input can't be measured."""
+
+
+def _series(t, v=None):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("a waveform needs at least two time points")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("time holds a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise strictly")
+    if v is None:
+        return t
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise MeasureError(f"time has {t.size} points and the signal {v.size}")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("the signal holds a value that is not a number")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between samples.
+
+    edge: "rise" (from below to at-or-above), "fall", or "both".
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    t, v = _series(t, v)
+    above = v >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        change = change[above[change + 1]]
+    elif edge == "fall":
+        change = change[~above[change + 1]]
+    t0, t1, v0, v1 = t[change], t[change + 1], v[change], v[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges_from_times(times):
+    """Check a list of edge times: finite and strictly rising."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("edge times must be finite numbers")
+    if times.size > 1 and np.any(np.diff(times) <= 0):
+        raise MeasureError("edge times do not rise strictly")
+    return times
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Detector phase error of each reference edge: the nearest divided edge minus the reference edge.
+
+    A reference edge with no divided edge within half a reference period gives NaN (no comparison
+    is possible there: the divider had not started, or the loop slipped a whole cycle).
+    """
+    ref = edges_from_times(ref_edges)
+    div = edges_from_times(div_edges)
+    if not period > 0:
+        raise MeasureError("the reference period must be positive")
+    errors = np.full(ref.size, np.nan)
+    for k, t in enumerate(ref):
+        i = int(np.searchsorted(div, t))
+        candidates = div[max(i - 1, 0):i + 1]
+        if candidates.size:
+            nearest = candidates[np.argmin(np.abs(candidates - t))]
+            if abs(nearest - t) <= period / 2:
+                errors[k] = nearest - t
+    return errors
+
+
+def lock_cycles(errors, window=50e-12, flag=None):
+    """Consecutive reference cycles, counted back from the last, whose phase error is within +-window.
+
+    flag: optional per-cycle lock flag (1 = high); once given, a cycle counts only with it high.
+    A NaN error breaks the run.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasureError("no phase errors to judge")
+    if not window > 0:
+        raise MeasureError("the lock window must be positive")
+    good = np.abs(errors) <= window  # NaN compares False
+    if flag is not None:
+        flag = np.asarray(flag)
+        if flag.shape != errors.shape:
+            raise MeasureError("the lock flag needs one value a cycle")
+        good &= flag.astype(bool)
+    count = 0
+    for ok in good[::-1]:
+        if not ok:
+            break
+        count += 1
+    return count
+
+
+def periods(edges):
+    """Periods between successive edges."""
+    edges = edges_from_times(edges)
+    if edges.size < 3:
+        raise MeasureError("period jitter needs at least three edges")
+    return np.diff(edges)
+
+
+def period_jitter_pp(edges):
+    """Peak-to-peak period jitter: the longest period less the shortest."""
+    p = periods(edges)
+    return float(p.max() - p.min())
+
+
+def first_zero_crossing(errors, start=0):
+    """Index of the first cycle at or after start where the phase error changes sign (or reaches 0)."""
+    errors = np.asarray(errors, dtype=float)
+    if not 0 <= start < errors.size or not math.isfinite(errors[start]):
+        raise MeasureError("the step response has no finite starting error")
+    first = np.sign(errors[start])
+    for k in range(start + 1, errors.size):
+        if math.isfinite(errors[k]) and np.sign(errors[k]) != first:
+            return k
+    return None
+
+
+def settling_cycle(errors, band=20e-12, start=0):
+    """First cycle from which the phase error stays within +-band to the end of the run (None if never)."""
+    errors = np.asarray(errors, dtype=float)
+    inside = np.abs(errors[start:]) <= band
+    if inside.size == 0 or not inside[-1]:
+        return None
+    last_out = np.nonzero(~inside)[0]
+    return start + (int(last_out[-1]) + 1 if last_out.size else 0)
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` signals (pairs of time and value per signal).
+
+    Returns (time, [values...]) for the first signal's time axis; all pairs must share it.
+    """
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} numbers where {2 * columns} were expected")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    for j in range(1, columns):
+        if not np.allclose(data[:, 2 * j], time, rtol=0, atol=1e-18):
+            raise MeasureError(f"{path}: signal {j + 1} has its own time axis")
+    _series(time)
+    return time, [data[:, 2 * j + 1] for j in range(columns)]

@@ -1,0 +1,129 @@
+"""Known-answer tests of the dco bench's figures (benches/dco_post.py)."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+_spec = importlib.util.spec_from_file_location(
+    "dco_post", Path(__file__).resolve().parent.parent / "benches" / "dco_post.py")
+post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(post)
+
+
+def ladder(f_top=1.5e9, step=0.03, span=0.07):
+    """A band table whose band b runs from f_top/(1+step)^b up by span (fine 0 -> 2047)."""
+    lo = f_top / (1 + step) ** np.arange(64)
+    return np.column_stack([lo, lo * (1 + span)])
+
+
+def deck_text(table, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2.0e-3, band_tc=20):
+    """The text the deck writes for a table and two temperature runs."""
+    out = []
+    for band, (lo, hi) in enumerate(table):
+        for fine, f in ((2047, hi), (0, lo)):
+            out += [f"band = {band:.10e}", f"fine = {fine:.10e}", f"f_hz = {f:.10e}"]
+    for temp, f in tc:
+        out += [f"tc_band = {band_tc:.10e}", "tc_fine = 1.0240000000e+03", f"tc_temp = {temp:.10e}",
+                f"tc_f_hz = {f:.10e}", f"dco_w = {power_w:.10e}"]
+    return "\n".join(out) + "\n"
+
+
+def test_known_table_gives_its_range_overlap_and_lsb():
+    table = ladder(1.5e9, 0.03, 0.07)
+    values, read = post.figures(deck_text(table))
+    assert np.allclose(read, table, rtol=1e-9)
+    assert values["f_max_ghz"] == pytest.approx(1.5 * 1.07, rel=1e-6)
+    assert values["f_min_ghz"] == pytest.approx(1.5 / 1.03 ** 63, rel=1e-6)
+    # overlap: (1.07/1.03 - 1) / (0.07/1.03) = 4/7 of the span (equal spans in ratio)
+    assert values["overlap_min_pct"] == pytest.approx((1.07 / 1.03 - 1) / (0.07 / 1.03) * 100, rel=1e-6)
+    # LSB: 7 % over 2047 codes, as a share of the band's mid frequency
+    assert values["u_ppm"] == pytest.approx(0.07 / 2047 / 1.035 * 1e6, rel=1e-6)
+    assert values["dco_power_mw"] == pytest.approx(2.0)
+
+
+def test_range_catches_a_factor_of_two():
+    values, _ = post.figures(deck_text(ladder(3.0e9)))
+    assert values["f_max_ghz"] == pytest.approx(3.21, rel=1e-3)
+
+
+def test_temperature_coefficient_sign_and_size():
+    falling = post.figures(deck_text(ladder(), tc=((27.0, 1.0e9), (37.0, 0.995e9))))[0]
+    rising = post.figures(deck_text(ladder(), tc=((125.0, 1.0e9), (115.0, 0.995e9))))[0]
+    # -0.5 % over +10 C is about -0.05 %/C; the same drop toward colder is +0.05 %/C
+    assert falling["tc_pct_per_c"] == pytest.approx(-0.0501, rel=1e-2)
+    assert rising["tc_pct_per_c"] == pytest.approx(+0.0501, rel=1e-2)
+
+
+def test_gap_gives_negative_overlap():
+    table = ladder(1.5e9, 0.09, 0.07)      # steps larger than the span: gaps
+    assert post.figures(deck_text(table))[0]["overlap_min_pct"] < 0
+
+
+def test_worst_overlap_is_the_least_in_either_order():
+    table = ladder(1.5e9, 0.03, 0.07)
+    # widen one step near the top, then the same near the bottom: the least overlap wins both times
+    for band in (3, 60):
+        t = table.copy()
+        t[band:] /= 1.02
+        values = post.figures(deck_text(t))[0]
+        ov = post.overlaps_pct(t)
+        assert values["overlap_min_pct"] == pytest.approx(ov[band - 1])
+        assert ov[band - 1] < np.delete(ov, band - 1).min()
+    # two unequal narrow spots in both orders
+    t1, t2 = table.copy(), table.copy()
+    t1[10:] /= 1.01
+    t1[40:] /= 1.02
+    t2[10:] /= 1.02
+    t2[40:] /= 1.01
+    o1, o2 = post.overlaps_pct(t1), post.overlaps_pct(t2)
+    assert post.figures(deck_text(t1))[0]["overlap_min_pct"] == pytest.approx(o1[39])
+    assert post.figures(deck_text(t2))[0]["overlap_min_pct"] == pytest.approx(o2[9])
+
+
+def test_swapped_band_order_fails():
+    table = ladder()[::-1]                 # band 0 slowest: the overlap formula would read 146 %
+    with pytest.raises(post.BenchError, match="band order"):
+        post.figures(deck_text(table))
+
+
+def test_swapped_fine_sign_fails():
+    table = ladder()[:, ::-1]              # frequency falling with the fine code
+    with pytest.raises(post.BenchError):
+        post.figures(deck_text(table))
+
+
+def test_missing_band_fails():
+    lines = deck_text(ladder()).splitlines()
+    cut = [i for i, line in enumerate(lines) if line.startswith("band = 1.7")][0]
+    del lines[cut:cut + 3]
+    with pytest.raises(post.BenchError, match="missing"):
+        post.figures("\n".join(lines))
+
+
+def test_garbled_line_fails():
+    text = deck_text(ladder()).replace("f_hz = ", "f_hz := ", 1)
+    with pytest.raises(post.BenchError):
+        post.figures(text)
+
+
+def test_empty_file_fails():
+    with pytest.raises(post.BenchError):
+        post.figures("\n")
+
+
+def test_dead_band_fails():
+    table = ladder()
+    table[5, 0] = 0.0
+    with pytest.raises(post.BenchError, match="no oscillation"):
+        post.figures(deck_text(table))
+
+
+def test_main_writes_table_and_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    (tmp_path / "dco_runs.txt").write_text(deck_text(ladder()))
+    assert post.main() == 0
+    lines = (tmp_path / "band_table.csv").read_text().splitlines()
+    assert lines[0] == "band,f_fine0_ghz,f_fine2047_ghz" and len(lines) == 65
+    assert "f_min_ghz = " in capsys.readouterr().out

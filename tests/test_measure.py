@@ -1,0 +1,147 @@
+"""Known-answer tests of the waveform measurements (model/measure.py)."""
+import numpy as np
+import pytest
+
+from model import measure as m
+
+
+def sine(f, t_end, step, phase=0.0, amp=0.9, offset=0.9):
+    t = np.arange(0.0, t_end, step)
+    return t, offset + amp * np.sin(2 * np.pi * f * t + phase)
+
+
+def test_rising_crossings_of_a_sine_are_its_zero_phase_points():
+    t, v = sine(1e9, 5.2e-9, 1e-12)
+    rise = m.crossings(t, v, 0.9, "rise")
+    # sin rises through its mid level at t = k/f; the first at t = 0 is not a crossing (it starts there).
+    assert np.allclose(rise, np.arange(1, 6) * 1e-9, atol=1e-14)
+
+
+def test_falling_crossings_are_half_a_period_later_not_swapped():
+    t, v = sine(1e9, 5.2e-9, 1e-12)
+    fall = m.crossings(t, v, 0.9, "fall")
+    assert np.allclose(fall, (np.arange(0, 5) + 0.5) * 1e-9, atol=1e-14)
+    both = m.crossings(t, v, 0.9, "both")
+    assert both.size == 10
+
+
+def test_crossing_interpolates_between_coarse_samples():
+    # A ramp sampled every 10 ps crosses 0.9 V at 123.4 ps exactly.
+    t = np.arange(0, 300e-12, 10e-12)
+    v = 0.9 + (t - 123.4e-12) * 1e10
+    assert m.crossings(t, v, 0.9)[0] == pytest.approx(123.4e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+])
+def test_crossings_refuse_garbled_waveforms(t, v):
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, v, 0.5)
+
+
+def test_crossings_refuse_an_unknown_edge_name():
+    with pytest.raises(m.MeasureError):
+        m.crossings([0, 1, 2], [0, 1, 0], 0.5, "up")
+
+
+def test_phase_error_sign_and_size():
+    period = 20e-9
+    ref = np.arange(1, 6) * period
+    # Divided edges 300 ps late (DCO slow): +300 ps; 120 ps early: -120 ps.
+    assert np.allclose(m.phase_errors(ref, ref + 300e-12, period), 300e-12)
+    assert np.allclose(m.phase_errors(ref, ref - 120e-12, period), -120e-12)
+
+
+def test_phase_error_picks_the_nearest_divided_edge():
+    period = 20e-9
+    ref = np.array([20e-9, 40e-9])
+    div = np.array([19.9e-9, 29e-9, 40.2e-9])
+    assert np.allclose(m.phase_errors(ref, div, period), [-0.1e-9, 0.2e-9])
+
+
+def test_phase_error_is_nan_where_no_divided_edge_is_near():
+    period = 20e-9
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    div = np.array([40.05e-9])
+    e = m.phase_errors(ref, div, period)
+    assert np.isnan(e[0]) and np.isnan(e[2]) and e[1] == pytest.approx(50e-12)
+
+
+def test_phase_error_refuses_unsorted_edges():
+    with pytest.raises(m.MeasureError):
+        m.phase_errors([2e-8, 1e-8], [1e-8], 2e-8)
+    with pytest.raises(m.MeasureError):
+        m.phase_errors([1e-8], [1e-8], 0)
+
+
+def test_lock_cycles_counts_back_from_the_end():
+    e = np.array([300, 200, 60, 40, -30, 10, -49, 20]) * 1e-12
+    assert m.lock_cycles(e) == 5
+    # One miss at the very end leaves nothing.
+    assert m.lock_cycles(np.append(e, 51e-12)) == 0
+    # A NaN (no comparison) breaks the run.
+    assert m.lock_cycles(np.array([1e-12, np.nan, 1e-12, 2e-12])) == 2
+
+
+def test_lock_cycles_needs_the_flag_where_given():
+    e = np.zeros(6)
+    assert m.lock_cycles(e, flag=[1, 1, 0, 1, 1, 1]) == 3
+    with pytest.raises(m.MeasureError):
+        m.lock_cycles(e, flag=[1, 1])
+
+
+def test_lock_cycles_refuses_nothing_to_judge():
+    with pytest.raises(m.MeasureError):
+        m.lock_cycles([])
+
+
+def test_period_jitter_is_longest_less_shortest_in_either_order():
+    edges = np.cumsum([1.000e-9, 1.003e-9, 0.998e-9, 1.001e-9])
+    assert m.period_jitter_pp(edges) == pytest.approx(5e-12, abs=1e-18)
+    reversed_periods = np.cumsum([1.001e-9, 0.998e-9, 1.003e-9, 1.000e-9])
+    assert m.period_jitter_pp(reversed_periods) == pytest.approx(5e-12, abs=1e-18)
+
+
+def test_period_jitter_of_a_clean_clock_is_zero_not_a_factor_off():
+    t, v = sine(1e9, 20.5e-9, 0.5e-12)
+    edges = m.crossings(t, v, 0.9)
+    assert m.period_jitter_pp(edges) < 1e-15
+    assert np.mean(m.periods(edges)) == pytest.approx(1e-9, rel=1e-9)
+
+
+def test_period_jitter_refuses_too_few_edges():
+    with pytest.raises(m.MeasureError):
+        m.period_jitter_pp([1e-9, 2e-9])
+
+
+def test_step_response_zero_crossing_and_settling():
+    e = np.array([300, 200, 100, 20, -40, -10, 15, 5, -3, 2]) * 1e-12
+    assert m.first_zero_crossing(e) == 4
+    assert m.settling_cycle(e, 20e-12) == 5
+    assert m.first_zero_crossing(-e) == 4
+    assert m.settling_cycle(np.append(e, 30e-12), 20e-12) is None
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 0.1 0 1.0\n 1e-9 0.2 1e-9 1.1\n 2e-9 0.3 2e-9 1.2\n")
+    t, (a, b) = m.read_wrdata(path, 2)
+    assert np.allclose(t, [0, 1e-9, 2e-9]) and np.allclose(a, [0.1, 0.2, 0.3]) and np.allclose(b, [1.0, 1.1, 1.2])
+
+
+@pytest.mark.parametrize("text", ["", " 0 0.1\n", " 0 0.1 0 1\n 1e-9 x 1e-9 2\n", " 0 0.1 0 1\n 1e-9 0.2\n",
+                                  " 0 0.1 0 1\n 1e-9 0.2 2e-9 1\n"])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path, 2)
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        m.read_wrdata(tmp_path / "none.txt", 1)

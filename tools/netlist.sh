@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Netlist one xschem cell to build/cells/NAME.spice as a .subckt (xschem comments out the
+# top cell's .subckt and .ends lines; this restores them and drops the closing .end).
+#   tools/netlist.sh cells/NAME.sch
+set -euo pipefail
+sch=$1
+name=$(basename "$sch" .sch)
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=$root/build/cells
+mkdir -p "$out" "${HOME:-/tmp}/.xschem"
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT
+xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+  --tcl 'set undo_type memory' -o "$tmp" -N "$name.spice" "$sch" >"$tmp/log" 2>&1 || true
+# xschem's exit code is not a verdict here (it returns non-zero on clean runs); its log and netlist are.
+if grep -qi 'error\|not found\|cannot' "$tmp/log"; then echo "netlist: xschem reported a problem on $sch"; cat "$tmp/log"; exit 1; fi
+[ -s "$tmp/$name.spice" ] || { echo "netlist: xschem wrote no netlist for $sch"; cat "$tmp/log"; exit 1; }
+grep -q '^\*\*\.subckt' "$tmp/$name.spice" || { echo "netlist: $sch has no pins, so no .subckt"; exit 1; }
+if grep -q '^\*\*\.subckt.*,' "$tmp/$name.spice"; then
+  echo "netlist: $sch has a bus pin; give each bit its own pin"; exit 1
+fi
+sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$tmp/$name.spice" > "$out/$name.spice"
+echo "netlist: $out/$name.spice"

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Run a deck bench with a post script at every (temp, vdd) point of one corner, outside signoff.
+
+The points are those of the specification's range rows (signoff/ashbang.limits.toml, the
+`at` of range_low); each runs on one thread in its own folder, side by side, and the post
+script reads that folder as $SIGNOFF_DIR. Prints each point's figures and exits non-zero if
+any run or post script failed.
+
+    tools/run_points.py dco CORNER
+"""
+import itertools
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run_deck  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = {"dco": ("benches/dco.sp", "benches/dco_post.py", "range_low")}
+
+
+def points(row):
+    limits = tomllib.loads((ROOT / "signoff" / "ashbang.limits.toml").read_text())
+    at = next(spec["at"] for spec in limits["spec"] if spec["name"] == row)
+    return list(itertools.product(at["temp"], at["vdd"]))
+
+
+def one(bench, corner, temp, vdd):
+    deck, post, _ = BENCHES[bench]
+    folder = ROOT / "build" / "runs" / f"{bench}_{corner}_{temp:g}C_{vdd:g}V"
+    code, log = run_deck.run(ROOT / deck, corner, folder, temp, vdd)
+    if code:
+        return code, f"{temp:g} C {vdd:g} V: ngspice failed, see {folder}/run.log"
+    done = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    text = f"{temp:g} C {vdd:g} V ({folder}):\n{done.stdout}{done.stderr}"
+    return done.returncode, text
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: run_points.py {{{','.join(BENCHES)}}} CORNER")
+    bench, corner = argv
+    run_deck.corner_header.header(corner)  # refuses an unknown corner before anything runs
+    todo = points(BENCHES[bench][2])
+    with ThreadPoolExecutor(len(todo)) as pool:
+        results = list(pool.map(lambda p: one(bench, corner, *p), todo))
+    for _, text in results:
+        print(text)
+    return max(code for code, _ in results)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
