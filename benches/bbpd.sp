@@ -1,20 +1,27 @@
-bbpd bench: decision, resolution time, offset and metastability window of the detector
+bbpd bench: offset, resolution time, metastability window and power of the detector
 * clk comes from the real receiver (rx, fed through 50 ohm and 1 pF with 200 ps edges), with
 * its other loads (sky130_fd_sc_hd__dfxtp_1 CLK on ref, sky130_fd_sc_hd__buf_2 on refb).
-* d/db are complementary, made from one source: sdb = vdd - sd, each through a kit inverter
-* (sky130_fd_sc_hd__clkinv_2), so both paths are equal and d/db cross together (~40 ps edges).
-* q and qb each load one sky130_fd_sc_hd__buf_2 input. The detector has its own supply.
-* Decision runs: clk edge 1 sets the latch to the opposite state (d held at `pre`), clk edge 2
-* samples d rising dt before clk (dt = t_clk - t_d at the pins, crossings at vdd/2).
+* d/db are complementary, from one set of source parameters (sdb = vdd - sd), each through a kit
+* inverter (sky130_fd_sc_hd__clkinv_2), so both paths are equal and d/db cross together (~40 ps
+* edges), plus 8 fF each for the wire and the logic's buffer. q and qb each load one
+* sky130_fd_sc_hd__buf_2 input. The detector has its own supply (power from its current).
+* Decision runs: clk edge 1 (~1.3 ns) sets the latch to a known state (d held at `pre`), clk
+* edge 2 (~7.3 ns) samples d rising dt before clk (dt = t_clk - t_d at the pins, clk at vdd/2,
+* d at its crossing with db). A run ends at 9.9 ns, before clk falls (~10.1 ns); q must then
+* be within 10 % of a rail (2.6 ns after clk; the logic reads q 10 ns after clk).
+* Figures: offset_ps (dt at the flip point: q = 1 for dt above it), t_resolve_1ps_ps (clk to the
+* last q crossing of vdd/2 at dt = +1 ps and -1 ps, the larger), window_fs (input span around
+* the flip point in which q is unsettled at the end of the run; when every run settled, the
+* last bisection bracket, an upper bound), bbpd_power_uw (50 MHz, q toggling every cycle).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* tper=6n in the decision runs (edges at the pin near 1.2 and 7.2 ns), 20n in the power run
+* tper=6n in the decision runs, 20n in the power run
 .param tper=6n trf=200p pre=0 tx=7n trs=60p apw=0 tpw=20n
 vsup vdd 0 {vdd}
 vpd vddpd 0 {vdd}
 
 * reference path
-vsrc src 0 PULSE(0 {vdd} 1n {trf} {trf} {tper/2-trf} {tper})
+vsrc src 0 PULSE(0 {vdd} 1.05n {trf} {trf} {tper/2-trf} {tper})
 rsrc src in 50
 cpin in 0 1p
 xrx vdd 0 in ref refb rx
@@ -22,9 +29,11 @@ xff ref 0 0 0 vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 xlb refb 0 0 vdd vdd lbo sky130_fd_sc_hd__buf_2
 
 * divided-clock path: sd low makes d high; v2 adds a 25 MHz square for the power run
+* sdb is the mirror image of sd from the same parameters (sdb = vdd - sd at every instant)
 v1 sd1 0 PWL(0 {vdd-pre} 4.6n {vdd-pre} {4.6n+trs} {vdd} {tx} {vdd} {tx+trs} 0)
 v2 sd sd1 PULSE(0 {-apw} 11n {trs} {trs} {tpw} {2*tpw})
-esdb sdb 0 vdd sd 1
+v1b sdb1 0 PWL(0 {pre} 4.6n {pre} {4.6n+trs} 0 {tx} 0 {tx+trs} {vdd})
+v2b sdb sdb1 PULSE(0 {apw} 11n {trs} {trs} {tpw} {2*tpw})
 xid sd 0 0 vdd vdd d sky130_fd_sc_hd__clkinv_2
 xidb sdb 0 0 vdd vdd db sky130_fd_sc_hd__clkinv_2
 
@@ -37,11 +46,10 @@ xlqb qb 0 0 vdd vdd lqb sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(ref) v(d) v(db) v(q) v(qb) i(vpd)
-* One decision run is: alterparam tx, reset, tran, then `dec` below reads tc (clk edge 2 at
-* vdd/2), dt = tc - (time d crosses db), qe = q at tc + 5 ns, tq = clk to the last q crossing.
+save v(vdd) v(ref) v(d) v(db) v(q) i(vpd)
+* measurements go to /dev/null: only the four figures are printed as `name = number`
 * ---- calibration: where clk edge 2 and the d/db crossing land for tx = 7 ns
-tran 0.5p 12.6n 0 1p
+tran 0.5p 9.9n 0 1.1p
 let vd = v(vdd)[0]
 set vdv = $&vd
 let h = vd/2
@@ -50,91 +58,15 @@ let a = 0.1*vd
 set lov = $&a
 let a = 0.9*vd
 set hiv = $&a
-let a = 0.2*vd
-set e20 = $&a
-let a = 0.8*vd
-set e80 = $&a
-meas tran tc when v(ref)=$hv rise=2
-meas tran tx0 when v(d)=v(db) cross=last
-meas tran dr1 when v(d)=$e20 rise=1
-meas tran dr2 when v(d)=$e80 rise=1
-meas tran df1 when v(db)=$e80 fall=last
-meas tran df2 when v(db)=$e20 fall=last
-meas tran tdh when v(d)=$hv rise=1
-meas tran tdbh when v(db)=$hv fall=last
+meas tran tc when v(ref)=$hv rise=2 > /dev/null
+meas tran tx0 when v(d)=v(db) cross=last > /dev/null
 let a = tx0 - 7e-9
 set kv = $&a
 set tcal = $&tc
-let a = (dr2 - dr1)*1e12
-set derise = $&a
-let a = (df2 - df1)*1e12
-set dbfall = $&a
-let a = (tdbh - tdh)*1e12
-set dskew = $&a
 destroy all
 
-* ---- resolution at dt = +1 ps (latch at 0 before) and -1 ps (latch at 1 before);
-* tx is moved by the miss three times, so dt lands on target with the detector's kickback
-foreach sg 1 -1
-  let a = $tcal - $sg*1e-12 - $kv
-  set txv = $&a
-  if $sg gt 0
-    alterparam pre = 0
-    set qpre = 0
-  else
-    alterparam pre = $vdv
-    set qpre = 1
-  end
-  let it = 0
-  while it lt 3
-    alterparam tx = $txv
-    reset
-    tran 0.5p 12.6n 0 1p
-    meas tran tc when v(ref)=$hv rise=2
-    meas tran tdx when v(d)=v(db) cross=last
-    let a = $txv + ((tc - tdx) - $sg*1e-12)
-    set txv = $&a
-    let it = it + 1
-    if it lt 3
-      destroy all
-    end
-  end
-  let tqe = tc + 5e-9
-  meas tran qe find v(q) at=$&tqe
-  let dt_ps = (tc - tdx)*1e12
-  if qe gt $hv
-    set qv = 1
-  else
-    set qv = 0
-  end
-  if $qv eq $qpre
-    * no change of state: the same run from the other state shows the resolution time
-    if $qpre eq 0
-      alterparam pre = $vdv
-    else
-      alterparam pre = 0
-    end
-    destroy all
-    alterparam tx = $txv
-    reset
-    tran 0.5p 12.6n 0 1p
-    meas tran tc when v(ref)=$hv rise=2
-  end
-  meas tran tqx when v(q)=$hv cross=last
-  let tr = (tqx - tc)*1e12
-  print dt_ps qe tr
-  if $sg gt 0
-    set trp = $&tr
-    set qp = $&qe
-  else
-    set trn = $&tr
-    set qn = $&qe
-  end
-  destroy all
-end
-
-* ---- offset: bisection on tx between dt = +60 ps (q = 1) and dt = -60 ps (q = 0), latch
-* at 0 before; every run is also checked for q settled within 10 % of a rail 5 ns after clk
+* ---- flip point: bisection on tx between dt = +60 ps (q = 1) and dt = -60 ps (q = 0), latch
+* at 0 before; every run is checked for q within 10 % of a rail at the end of the run
 alterparam pre = 0
 let a = $tcal - 60e-12 - $kv
 set txlo = $&a
@@ -143,10 +75,12 @@ set txhi = $&a
 set dtlo = 60
 set dthi = -60
 set nunset = 0
+set unmax = 0
+set unmin = 0
 set qlo = 0
 set qhi = 0
 let n = 0
-while n lt 18
+while n lt 20
   let a = ($txlo + $txhi)/2
   if n = 0
     let a = $txlo
@@ -157,16 +91,23 @@ while n lt 18
   set txm = $&a
   alterparam tx = $txm
   reset
-  tran 0.5p 12.6n 0 1p
-  meas tran tc when v(ref)=$hv rise=2
-  meas tran tdx when v(d)=v(db) cross=last
-  let tqe = tc + 5e-9
-  meas tran qe find v(q) at=$&tqe
+  tran 0.5p 9.9n 0 1.1p
+  meas tran tc when v(ref)=$hv rise=2 > /dev/null
+  meas tran tdx when v(d)=v(db) cross=last > /dev/null
+  let qe = v(q)[length(v(q)) - 1]
   let dtm = (tc - tdx)*1e12
   let unst = (qe gt $lov) and (qe lt $hiv)
   if unst
     let a = $nunset + 1
     set nunset = $&a
+    if $nunset eq 1
+      set unmax = $&dtm
+      set unmin = $&dtm
+    end
+    let a = max($unmax, dtm)
+    set unmax = $&a
+    let a = min($unmin, dtm)
+    set unmin = $&a
   end
   if n = 0
     set qlo = $&qe
@@ -179,9 +120,6 @@ while n lt 18
       if qe gt $hv
         set txlo = $txm
         set dtlo = $&dtm
-        meas tran tql when v(q)=$hv cross=last
-        let a = (tql - tc)*1e12
-        set trlo = $&a
       else
         set txhi = $txm
         set dthi = $&dtm
@@ -191,52 +129,98 @@ while n lt 18
   destroy all
   let n = n + 1
 end
-* the far ends must decide as stated, else the offset is outside +-60 ps
+* the far ends must decide as stated, else the flip point is outside +-60 ps (no offset printed)
 let end_ok = ($qlo gt $hv) and ($qhi lt $hv)
-let offset_ps = ($dtlo + $dthi)/2
-let resolution_fs = ($dtlo - $dthi)*1000
-let unsettled_runs = $nunset
+let a = ($dtlo + $dthi)/2
+set flip = $&a
+let a = ($dtlo - $dthi)*1000
+set resfs = $&a
+if $nunset gt 0
+  let a = max(($unmax - $unmin)*1000, $resfs)
+else
+  let a = $resfs
+end
+set winfs = $&a
 
-* ---- resolution 1 ps on the early side of the flip point (for the regeneration constant)
-let a = ($txlo + $txhi)/2 - 1e-12
-set txv = $&a
-alterparam tx = $txv
-reset
-tran 0.5p 12.6n 0 1p
-meas tran tc when v(ref)=$hv rise=2
-meas tran tq1 when v(q)=$hv cross=last
-let a = (tq1 - tc)*1e12
-set tr1 = $&a
-destroy all
+* ---- resolution at dt = +1 ps and -1 ps: tx is moved by the miss three times, so dt lands on
+* target despite the detector's kickback on d/db; then the same input is run from both latch
+* states and clk to q's last crossing of vdd/2 is read in the run where q changed state. A q
+* unsettled at the end of a run counts as the whole run (2600 ps). No change from either state
+* (the decision followed the previous state) counts as 0 and is reported on the detail line.
+set trp = 0
+set trn = 0
+set nochg = 0
+foreach sg 1 -1
+  let a = $tcal - $sg*1e-12 - $kv
+  set txv = $&a
+  alterparam pre = 0
+  let it = 0
+  while it lt 3
+    alterparam tx = $txv
+    reset
+    tran 0.5p 9.9n 0 1.1p
+    meas tran tc when v(ref)=$hv rise=2 > /dev/null
+    meas tran tdx when v(d)=v(db) cross=last > /dev/null
+    let a = $txv + ((tc - tdx) - $sg*1e-12)
+    set txv = $&a
+    let it = it + 1
+    destroy all
+  end
+  alterparam tx = $txv
+  set trs = 0
+  set chg = 0
+  foreach pv 0 $vdv
+    alterparam pre = $pv
+    reset
+    tran 0.5p 9.9n 0 1.1p
+    meas tran tc when v(ref)=$hv rise=2 > /dev/null
+    let qe = v(q)[length(v(q)) - 1]
+    let a = 0
+    if (qe gt $lov) and (qe lt $hiv)
+      let a = 2600
+      set chg = 1
+    else
+      if (qe gt $hv) ne ($pv gt $hv)
+        meas tran tqx when v(q)=$hv cross=last > /dev/null
+        let a = (tqx - tc)*1e12
+        set chg = 1
+      end
+    end
+    let a = max(a, $trs)
+    set trs = $&a
+    destroy all
+  end
+  if $chg eq 0
+    let a = $nochg + 1
+    set nochg = $&a
+  end
+  if $sg gt 0
+    set trp = $trs
+  else
+    set trn = $trs
+  end
+end
 
 * ---- power at 50 MHz: d a 25 MHz square between the clk edges, so q toggles every cycle
 alterparam tper = 20n
 alterparam tx = 1u
+alterparam pre = 0
 alterparam apw = $vdv
 reset
 tran 1p 62n 0 5p
-meas tran ipd avg i(vpd) from=21n to=61n
+meas tran ipd avg i(vpd) from=21n to=61n > /dev/null
 let a = -ipd*$vdv*1e6
 set pw = $&a
 destroy all
 
-let d_rise_ps = $derise
-let db_fall_ps = $dbfall
-let d_db_skew_ps = $dskew
-let t_resolve_pos_ps = $trp
-let t_resolve_neg_ps = $trn
-let t_resolve_1ps_ps = max(t_resolve_pos_ps, t_resolve_neg_ps)
-let q_pos = $qp
-let q_neg = $qn
-let t_resolve_flip_1ps_ps = $tr1
-let t_resolve_flip_res_ps = $trlo
-let tau_regen_ps = (t_resolve_flip_res_ps - t_resolve_flip_1ps_ps)/ln(1000/(resolution_fs/2))
-let window_fs = resolution_fs
-let window_below_resolution = 1 - (unsettled_runs gt 0)
+echo "bbpd detail: flip point at dt $flip ps (bracket $resfs fs, $nunset unsettled runs), ends decided $&end_ok"
+echo "bbpd detail: clk to q at dt +1 ps $trp ps, at dt -1 ps $trn ps ($nochg inputs decided as the previous state)"
+if end_ok
+  let offset_ps = $flip
+end
+let t_resolve_1ps_ps = max($trp, $trn)
+let window_fs = $winfs
 let bbpd_power_uw = $pw
-print d_rise_ps db_fall_ps d_db_skew_ps q_pos q_neg end_ok
-print offset_ps t_resolve_pos_ps t_resolve_neg_ps t_resolve_1ps_ps
-print t_resolve_flip_1ps_ps t_resolve_flip_res_ps tau_regen_ps
-print resolution_fs unsettled_runs window_below_resolution window_fs bbpd_power_uw
+print offset_ps t_resolve_1ps_ps window_fs bbpd_power_uw
 .endc
 .end

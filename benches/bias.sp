@@ -6,12 +6,15 @@ bias start-up bench: 10 us supply ramp, en and byp from kit buf_2 cells, vbp byp
 * Loads: 18 unit PMOS gates on vbp (~200 fF), 18 unit NMOS gates on vbn, one unit PMOS and one
 * unit NMOS with their drains at vdd/2 to read the unit current.
 * The bias cell's own supply current is read through vmeas (0 V) in series with its vdd pin.
+* After the settled reading (tset = en + 26.28 us, > 7 filter time constants after byp falls
+* at ss, 125 C), en falls and the run goes on 20 us to read the powered-down state.
 * vbp_err_mv and vbp_step_mv are read on vsg = vdd - vbp, the voltage the PMOS mirrors see;
 * vbp_step_abs_mv is the peak-to-peak of vbp itself (it carries the supply bounce of the edge).
-* Figures: vbp_err_mv, vbp_step_mv, vbp_step_abs_mv, start_us, i_u_ua, i_u_wait_err_pct, i_un_ua, bias_power_uw, ioff_na, vbp_off_mv.
+* Figures: vbp_err_mv, vbp_step_mv, vbp_step_abs_mv, start_us, i_u_ua, i_u_wait_err_pct, i_un_ua, bias_power_uw,
+* and powered down: ioff_na, vbp_off_mv (vdd - vbp), vbn_off_mv.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param ten=10u twait=1.28u tend=36.28u
+.param ten=10u twait=1.28u toff=36.3u tend=56.3u
 
 * supply through its source impedance
 vsrc src 0 PWL(0 0 10u {vdd})
@@ -20,7 +23,7 @@ lsrc sl vdd 1n
 vmeas vdd vddb 0
 
 * logic inputs: PWL with 100 ps edges into buf_2 cells (A VGND VNB VPB VPWR X)
-ven ena 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
+ven ena 0 PWL(0 0 {ten} 0 {ten+100p} {vdd} {toff} {vdd} {toff+100p} 0)
 vbyp bypa 0 PWL(0 0 {ten} 0 {ten+100p} {vdd} {ten+twait} {vdd} {ten+twait+100p} 0)
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbbyp bypa 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2
@@ -59,14 +62,21 @@ let iun = i(vun)
 let ib = i(vmeas)
 let nn = length(time)
 let tstop = time[nn-1]
-let iu_end = iu[nn-1]
-let vsg_end = vsg[nn-1]
-let vbp_end = v(vbp)[nn-1]
+* settled reading, 20 ns before en falls
+let tset = 36.28e-6
+meas tran iu_end find i(vup) at=$&tset
+meas tran iun_end find i(vun) at=$&tset
+* (vsg read at the last sample before the time, full precision: meas rounds to 7 digits)
+let idx = vector(nn)
+let iset = vecmax(idx * (time le tset))
+let vsg_end = vsg[iset]
+meas tran vbp_end find v(vbp) at=$&tset
 * end of the bias wait: the logic's byp edge (start of the fall at the buffer input,
 * en + 1.28 us), before the buffer switches
 let hi = 0.99 * vd
 meas tran tw when v(bypa)=$&hi fall=1
-meas tran vbp_w find vsg at=$&tw
+let iw = vecmax(idx * (time le tw))
+let vbp_w = vsg[iw]
 * largest move of vbp (as vsg) within 100 ns after byp falls, from its value at the byp edge
 meas tran vbp_bf find vsg at=$&t_bf
 meas tran vmax max vsg from=$&t_bf to=$&t_bf100
@@ -85,33 +95,29 @@ let vbp_err_mv = 1e3 * abs(vbp_w - vsg_end)
 * 1 % of its final value (after the wait the unit reading carries the supply bounce of the
 * byp edge through its junction capacitance; vbp_step_mv covers that edge)
 let dev = abs(iu - iu_end) - 0.01 * abs(iu_end)
-let k = nn - 1
-let tlast = t_en
-while k > 0
-  if time[k] < tw
-    if dev[k] > 0
-      let tlast = time[k]
-      break
-    end
-  end
-  let k = k - 1
+let outside = (dev gt 0) * (time lt tw) * (time gt t_en)
+let tlast = vecmax(time * outside)
+if tlast < t_en
+  let tlast = t_en
 end
 meas tran iu_w find i(vup) at=$&tw
 let i_u_wait_err_pct = 100 * (iu_w - iu_end) / iu_end
 let start_us = 1e6 * (tlast - t_en)
-* settled power: mean supply current of the cell over the last 1 us
-let tav = tstop - 1e-6
-meas tran ibav avg i(vmeas) from=$&tav to=$&tstop
+* settled power: mean supply current of the cell over the 1 us before tset
+let tav = tset - 1e-6
+meas tran ibav avg i(vmeas) from=$&tav to=$&tset
 let bias_power_uw = 1e6 * vd * abs(ibav)
-* powered down, supply up: current and vbp just before en
-meas tran ioff find i(vmeas) at=9.99u
-meas tran vbpoff find v(vbp) at=9.99u
-meas tran vddoff find v(vdd) at=9.99u
+* powered down (en low for 20 us): current, vdd - vbp, vbn at the end of the run
+meas tran ioff avg i(vmeas) from=55.3e-6 to=56.3e-6
+meas tran vbpoff find v(vbp) at=56.29e-6
+meas tran vbnoff find v(vbn) at=56.29e-6
+meas tran vddoff find v(vdd) at=56.29e-6
 let ioff_na = 1e9 * abs(ioff)
 let vbp_off_mv = 1e3 * (vddoff - vbpoff)
+let vbn_off_mv = 1e3 * vbnoff
 let i_u_ua = 1e6 * iu_end
-let i_un_ua = 1e6 * iun[nn-1]
-let tau_check_us = 1e6 * (tstop - t_bf)
+let i_un_ua = 1e6 * iun_end
+let tau_check_us = 1e6 * (tset - t_bf)
 echo "vbp_err_mv = $&vbp_err_mv"
 echo "vbp_step_mv = $&vbp_step_mv"
 echo "vbp_step_abs_mv = $&vbp_step_abs_mv"
@@ -122,6 +128,7 @@ echo "i_un_ua = $&i_un_ua"
 echo "bias_power_uw = $&bias_power_uw"
 echo "ioff_na = $&ioff_na"
 echo "vbp_off_mv = $&vbp_off_mv"
+echo "vbn_off_mv = $&vbn_off_mv"
 echo "vbp_settled_v = $&vbp_end"
 echo "settle_window_us = $&tau_check_us"
 .endc

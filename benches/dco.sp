@@ -197,15 +197,5 @@ end
 option temp = $t0
 .endc
 
-* stand-in of the output buffer until its cell exists (same name and ports; input ~6 fF)
-.subckt obuf vdd vss in out
-* tapered chain 1-3-9 into the 100 fF load
-xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
-xn1 a in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=1 m=1
-xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 mult=1 m=1
-xn2 b a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 mult=1 m=1
-xp3 out b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=1 mult=1 m=1
-xn3 out b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=1 mult=1 m=1
-.ends
 
 .end

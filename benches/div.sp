@@ -9,7 +9,7 @@ div bench: restart count, divided period, duty, div/divb skew, power, ck load, h
 *                       first rising div (that edge included); equals N when the release is caught
 *   period_ck_nN        mean of four divided periods, in ck periods
 *   duty_pct_nN         share of the divided period with div high
-*   skew_ps_nN          divb falling minus div rising
+*   skew_ps             divb falling minus div rising, N = 20, 1.0 GHz, time step T/200
 *   div_power_uw        the cell's supply power at N = 20, 1.0 GHz, outputs loaded
 *   cin_ck_ff           charge into the ck pin over one rising edge / vdd
 *   t_ckdiv_ps          ck rising (pin) to div rising, N = 20, 1.0 GHz
@@ -121,11 +121,9 @@ foreach nv 14 20 21 22
   let rp = id1 - i1 + 1
   let per = (tr5 - tr1)/(4*tck)
   let duty = 100*(tf2 - tr2)/(tr3 - tr2)
-  let skew = (tdb2 - tr2)*1e12
   echo "restart_periods_n$nv = $&rp"
   echo "period_ck_n$nv = $&per"
   echo "duty_pct_n$nv = $&duty"
-  echo "skew_ps_n$nv = $&skew"
   if $nv = 20
     let ia = 0
     meas tran ia avg i(vdiv) from=$&tr2 to=$&tr5
@@ -142,6 +140,24 @@ foreach nv 14 20 21 22
     echo "cin_ck_ff = $&cin"
   end
 end
+
+* ---------------- skew: N = 20, 1.0 GHz, time step T/200 (T/50 leaves a few ps of interpolation)
+alterparam nn = 20
+alterparam fck = 1e9
+alterparam relph = 0.4
+reset
+tran 5p 45e-9 0 5p
+let vh = v(vdd)[0]/2
+let tr2 = -1
+let tdb2 = -1
+meas tran tr2 when v(div)=$&vh rise=2
+meas tran tdb2 when v(divb)=$&vh fall=2
+if (tr2 < 0) or (tdb2 < 0)
+  echo "div bench: the skew measurement failed"
+  quit 1
+end
+let skew = (tdb2 - tr2)*1e12
+echo "skew_ps = $&skew"
 
 * ---------------- release timing, N = 14: bisection of the release time around source ck edge 3
 * caught: the first rising div comes from pin ck edge 3 + N - 1 (edge 3 is the first counted)

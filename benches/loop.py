@@ -6,10 +6,9 @@ Steps, each an ngspice run on one thread in the run folder:
   1. block measurement: the oscillator (bias + dco + its loads, codes held by the logic's
      drivers at DC) at a few codes, to find the band and fine code for N x 50 MHz;
   2. the logic's library (rtl/ through Verilator) built with those presets;
-  3. a short run of the whole loop up to the divider's first edge, which fixes where that
-     edge falls against the reference;
-  4. the whole loop with the reference edges from that point on moved so that the first
-     comparison sees the divided edge 300 ps late: acquisition gear, the gear shift at a set
+  3. the whole loop, in one ngspice session: it stops just after the divider's first edge,
+     moves the reference's later edges so that the next comparison sees the divided edge
+     300 ps late (the phase step), and runs on: acquisition gear, the gear shift at a set
      count, tracking; the last 20 reference cycles with a step of T/200 for the period jitter.
 Figures (name = number): lock_cycles, pj_pp_ps, step_ps (the phase error at the first
 comparison), shift_cycle, fine_shift_jump, preset_band, preset_fine, cpu_min. The phase error of
@@ -37,11 +36,10 @@ from model import measure  # noqa: E402
 T_REF = 20e-9          # 50 MHz reference
 T_EDGE = 200e-12       # reference edges at the source
 STEP = 300e-12         # phase step: divided edge late at the first comparison
-BIAS_WAIT = 24         # reference cycles from en to the release (bias bypassed: settles in well under this)
-SHIFT_AT = 110         # filter updates in the acquisition gear before the shift
-TRACK = 100            # reference cycles in the tracking gear after the shift
+BIAS_WAIT = 4          # reference cycles of bias wait: the bias starts settled (operating point, en high)
+SHIFT_AT = 85          # filter updates in the acquisition gear before the shift
+TRACK = 65             # reference cycles in the tracking gear after the shift
 JITTER_CYCLES = 20     # tracking cycles at T/200 at the end of the run
-RST_RELEASE = 30e-9    # chip reset release in benches/loop.sp
 GAINS = dict(ALPHA1=2, RHO1=1, ALPHA2=1, RHO2=2)   # acquisition 4 LSB, 1/2; tracking 2 LSB, 1/4
 FINE_MID = 1024
 
@@ -108,13 +106,16 @@ vref ref_in 0 0
 vdrst divrst 0 {{vdd}}
 xana vdd 0 ref_in en byp {bands} {fines} n4 n3 n2 n1 n0 divrst ref refb q qb div clk_out pll_analog
 cload clk_out 0 100f
+* start: the operating point with en high (bias settled, its filter charged), the ring's first
+* node held low for it and released at t = 0, as the dco bench starts it
+.ic v(xana.xdco.n1)=0
 .options method=trap
-.tran 10p {tstop}
+.tran {tmax} {tstop} 0 {tmax}
 .control
 run
-meas tran t1 when v(xana.ck)={half} rise=10
-meas tran t2 when v(xana.ck)={half} rise=30
-let fcode_ghz = 20/((t2 - t1)*1e9)
+meas tran t1 when v(xana.ck)={half} rise=5
+meas tran t2 when v(xana.ck)={half} rise=15
+let fcode_ghz = 10/((t2 - t1)*1e9)
 print fcode_ghz
 .endc
 """
@@ -130,10 +131,10 @@ def code_frequency(setup, band, fine, n, name):
     levels = bits(band, 6) + bits(fine, 11) + bits(n, 5)
     drivers = [f"vd_{node} d_{node} 0 {{{'vdd' if level else 0}}}\nxd_{node} d_{node} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
                for node, level in zip(nodes, levels)]
-    drivers += ["vd_en d_en 0 PWL(0 0 1n 0 1.1n {vdd})\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+    drivers += ["vd_en d_en 0 {vdd}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
                 "vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2"]
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop="60n", half=f"{setup.vdd / 2:.4f}")
+                            tstop="30n", tmax=f"{1 / (50 * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
     log = ngspice(setup.folder, name, setup.deck(f"loop codes: band {band} fine {fine}", body))
     found = re.search(r"fcode_ghz\s*=\s*([-+0-9.eE]+)", log)
     if not found:
@@ -166,8 +167,8 @@ def find_codes(setup, n):
 
 
 # ------------------------------------------------------------------------------ 2. logic
-def build_logic(setup, n, band, fine):
-    params = dict(N_SET=n, PRESET_BAND=band, PRESET_FINE=fine, PRESET_INT=fine << 8, SHIFT_AT=SHIFT_AT,
+def build_logic(setup, n, band, fine, shift_at):
+    params = dict(N_SET=n, PRESET_BAND=band, PRESET_FINE=fine, PRESET_INT=fine << 8, SHIFT_AT=shift_at,
                   BIAS_WAIT=BIAS_WAIT, **GAINS)
     out = setup.folder / "cosim"
     done = subprocess.run([str(ROOT / "tools" / "build_cosim.sh"), str(out), *(f"-G{k}={v}" for k, v in params.items())],
@@ -179,38 +180,80 @@ def build_logic(setup, n, band, fine):
     link.symlink_to(out / "pll_cosim.so")
 
 
-# ------------------------------------------------------------------------------ 3./4. loop runs
-def reference_pwl(t_stop, shift_from=None, shift=0.0):
-    """Source edges: rising at 5 ns + k T, falling half a period later; edges at or after
-    shift_from move by shift (a phase step of the reference)."""
-    points, k, level = [(0.0, 0.0)], 0, 0.0
+# ------------------------------------------------------------------------------ 3. the loop run
+def source_edges(t_stop):
+    """Source edge starts: rising at 5 ns + k T, falling half a period later."""
+    edges, k = [], 0
     while True:
-        for edge, to in ((5e-9 + k * T_REF, 1.0), (5e-9 + k * T_REF + T_REF / 2, 0.0)):
-            t = edge + (shift if shift_from is not None and edge >= shift_from else 0.0)
+        for t, to in ((5e-9 + k * T_REF, 1.0), (5e-9 + k * T_REF + T_REF / 2, 0.0)):
             if t > t_stop:
-                return points
-            points += [(t, level), (t + T_EDGE, to)]
-            level = to
+                return edges
+            edges.append((t, to))
         k += 1
 
 
-def write_run(setup, t_stop, pwl, jitter_from=None):
+def reference_pwl(edges, vdd, shift_from):
+    """The PWL as (time, volts) pairs, and a mask that is 1 on the times of edges at or after shift_from."""
+    points, mask, level = [(0.0, 0.0)], [0], 0.0
+    for t, to in edges:
+        moved = 1 if t >= shift_from else 0
+        points += [(t, level * vdd), (t + T_EDGE, to * vdd)]
+        mask += [moved, moved]
+        level = to
+    return points, mask
+
+
+def release_edge(bias_wait):
+    """Source time of the reference edge R1 near which the divider's first edge falls.
+
+    The chip reset ends at 30 ns; the logic's clock (refb) first rises on the reference's falling
+    edge at 35 ns; the bias wait ends bias_wait clocks later (div_rst falls); the release flop
+    passes that on the next rising reference R0 = 45 ns + 20 ns * bias_wait; the divider's first
+    edge comes N DCO periods later, near R1 = R0 + T.
+    """
+    return 45e-9 + bias_wait * T_REF + T_REF
+
+
+def write_run(setup, t_stop, points, jitter_from):
     tmax = 1.0 / (50 * 1.1e9)          # 50 steps a cycle of the fastest output
     lines = [f".param tstop={t_stop:.6e} tmax={tmax:.4e}"]
-    src = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in pwl)
-    lines.append(f"vref refsrc 0 PWL({src})")
-    if jitter_from is not None:        # breakpoints every T/200 in the jitter window
-        step = 1.0 / (200 * 1.0e9)
-        times = np.arange(jitter_from, t_stop, step)
-        pts = " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(times))
-        lines.append(f"vbrk brk 0 PWL({pts})\nrbrk brk 0 1meg")
+    lines.append("vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
+    step = 1.0 / (200 * 1.0e9)         # breakpoints every T/200 in the jitter window
+    times = np.arange(jitter_from, t_stop, step)
+    lines.append("vbrk brk 0 PWL(" + " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(times)) + ")\nrbrk brk 0 1meg")
     (setup.folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
 
-def loop_deck(setup, title):
-    body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
-    body = body.replace("\n.end\n", "\n")
-    return setup.deck(title, body)
+CONTROL = """
+.control
+compose pw0 values {pwl}
+compose mk values {mask}
+stop when time > {t_check:.6e}
+run
+meas tran d1 when v(div)={half} rise=1
+meas tran r1 when v(ref)={half} rise=1 td={t_r1:.6e}
+let tda = d1 - 12n
+meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
+meas tran kb when v(xana.ck)={half} rise=11 td=$&tda
+let tdco = (kb - ka)/10
+let d2 = d1 + {n}*tdco
+let delta = d2 - {step:.6e} - (r1 + {tref:.6e})
+print d1 r1 tdco delta
+let pw1 = pw0 + mk*delta
+alter @vref[pwl] = pw1
+delete all
+resume
+wrdata loop_wave.txt v(ref) v(div) v(clk_out) v(gear) v(fcode) i(vsup)
+.endc
+"""
+
+
+def loop_deck(setup, n, points, mask, t_check, t_r1):
+    body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
+    control = CONTROL.format(pwl=" ".join(f"{x:.6e}" for pair in points for x in pair),
+                             mask=" ".join(f"{m} 0" for m in mask),
+                             t_check=t_check, t_r1=t_r1, half=f"{setup.vdd / 2:.4f}", n=n, step=STEP, tref=T_REF)
+    return setup.deck("loop: the whole loop on transistors", body + control)
 
 
 def waves(setup):
@@ -218,52 +261,37 @@ def waves(setup):
     return t, ref, div, out, gear, code, isup
 
 
-def first_divided_edge(setup, t_stop):
-    write_run(setup, t_stop, reference_pwl(t_stop))
-    ngspice(setup.folder, "prerun", loop_deck(setup, "loop pre-run: up to the first divided edge"))
-    t, ref, div, *_ = waves(setup)
-    half = setup.vdd / 2
-    div_edges = measure.crossings(t, div, half, "rise")
-    ref_edges = measure.crossings(t, ref, half, "rise")
-    if div_edges.size == 0:
-        raise BenchError("the divider gave no edge in the pre-run")
-    t_div = div_edges[0]
-    t_ref = ref_edges[np.argmin(np.abs(ref_edges - t_div))]
-    return t_div, t_div - t_ref
-
-
-def analyse(setup, t_release_edge):
+def analyse(setup, t_check, shift_at):
     t, ref, div, out, gear, code, isup = waves(setup)
     half = setup.vdd / 2
     ref_edges = measure.crossings(t, ref, half, "rise")
     div_edges = measure.crossings(t, div, half, "rise")
-    first = np.argmin(np.abs(ref_edges - t_release_edge))
-    ref_cmp = ref_edges[first:]
+    ref_cmp = ref_edges[ref_edges > t_check]          # from R2, the first edge after the step
+    if ref_cmp.size < shift_at + 10:
+        raise BenchError(f"only {ref_cmp.size} reference edges after the step")
     errors = measure.phase_errors(ref_cmp, div_edges, T_REF)
     # the fine code and gear the cells hold at each comparison (sampled just before the edge)
     code_at = np.interp(ref_cmp - 0.5e-9, t, code)
     gear_at = np.interp(ref_cmp - 0.5e-9, t, gear) > half
-    shift = int(np.argmax(gear_at)) if gear_at.any() else None
+    if not gear_at.any():
+        raise BenchError("the gear shift did not happen in the run")
+    shift = int(np.argmax(gear_at))
     out_edges = measure.crossings(t, out, half, "rise")
     window = out_edges[out_edges >= ref_cmp[-1] - JITTER_CYCLES * T_REF]
-    pj = measure.period_jitter_pp(window)
     with open(setup.folder / "loop_cycles.csv", "w") as stream:
         stream.write("cycle,t_ref_s,phase_error_ps,fine_code,gear\n")
         for k, (tr, e, c, g) in enumerate(zip(ref_cmp, errors, code_at, gear_at)):
-            stream.write(f"{k},{tr:.6e},{e * 1e12:.3f},{c:.0f},{int(g)}\n")
+            stream.write(f"{k},{tr:.9e},{e * 1e12:.3f},{c:.0f},{int(g)}\n")
     tail = t >= ref_cmp[-1] - JITTER_CYCLES * T_REF
     power = setup.vdd * float(np.mean(-isup[tail]))
-    figures = dict(
+    return dict(
         step_ps=errors[0] * 1e12,
         lock_cycles=measure.lock_cycles(errors),
-        pj_pp_ps=pj * 1e12,
-        shift_cycle=shift if shift is not None else -1,
-        fine_shift_jump=(code_at[shift] - code_at[shift - 1]) if shift else float("nan"),
+        pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
+        shift_cycle=shift,
+        fine_shift_jump=code_at[shift] - code_at[shift - 1],
         supply_power_mw=power * 1e3,
     )
-    if shift is None:
-        raise BenchError("the gear shift did not happen in the run")
-    return figures
 
 
 def main(argv=None):
@@ -271,24 +299,28 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--codes", help="BAND,FINE: skip the code search (design runs only)")
+    parser.add_argument("--shift-at", type=int, default=SHIFT_AT)
+    parser.add_argument("--track", type=int, default=TRACK)
     args = parser.parse_args(argv)
     if not 14 <= args.n <= 22:
         raise SystemExit("N must be from 14 to 22")
     setup = Setup(args.corner, args.dir or ROOT / "build" / "runs" / f"loop_{args.corner}_n{args.n}")
     try:
-        band, fine, slope, f_mid = find_codes(setup, args.n)
-        print(f"preset_band = {band}\npreset_fine = {fine}\nkdco_khz_per_lsb = {slope / 1e3:.3f}", flush=True)
-        build_logic(setup, args.n, band, fine)
-        t_pre = RST_RELEASE + (BIAS_WAIT + 4) * T_REF
-        t_div1, e0 = first_divided_edge(setup, t_pre)
-        shift = e0 - STEP
-        cycles = BIAS_WAIT + 3 + SHIFT_AT + TRACK
-        t_stop = RST_RELEASE + cycles * T_REF
-        # the reference's source edges from half a period before the first divided edge move
-        pwl = reference_pwl(t_stop, shift_from=t_div1 - T_REF / 2, shift=shift)
-        write_run(setup, t_stop, pwl, jitter_from=t_stop - (JITTER_CYCLES + 1) * T_REF)
-        ngspice(setup.folder, "loop", loop_deck(setup, "loop: the whole loop on transistors"))
-        figures = analyse(setup, t_div1 + shift)
+        if args.codes:
+            band, fine = (int(x) for x in args.codes.split(","))
+        else:
+            band, fine, slope, f_mid = find_codes(setup, args.n)
+            print(f"preset_band = {band}\npreset_fine = {fine}\nkdco_khz_per_lsb = {slope / 1e3:.3f}", flush=True)
+        build_logic(setup, args.n, band, fine, args.shift_at)
+        t_r1 = release_edge(BIAS_WAIT)
+        t_check = t_r1 + 3e-9
+        cycles = BIAS_WAIT + 3 + args.shift_at + args.track
+        t_stop = 45e-9 + cycles * T_REF
+        points, mask = reference_pwl(source_edges(t_stop), setup.vdd, shift_from=t_r1 + 5e-9)
+        write_run(setup, t_stop, points, jitter_from=t_stop - (JITTER_CYCLES + 1) * T_REF)
+        ngspice(setup.folder, "loop", loop_deck(setup, args.n, points, mask, t_check, t_r1 - 2e-9))
+        figures = analyse(setup, t_check, args.shift_at)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

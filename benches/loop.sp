@@ -2,10 +2,15 @@ ashbang loop bench: the whole loop on transistors at one corner, from a phase st
 * Every analog block is its transistor cell (spice/pll_analog.spice over build/cells); the logic
 * (rtl/pll_ctrl.sv) runs in d_cosim as ./pll_cosim.so, built with this run's presets; its outputs
 * reach the cells through sky130_fd_sc_hd__buf_2 at transistor level (spice/logic_if.spice).
-* benches/loop.py writes, in the run folder, before each run:
-*   loop_run.inc  .param tstop, tmax and the probe window; the reference source vref (PWL,
-*                 200 ps edges, with the phase step); the fine-step breakpoints for the jitter window
-* Signoff's header (models, .temp, {vdd}) and the cells' netlists come first in the composed deck.
+* benches/loop.py writes, in the run folder, before the run:
+*   loop_run.inc  .param tstop and tmax; the reference source vref (PWL, 200 ps edges); the
+*                 breakpoints that hold the step at T/200 in the jitter window
+* and composes the deck: signoff's header (models, .temp, {vdd}) and the cells' netlists, this
+* deck, then a .control block that stops the run after the divider's first edge, moves the
+* reference's later edges so the next comparison sees the divided edge 300 ps late (the phase
+* step), and runs on to the end.
+* Start: the operating point has the bias settled (the logic holds en high from power-up) and the
+* ring's first node held low, released at t = 0, as the dco bench starts it.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/logic_if.spice
 .include spice/pll_analog.spice
@@ -39,6 +44,7 @@ xlogic vdd 0 rst_n refb ref q div en byp
 
 * loads: the core's clock tree on clk_out; the detector's qb as its q (an equal buf_2 input)
 cload clk_out 0 100f
+.ic v(xana.xdco.n1)=0
 xqbd qb 0 0 vdd vdd qbd_y sky130_fd_sc_hd__buf_2
 
 * observation only (no load on the IP): the fine code the cells see, as a number
@@ -48,8 +54,4 @@ bcode fcode 0 V = 1024*u(v(fine10)-{vdd/2}) + 512*u(v(fine9)-{vdd/2}) + 256*u(v(
 
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax}
-.control
-run
-wrdata loop_wave.txt v(ref) v(div) v(clk_out) v(gear) v(fcode) i(vsup)
-.endc
 .end

@@ -22,14 +22,18 @@ for p in preset_fine preset_int preset_band n_set bias_wait shift_at alpha1 rho1
   gen+=("-G$(echo "$p" | tr a-z A-Z)=$(value "$p")")
 done
 
+[ -s "$root/build/cells/rx.spice" ] || { echo "loop_behav: build/cells/rx.spice missing (tools/netlist.sh cells/rx.sch)" >&2; exit 1; }
 "$root/tools/build_cosim.sh" "$run/cosim" "${gen[@]}"
 ln -sf "$run/cosim/pll_cosim.so" "$run/pll_cosim.so"
-start=$(date +%s.%N)
 status=0
-python3 "$root/tools/run_deck.py" "$deck" "$corner" --dir "$run" || status=$?
-end=$(date +%s.%N)
-cpu=$(grep -E "^Total (elapsed|CPU) time|CPU time since last call" "$run/run.log" | tail -1 || true)
-echo "wall_s = $(echo "$end - $start" | bc)"
-[ -n "$cpu" ] && echo "# ngspice: $cpu"
-echo "# edges, code and gear per cycle: $run/loop_behav.txt"
+# CPU time of the deck alone (one thread): user + system time of the run's child processes
+python3 - "$root/tools/run_deck.py" "$deck" "$corner" "$run" <<'PY' || status=$?
+import resource, subprocess, sys
+tool, deck, corner, run = sys.argv[1:]
+code = subprocess.call([sys.executable, tool, deck, corner, "--dir", run])
+use = resource.getrusage(resource.RUSAGE_CHILDREN)
+print(f"cpu_s = {use.ru_utime + use.ru_stime:.1f}")
+sys.exit(code)
+PY
+echo "# edges, phase error, code and gear per cycle: $run/loop_behav.txt"
 exit $status

@@ -9,8 +9,12 @@ ashbang loop on behavioural blocks at typical: PI bang-bang filter, gear shift, 
 * The presets are build parameters of pll_cosim.so: benches/loop_behav.sh reads them from the
 * preset .param lines below and builds the library before running this deck. Needs
 * build/cells/rx.spice (tools/netlist.sh cells/rx.sch).
-* Initial phase error: set by the DCO's phase when the divider is released (dco_ph0); the run
-* prints it (err0_ps, divided edge minus reference edge at the first comparison).
+* Initial phase error: the divider counts the first DCO edge after its release as the first of N,
+* so its first edge comes N-1 to N DCO periods after the release and err0 (divided edge minus
+* reference edge at the first comparison) lies between t_rel + t_div - 1/f and t_rel + t_div,
+* about -650 to +350 ps here (t_rel: ref to the release flop's Q). dco_ph0 picks it: -108
+* degrees gave -299 ps (divided edge early, DCO read as fast) against a DCO 3 LSB slow, so the
+* phase and the frequency error first pull the code opposite ways. The run prints err0_ps.
 * Output (run folder): loop_behav.txt, one line per divided edge: cycle, t_ref, t_div, the phase
 * error t_div - t_ref in ps (measured as a difference, full precision), the fine code and gear
 * (in volts) in the second half of the cycle before.
@@ -129,8 +133,10 @@ bcode code 0 V = (1024*u(v(fine10)-{vdd/2}) + 512*u(v(fine9)-{vdd/2}) + 256*u(v(
 
 .control
 set num_threads=1
-tran 2p $&tstop 0 50p
-rusage totaltime
+* step at most 200 ps (100 a reference cycle): the DCO is event-driven (d_osc), and its periods
+* came out the same at 20-400 ps steps (only a fixed offset of about step/20); the rx and the
+* buffers' edges are resolved by the truncation-error control
+tran 2p $&tstop 0 200p
 let h = v(vdd)[0]/2
 * divided edges from the first; the reference edge nearest each (after t_div - tper/2)
 meas tran tdiv1 when v(div)=$&h rise=1 > /dev/null
@@ -222,6 +228,5 @@ let gear = {$tp}.gear_c
 set wr_singlescale
 set wr_vecnames
 wrdata loop_behav.txt t_ref t_div err_ps fine gear
-rusage elapsed
 .endc
 .end

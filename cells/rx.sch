@@ -24,12 +24,8 @@ C {lab_pin.sym} 540 -74 0 1 {name=l5 lab=a}
 C {lab_pin.sym} 500 -44 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 540 -14 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -44 0 1 {name=l8 lab=vss}
-T {P/N ~2.2: threshold near vdd/2 for 50 % duty} 610 -54 0 0 0.2 0.2 {}
-C {capa.sym} 1040 -44 0 0 {name=Cw_a
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
+T {P/N 2.5: trip point 0.86 V at tt; the 200 ps input edge keeps the duty within 0.1 %} 610 -54 0 0 0.2 0.2 {}
+C {capa.sym} 1040 -44 0 0 {name=Cw_a m=1 value=1f}
 C {lab_pin.sym} 1040 -74 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 1040 -14 0 0 {name=l10 lab=vss}
 T {estimated wire load} 1070 -54 0 0 0.2 0.2 {}
@@ -38,18 +34,14 @@ C {lab_pin.sym} 20 86 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -20 116 0 0 {name=l12 lab=a}
 C {lab_pin.sym} 20 146 0 1 {name=l13 lab=ref}
 C {lab_pin.sym} 20 116 0 1 {name=l14 lab=vdd}
-T {ref driver: bbpd clk + dfxtp_1 CLK + refb stage + wire, ~30 fF} 90 106 0 0 0.2 0.2 {}
+T {ref driver: bbpd clk (~10 fF) + dfxtp_1 CLK + refb stage + wire, ~30 fF} 90 106 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 116 0 0 {name=M2N W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 86 0 1 {name=l15 lab=ref}
 C {lab_pin.sym} 500 116 0 0 {name=l16 lab=a}
 C {lab_pin.sym} 540 146 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 540 116 0 1 {name=l18 lab=vss}
-T {W=2: 20-80 % edge ~30 ps into ~30 fF} 610 106 0 0 0.2 0.2 {}
-C {capa.sym} 1040 116 0 0 {name=Cw_ref
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+T {W=3: ref 20-80 % edges 30-43 ps over the corners} 610 106 0 0 0.2 0.2 {}
+C {capa.sym} 1040 116 0 0 {name=Cw_ref m=1 value=10f}
 C {lab_pin.sym} 1040 86 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} 1040 146 0 0 {name=l20 lab=vss}
 T {estimated wire load} 1070 106 0 0 0.2 0.2 {}
@@ -65,11 +57,7 @@ C {lab_pin.sym} 500 276 0 0 {name=l26 lab=ref}
 C {lab_pin.sym} 540 306 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 540 276 0 1 {name=l28 lab=vss}
 T {small: adds ~4 fF to ref} 610 266 0 0 0.2 0.2 {}
-C {capa.sym} 1040 276 0 0 {name=Cw_refb
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+C {capa.sym} 1040 276 0 0 {name=Cw_refb m=1 value=10f}
 C {lab_pin.sym} 1040 246 0 0 {name=l29 lab=refb}
 C {lab_pin.sym} 1040 306 0 0 {name=l30 lab=vss}
 T {estimated wire load} 1070 266 0 0 0.2 0.2 {}

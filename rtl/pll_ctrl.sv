@@ -5,7 +5,9 @@
 // period after it is taken (the architecture allows at most one period).
 //
 // This version holds:
-//   - the start-up sequence: reset -> en -> bias wait (byp high) -> divider release;
+//   - the start-up sequence: reset -> bias wait (byp high) -> divider release;
+//   - en (dco and bias enable) high from power-up, in reset too: a reset of the controller
+//     does not stop the bias or the oscillator; the register block will add the power-down bit;
 //   - the proportional-integral bang-bang filter on the detector sign, in two gears;
 //   - the gear shift with the continuity term, so the tuning word does not jump;
 //   - presets for band, fine, integrator and N, taken from input pins.
@@ -44,8 +46,8 @@ module pll_ctrl (
   output logic [10:0] fine,
   output logic [4:0]  n,
   output logic        div_rst,      // divider held while high; released through a flop on ref
-  output logic        en,           // dco and bias enable
-  output logic        byp,          // bias filter bypass: high from en to the end of the bias wait
+  output logic        en,           // dco and bias enable: high (power-down comes with the register block)
+  output logic        byp,          // bias filter bypass: high from reset to the end of the bias wait
   output logic        gear          // 0 acquisition, 1 tracking
 );
 
@@ -53,7 +55,7 @@ module pll_ctrl (
   localparam int unsigned IW = 11 + FW;            // integrator width
   localparam logic [IW-1:0] I_MAX = '1;
 
-  // Sequence. WAIT: en high, bias filter bypassed, divider held, for bias_wait cycles.
+  // Sequence. WAIT: bias filter bypassed, divider held, for bias_wait cycles.
   // SKIP: one cycle after the release. div_rst falls on a clk edge; the release flop passes it
   // on the next rising ref (R0), and the detector's decision at R0 still sees the held divider.
   // The divider's first edge comes N DCO periods after the release (plus the release flop's and
@@ -63,6 +65,7 @@ module pll_ctrl (
   typedef enum logic [1:0] {S_WAIT, S_SKIP, S_RUN} state_t;
 
   state_t          state;
+  logic            run;              // the first clock edge after reset has come
   logic            released;         // end of the bias wait reached: byp and div_rst low
   logic [6:0]      wait_cnt;
   logic [9:0]      upd_cnt;          // filter updates so far, held at its top
@@ -104,7 +107,7 @@ module pll_ctrl (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= S_WAIT;
-      en       <= 1'b0;
+      run      <= 1'b0;
       released <= 1'b0;
       gear     <= 1'b0;
       wait_cnt <= '0;
@@ -115,7 +118,7 @@ module pll_ctrl (
       band_q   <= '0;
       n_q      <= '0;
     end else begin
-      en      <= 1'b1;
+      run     <= 1'b1;
       case (state)
         S_WAIT: begin
           integ  <= preset_int;
@@ -149,10 +152,11 @@ module pll_ctrl (
   assign byp     = ~released;
   assign div_rst = ~released;
 
-  // In reset the clock may be stopped: the outputs show the presets until the first edge
-  // (en rises), which loads the same values into the registers.
-  assign fine = en ? fine_q : preset_fine;
-  assign band = en ? band_q : preset_band;
-  assign n    = en ? n_q    : n_set;
+  // In reset the clock may be stopped: the outputs show the presets until the first edge,
+  // which loads the same values into the registers.
+  assign fine = run ? fine_q : preset_fine;
+  assign band = run ? band_q : preset_band;
+  assign n    = run ? n_q    : n_set;
+  assign en   = 1'b1;
 
 endmodule

@@ -21,6 +21,16 @@ xbuf a vss vss vdd vdd pin sky130_fd_sc_hd__buf_2
 Cw_a a vss 2f      $ estimated wire load
 .ends logic_out
 
+* logic_out_n: the same for a bit that leaves the logic inverted; the pin gets its true level
+* from a sky130_fd_sc_hd__inv_2 (used for en: see pll_cosim.v).
+.subckt logic_out_n vdd vss d_n pin params: t_edge=100p
+abr [d_n] [a] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
++ t_rise={t_edge} t_fall={t_edge})
+xinv a vss vss vdd vdd pin sky130_fd_sc_hd__inv_2
+Cw_a a vss 2f      $ estimated wire load
+.ends logic_out_n
+
 * --------------------------------------------------------------------------------------------
 * logic_in: one analog signal into the logic. The buf_2 loads the net as the logic's input cell
 * does; its output, with the logic's pin and wire load, becomes a digital level at vdd/2.
@@ -58,9 +68,9 @@ xi_rst vdd vss rst_n rstn_d logic_in
 xi_bb  vdd vss q bb_d logic_in
 xi_div vdd vss div div_d logic_in
 * one input vector {clk, rst_n, bb} and one output vector, most significant bit first
-* (rtl/pll_cosim.v): {band[5:0], fine[10:0], n[4:0], div_rst, en, byp, gear}
+* (rtl/pll_cosim.v): {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear}
 adut [clk_d rstn_d bb_d]
-+ [b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m4 m3 m2 m1 m0 drst den dbyp dgear]
++ [b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m4 m3 m2 m1 m0 drst den_n dbyp dgear]
 + null logic_dut
 .model logic_dut d_cosim simulation="./pll_cosim.so" delay={t_co}
 xo_b5 vdd vss b5 band5 logic_out
@@ -85,7 +95,7 @@ xo_m3 vdd vss m3 n3 logic_out
 xo_m2 vdd vss m2 n2 logic_out
 xo_m1 vdd vss m1 n1 logic_out
 xo_m0 vdd vss m0 n0 logic_out
-xo_en vdd vss den en logic_out
+xo_en vdd vss den_n en logic_out_n
 xo_byp vdd vss dbyp byp logic_out
 xo_gear vdd vss dgear gear logic_out
 xo_drst vdd vss drst div_rst logic_out

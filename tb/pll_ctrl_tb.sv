@@ -87,13 +87,13 @@ module pll_ctrl_tb;
     rst_n = 1'b0;
     #1;
     check(!$isunknown({band, fine, n, div_rst, en, byp, gear}), {name, ": no unknown bit in reset"});
-    check(en == 0 && byp == 1 && div_rst == 1 && gear == 0, {name, ": reset levels"});
+    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0, {name, ": reset levels"});
     check(band == preset_band && fine == preset_fine && n == n_set, {name, ": presets in reset"});
     repeat (2) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
-    @(posedge clk); #1;                                  // first edge: en rises
-    check(en == 1 && byp == 1 && div_rst == 1, {name, ": en at the first edge"});
+    @(posedge clk); #1;                                  // first edge
+    check(en == 1 && byp == 1 && div_rst == 1, {name, ": levels at the first edge"});
     repeat (int'(bias_wait) - 1) begin
       @(posedge clk); #1;
       check(byp == 1 && div_rst == 1, {name, ": bias wait holds byp and div_rst"});
@@ -123,7 +123,7 @@ module pll_ctrl_tb;
     #1 rst_n = 1'b0;
     #2;
     check(!$isunknown({band, fine, n, div_rst, en, byp, gear}), "no unknown bit at power-up reset");
-    check(en == 0 && byp == 1 && div_rst == 1 && gear == 0, "power-up reset levels");
+    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0, "power-up reset levels");
     check(band == 6'd37 && fine == 11'd1024 && n == 5'd20, "power-up presets on the outputs");
 
     // ---------------------------------------------------------------- steps in both gears,
@@ -214,7 +214,7 @@ module pll_ctrl_tb;
     @(negedge clk); #3;
     preset_fine = 11'd999;
     rst_n = 1'b0; #1;
-    check(fine == 11'd999 && en == 0 && byp == 1 && div_rst == 1 && gear == 0, "asynchronous reset mid-cycle");
+    check(fine == 11'd999 && en == 1 && byp == 1 && div_rst == 1 && gear == 0, "asynchronous reset mid-cycle");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "pll_ctrl_tb: %0d failed", failed);

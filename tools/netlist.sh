@@ -20,5 +20,11 @@ grep -q '^\*\*\.subckt' "$tmp/$name.spice" || { echo "netlist: $sch has no pins,
 if grep -q '^\*\*\.subckt.*,' "$tmp/$name.spice"; then
   echo "netlist: $sch has a bus pin; give each bit its own pin"; exit 1
 fi
-sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$tmp/$name.spice" > "$out/$name.spice"
+# the .subckt line and its '*+' continuation lines, the .ends line; the closing .end goes
+awk '/^\*\*\.subckt/ { sub(/^\*\*/, ""); print; head = 1; next }
+     head && /^\*\+/  { sub(/^\*/, ""); print; next }
+     { head = 0 }
+     /^\*\*\.ends/   { sub(/^\*\*/, ""); print; next }
+     /^\.end$/       { next }
+     { print }' "$tmp/$name.spice" > "$out/$name.spice"
 echo "netlist: $out/$name.spice"
