@@ -19,7 +19,7 @@ CHECK_CORNER = $(PYTHON) tools/header.py --check '$(CORNER)'
 CHECK_N = if ! [[ '$(N)' =~ ^[0-9]+$$ ]] || (( $(N) < 14 || $(N) > 22 )); then \
             echo "N must be a whole number from 14 to 22 (the specification's range), not '$(N)'"; exit 2; fi
 
-.PHONY: all loop dco bias div rx bbpd obuf netlists cosim test pytest signoff pending clean
+.PHONY: all loop dco bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
 all: loop
 
 netlists: $(NETLISTS)
@@ -46,6 +46,11 @@ bias div rx bbpd obuf:
 	@$(CHECK_CORNER)
 	@$(MAKE) --no-print-directory netlists
 	$(PYTHON) tools/run_deck.py benches/$@.sp '$(CORNER)' --dir build/runs/$@_$(CORNER)
+
+# doc/plots/*.png from the runs above (make dco CORNER=tt_27C_1v80; make loop)
+plots:
+	$(PYTHON) tools/plots.py tuning build/runs/dco_$(CORNER)_*/band_table.csv -o doc/plots/tuning.png
+	$(PYTHON) tools/plots.py lock build/runs/loop_$(CORNER)_n$(N)/runA/loop_cycles.csv -o doc/plots/lock.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,9 +2,12 @@
 """Figures of the dco bench from the runs the deck wrote (dco_runs.txt in $SIGNOFF_DIR).
 
 The deck prints `name = value` lines with ngspice's print: for every band and fine code a
-record (band, fine, f_hz), then two temperature records (tc_band, tc_fine, tc_temp, tc_f_hz,
-dco_w) at the code nearest 1.0 GHz. This writes band_table.csv (band, f_fine0_ghz,
-f_fine2047_ghz) beside it and prints:
+record (band, fine, f_hz, settle), then two temperature records (tc_band, tc_fine, tc_temp,
+tc_f_hz, tc_settle, dco_w) at the code nearest 1.0 GHz. settle is the number of periods from
+the code step (or the start of a temperature run) to the first crossing the frequency was
+read from; a record read too early is refused (SETTLE_STEP periods after a band step,
+SETTLE_START after a start from the operating point). This writes band_table.csv (band,
+f_fine0_ghz, f_fine2047_ghz) beside it and prints:
 
     f_min_ghz        slowest band at fine 0
     f_max_ghz        fastest band at full fine
@@ -23,6 +26,14 @@ import numpy as np
 
 BANDS = 64
 FINE_MAX = 2047
+# least periods between a code step and the first crossing read: after a band step the ring
+# and the dco's bias nodes settle to ~1e-4 in 2 periods; after a start from the operating
+# point (the ring stopped there) read after 10 or more (at ss, 125 C -4e-4 is left after 6 to
+# 14 periods, the slow tail of the floating band plates)
+SETTLE_STEP = 2.0
+SETTLE_START = 10.0
+BAND_FIELDS = ("band", "fine", "f_hz", "settle")
+TEMP_FIELDS = ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "tc_settle", "dco_w")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -60,6 +71,14 @@ def records(pairs, names):
             raise BenchError(f"record out of order: {[name for name, _ in chunk]}")
         out.append({name: value for name, value in chunk})
     return out
+
+
+def check_settled(runs, field, least):
+    """Refuse records whose frequency was read fewer than `least` periods after the step."""
+    early = [run for run in runs if run[field] < least]
+    if early:
+        run = min(early, key=lambda r: r[field])
+        raise BenchError(f"{len(early)} record(s) read before settling ({field} {run[field]:.2f} < {least} periods)")
 
 
 def band_table(runs):
@@ -114,8 +133,11 @@ def tc_pct_per_c(temps):
 def figures(text):
     """All figures of one point from the text the deck wrote."""
     pairs = parse(text)
-    table = band_table(records(pairs, ("band", "fine", "f_hz")))
-    temps = records(pairs, ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "dco_w"))
+    runs = records(pairs, BAND_FIELDS)
+    table = band_table(runs)
+    temps = records(pairs, TEMP_FIELDS)
+    check_settled([run for run in runs if run["f_hz"] > 0], "settle", SETTLE_STEP)
+    check_settled([run for run in temps if run["tc_f_hz"] > 0], "tc_settle", SETTLE_START)
     band = nearest_band(table)
     out = {
         "f_min_ghz": table[:, 0].min() / 1e9,

@@ -52,6 +52,9 @@ bcode fcode 0 V = 1024*u(v(fine10)-{vdd/2}) + 512*u(v(fine9)-{vdd/2}) + 256*u(v(
 + + 128*u(v(fine7)-{vdd/2}) + 64*u(v(fine6)-{vdd/2}) + 32*u(v(fine5)-{vdd/2}) + 16*u(v(fine4)-{vdd/2})
 + + 8*u(v(fine3)-{vdd/2}) + 4*u(v(fine2)-{vdd/2}) + 2*u(v(fine1)-{vdd/2}) + u(v(fine0)-{vdd/2})
 
-.options method=trap
+* trap at 50 steps a cycle; KLU; the truncation-error tolerance kept at its analog default (7),
+* which ngspice otherwise cuts to 1 for any XSPICE device (here only the logic's bridges): the
+* step is then held by tmax, not by the bridges (200 ns at tt: 11238 steps instead of 21031).
+.options method=trap klu xtrtol=7
 .tran {tmax} {tstop} 0 {tmax}
 .end

@@ -17,15 +17,20 @@ def ladder(f_top=1.5e9, step=0.03, span=0.07):
     return np.column_stack([lo, lo * (1 + span)])
 
 
-def deck_text(table, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2.0e-3, band_tc=20):
-    """The text the deck writes for a table and two temperature runs."""
+def deck_text(table, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2.0e-3, band_tc=20,
+              settle=None, tc_settle=(12.6, 12.6)):
+    """The text the deck writes for a table and two temperature runs: the fine-2047 sweep,
+    then the fine-0 sweep, then the temperature records (settle: {(band, fine): periods})."""
+    settle = settle or {}
     out = []
-    for band, (lo, hi) in enumerate(table):
-        for fine, f in ((2047, hi), (0, lo)):
-            out += [f"band = {band:.10e}", f"fine = {fine:.10e}", f"f_hz = {f:.10e}"]
-    for temp, f in tc:
+    for fine, col in ((2047, 1), (0, 0)):
+        for band in range(len(table)):
+            f = table[band, col]
+            out += [f"band = {band:.10e}", f"fine = {fine:.10e}", f"f_hz = {f:.10e}",
+                    f"settle = {settle.get((band, fine), 2.6):.10e}"]
+    for (temp, f), ts in zip(tc, tc_settle):
         out += [f"tc_band = {band_tc:.10e}", "tc_fine = 1.0240000000e+03", f"tc_temp = {temp:.10e}",
-                f"tc_f_hz = {f:.10e}", f"dco_w = {power_w:.10e}"]
+                f"tc_f_hz = {f:.10e}", f"tc_settle = {ts:.10e}", f"dco_w = {power_w:.10e}"]
     return "\n".join(out) + "\n"
 
 
@@ -96,7 +101,7 @@ def test_swapped_fine_sign_fails():
 def test_missing_band_fails():
     lines = deck_text(ladder()).splitlines()
     cut = [i for i, line in enumerate(lines) if line.startswith("band = 1.7")][0]
-    del lines[cut:cut + 3]
+    del lines[cut:cut + 4]
     with pytest.raises(post.BenchError, match="missing"):
         post.figures("\n".join(lines))
 
@@ -127,3 +132,21 @@ def test_main_writes_table_and_fails_on_missing_file(tmp_path, monkeypatch, caps
     lines = (tmp_path / "band_table.csv").read_text().splitlines()
     assert lines[0] == "band,f_fine0_ghz,f_fine2047_ghz" and len(lines) == 65
     assert "f_min_ghz = " in capsys.readouterr().out
+
+
+def test_record_read_before_settling_fails():
+    table = ladder()
+    assert post.figures(deck_text(table, settle={(17, 0): 2.0}))[0]["f_min_ghz"] > 0
+    with pytest.raises(post.BenchError, match="before settling"):
+        post.figures(deck_text(table, settle={(17, 0): 1.9}))
+
+
+def test_temperature_run_read_before_settling_fails():
+    with pytest.raises(post.BenchError, match="tc_settle"):
+        post.figures(deck_text(ladder(), tc_settle=(12.6, 9.0)))
+
+
+def test_record_without_settle_fails():
+    text = "\n".join(line for line in deck_text(ladder()).splitlines() if not line.startswith("settle"))
+    with pytest.raises(post.BenchError):
+        post.figures(text)

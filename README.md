@@ -37,7 +37,31 @@ continuous.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
+estimated wire loads), not from an extracted layout: no layout is drawn yet. Nothing here is
+from the loop model, which is not built yet. The run that made each figure is named beside it.
+
+| Figure | Limit | Result | Run (all schematic) |
+|---|---|---|---|
+| lock_cycles at tt_27C_1v80 (row lock_typical) | >= 40 | LOCK_TT | `loop` bench run A: 300 ps step, acquisition, gear shift, tracking, every analog block on transistors, logic in d_cosim |
+| gear shift: fine code jump across the shift | continuous | JUMP_TT | `loop` bench run A, tt_27C_1v80 |
+| period jitter p-p, tracking gear (row period_jitter) | <= 8 ps | PJ_TT | `loop` bench run B (20 reference cycles at T/200, started in lock), tt_27C_1v80 |
+| loop CPU time, one thread, tt_27C_1v80 | aim 30 min | CPU_TT | `make loop` (runs A and B side by side, code search first) |
+| lowest band frequency (row range_low) | <= 0.7 GHz at 12 points | DCO_FMIN | `dco` bench, 3 corners x (-40, 125 C) x (1.71, 1.89 V) |
+| highest band frequency (row range_high) | >= 1.1 GHz at 12 points | DCO_FMAX | `dco` bench, same 12 points |
+| least band overlap (row band_overlap) | >= 25 % at 12 points | DCO_OVL | `dco` bench, same 12 points |
+| fixed-code temperature coefficient (DR-7) | <= 0.1 %/C (plan) | DCO_TC | `dco` bench, same 12 points |
+| vbp error at the end of the 64-cycle bias wait (DR-6, own row bias_settle) | <= 1 mV | BIAS_ERR | `bias` bench, 10 us supply ramp, tt/ss/ff |
+| divider: highest clock it counts right at (N = 19) | 1.25x the DCO's top | 2.38 / 1.81 / 2.99 GHz (tt / ss 125 C / ff -40 C) | `make div` |
+| divider: div/divb skew | <= 5 ps | -0.75 / 2.52 / -4.16 ps; 4.82 ps at ss -40 C | `make div` |
+| detector offset | aim <= 5 ps | -0.9 / -8.7 / +6.8 ps (tt / ss 125 C / ff -40 C) | `make bbpd` |
+| detector resolution of a 1 ps input | <= 150 ps (plan) | 257 / 303 / 212 ps: not met | `make bbpd` |
+| output buffer duty at 1.1 GHz | 50 +- 2 % (plan) | 50.5 / 50.1 / 50.7 % | `make obuf` |
+
+
+Not met or not built yet: everything in `signoff/pending` (the loop model and every row it
+feeds, the logic's lock detector, band search, drift tracking and registers, the logic bench,
+the flow, the duty bench, the layout, the planted faults, the datasheet).
 
 ## Commands
 
@@ -68,4 +92,15 @@ pytest · `doc/` design review, failure notes, plots.
 
 ## Changes to the architecture's ports
 
-PORT_CHANGES
+- `bias` has one port more than the architecture's table: `vdd vss en byp vbp vbn`. `byp` closes
+  the switch across the filter resistor (DR-6) from reset to the end of the bias wait; only the
+  logic knows when the wait ends, so the logic drives it (`pll_ctrl` output `byp`).
+- `pll_ctrl` in this first loop has no register port and no `div_clk` input yet: its presets
+  (band, fine, integrator, N, bias wait, gear gains, the shift's cycle count) are input pins,
+  tied by the co-simulation wrapper `rtl/pll_cosim.v` to build parameters (ngspice's Verilator
+  shim carries at most 32 bits a vector). The register block and the lock detector bring those
+  ports.
+- `en` is high from power-up, in reset too: a reset of the controller does not stop the bias or
+  the oscillator. The power-down bit comes with the register block. At the transistor level the
+  logic's `en` reaches the cells through an inverter (`logic_if.spice`), so that the operating
+  point, at which d_cosim's outputs are all 0, already has the bias and oscillator running.

@@ -22,8 +22,22 @@ named (ngspice, kit models, the corner given).
 - **Step at the DAC's 63 -> 64 boundary of -6.7 LSB.** Cause: channel-length modulation in the
   1:1 mirror of the LSB leg. Fix: a long mirror (W = 0.42, L = 16) and 65 units in the LSB
   diode: +0.70 LSB at tt (operating point).
-- **Bench CPU.** One dco bench point takes about 15 CPU-minutes (tt, 27 C), against 3 in the
-  architecture's budget; the div load's 135 devices are about 60 % of each time step. Open.
+- **Bench CPU.** One dco bench point took about 15 CPU-minutes (tt, 27 C), against 3 in the
+  architecture's budget. Causes: an operating point (about 1.6 s with gmin stepping) before
+  each of 128 transients, about 9.5 start-up periods per code, and the div load (271 of about
+  520 transistors) at every step. Fix: one transient per 8 bands with the band codes stepped
+  by PWL sources, windows of 5 periods, KLU, four saved vectors: 306-443 CPU-s a point (measured
+  on a loaded machine). The 3-minute budget is not met; the div load stays, since the bench
+  loads the dco with its real next stage.
+- **Stray figures.** The first dco deck printed its `meas` results (ta, tb, iavg) as
+  `name = number`, which signoff judges. Fix: crossings and power computed with vector
+  operations; the deck prints no name.
+- **A band's frequency depended on how it was reached.** A switched-off band capacitor's bottom
+  plate floats: it dips below ground, the off switch conducts, and the plate pumps up slowly:
+  +1e-3 over 100 ns at tt 27 C, +3e-3 over 60 ns at ss 125 C, up to 0.5 % between two ways of
+  reaching band 32 at tt. In the loop this was a drift of about 25 fine LSB in 100 ns after a
+  code change (a loop run at tt found the oscillator 0.11 % faster after 150 ns than the preset
+  search had measured). Fix: a weak keeper on every bottom plate (see the dco schematic).
 
 ## logic and its co-simulation
 
@@ -92,3 +106,39 @@ named (ngspice, kit models, the corner given).
 - **bbpd bench found no q crossing when the decision followed the previous state** (hysteresis
   of about 0.3 ps near the flip point). Fix: the input run from both latch states, reading the
   run in which q changed.
+
+## The loop on transistors
+
+The loop was closed first on behavioural blocks (`benches/loop_behav.sp`: real rx cell and
+logic interface cells, behavioural oscillator, divider and detector), then with every analog
+block on transistors at once (`benches/loop.py`); the blocks were not swapped in one at a time,
+for the CPU each transistor run costs. What broke on the way:
+
+- **The loop run started from a bias that was still off.** With the logic's `en` low in reset,
+  the operating point had the bias powered down; it took about 0.5 us to start and the
+  oscillator was 18 % slow at the divider's release after a 24-cycle wait. Cause: d_cosim's
+  outputs are all 0 at the operating point, and `en` was 0 in reset anyway. Fix: `en` is high
+  from power-up (a controller reset does not stop the analog; power-down comes with the
+  register block) and leaves the logic inverted through an inverter cell, so the operating
+  point has the bias settled and the bench needs only a 4-cycle wait.
+- **The first divided edge was read at 0.75 ns.** The divider runs free at the operating point
+  (div_rst is 0 there, for the same reason) and gave an edge before the reset reached it. Fix:
+  the bench reads the first divided edge after the release.
+- **A pre-run to place the phase step cost as much as the bias wait.** Fix: one ngspice session
+  stops just after the divider's first edge, moves the reference's later PWL edges
+  (`alter @vref[pwl]`) so the next comparison sees the divided edge 300 ps late, and resumes.
+- **The transistor loop cost 15-17 ms a time step (200 ns in 5.8 CPU-minutes).** Causes: ngspice
+  cuts the truncation-error tolerance trtol from 7 to 1 whenever an XSPICE device is present
+  (here the logic's bridges), which doubled the time points and rejected a quarter of them; and
+  the sparse LU factor took 17 % of the time. Fix: `xtrtol=7` (the step is then held by tmax,
+  50 a cycle) and KLU: the same 200 ns in 2.6 CPU-minutes, 11238 steps instead of 21031.
+- **The oscillator ran 0.12 % faster in the loop than the preset search had measured** (about
+  33 fine LSB, which the integrator needs well over 100 cycles to take up). Cause: the floating
+  band-capacitor plates (see dco). Fix: the plate keepers; the preset search also measures the
+  frequency at the chosen code itself, since a straight line from mid code crosses the DAC's
+  major transition.
+- **The acquisition rang.** A cycle iteration of the sign path (no noise, half a cycle of
+  latency, u = 37.9 ppm) with the plan's acquisition gains (alpha 4 LSB, rho 1/2) left the
+  phase outside +-50 ps for up to 200 cycles after a 300 ps step, depending on the residual
+  frequency error; rho 1/4 settled every case tried by cycle 93. The bench programs rho 1/4 in
+  both gears (the gains are registers) and shifts at 90 cycles.
