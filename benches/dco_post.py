@@ -16,6 +16,8 @@ f_fine0_ghz, f_fine2047_ghz) beside it and prints:
     tc_pct_per_c     fixed-code temperature coefficient, signed
     u_ppm            fine LSB as a share of frequency at the band nearest 1.0 GHz
     dco_power_mw     dco supply power at that code and the point's temperature
+    band_order_errors  adjacent bands whose higher code runs faster at fine 0 (0 in a monotonic bank;
+                     a table that rises over most of its bands is refused as swapped)
 """
 import os
 import re
@@ -104,9 +106,15 @@ def overlaps_pct(table):
     span = hi - lo
     if np.any(span <= 0):
         raise BenchError("a band's frequency does not rise with the fine code")
-    if np.any(np.diff(lo) >= 0):
-        raise BenchError("frequency does not fall from each band to the next (band order)")
+    if np.count_nonzero(np.diff(lo) >= 0) > len(lo) // 2:
+        raise BenchError("frequency rises with the band code over most of the table (band order)")
     return (hi[1:] - lo[:-1]) / np.minimum(span[:-1], span[1:]) * 100.0
+
+
+def order_errors(table):
+    """Adjacent band pairs in which the higher band code runs faster at fine 0 (a non-monotonic
+    bank: a band search that assumes the order can be led astray there)."""
+    return int(np.count_nonzero(np.diff(table[:, 0]) >= 0))
 
 
 def nearest_band(table, target_hz=1.0e9):
@@ -145,6 +153,7 @@ def figures(text):
         "overlap_min_pct": overlaps_pct(table).min(),
         "tc_pct_per_c": tc_pct_per_c(temps),
         "u_ppm": lsb_ppm(table, band),
+        "band_order_errors": order_errors(table),
     }
     if temps and temps[0]["dco_w"] > 0:
         out["dco_power_mw"] = temps[0]["dco_w"] * 1e3

@@ -92,6 +92,16 @@ def test_swapped_band_order_fails():
         post.figures(deck_text(table))
 
 
+def test_one_inverted_step_is_counted_not_refused():
+    table = ladder()
+    t = table.copy()
+    t[31:33] = t[31:33][::-1]              # band 32 faster than band 31, all else in order
+    values = post.figures(deck_text(t))[0]
+    assert values["band_order_errors"] == 1
+    assert post.figures(deck_text(table))[0]["band_order_errors"] == 0
+    assert values["f_min_ghz"] == pytest.approx(table[:, 0].min() / 1e9)
+
+
 def test_swapped_fine_sign_fails():
     table = ladder()[:, ::-1]              # frequency falling with the fine code
     with pytest.raises(post.BenchError):

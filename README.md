@@ -63,6 +63,34 @@ Not met or not built yet: everything in `signoff/pending` (the loop model and ev
 feeds, the logic's lock detector, band search, drift tracking and registers, the logic bench,
 the flow, the duty bench, the layout, the planted faults, the datasheet).
 
+## How the loop is judged
+
+`signoff run signoff/ashbang.toml` runs three benches at the three corners of the locked limits
+(`tt_27C_1v80`, `ss_125C_1v71`, `ff_m40C_1v89`):
+
+- `dco` (`benches/dco.sp` + `benches/dco_post.py`): bias, oscillator, divider and output buffer;
+  every band at fine 0 and 2047, at each corner's four (temperature, supply) points; writes the
+  band table and prints f_min_ghz, f_max_ghz, overlap_min_pct, the fixed-code temperature
+  coefficient tc_pct_per_c (DR-7), u_ppm and dco_power_mw.
+- `bias` (`benches/bias.sp`): start-up from a 10 us supply ramp, `en` rising at the end of the
+  ramp (the harder case: the logic holds `en` high from power-up), `byp` falling at the end of
+  the 64-cycle wait; prints vbp_err_mv (DR-6) and start-up figures.
+- `loop` (`benches/loop.py`, deck `benches/loop.sp`): the band and fine code for N x 50 MHz found
+  on the oscillator with the loop's own loads, the logic built with them as presets, then two
+  whole-loop runs side by side: run A from a 300 ps phase step through acquisition, the gear
+  shift (at 90 filter updates) and tracking, at T/50; run B started in lock, 20 reference cycles
+  in the tracking gear at T/200. Every analog block is its transistor cell, the logic runs in
+  d_cosim through Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells at
+  transistor level. A cycle counts as locked when the detector's phase error (ref at the bbpd
+  clock pin against div at its input) is within +-50 ps; the lock flag is not built yet.
+
+The loop's CPU time exceeds the specification's 30 minutes a corner: CPU_WHY. The
+specification's two-run rule (a behavioural settling run fitted at the corner, and ten reference
+cycles on transistors started in lock) would serve in its place; this first loop instead runs
+the whole transistor loop at every corner, and its run B (started in lock, on transistors) shows
+the divider's count and the correction's sign (count_errors, sign_errors). The behavioural
+settling run at each corner is not built yet (pending).
+
 ## Commands
 
     make          # the main job: the whole loop on transistors at the typical corner, N = 20
