@@ -113,8 +113,13 @@ CODE_DECK = """
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/pll_analog.spice
 * The oscillator as in the loop: bias, dco, divider and buffer loads, codes held at DC by
-* sky130_fd_sc_hd__buf_2 drivers (as the logic holds them between updates).
-vsup vdd 0 {{vdd}}
+* sky130_fd_sc_hd__buf_2 drivers (as the logic holds them between updates), and the loop
+* bench's supply network (0.5 ohm, 1 nH, 1 nF on the die), whose drop moves the frequency.
+vsup vsrc 0 {{vdd}}
+rsup vsrc vl 0.5
+lsup vl vdd 1n
+cdec vdd vd 1n
+rdec vd 0 0.2
 {drivers}
 vref ref_in 0 0
 vdrst divrst 0 {{vdd}}
