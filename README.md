@@ -47,11 +47,11 @@ from the loop model, which is not built yet. The run that made each figure is na
 | gear shift: fine code jump across the shift | continuous | JUMP_TT | `loop` bench run A, tt_27C_1v80 |
 | period jitter p-p, tracking gear (row period_jitter) | <= 8 ps | PJ_TT | `loop` bench run B (20 reference cycles at T/200, started in lock), tt_27C_1v80 |
 | loop CPU time, one thread, tt_27C_1v80 | aim 30 min | CPU_TT | `make loop` (runs A and B side by side, code search first) |
-| lowest band frequency (row range_low) | <= 0.7 GHz at 12 points | DCO_FMIN | `dco` bench, 3 corners x (-40, 125 C) x (1.71, 1.89 V) |
-| highest band frequency (row range_high) | >= 1.1 GHz at 12 points | DCO_FMAX | `dco` bench, same 12 points |
-| least band overlap (row band_overlap) | >= 25 % at 12 points | DCO_OVL | `dco` bench, same 12 points |
-| fixed-code temperature coefficient (DR-7) | <= 0.1 %/C (plan) | DCO_TC | `dco` bench, same 12 points |
-| vbp error at the end of the 64-cycle bias wait (DR-6, own row bias_settle) | <= 1 mV | BIAS_ERR | `bias` bench, 10 us supply ramp, tt/ss/ff |
+| lowest band frequency (row range_low) | <= 0.7 GHz at 12 points | met: 0.27-0.68 GHz; highest 0.676 GHz at ff -40 C 1.89 V | `dco` bench in `signoff run` (CI, 2026-12-20), 3 corners x (-40, 125 C) x (1.71, 1.89 V) |
+| highest band frequency (row range_high) | >= 1.1 GHz at 12 points | met: 1.14-2.56 GHz; lowest 1.135 GHz at ss -40 C 1.71 V | `dco` bench, same 12 points |
+| least band overlap (row band_overlap) | >= 25 % at 12 points | **not met** at 4 of 12 points: 17.4 % (tt 125 C 1.71 V), 20.9 % (ss 125 C 1.71 V), gaps of -24.0 % and -39.3 % (ff 125 C 1.71 / 1.89 V); 28-52 % elsewhere; one non-monotonic band step at ff 1.89 V | `dco` bench, same 12 points |
+| fixed-code temperature coefficient (DR-7) | <= 0.1 %/C (plan) | -0.021 to +0.094 %/C over the 12 points | `dco` bench, same 12 points |
+| vbp error at the end of the 64-cycle bias wait (DR-6, own row bias_settle) | <= 1 mV | met: 0.0004 mV (tt), 0.022 mV (ss), 0.0004 mV (ff); start 0.65 / 0.88 / 0.51 us | `bias` bench, 10 us supply ramp, tt/ss/ff |
 | divider: highest clock it counts right at (N = 19) | 1.25x the DCO's top | 2.38 / 1.81 / 2.99 GHz (tt / ss 125 C / ff -40 C) | `make div` |
 | divider: div/divb skew | <= 5 ps | -0.75 / 2.52 / -4.16 ps; 4.82 ps at ss -40 C | `make div` |
 | detector offset | aim <= 5 ps | -0.9 / -8.7 / +6.8 ps (tt / ss 125 C / ff -40 C) | `make bbpd` |

@@ -142,3 +142,17 @@ for the CPU each transistor run costs. What broke on the way:
   phase outside +-50 ps for up to 200 cycles after a 300 ps step, depending on the residual
   frequency error; rho 1/4 settled every case tried by cycle 93. The bench programs rho 1/4 in
   both gears (the gains are registers) and shifts at 90 cycles.
+- **The loop at tt started 9 LSB slow and took 80 cycles to cross zero** (run A, ρ 1/4: lock_cycles
+  11 at the end). Cause: the preset search fed the oscillator from an ideal supply; the loop bench
+  feeds it through 0.5 ohm and 1 nH, and the drop (about 1.5 mV at 3 mA) slows the bias current
+  and the ring by about 0.035 %. Fix: the preset search uses the loop bench's supply network.
+- **The phase step came out at 365 ps, not 300.** The bench predicts the second divided edge as
+  the first plus N DCO periods measured before the release; the divider's start draws current
+  through the supply network and slows that one divided period. Open: step_ps prints the step
+  the loop actually saw.
+- **Run A never got its phase step in the first CI run.** ngspice's `compose` refused the
+  reference's PWL as one vector ("compose: too many args": 1260 numbers for 157 cycles; run B's
+  250 numbers passed), so `alter @vref[pwl]` had no vector; the run went on unshifted at ss and
+  ff, and at tt run B was killed. Open: the loop bench is held out of the sign-off configuration
+  until the reference shift is built another way (for instance a short vector of the edges to
+  move, or the shift written as a second source).
