@@ -51,8 +51,10 @@ First review (DR-1 to DR-11)
      - blocks lock_typical
      - The transistor loop starts from preset band, fine and integrator (calibration skipped)
        and goes acquisition, gear shift, tracking.
-     - ``make loop`` / the ``loop`` bench at tt_27C_1v80: the gear shift inside the run and
-       lock_cycles printed; see the README's table for the run and its figures.
+     - ``make loop`` (``benches/loop.py``): run A at tt_27C_1v80 went through the gear shift at
+       cycle 90 with the word continuous, but ended with 11 locked cycles (preset 9 LSB off);
+       the bench is held out of ``signoff run`` until its run A completes there. Not covered
+       yet: pending (lock_typical).
    * - DR-6
      - The bias filter (pole <= 100 kHz) is 380 mV off at the end of a 1.28 us wait.
      - blocks cold_start

@@ -55,7 +55,7 @@ def lock(table, out):
     a1.set_ylabel("phase error, ps")
     a2.step(k, code, where="post", lw=0.8)
     a2.set_ylabel("fine code")
-    a2.set_xlabel("reference cycle after the 300 ps step")
+    a2.set_xlabel("reference cycle after the phase step")
     if 1 in gear:
         s = gear.index(1)
         for ax in (a1, a2):

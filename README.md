@@ -43,10 +43,11 @@ from the loop model, which is not built yet. The run that made each figure is na
 
 | Figure | Limit | Result | Run (all schematic) |
 |---|---|---|---|
-| lock_cycles at tt_27C_1v80 (row lock_typical) | >= 40 | LOCK_TT | `loop` bench run A: 300 ps step, acquisition, gear shift, tracking, every analog block on transistors, logic in d_cosim |
-| gear shift: fine code jump across the shift | continuous | JUMP_TT | `loop` bench run A, tt_27C_1v80 |
-| period jitter p-p, tracking gear (row period_jitter) | <= 8 ps | PJ_TT | `loop` bench run B (20 reference cycles at T/200, started in lock), tt_27C_1v80 |
-| loop CPU time, one thread, tt_27C_1v80 | aim 30 min | CPU_TT | `make loop` (runs A and B side by side, code search first) |
+| lock_cycles at tt_27C_1v80 (row lock_typical) | >= 40 | **not met yet**: 11 in the last complete run A (`make loop`, tt, preset searched on an ideal supply, rho 1/4; the step came out at 365 ps); the loop bench is held out of `signoff run` (pending) | `loop` bench run A: phase step, acquisition, gear shift, tracking, every analog block on transistors, logic in d_cosim |
+| gear shift: fine code across the shift | continuous | 924 -> 923 at the shift (cycle 90), equal signs on both sides: only the integral's quarter-LSB step carries over; the logic's Icarus bench checks both sign cases | `make loop` run A at tt; `tests/test_pll_ctrl.py` |
+| divider count and correction sign on transistors | 0 errors | 0 count errors, 0 sign errors over 157 cycles | `make loop` run A at tt |
+| period jitter p-p, tracking gear (row period_jitter) | <= 8 ps | not measured yet (pending) | `loop` bench run B (20 reference cycles at T/200, started in lock) |
+| loop CPU time, one thread, tt_27C_1v80 | 30 min a corner | about 40 min for run A (157 cycles at T/50) and 45 min for run B (23 cycles, 20 of them at T/200), side by side, after a 5-minute code search | `make loop` at tt and the CI run of 2026-12-20 |
 | lowest band frequency (row range_low) | <= 0.7 GHz at 12 points | met: 0.27-0.68 GHz; highest 0.676 GHz at ff -40 C 1.89 V | `dco` bench in `signoff run` (CI, 2026-12-20), 3 corners x (-40, 125 C) x (1.71, 1.89 V) |
 | highest band frequency (row range_high) | >= 1.1 GHz at 12 points | met: 1.14-2.56 GHz; lowest 1.135 GHz at ss -40 C 1.71 V | `dco` bench, same 12 points |
 | least band overlap (row band_overlap) | >= 25 % at 12 points | **not met** at 4 of 12 points: 17.4 % (tt 125 C 1.71 V), 20.9 % (ss 125 C 1.71 V), gaps of -24.0 % and -39.3 % (ff 125 C 1.71 / 1.89 V); 28-52 % elsewhere; one non-monotonic band step at ff 1.89 V | `dco` bench, same 12 points |
@@ -59,14 +60,21 @@ from the loop model, which is not built yet. The run that made each figure is na
 | output buffer duty at 1.1 GHz | 50 +- 2 % (plan) | 50.5 / 50.1 / 50.7 % | `make obuf` |
 
 
+Plots: `doc/plots/tuning.png`, band spans at five of the twelve points (`dco` bench in the CI
+run of 2026-12-20, schematic; written by `tools/plots.py`); `doc/plots/lock.png`, the phase
+error and fine code of the last complete run A at tt (`make loop`, schematic, before the preset
+search fed the oscillator through the bench's supply network: the oscillator started 9 LSB
+slow, so the pull-in is slow and only 11 cycles end locked).
+
 Not met or not built yet: everything in `signoff/pending` (the loop model and every row it
 feeds, the logic's lock detector, band search, drift tracking and registers, the logic bench,
 the flow, the duty bench, the layout, the planted faults, the datasheet).
 
 ## How the loop is judged
 
-`signoff run signoff/ashbang.toml` runs three benches at the three corners of the locked limits
-(`tt_27C_1v80`, `ss_125C_1v71`, `ff_m40C_1v89`):
+`signoff run signoff/ashbang.toml` runs the `dco` and `bias` benches at the three corners of the
+locked limits (`tt_27C_1v80`, `ss_125C_1v71`, `ff_m40C_1v89`); the `loop` bench is written for it
+but held out of the configuration for now (below):
 
 - `dco` (`benches/dco.sp` + `benches/dco_post.py`): bias, oscillator, divider and output buffer;
   every band at fine 0 and 2047, at each corner's four (temperature, supply) points; writes the
@@ -84,16 +92,17 @@ the flow, the duty bench, the layout, the planted faults, the datasheet).
   transistor level. A cycle counts as locked when the detector's phase error (ref at the bbpd
   clock pin against div at its input) is within +-50 ps; the lock flag is not built yet.
 
-The loop's CPU time exceeds the specification's 30 minutes a corner: CPU_WHY. The
+The loop's CPU time exceeds the specification's 30 minutes a corner: about 700 BSIM4 devices (the six cells and the logic's interface cells) are evaluated about four times at each of about 175,000 time steps (T/50 over 3.2 us), about 3 ms an iteration, and run B's 20 cycles at T/200 need 80,000 steps more. The
 specification's two-run rule (a behavioural settling run fitted at the corner, and ten reference
-cycles on transistors started in lock) would serve in its place; this first loop instead runs
-the whole transistor loop at every corner, and its run B (started in lock, on transistors) shows
-the divider's count and the correction's sign (count_errors, sign_errors). The behavioural
-settling run at each corner is not built yet (pending).
+cycles on transistors started in lock) would serve in its place; the loop bench's run B (started in lock, on
+transistors) is the second of those runs and shows the divider's count and the correction's
+sign (count_errors, sign_errors); the behavioural settling run at each corner is not built yet
+(pending). The loop bench is held out of `signoff/ashbang.toml` until its run A completes in CI
+(see `doc/failures.md`); `make loop` runs it.
 
 ## Commands
 
-    make          # the main job: the whole loop on transistors at the typical corner, N = 20
+    make          # the main job: the whole loop on transistors at the typical corner, N = 20 (about 50 min)
     make test     # the tests: pytest, then `signoff run signoff/ashbang.toml`, then the pending list
 
 Other targets: `make dco CORNER=...` (the oscillator's band table at the corner's four
