@@ -255,8 +255,7 @@ def write_run(folder, t_stop, points, jitter_from=None):
 
 CONTROL = """
 .control
-compose pw0 values {pwl}
-compose mk values {mask}
+{vectors}
 stop when time > {t_check:.6e}
 run
 meas tran d1 when v(div)={half} rise=1 td={t_r1:.6e}
@@ -294,8 +293,12 @@ class Run:
         self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
         write_run(self.folder, self.t_stop, points, self.jitter_from)
         body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
-        control = CONTROL.format(pwl=" ".join(f"{x:.6e}" for pair in points for x in pair),
-                                 mask=" ".join(f"{m} 0" for m in mask), t_check=self.t_check,
+        # the PWL as a vector, one element a line (compose takes too few arguments for it)
+        flat = [x for pair in points for x in pair]
+        vectors = [f"let pw0 = vector({len(flat)})*0", f"let mk = vector({len(flat)})*0"]
+        vectors += [f"let pw0[{i}] = {x:.6e}" for i, x in enumerate(flat) if x]
+        vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
+        control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check,
                                  t_r1=self.t_r1 - 5e-9, half=f"{setup.vdd / 2:.4f}", n=n, step=step, tref=T_REF)
         (self.folder / "loop.sp").write_text(setup.deck(f"loop {name}: the whole loop on transistors", body + control))
 

@@ -153,6 +153,7 @@ for the CPU each transistor run costs. What broke on the way:
 - **Run A never got its phase step in the first CI run.** ngspice's `compose` refused the
   reference's PWL as one vector ("compose: too many args": 1260 numbers for 157 cycles; run B's
   250 numbers passed), so `alter @vref[pwl]` had no vector; the run went on unshifted at ss and
-  ff, and at tt run B was killed. Open: the loop bench is held out of the sign-off configuration
-  until the reference shift is built another way (for instance a short vector of the edges to
-  move, or the shift written as a second source).
+  ff, and at tt run B was killed. Fix: the vectors are written one element a line (`let
+  pw0[i] = ...`); a 220 ns run of run A at tt then applied the step (308.5 ps at the first
+  comparison). The loop bench stays out of the sign-off configuration until a whole run A has
+  completed in CI.
