@@ -100,6 +100,9 @@ sign (count_errors, sign_errors); the behavioural settling run at each corner is
 (pending). The loop bench is held out of `signoff/ashbang.toml` until its run A completes in CI
 (see `doc/failures.md`); `make loop` runs it.
 
+The whole `signoff run` (dco at 12 points, bias at 3 corners) took 1056 s of wall time on 8
+cores in the CI run of 2026-12-20, ending `SIGNOFF OPEN` (every failure in `signoff/pending`).
+
 ## Commands
 
     make          # the main job: the whole loop on transistors at the typical corner, N = 20 (about 50 min)
