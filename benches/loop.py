@@ -62,9 +62,7 @@ class BenchError(RuntimeError):
     pass
 
 
-ERROR = re.compile(r"^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname|"
-                   r"failed to load|cannot open", re.I | re.M)
+from run_deck import ERROR  # noqa: E402  (the error lines of an ngspice log, shared with the deck runner)
 
 
 def ngspice(folder, name, text):

@@ -21,7 +21,8 @@ import header as corner_header  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 ERROR = re.compile(r"^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname", re.I | re.M)
+                   r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname|"
+                   r"failed to load|cannot open", re.I | re.M)
 
 
 def compose(deck, corner, temp=None, vdd=None):
