@@ -1,10 +1,6 @@
-# ashbang: build and bench targets.
-#   make                      the main job: the transistor loop at the typical corner, N = 20
-#   make test                 the tests, then `signoff run` on signoff/ashbang.toml, then the pending list
-#   make dco  CORNER=...      the oscillator bench (band table) at the corner's four (temp, vdd) points
-#   make loop CORNER=... N=.. the whole loop in ngspice, every analog block on transistors
-#   make netlists / cosim     xschem netlists of the cells / the logic's Verilator library for d_cosim
-# Every ngspice run is one thread in its own run folder under build/runs/.
+# ---------------------------------------------------------------------------------------------
+# Makefile  build, benches, tests and sign-off
+# ---------------------------------------------------------------------------------------------
 
 SHELL := /bin/bash
 CORNER ?= tt_27C_1v80
@@ -16,10 +12,10 @@ RTL := rtl/pll_ctrl.sv rtl/pll_cosim.v
 
 # Arguments are checked before anything is built or written.
 CHECK_CORNER = $(PYTHON) tools/header.py --check '$(CORNER)'
-CHECK_N = if ! [[ '$(N)' =~ ^[0-9]+$$ ]] || (( $(N) < 14 || $(N) > 22 )); then \
-            echo "N must be a whole number from 14 to 22 (the specification's range), not '$(N)'"; exit 2; fi
+CHECK_N = if ! [[ '$(N)' =~ ^(1[4-9]|2[0-2])$$ ]]; then \
+            echo "N must be a whole number from 14 to 22 in plain decimal, not '$(N)'"; exit 2; fi
 
-.PHONY: all loop dco bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
+.PHONY: all loop swaps dco bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
 all: loop
 
 netlists: $(NETLISTS)
@@ -35,6 +31,11 @@ loop:
 	@$(CHECK_N)
 	@$(MAKE) --no-print-directory netlists cosim
 	$(PYTHON) benches/loop.py --corner '$(CORNER)' --n $(N) --dir build/runs/loop_$(CORNER)_n$(N)
+
+# The behavioural loop, and the same loop with each block swapped for its cells (tt, side by side)
+swaps:
+	@$(MAKE) --no-print-directory netlists cosim
+	printf '%s\n' none bbpd div dco | xargs -P 4 -I{} $(PYTHON) benches/loop_swap.py {}
 
 dco:
 	@$(CHECK_CORNER)
