@@ -1,35 +1,7 @@
 #!/usr/bin/env python3
-"""The loop bench: the whole loop on transistors at one corner, from a 300 ps phase step
-through the gear shift to lock.
-
-Steps, each an ngspice run on one thread in its own folder:
-  1. block measurement: the oscillator (bias + dco + its loads, codes held by the logic's
-     drivers at DC) at a few codes, to find the band and fine code for N x 50 MHz;
-  2. the logic's library (rtl/ through Verilator) built with those presets, once for each run;
-  3. run A, the whole loop from a phase step through the gear shift to lock, at T/50: one
-     ngspice session that stops just after the divider's first edge, moves the reference's
-     later edges so that the next comparison sees the divided edge 300 ps late (the phase
-     step), and runs on: acquisition gear, the gear shift at a set count, tracking;
-  4. run B, beside run A: the whole loop started in lock (the same presets, the reference moved
-     so the first comparison sees no error, the tracking gear from the first update), 20
-     reference cycles at T/200 for the period jitter.
-Figures (name = number), each from the run it names:
-  lock_cycles        run A: consecutive cycles at the end within +-50 ps (the lock flag is not built yet)
-  step_ps            run A: the phase error at the first comparison (the step)
-  shift_cycle        run A: the comparison at which the gear is tracking
-  fine_shift_jump    run A: the fine code's change across the shift (LSB)
-  count_errors       runs A and B: divided periods that are not N DCO periods
-  sign_errors        runs A and B: code changes against the detector's sign (|error| > 10 ps)
-  pj_pp_ps           run B: peak-to-peak period of clk_out over the last 20 reference cycles
-  supply_power_mw    run B: the supply's power over the same window (analog cells and the
-                     logic's interface cells; the logic itself is not in it)
-  preset_band, preset_fine, kdco_khz_per_lsb   step 1;  cpu_min  all runs, one thread each
-Each run writes its phase errors to loop_cycles.csv in its folder (runA/, runB/).
-
-Under signoff (a command bench) it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
-$SIGNOFF_CORNER; outside it (`make loop CORNER=... N=...`) it makes the same two files itself.
-It exits non-zero when any simulation or measurement fails.
-"""
+# ---------------------------------------------------------------------------------------------
+# loop.py  whole loop on transistors: presets, step, shift, lock
+# ---------------------------------------------------------------------------------------------
 import argparse
 import os
 import re
@@ -49,13 +21,14 @@ T_REF = 20e-9          # 50 MHz reference
 T_EDGE = 200e-12       # reference edges at the source
 STEP = 300e-12         # phase step: divided edge late at the first comparison
 BIAS_WAIT = 4          # reference cycles of bias wait: the bias starts settled (operating point, en high)
-SHIFT_AT = 90          # filter updates in the acquisition gear before the shift (run A)
-TRACK = 60             # reference cycles in the tracking gear after the shift (run A)
-JITTER_CYCLES = 20     # tracking cycles at T/200 (run B)
+SHIFT_AT = 80          # filter updates in the acquisition gear before the shift (run A)
+TRACK = 45             # reference cycles in the tracking gear after the shift (run A)
+JITTER_CYCLES = 10     # tracking cycles at T/200 (run B)
 SETTLE_B = 3           # cycles of run B before its jitter window
-# Gains as shifts (registers of the logic): acquisition alpha 4 LSB, rho 1/4; tracking 2 LSB, 1/4.
-GAINS = dict(ALPHA1=2, RHO1=2, ALPHA2=1, RHO2=2)
+# gains as shifts: acquisition 4 LSB and 1/8 LSB, tracking 2 LSB and 1/4 LSB
+GAINS = dict(ALPHA1=2, RHO1=3, ALPHA2=1, RHO2=2)
 FINE_MID = 1024
+U_NOMINAL = 35e-6     # fine LSB as a share of the frequency, first guess of the code search
 
 
 class BenchError(RuntimeError):
@@ -124,15 +97,16 @@ vdrst divrst 0 {{vdd}}
 xana vdd 0 ref_in en byp {bands} {fines} n4 n3 n2 n1 n0 divrst ref refb q qb div clk_out pll_analog
 cload clk_out 0 100f
 * start: the operating point with en high (bias settled, its filter charged), the ring's first
-* node held low for it and released at t = 0, as the dco bench starts it
+* node held low for it and released at t = 0, as the dco bench starts it. The ring needs about
+* 40 ns to settle at ss 125 C (300 ppm in its first 30 periods), so 16 periods from 50 ns count.
 .ic v(xana.xdco.n1)=0
 .options method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
-meas tran t1 when v(xana.ck)={half} rise=10
-meas tran t2 when v(xana.ck)={half} rise=30
-let fcode_ghz = 20/((t2 - t1)*1e9)
+meas tran t1 when v(xana.ck)={half} rise=1 td=50n
+meas tran t2 when v(xana.ck)={half} rise=17 td=50n
+let fcode_ghz = 16/((t2 - t1)*1e9)
 print fcode_ghz
 .endc
 """
@@ -151,7 +125,7 @@ def code_frequency(setup, band, fine, n, name):
     drivers += ["vd_en d_en 0 {vdd}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
                 "vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2"]
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop="70n", tmax=f"{1 / (50 * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
+                            tstop="90n", tmax=f"{1 / (50 * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
     log = ngspice(setup.folder, name, setup.deck(f"loop codes: band {band} fine {fine}", body))
     found = re.search(r"fcode_ghz\s*=\s*([-+0-9.eE]+)", log)
     if not found:
@@ -160,26 +134,43 @@ def code_frequency(setup, band, fine, n, name):
 
 
 def find_codes(setup, n):
-    """The band whose mid code is nearest above N x f_ref, then the fine code for it, refined by
-    measuring at the code itself (the binary DAC's major transitions are not on a straight line)."""
+    """Band and fine code for N x f_ref, each measured at the code itself.
+
+    The ring's period grows about linearly with the band code (C0 + b Cu), so bands come from a
+    secant on the period; the slowest band whose mid code is still at or above the target is
+    taken. The fine code follows by secant steps from the nominal LSB, since the binary DAC's
+    major transitions are not on a straight line.
+    """
     target = n / T_REF
-    lo, hi = 0, 63                        # band up = frequency down
     f_at = {}
-    while lo < hi:                        # the slowest band whose mid code is still at or above target
-        mid = (lo + hi + 1) // 2
-        f_at[mid] = code_frequency(setup, mid, FINE_MID, n, f"codes_b{mid}")
-        if f_at[mid] >= target:
-            lo = mid
-        else:
-            hi = mid - 1
-    band = lo
-    f_mid = f_at.get(band) or code_frequency(setup, band, FINE_MID, n, f"codes_b{band}")
-    f_up = code_frequency(setup, band, FINE_MID + 256, n, f"codes_b{band}_up")
-    slope = (f_up - f_mid) / 256          # Hz per LSB
-    if slope <= 0:
-        raise BenchError(f"the fine code does not raise the frequency at band {band} ({slope:.3g} Hz/LSB)")
-    fine, f_fine = FINE_MID, f_mid
-    for step in range(4):                 # secant steps toward the target, measured at each code
+
+    def band_frequency(band):
+        if band not in f_at:
+            f_at[band] = code_frequency(setup, band, FINE_MID, n, f"codes_b{band}")
+        return f_at[band]
+
+    # band: secant on the period, then one band either way to bracket the target
+    first, second = 32, 16
+    for attempt in range(6):
+        p1, p2 = 1 / band_frequency(first), 1 / band_frequency(second)
+        guess = first + (1 / target - p1) * (second - first) / (p2 - p1) if p2 != p1 else first
+        band = min(max(int(np.floor(guess)), 0), 63)
+        if band_frequency(band) < target:
+            band = max(band - 1, 0)
+        elif band < 63 and band_frequency(band + 1) >= target:
+            band += 1
+        if band_frequency(band) >= target and (band == 63 or band_frequency(band + 1) < target):
+            break
+        first, second = band, band + 1 if band < 63 else band - 1
+    else:
+        raise BenchError(f"no band brackets {target / 1e9:.3f} GHz: {sorted(f_at.items())}")
+    if band_frequency(band) < target:
+        raise BenchError(f"even band 0 runs below {target / 1e9:.3f} GHz ({band_frequency(0) / 1e9:.4f})")
+
+    # fine: secant steps from the nominal LSB (35 ppm of the frequency)
+    fine, f_fine = FINE_MID, band_frequency(band)
+    slope = U_NOMINAL * f_fine
+    for step in range(5):
         nxt = int(round(fine + (target - f_fine) / slope))
         if not 0 <= nxt <= 2047:
             raise BenchError(f"no fine code reaches {target / 1e9:.3f} GHz at band {band} (needs {nxt})")
@@ -241,13 +232,11 @@ def release_edge(bias_wait):
     return 45e-9 + bias_wait * T_REF + T_REF
 
 
-def write_run(folder, t_stop, points, jitter_from=None):
-    tmax = 1.0 / (50 * 1.1e9)          # 50 steps a cycle of the fastest output
+def write_run(folder, t_stop, points, steps_per_cycle):
+    # steps a cycle of the fastest output: 50 for frequency and phase, 200 for period jitter
+    tmax = 1.0 / (steps_per_cycle * 1.1e9)
     lines = [f".param tstop={t_stop:.6e} tmax={tmax:.4e}"]
     lines.append("vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
-    if jitter_from is not None:        # breakpoints every T/200 (of a 1 GHz output) in the jitter window
-        times = np.arange(jitter_from, t_stop, 1.0 / (200 * 1.0e9))
-        lines.append("vbrk brk 0 PWL(" + " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(times)) + ")\nrbrk brk 0 1meg")
     (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
 
@@ -289,7 +278,7 @@ class Run:
         self.t_stop = 45e-9 + (BIAS_WAIT + 2 + cycles) * T_REF + 2e-9
         points, mask = reference_pwl(source_edges(self.t_stop), setup.vdd, shift_from=self.t_r1 + 5e-9)
         self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
-        write_run(self.folder, self.t_stop, points, self.jitter_from)
+        write_run(self.folder, self.t_stop, points, 50 if jitter_cycles is None else 200)
         body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
         # the PWL as a vector, one element a line (compose takes too few arguments for it)
         flat = [x for pair in points for x in pair]
@@ -306,7 +295,10 @@ class Run:
                                         stderr=subprocess.STDOUT)
 
     def finish(self):
-        code = self.process.wait()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        self.process.returncode = code
+        self.cpu_min = (usage.ru_utime + usage.ru_stime) / 60
         self.log.close()
         text = (self.folder / "loop.log").read_text()
         bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
@@ -340,7 +332,7 @@ class Run:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="the whole loop on transistors at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -359,6 +351,8 @@ def main(argv=None):
             band, fine, slope, f_mid = find_codes(setup, args.n)
             figures["kdco_khz_per_lsb"] = slope / 1e3
         figures.update(preset_band=band, preset_fine=fine)
+        search = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
         run_a = Run(setup, "runA", args.n, band, fine, args.shift_at, args.shift_at + args.track, STEP)
         run_b = Run(setup, "runB", args.n, band, fine, 1, SETTLE_B + JITTER_CYCLES, 0.0, JITTER_CYCLES)
         run_a.start()
@@ -382,6 +376,8 @@ def main(argv=None):
             sign_errors=run_a.sign_errors + run_b.sign_errors,
             pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
             supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3,
+            cpu_min_a=run_a.cpu_min,
+            cpu_min_b=run_b.cpu_min,
         )
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)

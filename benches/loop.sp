@@ -1,16 +1,10 @@
 ashbang loop bench: the whole loop on transistors at one corner, from a phase step through the gear shift
-* Every analog block is its transistor cell (spice/pll_analog.spice over build/cells); the logic
-* (rtl/pll_ctrl.sv) runs in d_cosim as ./pll_cosim.so, built with this run's presets; its outputs
-* reach the cells through sky130_fd_sc_hd__buf_2 at transistor level (spice/logic_if.spice).
-* benches/loop.py writes, in the run folder, before the run:
-*   loop_run.inc  .param tstop and tmax; the reference source vref (PWL, 200 ps edges); the
-*                 breakpoints that hold the step at T/200 in the jitter window
-* and composes the deck: signoff's header (models, .temp, {vdd}) and the cells' netlists, this
-* deck, then a .control block that stops the run after the divider's first edge, moves the
-* reference's later edges so the next comparison sees the divided edge 300 ps late (the phase
-* step), and runs on to the end.
-* Start: the operating point has the bias settled (the logic holds en high from power-up) and the
-* ring's first node held low, released at t = 0, as the dco bench starts it.
+* -------------------------------------------------------------------------------------------
+* loop.sp  whole loop on transistors, logic in d_cosim
+* -------------------------------------------------------------------------------------------
+* benches/loop.py writes loop_run.inc (tstop, tmax, the reference PWL) and appends the .control
+* block that places the phase step. The operating point has the bias settled, because the logic
+* holds en high from power-up.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/logic_if.spice
 .include spice/pll_analog.spice
