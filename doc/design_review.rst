@@ -51,10 +51,10 @@ First review (DR-1 to DR-11)
      - blocks lock_typical
      - The transistor loop starts from preset band, fine and integrator (calibration skipped)
        and goes acquisition, gear shift, tracking.
-     - ``make loop`` (``benches/loop.py``): run A at tt_27C_1v80 went through the gear shift at
-       cycle 90 with the word continuous, but ended with 11 locked cycles (preset 9 LSB off);
-       the bench is held out of ``signoff run`` until its run A completes there. Not covered
-       yet: pending (lock_typical).
+     - ``loop`` bench in ``signoff run`` (``benches/loop.py``), run A at every corner: the
+       300 ps step, the gear shift at 80 updates and 45 tracking cycles. In CI the word moved 0 LSB
+       at the shift at tt_27C_1v80 and 60 of 126 cycles ended locked (row lock_typical); 40
+       at ss_125C_1v71 and 73 at ff_m40C_1v89 (row lock_corners).
    * - DR-6
      - The bias filter (pole <= 100 kHz) is 380 mV off at the end of a 1.28 us wait.
      - blocks cold_start
@@ -116,3 +116,125 @@ Second review (cases read against the plan)
        detector's sign within that window; cold_start is timed to that flag.
      - Not built yet: the lock detector and the model (pending: logic_lock_detector, model,
        logic_bench, with this rule).
+   * - R2-2
+     - The hop step is measured against the home word of the slip correction, up to 86 LSB
+       off, so the first hop after lock preloads about 60 LSB wrong.
+     - blocks ramp_phase
+     - The neighbour's word is stored; the step is formed from it and the settled home word
+       after phase lock, before drift tracking is enabled.
+     - Not built yet (pending: logic_drift_tracking, model; the model ramp starts from a cold
+       start).
+   * - R2-3
+     - A step derived across a bank carry (15/16) is off by about 20 LSB at 0.2 % mismatch,
+       and the model's band table has no mismatch.
+     - blocks ramp_phase
+     - A correction per carry level, learned at each hop and loadable; the first crossing of
+       an unlearned carry must hold too.
+     - Not built yet (pending: logic_drift_tracking, model; model ramp across a carry on band
+       tables from seeded mismatch).
+   * - R2-4
+     - A hop grounds a third of each node's capacitance; the floating plates' charge and the
+       band-bit skew kick the phase by tens of ps, which no bench measures.
+     - blocks ramp_phase
+     - The kick is measured on the transistor dco at several ring phases with the logic's bit
+       skew, and the worst is added to every hop in the model.
+     - Not built yet (pending: dco_hop_kick, model).
+
+Review of the first loop (RV-1 to RV-7)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - The fine DAC's 1023/1024 step over six mismatch seeds spread +7.1 to -24.7 LSB.
+     - blocks ramp_phase, ramp_unlocks
+     - Unit area, overdrive and switches sized for +-5 LSB at 3 sigma at every major carry
+       (amended by RV2-4), gate nodes bypassed with the bias filter.
+     - Not built yet (pending: dac_carry_mismatch, a 30-sample seeded run of the DAC).
+   * - RV-2
+     - The starving devices are in triode for most of the cycle at ss, 1.71 V, so the supply
+       sets the stage current.
+     - costs model fit, period_jitter
+     - Starving devices 3-4 times wider at the same length, saturated with 150 mV to spare.
+     - Not built yet (pending: dco_supply_pushing, the supply pushing and the headroom at
+       1.71 V printed by the dco bench).
+   * - RV-3
+     - The bottom-plate keepers load the small plates when hot: overlap 17.4 % and 20.9 %,
+       gaps at ff 125 C, one inverted band step.
+     - blocks band_overlap
+     - A keeper whose conductance is negligible against the plate's reactance at every corner.
+     - ``dco`` bench in ``signoff run`` at the 12 points; not met yet (pending: band_overlap).
+   * - RV-4
+     - ``div`` and ``divb`` are unequally loaded in the loop; the skew is 4.8 ps of 5 at ss
+       -40 C.
+     - costs the detector's offset
+     - A matching dummy input on ``divb``; the divider bench loads as in the loop.
+     - Not built yet (pending: div_skew_row).
+   * - RV-5
+     - ``make loop N=08`` passed the check by octal arithmetic; ``N=020`` read as 16.
+     - bad input
+     - The Makefile compares the decimal string before anything is built.
+     - ``tests/test_make_args.py`` (N = 08, 020, 23, 13, abc, empty, 20x, -20; CORNER = nokit
+       for loop, dco and bias): the message, and no file written. Run in pytest.
+   * - RV-6
+     - The loop bench costs more than its result: 40 CPU-minutes for run A, 37 of 151 cycles
+       locked with the acquisition integral at 1/4.
+     - blocks lock_typical, lock_corners
+     - Acquisition integral gain 1/8, the preset found on the loop's own supply and loads, run
+       A as long as settling plus 40 cycles, the jitter run 10 cycles; each run's CPU time
+       printed.
+     - ``loop`` bench in ``signoff run`` (lock_typical, README for the run and its CPU time).
+   * - RV-7
+     - Every schematic was written by a Python generator, so an edit in xschem was lost.
+     - style, maintenance
+     - The ``.sch`` files are the sources; the generators and their byte test are gone.
+     - None by script.
+
+Review of the revised plan (RV2-1 to RV2-5)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV2-1
+     - A search that ends 0.16 % off waits 312 cycles for the first slip, and the sign path
+       then swings for about 1,050 cycles.
+     - blocks cold_start
+     - Two-point slip timing with the word held at +-300 LSB, interpolated; the sign path gets
+       20 LSB or less.
+     - Not built yet (pending: logic_frequency_correction, model).
+   * - RV2-2
+     - A constant fine LSB in the slip conversion leaves the neighbour word 12-26 LSB off.
+     - blocks ramp_phase
+     - The same two-point timing, which cancels the LSB's spread.
+     - Not built yet (pending: logic_drift_tracking, model).
+   * - RV2-3
+     - The first crossing of an unlearned carry peaks at about 360 ps with 20 LSB of error.
+     - blocks ramp_phase
+     - No step is extrapolated across a carry; reachable steps are measured before use.
+     - Not built yet (pending: logic_drift_tracking, model).
+   * - RV2-4
+     - +-2 LSB at 3 sigma for the DAC carries costs about 100 pF of gate on ``vfh``.
+     - blocks cold_start
+     - +-5 LSB at 3 sigma; the DAC gates bypassed with the bias filter and held to 1 mV.
+     - Not built yet (pending: dac_carry_mismatch; the bias bench extended to the DAC gates).
+   * - RV2-5
+     - The plan's loop bench is 90-100 CPU-minutes a corner.
+     - blocks the lock rows, CI's cap
+     - The loop bench's runs as short as their figures need, in parallel, each run's CPU time
+       printed.
+     - ``loop`` bench prints cpu_min_search, cpu_min_a and cpu_min_b; ``.ci/run`` prints the
+       wall time of the whole ``signoff run``.

@@ -38,8 +38,60 @@ named (ngspice, kit models, the corner given).
   reaching band 32 at tt. In the loop this was a drift of about 25 fine LSB in 100 ns after a
   code change (a loop run at tt found the oscillator 0.11 % faster after 150 ns than the preset
   search had measured). Fix: a weak keeper on every bottom plate (see the dco schematic).
+- **Every fine-code step slowed the ring by 16-24 ps.** The dump diode (W 0.5) carried only
+  the dumped DAC current and sat 0.22 V below `vn`, so a cell steered to the ring first charged
+  its drain by about 0.15 V from its own few-nA current. In the loop the tracking gear's dither
+  turned this into a bias of about 12 LSB, which unwound as a phase ramp (run A at tt: 0 locked
+  cycles). Fix: the dump diode is a copy of the reference diode and carries its own copy of the
+  base current, so the dump sits within 9 mV of `vn`. A toggle between codes 928 and 924 at tt
+  then moved the phase by 1-2 ps a step, for 0.14 mW more.
 
-## logic and its co-simulation
+## div
+
+- **div/divb skew out of its 5 ps limit at ss_125C_1v71 (5.9 ps; ff -4.4, tt +0.4).** Cause: the
+  always-on transmission gate on the divb side and the inverter it stands for drift apart over
+  the corners; a cross-coupled pair with PMOS twice the NMOS made it worse when strengthened
+  (-7.05 ps at ff at twice the width). Fix: equal P and N (0.42/0.42) in the cross-coupled
+  pair: spread 10.4 -> 6.7 ps (ss +2.5, ff -4.2).
+- **Skew read wrong by about 2 ps at 50 steps a cycle** (interpolation between time points).
+  Fix: a separate T/200 run for the skew.
+- **Bench searches read stale or missing vectors** (each `tran` makes a new plot; one run
+  returned fmax = 1 GHz). Fix: the search state kept in the `const` plot.
+
+## bbpd
+
+- **The bbpd bench's d/db crossed 40-50 ps apart.** The kit's inv_1 has an hvt PMOS, so its
+  rise and fall differ. Fix: clkinv_2 with 60 ps source edges and 8 fF: crossing skew under
+  2 ps at tt.
+- **bbpd slow from clk to q (146 ps with a large input).** The sb -> q NAND step was slow: q is
+  heavy and its 1 um PMOS weak. Fix: a 3 um pull-up with minimum-width feedback devices (87 ps);
+  this made regeneration near the flip point slow (next entry).
+- **bbpd offset.** The latch decides 40-50 ps after the clk crossing. Delay buffers on the inputs
+  overshoot (two stages +28 to +34 ps; with two clock-buffer stages -51 ps); one cross-fed
+  inverter gives -18 ps at tt, -29 ps at ss_125C_1v71.
+- **bbpd slow to regenerate near the flip point (624 ps at tt, 1 ps from the flip).** Cause,
+  found by simulation: the input moves during evaluation and cuts off one side's input device,
+  so that half of the StrongARM floats (sb at 1.3 V, rb at 0.76 V, xb at 0.72 V for about 1 ns),
+  moved only by subthreshold current; not the SR latch's feedback devices, as first suspected.
+  Fix: an always-on 0.42 um NMOS between x and xb keeps a path to the tail: 257 ps at tt.
+- **bbpd offset -12 ps at tt after that fix.** Cause: the latch samples well after the clk
+  crossing; a smaller input-inverter PMOS lowered the trip point and made it worse (-14.5 ps).
+  Fix: longer input inverters (L = 0.28): -0.9 ps at tt, -8.7 ps at ss_125C_1v71, +6.8 ps at
+  ff_m40C_1v89 (it follows temperature, about 13 ps over 165 C). Open: the aim of 5 ps.
+- **bbpd bench stopped with "Timestep too small"** at the run's stop time (timestep 1.25e-24),
+  not at the clk edge as first thought. Fix, by trial: maximum step 1.1 ps and decision runs that
+  end before clk falls; all five corners then ran clean. The cause is not proven.
+- **bbpd bench found no q crossing when the decision followed the previous state** (hysteresis
+  of about 0.3 ps near the flip point). Fix: the input run from both latch states, reading the
+  run in which q changed.
+
+## Benches
+
+- **Bench comparisons silently wrong.** `>`, `<` and `&` inside `let`/`if` in an ngspice
+  `.control` block are file redirections: files named "0.9)" appeared and the first bisections
+  of the bbpd bench were garbage. Fix: `gt`, `lt`, `and`.
+
+## Logic and its co-simulation
 
 - **vlnggen build stopped on BADVLTPRAGMA.** A comment that began with "Verilator" was read as
   a pragma. Fix: reworded.
@@ -64,55 +116,29 @@ named (ngspice, kit models, the corner given).
   (dco_ph0); the transistor loop bench instead measures the first divided edge in a short
   pre-run and moves the reference.
 
-## rx, bbpd, obuf
-
-- **Bench comparisons silently wrong.** `>`, `<` and `&` inside `let`/`if` in an ngspice
-  `.control` block are file redirections: files named "0.9)" appeared and the first bisections
-  of the bbpd bench were garbage. Fix: `gt`, `lt`, `and`.
-- **The bbpd bench's d/db crossed 40-50 ps apart.** The kit's inv_1 has an hvt PMOS, so its
-  rise and fall differ. Fix: clkinv_2 with 60 ps source edges and 8 fF: crossing skew under
-  2 ps at tt.
-- **bbpd slow from clk to q (146 ps with a large input).** The sb -> q NAND step was slow: q is
-  heavy and its 1 um PMOS weak. Fix: a 3 um pull-up with minimum-width feedback devices (87 ps);
-  this made regeneration near the flip point slow (1 ps from the flip: 624 ps at tt), which is
-  being reworked.
-- **bbpd offset.** The latch decides 40-50 ps after the clk crossing. Delay buffers on the inputs
-  overshoot (two stages +28 to +34 ps; with two clock-buffer stages -51 ps); one cross-fed
-  inverter gives -18 ps at tt, -29 ps at ss_125C_1v71. Being reworked.
-
-## div
-
-- **div/divb skew out of its 5 ps limit at ss_125C_1v71 (5.9 ps; ff -4.4, tt +0.4).** Cause: the
-  always-on transmission gate on the divb side and the inverter it stands for drift apart over
-  the corners; a cross-coupled pair with PMOS twice the NMOS made it worse when strengthened
-  (-7.05 ps at ff at twice the width). Fix: equal P and N (0.42/0.42) in the cross-coupled
-  pair: spread 10.4 -> 6.7 ps (ss +2.5, ff -4.2).
-- **Skew read wrong by about 2 ps at 50 steps a cycle** (interpolation between time points).
-  Fix: a separate T/200 run for the skew.
-- **Bench searches read stale or missing vectors** (each `tran` makes a new plot; one run
-  returned fmax = 1 GHz). Fix: the search state kept in the `const` plot.
-- **bbpd slow to regenerate near the flip point (624 ps at tt, 1 ps from the flip).** Cause,
-  found by simulation: the input moves during evaluation and cuts off one side's input device,
-  so that half of the StrongARM floats (sb at 1.3 V, rb at 0.76 V, xb at 0.72 V for about 1 ns),
-  moved only by subthreshold current; not the SR latch's feedback devices, as first suspected.
-  Fix: an always-on 0.42 um NMOS between x and xb keeps a path to the tail: 257 ps at tt.
-- **bbpd offset -12 ps at tt after that fix.** Cause: the latch samples well after the clk
-  crossing; a smaller input-inverter PMOS lowered the trip point and made it worse (-14.5 ps).
-  Fix: longer input inverters (L = 0.28): -0.9 ps at tt, -8.7 ps at ss_125C_1v71, +6.8 ps at
-  ff_m40C_1v89 (it follows temperature, about 13 ps over 165 C). Open: the aim of 5 ps.
-- **bbpd bench stopped with "Timestep too small"** at the run's stop time (timestep 1.25e-24),
-  not at the clk edge as first thought. Fix, by trial: maximum step 1.1 ps and decision runs that
-  end before clk falls; all five corners then ran clean. The cause is not proven.
-- **bbpd bench found no q crossing when the decision followed the previous state** (hysteresis
-  of about 0.3 ps near the flip point). Fix: the input run from both latch states, reading the
-  run in which q changed.
-
 ## The loop on transistors
 
 The loop was closed first on behavioural blocks (`benches/loop_behav.sp`: real rx cell and
-logic interface cells, behavioural oscillator, divider and detector), then with every analog
-block on transistors at once (`benches/loop.py`); the blocks were not swapped in one at a time,
-for the CPU each transistor run costs. What broke on the way:
+logic interface cells, behavioural oscillator, divider and detector), then with one block at a
+time swapped for its transistor cells (`benches/loop_swap.py bbpd|div|dco`, at tt), then with
+every block on transistors (`benches/loop.py`). What broke on the way:
+
+- **The behavioural detector decided 13-22 ps off zero at xtrtol = 7.** Its adc_bridge passed
+  the ref crossing on at the next time step, 10-20 ps later across the rx edge. Fix: the pure
+  deck keeps trtol at 1, and breakpoints every 2 ps across the expected ref crossing.
+- **Divided edges moved in 8-18 ps steps where a transistor cell met a behavioural one.** Each
+  adc_bridge crossing waited for the next time point of a grid fixed by tmax. Fix: the swap runs
+  place breakpoints every 3 ps from 520 ps before to 200 ps after each ref crossing (0.6 ps rms
+  left, 55-60 % more CPU).
+- **The div cell's first divided edge was read at 1.2 ns.** The release flop leaves the
+  operating point with Q low, so the cell counts until the first ref edge. Fix: divided edges
+  are read from the fall of rst.
+- **The bbpd cell dithered 13 ps off zero in the swap run.** Its decision point moves with the
+  d/db edge rate, and the behavioural divider drove it with 2 ps ramps. With the bbpd bench's
+  drive (60 ps ramps into clkinv_2) it dithered at 2-3 ps. Fix: the bbpd swap drives the cell
+  as its bench does.
+- **The dco swap lost 8-10 ps of phase at every code step that toggled bit 3.** This was the
+  DAC's dump-node kick (see dco), seen here first in the loop.
 
 - **The loop run started from a bias that was still off.** With the logic's `en` low in reset,
   the operating point had the bias powered down; it took about 0.5 us to start and the
@@ -157,3 +183,14 @@ for the CPU each transistor run costs. What broke on the way:
   pw0[i] = ...`); a 220 ns run of run A at tt then applied the step (308.5 ps at the first
   comparison). The loop bench stays out of the sign-off configuration until a whole run A has
   completed in CI.
+- **The gear shift biased the dither by (α1 − α2) LSB.** The continuity term keeps the word
+  itself continuous, but the tracking gear then dithers around the integrator plus
+  (α1 − α2)·s_last. In a cycle iteration with α1 = 8 LSB that was 6 LSB, and whether lock
+  survived the shift depended on the last sign. Fix: α1 = 4 LSB, so the bias is 2 LSB.
+- **Acquisition from the 300 ps step did not settle at 1/8 with the shift at 60.** A cycle
+  iteration (half a cycle of latency, 0.6-0.85 ps a cycle per LSB, preset within ±1.5 LSB)
+  lost lock in some cases whenever the shift came before the phase had settled. Fix: the
+  shift at 80 updates and 45 tracking cycles after it (125 in all), which held 59 or more
+  locked cycles in every case of that iteration.
+- **Run B took 44 CPU-minutes for 13 cycles.** Breakpoints every 5 ps cost several steps each.
+  Fix: the whole of run B at a 5 ps maximum step.
