@@ -47,7 +47,8 @@ integrator at the instant of the shift so that the tuning word stays continuous.
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
 estimated wire loads). None is from an extracted layout, since no layout is drawn yet, and
 none is from the loop model, which is not built yet. The run that made each figure is named
-beside it; "CI" is `.ci/run` on a clean clone, which runs `signoff run signoff/ashbang.toml`.
+beside it. "CI" is `.ci/run` on a clean clone (2026-12-20), which runs `signoff run
+signoff/ashbang.toml`.
 
 | Figure | Limit | Result | Run (all schematic) |
 |---|---|---|---|
@@ -57,7 +58,7 @@ beside it; "CI" is `.ci/run` on a clean clone, which runs `signoff run signoff/a
 | divider count and correction sign on transistors | 0 errors | 0 count errors, 0 sign errors at each corner | `loop` runs A and B in CI |
 | period jitter p-p, tracking gear (row period_jitter) | ≤ 8 ps | met: 1.93 / 0.85 / 0.65 ps, noiseless runs (deterministic jitter only) | `loop` run B in CI: started in lock, 10 cycles at T/200 |
 | analog supply power at 1.0 GHz, in lock | (row power: ≤ 22 mW with the logic) | 3.15 / 2.71 / 3.81 mW, analog cells and the logic's interface cells | `loop` run B in CI |
-| loop CPU time, one thread a run | 30 min a corner | tt: search 5.3, run A 35.9, run B 18.3 min (A and B side by side); run A 33.5 at ss, 39.9 at ff | `loop` bench in CI |
+| loop CPU time, one thread a run | 30 min a corner | tt: search 4.8, run A 37.7, run B 16.2 min (A and B side by side); run A 35.6 at ss, 41.2 at ff | `loop` bench in CI |
 | lowest band frequency (row range_low) | ≤ 0.7 GHz at 12 points | met: 0.27–0.68 GHz; highest 0.676 GHz at ff −40 °C 1.89 V | `dco` bench in CI, 3 corners × (−40, 125 °C) × (1.71, 1.89 V) |
 | highest band frequency (row range_high) | ≥ 1.1 GHz at 12 points | met: 1.14–2.56 GHz; lowest 1.135 GHz at ss −40 °C 1.71 V | `dco` bench, same 12 points |
 | least band overlap (row band_overlap) | ≥ 25 % at 12 points | **not met** at 4 of 12 points: 17.4 % (tt 125 °C 1.71 V), 20.9 % (ss 125 °C 1.71 V), gaps of −24.0 % and −39.3 % (ff 125 °C); 28–52 % elsewhere | `dco` bench, same 12 points |
@@ -118,13 +119,17 @@ block swapped for its cells, tt), `make bias|div|rx|bbpd|obuf CORNER=...` (block
   detector's phase error (ref at the bbpd clock pin against div at its input) is within
   ± 50 ps. The lock flag is not built yet.
 
-Run A takes 34-40 CPU-minutes a corner, over the specification's 30 minutes a corner. About 700
+Run A takes 36-41 CPU-minutes a corner, over the specification's 30 minutes a corner. About 700
 BSIM4 devices (the six cells and the logic's interface cells) are evaluated at about 140,000
 time steps, and the 300 ps step needs about 70 cycles to settle before 40 locked cycles can be
 counted. Each figure of the loop bench names its run: lock_cycles comes from run A, which runs
 at every corner in place of the two-run rule's behavioural settling run, and run B is the
 second run of that rule (on transistors, started in lock, with count_errors and sign_errors).
 The bench prints each run's CPU time (cpu_min_search, cpu_min_a, cpu_min_b).
+
+The whole `signoff run` (dco at 12 points, bias and loop at 3 corners) took 3420 s of wall
+time on 8 cores in the clean-clone CI run of 2026-12-20 and ended `SIGNOFF OPEN`, with every
+failure in `signoff/pending`.
 
 ## 6. Layout
 
