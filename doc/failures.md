@@ -192,5 +192,8 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   lost lock in some cases whenever the shift came before the phase had settled. Fix: the
   shift at 80 updates and 45 tracking cycles after it (125 in all), which held 59 or more
   locked cycles in every case of that iteration.
+- **The code search read the ring 300 ppm slow at ss 125 C.** It averaged periods 10 to 30
+  after the ring's release, and the ring needs about 40 ns to settle there, so the loop started
+  about 10 LSB fast (run A at ss: 0 locked cycles). Fix: 16 periods from 50 ns on.
 - **Run B took 44 CPU-minutes for 13 cycles.** Breakpoints every 5 ps cost several steps each.
   Fix: the whole of run B at a 5 ps maximum step.
