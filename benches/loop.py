@@ -177,8 +177,12 @@ def find_codes(setup, n):
         if nxt == fine:
             break
         f_nxt = code_frequency(setup, band, nxt, n, f"codes_b{band}_f{nxt}")
-        if f_nxt != f_fine and abs(nxt - fine) >= 8:
-            slope = max((f_nxt - f_fine) / (nxt - fine), slope / 4)
+        if abs(nxt - fine) >= 8:
+            measured = (f_nxt - f_fine) / (nxt - fine)
+            if measured <= 0:
+                raise BenchError(f"the fine code does not raise the frequency at band {band} "
+                                 f"({measured:.3g} Hz/LSB from {fine} to {nxt})")
+            slope = max(measured, slope / 4)
         fine, f_fine = nxt, f_nxt
         if abs(target - f_fine) <= slope:
             break
