@@ -1,17 +1,10 @@
 bias start-up bench: 10 us supply ramp, en and byp from kit buf_2 cells, vbp bypass settling and release
-* Supply: 0 -> {vdd} in 10 us through 1 ohm and 1 nH in series (pad, bond wire and package trace).
-* en and byp: PWL sources with 100 ps edges into sky130_fd_sc_hd__buf_2 at transistor level.
-* en rises at 10 us (supply up); byp is high from en to the end of the bias wait
-* (64 reference cycles = 1.28 us) and then falls.
-* Loads: 18 unit PMOS gates on vbp (~200 fF), 18 unit NMOS gates on vbn, one unit PMOS and one
-* unit NMOS with their drains at vdd/2 to read the unit current.
-* The bias cell's own supply current is read through vmeas (0 V) in series with its vdd pin.
-* After the settled reading (tset = en + 26.28 us, > 7 filter time constants after byp falls
-* at ss, 125 C), en falls and the run goes on 20 us to read the powered-down state.
-* vbp_err_mv and vbp_step_mv are read on vsg = vdd - vbp, the voltage the PMOS mirrors see;
-* vbp_step_abs_mv is the peak-to-peak of vbp itself (it carries the supply bounce of the edge).
-* Figures: vbp_err_mv, vbp_step_mv, vbp_step_abs_mv, start_us, i_u_ua, i_u_wait_err_pct, i_un_ua, bias_power_uw,
-* and powered down: ioff_na, vbp_off_mv (vdd - vbp), vbn_off_mv.
+* ---------------------------------------------------------------------------------------------
+* bias.sp  bias start-up, bypass settling and power-down
+* ---------------------------------------------------------------------------------------------
+* en rises at 10 us with the supply up, and byp falls after the 64-cycle bias wait (1.28 us).
+* The settled reading comes 26.28 us after en, more than seven filter time constants after
+* byp falls at ss 125 C. The vbp figures are read on vsg = vdd - vbp, which the mirrors see.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param ten=10u twait=1.28u toff=36.3u tend=56.3u

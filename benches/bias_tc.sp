@@ -1,14 +1,8 @@
 bias temperature bench: unit current over -40...125 C at the corner's process and supply
-* This deck sweeps its own temperature (.dc temp, -40 to 125 C in 1 C steps), overriding the
-* corner's temperature: it is a standalone design run, not a signoff row at one temperature.
-* en high, byp low (the operating state after the bias wait); the filter is at DC.
-* Loads as in benches/bias.sp: 18 unit PMOS gates on vbp, 18 unit NMOS gates on vbn, and one
-* unit of each with its drain at vdd/2 to read the unit current.
-* Figures:
-*   i_tc_ppm_per_c   (I_u(125) - I_u(-40)) / (I_u(27) * 165 C), PMOS unit on vbp
-*   i_box_ppm_per_c  (max - min) / (I_u(27) * 165 C) over the sweep
-*   in_tc_ppm_per_c  the same end-point figure for the NMOS unit on vbn
-*   i_u_m40_ua, i_u_27_ua, i_u_125_ua, bias_power_27_uw
+* ---------------------------------------------------------------------------------------------
+* bias_tc.sp  unit current over temperature
+* ---------------------------------------------------------------------------------------------
+* The deck sweeps its own temperature (.dc temp), so it is a design run, never a sign-off row.
 
 vsup vdd 0 {vdd}
 vmeas vdd vddb 0

@@ -1,8 +1,9 @@
 obuf bench: output buffer from the DCO tap into 100 fF, duty at 1.1 GHz and power at 1.0 GHz
-* in is made from a 50 % source through two kit inverters (sky130_fd_sc_hd__clkinv_2, the
-* DCO's level restorer stands in for them), edges ~40 ps; a 0 V source in series with the
-* buffer input gives the charge the buffer draws (its input capacitance). The buffer has its
-* own supply source, so its power is read alone.
+* ---------------------------------------------------------------------------------------------
+* obuf.sp  output buffer into 100 fF
+* ---------------------------------------------------------------------------------------------
+* Two kit inverters stand in for the DCO's level restorer (edges near 40 ps). A 0 V source
+* in series with the buffer input reads the charge it draws, its input capacitance.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param per=909.0909p trs=60p

@@ -1,8 +1,8 @@
 rx bench: 50 MHz reference through 50 ohm and 1 pF into the receiver, loaded as in the PLL
-* The reference source has 200 ps edges (0-100 %), 50 % duty, and reaches the pin `in`
-* through 50 ohm with 1 pF at the pin. ref loads: one bbpd clk (a real bbpd, inputs held)
-* and one sky130_fd_sc_hd__dfxtp_1 CLK; refb loads: one sky130_fd_sc_hd__buf_2 input.
-* The receiver has its own supply source so that its power is read alone.
+* ---------------------------------------------------------------------------------------------
+* rx.sp  reference receiver, loaded as in the loop
+* ---------------------------------------------------------------------------------------------
+* The receiver has its own supply source, so its power is read alone.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tper=20n trf=200p

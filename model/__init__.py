@@ -1,1 +1,3 @@
-"""ashbang's loop model, its fits and the measurements on simulated waveforms."""
+# ---------------------------------------------------------------------------------------------
+# __init__.py  loop model, fits and waveform measurements
+# ---------------------------------------------------------------------------------------------

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Write the SPICE header of one corner for a bench run outside signoff.
-
-The corners are the specification's, read from signoff/ashbang.limits.toml. The header
-loads the kit's combined models (the same library signoff uses), with the corner's
-resistor and capacitor corner in place of the nominal ones, then sets the temperature,
-the supply parameter {vdd} and one thread. Optional overrides set temperature and supply
-for the range rows, which hold at both ends of each.
-
-    tools/header.py CORNER [--temp T] [--vdd V] [-o FILE]
-"""
+# ---------------------------------------------------------------------------------------------
+# header.py  corner header for runs outside sign-off
+# ---------------------------------------------------------------------------------------------
+#   tools/header.py CORNER [--temp T] [--vdd V] [-o FILE]
 import argparse
 import os
 import re
@@ -62,7 +56,7 @@ def header(name, temp=None, vdd=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="SPICE header of one corner for a run outside sign-off")
     parser.add_argument("corner", nargs="?")
     parser.add_argument("--list", action="store_true", help="print the corners' names and stop")
     parser.add_argument("--check", action="store_true", help="only check that the corner exists")

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# Netlist one xschem cell to build/cells/NAME.spice as a .subckt (xschem comments out the
-# top cell's .subckt and .ends lines; this restores them and drops the closing .end).
+# ---------------------------------------------------------------------------------------------
+# netlist.sh  one xschem cell to build/cells/NAME.spice
+# ---------------------------------------------------------------------------------------------
 #   tools/netlist.sh cells/NAME.sch
+# xschem comments out the top cell's .subckt and .ends lines: they are restored below.
 set -euo pipefail
 sch=$1
 name=$(basename "$sch" .sch)

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Run one plain ngspice bench deck at one corner, outside signoff.
-
-The deck is written as signoff expects it (no models, no .temp, cells by name, {vdd} for the
-supply). This prepends the corner's header (tools/header.py) and the netlists of the cells
-(build/cells/*.spice), runs ngspice on one thread in its own run folder, and prints the
-figures the deck printed ("name = number"). It exits non-zero when ngspice reports an
-error, so a failed run is never read as figures.
-
-    tools/run_deck.py benches/dco.sp CORNER [--temp T] [--vdd V] [--dir RUNDIR]
-"""
+# ---------------------------------------------------------------------------------------------
+# run_deck.py  one bench deck at one corner
+# ---------------------------------------------------------------------------------------------
+#   tools/run_deck.py benches/dco.sp CORNER [--temp T] [--vdd V] [--dir RUNDIR]
 import argparse
 import re
 import subprocess
@@ -52,7 +46,7 @@ def run(deck, corner, folder, temp=None, vdd=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner, outside sign-off")
     parser.add_argument("deck")
     parser.add_argument("corner")
     parser.add_argument("--temp", type=float)

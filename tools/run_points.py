@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Run a deck bench with a post script at every (temp, vdd) point of one corner, outside signoff.
-
-The points are those of the specification's range rows (signoff/ashbang.limits.toml, the
-`at` of range_low); each runs on one thread in its own folder, side by side, and the post
-script reads that folder as $SIGNOFF_DIR. Prints each point's figures and exits non-zero if
-any run or post script failed.
-
-    tools/run_points.py dco CORNER
-"""
+# ---------------------------------------------------------------------------------------------
+# run_points.py  a deck bench at every range point
+# ---------------------------------------------------------------------------------------------
+#   tools/run_points.py dco CORNER
 import itertools
 import os
 import subprocess
