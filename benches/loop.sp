@@ -34,7 +34,7 @@ xana vdd 0 ref_in en byp band5 band4 band3 band2 band1 band0
 xlogic vdd 0 rst_n refb ref q div en byp
 + band5 band4 band3 band2 band1 band0
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ n4 n3 n2 n1 n0 rst gear pll_logic
++ n4 n3 n2 n1 n0 rst gear lock pll_logic
 
 * loads: the core's clock tree on clk_out; the detector's qb as its q (an equal buf_2 input)
 cload clk_out 0 100f

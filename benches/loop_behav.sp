@@ -65,7 +65,7 @@ rrst rsts rst_n 50
 xlogic vdd 0 rst_n refb ref q div en byp
 + band5 band4 band3 band2 band1 band0
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ n4 n3 n2 n1 n0 rst gear pll_logic
++ n4 n3 n2 n1 n0 rst gear lock pll_logic
 cgear gear 0 {c_pin}
 
 * ---------------------------------------------------------------- blocks

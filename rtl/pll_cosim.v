@@ -1,16 +1,15 @@
-// pll_cosim: pll_ctrl as one ngspice d_cosim instance (Verilator, built by tools/build_cosim.sh).
+// ---------------------------------------------------------------------------------------------
+// pll_cosim.v  pll_ctrl as one d_cosim instance, presets loaded
+// ---------------------------------------------------------------------------------------------
+// A Verilator build may reorder a module's ports, so the wrapper has one input vector and one
+// output vector, listed most significant bit first in spice/logic_if.spice. Each stays within the
+// 32 bits the shim sets and reads with one shift. en leaves inverted (en_n): d_cosim's outputs
+// are 0 at the operating point, and the inverter in logic_if then gives the cells en high.
 //
-// A Verilator build may reorder a module's ports, so the wrapper has one input vector and one output
-// vector. d_cosim lists a vector's nodes most significant bit first:
-//   adut [clk rst_n bb] [band5 .. band0 fine10 .. fine0 n4 .. n0 div_rst en_n byp gear] null dut
-// en leaves inverted (en_n), and spice/logic_if.spice drives the pin through an inverter: d_cosim's
-// outputs are all 0 at the operating point, before the library is first evaluated, so the
-// operating point then sees en high, as the logic has it from power-up.
-// The vectors are at most 32 bits wide: the shim sets and reads each bit with a 32-bit shift.
-//
-// The presets and gains are integer parameters (their low bits are used), set when the library
-// is built (verilator -GNAME=VALUE), since 70 more input bits would not fit one vector; the
-// register block, once it lands, will load them through the reference-domain register port.
+// After reset the wrapper writes the presets through the register port, one write a clock, in
+// the first six clocks of the bias wait. The step preload sets cal_done, so the logic skips
+// calibration and releases the divider after BIAS_WAIT clocks, as the loop bench expects. The
+// integrator's integer part is the fine preset: PRESET_INT supplies its fraction bits only.
 `timescale 1ns/1ps
 
 module pll_cosim #(
@@ -19,27 +18,49 @@ module pll_cosim #(
   parameter integer PRESET_FINE = 1024,
   parameter integer PRESET_INT  = 262144,  // 1024.0 in 11.8 bits
   parameter integer SHIFT_AT    = 120,
-  parameter integer BIAS_WAIT   = 64,
-  parameter integer ALPHA1      = 2,       // acquisition: 4 LSB
-  parameter integer RHO1        = 1,       //              1/2 LSB
-  parameter integer ALPHA2      = 1,       // tracking:    2 LSB
-  parameter integer RHO2        = 2        //              1/4 LSB
+  parameter integer BIAS_WAIT   = 64,      // at least 4: the step preload must land before it ends
+  parameter integer ALPHA1      = 2,
+  parameter integer RHO1        = 1,
+  parameter integer ALPHA2      = 1,
+  parameter integer RHO2        = 2,
+  parameter integer STEP_G      = 1970     // band step, Q16 of the word (about 3 %)
 ) (
-  input  [2:0]  i,   // {clk (refb), rst_n, bb}
-  output [25:0] o    // {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear}
+  input  [3:0]  i,   // {clk (refb), rst_n, bb, div_clk}
+  output [26:0] o    // {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear, lock}
 );
 
-  wire en;
+  wire        clk = i[3];
+  wire        rst_n = i[2];
+  wire        en;
+  reg  [2:0]  step;
+  reg  [3:0]  addr;
+  reg  [15:0] data;
+  wire [15:0] rdata;
 
-  pll_ctrl u_ctrl (
-    .clk(i[2]), .rst_n(i[1]), .bb(i[0]),
-    .n_set(N_SET[4:0]), .preset_band(PRESET_BAND[5:0]), .preset_fine(PRESET_FINE[10:0]),
-    .preset_int(PRESET_INT[18:0]), .shift_at(SHIFT_AT[9:0]), .bias_wait(BIAS_WAIT[6:0]),
-    .alpha1(ALPHA1[2:0]), .rho1(RHO1[2:0]), .alpha2(ALPHA2[2:0]), .rho2(RHO2[2:0]),
-    .band(o[25:20]), .fine(o[19:9]), .n(o[8:4]),
-    .div_rst(o[3]), .en(en), .byp(o[1]), .gear(o[0])
+  // preset writes: band and fraction, fine, step (cal_done), N, gains, shift
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) step <= 3'd0;
+    else if (step != 3'd6) step <= step + 3'd1;
+
+  always @(*) begin
+    case (step)
+      3'd0:    begin addr = 4'd5; data = {PRESET_INT[7:0], 2'b00, PRESET_BAND[5:0]}; end
+      3'd1:    begin addr = 4'd6; data = {5'd0, PRESET_FINE[10:0]}; end
+      3'd2:    begin addr = 4'd8; data = {3'd7, STEP_G[12:0]}; end
+      3'd3:    begin addr = 4'd0; data = {5'd0, 3'b101, 3'd0, N_SET[4:0]}; end
+      3'd4:    begin addr = 4'd1; data = {4'd0, RHO2[2:0], ALPHA2[2:0], RHO1[2:0], ALPHA1[2:0]}; end
+      default: begin addr = 4'd2; data = {6'd0, SHIFT_AT[9:0]}; end
+    endcase
+  end
+
+  pll_ctrl #(.BIAS_WAIT(BIAS_WAIT)) u_ctrl (
+    .clk(clk), .rst_n(rst_n), .bb(i[1]), .div_clk(i[0]),
+    .reg_we(step != 3'd6), .reg_addr(addr), .reg_wdata(data), .reg_rdata(rdata),
+    .band(o[26:21]), .fine(o[20:10]), .n(o[9:5]),
+    .div_rst(o[4]), .en(en), .byp(o[2]), .lock(o[0]), .gear(o[1]),
+    .cal_done(), .cal_fail()
   );
 
-  assign o[2] = ~en;
+  assign o[3] = ~en;
 
 endmodule

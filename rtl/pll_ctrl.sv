@@ -1,162 +1,721 @@
-// pll_ctrl: ashbang loop filter and start-up sequencer (first loop).
-//
-// Clocked by clk = refb, the inverted reference: each rising clk comes half a reference period
-// after the detector's decision on the rising ref, so a decision reaches the fine code half a
-// period after it is taken (the architecture allows at most one period).
-//
-// This version holds:
-//   - the start-up sequence: reset -> bias wait (byp high) -> divider release;
-//   - en (dco and bias enable) high from power-up, in reset too: a reset of the controller
-//     does not stop the bias or the oscillator; the register block will add the power-down bit;
-//   - the proportional-integral bang-bang filter on the detector sign, in two gears;
-//   - the gear shift with the continuity term, so the tuning word does not jump;
-//   - presets for band, fine, integrator and N, taken from input pins.
-// Still to come, each with its own ports: the lock detector (it adds the div_clk input, a Gray
-// counter on the divided clock crossed by two flops), the band search and slip-timed frequency
-// correction, drift tracking with band hops, and the register block that will replace the
-// preset pins.
-//
-// Sign convention: bb = 1 when the divided edge came first (DCO fast), so s = -1 lowers the
-// fine code; bb = 0 gives s = +1.
-// Filter, once per reference cycle while running, with the gear's shifts a (alpha) and r (rho):
-//   I    <- sat(I + s * 2^(8 - r))                 I: 11 integer + 8 fraction bits, 0 .. 2^19-1
-//   fine <- clamp(floor(I / 2^8) + s * 2^a, 0, 2047)
-// Gear shift, on the update whose count of earlier updates equals shift_at (shift_at = 0: never):
-//   I    <- sat(I + s * 2^(8 - r2) + (2^a1 - 2^a2) * s_last * 2^8),  then a, r = a2, r2
-// so for s = s_last the fine code keeps its value (up to the integrator's own carry) and for
-// s = -s_last it moves by 2 * 2^a2.
+// ---------------------------------------------------------------------------------------------
+// pll_ctrl.sv  loop filter, calibration, lock, drift tracking and registers
+// ---------------------------------------------------------------------------------------------
+// Clocked by refb, half a reference period after each detector decision. bb = 1 when the divided
+// edge came first (DCO fast). Band 0 is the fastest band. model/ctrl.py is the same logic in
+// Python, cycle for cycle.
 
 `timescale 1ns/1ps
 
-module pll_ctrl (
-  input  logic        clk,          // refb
-  input  logic        rst_n,        // asynchronous, active low
-  input  logic        bb,           // detector sign: 1 = DCO fast
-  input  logic [4:0]  n_set,        // divide ratio N (14..22)
-  input  logic [5:0]  preset_band,
-  input  logic [10:0] preset_fine,
-  input  logic [18:0] preset_int,   // integrator preset, 11 integer + 8 fraction bits
-  input  logic [9:0]  shift_at,     // filter updates in the acquisition gear before the shift; 0 = never
-  input  logic [6:0]  bias_wait,    // reference cycles from en to the divider release (product: 64)
-  input  logic [2:0]  alpha1,       // acquisition proportional step 2^alpha1 LSB
-  input  logic [2:0]  rho1,         // acquisition integral step 2^-rho1 LSB
-  input  logic [2:0]  alpha2,       // tracking proportional step
-  input  logic [2:0]  rho2,         // tracking integral step
+module pll_ctrl #(
+  parameter int BIAS_WAIT = 64               // reference cycles of bias filter bypass after en
+) (
+  input  logic        clk,                   // refb
+  input  logic        rst_n,                 // asynchronous, active low
+  input  logic        bb,                    // detector sign, 1 = DCO fast
+  input  logic        div_clk,               // divided clock, feeds only the Gray counter
+  input  logic        reg_we,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
   output logic [5:0]  band,
   output logic [10:0] fine,
   output logic [4:0]  n,
-  output logic        div_rst,      // divider held while high; released through a flop on ref
-  output logic        en,           // dco and bias enable: high (power-down comes with the register block)
-  output logic        byp,          // bias filter bypass: high from reset to the end of the bias wait
-  output logic        gear          // 0 acquisition, 1 tracking
+  output logic        div_rst,               // divider held while high, released on the rising ref
+  output logic        en,
+  output logic        byp,
+  output logic        lock,
+  output logic        gear,                  // 0 acquisition, 1 tracking
+  output logic        cal_done,
+  output logic        cal_fail
 );
 
-  localparam int unsigned FW = 8;                  // integrator fraction bits
-  localparam int unsigned IW = 11 + FW;            // integrator width
+  // ------------------------------------------------------------------------------------------
+  // constants
+  // ------------------------------------------------------------------------------------------
+  localparam int FW = 8;                     // integrator fraction bits
+  localparam int IW = 11 + FW;
   localparam logic [IW-1:0] I_MAX = '1;
 
-  // Sequence. WAIT: bias filter bypassed, divider held, for bias_wait cycles.
-  // SKIP: one cycle after the release. div_rst falls on a clk edge; the release flop passes it
-  // on the next rising ref (R0), and the detector's decision at R0 still sees the held divider.
-  // The divider's first edge comes N DCO periods after the release (plus the release flop's and
-  // the divider's delays), i.e. near the next ref edge (R1), so
-  // the decision at R0 (read on the first clk after the release) is the only meaningless one:
-  // it is skipped, and the filter runs from the decision at R1 on.
-  typedef enum logic [1:0] {S_WAIT, S_SKIP, S_RUN} state_t;
+  localparam logic [3:0] A_CTRL = 4'd0, A_GAIN = 4'd1, A_SHIFT = 4'd2, A_SLIP = 4'd3,
+                         A_OFFSET = 4'd4, A_BAND = 4'd5, A_FINE = 4'd6, A_BASE = 4'd7,
+                         A_STEP = 4'd8, A_STATUS = 4'd9, A_WORD = 4'd10, A_CAL = 4'd11;
 
-  state_t          state;
-  logic            run;              // the first clock edge after reset has come
-  logic            released;         // end of the bias wait reached: byp and div_rst low
-  logic [6:0]      wait_cnt;
-  logic [9:0]      upd_cnt;          // filter updates so far, held at its top
-  logic            last_bb;          // sign of the previous update (for the continuity term)
-  logic [IW-1:0]   integ;
-  logic [10:0]     fine_q;
-  logic [5:0]      band_q;
-  logic [4:0]      n_q;
+  typedef enum logic [2:0] {S_WAIT, S_OFF, S_SKIP, S_HOLD, S_TIME, S_CALC, S_RUN, S_FAIL} state_t;
+  typedef enum logic [2:0] {P_LOAD, P_SEARCH, P_END, P_HOME, P_HOME2, P_NB1, P_NB2, P_RETURN} phase_t;
+  typedef enum logic [1:0] {D_INTERP, D_FORM, D_HOP} use_t;
 
-  // ---------------------------------------------------------------- filter arithmetic
-  logic            shift_now;        // this update is the gear shift
-  logic            g;                // gear whose gains this update uses
-  logic [2:0]      a_sh, r_sh;
-  logic signed [IW+3:0] i_unit, i_step, i_cont, i_sum;   // 23 bits signed: I +- 2^8 +- 127 * 2^8
-  logic signed [IW+3:0] cont_lsb;                          // (2^a1 - 2^a2), in LSB
-  logic [IW-1:0]   i_next;
-  logic signed [13:0] p_step, f_sum;                       // floor(I) +- 2^7 at most
-  logic [10:0]     f_next;
+  // ------------------------------------------------------------------------------------------
+  // divided-clock count: Gray code on div_clk, two flops into the reference domain
+  // ------------------------------------------------------------------------------------------
+  logic [7:0] div_count, div_gray, sync1, sync2, div_seen;
 
-  assign shift_now = (gear == 1'b0) && (shift_at != '0) && (upd_cnt == shift_at);
-  assign g         = gear | shift_now;
-  assign a_sh      = g ? alpha2 : alpha1;
-  assign r_sh      = g ? rho2 : rho1;
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      div_count <= '0;
+      div_gray  <= '0;
+    end else begin
+      div_count <= div_count + 8'd1;
+      div_gray  <= (div_count + 8'd1) ^ ((div_count + 8'd1) >> 1);
+    end
+  end
 
-  // integral path: 2^(8 - r) in 1/256 LSB is 2^-r LSB
-  assign i_unit   = (IW+4)'(1) <<< (4'(FW) - {1'b0, r_sh});
+  function automatic logic [7:0] gray_to_binary(input logic [7:0] g);
+    gray_to_binary[7] = g[7];
+    for (int i = 6; i >= 0; i--) gray_to_binary[i] = gray_to_binary[i+1] ^ g[i];
+  endfunction
+
+  assign div_seen = gray_to_binary(sync2);
+
+  // ------------------------------------------------------------------------------------------
+  // state
+  // ------------------------------------------------------------------------------------------
+  // en, byp, div_rst and the sequence state are stored so that all-zero flops are their reset
+  // values: a Verilator build in d_cosim starts from zeros and sees no reset edge unless the
+  // clock runs during reset.
+
+  // registers of the port
+  logic [4:0]  r_n;
+  logic        r_off, r_hold, r_drift;        // r_off: power-down, en low
+  logic [2:0]  r_a1, r_r1, r_a2, r_r2;
+  logic [9:0]  r_shift;
+  logic [7:0]  r_near, r_limit;
+  logic [9:0]  r_offset;
+  logic [5:0]  r_band;
+  logic        r_override;
+  logic [7:0]  r_frac;
+  logic [10:0] r_fine;
+  logic [15:0] r_base;
+  logic [12:0] step_g [6];                   // band step of each carry level, Q16 of the home C
+  logic [5:0]  step_known;
+  logic        skip;                         // steps preloaded: calibration skipped
+
+  // sequence
+  state_t      state;
+  phase_t      phase;
+  logic [6:0]  wait_cnt;
+  logic        bias_done, div_run;
+  logic [8:0]  cnt;                          // cycles of a hold or a slip timing
+  logic [7:0]  ref_cnt, e_base, e_prev;
+  logic [2:0]  bit_i;
+  logic [5:0]  band_acc, home_band;
+  logic        point;                        // second point of a two-point timing
+  logic [10:0] est, w1, w2, w_home;
+  logic signed [13:0] w_nb;                  // may lie beyond the rails
+  logic [7:0]  p1;
+  logic [1:0]  s1;                           // slip direction: 01 fast, 11 slow, 00 none
+  logic [1:0]  hops;
+
+  // loop
+  logic [IW-1:0] integ;
+  logic [10:0] fine_q;
+  logic [5:0]  band_q;
+  logic        gear_q, last_bb;
+  logic [9:0]  upd_cnt;
+  logic [5:0]  hop_timer;
+  logic [4:0]  out_cnt, rail_cnt;
+  logic [17:0] ratio;                        // C(band) / C(home), Q16
+
+  // lock detector
+  logic        lock_q, bb_prev;
+  logic [6:0]  stable, changes;
+  logic [63:0] history;
+  logic [9:0]  run_len;
+  logic [5:0]  losses;
+  logic        cal_done_q, cal_fail_q;
+
+  // divider
+  logic        div_busy;
+  logic [5:0]  div_step;
+  logic [31:0] div_quo;
+  logic [19:0] div_rem;
+  logic [19:0] div_den;
+  use_t        div_use;
+  logic        div_neg;                      // interpolation: the quotient is added to w1
+  logic        hop_up;
+  logic [2:0]  hop_level;
+
+  // ------------------------------------------------------------------------------------------
+  // register writes
+  // ------------------------------------------------------------------------------------------
+  logic wr_ctrl, wr_step, restart, n_new, power_down, power_up;
+
+  assign wr_ctrl    = reg_we && reg_addr == A_CTRL;
+  assign wr_step    = reg_we && reg_addr == A_STEP;
+  // a restart or a new N during the bias wait lets the wait run on
+  assign restart    = wr_ctrl && reg_wdata[15] && !r_off && reg_wdata[8] && state != S_WAIT;
+  assign n_new      = wr_ctrl && reg_wdata[4:0] != r_n && !r_off && reg_wdata[8] && state != S_WAIT;
+  assign power_down = wr_ctrl && !reg_wdata[8];
+  assign power_up   = wr_ctrl && reg_wdata[8] && r_off;
+
+  // ------------------------------------------------------------------------------------------
+  // slip timing: e = divided edges - reference edges, compared with its value at the release
+  // ------------------------------------------------------------------------------------------
+  logic [7:0] e, e_diff;
+  logic       moved, timed_out, timing_done;
+  logic [7:0] limit;
+  logic [1:0] s_now;
+  logic [7:0] p_now;
+
+  assign e           = div_seen - ref_cnt;
+  assign moved       = e != e_prev;
+  assign e_diff      = e - e_base;
+  // the second round's points straddle the zero closely: they may wait twice as long
+  assign limit       = (phase == P_SEARCH || phase == P_END) ? r_near :
+                       (phase == P_HOME2 || phase == P_NB2) ? (r_limit[7] ? 8'd255 : {r_limit[6:0], 1'b0}) : r_limit;
+  assign timed_out   = cnt >= 9'd2 && e_diff == '0 && cnt - 9'd1 >= {1'b0, limit};
+  assign timing_done = state == S_TIME && cnt >= 9'd2 && (e_diff != '0 || timed_out);
+  assign s_now       = e_diff == '0 ? 2'b00 : e_diff[7] ? 2'b11 : 2'b01;
+  assign p_now       = e_diff == '0 ? limit : 8'(cnt - 9'd1);
+
+  // two-point result: w0 = w1 - (w2 - w1) * s1 * P2 / (s2 * P1 - s1 * P2)
+  logic signed [9:0]  num_s, den_s;
+  logic [9:0]         num_mag, den_mag;
+  logic [10:0]        span;
+
+  // s1 * P2, and s2 * P1 - s1 * P2
+  assign num_s   = (s1 == 2'b00) ? '0 : (s1 == 2'b11) ? -$signed({2'b0, p_now}) : $signed({2'b0, p_now});
+  assign den_s   = ((s_now == 2'b00) ? 10'sd0 : (s_now == 2'b11) ? -$signed({2'b0, p1}) : $signed({2'b0, p1})) - num_s;
+  assign num_mag = num_s[9] ? 10'(-num_s) : 10'(num_s);
+  assign den_mag = den_s[9] ? 10'(-den_s) : 10'(den_s);
+  assign span    = w2 - w1;
+
+  // ------------------------------------------------------------------------------------------
+  // filter: I <- sat(I + s 2^(8-r) + continuity + hop step), fine <- clamp(I/2^8 + s 2^a)
+  // ------------------------------------------------------------------------------------------
+  logic        run_upd, loss, lock_set, shift_up, shift_down, hop_apply;
+  logic        tracking;
+  logic [2:0]  a_sh, r_sh;
+  logic signed [IW+4:0] i_unit, i_step, i_cont, i_hop, i_sum, cont_lsb;
+  logic [IW-1:0] i_next;
+  logic signed [13:0] p_step, f_sum;
+  logic [10:0] f_next, i_int, hop_q;
+  logic [11:0] q_word;
+  logic signed [14:0] nb_diff;
+
+  assign run_upd    = state == S_RUN && !r_hold;
+  assign hop_apply  = run_upd && div_busy && div_use == D_HOP && div_step == 6'd1;
+  assign shift_down = run_upd && gear_q && (hop_apply || loss);
+  assign shift_up   = run_upd && !gear_q && !hop_apply && !loss &&
+                      ((r_shift != '0 && upd_cnt == r_shift && hop_timer == '0) || hop_timer == 6'd1);
+  assign tracking   = (gear_q && !shift_down) || shift_up;
+  assign a_sh       = tracking ? r_a2 : r_a1;
+  assign r_sh       = tracking ? r_r2 : r_r1;
+
+  // the divider's last step gives the quotient's low bit on this cycle
+  logic [20:0] rem_shift;
+  logic [31:0] quo_shift, div_q;
+  assign rem_shift = {div_rem, div_quo[31]};
+  assign quo_shift = {div_quo[30:0], 1'b0};
+  assign div_q     = rem_shift >= {1'b0, div_den} ? (quo_shift | 32'd1) : quo_shift;
+  assign hop_q     = div_q > 32'd2047 ? 11'd2047 : div_q[10:0];
+  assign q_word    = div_q > 32'd4095 ? 12'd4095 : div_q[11:0];
+
+  assign i_unit   = (IW+5)'(1) <<< (4'(FW) - {1'b0, r_sh});
   assign i_step   = bb ? -i_unit : i_unit;
-  assign cont_lsb = ((IW+4)'(1) <<< alpha1) - ((IW+4)'(1) <<< alpha2);
-  assign i_cont   = shift_now ? (last_bb ? -(cont_lsb <<< FW) : (cont_lsb <<< FW)) : '0;
-  assign i_sum    = $signed({4'b0, integ}) + i_step + i_cont;
-  assign i_next   = (i_sum < 0) ? '0 : (i_sum > $signed({4'b0, I_MAX})) ? I_MAX : i_sum[IW-1:0];
+  assign cont_lsb = ((IW+5)'(1) <<< r_a1) - ((IW+5)'(1) <<< r_a2);
+  assign i_cont   = shift_up   ? (last_bb ? -(cont_lsb <<< FW) : (cont_lsb <<< FW)) :
+                    shift_down ? (last_bb ? (cont_lsb <<< FW) : -(cont_lsb <<< FW)) : '0;
+  assign i_hop    = !hop_apply ? '0 : hop_up ? $signed({13'b0, hop_q} <<< FW) : -$signed({13'b0, hop_q} <<< FW);
+  assign i_sum    = $signed({5'b0, integ}) + i_step + i_cont + i_hop;
+  assign i_next   = (i_sum < 0) ? '0 : (i_sum > $signed({5'b0, I_MAX})) ? I_MAX : i_sum[IW-1:0];
 
-  // proportional path on the integer part of the new integrator
   assign p_step = bb ? -(14'sd1 <<< a_sh) : (14'sd1 <<< a_sh);
   assign f_sum  = $signed({3'b0, i_next[IW-1:FW]}) + p_step;
   assign f_next = (f_sum < 0) ? 11'd0 : (f_sum > 14'sd2047) ? 11'd2047 : f_sum[10:0];
+  assign i_int  = integ[IW-1:FW];
+  assign nb_diff = 15'(w_nb) - $signed({4'b0, i_int});
 
-  // ---------------------------------------------------------------- registers
+  // ------------------------------------------------------------------------------------------
+  // lock detector: e still for 64 cycles and at least eight sign changes in them
+  // ------------------------------------------------------------------------------------------
+  logic        change;
+  logic [6:0]  changes_d, stable_d;
+  logic [9:0]  run_d;
+
+  assign change    = bb != bb_prev;
+  assign changes_d = changes + {6'b0, change} - {6'b0, history[63]};
+  assign run_d     = change ? 10'd1 : (run_len == '1 ? run_len : run_len + 10'd1);
+  assign stable_d  = (state != S_RUN || moved) ? 7'd0 : (stable == 7'd64 ? stable : stable + 7'd1);
+  assign lock_set  = state == S_RUN && !lock_q && stable_d == 7'd64 && changes_d >= 7'd8;
+  assign loss      = state == S_RUN && lock_q && (moved || run_d >= 10'd512);
+
+  // ------------------------------------------------------------------------------------------
+  // drift tracking and fine rails
+  // ------------------------------------------------------------------------------------------
+  logic        outer_lo, outer_hi, drift_ok, out_same, hop_start, rail, rail_hop;
+  logic [5:0]  hop_band;
+  logic [2:0]  level_up, level_dn;
+  logic [4:0]  out_cnt_d;
+
+  function automatic logic [2:0] trailing_ones(input logic [5:0] b);
+    trailing_ones = 3'd0;
+    for (int i = 0; i < 6; i++) begin
+      if (b[i] && trailing_ones == 3'(i)) trailing_ones = 3'(i + 1);
+    end
+    if (trailing_ones > 3'd5) trailing_ones = 3'd5;
+  endfunction
+
+  assign outer_lo  = fine_q < 11'd256 && band_q != 6'd63;
+  assign outer_hi  = fine_q >= 11'd1792 && band_q != 6'd0;
+  assign drift_ok  = run_upd && cal_done_q && r_drift && hop_timer == '0 && !div_busy;
+  assign out_same  = out_cnt != '0 && (hop_up == outer_lo);
+  assign out_cnt_d = !(drift_ok && (outer_lo || outer_hi)) ? 5'd0 : out_same ? out_cnt + 5'd1 : 5'd1;
+  assign hop_start = out_cnt_d == 5'd16;
+  assign level_up  = trailing_ones(band_q);
+  assign level_dn  = trailing_ones(band_q - 6'd1);
+
+  assign rail      = i_int == 11'd0 || i_int == 11'd2047;
+  assign rail_hop  = run_upd && !cal_done_q && rail && rail_cnt == 5'd15;
+  assign hop_band  = i_int == 11'd0 ? band_q + 6'd1 : band_q - 6'd1;
+
+  // ------------------------------------------------------------------------------------------
+  // outputs
+  // ------------------------------------------------------------------------------------------
+  assign band     = r_override ? r_band : band_q;
+  assign fine     = r_override ? r_fine : fine_q;
+  assign n        = r_n;
+  assign en       = !r_off;
+  assign byp      = !bias_done;
+  assign div_rst  = !div_run;
+  assign lock     = lock_q;
+  assign gear     = gear_q;
+  assign cal_done = cal_done_q;
+  assign cal_fail = cal_fail_q;
+
+  always_comb begin
+    case (reg_addr)
+      A_CTRL:   reg_rdata = {5'b0, r_drift, r_hold, !r_off, 3'b0, r_n};
+      A_GAIN:   reg_rdata = {4'b0, r_r2, r_a2, r_r1, r_a1};
+      A_SHIFT:  reg_rdata = {6'b0, r_shift};
+      A_SLIP:   reg_rdata = {r_limit, r_near};
+      A_OFFSET: reg_rdata = {6'b0, r_offset};
+      A_BAND:   reg_rdata = {r_frac, r_override, 1'b0, r_band};
+      A_FINE:   reg_rdata = {5'b0, r_fine};
+      A_BASE:   reg_rdata = r_base;
+      A_STEP:   reg_rdata = {3'b0, step_g[0]};
+      A_STATUS: reg_rdata = {losses, band_q, gear_q, cal_fail_q, cal_done_q, lock_q};
+      A_WORD:   reg_rdata = {2'b0, state, fine_q};
+      A_CAL:    reg_rdata = {5'b0, w_home};
+      default:  reg_rdata = 16'd0;
+    endcase
+  end
+
+  // ------------------------------------------------------------------------------------------
+  // sequence, calibration, loop
+  // ------------------------------------------------------------------------------------------
+  // the start of a slip timing at (band, fine): hold the divider two cycles, then release
+  task automatic measure(input logic [5:0] at_band, input logic [10:0] at_fine);
+    band_q    <= at_band;
+    fine_q    <= at_fine;
+    state     <= S_HOLD;
+    cnt       <= '0;
+    div_run   <= 1'b0;
+  endtask
+
+  // the first point of a two-point timing about est_in
+  task automatic two_point(input logic [5:0] at_band, input logic [10:0] est_in);
+    logic [10:0] low, high;
+    low  = est_in > 11'(r_offset) ? est_in - 11'(r_offset) : 11'd0;
+    high = {1'b0, est_in} + {1'b0, r_offset} > 12'd2047 ? 11'd2047 : est_in + 11'(r_offset);
+    est   <= est_in;
+    w1    <= low;
+    w2    <= high;
+    point <= 1'b0;
+    measure(at_band, low);
+  endtask
+
+  // the word of zero error is known: time again about it, or go on with the calibration
+  task automatic interpolated(input logic signed [13:0] w0);
+    logic [10:0] word;
+    word = w0 < 0 ? 11'd0 : w0 > 14'sd2047 ? 11'd2047 : w0[10:0];
+    case (phase)
+      P_HOME: begin
+        phase <= P_HOME2;
+        two_point(band_q, word);
+      end
+      P_HOME2: begin
+        w_home    <= word;
+        home_band <= band_q;
+        phase     <= P_NB1;
+        if ((word < 11'd1024 && band_q != 6'd63) || band_q == 6'd0) two_point(band_q + 6'd1, 11'd1024);
+        else two_point(band_q - 6'd1, 11'd1024);
+      end
+      default: begin                         // P_NB1, P_NB2
+        // a neighbour word beyond a rail is kept as extrapolated: it still gives the step
+        if (phase == P_NB1 && w0 == $signed({3'b0, word})) begin
+          phase <= P_NB2;
+          two_point(band_q, word);
+        end else begin
+          w_nb  <= w0;
+          phase <= P_RETURN;
+          integ <= {w_home, 8'd0};
+          measure(home_band, w_home);
+        end
+      end
+    endcase
+  endtask
+
+  // back to the acquisition gear, the word kept
+  task automatic loop_start();
+    state     <= S_RUN;
+    gear_q    <= 1'b0;
+    upd_cnt   <= '0;
+    hop_timer <= '0;
+    out_cnt   <= '0;
+    rail_cnt  <= '0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= S_WAIT;
-      run      <= 1'b0;
-      released <= 1'b0;
-      gear     <= 1'b0;
-      wait_cnt <= '0;
-      upd_cnt  <= '0;
-      last_bb  <= 1'b0;
-      integ    <= '0;
-      fine_q   <= '0;
-      band_q   <= '0;
-      n_q      <= '0;
+      r_n        <= 5'd20;
+      r_off      <= 1'b0;
+      r_hold     <= 1'b0;
+      r_drift    <= 1'b1;
+      r_a1       <= 3'd2;
+      r_r1       <= 3'd3;
+      r_a2       <= 3'd1;
+      r_r2       <= 3'd2;
+      r_shift    <= 10'd80;
+      r_near     <= 8'd32;
+      r_limit    <= 8'd100;
+      r_offset   <= 10'd300;
+      r_band     <= 6'd32;
+      r_override <= 1'b0;
+      r_frac     <= 8'd0;
+      r_fine     <= 11'd1024;
+      r_base     <= 16'd26200;
+      for (int k = 0; k < 6; k++) step_g[k] <= '0;
+      step_known <= '0;
+      skip       <= 1'b0;
+
+      state      <= S_WAIT;
+      phase      <= P_LOAD;
+      wait_cnt   <= '0;
+      bias_done  <= 1'b0;
+      div_run    <= 1'b0;
+      cnt        <= '0;
+      ref_cnt    <= '0;
+      e_base     <= '0;
+      e_prev     <= '0;
+      sync1      <= '0;
+      sync2      <= '0;
+      bit_i      <= '0;
+      band_acc   <= '0;
+      home_band  <= '0;
+      point      <= 1'b0;
+      est        <= '0;
+      w1         <= '0;
+      w2         <= '0;
+      w_home     <= '0;
+      w_nb       <= '0;
+      p1         <= '0;
+      s1         <= '0;
+      hops       <= '0;
+
+      integ      <= 19'(1024 << FW);
+      fine_q     <= 11'd1024;
+      band_q     <= 6'd32;
+      gear_q     <= 1'b0;
+      last_bb    <= 1'b0;
+      upd_cnt    <= '0;
+      hop_timer  <= '0;
+      out_cnt    <= '0;
+      rail_cnt   <= '0;
+      ratio      <= 18'd65536;
+
+      lock_q     <= 1'b0;
+      bb_prev    <= 1'b0;
+      stable     <= '0;
+      changes    <= '0;
+      history    <= '0;
+      run_len    <= '0;
+      losses     <= '0;
+      cal_done_q <= 1'b0;
+      cal_fail_q <= 1'b0;
+
+      div_busy   <= 1'b0;
+      div_step   <= '0;
+      div_quo    <= '0;
+      div_rem    <= '0;
+      div_den    <= '0;
+      div_use    <= D_INTERP;
+      div_neg    <= 1'b0;
+      hop_up     <= 1'b0;
+      hop_level  <= '0;
     end else begin
-      run     <= 1'b1;
+      // ---------------------------------------------------------------- every cycle
+      sync1   <= div_gray;
+      sync2   <= sync1;
+      ref_cnt <= ref_cnt + 8'd1;
+      e_prev  <= e;
+      bb_prev <= bb;
+      history <= {history[62:0], change};
+      changes <= changes_d;
+      run_len <= run_d;
+      stable  <= stable_d;
+
+      // ---------------------------------------------------------------- divider, one bit a cycle
+      if (div_busy) begin
+        div_rem  <= rem_shift >= {1'b0, div_den} ? 20'(rem_shift - {1'b0, div_den}) : rem_shift[19:0];
+        div_quo  <= div_q;
+        div_step <= div_step - 6'd1;
+        if (div_step == 6'd1) div_busy <= 1'b0;
+      end
+
+      // ---------------------------------------------------------------- register port
+      if (reg_we) begin
+        case (reg_addr)
+          A_CTRL: begin
+            r_n     <= reg_wdata[4:0];
+            r_off   <= !reg_wdata[8];
+            r_hold  <= reg_wdata[9];
+            r_drift <= reg_wdata[10];
+          end
+          A_GAIN: begin
+            r_a1 <= reg_wdata[2:0];
+            r_r1 <= reg_wdata[5:3];
+            r_a2 <= reg_wdata[8:6];
+            r_r2 <= reg_wdata[11:9];
+          end
+          A_SHIFT:  r_shift  <= reg_wdata[9:0];
+          A_SLIP: begin
+            r_near  <= reg_wdata[7:0];
+            r_limit <= reg_wdata[15:8];
+          end
+          A_OFFSET: r_offset <= reg_wdata[9:0];
+          A_BAND: begin
+            r_band     <= reg_wdata[5:0];
+            r_override <= reg_wdata[7];
+            r_frac     <= reg_wdata[15:8];
+          end
+          A_FINE:   r_fine   <= reg_wdata[10:0];
+          A_BASE:   r_base   <= reg_wdata;
+          A_STEP: begin
+            for (int k = 0; k < 6; k++) begin
+              if (reg_wdata[15:13] == 3'd7 || reg_wdata[15:13] == 3'(k)) begin
+                step_g[k]     <= reg_wdata[12:0];
+                step_known[k] <= 1'b1;
+              end
+            end
+            skip       <= 1'b1;
+            cal_done_q <= 1'b1;
+          end
+          default: ;
+        endcase
+      end
+
+      // ---------------------------------------------------------------- sequence
       case (state)
+        S_OFF: ;
+
         S_WAIT: begin
-          integ  <= preset_int;
-          fine_q <= preset_fine;
-          band_q <= preset_band;
-          n_q    <= n_set;
-          if (wait_cnt == bias_wait) begin
-            released <= 1'b1;
-            state    <= S_SKIP;
+          band_q <= r_band;
+          fine_q <= r_fine;
+          integ  <= {r_fine, r_frac};
+          if (wait_cnt == 7'(BIAS_WAIT)) begin
+            bias_done <= 1'b1;
+            if (skip || wr_step) begin
+              phase     <= P_LOAD;
+              state     <= S_SKIP;
+              div_run   <= 1'b1;
+            end else begin
+              phase    <= P_SEARCH;
+              bit_i    <= 3'd5;
+              band_acc <= '0;
+              measure(6'd32, 11'd1024);
+            end
           end else begin
             wait_cnt <= wait_cnt + 7'd1;
           end
         end
+
         S_SKIP: begin
-          state <= S_RUN;
+          if (phase == P_LOAD) begin
+            band_q <= r_band;
+            fine_q <= r_fine;
+            integ  <= {r_fine, r_frac};
+          end
+          loop_start();
         end
-        default: begin                     // S_RUN
-          integ   <= i_next;
-          fine_q  <= f_next;
-          last_bb <= bb;
-          if (shift_now) gear <= 1'b1;
-          if (upd_cnt != '1) upd_cnt <= upd_cnt + 10'd1;
+
+        S_HOLD: begin
+          cnt <= cnt + 9'd1;
+          if (cnt == 9'd1) begin
+            div_run   <= 1'b1;
+            cnt       <= '0;
+            if (phase == P_RETURN) state <= S_SKIP;
+            else state <= S_TIME;
+          end
         end
+
+        S_TIME: begin
+          cnt <= cnt + 9'd1;
+          if (cnt == 9'd1) e_base <= e - 8'd1;
+          if (timing_done) begin
+            case (phase)
+              P_SEARCH: begin
+                if (s_now == 2'b00) begin
+                  phase <= P_HOME;
+                  two_point(band_q, 11'd1024);
+                end else begin
+                  if (bit_i == 3'd0) begin
+                    if ((s_now == 2'b01 ? band_q : band_acc) == 6'd0) begin
+                      phase <= P_END;
+                      measure(6'd0, 11'd2047);
+                    end else if ((s_now == 2'b01 ? band_q : band_acc) == 6'd63) begin
+                      phase <= P_END;
+                      measure(6'd63, 11'd0);
+                    end else begin
+                      phase <= P_HOME;
+                      two_point(s_now == 2'b01 ? band_q : band_acc, 11'd1024);
+                    end
+                  end else begin
+                    bit_i <= bit_i - 3'd1;
+                    band_acc <= s_now == 2'b01 ? band_q : band_acc;
+                    measure((s_now == 2'b01 ? band_q : band_acc) | (6'd1 << (bit_i - 3'd1)), 11'd1024);
+                  end
+                end
+              end
+              P_END: begin
+                if ((band_q == 6'd0 && s_now == 2'b11) || (band_q == 6'd63 && s_now == 2'b01)) begin
+                  state      <= S_FAIL;
+                  cal_fail_q <= 1'b1;
+                  div_run    <= 1'b1;
+                end else begin
+                  phase <= P_HOME;
+                  two_point(band_q, 11'd1024);
+                end
+              end
+              default: begin                 // P_HOME, P_HOME2, P_NB1, P_NB2
+                if (!point) begin
+                  p1    <= p_now;
+                  s1    <= s_now;
+                  point <= 1'b1;
+                  measure(band_q, w2);
+                end else if (den_s == '0) begin
+                  interpolated($signed({3'b0, est}));
+                end else begin
+                  // the product is below 2^20: twenty steps of the divider suffice
+                  state    <= S_CALC;
+                  div_busy <= 1'b1;
+                  div_step <= 6'd20;
+                  div_quo  <= (32'(span) * 32'(num_mag)) << 12;
+                  div_rem  <= '0;
+                  div_den  <= 20'(den_mag);
+                  div_use  <= D_INTERP;
+                  div_neg  <= num_s[9] ^ den_s[9];
+                end
+              end
+            endcase
+          end
+        end
+
+        S_CALC: begin
+          if (div_step == 6'd1) begin
+            if (div_neg) interpolated($signed({3'b0, w1}) + $signed({2'b0, q_word}));
+            else interpolated($signed({3'b0, w1}) - $signed({2'b0, q_word}));
+          end
+        end
+
+        S_RUN: begin
+          if (run_upd) begin
+            integ   <= i_next;
+            fine_q  <= f_next;
+            last_bb <= bb;
+            if (upd_cnt != '1) upd_cnt <= upd_cnt + 10'd1;
+            if (hop_timer != '0) hop_timer <= hop_timer - 6'd1;
+            if (shift_up) gear_q <= 1'b1;
+            if (shift_down) gear_q <= 1'b0;
+            if (loss) upd_cnt <= '0;
+            out_cnt  <= out_cnt_d;
+            rail_cnt <= rail ? (rail_cnt == 5'd31 ? rail_cnt : rail_cnt + 5'd1) : 5'd0;
+
+            // drift hop: the step from the present word and the level's fraction
+            if (hop_start) begin
+              out_cnt   <= '0;
+              div_busy  <= 1'b1;
+              div_step  <= 6'd32;
+              div_quo   <= 32'({16'b0, r_base} + 32'(i_int)) * 32'(step_g[outer_lo ? level_up : level_dn]);
+              div_rem   <= '0;
+              div_den   <= 20'(ratio);
+              div_use   <= D_HOP;
+              hop_level <= outer_lo ? level_up : level_dn;
+            end
+            if (out_cnt_d == 5'd1) hop_up <= outer_lo;
+            if (hop_apply) begin
+              band_q    <= hop_up ? band_q + 6'd1 : band_q - 6'd1;
+              ratio     <= hop_up ? ratio + 18'(step_g[hop_level]) : ratio - 18'(step_g[hop_level]);
+              hop_timer <= 6'd32;
+              out_cnt   <= '0;
+            end
+
+            // a fine rail before the steps are formed: next band, timed again
+            if (rail_hop) begin
+              if (hops == 2'd3 || (i_int == 11'd0 && band_q == 6'd63) || (i_int != 11'd0 && band_q == 6'd0)) begin
+                state      <= S_FAIL;
+                cal_fail_q <= 1'b1;
+              end else begin
+                hops  <= hops + 2'd1;
+                phase <= P_HOME;
+                two_point(hop_band, 11'd1024);
+              end
+            end
+          end
+
+          // steps formed from the neighbour's word and the settled home word
+          if (lock_set && !cal_done_q && !div_busy && phase == P_RETURN) begin
+            div_busy <= 1'b1;
+            div_step <= 6'd32;
+            div_quo  <= {2'b0, nb_diff[14] ? 14'(-nb_diff) : nb_diff[13:0], 16'b0};
+            div_rem  <= '0;
+            div_den  <= 20'({16'b0, r_base} + 32'(i_int));
+            div_use  <= D_FORM;
+          end
+          if (div_busy && div_use == D_FORM && div_step == 6'd1) begin
+            for (int k = 0; k < 6; k++) begin
+              if (!step_known[k]) step_g[k] <= div_q > 32'd8191 ? 13'd8191 : div_q[12:0];
+            end
+            cal_done_q <= 1'b1;
+            ratio      <= 18'd65536;
+          end
+          // a hop result the hold has overtaken is dropped
+          if (!run_upd && div_busy && div_use == D_HOP) div_busy <= 1'b0;
+
+          if (lock_set) lock_q <= 1'b1;
+          if (loss) begin
+            lock_q <= 1'b0;
+            if (losses != '1) losses <= losses + 6'd1;
+          end
+        end
+
+        default: ;                           // S_FAIL
       endcase
+
+      if (state != S_RUN) lock_q <= 1'b0;
+
+      // ---------------------------------------------------------------- restarts and power
+      if (power_down) begin
+        state     <= S_OFF;
+        bias_done <= 1'b0;
+        div_run   <= 1'b0;
+        lock_q    <= 1'b0;
+        gear_q    <= 1'b0;
+        div_busy  <= 1'b0;
+      end else if (power_up || restart || n_new) begin
+        state      <= S_WAIT;
+        phase      <= P_LOAD;
+        wait_cnt   <= power_up ? 7'd0 : 7'(BIAS_WAIT);
+        bias_done  <= !power_up;
+        div_run    <= 1'b0;
+        lock_q     <= 1'b0;
+        gear_q     <= 1'b0;
+        div_busy   <= 1'b0;
+        hops       <= '0;
+        cal_fail_q <= 1'b0;
+        cal_done_q <= skip || wr_step;
+      end
     end
   end
-
-  // Every register resets to 0, so a simulator that starts from all-zero state without a reset
-  // edge (the cosim build) starts in the reset state too. The bias bypass and the divider reset
-  // both end with the bias wait in this version: one flop drives both.
-  assign byp     = ~released;
-  assign div_rst = ~released;
-
-  // In reset the clock may be stopped: the outputs show the presets until the first edge,
-  // which loads the same values into the registers.
-  assign fine = run ? fine_q : preset_fine;
-  assign band = run ? band_q : preset_band;
-  assign n    = run ? n_q    : n_set;
-  assign en   = 1'b1;
 
 endmodule

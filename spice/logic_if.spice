@@ -1,8 +1,9 @@
-* logic_if: the interface between the logic (pll_ctrl in d_cosim, ./pll_cosim.so in the run
-* folder, built by tools/build_cosim.sh) and the analog cells.
-*
-* Every logic output reaches its cell pin from a sky130_fd_sc_hd__buf_2 at transistor level
-* (the logic's output driver); every analog signal the logic reads loads its net with a
+* ---------------------------------------------------------------------------------------------
+* logic_if.spice  the logic in d_cosim and its standard-cell interface
+* ---------------------------------------------------------------------------------------------
+* The logic is pll_ctrl in d_cosim (./pll_cosim.so in the run folder, built by tools/build_cosim.sh).
+* Every logic output reaches its cell pin from a sky130_fd_sc_hd__buf_2 at transistor level (the
+* logic's output driver); every analog signal the logic reads loads its net with a
 * sky130_fd_sc_hd__buf_2 input, as the logic's input cell will. The deck that uses these
 * subcircuits includes the kit's standard cells:
 *   .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -52,25 +53,24 @@ xff ref d vss vss vdd vdd rst sky130_fd_sc_hd__dfxtp_1
 * --------------------------------------------------------------------------------------------
 * pll_logic: the logic with its interface, as the analog level sees it.
 *   inputs : rst_n (chip reset, active low), refb (rx: logic clock), ref (rx: release flop
-*            clock), q (bbpd: detector sign, 1 = DCO fast), div (div: divided clock)
+*            clock), q (bbpd: detector sign, 1 = DCO fast), div (div: divided clock, into the
+*            lock detector's Gray counter)
 *   outputs: en byp band[5:0] fine[10:0] n[4:0] to the cells, rst to the div cell (through the
-*            release flop), gear (observation)
-* div is loaded as the logic's divided-clock input will load it; this version of the logic does
-* not read it yet (the lock detector will), so its level goes no further than the bridge.
+*            release flop), gear and lock (observation)
 * t_co: the logic's clock-to-output delay from refb (first cut: one flop plus the output
 * mux; to be refitted from the flow's timing report).
 .subckt pll_logic vdd vss rst_n refb ref q div en byp
 + band5 band4 band3 band2 band1 band0
 + fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ n4 n3 n2 n1 n0 rst gear params: t_co=400p
++ n4 n3 n2 n1 n0 rst gear lock params: t_co=400p
 xi_clk vdd vss refb clk_d logic_in
 xi_rst vdd vss rst_n rstn_d logic_in
 xi_bb  vdd vss q bb_d logic_in
 xi_div vdd vss div div_d logic_in
-* one input vector {clk, rst_n, bb} and one output vector, most significant bit first
-* (rtl/pll_cosim.v): {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear}
-adut [clk_d rstn_d bb_d]
-+ [b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m4 m3 m2 m1 m0 drst den_n dbyp dgear]
+* one input vector {clk, rst_n, bb, div_clk} and one output vector, most significant bit first
+* (rtl/pll_cosim.v): {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear, lock}
+adut [clk_d rstn_d bb_d div_d]
++ [b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 m4 m3 m2 m1 m0 drst den_n dbyp dgear dlock]
 + null logic_dut
 .model logic_dut d_cosim simulation="./pll_cosim.so" delay={t_co}
 xo_b5 vdd vss b5 band5 logic_out
@@ -98,6 +98,7 @@ xo_m0 vdd vss m0 n0 logic_out
 xo_en vdd vss den_n en logic_out_n
 xo_byp vdd vss dbyp byp logic_out
 xo_gear vdd vss dgear gear logic_out
+xo_lock vdd vss dlock lock logic_out
 xo_drst vdd vss drst div_rst logic_out
 xrel vdd vss ref div_rst rst div_release
 .ends pll_logic

@@ -1,33 +1,40 @@
-// pll_ctrl_tb: self-checking Icarus bench of pll_ctrl alone (iverilog -g2012).
-//
-// Drives detector signs and checks: reset values (no unknown bits), the bias wait and the
-// divider release, the skipped first decision, proportional and integral steps in both gears,
-// saturation at 0 and 2047, the gear shift's continuity (equal signs: fine unchanged; flipped
-// sign: fine moves by 2 * 2^alpha2), a shift count of 0 (never), and every update of a long
-// random sign sequence against a reference model written from the filter's equations.
-// Prints "N passed, N failed" and ends with $fatal on a failure (non-zero exit of vvp).
+// ---------------------------------------------------------------------------------------------
+// pll_ctrl_tb.sv  self-checking Icarus bench of the loop filter and its sequence
+// ---------------------------------------------------------------------------------------------
+// Presets go in through the register port with a step preload, so calibration is skipped and
+// drift tracking is off. Every update of the filter is checked against a reference model written
+// from its equations. Prints "N passed, N failed" and ends with $fatal on a failure.
 `timescale 1ns/1ps
 
 module pll_ctrl_tb;
 
   localparam real TREF = 20.0;               // reference period, ns
+  localparam int  WAIT = 8;                  // bias wait: the six preset writes land inside it
 
   logic        clk = 1'b0, rst_n, bb = 1'b0;     // rst_n unknown until power-up reset
+  logic        div_clk = 1'b0, reg_we = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0, reg_rdata;
   logic [4:0]  n_set = 5'd20;
   logic [5:0]  preset_band = 6'd37;
   logic [10:0] preset_fine = 11'd1024;
   logic [18:0] preset_int = 19'(1024 << 8);
   logic [9:0]  shift_at = 10'd0;
-  logic [6:0]  bias_wait = 7'd5;
   logic [2:0]  alpha1 = 3'd2, rho1 = 3'd1, alpha2 = 3'd1, rho2 = 3'd2;
   logic [5:0]  band;
   logic [10:0] fine;
   logic [4:0]  n;
-  logic        div_rst, en, byp, gear;
+  logic        div_rst, en, byp, lock, gear, cal_done, cal_fail;
 
-  pll_ctrl dut (.*);
+  pll_ctrl #(.BIAS_WAIT(WAIT)) dut (.*);
 
   int passed = 0, failed = 0;
+
+  // Icarus 13 can report $isunknown of a concatenation of known output nets as unknown: the
+  // reduction XOR is x exactly when a bit is x or z.
+  function automatic bit known(input logic [63:0] bits);
+    return (^bits) !== 1'bx;
+  endfunction
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -45,7 +52,7 @@ module pll_ctrl_tb;
   bit     m_gear, m_last_bb;
 
   function automatic void model_load();
-    m_i = preset_int; m_fine = preset_fine; m_cnt = 0; m_gear = 0; m_last_bb = 0;
+    m_i = {preset_fine, preset_int[7:0]}; m_fine = preset_fine; m_cnt = 0; m_gear = 0; m_last_bb = 0;
   endfunction
 
   function automatic void model_update(input bit b);
@@ -80,29 +87,50 @@ module pll_ctrl_tb;
     #1;
   endtask
 
-  // Reset, check the reset values with the clock running, release, go through the bias wait
-  // and the skipped decision (given a sign that must be ignored), load the model.
+  // The preset writes, one a clock from the first edge after reset: N with drift tracking off,
+  // gains, shift count, band with the integrator's fraction, fine, and the step preload.
+  function automatic logic [19:0] preset_write(input int k);
+    case (k)
+      0:       return {4'd0, 5'd0, 3'b001, 3'd0, n_set};
+      1:       return {4'd1, 4'd0, rho2, alpha2, rho1, alpha1};
+      2:       return {4'd2, 6'd0, shift_at};
+      3:       return {4'd5, preset_int[7:0], 2'b00, preset_band};
+      4:       return {4'd6, 5'd0, preset_fine};
+      default: return {4'd8, 3'd7, 13'd1970};
+    endcase
+  endfunction
+
+  // Reset, check the reset values with the clock running, release, write the presets in the bias
+  // wait, go through the skipped decision (given a sign that must be ignored), load the model.
   task automatic start(input string name);
+    logic [19:0] w;
     @(negedge clk);
     rst_n = 1'b0;
     #1;
-    check(!$isunknown({band, fine, n, div_rst, en, byp, gear}), {name, ": no unknown bit in reset"});
-    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0, {name, ": reset levels"});
-    check(band == preset_band && fine == preset_fine && n == n_set, {name, ": presets in reset"});
+    check(known({band, fine, n, div_rst, en, byp, lock, gear, cal_done, cal_fail, reg_rdata}),
+          {name, ": no unknown bit in reset"});
+    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0 && lock == 0, {name, ": reset levels"});
+    check(band == 6'd32 && fine == 11'd1024 && n == 5'd20, {name, ": reset codes"});
     repeat (2) @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
-    @(posedge clk); #1;                                  // first edge
-    check(en == 1 && byp == 1 && div_rst == 1, {name, ": levels at the first edge"});
-    repeat (int'(bias_wait) - 1) begin
+    for (int k = 0; k < 6; k++) begin
+      w = preset_write(k);
+      reg_we = 1'b1; reg_addr = w[19:16]; reg_wdata = w[15:0];
+      @(posedge clk); #1;
+      check(en == 1 && byp == 1 && div_rst == 1, {name, ": bias wait holds byp and div_rst"});
+      @(negedge clk);
+      reg_we = 1'b0;
+    end
+    repeat (WAIT - 6) begin
       @(posedge clk); #1;
       check(byp == 1 && div_rst == 1, {name, ": bias wait holds byp and div_rst"});
     end
-    @(posedge clk); #1;                                  // edge bias_wait + 1: release
-    check(byp == 0 && div_rst == 0, {name, ": release at the end of the bias wait"});
+    @(posedge clk); #1;                                  // edge WAIT + 1: release
+    check(byp == 0 && div_rst == 0 && cal_done == 1, {name, ": release at the end of the bias wait"});
     check(fine == preset_fine && band == preset_band && n == n_set, {name, ": presets at release"});
     cycle(1'b1);                                         // decision at R0: skipped
-    check(fine == preset_fine && dut.integ == preset_int, {name, ": first decision skipped"});
+    check(fine == preset_fine && dut.integ == {preset_fine, preset_int[7:0]}, {name, ": first decision skipped"});
     model_load();
   endtask
 
@@ -122,9 +150,10 @@ module pll_ctrl_tb;
     // ---------------------------------------------------------------- power-up reset, no clock edge
     #1 rst_n = 1'b0;
     #2;
-    check(!$isunknown({band, fine, n, div_rst, en, byp, gear}), "no unknown bit at power-up reset");
-    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0, "power-up reset levels");
-    check(band == 6'd37 && fine == 11'd1024 && n == 5'd20, "power-up presets on the outputs");
+    check(known({band, fine, n, div_rst, en, byp, lock, gear, cal_done, cal_fail, reg_rdata}),
+          "no unknown bit at power-up reset");
+    check(en == 1 && byp == 1 && div_rst == 1 && gear == 0 && lock == 0, "power-up reset levels");
+    check(band == 6'd32 && fine == 11'd1024 && n == 5'd20, "power-up reset codes");
 
     // ---------------------------------------------------------------- steps in both gears,
     // equal signs across the shift. alpha1 = 2 (4 LSB), rho1 = 1 (1/2), alpha2 = 1, rho2 = 2.
@@ -187,8 +216,8 @@ module pll_ctrl_tb;
     for (int k = 0; k < 1100; k++) step(k[0], "never");
     check(gear == 0, "shift_at = 0: no shift in 1100 updates");
 
-    // ---------------------------------------------------------------- product bias wait, other gains
-    bias_wait = 7'd64; alpha1 = 3'd3; rho1 = 3'd2; alpha2 = 3'd0; rho2 = 3'd4;
+    // ---------------------------------------------------------------- other gains
+    alpha1 = 3'd3; rho1 = 3'd2; alpha2 = 3'd0; rho2 = 3'd4;
     shift_at = 10'd50;
     preset_int = 19'((1100 << 8) + 37); preset_fine = 11'd1100;
     start("random");
@@ -212,9 +241,9 @@ module pll_ctrl_tb;
 
     // ---------------------------------------------------------------- asynchronous reset mid-run
     @(negedge clk); #3;
-    preset_fine = 11'd999;
     rst_n = 1'b0; #1;
-    check(fine == 11'd999 && en == 1 && byp == 1 && div_rst == 1 && gear == 0, "asynchronous reset mid-cycle");
+    check(fine == 11'd1024 && band == 6'd32 && en == 1 && byp == 1 && div_rst == 1 && gear == 0,
+          "asynchronous reset mid-cycle");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "pll_ctrl_tb: %0d failed", failed);

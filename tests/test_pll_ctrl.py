@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_pll_ctrl.py  the filter's Icarus bench, and a wrong continuity term caught
+# ---------------------------------------------------------------------------------------------
 """pll_ctrl's Icarus bench: it passes on the product RTL and catches a wrong continuity term.
 
 The second test edits a copy of the RTL in a temporary folder (never the product file) so
@@ -11,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 TB = ROOT / "tb" / "pll_ctrl_tb.sv"
-CONTINUITY = "cont_lsb = ((IW+4)'(1) <<< alpha1) - ((IW+4)'(1) <<< alpha2);"
+CONTINUITY = "cont_lsb = ((IW+5)'(1) <<< r_a1) - ((IW+5)'(1) <<< r_a2);"
 
 
 def run_bench(rtl, folder):
@@ -40,7 +43,7 @@ def test_wrong_continuity_is_caught(tmp_path):
     # two wrong terms: none at all, and the gears' steps the wrong way round
     wrong = {
         "none": "cont_lsb = '0;",
-        "reversed": "cont_lsb = ((IW+4)'(1) <<< alpha2) - ((IW+4)'(1) <<< alpha1);",
+        "reversed": "cont_lsb = ((IW+5)'(1) <<< r_a2) - ((IW+5)'(1) <<< r_a1);",
     }
     for name, term in wrong.items():
         folder = tmp_path / name

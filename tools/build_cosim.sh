@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
-# Build the logic's d_cosim library pll_cosim.so with ngspice's vlnggen (Verilator).
+# ---------------------------------------------------------------------------------------------
+# build_cosim.sh  the logic's d_cosim library, through Verilator
+# ---------------------------------------------------------------------------------------------
 #   tools/build_cosim.sh [OUTDIR] [-GNAME=VALUE ...]
 # OUTDIR defaults to build/cosim. -G sets pll_cosim's preset parameters (rtl/pll_cosim.v), e.g.
 #   tools/build_cosim.sh /tmp/run/cosim -GPRESET_FINE=1027 -GPRESET_INT=262912 -GBIAS_WAIT=8

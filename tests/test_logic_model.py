@@ -1,0 +1,117 @@
+# ---------------------------------------------------------------------------------------------
+# test_logic_model.py  the logic's Python model, and the reset test's reach
+# ---------------------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import ctrl  # noqa: E402
+from model.ctrl import Controller, LoopFilter  # noqa: E402
+from model.dco import DcoModel  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+
+# ---------------------------------------------------------------------------------------------
+# filter
+# ---------------------------------------------------------------------------------------------
+def test_filter_steps_in_both_gears():
+    f = LoopFilter(alpha1=2, rho1=1, alpha2=1, rho2=2, shift_at=4, integ=(1024 << 8) + 128, fine=1024)
+    assert [f.update(b) for b in (0, 1, 0, 0)] == [1029, 1020, 1029, 1029]
+    assert f.gear == 0
+    assert f.update(0) == 1029 and f.gear == 1                    # equal signs: word kept
+    assert f.integ == (1027 << 8) + 192                            # + 1/4 + (4 - 2) LSB
+    assert [f.update(b) for b in (1, 1, 0)] == [1025, 1025, 1029]
+
+
+@pytest.mark.parametrize("last, now, move", [(0, 0, 0), (1, 1, 0), (0, 1, -4), (1, 0, 4)])
+def test_shift_continuity(last, now, move):
+    f = LoopFilter(alpha1=2, rho1=3, alpha2=1, rho2=2, shift_at=3, integ=(1000 << 8) + 96, fine=1000)
+    for b in (0, 1, last):
+        f.update(b)
+    before = f.fine
+    assert f.update(now) - before == move and f.gear == 1
+
+
+def test_filter_rails():
+    f = LoopFilter(shift_at=0, integ=2 << 8, fine=2)
+    for _ in range(40):
+        f.update(1)
+    assert f.fine == 0 and f.integ == 0
+    f = LoopFilter(shift_at=0, integ=(2046 << 8) + 128, fine=2046)
+    for _ in range(40):
+        f.update(0)
+    assert f.fine == 2047 and f.integ == ctrl.INTEG_MAX
+
+
+# ---------------------------------------------------------------------------------------------
+# controller
+# ---------------------------------------------------------------------------------------------
+def test_gray_round_trip():
+    assert all(ctrl.gray_to_binary(ctrl.gray(v)) == v for v in range(256))
+    assert all(bin(ctrl.gray(v) ^ ctrl.gray(v + 1)).count("1") == 1 for v in range(255))
+
+
+def test_reset_outputs_and_registers():
+    c = Controller()
+    out = c.outputs()
+    assert (out.band, out.fine, out.n, out.en, out.byp, out.div_rst, out.lock, out.gear) == (32, 1024, 20, 1, 1, 1, 0, 0)
+    for addr, data in ((ctrl.GAIN, 0x0ABC & 0x0FFF), (ctrl.SHIFT, 321), (ctrl.SLIP, 0x4020), (ctrl.OFFSET, 250),
+                       (ctrl.BAND, 0x5A25), (ctrl.FINE, 1500), (ctrl.BASE, 25000)):
+        c.write(addr, data)
+        c.clock(0, 0)
+        assert c.read(addr) == data, addr
+
+
+def test_preset_release_timing():
+    c = Controller(bias_wait=64)
+    for k, (addr, data) in enumerate(((ctrl.BAND, 15), (ctrl.FINE, 914), (ctrl.STEP, 7 << 13 | 1970))):
+        c.write(addr, data)
+        c.clock(0, 0)
+    outs = {k: c.clock(0, 0) for k in range(4, 80)}                    # k: the clock's number
+    assert [k for k, out in outs.items() if not out.div_rst][0] == 65
+    assert outs[66].fine == 914 and outs[67].fine == 918 and outs[66].cal_done == 1
+
+
+def test_cold_start_on_the_typical_table():
+    plant = Plant(DcoModel.table("typical"), 20, sigma_ps=2.0, walk_ps=3.6, seed=3)
+    c = Controller()
+    out = c.outputs()
+    for k in range(1200):
+        bb, count = plant.cycle(out.band, out.fine, out.div_rst)
+        out = c.clock(bb, count)
+        if out.lock:
+            break
+    assert out.lock and not out.cal_fail
+    assert abs(plant.freq_hz / 1e9 - 1.0) < 5e-4
+
+
+# ---------------------------------------------------------------------------------------------
+# the reset test sees an unreset register
+# ---------------------------------------------------------------------------------------------
+def unknown_bits(rtl, folder):
+    sim = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(ROOT / "tb" / "pll_ctrl_reset_tb.sv"), str(rtl)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    done = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, timeout=60)
+    found = re.search(r"^reset_unknown_bits = (\d+)$", done.stdout, re.M)
+    assert found, done.stdout
+    return int(found[1])
+
+
+def test_reset_test_catches_an_unreset_register(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog/vvp not found on PATH"
+    rtl = ROOT / "rtl" / "pll_ctrl.sv"
+    assert unknown_bits(rtl, tmp_path) == 0
+    text = rtl.read_text()
+    line = "      r_frac     <= 8'd0;\n"
+    assert line in text
+    copy = tmp_path / "pll_ctrl.sv"
+    copy.write_text(text.replace(line, ""))
+    assert unknown_bits(copy, tmp_path) >= 8
