@@ -1,4 +1,7 @@
 bbpd bench: offset, resolution time, metastability window and power of the detector
+* ---------------------------------------------------------------------------------------------
+* bbpd.sp  detector offset, resolution and metastability window
+* ---------------------------------------------------------------------------------------------
 * clk comes from the real receiver (rx, fed through 50 ohm and 1 pF with 200 ps edges), with
 * its other loads (sky130_fd_sc_hd__dfxtp_1 CLK on ref, sky130_fd_sc_hd__buf_2 on refb).
 * d/db are complementary, from one set of source parameters (sdb = vdd - sd), each through a kit

@@ -1,4 +1,7 @@
 dco bench: band table at fine 0 and full scale, fixed-code temperature coefficient, power
+* ---------------------------------------------------------------------------------------------
+* dco.sp  oscillator band table, pushing and starving headroom
+* ---------------------------------------------------------------------------------------------
 * bias + dco + loads (ck into div with n = 20, ckb into obuf into 100 fF).
 * Signoff supplies models, temperature and {vdd}; each point runs in its own folder and
 * this deck writes dco_runs.txt there for benches/dco_post.py. Nothing else is printed
@@ -23,6 +26,10 @@ dco bench: band table at fine 0 and full scale, fixed-code temperature coefficie
 * at tt, 27 C and 2.5e-3 at ss, 125 C, and ends 3.4e-3 (tt) or 3.6e-3 (ss) lower when reached
 * from band 31 than from band 33. The figures are those of bands within ~10 to 40 ns of a
 * start or a band step, as the sweep runs them.
+* At the loop's code (the band and fine code nearest 1.0 GHz) two short runs, at vdd and at
+* vdd + 20 mV, give the supply pushing, and they and one at that band's full fine code give the
+* starving devices' saturation margin (vds - vdsat) over the part of each edge in which a device
+* carries half its peak current or more.
 * byp is high: the bias's filter switch is closed, so vbp is the mirror node itself and
 * follows code steps at once; at DC it is the same vbp as with byp low (the filter carries
 * no DC current).
@@ -50,20 +57,29 @@ vb1 b1s 0 pwl(0 0 1 0)
 rb1 b1s b1 1k
 vb0 b0s 0 pwl(0 0 1 0)
 rb0 b0s b0 1k
-* fine[10] alone (mid code 1024 for the temperature runs); fine[9:0] from one source
+* fine code, one source a bit
 vfm fms 0 pwl(0 0 1 0)
 rf10 fms f10 1k
-vfl fls 0 pwl(0 0 1 0)
-rf9 fls f9 1k
-rf8 fls f8 1k
-rf7 fls f7 1k
-rf6 fls f6 1k
-rf5 fls f5 1k
-rf4 fls f4 1k
-rf3 fls f3 1k
-rf2 fls f2 1k
-rf1 fls f1 1k
-rf0 fls f0 1k
+vf9 f9s 0 pwl(0 0 1 0)
+rf9 f9s f9 1k
+vf8 f8s 0 pwl(0 0 1 0)
+rf8 f8s f8 1k
+vf7 f7s 0 pwl(0 0 1 0)
+rf7 f7s f7 1k
+vf6 f6s 0 pwl(0 0 1 0)
+rf6 f6s f6 1k
+vf5 f5s 0 pwl(0 0 1 0)
+rf5 f5s f5 1k
+vf4 f4s 0 pwl(0 0 1 0)
+rf4 f4s f4 1k
+vf3 f3s 0 pwl(0 0 1 0)
+rf3 f3s f3 1k
+vf2 f2s 0 pwl(0 0 1 0)
+rf2 f2s f2 1k
+vf1 f1s 0 pwl(0 0 1 0)
+rf1 f1s f1 1k
+vf0 f0s 0 pwl(0 0 1 0)
+rf0 f0s f0 1k
 
 xbias vdd 0 en byp vbp vbn bias
 xdco vddco 0 vbp vbn en b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 ck ckb dco
@@ -113,7 +129,7 @@ let pw2 = vector(30)*0
 let pw1 = vector(30)*0
 let pw0 = vector(30)*0
 let pwm = vector(4)*0
-let pwl = vector(4)*0
+let pwf = vector(4)*0
 * one window's results
 let w_f = 0
 let w_settle = 0
@@ -140,18 +156,24 @@ set tedge = 80p
 * jobs: 0 probe (band 0 at full fine, 4 ns at 8 ps steps: the first segment's step and
 * windows); 1..8 the fine-2047 sweep, 9..16 the fine-0 sweep (8 bands each); 17, 18 the
 * temperature runs at the band nearest 1.0 GHz, fine 1024, at this point's temperature and
-* 10 C away
+* 10 C away; 19, 20 the loop's code (that band, the fine code nearest 1.0 GHz) at vdd and at
+* vdd + 20 mV, for the supply pushing; 21 that band at full fine. Jobs 19 and 21 also read the
+* starving devices' saturation margin.
 set bb = 0
+set fb = 1024
 set job = 0
-while $job < 19
+while $job < 22
   * ---- this job's windows, codes and step
-  * kind 0: probe, 1: sweep segment, 2: temperature run
+  * kind 0: probe, 1: sweep segment, 2: temperature run, 3: loop's code
   set kind = 1
   if $job = 0
     set kind = 0
   end
   if $job > 16
     set kind = 2
+  end
+  if $job > 18
+    set kind = 3
   end
   if $kind = 0
     set nw = 1
@@ -218,6 +240,35 @@ while $job < 19
       set tc = $t1
     end
     option temp = $tc
+  end
+  if $kind = 3
+    option temp = $t0
+    if $job = 19
+      * starving devices: drain-source voltage, saturation voltage and current over the cycle,
+      * saved for the last three runs only (saving them throughout costs CPU at every step)
+      save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id]
+      save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id]
+      save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id]
+      save @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id]
+      save @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id]
+      save @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id]
+    end
+    set nw = 1
+    set fcode = $fb
+    set vrun = $vh
+    if $job = 20
+      let vv = $vh + 0.02
+      set vrun = $&vv
+    end
+    if $job = 21
+      set fcode = 2047
+    end
+    let wb[0] = $bb
+    let fexp = 1/per_lo[$bb] + (1/per_hi[$bb] - 1/per_lo[$bb])*$fcode/2047
+    let te[0] = 1.03/fexp
+    let tmv = 1/fexp/50/1.02
+    set tmax = $&tmv
+    alter @vsup[dc] = $vrun
   end
 
   * ---- window start times
@@ -290,17 +341,44 @@ while $job < 19
   alter @vb2[pwl] = pw2
   alter @vb1[pwl] = pw1
   alter @vb0[pwl] = pw0
-  * fine[10] high for 1024 and 2047, fine[9:0] high for 2047
+  * fine bits, static through the transient
   let pwm[0] = 0
   let pwm[1] = ($fcode ge 1024)*$vh
   let pwm[2] = 1
   let pwm[3] = pwm[1]
-  let pwl[0] = 0
-  let pwl[1] = ($fcode eq 2047)*$vh
-  let pwl[2] = 1
-  let pwl[3] = pwl[1]
   alter @vfm[pwl] = pwm
-  alter @vfl[pwl] = pwl
+  let pwf[0] = 0
+  let pwf[2] = 1
+  let pwf[1] = (floor($fcode/512) - 2*floor($fcode/1024))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf9[pwl] = pwf
+  let pwf[1] = (floor($fcode/256) - 2*floor($fcode/512))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf8[pwl] = pwf
+  let pwf[1] = (floor($fcode/128) - 2*floor($fcode/256))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf7[pwl] = pwf
+  let pwf[1] = (floor($fcode/64) - 2*floor($fcode/128))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf6[pwl] = pwf
+  let pwf[1] = (floor($fcode/32) - 2*floor($fcode/64))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf5[pwl] = pwf
+  let pwf[1] = (floor($fcode/16) - 2*floor($fcode/32))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf4[pwl] = pwf
+  let pwf[1] = (floor($fcode/8) - 2*floor($fcode/16))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf3[pwl] = pwf
+  let pwf[1] = (floor($fcode/4) - 2*floor($fcode/8))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf2[pwl] = pwf
+  let pwf[1] = (floor($fcode/2) - 2*floor($fcode/4))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf1[pwl] = pwf
+  let pwf[1] = (floor($fcode/1) - 2*floor($fcode/2))*$vh
+  let pwf[3] = pwf[1]
+  alter @vf0[pwl] = pwf
 
   tran $tmax $tstop 0 $tmax
 
@@ -382,6 +460,46 @@ while $job < 19
       let tc_settle = w_settle
       print tc_band tc_fine tc_temp tc_f_hz tc_settle dco_w >> dco_runs.txt
     end
+    if $kind = 3
+      * least vds - vdsat of the six starving devices over the measured periods, taken while
+      * the device carries at least half its peak current: a stage's starving device carries
+      * the edge and then idles in deep triode with no current until the next edge
+      let margin_n_v = 10
+      let margin_p_v = 10
+      if w_f > 0
+        let inwin = (time ge w_first)*(time le w_last)
+        let sid = abs(@m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
+        let sid = abs(@m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
+        let sid = abs(@m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
+        let sid = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
+        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
+        let sid = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat])
+        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
+        let sid = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id])*inwin
+        let on = sid ge 0.5*vecmax(sid)
+        let sm = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat])
+        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
+      end
+      let lc_band = $bb
+      let lc_fine = $fcode
+      let lc_vdd = $vrun
+      let lc_f_hz = w_f
+      let lc_settle = w_settle
+      print lc_band lc_fine lc_vdd lc_f_hz lc_settle margin_n_v margin_p_v >> dco_runs.txt
+    end
     let k = k + 1
   end
 
@@ -398,11 +516,20 @@ while $job < 19
       end
       let b = b + 1
     end
+    * the fine code nearest 1.0 GHz in that band, by linear interpolation
+    let fbv = floor(2047*(1e9 - 1/per_lo[$bb])/(1/per_hi[$bb] - 1/per_lo[$bb]) + 0.5)
+    let fbv = max(0, min(2047, fbv))
+    set fb = $&fbv
   end
   let nj = $job + 1
   set job = $&nj
 end
 option temp = $t0
+alter @vsup[dc] = $vh
+* the deck's own CPU seconds: ngspice expands $ in its lines, so the probe script is written
+* with the octal escape and run by exec, whose parent is this ngspice
+shell 'printf "ps -p \044PPID -o times=\n" > dco_cpu.sh'
+shell 'exec sh dco_cpu.sh > dco_cpu.txt'
 .endc
 
 .end

@@ -3,7 +3,10 @@
 
 The deck prints `name = value` lines with ngspice's print: for every band and fine code a
 record (band, fine, f_hz, settle), then two temperature records (tc_band, tc_fine, tc_temp,
-tc_f_hz, tc_settle, dco_w) at the code nearest 1.0 GHz. settle is the number of periods from
+tc_f_hz, tc_settle, dco_w) at the code nearest 1.0 GHz, then three records of the loop's code
+(lc_band, lc_fine, lc_vdd, lc_f_hz, lc_settle, margin_n_v, margin_p_v): the band and fine code
+nearest 1.0 GHz at vdd and at vdd + 20 mV, and that band at full fine. The deck also writes its
+own CPU seconds to dco_cpu.txt. settle is the number of periods from
 the code step (or the start of a temperature run) to the first crossing the frequency was
 read from; a record read too early is refused (SETTLE_STEP periods after a band step,
 SETTLE_START after a start from the operating point). This writes band_table.csv (band,
@@ -18,6 +21,12 @@ f_fine0_ghz, f_fine2047_ghz) beside it and prints:
     dco_power_mw     dco supply power at that code and the point's temperature
     band_order_errors  adjacent bands whose higher code runs faster at fine 0 (0 in a monotonic bank;
                      a table that rises over most of its bands is refused as swapped)
+    loop_band, loop_fine  the loop's code: the band and fine code nearest 1.0 GHz
+    pushing_pct_per_v  supply pushing at the loop's code, (f(vdd + dv) - f(vdd)) / f(vdd) / dv
+    sat_margin_mv    least vds - vdsat of the starving devices over the measured periods while
+                     each carries half its peak current or more, at the loop's code and at that
+                     band's full fine code (sat_margin_n_mv, sat_margin_p_mv: NMOS, PMOS side)
+    cpu_min          the deck's CPU time
 """
 import os
 import re
@@ -36,6 +45,9 @@ SETTLE_STEP = 2.0
 SETTLE_START = 10.0
 BAND_FIELDS = ("band", "fine", "f_hz", "settle")
 TEMP_FIELDS = ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "tc_settle", "dco_w")
+LOOP_FIELDS = ("lc_band", "lc_fine", "lc_vdd", "lc_f_hz", "lc_settle", "margin_n_v", "margin_p_v")
+# a margin left at the deck's start value means no period was measured
+NO_MARGIN_V = 10.0
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -138,14 +150,48 @@ def tc_pct_per_c(temps):
     return (f1 - f0) / ((f1 + f0) / 2) / (t1 - t0) * 100.0
 
 
+def loop_code(runs):
+    """Pushing (%/V) and the starving devices' least margins (V) from the three loop-code records:
+    the loop's code at vdd, the same at a higher supply, and that band at full fine."""
+    if len(runs) != 3:
+        raise BenchError(f"expected 3 loop-code records, got {len(runs)}")
+    base, raised, full = runs
+    if (base["lc_band"], base["lc_fine"]) != (raised["lc_band"], raised["lc_fine"]):
+        raise BenchError("the pushing runs are not at one code")
+    if raised["lc_vdd"] <= base["lc_vdd"]:
+        raise BenchError("the pushing run's supply is not above the first")
+    if full["lc_band"] != base["lc_band"] or full["lc_fine"] != FINE_MAX:
+        raise BenchError("the full-fine record is not at the loop's band")
+    if min(run["lc_f_hz"] for run in runs) <= 0:
+        raise BenchError("a loop-code run measured no frequency")
+    margins = [run[key] for run in (base, full) for key in ("margin_n_v", "margin_p_v")]
+    if max(margins) >= NO_MARGIN_V:
+        raise BenchError("a loop-code run measured no saturation margin")
+    pushing = (raised["lc_f_hz"] - base["lc_f_hz"]) / base["lc_f_hz"] / (raised["lc_vdd"] - base["lc_vdd"]) * 100.0
+    margin_n = min(base["margin_n_v"], full["margin_n_v"])
+    margin_p = min(base["margin_p_v"], full["margin_p_v"])
+    return pushing, margin_n, margin_p
+
+
+def cpu_seconds(text):
+    """The deck's CPU time from `ps -o times=` (whole seconds)."""
+    words = text.split()
+    if len(words) != 1 or not words[0].isdigit():
+        raise BenchError(f"CPU time unreadable: {text.strip()!r}")
+    return int(words[0])
+
+
 def figures(text):
     """All figures of one point from the text the deck wrote."""
     pairs = parse(text)
     runs = records(pairs, BAND_FIELDS)
     table = band_table(runs)
     temps = records(pairs, TEMP_FIELDS)
+    loops = records(pairs, LOOP_FIELDS)
     check_settled([run for run in runs if run["f_hz"] > 0], "settle", SETTLE_STEP)
     check_settled([run for run in temps if run["tc_f_hz"] > 0], "tc_settle", SETTLE_START)
+    check_settled(loops, "lc_settle", SETTLE_START)
+    pushing, margin_n, margin_p = loop_code(loops)
     band = nearest_band(table)
     out = {
         "f_min_ghz": table[:, 0].min() / 1e9,
@@ -154,6 +200,12 @@ def figures(text):
         "tc_pct_per_c": tc_pct_per_c(temps),
         "u_ppm": lsb_ppm(table, band),
         "band_order_errors": order_errors(table),
+        "loop_band": int(loops[0]["lc_band"]),
+        "loop_fine": int(loops[0]["lc_fine"]),
+        "pushing_pct_per_v": pushing,
+        "sat_margin_mv": min(margin_n, margin_p) * 1e3,
+        "sat_margin_n_mv": margin_n * 1e3,
+        "sat_margin_p_mv": margin_p * 1e3,
     }
     if temps and temps[0]["dco_w"] > 0:
         out["dco_power_mw"] = temps[0]["dco_w"] * 1e3
@@ -173,6 +225,10 @@ def main():
         if not source.is_file():
             raise BenchError(f"{source} is missing (did the deck run?)")
         values, table = figures(source.read_text())
+        cpu = folder / "dco_cpu.txt"
+        if not cpu.is_file():
+            raise BenchError(f"{cpu} is missing (did the deck finish?)")
+        values["cpu_min"] = cpu_seconds(cpu.read_text()) / 60.0
     except BenchError as error:
         print(f"dco_post: {source}: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,12 @@
 div bench: restart count, divided period, duty, div/divb skew, power, ck load, highest ck rate
+* ---------------------------------------------------------------------------------------------
+* div.sp  divider counts, duty, skew and highest rate
+* ---------------------------------------------------------------------------------------------
 * The corner's models, temperature and {vdd} come from the runner; the cell from its netlist.
 * Sources: ck through two inverters of kit devices (real edges); rst through a kit buf_2 at
-* transistor level; n through 1 kohm. Loads: div and divb each 5 fF (detector input pair) plus
-* one kit buf_2 input (the logic's input on div, an equal dummy on divb).
+* transistor level; n through 1 kohm. Loads as in the loop: div and divb each drive one input of
+* the detector cell (clk held low, precharged as between decisions) and one kit buf_2 with 3 fF
+* on its output (the logic's input cell on div, its dummy on divb).
 *
 * Figures (ck rising edges counted at the cell's ck pin, 50 % crossings):
 *   restart_periods_nN  ck edges from the first one after rst falls to the one that makes the
@@ -58,13 +62,14 @@ Rn0 nb0 n0 1k
 
 Xdut vddiv 0 ckp rstp n4 n3 n2 n1 n0 div divb div
 
-* loads: detector input 5 fF + buf_2 input on each output; buf_2 outputs lightly loaded
-Cd div 0 5f
-Cdb divb 0 5f
+* loads: the detector, the logic's input cell on div and its dummy on divb
+Vpdh pdh 0 {vdd}
+Xpdclk pdh 0 0 vdd vdd pdclk sky130_fd_sc_hd__inv_2
+Xpd vdd 0 pdclk div divb pdq pdqb bbpd
 Xbd div 0 0 vdd vdd dq sky130_fd_sc_hd__buf_2
 Xbdb divb 0 0 vdd vdd dbq sky130_fd_sc_hd__buf_2
-Cdq dq 0 2f
-Cdbq dbq 0 2f
+Cdq dq 0 3f
+Cdbq dbq 0 3f
 
 .control
 set num_threads=1

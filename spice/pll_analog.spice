@@ -1,4 +1,6 @@
-* ashbang: the analog level above the six leaf cells (hand-written).
+* ---------------------------------------------------------------------------------------------
+* pll_analog.spice  the analog level above the leaf cells
+* ---------------------------------------------------------------------------------------------
 * The cells are xschem schematics in cells/ (netlisted to build/cells/*.spice); this level
 * only wires them. Nothing ideal stands in or between them: the logic's outputs arrive here
 * from sky130_fd_sc_hd cells (spice/logic_if.spice), and the reference through its bench
@@ -25,5 +27,9 @@ xbias vdd vss en byp vbp vbn bias
 xdco  vdd vss vbp vbn en band5 band4 band3 band2 band1 band0
 +     fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck ckb dco
 xdiv  vdd vss ck divrst n4 n3 n2 n1 n0 div divb div
+* dummy for the logic's input on div: divb gets the same buf_2 input and output load, so the
+* detector's pair is loaded alike
+xdivb_dummy divb vss vss vdd vdd divb_dummy sky130_fd_sc_hd__buf_2
+Cdivb_dummy divb_dummy vss 3f
 xobuf vdd vss ckb clk_out obuf
 .ends pll_analog

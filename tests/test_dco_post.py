@@ -18,9 +18,11 @@ def ladder(f_top=1.5e9, step=0.03, span=0.07):
 
 
 def deck_text(table, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2.0e-3, band_tc=20,
-              settle=None, tc_settle=(12.6, 12.6)):
+              settle=None, tc_settle=(12.6, 12.6), loop=None):
     """The text the deck writes for a table and two temperature runs: the fine-2047 sweep,
-    then the fine-0 sweep, then the temperature records (settle: {(band, fine): periods})."""
+    then the fine-0 sweep, then the temperature records (settle: {(band, fine): periods}), then
+    the three loop-code records (loop: a list of (band, fine, vdd, f_hz, settle, margin_n,
+    margin_p))."""
     settle = settle or {}
     out = []
     for fine, col in ((2047, 1), (0, 0)):
@@ -31,7 +33,19 @@ def deck_text(table, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2
     for (temp, f), ts in zip(tc, tc_settle):
         out += [f"tc_band = {band_tc:.10e}", "tc_fine = 1.0240000000e+03", f"tc_temp = {temp:.10e}",
                 f"tc_f_hz = {f:.10e}", f"tc_settle = {ts:.10e}", f"dco_w = {power_w:.10e}"]
+    if loop is None:
+        loop = loop_records()
+    for record in loop:
+        out += [f"{name} = {value:.10e}" for name, value in zip(post.LOOP_FIELDS, record)]
     return "\n".join(out) + "\n"
+
+
+def loop_records(band=20, fine=917, f=1.0e9, pushing=0.5, margin_n=0.21, margin_p=0.18,
+                 full_margin_n=0.19, full_margin_p=0.16):
+    """Loop-code records for a known pushing (%/V) over 20 mV and known margins (V)."""
+    return [(band, fine, 1.71, f, 12.6, margin_n, margin_p),
+            (band, fine, 1.73, f * (1 + pushing / 100 * 0.02), 12.6, 10.0, 10.0),
+            (band, 2047, 1.71, f * 1.03, 12.6, full_margin_n, full_margin_p)]
 
 
 def test_known_table_gives_its_range_overlap_and_lsb():
@@ -138,10 +152,13 @@ def test_main_writes_table_and_fails_on_missing_file(tmp_path, monkeypatch, caps
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 1
     (tmp_path / "dco_runs.txt").write_text(deck_text(ladder()))
+    assert post.main() == 1                # the deck's CPU file is missing
+    (tmp_path / "dco_cpu.txt").write_text("    330\n")
     assert post.main() == 0
     lines = (tmp_path / "band_table.csv").read_text().splitlines()
     assert lines[0] == "band,f_fine0_ghz,f_fine2047_ghz" and len(lines) == 65
-    assert "f_min_ghz = " in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "f_min_ghz = " in out and "cpu_min = 5.5" in out
 
 
 def test_record_read_before_settling_fails():
@@ -160,3 +177,51 @@ def test_record_without_settle_fails():
     text = "\n".join(line for line in deck_text(ladder()).splitlines() if not line.startswith("settle"))
     with pytest.raises(post.BenchError):
         post.figures(text)
+
+
+def test_pushing_and_margins_known_answer():
+    values = post.figures(deck_text(ladder(), loop=loop_records(pushing=0.5)))[0]
+    assert values["pushing_pct_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert values["loop_band"] == 20 and values["loop_fine"] == 917
+    # least of both runs and both sides: the full-fine PMOS, 160 mV
+    assert values["sat_margin_mv"] == pytest.approx(160.0)
+    assert values["sat_margin_n_mv"] == pytest.approx(190.0)
+    assert values["sat_margin_p_mv"] == pytest.approx(160.0)
+
+
+def test_pushing_sign_and_factor():
+    falling = post.figures(deck_text(ladder(), loop=loop_records(pushing=-1.0)))[0]
+    doubled = post.figures(deck_text(ladder(), loop=loop_records(pushing=1.0)))[0]
+    assert falling["pushing_pct_per_v"] == pytest.approx(-1.0, rel=1e-6)
+    assert doubled["pushing_pct_per_v"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_least_margin_in_either_order():
+    first = post.figures(deck_text(ladder(), loop=loop_records(margin_n=0.05, full_margin_p=0.12)))[0]
+    second = post.figures(deck_text(ladder(), loop=loop_records(margin_n=0.12, full_margin_p=0.05)))[0]
+    assert first["sat_margin_mv"] == pytest.approx(50.0)
+    assert second["sat_margin_mv"] == pytest.approx(50.0)
+    # a negative margin (triode) is reported as it is
+    triode = post.figures(deck_text(ladder(), loop=loop_records(margin_p=-0.08)))[0]
+    assert triode["sat_margin_mv"] == pytest.approx(-80.0)
+
+
+def test_loop_code_without_margin_fails():
+    with pytest.raises(post.BenchError, match="no saturation margin"):
+        post.figures(deck_text(ladder(), loop=loop_records(full_margin_n=10.0)))
+
+
+def test_loop_code_records_missing_or_swapped_fail():
+    with pytest.raises(post.BenchError, match="3 loop-code"):
+        post.figures(deck_text(ladder(), loop=loop_records()[:2]))
+    swapped = loop_records()
+    swapped[0], swapped[1] = swapped[1], swapped[0]
+    with pytest.raises(post.BenchError, match="supply"):
+        post.figures(deck_text(ladder(), loop=swapped))
+
+
+def test_cpu_time_read_and_garbled_fails():
+    assert post.cpu_seconds("    312\n") == 312
+    for text in ("", "3:12", "312 s", "12 13"):
+        with pytest.raises(post.BenchError):
+            post.cpu_seconds(text)

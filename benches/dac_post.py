@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# dac_post.py  fine DAC carry steps from the dac bench's records
+# ---------------------------------------------------------------------------------------------
+"""Reads dac_runs.txt in $SIGNOFF_DIR, records of (code, i_start_a) and one sat_margin_v, and
+prints:
+
+    dac_lsb_na       mean LSB of the starving current, (I(2047) - I(0)) / 2047
+    step_511_lsb     I(512) - I(511) in LSB, and so for 1023/1024 and 1535/1536
+    carry_step_lsb   the worst |step - 1| of the three carries, in LSB
+    dac_sat_margin_mv  least vds - vdsat of the DAC's current sources at full code
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+FINE_MAX = 2047
+CARRIES = (511, 1023, 1535)
+FIELDS = ("code", "i_start_a")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    """The deck's output is missing, garbled or incomplete."""
+
+
+def parse(text):
+    """The (name, value) pairs of the deck's file; any other non-blank line is an error."""
+    pairs = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise BenchError(f"line {number} is not 'name = number': {line.strip()!r}")
+        try:
+            pairs.append((match[1], float(match[2])))
+        except ValueError:
+            raise BenchError(f"line {number} has no number: {line.strip()!r}") from None
+    return pairs
+
+
+def currents(text):
+    """The starving current at each code, from the deck's (code, i_start_a) records."""
+    pairs = [pair for pair in parse(text) if pair[0] != "sat_margin_v"]
+    if len(pairs) % 2:
+        raise BenchError("incomplete record")
+    table = {}
+    for (name_code, code), (name_current, current) in zip(pairs[::2], pairs[1::2]):
+        if (name_code, name_current) != FIELDS:
+            raise BenchError(f"record out of order: {name_code}, {name_current}")
+        table[int(round(code))] = current
+    needed = {0, FINE_MAX} | set(CARRIES) | {carry + 1 for carry in CARRIES}
+    missing = sorted(needed - set(table))
+    if missing:
+        raise BenchError(f"no current at code(s) {', '.join(map(str, missing))}")
+    return table
+
+
+def margin(text):
+    """The DAC's least saturation margin in volts (one record)."""
+    found = [value for name, value in parse(text) if name == "sat_margin_v"]
+    if len(found) != 1:
+        raise BenchError(f"expected one sat_margin_v record, got {len(found)}")
+    if found[0] >= 10:
+        raise BenchError("no saturation margin measured")
+    return found[0]
+
+
+def figures(table):
+    lsb = (table[FINE_MAX] - table[0]) / FINE_MAX
+    if lsb <= 0:
+        raise BenchError("the starving current does not rise with the fine code")
+    out = {"dac_lsb_na": lsb * 1e9}
+    for carry in CARRIES:
+        out[f"step_{carry}_lsb"] = (table[carry + 1] - table[carry]) / lsb
+    out["carry_step_lsb"] = max(abs(out[f"step_{carry}_lsb"] - 1) for carry in CARRIES)
+    return out
+
+
+def main():
+    source = Path(os.environ.get("SIGNOFF_DIR", ".")) / "dac_runs.txt"
+    try:
+        if not source.is_file():
+            raise BenchError("missing (did the deck run?)")
+        text = source.read_text()
+        values = figures(currents(text))
+        values["dac_sat_margin_mv"] = margin(text) * 1e3
+    except BenchError as error:
+        print(f"dac_post: {source}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
