@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# measure.py  phase error, lock, jitter and step figures on waveforms
+# ---------------------------------------------------------------------------------------------
 """Measurements on simulated waveforms: crossing times, detector phase error, lock, period jitter.
 
 Every function refuses input it cannot measure (empty, unequal lengths, time running backwards,
@@ -143,6 +146,53 @@ def settling_cycle(errors, band=20e-12, start=0):
         return None
     last_out = np.nonzero(~inside)[0]
     return start + (int(last_out[-1]) + 1 if last_out.size else 0)
+
+
+def step_figures(errors, band=20e-12):
+    """First zero crossing and settling cycle of a step response; MeasureError where either is missing."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise MeasureError("a step response needs at least two comparisons")
+    zero = first_zero_crossing(errors)
+    if zero is None:
+        raise MeasureError(f"the phase error does not cross zero in {errors.size} comparisons")
+    settle = settling_cycle(errors, band)
+    if settle is None:
+        raise MeasureError(f"the phase error does not settle within +-{band * 1e12:.0f} ps by the end of the run")
+    if settle == 0:
+        raise MeasureError(f"the step is already within +-{band * 1e12:.0f} ps: no settling to time")
+    return {"zero": zero, "settle": settle}
+
+
+def step_match(measured, model, band=20e-12):
+    """Relative errors of the model's zero crossing and settling against the measured ones, and the larger."""
+    run = step_figures(measured, band)
+    repeat = step_figures(model, band)
+    zero = 100 * abs(repeat["zero"] - run["zero"]) / run["zero"]
+    settle = 100 * abs(repeat["settle"] - run["settle"]) / run["settle"]
+    return {"zero": run["zero"], "settle": run["settle"], "zero_model": repeat["zero"],
+            "settle_model": repeat["settle"], "error_zero_pct": zero, "error_settle_pct": settle,
+            "error_pct": max(zero, settle)}
+
+
+def levels_at(t, v, times, level):
+    """Logic level of a waveform at given times (True: at or above level), by linear interpolation."""
+    t, v = _series(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("sample times must be finite numbers")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(times, t, v) >= level
+
+
+def first_high(flag):
+    """Index of the first cycle whose flag is high, or None if it never is."""
+    flag = np.asarray(flag)
+    if flag.ndim != 1 or flag.size == 0:
+        raise MeasureError("no flag values to read")
+    high = np.nonzero(flag.astype(bool))[0]
+    return int(high[0]) if high.size else None
 
 
 def read_wrdata(path, columns):

@@ -8,6 +8,8 @@ tuning: each band's span (fine 0 to 2047) from the dco bench's band_table.csv, o
 (corner, temperature, supply) point, labelled by the folder the table came from.
 lock: the detector's phase error and the fine code at each comparison of the loop bench's run A
 (loop_cycles.csv), with the gear shift marked.
+noise, cold, ramp: the model bench's phase noise by source (phase_noise.csv), its worst cold
+start and its worst temperature ramp (cold_start.csv, ramp.csv); --run names the run.
 """
 import argparse
 import csv
@@ -66,16 +68,98 @@ def lock(table, out):
     fig.savefig(out, dpi=90)
 
 
+# ---------------------------------------------------------------------------------------------
+# model bench
+# ---------------------------------------------------------------------------------------------
+def columns(rows, *names):
+    try:
+        return [[float(r[name]) for r in rows] for name in names]
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"plots: a row lacks a number for {error}") from None
+
+
+def noise(table, out, run):
+    rows = read(table)
+    sources = [name for name in rows[0] if name not in ("offset_hz", "total")]
+    (offset,) = columns(rows, "offset_hz")
+    fig, ax = plt.subplots(figsize=(6.4, 3.8))
+    for name in sources:
+        ax.semilogx(offset, columns(rows, name)[0], lw=0.9, label=name)
+    if "total" in rows[0]:
+        ax.semilogx(offset, columns(rows, "total")[0], "k", lw=1.6, label="total")
+    ax.set_xlabel("offset from the carrier, Hz")
+    ax.set_ylabel("L(f), dBc/Hz")
+    ax.set_ylim(-180, -40)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.suptitle(f"model: output phase noise by source, 1.0 GHz, tracking gear\n({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def cold(table, out, run):
+    rows = read(table)
+    t, error, fine, band, lock = columns(rows, "t_us", "phase_error_ps", "fine", "band", "lock")
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
+    a1.plot(t, error, lw=0.6)
+    a1.set_ylabel("phase error, ps")
+    a1.set_ylim(-2000, 2000)
+    a2.step(t, fine, where="post", lw=0.7)
+    a2.set_ylabel("fine code")
+    a3.step(t, band, where="post", lw=0.7, label="band")
+    a3.set_ylabel("band")
+    a3.set_xlabel("time from power-up, us")
+    if 1.0 in lock:
+        at = t[lock.index(1.0)]
+        for ax in (a1, a2, a3):
+            ax.axvline(at, color="C3", lw=0.8, ls="--")
+        a1.text(at, 1800, " lock flag", color="C3", fontsize=8, va="top")
+    fig.suptitle(f"model: worst cold start\n({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def ramp(table, out, run):
+    rows = read(table)
+    t, error, fine, band, temp, on = columns(rows, "t_us", "phase_error_ps", "fine", "band", "temp_c", "ramp")
+    keep = [k for k, x in enumerate(on) if x]
+    if not keep:
+        raise SystemExit(f"plots: {table} holds no ramp cycles")
+
+    def pick(values):
+        return [values[k] for k in keep]
+
+    t_ms = [x / 1000.0 for x in pick(t)]
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
+    a1.plot(t_ms, pick(error), lw=0.4)
+    a1.axhspan(-150, 150, color="C2", alpha=0.12, lw=0)
+    a1.set_ylabel("phase error, ps")
+    a2.step(t_ms, pick(fine), where="post", lw=0.6)
+    a2.set_ylabel("fine code")
+    a3.step(t_ms, pick(band), where="post", lw=0.8, color="C1")
+    a3.set_ylabel("band", color="C1")
+    twin = a3.twinx()
+    twin.plot(t_ms, pick(temp), lw=0.8, color="C3")
+    twin.set_ylabel("temperature, C", color="C3")
+    a3.set_xlabel("time from power-up, ms")
+    fig.suptitle(f"model: 165 C ramp in 1 ms from a cold start, shaded +-150 ps\n({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "noise", "cold", "ramp"])
     parser.add_argument("inputs", nargs="+")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--run", default="", help="the command and corner that made the input")
     args = parser.parse_args()
     if args.kind == "tuning":
         tuning(args.inputs, args.output)
-    else:
+    elif args.kind == "lock":
         lock(args.inputs[0], args.output)
+    else:
+        {"noise": noise, "cold": cold, "ramp": ramp}[args.kind](args.inputs[0], args.output, args.run)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,581 @@
+# ---------------------------------------------------------------------------------------------
+# fit.py  block simulations for the loop model at one corner
+# ---------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# benches/ goes last so that `model` stays this package and not the model bench
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+for path in (ROOT / "tools", ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.append(str(path))
+from loop import Setup, bits  # noqa: E402
+from model import measure as waves  # noqa: E402
+from run_deck import ERROR  # noqa: E402
+
+TEMPS = (-40.0, 27.0, 125.0)
+BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+FINE_BAND = 16
+FINE_MID = 1024
+REDUCED = ((0, FINE_MID), (FINE_BAND, FINE_MID), (63, FINE_MID), (FINE_BAND, 0), (FINE_BAND, 2047))
+CARRIES = ((511, 512), (1023, 1024), (1535, 1536))
+DAC_CODES = (0, 1, 2, 511, 512, 1023, 1024, 1535, 1536, 2046, 2047)
+SETTLE_PERIODS = 2.5
+START_NS = 10.0
+WINDOW_NS = 6.0
+F_FASTEST = 2.8e9
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------ running decks
+class Runner:
+    """One ngspice process a run, each in its own folder, with its CPU time kept."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def folder(self, name):
+        folder = self.setup.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for part in ("header.spice", "cells.spice", ".spiceinit"):
+            (folder / part).write_text((self.setup.folder / part).read_text())
+        return folder
+
+    def run(self, name, deck, extra=None):
+        """Run benches/<deck> in folder <name>, with extra files written beside it; return the log."""
+        folder = self.folder(name)
+        for file, text in (extra or {}).items():
+            (folder / file).write_text(text)
+        lines = (ROOT / "benches" / deck).read_text().split("\n")
+        body = "\n".join(lines[1:]).replace("\n.end\n", "\n")
+        (folder / "run.sp").write_text(self.setup.deck(lines[0], body))
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+            _, status, usage = os.wait4(process.pid, 0)
+        with self.lock:
+            self.cpu[name] = usage.ru_utime + usage.ru_stime
+        text = (folder / "run.log").read_text()
+        code = os.waitstatus_to_exitcode(status)
+        bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+        if code or bad:
+            raise FitError(f"ngspice failed in {folder} (exit {code}): {'; '.join(bad[:3])}")
+        return folder, text
+
+
+def printed(log, name):
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise FitError(f"no {name} in the log")
+    return float(found[-1])
+
+
+# ------------------------------------------------------------------------------ dco points
+def point_schedule(codes):
+    """Windows (band, fine, start, end) in seconds: a long first window, then longer for slow bands."""
+    windows, t = [], 0.0
+    for k, (band, fine) in enumerate(codes):
+        length = (WINDOW_NS + 0.25 * band) * 1e-9 + (START_NS * 1e-9 if k == 0 else 0.0)
+        windows.append((band, fine, t, t + length))
+        t += length
+    return windows
+
+
+def code_pwl(windows, vdd, edge=50e-12):
+    """PWL sources vb5..vb0 and vf10..vf0 of the schedule, each stepping at its window's start."""
+    names = [f"b{k}" for k in range(5, -1, -1)] + [f"f{k}" for k in range(10, -1, -1)]
+    levels = [bits(band, 6) + bits(fine, 11) for band, fine, _, _ in windows]
+    lines = []
+    for j, name in enumerate(names):
+        points = [(0.0, levels[0][j] * vdd)]
+        for k in range(1, len(windows)):
+            if levels[k][j] != levels[k - 1][j]:
+                start = windows[k][2]
+                points += [(start, levels[k - 1][j] * vdd), (start + edge, levels[k][j] * vdd)]
+        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        if len(points) == 1:
+            text += f" 1 {points[0][1]:.4f}"
+        lines.append(f"v{name} {name}s 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def window_frequencies(time_s, ck, vdd, windows):
+    """Frequency in each window from its rising crossings after the code has settled."""
+    edges = waves.crossings(time_s, ck, vdd / 2, "rise")
+    found = []
+    for band, fine, start, end in windows:
+        inside = edges[(edges > start) & (edges < end)]
+        if inside.size < 5:
+            raise FitError(f"band {band} fine {fine}: {inside.size} edges in its window")
+        local = float(np.median(np.diff(inside[-4:])))
+        used = inside[inside >= start + max(SETTLE_PERIODS * local, 2e-9)]
+        if used.size < 3:
+            raise FitError(f"band {band} fine {fine}: too few settled edges")
+        found.append((len(used) - 1) / (used[-1] - used[0]))
+    return found
+
+
+def dco_codes():
+    return [(band, FINE_MID) for band in BANDS] + [(FINE_BAND, 0), (FINE_BAND, 2047)]
+
+
+def run_points(runner, temp, codes=None):
+    windows = point_schedule(codes or dco_codes())
+    tstop = windows[-1][3]
+    inc = (code_pwl(windows, runner.setup.vdd) + "\n"
+           + f".csparam temp_point = {temp:g}\n.csparam tstop = {tstop:.6e}\n.csparam tmax = {1 / (50 * F_FASTEST):.4e}\n")
+    name = f"points_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+    folder, log = runner.run(name, "dco_points.sp", {"points.inc": inc})
+    read = printed(log, "temp_read")
+    if abs(read - temp) > 0.01:
+        raise FitError(f"{name}: ran at {read} C, not {temp} C")
+    t, (ck,) = waves.read_wrdata(folder / "points_wave.txt", 1)
+    freqs = window_frequencies(t, ck, runner.setup.vdd, windows)
+    return [dict(band=b, fine=f, temp_c=temp, f_hz=fr) for (b, f, _, _), fr in zip(windows, freqs)]
+
+
+# ------------------------------------------------------------------------------ fine DAC
+def run_dac(runner):
+    """Rows (temp_c, code, i_n, i_p, gm_n) of the replicas at every DAC code and temperature."""
+    folder, _ = runner.run("dac", "dac_steps.sp")
+    fields = ("v(tsense)", "i(vrn)", "i(vrp)", "transfer_function")
+    rows, row = [], None
+    for line in (folder / "dac_steps.txt").read_text().split("\n"):
+        if not line.strip():
+            continue
+        words = line.split()
+        if words[0] == "code" and len(words) == 2:
+            if row is not None:
+                raise FitError(f"dac_steps.txt: incomplete record before {line!r}")
+            row = {"code": int(words[1])}
+            continue
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if row is None or not match or match[1] not in fields:
+            raise FitError(f"dac_steps.txt: unreadable line {line!r}")
+        row[match[1]] = float(match[2])
+        if len(row) == 1 + len(fields):
+            rows.append((row["v(tsense)"], row["code"], row["i(vrn)"], row["i(vrp)"], row["transfer_function"]))
+            row = None
+    if row is not None or len(rows) != len(TEMPS) * len(DAC_CODES):
+        raise FitError(f"dac_steps.txt: {len(rows)} records, {len(TEMPS) * len(DAC_CODES)} expected")
+    return rows
+
+
+# ------------------------------------------------------------------------------ code for 1.0 GHz
+def code_near(points, temp, target=1.0e9):
+    """Band and fine code of about `target` at one temperature, from the fit points.
+
+    The period is taken as linear in the band code between the measured bands, and the fine code
+    as linear in frequency with the LSB of the fine sweep.
+    """
+    mid = sorted((p["band"], 1 / p["f_hz"]) for p in points
+                 if p["temp_c"] == temp and p["fine"] == FINE_MID and p["band"] in BANDS)
+    bands = np.array([b for b, _ in mid], dtype=float)
+    period = np.array([t for _, t in mid])
+    lsb = fine_lsb(points, temp)
+    guess = np.interp(1 / target, period, bands)
+    band = int(min(max(np.floor(guess), 0), 63))
+    f_band = 1 / np.interp(band, bands, period)
+    fine = int(round(FINE_MID + (target / f_band - 1) / lsb))
+    return band, min(max(fine, 0), 2047), 1 / (f_band * (1 + (fine - FINE_MID) * lsb))
+
+
+def fine_lsb(points, temp):
+    """The fine LSB as a share of the mid-code frequency at FINE_BAND."""
+    at = {p["fine"]: p["f_hz"] for p in points if p["temp_c"] == temp and p["band"] == FINE_BAND}
+    if not {0, 2047, FINE_MID} <= set(at):
+        raise FitError(f"no fine sweep at band {FINE_BAND}, {temp} C")
+    return (at[2047] - at[0]) / 2047 / at[FINE_MID]
+
+
+def dc_codes(band, fine, vdd):
+    names = [f"b{k}" for k in range(5, -1, -1)] + [f"f{k}" for k in range(10, -1, -1)]
+    levels = bits(band, 6) + bits(fine, 11)
+    return "\n".join(f"v{name} {name}s 0 {level * vdd:.4f}" for name, level in zip(names, levels))
+
+
+def line_fit(edges):
+    """Edge times against their index: offset and period."""
+    index = np.arange(edges.size)
+    period, offset = np.polyfit(index, edges, 1)
+    return offset, period
+
+
+# ------------------------------------------------------------------------------ ISF
+ISF_KICKS = 20
+ISF_SPACING = 5
+ISF_CHARGE = 2e-15
+ISF_START = 25
+ISF_WIDTH = 5e-12
+ISF_EMPTY = (3, 12)
+ISF_VOLTS = 4.0
+
+
+def kick_placeholder():
+    """vkick with as many points as the deck's kicks (overwritten once the period is known), and its capacitor."""
+    count = 1 + 2 * ISF_KICKS
+    return ("vkick kick 0 pwl(" + " ".join(f"{k * 1e-3:.3e} 0" for k in range(count)) + ")\n"
+            f"ckick kick xdco.n1 {ISF_CHARGE / ISF_VOLTS:.3e}")
+
+
+def read_kicks(path):
+    """Kick times and charges the deck wrote (pairs of tk and q)."""
+    values = {"tk": [], "q": []}
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(tk|q)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not match:
+            raise FitError(f"{path}: unreadable line {line!r}")
+        values[match[1]].append(float(match[2]))
+    if len(values["tk"]) != ISF_KICKS or len(values["q"]) != ISF_KICKS:
+        raise FitError(f"{path}: {len(values['tk'])} kicks, {ISF_KICKS} expected")
+    return values["tk"], values["q"]
+
+
+def kick_shifts(time_s, ck, n1, n3, vdd, times, charges, period):
+    """Edge shift of each kick, its phase after the rising crossing of n1, and the level of n3."""
+    edges = waves.crossings(time_s, ck, vdd / 2, "rise")
+    rises = waves.crossings(time_s, n1, vdd / 2, "rise")
+    rows, previous = [], -np.inf
+    for t, q in zip(times, charges):
+        before = edges[(edges > previous + 1.5 * period) & (edges < t - 0.1 * period)][-3:]
+        previous = t
+        after = edges[edges > t]
+        if before.size < 3 or after.size < 4:
+            raise FitError(f"kick at {t * 1e9:.3f} ns: too few edges around it")
+        offset, local = line_fit(before)
+        later = after[2:4]
+        steps = np.round((later - before[-1]) / local) + 2
+        shift = float(np.mean(later - (offset + local * steps)))
+        last = rises[rises < t]
+        if last.size == 0:
+            raise FitError(f"kick at {t * 1e9:.3f} ns: no rise of n1 before it")
+        phase = ((t - last[-1]) / local) % 1.0
+        rows.append((phase, q, shift, float(np.interp(t, time_s, n3)) > vdd / 2, local))
+    return rows
+
+
+def run_isf(runner, band, fine, period, temp):
+    """ISF of the ring at one code; period is only an estimate (the deck measures its own)."""
+    tstop = 1.15 * (ISF_START + 2 + ISF_KICKS * (ISF_SPACING + 1 / ISF_KICKS) + ISF_SPACING) * period
+    inc = "\n".join([dc_codes(band, fine, runner.setup.vdd), kick_placeholder()]
+                     + [f".csparam {name} = {value:.6g}" for name, value in
+                        (("temp_point", temp), ("tstop", tstop), ("tmax", period / 100), ("period_guess", period),
+                         ("start_periods", ISF_START), ("nkick", ISF_KICKS), ("spacing", ISF_SPACING),
+                         ("charge", ISF_CHARGE), ("volts", ISF_VOLTS), ("width", ISF_WIDTH), ("empty_a", ISF_EMPTY[0]),
+                         ("empty_b", ISF_EMPTY[1]))]) + "\n"
+    folder, log = runner.run("isf", "isf.sp", {"kicks.inc": inc})
+    if abs(printed(log, "temp_read") - temp) > 0.01:
+        raise FitError("isf: ran at the wrong temperature")
+    measured = printed(log, "per")
+    times, charges = read_kicks(folder / "kicks.txt")
+    t, (ck, n1, n3) = waves.read_wrdata(folder / "isf_wave.txt", 3)
+    if times[-1] + (ISF_SPACING + 0.5) * measured > t[-1]:
+        raise FitError("isf: the run stopped before the last kick had settled")
+    rows = kick_shifts(t, ck, n1, n3, runner.setup.vdd, times, charges, measured)
+    empty = [shift for _, q, shift, _, _ in rows if q == 0]
+    kicked = sorted((phase, shift / q, nmos) for phase, q, shift, nmos, _ in rows if q)
+    return dict(band=band, fine=fine, temp_c=temp, charge_c=ISF_CHARGE, period_s=measured,
+                phase=[r[0] for r in kicked], h_s_per_c=[r[1] for r in kicked], nmos_on=[r[2] for r in kicked],
+                floor_ps=float(max(abs(s) for s in empty) * 1e12))
+
+
+# ------------------------------------------------------------------------------ hop kick
+HOP_PAIRS = ((15, 16), (16, 15))
+HOP_SKEWS = {"high bit first": {4: 0, 3: 40, 2: 50, 1: 60, 0: 70},
+             "high bit last": {4: 70, 3: 0, 2: 10, 1: 20, 0: 30}}
+HOP_PHASES = 2
+HOP_SPACING = 12
+HOP_START = 25
+
+
+def hop_schedule(period):
+    """Hops (time, from, to, skew) at three ring phases for each direction and skew."""
+    hops, t = [], HOP_START * period
+    for skew in HOP_SKEWS:
+        for j in range(HOP_PHASES):
+            for start, end in HOP_PAIRS:
+                hops.append((t, start, end, skew))
+                t += (HOP_SPACING + (j + 1) / (HOP_PHASES + 1) / 2) * period
+    return hops, t + HOP_SPACING * period
+
+
+def hop_pwl(hops, fine, vdd, edge=100e-12):
+    lines = []
+    for k in range(6):
+        level = (hops[0][1] >> k) & 1
+        points = [(0.0, level * vdd)]
+        for t, start, end, skew in hops:
+            new = (end >> k) & 1
+            if new != level:
+                at = t + HOP_SKEWS[skew].get(k, 0) * 1e-12
+                points += [(at, level * vdd), (at + edge, new * vdd)]
+                level = new
+        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        if len(points) == 1:
+            text += f" 1 {points[0][1]:.4f}"
+        lines.append(f"vb{k} b{k}s 0 pwl({text})")
+    names = [f"f{k}" for k in range(10, -1, -1)]
+    lines += [f"v{name} {name}s 0 {level * vdd:.4f}" for name, level in zip(names, bits(fine, 11))]
+    return "\n".join(lines)
+
+
+def hop_kicks(time_s, ck, b4, vdd, hops, period):
+    """Phase kick of each hop in seconds (positive: the edges come late)."""
+    edges = waves.crossings(time_s, ck, vdd / 2, "rise")
+    pin = waves.crossings(time_s, b4, vdd / 2, "both")
+    kicks = []
+    for t, start, end, skew in hops:
+        at = pin[(pin > t - 1e-12) & (pin < t + 1e-9)]
+        if at.size == 0:
+            raise FitError(f"hop at {t * 1e9:.3f} ns: band bit 4 did not switch")
+        switch = float(at[0])
+        before = edges[(edges < switch - 0.5 * period) & (edges > switch - 6.5 * period)]
+        after = edges[(edges > switch + 2.5 * period) & (edges < switch + 8.5 * period)]
+        if before.size < 4 or after.size < 4:
+            raise FitError(f"hop at {t * 1e9:.3f} ns: too few edges around it")
+        a1, t1 = line_fit(before)
+        a2, t2 = line_fit(after)
+        count = np.count_nonzero((edges >= before[0]) & (edges < after[0]))
+        phase_before = (switch - a1) / t1
+        phase_after = (switch - a2) / t2 + count
+        kicks.append(dict(time_s=t, start=start, end=end, skew=skew,
+                          phase=float(phase_before % 1.0), kick_s=float(-(phase_after - phase_before) * t2)))
+    return kicks
+
+
+def run_hop(runner, period, temp):
+    hops, tstop = hop_schedule(period)
+    inc = "\n".join([hop_pwl(hops, FINE_MID, runner.setup.vdd), f".csparam temp_point = {temp:g}",
+                     f".csparam tstop = {tstop:.6e}", f".csparam tmax = {period / 100:.4e}"]) + "\n"
+    folder, log = runner.run("hop", "hop.sp", {"hops.inc": inc})
+    if abs(printed(log, "temp_read") - temp) > 0.01:
+        raise FitError("hop: ran at the wrong temperature")
+    t, (ck, b4, _) = waves.read_wrdata(folder / "hop_wave.txt", 3)
+    kicks = hop_kicks(t, ck, b4, runner.setup.vdd, hops, period)
+    worst = max(kicks, key=lambda k: abs(k["kick_s"]))
+    return dict(kicks=kicks, hop_kick_ps=abs(worst["kick_s"]) * 1e12, worst=worst)
+
+
+# ------------------------------------------------------------------------------ noise sources
+COMPONENTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal|flicker)$")
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, by name (real values only)."""
+    lines = Path(path).read_text().split("\n")
+    names, count, values_at = [], None, None
+    for k, line in enumerate(lines):
+        if line.startswith("No. Points:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            j = k + 1
+            while not lines[j].startswith("Values:"):
+                names.append(lines[j].split()[1])
+                j += 1
+            values_at = j + 1
+            break
+    if count is None or values_at is None or not names:
+        raise FitError(f"{path}: not an ASCII raw file")
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        numbers.append(float(words[-1].split(",")[0]))
+    if len(numbers) != count * len(names):
+        raise FitError(f"{path}: {len(numbers)} values, {count * len(names)} expected")
+    data = np.array(numbers).reshape(count, len(names))
+    return {name: data[:, j] for j, name in enumerate(names)}
+
+
+def group_of(device):
+    """Noise group of a device contribution to y."""
+    if device.startswith("onoise.m.xrn.") or device.startswith("onoise.m.xrp."):
+        return "starving_n" if ".xrn." in device else "starving_p"
+    if ".xbias." in device:
+        return "bias"
+    if re.search(r"\.xdco\.xm(c|s|d|fh|fl|dd|bd)", device):
+        return "dac"
+    if ".xdco." in device:
+        return "mirror"
+    return "other"
+
+
+def run_noise(runner, band, fine, temp):
+    inc = dc_codes(band, fine, runner.setup.vdd).replace("s 0 ", " 0 ") + f"\n.csparam temp_point = {temp:g}\n"
+    folder, log = runner.run("noise", "noise.sp", {"noise.inc": inc})
+    if abs(printed(log, "temp_read") - temp) > 0.01:
+        raise FitError("noise: ran at the wrong temperature")
+    spectra = read_raw(folder / "noise_y.raw")
+    freq = spectra.pop("frequency")
+    total = spectra.pop("onoise_spectrum") ** 2
+    spectra.pop("inoise_spectrum", None)
+    devices = [name for name in spectra if not COMPONENTS.search(name)]
+    groups = {}
+    for name in devices:
+        groups.setdefault(group_of(name), np.zeros_like(freq))
+        groups[group_of(name)] += spectra[name] ** 2
+    missing = {"bias", "dac", "mirror", "starving_n", "starving_p"} - set(groups)
+    if missing:
+        raise FitError(f"noise: no contributions of {', '.join(sorted(missing))}")
+    if not np.allclose(sum(groups.values()), total, rtol=0.02):
+        raise FitError("noise: the device contributions do not add up to the total")
+    i_n, i_p = printed(log, "i_n"), printed(log, "i_p")
+    return dict(freq_hz=freq.tolist(),
+                y_bias=groups["bias"].tolist(), y_mirror=groups["mirror"].tolist(), y_dac=groups["dac"].tolist(),
+                # one stage's starving devices, as drain current noise (A^2/Hz)
+                s_n=(groups["starving_n"] * (2 * i_n) ** 2).tolist(), s_p=(groups["starving_p"] * (2 * i_p) ** 2).tolist(),
+                i_n=i_n, i_p=i_p)
+
+
+def run_edges(runner, temp):
+    """Jitter of the receiver's first stage and of the detector's input inverter (seconds rms)."""
+    _, log = runner.run("edges", "noise_edges.sp", {"edges.inc": f".csparam temp_point = {temp:g}\n"})
+    if abs(printed(log, "temp_read") - temp) > 0.01:
+        raise FitError("noise edges: ran at the wrong temperature")
+    figures = {name: printed(log, name) for name in ("rx_noise_v", "rx_slew_vps", "pd_noise_v", "pd_slew_vps")}
+    if min(figures.values()) <= 0:
+        raise FitError(f"noise edges: a figure is not positive: {figures}")
+    return dict(rx_s=figures["rx_noise_v"] / figures["rx_slew_vps"], pd_s=figures["pd_noise_v"] / figures["pd_slew_vps"],
+                **figures)
+
+
+# ------------------------------------------------------------------------------ the detector
+def run_bbpd(runner):
+    _, log = runner.run("bbpd", "bbpd_window.sp")
+    figures = {name: printed(log, name) for name in ("offset_ps", "window_fs")}
+    return dict(figures, sigma_ps=figures["window_fs"] * 1e-3 / np.sqrt(12))
+
+
+# ------------------------------------------------------------------------------ fits of the points
+def carry_steps(rows, temp):
+    """Fine DAC steps in LSB at the carries, from the replicas' fractional current, at one temperature."""
+    at = {int(code): (i_n, i_p) for t, code, i_n, i_p, _ in rows if abs(t - temp) < 0.01}
+    if set(at) != set(DAC_CODES):
+        raise FitError(f"dac steps: codes missing at {temp} C")
+    n0, p0 = at[FINE_MID]
+    share = {code: 0.5 * (i_n / n0 + i_p / p0) for code, (i_n, i_p) in at.items()}
+    lsb = (share[2047] - share[0]) / 2047
+    if not lsb > 0:
+        raise FitError(f"dac steps: the DAC current does not rise with the code at {temp} C")
+    steps = {f"{low}/{high}": (share[high] - share[low]) / lsb for low, high in CARRIES}
+    steps["0/1"] = (share[1] - share[0]) / lsb
+    steps["2046/2047"] = (share[2047] - share[2046]) / lsb
+    return steps, lsb
+
+
+def corner_temperature(setup):
+    found = re.search(r"^\.temp\s+([-+0-9.eE]+)", setup.header, re.M)
+    if not found:
+        raise FitError("the corner header sets no temperature")
+    return float(found[1])
+
+
+# ------------------------------------------------------------------------------ all of it
+def measure(setup, workers=4, jobs=None):
+    """The model's block simulations at the setup's corner; each run's CPU time is kept.
+
+    workers (or jobs) is the number of simulations at once, one thread each.
+    """
+    workers = jobs or workers
+    corner_temp = corner_temperature(setup)
+    temps = sorted(set(TEMPS) | {corner_temp})
+    runner = Runner(setup)
+    start = time.time()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        main_points = pool.submit(run_points, runner, corner_temp)
+        other_points = [pool.submit(run_points, runner, t, list(REDUCED)) for t in temps if t != corner_temp]
+        dac = pool.submit(run_dac, runner)
+        bbpd = pool.submit(run_bbpd, runner)
+        edges = pool.submit(run_edges, runner, corner_temp)
+        points = main_points.result()
+        band, fine, period = code_near(points, corner_temp)
+        period_16 = 1 / next(p["f_hz"] for p in points if p["band"] == FINE_BAND and p["fine"] == FINE_MID)
+        isf = pool.submit(run_isf, runner, band, fine, period, corner_temp)
+        hop = pool.submit(run_hop, runner, period_16, corner_temp)
+        noise = pool.submit(run_noise, runner, band, fine, corner_temp)
+        for job in other_points:
+            points += job.result()
+        results = dict(dac=dac.result(), bbpd=bbpd.result(), edges=edges.result(), isf=isf.result(),
+                       hop=hop.result(), noise=noise.result())
+    wall = time.time() - start
+
+    steps, lsb_current = carry_steps(results["dac"], corner_temp)
+    u_by_temp = {t: fine_lsb(points, t) for t in temps}
+    u = u_by_temp[corner_temp]
+    return dict(corner_temp_c=corner_temp, temps_c=temps, dco_points=points, fine_band=FINE_BAND,
+                u=u, u_by_temp=u_by_temp, fine_carry_lsb=steps,
+                fine_carry_lsb_by_temp={t: carry_steps(results["dac"], t)[0] for t in TEMPS},
+                u_current=lsb_current, sensitivity=u / lsb_current,
+                code_1ghz=dict(band=band, fine=fine, f_hz=1 / period),
+                dac_steps={int(key.split("/")[1]): step - 1.0 for key, step in steps.items() if (int(key.split("/")[0]) + 1) % 512 == 0},
+                hop_kick_ps=results["hop"]["hop_kick_ps"], kick_ps=results["hop"]["hop_kick_ps"],
+                offset_ps=results["bbpd"]["offset_ps"], window_ps=results["bbpd"]["window_fs"] * 1e-3,
+                cpu_s=dict(runner.cpu), cpu_min=sum(runner.cpu.values()) / 60, wall_min=wall / 60,
+                **results)
+
+
+def plain(value):
+    """The result as JSON-ready values (numpy numbers and arrays to floats and lists)."""
+    if isinstance(value, dict):
+        return {str(k): plain(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(v) for v in value]
+    if isinstance(value, (np.bool_, bool)):
+        return bool(value)
+    if isinstance(value, (np.integer, int)):
+        return int(value)
+    if isinstance(value, (np.floating, float)):
+        return float(value)
+    return value
+
+
+def main(argv=None):
+    import argparse
+    import json
+    parser = argparse.ArgumentParser(description="the model's block simulations at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--workers", type=int, default=4)
+    args = parser.parse_args(argv)
+    folder = Path(args.dir or ROOT / "build" / "runs" / f"fit_{args.corner}")
+    try:
+        result = plain(measure(Setup(args.corner, folder), args.workers))
+    except (FitError, waves.MeasureError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    (folder / "fit.json").write_text(json.dumps(result, indent=1))
+    for name, value in result["fine_carry_lsb"].items():
+        print(f"fine_step_{name.replace('/', '_')}_lsb = {value:.4f}")
+    for name in ("u", "u_current", "sensitivity"):
+        print(f"{name} = {result[name]:.6g}")
+    for name in ("offset_ps", "window_fs", "sigma_ps"):
+        print(f"bbpd_{name} = {result['bbpd'][name]:.4g}")
+    print(f"hop_kick_ps = {result['hop_kick_ps']:.4g}")
+    print(f"isf_floor_ps = {result['isf']['floor_ps']:.4g}")
+    for name, seconds in result["cpu_s"].items():
+        print(f"cpu_min_{name} = {seconds / 60:.3f}")
+    print(f"cpu_min = {result['cpu_min']:.3f}")
+    print(f"wall_min = {result['wall_min']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------------------------
+# plant.py  oscillator, divider and detector, one reference cycle a call
+# ---------------------------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+
+class Plant:
+    """Oscillator, divider and detector in the phase domain, one reference cycle a call.
+
+    Rising reference edges are at k T. Call k holds the code the logic set on its clock edge at
+    k T - T/2 (refb), the detector decides at k T, and the logic's next edge is at k T + T/2, so
+    a decision reaches the code half a reference period after it is taken.
+
+    div_rst passes a flip-flop on the rising reference. Its release at k T restarts the count
+    there, so the first divided edge comes N DCO cycles later (zero-phase restart), and its
+    assertion holds the divider low from k T.
+
+    The detector samples the divided clock at k T + offset + noise: bb = 1 (divided edge first)
+    when the phase error, divided edge minus reference edge, is at most offset + noise. Within
+    half the metastability window of a transition the outcome is a coin toss. walk_ps is the
+    ring's own jitter accumulated over a reference cycle, and kick_ps moves the ring's phase at
+    every band change (positive: later edges). All draws come from the plant's seeded generator.
+    """
+
+    def __init__(self, dco, n, temp_c=27.0, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0,
+                 seed=1, f_ref=50e6, walk_ps=0.0, duty=None):
+        if not 1 <= n <= 64:
+            raise ValueError(f"divide ratio {n} out of range")
+        self.dco, self.n, self.temp_c = dco, int(n), float(temp_c)
+        self.sigma = sigma_ps * 1e-12
+        self.offset = offset_ps * 1e-12
+        self.window = window_ps * 1e-12
+        self.kick = kick_ps * 1e-12
+        self.walk = walk_ps * 1e-12              # the ring's own jitter accumulated per reference cycle
+        self.period = 1.0 / f_ref
+        self.high_cycles = (self.n // 2 if duty is None else duty * self.n)   # divided clock high time, DCO cycles
+        self.rng = np.random.default_rng(seed)
+
+        self.k = 0                               # index of the next comparison
+        self.theta = 0.0                         # DCO phase at the start of the call
+        self.running = False                     # divider counting (div_rst released)
+        self.next_edge = math.inf                # theta of the next divided rising edge
+        self.rising = []                         # recent divided rising edges (s)
+        self.div_count = 0
+        self.band = None
+        self.freq_hz = math.nan
+        self.phase_error_s = math.nan
+        self.hops = 0
+        self.metastable = 0
+
+    # ---- setting the divider's state directly
+    def preset(self, error_s=0.0, band=None, fine=None):
+        """Run the divider as if in lock: the divided edge at the next comparison comes error_s
+        after the reference edge (late when positive), at the frequency of (band, fine)."""
+        f = self.dco.freq(band if band is not None else 0, fine if fine is not None else 0, self.temp_c)
+        start = self.k * self.period - self.period / 2
+        self.running = True
+        self.next_edge = self.theta + f * (self.k * self.period + error_s - start)
+        self.band = band
+
+    # ---- one reference cycle
+    def cycle(self, band, fine, div_rst):
+        """Apply (band, fine, div_rst) from the last logic edge; return (bb, div_count) as the
+        logic reads them at its next edge."""
+        start = self.k * self.period - self.period / 2
+        compare = self.k * self.period
+        end = compare + self.period / 2
+        f = self.dco.freq(band, fine, self.temp_c)
+
+        # ring jitter and the hop kick move the ring's phase at the start of the call
+        if self.walk:
+            self.theta -= self.rng.normal() * self.walk * f
+        if self.band is not None and band != self.band:
+            self.theta -= self.kick * f
+            self.hops += 1
+        self.band = band
+
+        # divided edges up to the comparison, the release flop at the comparison, then the rest
+        self._edges(f, start, compare)
+        if div_rst and self.running:
+            self.running, self.next_edge = False, math.inf
+            self.rising.clear()
+        elif not div_rst and not self.running:
+            self.running = True
+            self.next_edge = self.theta + f * (compare - start) + self.n
+        self._edges(f, compare, end)
+        bb = self._decide(f, compare)
+        self.phase_error_s = self._nearest(compare)
+
+        self.theta += f * self.period
+        if self.theta > 1e6:
+            self.theta -= 1e6
+            self.next_edge -= 1e6
+        self.freq_hz = f
+        self.k += 1
+        return bb, self.div_count
+
+    def _edges(self, f, t_from, t_to):
+        if not self.running:
+            return
+        start = self.k * self.period - self.period / 2
+        limit = self.theta + f * (t_to - start)
+        while self.next_edge <= limit:
+            self.rising.append(start + (self.next_edge - self.theta) / f)
+            self.div_count += 1
+            self.next_edge += self.n
+        if len(self.rising) > 8:
+            del self.rising[:-8]
+
+    def _decide(self, f, compare):
+        if not self.running:
+            return 0
+        noise = self.rng.normal() * self.sigma if self.sigma else 0.0
+        sample = compare + self.offset + noise
+        last = max((t for t in self.rising if t <= sample), default=None)
+        if last is None:
+            return 0
+        fall = last + self.high_cycles / f
+        if self.window:
+            nearest = min(abs(sample - last), abs(sample - fall),
+                          min((abs(t - sample) for t in self.rising if t > sample), default=math.inf))
+            if nearest < self.window / 2:
+                self.metastable += 1
+                return int(self.rng.random() < 0.5)
+        return 1 if sample < fall else 0
+
+    def _nearest(self, compare):
+        if not self.rising:
+            return math.nan
+        nearest = min(self.rising, key=lambda t: abs(t - compare))
+        return nearest - compare if abs(nearest - compare) <= self.period / 2 else math.nan
+
+
+class LinearDco:
+    """A DCO of constant gain about one code: f = f0 + kdco * (fine - fine0), band ignored."""
+
+    def __init__(self, f0_hz, kdco_hz_per_lsb, fine0=1024):
+        self.f0, self.kdco, self.fine0 = float(f0_hz), float(kdco_hz_per_lsb), int(fine0)
+
+    def freq(self, band, fine, temp_c=27.0):
+        return self.f0 + self.kdco * (fine - self.fine0)

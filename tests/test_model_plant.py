@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------------------------
+# test_model_plant.py  known answers of the phase-domain plant and the step response
+# ---------------------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model.loop import step_response
+from model.plant import LinearDco, Plant
+
+T = 20e-9
+
+
+def test_zero_phase_restart_puts_the_first_edge_n_periods_after_the_release():
+    f = 1.004e9
+    plant = Plant(LinearDco(f, 0.0), 20)
+    assert plant.cycle(0, 1024, 1) == (0, 0)
+    assert plant.cycle(0, 1024, 0) == (0, 0)          # released at this comparison: divider still low
+    assert math.isnan(plant.phase_error_s)
+    bb, count = plant.cycle(0, 1024, 0)
+    assert count == 1
+    # the edge comes 20 periods after the release at 1 T: 20/f - T early, so the DCO reads fast
+    assert plant.phase_error_s == pytest.approx(20 / f - T, abs=1e-15)
+    assert bb == 1
+
+
+def test_slow_dco_makes_the_phase_error_grow_late_and_the_sign_zero():
+    f = 0.998e9
+    plant = Plant(LinearDco(f, 0.0), 20)
+    plant.preset(0.0, 0, 1024)
+    errors, signs = [], []
+    for _ in range(4):
+        bb, _ = plant.cycle(0, 1024, 0)
+        errors.append(plant.phase_error_s)
+        signs.append(bb)
+    slip = 20 / f - T
+    assert np.allclose(errors, [k * slip for k in range(4)], atol=1e-16)
+    assert signs[1:] == [0, 0, 0]
+
+
+def test_the_code_reaches_the_phase_half_a_period_after_the_decision():
+    f0, kdco, step = 1.0e9, 50e3, 30e-12
+    plant = Plant(LinearDco(f0, kdco, 1024), 20)
+    plant.preset(step, 0, 1024)
+    plant.cycle(0, 1024, 0)
+    assert plant.phase_error_s == pytest.approx(step, abs=1e-16)
+    plant.cycle(0, 1030, 0)                          # new code from half a period before this comparison
+    f1 = f0 + 6 * kdco
+    expected = step + (T / 2 - step) + (20 - f0 * (T / 2 - step)) / f1 - T
+    assert plant.phase_error_s == pytest.approx(expected, abs=1e-16)
+
+
+def test_hop_kick_delays_the_edges_at_a_band_change_only():
+    plant = Plant(LinearDco(1.0e9, 0.0), 20, kick_ps=25.0)
+    plant.preset(0.0, 3, 1024)
+    plant.cycle(3, 1024, 0)
+    plant.cycle(3, 1024, 0)
+    assert plant.phase_error_s == pytest.approx(0.0, abs=1e-16)
+    plant.cycle(4, 1024, 0)
+    assert plant.phase_error_s == pytest.approx(25e-12, abs=1e-16)
+    assert plant.hops == 1
+
+
+def test_offset_moves_the_decision_threshold():
+    for offset, expected in ((+10.0, 1), (-10.0, 0)):
+        plant = Plant(LinearDco(1.0e9, 0.0), 20, offset_ps=offset)
+        plant.preset(5e-12, 0, 1024)                 # divided edge 5 ps late
+        bb, _ = plant.cycle(0, 1024, 0)
+        assert bb == expected
+
+
+def test_detector_noise_is_seeded():
+    def signs(seed):
+        plant = Plant(LinearDco(1.0e9, 0.0), 20, sigma_ps=5.0, seed=seed)
+        plant.preset(0.0, 0, 1024)
+        return [plant.cycle(0, 1024, 0)[0] for _ in range(200)]
+    assert signs(7) == signs(7)
+    assert signs(7) != signs(8)
+    assert 60 < sum(signs(7)) < 140
+
+
+def test_metastable_window_makes_a_coin_of_a_small_error():
+    plant = Plant(LinearDco(1.0e9, 0.0), 20, window_ps=4.0, seed=3)
+    plant.preset(1e-12, 0, 1024)
+    signs = [plant.cycle(0, 1024, 0)[0] for _ in range(400)]
+    assert 150 < sum(signs) < 250
+    assert plant.metastable >= 390
+
+
+def test_step_response_first_values_by_hand():
+    f0, kdco, step = 1.0e9, 36e3, 60e-12
+    errors = step_response(f0, kdco, 20, step * 1e12, 3, alpha_shift=1, rho_shift=2)
+    assert errors[0] == pytest.approx(step, abs=1e-16)
+    # late: the word rises by 2 LSB (the integrator's quarter LSB stays below its integer part)
+    f1 = f0 + 2 * kdco
+    e1 = (20 / 2 + f0 * step) / f1 - T / 2
+    assert errors[1] == pytest.approx(e1, abs=1e-16)
+    assert errors[2] < errors[1] < errors[0]
+
+
+def test_step_response_of_a_negative_step_moves_the_other_way():
+    up = step_response(1.0e9, 36e3, 20, 60, 30)
+    down = step_response(1.0e9, 36e3, 20, -60, 30)
+    assert np.all(np.diff(up[:10]) < 0) and np.all(np.diff(down[:10]) > 0)
+    # the integrator's floor takes the falling word one LSB further at the first update
+    assert np.allclose(up[:3], -down[:3], atol=2e-12)
+
+
+def test_step_response_settles_and_crosses_zero_as_the_linear_loop_does():
+    from model import measure
+    errors = step_response(1.0e9, 36.6e3, 20, 60, 60)
+    figures = measure.step_figures(errors)
+    # 1.46 ps a cycle of proportional slope plus the integral: the first zero near cycle 20
+    assert 15 <= figures["zero"] <= 25
