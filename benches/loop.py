@@ -15,20 +15,40 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
-from model import measure  # noqa: E402
+from model import ctrl, measure  # noqa: E402
 
 T_REF = 20e-9          # 50 MHz reference
 T_EDGE = 200e-12       # reference edges at the source
-STEP = 300e-12         # phase step: divided edge late at the first comparison
-BIAS_WAIT = 4          # reference cycles of bias wait: the bias starts settled (operating point, en high)
-SHIFT_AT = 80          # filter updates in the acquisition gear before the shift (run A)
-TRACK = 45             # reference cycles in the tracking gear after the shift (run A)
-JITTER_CYCLES = 10     # tracking cycles at T/200 (run B)
-SETTLE_B = 3           # cycles of run B before its jitter window
+
+# The bias starts settled (operating point, en high); four cycles are the least in which the
+# logic's wrapper writes its presets.
+BIAS_WAIT = 4
+
+# run A: 300 ps step, acquisition, shift, tracking
+STEP_A = 300e-12       # divided edge late at the first comparison
+SHIFT_AT = 80          # filter updates in the acquisition gear before the shift
+TRACK = 75             # reference cycles in the tracking gear after the shift
+# Devices are silent in a transient run, so without noise the detector's sign changes a few
+# times in 50 cycles and the lock detector (e still for 64 cycles with eight sign changes) never
+# fires. Run A's reference edges carry seeded white jitter of the ring's walk per reference
+# cycle at -92 dBc/Hz, so the detector dithers as the loop's own noise makes it.
+JITTER_A = 3.6e-12
+SEED_A = 1
+
+# runs B and S start in lock and shift at the second update
+JITTER_CYCLES = 10     # run B: tracking cycles at T/200
+SETTLE_B = 3           # run B: cycles before its jitter window
+STEP_S = 60e-12        # run S: step in the tracking gear
+CYCLES_S = 60
+SETTLE_BAND = 20e-12   # settling of run S and its model
+
 # gains as shifts: acquisition 4 LSB and 1/8 LSB, tracking 2 LSB and 1/4 LSB
 GAINS = dict(ALPHA1=2, RHO1=3, ALPHA2=1, RHO2=2)
 FINE_MID = 1024
-U_NOMINAL = 35e-6     # fine LSB as a share of the frequency, first guess of the code search
+U_NOMINAL = 35e-6      # fine LSB as a share of the frequency, first guess of the code search
+KDCO_SPAN = 32         # design runs with known codes: the gain from presets +-32 LSB
+STALE_LSB = 8          # and the farthest from the target that they may run
+RUNS = ("A", "B", "S")
 
 
 class BenchError(RuntimeError):
@@ -38,25 +58,95 @@ class BenchError(RuntimeError):
 from run_deck import ERROR  # noqa: E402  (the error lines of an ngspice log, shared with the deck runner)
 
 
-def ngspice(folder, name, text):
-    """Run one deck in the folder; return its log, or raise on any error line."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {folder}/{name}.log")
-    return log
+# ------------------------------------------------------------------------------ ngspice processes
+class Job:
+    """One ngspice deck in its own folder, as a process; its CPU time comes from os.wait4."""
+
+    def __init__(self, folder, name, after=()):
+        self.folder, self.name, self.after = Path(folder), name, list(after)
+        self.cpu_min, self.ok, self.reused = None, False, False
+
+    def prepare(self):
+        """Write what the deck needs, just before it starts."""
+
+    def start(self):
+        self.prepare()
+        self.log = open(self.folder / f"{self.name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def done(self, status, usage):
+        code = os.waitstatus_to_exitcode(status)
+        self.cpu_min = (usage.ru_utime + usage.ru_stime) / 60
+        self.log.close()
+        (self.folder / f"{self.name}.cpu_min").write_text(f"{self.cpu_min:.6g}\n")
+        self.check(code)
+
+    def reload(self):
+        """Take the log and CPU time of an earlier run of the same deck."""
+        cpu = self.folder / f"{self.name}.cpu_min"
+        if not cpu.is_file():
+            raise BenchError(f"{self.folder}/{self.name}.sp has no finished earlier run to measure")
+        self.cpu_min = float(cpu.read_text())
+        self.check(0)
+
+    def check(self, code):
+        self.text = (self.folder / f"{self.name}.log").read_text()
+        bad = [line.strip() for line in self.text.split("\n") if ERROR.search(line)]
+        if code or bad:
+            raise BenchError(f"ngspice failed in {self.folder}/{self.name}.sp (exit {code}): {'; '.join(bad[:3])}")
+        self.ok = True
+
+
+def run_jobs(jobs, limit):
+    """Run the jobs, at most limit at a time, each in the order given once the jobs it follows are done.
+
+    A failure starts nothing more and is raised when the running jobs end. A job marked reused takes
+    the log of an earlier call instead.
+    """
+    for job in jobs:
+        if job.reused:
+            job.reload()
+    waiting, running, failures = [job for job in jobs if not job.reused], {}, []
+    while waiting or running:
+        while len(running) < limit and not failures:
+            ready = [job for job in waiting if all(first.ok for first in job.after)]
+            if not ready:
+                break
+            waiting.remove(ready[0])
+            try:
+                ready[0].start()
+            except BenchError as error:
+                failures.append(str(error))
+                break
+            running[ready[0].process.pid] = ready[0]
+        if not running:
+            break
+        pid, status, usage = os.wait4(-1, 0)
+        job = running.pop(pid, None)
+        if job is None:
+            continue
+        try:
+            job.done(status, usage)
+        except BenchError as error:
+            failures.append(str(error))
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 class Setup:
     """Where the header, the cells and the run folder are, under signoff or outside it."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, keep=False):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        if os.environ.get("SIGNOFF_HEADER"):
+        written = [self.folder / "header.spice", self.folder / "cells.spice"]
+        if keep and all(path.is_file() for path in written):
+            # an earlier call's runs are measured again: its header and cells stay theirs
+            import header as corner_header
+            self.header, self.cells = (path.read_text() for path in written)
+            self.vdd = corner_header.corners()[corner]["vdd"]
+        elif os.environ.get("SIGNOFF_HEADER"):
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -79,7 +169,7 @@ class Setup:
         return f"{title}\n.include header.spice\n.include cells.spice\n{body}\n.end\n"
 
 
-# ------------------------------------------------------------------------------ 1. codes
+# ------------------------------------------------------------------------------ codes
 CODE_DECK = """
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/pll_analog.spice
@@ -116,8 +206,8 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-def code_frequency(setup, band, fine, n, name):
-    """DCO frequency (Hz) at one band and fine code, with the loop's own loads."""
+def code_job(setup, band, fine, n, name, steps_per_cycle=50):
+    """The deck for the DCO frequency at one band and fine code, with the loop's own loads."""
     nodes = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(10, -1, -1)] + [f"n{k}" for k in range(4, -1, -1)]
     levels = bits(band, 6) + bits(fine, 11) + bits(n, 5)
     drivers = [f"vd_{node} d_{node} 0 {{{'vdd' if level else 0}}}\nxd_{node} d_{node} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
@@ -125,12 +215,25 @@ def code_frequency(setup, band, fine, n, name):
     drivers += ["vd_en d_en 0 {vdd}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
                 "vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2"]
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop="90n", tmax=f"{1 / (50 * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
-    log = ngspice(setup.folder, name, setup.deck(f"loop codes: band {band} fine {fine}", body))
-    found = re.search(r"fcode_ghz\s*=\s*([-+0-9.eE]+)", log)
+                            tstop="90n", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
+    (setup.folder / f"{name}.sp").write_text(setup.deck(f"loop codes: band {band} fine {fine}", body))
+    job = Job(setup.folder, name)
+    job.code = (band, fine)
+    return job
+
+
+def job_frequency(job):
+    found = re.search(r"fcode_ghz\s*=\s*([-+0-9.eE]+)", job.text)
     if not found:
-        raise BenchError(f"no frequency in {name}.log: the ring did not oscillate at band {band} fine {fine}")
+        raise BenchError(f"no frequency in {job.name}.log: the ring did not oscillate at band {job.code[0]} fine {job.code[1]}")
     return float(found[1]) * 1e9
+
+
+def code_frequency(setup, band, fine, n, name):
+    """DCO frequency (Hz) at one band and fine code, with the loop's own loads."""
+    job = code_job(setup, band, fine, n, name)
+    run_jobs([job], 1)
+    return job_frequency(job)
 
 
 def find_codes(setup, n):
@@ -189,9 +292,10 @@ def find_codes(setup, n):
     return band, fine, slope, f_fine
 
 
-def build_logic(folder, n, band, fine, shift_at):
+# ------------------------------------------------------------------------------ the logic
+def build_logic(folder, n, band, fine, shift_at, bias_wait):
     params = dict(N_SET=n, PRESET_BAND=band, PRESET_FINE=fine, PRESET_INT=fine << 8, SHIFT_AT=shift_at,
-                  BIAS_WAIT=BIAS_WAIT, **GAINS)
+                  BIAS_WAIT=bias_wait, **GAINS)
     out = folder / "cosim"
     done = subprocess.run([str(ROOT / "tools" / "build_cosim.sh"), str(out), *(f"-G{k}={v}" for k, v in params.items())],
                           capture_output=True, text=True)
@@ -202,12 +306,24 @@ def build_logic(folder, n, band, fine, shift_at):
     link.symlink_to(out / "pll_cosim.so")
 
 
-# ------------------------------------------------------------------------------ 3. the loop run
-def source_edges(t_stop):
-    """Source edge starts: rising at 5 ns + k T, falling half a period later."""
+def exports_lock(deck_text):
+    """True when the deck's logic instance has a node named lock (the logic's lock flag)."""
+    text = re.sub(r"\n\+", " ", deck_text)
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == "xlogic":
+            return "lock" in (word.lower() for word in words[1:])
+    raise BenchError("the loop deck has no logic instance (xlogic)")
+
+
+# ------------------------------------------------------------------------------ the loop run
+def source_edges(t_stop, jitter=0.0, seed=1):
+    """Source edge starts: rising at 5 ns + k T (plus seeded white jitter), falling half a period later."""
     edges, k = [], 0
+    draw = np.random.default_rng(seed)
     while True:
-        for t, to in ((5e-9 + k * T_REF, 1.0), (5e-9 + k * T_REF + T_REF / 2, 0.0)):
+        rise = 5e-9 + k * T_REF + (draw.normal(0.0, jitter) if jitter else 0.0)
+        for t, to in ((rise, 1.0), (5e-9 + k * T_REF + T_REF / 2, 0.0)):
             if t > t_stop:
                 return edges
             edges.append((t, to))
@@ -262,68 +378,85 @@ let pw1 = pw0 + mk*delta
 alter @vref[pwl] = pw1
 delete all
 resume
-wrdata loop_wave.txt v(ref) v(div) v(clk_out) v(gear) v(fcode) i(vsup) v(xana.ck)
+wrdata loop_wave.txt {signals}
 .endc
 """
+SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
 
-class Run:
+class Run(Job):
     """One whole-loop run in its own folder: presets, a phase step at the first comparison, a length."""
 
-    def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, jitter_cycles=None):
+    def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, bias_wait, steps_per_cycle=50,
+                 jitter_cycles=None, lock_flag=False, reuse=False, after=(), ref_jitter=0.0):
+        super().__init__(setup.folder / name, "loop", after)
         self.setup, self.n, self.step = setup, n, step
-        self.folder = setup.folder / name
+        self.t_r1 = release_edge(bias_wait)
+        self.t_check = self.t_r1 + 3e-9
+        self.t_stop = 45e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
+        self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
+        self.reused = reuse
+        self.ref_jitter = ref_jitter
+        if reuse:
+            written = re.search(r"^wrdata loop_wave.txt (.*)$", (self.folder / "loop.sp").read_text(), re.M)
+            if not written:
+                raise BenchError(f"{self.folder}/loop.sp writes no waveforms")
+            self.signals = written[1].split()
+            self.lock_flag = "v(lock)" in self.signals
+            return
+        self.lock_flag = lock_flag
+        self.signals = SIGNALS + (["v(lock)"] if lock_flag else [])
+        self.band, self.fine, self.shift_at, self.bias_wait = band, fine, shift_at, bias_wait
+        self.steps_per_cycle = steps_per_cycle
+
+    def prepare(self):
+        """The run's folder, logic and deck. The fine preset may be a function, for a preset that a
+        job before this one measures."""
+        setup = self.setup
+        if callable(self.fine):
+            self.fine = self.fine()
         self.folder.mkdir(exist_ok=True)
         for part in ("header.spice", "cells.spice", ".spiceinit"):
             (self.folder / part).write_text((setup.folder / part).read_text())
-        build_logic(self.folder, n, band, fine, shift_at)
-        self.t_r1 = release_edge(BIAS_WAIT)
-        self.t_check = self.t_r1 + 3e-9
-        self.t_stop = 45e-9 + (BIAS_WAIT + 2 + cycles) * T_REF + 2e-9
-        points, mask = reference_pwl(source_edges(self.t_stop), setup.vdd, shift_from=self.t_r1 + 5e-9)
-        self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
-        write_run(self.folder, self.t_stop, points, 50 if jitter_cycles is None else 200)
+        build_logic(self.folder, self.n, self.band, self.fine, self.shift_at, self.bias_wait)
+        edges = source_edges(self.t_stop, self.ref_jitter, SEED_A)
+        points, mask = reference_pwl(edges, setup.vdd, shift_from=self.t_r1 + 5e-9)
+        write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
         body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
         # the PWL as a vector, one element a line (compose takes too few arguments for it)
         flat = [x for pair in points for x in pair]
         vectors = [f"let pw0 = vector({len(flat)})*0", f"let mk = vector({len(flat)})*0"]
         vectors += [f"let pw0[{i}] = {x:.6e}" for i, x in enumerate(flat) if x]
         vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
-        control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check,
-                                 t_r1=self.t_r1 - 5e-9, half=f"{setup.vdd / 2:.4f}", n=n, step=step, tref=T_REF)
-        (self.folder / "loop.sp").write_text(setup.deck(f"loop {name}: the whole loop on transistors", body + control))
-
-    def start(self):
-        self.log = open(self.folder / "loop.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=self.folder, stdout=self.log,
-                                        stderr=subprocess.STDOUT)
-
-    def finish(self):
-        _, status, usage = os.wait4(self.process.pid, 0)
-        code = os.waitstatus_to_exitcode(status)
-        self.process.returncode = code
-        self.cpu_min = (usage.ru_utime + usage.ru_stime) / 60
-        self.log.close()
-        text = (self.folder / "loop.log").read_text()
-        bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-        if code or bad:
-            raise BenchError(f"ngspice failed in {self.folder} (exit {code}): {'; '.join(bad[:3])}")
+        control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check, t_r1=self.t_r1 - 5e-9,
+                                 half=f"{setup.vdd / 2:.4f}", n=self.n, step=self.step, tref=T_REF,
+                                 signals=" ".join(self.signals))
+        (self.folder / "loop.sp").write_text(
+            setup.deck(f"loop {self.folder.name}: the whole loop on transistors", body + control))
 
     def measure(self):
-        """Per comparison from the first after the step: phase error, code, gear; and checks."""
-        t, (ref, div, out, gear, code, isup, ck) = measure.read_wrdata(self.folder / "loop_wave.txt", 7)
+        """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
+        t, waves = measure.read_wrdata(self.folder / "loop_wave.txt", len(self.signals))
+        ref, div, out, gear, code, isup, ck = waves[:7]
+        period = re.search(r"^tdco\s*=\s*([-+0-9.eE]+)", (self.folder / "loop.log").read_text(), re.M)
+        if not period:
+            raise BenchError(f"{self.folder}/loop.log: no DCO period before the step")
+        self.f_start = 1.0 / float(period[1])
         half = self.setup.vdd / 2
         ref_edges = measure.crossings(t, ref, half, "rise")
         div_edges = measure.crossings(t, div, half, "rise")
         ck_edges = measure.crossings(t, ck, half, "rise")
         self.ref = ref_edges[ref_edges > self.t_check]          # R2 on: the first comparison after the step
         self.errors = measure.phase_errors(self.ref, div_edges, T_REF)
-        self.code = np.interp(self.ref - 0.5e-9, t, code)       # what the cells hold at each comparison
-        self.gear = np.interp(self.ref - 0.5e-9, t, gear) > half
+        held = self.ref - 0.5e-9                                 # what the cells hold at each comparison
+        self.code = np.interp(held, t, code)
+        self.gear = measure.levels_at(t, gear, held, half)
+        self.flag = measure.levels_at(t, waves[7], held, half) if self.lock_flag else None
         with open(self.folder / "loop_cycles.csv", "w") as stream:
-            stream.write("cycle,t_ref_s,phase_error_ps,fine_code,gear\n")
+            stream.write("cycle,t_ref_s,phase_error_ps,fine_code,gear" + (",lock\n" if self.lock_flag else "\n"))
             for k, (tr, e, c, g) in enumerate(zip(self.ref, self.errors, self.code, self.gear)):
-                stream.write(f"{k},{tr:.9e},{e * 1e12:.3f},{c:.0f},{int(g)}\n")
+                flag = f",{int(self.flag[k])}" if self.lock_flag else ""
+                stream.write(f"{k},{tr:.9e},{e * 1e12:.3f},{c:.0f},{int(g)}{flag}\n")
         # the divider's count: DCO edges between successive divided edges, after the first
         used = div_edges[div_edges > self.t_check - T_REF]
         counts = [np.count_nonzero((ck_edges > a) & (ck_edges <= b)) for a, b in zip(used[:-1], used[1:])]
@@ -335,62 +468,242 @@ class Run:
         return t, out, isup
 
 
+# ------------------------------------------------------------------------------ the model on run S
+def state_at_step(preset, code_first):
+    """The logic's filter as run S leaves it before the step: one acquisition update from the preset.
+
+    The release comparison (R1) is an update in the acquisition gear, whose sign only the held code
+    shows: the fine code at the step is the preset moved by 4 LSB in that sign. The shift at the
+    next update moves its 2 LSB of proportional difference into the integrator.
+    """
+    for bb in (0, 1):
+        loop_filter = ctrl.LoopFilter(alpha1=GAINS["ALPHA1"], rho1=GAINS["RHO1"], alpha2=GAINS["ALPHA2"],
+                                      rho2=GAINS["RHO2"], shift_at=1, fine=preset)
+        if loop_filter.update(bb) == round(code_first):
+            return loop_filter
+    raise BenchError(f"run S: the code at the step ({code_first:.0f}) is not one acquisition update from the "
+                     f"preset {preset}")
+
+
+def model_step(kdco, n, preset, run_s):
+    """The model's phase errors for run S: tracking gear from the filter state at the step.
+
+    The oscillator's frequency at the preset is the one run S measured before its step. In the
+    loop it runs 60 to 450 ppm from the code search's deck (the bias bypass opening and the
+    reference and divider switching), so the search's figure would start the model off lock.
+    The model's filter starts at a whole code with no fraction; the logic's integrator after the
+    shift is 2 1/8 LSB from the preset, so the model starts at the nearest code, 1/8 LSB off.
+    """
+    f_preset = run_s.f_start
+    from model import loop as loop_model
+    state = state_at_step(preset, run_s.code[0])
+    continuity = ((1 << GAINS["ALPHA1"]) - (1 << GAINS["ALPHA2"])) * (1 - 2 * state.last_bb)
+    start = int(round(state.integ / 256)) + continuity
+    f_start = f_preset + kdco * (start - preset)
+    return loop_model.step_response(f_start, kdco, n, run_s.errors[0] * 1e12, len(run_s.errors),
+                                    alpha_shift=GAINS["ALPHA2"], rho_shift=GAINS["RHO2"], fine0=start)
+
+
+def timed(figures, suffix, errors):
+    """The step response's zero crossing and settling cycles, each printed where the run has it."""
+    zero = measure.first_zero_crossing(errors)
+    settle = measure.settling_cycle(errors, SETTLE_BAND)
+    if zero is not None:
+        figures[f"zero_cross_cycle{suffix}"] = zero
+    if settle is not None:
+        figures[f"settle_cycle{suffix}"] = settle
+
+
+# ------------------------------------------------------------------------------ the bench
+def known_codes(setup, n, band, fine):
+    """Jobs that measure the frequency at the preset and the local gain (design runs with known codes)."""
+    low, high = max(fine - KDCO_SPAN, 0), min(fine + KDCO_SPAN, 2047)
+    return [code_job(setup, band, code, n, f"codes_b{band}_f{code}") for code in (fine, low, high)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the whole loop on transistors at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", help="BAND,FINE: skip the code search (design runs only)")
+    parser.add_argument("--runs", default=",".join(RUNS), help="which of A,B,S to run (design runs only)")
+    parser.add_argument("--jobs", type=int, default=len(RUNS), help="ngspice processes at once")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the loop runs an earlier call with the same --dir and --codes left; the code "
+                             "points run again (design runs only)")
     parser.add_argument("--shift-at", type=int, default=SHIFT_AT)
     parser.add_argument("--track", type=int, default=TRACK)
     args = parser.parse_args(argv)
     if not 14 <= args.n <= 22:
         raise SystemExit("N must be from 14 to 22")
-    setup = Setup(args.corner, args.dir or ROOT / "build" / "runs" / f"loop_{args.corner}_n{args.n}")
-    figures = {}
+    runs = [name.strip().upper() for name in args.runs.split(",") if name.strip()]
+    if not runs or any(name not in RUNS for name in runs) or len(set(runs)) != len(runs):
+        raise SystemExit(f"--runs takes some of {','.join(RUNS)}, each once")
+    if args.jobs < 1:
+        raise SystemExit("--jobs must be at least 1")
+    if args.codes and not re.fullmatch(r"\d{1,2},\d{1,4}", args.codes):
+        raise SystemExit("--codes takes BAND,FINE")
+    if args.codes and not (int(args.codes.split(",")[0]) <= 63 and int(args.codes.split(",")[1]) <= 2047):
+        raise SystemExit("--codes: band 0-63, fine 0-2047")
+    if args.reuse and not (args.codes and args.dir) or args.reuse and os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit("--reuse needs the --codes and --dir of the earlier call, outside sign-off")
+    setup = Setup(args.corner, args.dir or ROOT / "build" / "runs" / f"loop_{args.corner}_n{args.n}", keep=args.reuse)
+    figures, notes, status, simulated = {}, [], 0, []
     try:
+        lock_flag = exports_lock((ROOT / "benches" / "loop.sp").read_text())
+
+        # codes: searched, or given with the frequency and gain at the preset measured here
         if args.codes:
             band, fine = (int(x) for x in args.codes.split(","))
         else:
-            band, fine, slope, f_mid = find_codes(setup, args.n)
-            figures["kdco_khz_per_lsb"] = slope / 1e3
+            band, fine, slope, f_preset = find_codes(setup, args.n)
+            search = resource.getrusage(resource.RUSAGE_CHILDREN)
+            figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
         figures.update(preset_band=band, preset_fine=fine)
-        search = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
-        run_a = Run(setup, "runA", args.n, band, fine, args.shift_at, args.shift_at + args.track, STEP)
-        run_b = Run(setup, "runB", args.n, band, fine, 1, SETTLE_B + JITTER_CYCLES, 0.0, JITTER_CYCLES)
-        run_a.start()
-        run_b.start()
-        run_b.finish()
-        run_a.finish()
-        run_a.measure()
-        t, out, isup = run_b.measure()
-        if not run_a.gear.any():
-            raise BenchError("run A: the gear shift did not happen")
-        shift = int(np.argmax(run_a.gear))
-        window = measure.crossings(t, out, setup.vdd / 2, "rise")
-        window = window[window >= run_b.jitter_from]
-        inside = t >= run_b.jitter_from
-        figures.update(
-            lock_cycles=measure.lock_cycles(run_a.errors),
-            step_ps=run_a.errors[0] * 1e12,
-            shift_cycle=shift,
-            fine_shift_jump=run_a.code[shift] - run_a.code[shift - 1],
-            count_errors=run_a.count_errors + run_b.count_errors,
-            sign_errors=run_a.sign_errors + run_b.sign_errors,
-            pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
-            supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3,
-            cpu_min_a=run_a.cpu_min,
-            cpu_min_b=run_b.cpu_min,
-        )
+        points = known_codes(setup, args.n, band, fine) if args.codes else []
+
+        def code_gain():
+            if not args.codes:
+                return f_preset, slope
+            f_at, f_low, f_high = (job_frequency(job) for job in points[:3])
+            gain = (f_high - f_low) / (points[2].code[1] - points[1].code[1])
+            if gain <= 0:
+                raise BenchError(f"the fine code does not raise the frequency about {fine} at band {band}")
+            return f_at, gain
+
+        # Given codes go stale when the cells change: a run starts only on codes near the target.
+        def check_codes():
+            f_at, gain = code_gain()
+            off = (f_at - args.n / T_REF) / gain
+            if abs(off) > STALE_LSB:
+                raise BenchError(f"band {band} fine {fine} runs {off:+.0f} LSB from {args.n / T_REF / 1e9:.3f} GHz "
+                                 f"on these cells: search the codes again")
+            return fine
+
+        # Run B's steps are four times finer, and trap at T/50 runs the ring 0.1 % slow against
+        # T/200 (30 LSB): its preset comes from the frequency at T/200, so that it starts in lock.
+        def preset_b():
+            if args.codes:
+                check_codes()
+            gain = code_gain()[1]
+            code = fine + int(round((args.n / T_REF - job_frequency(fast)) / gain))
+            if not 0 <= code <= 2047:
+                raise BenchError(f"run B: no fine code at band {band} for T/200 ({code})")
+            return code
+
+        # the runs, each after the code points it needs
+        made = {}
+        if "A" in runs:
+            made["A"] = Run(setup, "runA", args.n, band, check_codes if points else fine, args.shift_at,
+                            args.shift_at + args.track, STEP_A, BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse,
+                            after=list(points), ref_jitter=JITTER_A)
+        if "S" in runs:
+            made["S"] = Run(setup, "runS", args.n, band, check_codes if points else fine, 1, CYCLES_S, STEP_S,
+                            BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse, after=list(points))
+        if "B" in runs:
+            fast = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_t200", 200)
+            fast.after = list(points)
+            points.append(fast)
+            made["B"] = Run(setup, "runB", args.n, band, preset_b, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
+                            steps_per_cycle=200, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=[fast])
+        jobs = points + [made[name] for name in ("A", "S", "B") if name in made]
+        simulated += jobs
+        run_jobs(jobs, args.jobs)
+        if points:
+            figures["cpu_min_codes"] = sum(job.cpu_min for job in points)
+        if points or not args.codes:
+            f_preset, slope = code_gain()
+            figures.update(kdco_khz_per_lsb=slope / 1e3, f_preset_ghz=f_preset / 1e9)
+        if "B" in made:
+            figures.update(f_preset_t200_ghz=job_frequency(fast) / 1e9, preset_fine_b=preset_b())
+
+        count_errors = sign_errors = 0
+
+        if "A" in made:
+            run_a = made["A"]
+            run_a.measure()
+            if not run_a.gear.any():
+                raise BenchError("run A: the gear shift did not happen")
+            shift = int(np.argmax(run_a.gear))
+            figures.update(
+                lock_cycles=measure.lock_cycles(run_a.errors, flag=run_a.flag),
+                step_ps=run_a.errors[0] * 1e12,
+                shift_cycle=shift,
+                fine_shift_jump=run_a.code[shift] - run_a.code[shift - 1],
+            )
+            if not run_a.lock_flag:
+                notes.append("lock_cycles counts the phase error alone: the loop deck exports no lock flag yet")
+            else:
+                rise = measure.first_high(run_a.flag)
+                if rise is None:
+                    notes.append(f"run A: the lock flag stayed low for all {run_a.flag.size} cycles")
+                else:
+                    figures["lock_flag_cycle"] = rise
+            count_errors += run_a.count_errors
+            sign_errors += run_a.sign_errors
+
+        if "B" in made:
+            run_b = made["B"]
+            t, out, isup = run_b.measure()
+            window = measure.crossings(t, out, setup.vdd / 2, "rise")
+            window = window[window >= run_b.jitter_from]
+            inside = t >= run_b.jitter_from
+            figures.update(pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
+                           supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3)
+            count_errors += run_b.count_errors
+            sign_errors += run_b.sign_errors
+
+        if "S" in made:
+            run_s = made["S"]
+            run_s.measure()
+            if run_s.gear[0] or not run_s.gear[1:].all():
+                raise BenchError("run S: the gear did not shift at the step's update")
+            figures["step_s_ps"] = run_s.errors[0] * 1e12
+            timed(figures, "", run_s.errors)
+            if run_s.lock_flag:
+                rise = measure.first_high(run_s.flag)
+                if rise is None:
+                    notes.append(f"run S: the lock flag stayed low for all {run_s.flag.size} cycles")
+                else:
+                    figures["lock_flag_cycle_s"] = rise
+            count_errors += run_s.count_errors
+            sign_errors += run_s.sign_errors
+
+        figures.update(count_errors=count_errors, sign_errors=sign_errors)
+        for name in ("A", "B", "S"):
+            if name in made:
+                figures[f"cpu_min_{name.lower()}"] = made[name].cpu_min
+
+        # A step response that does not cross or settle in the run leaves model_error_pct unprinted,
+        # so its row fails with the reason on stderr; the other figures stand.
+        if "S" in made:
+            try:
+                model = model_step(code_gain()[1], args.n, fine, run_s)
+            except ImportError as error:
+                raise BenchError(f"run S: no loop model to compare with ({error})") from None
+            figures["f_start_s_ghz"] = run_s.f_start / 1e9
+            timed(figures, "_model", model)
+            try:
+                match = measure.step_match(run_s.errors, model, SETTLE_BAND)
+            except measure.MeasureError as error:
+                notes.append(f"run S: no model_error_pct: {error}")
+            else:
+                figures.update(model_error_zero_pct=match["error_zero_pct"],
+                               model_error_settle_pct=match["error_settle_pct"], model_error_pct=match["error_pct"])
     except (BenchError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+        notes.append(str(error))
+        status = 1
+    # with --reuse the runs are an earlier process's children: their times come from their folders
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime) / 60
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    earlier = sum(job.cpu_min or 0 for job in simulated if job.reused)
+    figures["cpu_min"] = (cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime) / 60 + earlier
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for note in notes:
+        print(f"loop: {note}", file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

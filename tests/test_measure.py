@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_measure.py  known answers for the waveform measurements
+# ---------------------------------------------------------------------------------------------
 """Known-answer tests of the waveform measurements (model/measure.py)."""
 import numpy as np
 import pytest
@@ -145,3 +148,87 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         m.read_wrdata(tmp_path / "none.txt", 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# step response against the model
+# ---------------------------------------------------------------------------------------------
+STEP = np.array([60, 50, 38, 25, 12, 2, -6, -10, -8, -4, 1, 3, 2, 0.5, -1, -1]) * 1e-12
+
+
+def test_step_figures_of_a_known_response():
+    # crosses at 6 (-6 ps after +2), enters +-20 ps at 4 (12 ps) and stays
+    assert m.step_figures(STEP) == {"zero": 6, "settle": 4}
+    assert m.step_figures(-STEP) == {"zero": 6, "settle": 4}
+    # a narrower band moves the settling later, not the crossing
+    assert m.step_figures(STEP, 5e-12) == {"zero": 6, "settle": 9}
+
+
+def test_step_match_is_relative_to_the_transistors_and_takes_the_worse_part():
+    slow = np.concatenate([STEP[:1], STEP[:1], STEP[1:-1]])       # everything one cycle later
+    match = m.step_match(STEP, slow)
+    assert (match["zero_model"], match["settle_model"]) == (7, 5)
+    assert match["error_zero_pct"] == pytest.approx(100 / 6)
+    assert match["error_settle_pct"] == pytest.approx(25)
+    assert match["error_pct"] == pytest.approx(25)
+    # the other way round the reference is the slow response: errors over 7 and 5 cycles
+    back = m.step_match(slow, STEP)
+    assert back["error_zero_pct"] == pytest.approx(100 / 7)
+    assert back["error_settle_pct"] == pytest.approx(20)
+    assert back["error_pct"] == pytest.approx(20)
+
+
+def test_step_match_worse_part_in_either_place():
+    # the crossing four cycles late, the settling the same: the crossing's error is the figure
+    late = np.array([60, 50, 38, 18, 12, 9, 7, 5, 3, 1, -1, -2, -1, 0.5, -1, -1]) * 1e-12
+    match = m.step_match(STEP, late)
+    assert (match["zero_model"], match["settle_model"]) == (10, 3)
+    assert match["error_pct"] == pytest.approx(100 * 4 / 6) == match["error_zero_pct"]
+
+
+@pytest.mark.parametrize("errors", [
+    np.full(10, 60e-12),                                    # never crosses
+    np.concatenate([STEP, [30e-12]]),                       # leaves the band at the end
+    np.array([10, 5, -3, 1]) * 1e-12,                       # inside the band from the start
+    np.array([60e-12]),
+    np.array([np.nan, 1e-12, -1e-12]),
+])
+def test_step_figures_refuse_what_cannot_be_timed(errors):
+    with pytest.raises(m.MeasureError):
+        m.step_figures(errors)
+
+
+def test_step_match_fails_when_the_model_does_not_settle():
+    with pytest.raises(m.MeasureError):
+        m.step_match(STEP, np.full(STEP.size, 60e-12))
+
+
+# ---------------------------------------------------------------------------------------------
+# lock flag
+# ---------------------------------------------------------------------------------------------
+def test_levels_at_reads_a_flag_between_its_edges():
+    t = np.array([0, 10, 10.1, 20, 20.1, 30]) * 1e-9
+    v = np.array([0, 0, 1.8, 1.8, 0, 0])
+    high = m.levels_at(t, v, np.array([5, 15, 25]) * 1e-9, 0.9)
+    assert high.tolist() == [False, True, False]
+
+
+def test_levels_at_refuses_times_outside_the_waveform():
+    with pytest.raises(m.MeasureError):
+        m.levels_at([0, 1e-9], [0, 1], [2e-9], 0.5)
+    with pytest.raises(m.MeasureError):
+        m.levels_at([0, 1e-9], [0, 1], [float("nan")], 0.5)
+
+
+def test_first_high_and_lock_with_the_flag():
+    flag = np.array([0, 0, 0, 1, 1, 1, 1])
+    errors = np.array([80, 60, 40, 30, 10, 5, 2]) * 1e-12
+    assert m.first_high(flag) == 3
+    assert m.first_high(np.zeros(5)) is None
+    # within +-50 ps from cycle 2, but the flag holds the count to four
+    assert m.lock_cycles(errors) == 5
+    assert m.lock_cycles(errors, flag=flag) == 4
+    # the flag dropping near the end cuts the count even with the phase inside
+    assert m.lock_cycles(errors, flag=[1, 1, 1, 1, 1, 0, 1]) == 1
+    with pytest.raises(m.MeasureError):
+        m.first_high([])
