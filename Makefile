@@ -15,7 +15,7 @@ CHECK_CORNER = $(PYTHON) tools/header.py --check '$(CORNER)'
 CHECK_N = if ! [[ '$(N)' =~ ^(1[4-9]|2[0-2])$$ ]]; then \
             echo "N must be a whole number from 14 to 22 in plain decimal, not '$(N)'"; exit 2; fi
 
-.PHONY: all loop swaps dco bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
+.PHONY: all loop model swaps dco dac bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
 all: loop
 
 netlists: $(NETLISTS)
@@ -32,6 +32,12 @@ loop:
 	@$(MAKE) --no-print-directory netlists cosim
 	$(PYTHON) benches/loop.py --corner '$(CORNER)' --n $(N) --dir build/runs/loop_$(CORNER)_n$(N)
 
+# The model bench at one corner: block fits, then the loop model, with its plots in doc/plots
+model:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	$(PYTHON) benches/model.py --corner '$(CORNER)' --dir build/runs/model_$(CORNER) --plots doc/plots
+
 # The behavioural loop, and the same loop with each block swapped for its cells (tt, side by side)
 swaps:
 	@$(MAKE) --no-print-directory netlists cosim
@@ -41,6 +47,14 @@ dco:
 	@$(CHECK_CORNER)
 	@$(MAKE) --no-print-directory netlists
 	$(PYTHON) tools/run_points.py dco '$(CORNER)'
+
+# The fine DAC's carry steps at one corner, nominal devices (schematic); signoff sim ... dac
+# --samples 30 gives the mismatch run.
+dac:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	$(PYTHON) tools/run_deck.py benches/dac.sp '$(CORNER)' --dir build/runs/dac_$(CORNER)
+	SIGNOFF_DIR=build/runs/dac_$(CORNER) $(PYTHON) benches/dac_post.py
 
 # Block benches at one corner (schematic), for design work.
 bias div rx bbpd obuf:
@@ -52,6 +66,11 @@ bias div rx bbpd obuf:
 plots:
 	$(PYTHON) tools/plots.py tuning build/runs/dco_$(CORNER)_*/band_table.csv -o doc/plots/tuning.png
 	$(PYTHON) tools/plots.py lock build/runs/loop_$(CORNER)_n$(N)/runA/loop_cycles.csv -o doc/plots/lock.png
+
+# The logic bench: cocotb cases around the bit-true model, and the Icarus reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py --dir build/logic
 
 pytest:
 	$(PYTHON) -m pytest -q tests
