@@ -2,14 +2,6 @@
 # ---------------------------------------------------------------------------------------------
 # dac_post.py  fine DAC carry steps from the dac bench's records
 # ---------------------------------------------------------------------------------------------
-"""Reads dac_runs.txt in $SIGNOFF_DIR, records of (code, i_start_a) and one sat_margin_v, and
-prints:
-
-    dac_lsb_na       mean LSB of the starving current, (I(2047) - I(0)) / 2047
-    step_511_lsb     I(512) - I(511) in LSB, and so for 1023/1024 and 1535/1536
-    carry_step_lsb   the worst |step - 1| of the three carries, in LSB
-    dac_sat_margin_mv  least vds - vdsat of the DAC's current sources at full code
-"""
 import os
 import re
 import sys

@@ -1,33 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of the dco bench from the runs the deck wrote (dco_runs.txt in $SIGNOFF_DIR).
-
-The deck prints `name = value` lines with ngspice's print: for every band and fine code a
-record (band, fine, f_hz, settle), then two temperature records (tc_band, tc_fine, tc_temp,
-tc_f_hz, tc_settle, dco_w) at the code nearest 1.0 GHz, then three records of the loop's code
-(lc_band, lc_fine, lc_vdd, lc_f_hz, lc_settle, margin_n_v, margin_p_v): the band and fine code
-nearest 1.0 GHz at vdd and at vdd + 20 mV, and that band at full fine. The deck also writes its
-own CPU seconds to dco_cpu.txt. settle is the number of periods from
-the code step (or the start of a temperature run) to the first crossing the frequency was
-read from; a record read too early is refused (SETTLE_STEP periods after a band step,
-SETTLE_START after a start from the operating point). This writes band_table.csv (band,
-f_fine0_ghz, f_fine2047_ghz) beside it and prints:
-
-    f_min_ghz        slowest band at fine 0
-    f_max_ghz        fastest band at full fine
-    overlap_min_pct  least overlap of adjacent bands, share of the smaller fine span:
-                     (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower
-    tc_pct_per_c     fixed-code temperature coefficient, signed
-    u_ppm            fine LSB as a share of frequency at the band nearest 1.0 GHz
-    dco_power_mw     dco supply power at that code and the point's temperature
-    band_order_errors  adjacent bands whose higher code runs faster at fine 0 (0 in a monotonic bank;
-                     a table that rises over most of its bands is refused as swapped)
-    loop_band, loop_fine  the loop's code: the band and fine code nearest 1.0 GHz
-    pushing_pct_per_v  supply pushing at the loop's code, (f(vdd + dv) - f(vdd)) / f(vdd) / dv
-    sat_margin_mv    least vds - vdsat of the starving devices over the measured periods while
-                     each carries half its peak current or more, at the loop's code and at that
-                     band's full fine code (sat_margin_n_mv, sat_margin_p_mv: NMOS, PMOS side)
-    cpu_min          the deck's CPU time
-"""
+# ---------------------------------------------------------------------------------------------
+# dco_post.py  band table and figures of the dco bench
+# ---------------------------------------------------------------------------------------------
 import os
 import re
 import sys
@@ -218,6 +192,20 @@ def write_table(path, table):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ---------------------------------------------------------------- figures
+#   f_min_ghz          slowest band at fine 0
+#   f_max_ghz          fastest band at full fine
+#   overlap_min_pct    least overlap of adjacent bands over the smaller fine span,
+#                      (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower
+#   tc_pct_per_c       fixed-code temperature coefficient, signed
+#   u_ppm              fine LSB over the frequency, band nearest 1.0 GHz
+#   dco_power_mw       dco supply power at that code
+#   band_order_errors  adjacent bands whose higher code runs faster at fine 0
+#   loop_band, loop_fine  band and fine code nearest 1.0 GHz
+#   pushing_pct_per_v  (f(vdd + dv) - f(vdd)) / f(vdd) / dv at the loop's code
+#   sat_margin_mv      least vds - vdsat of the starving devices while each carries half its
+#                      peak current or more (sat_margin_n_mv, sat_margin_p_mv by side)
+#   cpu_min            the deck's CPU time
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     source = folder / "dco_runs.txt"

@@ -2,13 +2,7 @@
 # ---------------------------------------------------------------------------------------------
 # logic.py  the logic bench: cocotb cases and the reset test
 # ---------------------------------------------------------------------------------------------
-"""Runs tb/test_logic.py on rtl/pll_ctrl.sv in Icarus through cocotb, then the Icarus reset
-test tb/pll_ctrl_reset_tb.sv, and prints failures, cases and reset_unknown_bits.
-
-    python3 benches/logic.py [--dir DIR] [--case NAME ...]
-
-Exits non-zero when anything could not run. Failing cases are counted, not hidden.
-"""
+#   python3 benches/logic.py [--dir DIR] [--case NAME ...]
 import argparse
 import os
 import re
@@ -74,7 +68,7 @@ def reset_test(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="the logic bench: cocotb cases around the model and the Icarus reset test")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     args = parser.parse_args()

@@ -2,11 +2,7 @@
 # ---------------------------------------------------------------------------------------------
 # loop_swap.py  the behavioural loop with one transistor block swapped in
 # ---------------------------------------------------------------------------------------------
-"""Run benches/loop_behav.sp with one block replaced by its transistor cells.
-
-    benches/loop_swap.py {none,none_t50,bbpd,div,dco} [--corner C] [--cycles K] [--err0-ps E]
-                         [--set NAME=VALUE ...] [--tag TAG]
-"""
+#   benches/loop_swap.py {none,none_t50,bbpd,div,dco} [--corner C] [--cycles K] [--err0-ps E] [--set NAME=VALUE ...] [--tag TAG]
 import argparse
 import re
 import subprocess
@@ -148,7 +144,7 @@ def trim(swap, name, params, corner, aim):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="the behavioural loop with one block swapped for its transistor cells")
     parser.add_argument("swap", choices=SWAPS)
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--cycles", type=int, default=110, help="reference cycles in all")

@@ -27,34 +27,39 @@ First review (DR-1 to DR-11)
      - Zero-phase restarts of the divider and a slip-timed frequency correction, then the sign
        path. The divider's zero-phase restart is built (``cells/div.sch``, first divided edge N
        periods after the release).
-     - Not built yet: the frequency correction and the model. Model cold start at every corner,
-       N = 14, 20, 22, and the logic bench case are pending (``signoff/pending``: model,
-       logic_frequency_correction, logic_bench).
+     - Built: two-point slip timing after zero-phase restarts (``rtl/pll_ctrl.sv``,
+       ``model/ctrl.py``). Logic bench (``make logic``, cocotb around the bit-true model): cold
+       starts on the slow, typical and fast tables at N = 14, 20, 22 lock in 11.6-15.4 us. Model
+       bench cold_start at every corner: met at ff, not at tt and ss (``signoff/pending``).
    * - DR-2
      - Band search by 32-cycle counts can end one band off, beyond the fine code's reach.
      - blocks cold_start
      - Band decisions by the direction of the first slip after a restart; a fine rail during
        acquisition hops one band (at most 3 hops, then cal_fail).
-     - Not built yet: band search and hops (pending: logic_band_search, logic_bench, model).
+     - Logic bench cases "search ends one band off" (a rail hop, lock on the next band) and
+       "two hops in one direction". Run.
    * - DR-3
      - cal_fail is blind at the ends of the band range (2^n outcomes for 2^n + 1 intervals).
      - blocks cold_start, logic bench
      - One more count on the end band with the fine code at the rail facing the target.
-     - Not built yet (pending: logic_band_search, logic_bench).
+     - Logic bench cases "reachable only at the rail" (no cal_fail) and "unreachable" (cal_fail,
+       outputs still, no hang). Run.
    * - DR-4
      - Hop preload wrong by 30-40 LSB: the code step scales with the total current word.
      - blocks ramp_phase, ramp_unlocks
      - Steps kept as fractions of the total word, rescaled at each hop, corrected after each.
-     - Not built yet (pending: logic_drift_tracking, model).
+     - Built as fractions of W = base + fine, rescaled at each hop (logic bench "two hops in one
+       direction", hop arithmetic only). The model's ramp from a cold start across the worst carry
+       prints the preload error: 35-530 LSB at tt and ss, because the LSB's share of the current
+       moves 12 % over temperature (pending: logic_drift_tracking and the ramp rows).
    * - DR-5
      - The transistor run can't reach the gear shift if calibration runs first.
      - blocks lock_typical
      - The transistor loop starts from preset band, fine and integrator (calibration skipped)
        and goes acquisition, gear shift, tracking.
-     - ``loop`` bench in ``signoff run`` (``benches/loop.py``), run A at every corner: the
-       300 ps step, the gear shift at 80 updates and 45 tracking cycles. In CI the word moved 0 LSB
-       at the shift at tt_27C_1v80 and 60 of 126 cycles ended locked (row lock_typical); 40
-       at ss_125C_1v71 and 73 at ff_m40C_1v89 (row lock_corners).
+     - The step register sets cal_done and skips calibration; the co-simulation wrapper loads
+       the presets through the register port (``tests/test_logic_cosim.py`` in Icarus, and the
+       ``loop`` bench's runs A, S and B in ``signoff run``).
    * - DR-6
      - The bias filter (pole <= 100 kHz) is 380 mV off at the end of a 1.28 us wait.
      - blocks cold_start
@@ -73,23 +78,30 @@ First review (DR-1 to DR-11)
        planned.
      - costs the stretch
      - u about 35 ppm, alpha_t = 2, rho_t = 1/4; the model solves sigma_det self-consistently.
-     - Not built yet (pending: model; rows bw_track_mhz and rj_ps).
+     - Model bench: sigma_det solved self-consistently from the ISF and ``.noise`` sources;
+       bw_track_mhz and rj_ps at every corner. Not met: flicker noise of the starving current gives
+       sigma_det of 65-87 ps (pending: random_jitter, bw_tracking).
    * - DR-9
      - Acquisition bandwidth mis-multiplied: 5.08 MHz, not about 4.
      - margin
      - Bandwidth from the self-consistent sigma_det, held by the row bw_acquisition.
-     - Not built yet (pending: model).
+     - Model bench bw_acq_mhz: 0.82 MHz at tt and 4.97 at ff (met); not printed at ss, where no
+       self-consistent jitter exists (pending: bw_acquisition).
    * - DR-10
      - Sign-run lock rules misfire under the loop's own noise.
      - blocks ramp_unlocks, cold_start
      - Lock flag when e is unchanged for 64 cycles (amended by second review case 1 below);
        loss of lock when e moves or a run reaches 512.
-     - Not built yet (pending: logic_lock_detector, model, logic_bench).
+     - Built: lock flag on e still for 64 cycles with eight sign changes, loss on e moving or
+       512 equal signs. Logic bench case "long legal run not flagged" (a run of 334); fault_logic
+       (the bound at 32) is caught by logic_failures. Seeded detector noise and ring walk in every
+       model run.
    * - DR-11
      - CI time: the plan's maxima add to about 250 CPU-minutes.
      - margin
      - The loop bench measures only what its comparison needs; CI's wall time is printed.
-     - ``.ci/run`` prints the wall time of the whole ``signoff run`` (``make signoff``).
+     - ``.ci/run`` prints the wall time of the whole ``signoff run``; every loop run prints its
+       CPU time (cpu_min_search, cpu_min_a, cpu_min_s, cpu_min_b), and the model bench its parts.
 
 Second review (cases read against the plan)
 -------------------------------------------
@@ -114,31 +126,34 @@ Second review (cases read against the plan)
      - blocks cold_start (the row would pass without phase lock)
      - The lock flag needs e unchanged for 64 cycles and at least eight changes of the
        detector's sign within that window; cold_start is timed to that flag.
-     - Not built yet: the lock detector and the model (pending: logic_lock_detector, model,
-       logic_bench, with this rule).
+     - Built (``rtl/pll_ctrl.sv``). Model cold_start is timed to the flag; the logic bench's
+       cold starts are too. The transistor loop counts a cycle as locked only with the flag high.
    * - R2-2
      - The hop step is measured against the home word of the slip correction, up to 86 LSB
        off, so the first hop after lock preloads about 60 LSB wrong.
      - blocks ramp_phase
      - The neighbour's word is stored; the step is formed from it and the settled home word
        after phase lock, before drift tracking is enabled.
-     - Not built yet (pending: logic_drift_tracking, model; the model ramp starts from a cold
-       start).
+     - Built: the neighbour word by two-point timing, the step formed after the first lock.
+       Every logic-bench cold start runs it; the model's ramp starts from a cold start.
    * - R2-3
      - A step derived across a bank carry (15/16) is off by about 20 LSB at 0.2 % mismatch,
        and the model's band table has no mismatch.
      - blocks ramp_phase
      - A correction per carry level, learned at each hop and loadable; the first crossing of
        an unlearned carry must hold too.
-     - Not built yet (pending: logic_drift_tracking, model; model ramp across a carry on band
-       tables from seeded mismatch).
+     - Partly built: per-carry-level steps, loadable through the step register, but a level the
+       calibration did not measure takes the measured level's step. The model's ramp on seeded
+       mismatch tables loses lock at tt and ss (pending: logic_drift_tracking).
    * - R2-4
      - A hop grounds a third of each node's capacitance; the floating plates' charge and the
        band-bit skew kick the phase by tens of ps, which no bench measures.
      - blocks ramp_phase
      - The kick is measured on the transistor dco at several ring phases with the logic's bit
        skew, and the worst is added to every hop in the model.
-     - Not built yet (pending: dco_hop_kick, model).
+     - ``benches/hop.sp`` in the model bench: the worst kick over eight hops across a carry
+       with the logic's bit skew is 100-249 ps, always an advance, and the model adds it to every
+       hop. Not met in the ramp (pending: dco_hop_kick, ramp_phase).
 
 Review of the first loop (RV-1 to RV-7)
 ---------------------------------------
@@ -157,26 +172,32 @@ Review of the first loop (RV-1 to RV-7)
      - blocks ramp_phase, ramp_unlocks
      - Unit area, overdrive and switches sized for +-5 LSB at 3 sigma at every major carry
        (amended by RV2-4), gate nodes bypassed with the bias filter.
-     - Not built yet (pending: dac_carry_mismatch, a 30-sample seeded run of the DAC).
+     - ``benches/dac.sp``, own row dac_carry, 30 seeded samples at tt: 3.77 LSB at 3 sigma (met);
+       fault_circuit (bit 10 one upper unit short) is caught by it. Open: the vfh sink's headroom
+       at 1.71 V cold (pending: dac_vfh_sink).
    * - RV-2
      - The starving devices are in triode for most of the cycle at ss, 1.71 V, so the supply
        sets the stage current.
      - costs model fit, period_jitter
      - Starving devices 3-4 times wider at the same length, saturated with 150 mV to spare.
-     - Not built yet (pending: dco_supply_pushing, the supply pushing and the headroom at
-       1.71 V printed by the dco bench).
+     - The dco bench prints pushing_pct_per_v at the loop's code and sat_margin_mv at 12
+       points. Own row starving_headroom: -244 to -371 mV at 1.71 V, not met after two attempts
+       (pending).
    * - RV-3
      - The bottom-plate keepers load the small plates when hot: overlap 17.4 % and 20.9 %,
        gaps at ff 125 C, one inverted band step.
      - blocks band_overlap
      - A keeper whose conductance is negligible against the plate's reactance at every corner.
-     - ``dco`` bench in ``signoff run`` at the 12 points; not met yet (pending: band_overlap).
+     - Keepers are followers from bandb with the gate at vbn. ``dco`` bench at the 12 points:
+       band_overlap 31.1-65.8 %, no inverted band step (run with ``signoff sim``, schematic).
    * - RV-4
      - ``div`` and ``divb`` are unequally loaded in the loop; the skew is 4.8 ps of 5 at ss
        -40 C.
      - costs the detector's offset
      - A matching dummy input on ``divb``; the divider bench loads as in the loop.
-     - Not built yet (pending: div_skew_row).
+     - Dummy buf_2 on divb in ``spice/pll_analog.spice``; the div bench loads as in the loop.
+       Own rows div_skew (-4.9 to +4.7 ps, both temperature ends, every corner) and bbpd_offset
+       (-8.7 to +6.8 ps at the corner temperatures). Run.
    * - RV-5
      - ``make loop N=08`` passed the check by octal arithmetic; ``N=020`` read as 16.
      - bad input
@@ -190,12 +211,14 @@ Review of the first loop (RV-1 to RV-7)
      - Acquisition integral gain 1/8, the preset found on the loop's own supply and loads, run
        A as long as settling plus 40 cycles, the jitter run 10 cycles; each run's CPU time
        printed.
-     - ``loop`` bench in ``signoff run`` (lock_typical, README for the run and its CPU time).
+     - Run S (60 ps step in the tracking gear, 60 cycles), run B's preset from a T/200 code
+       point, run A with 75 tracking cycles and seeded reference jitter so the lock flag can rise;
+       every run prints its CPU time. Runs A and S together exceed 30 CPU-minutes a corner.
    * - RV-7
      - Every schematic was written by a Python generator, so an edit in xschem was lost.
      - style, maintenance
      - The ``.sch`` files are the sources; the generators and their byte test are gone.
-     - None by script.
+     - No generator is left; every source file opens with one ruled banner.
 
 Review of the revised plan (RV2-1 to RV2-5)
 -------------------------------------------
@@ -215,26 +238,61 @@ Review of the revised plan (RV2-1 to RV2-5)
      - blocks cold_start
      - Two-point slip timing with the word held at +-300 LSB, interpolated; the sign path gets
        20 LSB or less.
-     - Not built yet (pending: logic_frequency_correction, model).
+     - Logic bench cold starts (two rounds of two-point timing; the home word within 2 LSB).
+       Run.
    * - RV2-2
      - A constant fine LSB in the slip conversion leaves the neighbour word 12-26 LSB off.
      - blocks ramp_phase
      - The same two-point timing, which cancels the LSB's spread.
-     - Not built yet (pending: logic_drift_tracking, model).
+     - The neighbour word by the same timing (logic bench cold starts). Run.
    * - RV2-3
      - The first crossing of an unlearned carry peaks at about 360 ps with 20 LSB of error.
      - blocks ramp_phase
      - No step is extrapolated across a carry; reachable steps are measured before use.
-     - Not built yet (pending: logic_drift_tracking, model).
+     - Not met: an unlearned carry level takes the measured level's step (pending:
+       logic_drift_tracking).
    * - RV2-4
      - +-2 LSB at 3 sigma for the DAC carries costs about 100 pF of gate on ``vfh``.
      - blocks cold_start
      - +-5 LSB at 3 sigma; the DAC gates bypassed with the bias filter and held to 1 mV.
-     - Not built yet (pending: dac_carry_mismatch; the bias bench extended to the DAC gates).
+     - +-5 LSB at 3 sigma met with about 30 pF on vfh (dac bench, 3.77 LSB). The 1 mV settling
+       of the DAC gates by the end of the bias wait is not benched (pending: dac_gate_settling).
    * - RV2-5
      - The plan's loop bench is 90-100 CPU-minutes a corner.
      - blocks the lock rows, CI's cap
      - The loop bench's runs as short as their figures need, in parallel, each run's CPU time
        printed.
-     - ``loop`` bench prints cpu_min_search, cpu_min_a and cpu_min_b; ``.ci/run`` prints the
-       wall time of the whole ``signoff run``.
+     - ``loop`` bench prints cpu_min_search, cpu_min_a, cpu_min_s and cpu_min_b; ``.ci/run``
+       prints the wall time of the whole ``signoff run``.
+
+Findings of the model and the loop bench
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M-1
+     - Flicker noise of the starving current (the bias core and the dco's mirror diode) sets
+       L(1 MHz) at -86 dBc/Hz, against the ring's own -97, and a detector jitter of 65-87 ps.
+     - blocks random_jitter, bw_tracking
+     - Larger mirror and bias devices, filtering on vn (not done).
+     - Model bench rj_ps and bw_track_mhz with the contributions from ``benches/noise.sp``.
+   * - M-2
+     - In the loop the oscillator at the preset runs -60 to +450 ppm off the code search's
+       frequency: the bias bypass opening kicks the filter, and the reference and divider
+       switching move the ring.
+     - blocks model_match at ss and ff
+     - The model takes the frequency run S measures before its step; the cause is open.
+     - ``loop`` bench run S at every corner (pending: loop_preset_offset, model_match).
+   * - M-3
+     - Without device noise the transistor loop changes sign a few times in 50 locked cycles,
+       so the lock rule's eight changes in 64 cycles never hold.
+     - blocks lock_typical, lock_corners
+     - Seeded reference jitter of 3.6 ps in run A, and 75 tracking cycles.
+     - ``loop`` bench run A at every corner.

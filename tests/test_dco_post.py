@@ -1,4 +1,6 @@
-"""Known-answer tests of the dco bench's figures (benches/dco_post.py)."""
+# ---------------------------------------------------------------------------------------------
+# test_dco_post.py  the dco bench's post script on made-up records
+# ---------------------------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
 

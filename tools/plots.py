@@ -1,16 +1,9 @@
 #!/usr/bin/env python3
-"""Draw the README's plots from bench runs (generator of doc/plots/*.png).
-
-    tools/plots.py tuning BAND_TABLE.csv [BAND_TABLE.csv ...] -o doc/plots/tuning.png
-    tools/plots.py lock LOOP_CYCLES.csv -o doc/plots/lock.png
-
-tuning: each band's span (fine 0 to 2047) from the dco bench's band_table.csv, one panel a
-(corner, temperature, supply) point, labelled by the folder the table came from.
-lock: the detector's phase error and the fine code at each comparison of the loop bench's run A
-(loop_cycles.csv), with the gear shift marked.
-noise, cold, ramp: the model bench's phase noise by source (phase_noise.csv), its worst cold
-start and its worst temperature ramp (cold_start.csv, ramp.csv); --run names the run.
-"""
+# ---------------------------------------------------------------------------------------------
+# plots.py  the README's plots from bench runs
+# ---------------------------------------------------------------------------------------------
+#   tools/plots.py tuning BAND_TABLE.csv [BAND_TABLE.csv ...] -o doc/plots/tuning.png
+#   tools/plots.py lock LOOP_CYCLES.csv -o doc/plots/lock.png
 import argparse
 import csv
 from pathlib import Path
@@ -148,7 +141,7 @@ def ramp(table, out, run):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="draw the README plots from bench runs")
     parser.add_argument("kind", choices=["tuning", "lock", "noise", "cold", "ramp"])
     parser.add_argument("inputs", nargs="+")
     parser.add_argument("-o", "--output", required=True)

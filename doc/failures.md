@@ -45,6 +45,34 @@ named (ngspice, kit models, the corner given).
   cycles). Fix: the dump diode is a copy of the reference diode and carries its own copy of the
   base current, so the dump sits within 9 mV of `vn`. A toggle between codes 928 and 924 at tt
   then moved the phase by 1-2 ps a step, for 0.14 mW more.
+- **Fine DAC carries spread 21.7 LSB (1 sigma at 1023/1024).** Cause: W 1 L 2 upper units at
+  0.3 uA, where threshold mismatch dominates. Fix: each upper unit is three W 2 L 20 PMOS in
+  series: 3.77 LSB at 3 sigma over 30 seeded samples at tt (dac bench). Units of W 1 L 20 gave
+  6.9 LSB, and lower-overdrive units 5.5 LSB.
+- **DAC gates on vbp left vbp 15.6 mV off at the end of the bias wait.** Cause: about 30 pF of
+  unit gates on the bias node. Fix: a short, wide vfh diode of its own at 80 uA (55 ns at tt).
+  Open: its sink (MFH) leaves saturation at 1.71 V when cold, so the LSB rises 29 % from 1.71 to
+  1.89 V at tt -40 C (pending: dac_vfh_sink).
+- **Band overlap lost when hot (17.4 %, 20.9 %, gaps at ff 125 C).** Cause: keepers to ground
+  conducted at every dip of the off plates and loaded the small plates. Keepers scaled with the
+  plate by length left the plates clamped by their switches (-46 %); scaled by count, they lost
+  range_high at ff 125 C; a follower from vdd gave 7.7 % at tt 125 C. Fix: a minimum follower
+  from bandb to the plate with its gate at vbn, which lifts the off plate until its lowest point
+  sits near vbn - Vt and then carries only leakage: 31.1-65.8 % at all 12 points.
+- **Wider starving devices became resistors.** At 3.5 and 5 times the width fmax rose 56 % and the
+  fine span fell to 1 % or less at the top bands, while the saturation margin at 1.71 V only
+  moved from -269/-337 mV to -128/-188 mV. Not adopted (pending: starving_headroom).
+- **dco bench pitfalls.** One source for fine[9:0] could not set the loop's code (fix: one source
+  a bit); `alter @vf$var[pwl]` was misparsed (fix: explicit lines); saving device vectors in
+  every run cost 28 % of the CPU (fix: only in the last three runs).
+- **Every band hop kicks the phase by 100-249 ps** (hop bench, schematic), always an advance,
+  worst when the low bits clear before the new ones set and the ring passes through band 0.
+  Open (pending: dco_hop_kick): setting new bits first gives 53-120 ps.
+- **Flicker noise of the starving current sets the loop's noise.** The bias core below about
+  100 kHz and the dco's mirror diode (xmnd, xmb, xmnp) above it give L(1 MHz) of -86 dBc/Hz
+  against the ring's own -97, a self-consistent detector jitter of 65-87 ps and rj 62-87 ps
+  (model bench). Open (pending: random_jitter).
+
 
 ## div
 
@@ -57,6 +85,9 @@ named (ngspice, kit models, the corner given).
   Fix: a separate T/200 run for the skew.
 - **Bench searches read stale or missing vectors** (each `tran` makes a new plot; one run
   returned fmax = 1 GHz). Fix: the search state kept in the `const` plot.
+- **The detector's real load moved the ff skew from -4.2 to -4.9 ps.** Still within 5 ps, with
+  0.1 ps to spare (div bench, row div_skew).
+
 
 ## bbpd
 
@@ -84,6 +115,11 @@ named (ngspice, kit models, the corner given).
 - **bbpd bench found no q crossing when the decision followed the previous state** (hysteresis
   of about 0.3 ps near the flip point). Fix: the input run from both latch states, reading the
   run in which q changed.
+- **"Timestep too small" at the stop time again** at -40 and 125 C off the corners' own
+  temperatures, with maximum steps of 1 and 1.1 ps. The cause is not known; the offset row runs
+  at the corner temperatures (pending: bbpd_offset_temperature). The model's detector run
+  (`bbpd_window.sp`) keeps to a 0.9 ps step.
+
 
 ## Benches
 
@@ -115,6 +151,23 @@ named (ngspice, kit models, the corner given).
   counts the first DCO edge after the release as edge 1. Fix: the DCO's start phase calibrated
   (dco_ph0); the transistor loop bench instead measures the first divided edge in a short
   pre-run and moves the reference.
+- **The home word was 40 LSB off after one two-point round.** Both points lay on one side of
+  the zero and the extrapolation magnified the count's quantisation; the sign path then took
+  about 1,800 cycles. Fix: a second round about the first estimate (within 2 LSB).
+- **A point near the zero waited 206 of 255 cycles, and a timed-out point taken as the zero sent
+  a case reachable only at the rail to cal_fail.** Fix: a limit of 100 cycles, doubled in the
+  second round.
+- **A neighbour word beyond the rail was clamped, and the step came out wrong.** Fix: the
+  neighbour word is a signed 14-bit extrapolation.
+- **The Verilator build starts from all-zero flops with no reset edge, so en was low in reset.**
+  Fix: en, byp, div_rst and the state are stored so that zero is their reset value.
+- **Icarus 13's `$isunknown` of a concatenation of known nets returned 1.** Fix: the reset test
+  checks bit by bit.
+- **The lock flag never rose in a noiseless transistor run.** Without device noise the detector
+  changed sign 1 to 11 times in 50 locked cycles, under the eight in 64 the lock rule needs.
+  Fix: run A's reference edges carry seeded white jitter of 3.6 ps, the ring's walk per
+  reference cycle at -92 dBc/Hz, and run A tracks for 75 cycles after the shift.
+
 
 ## The loop on transistors
 
@@ -197,3 +250,32 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   about 10 LSB fast (run A at ss: 0 locked cycles). Fix: 16 periods from 50 ns on.
 - **Run B took 44 CPU-minutes for 13 cycles.** Breakpoints every 5 ps cost several steps each.
   Fix: the whole of run B at a 5 ps maximum step.
+- **Run B started 31 LSB off lock.** Trap at T/50 runs the ring 0.12 % slow against T/200.
+  Fix: run B's preset comes from a T/200 code point (tt: 914 becomes 883, phase within 8 ps).
+- **Run S did not settle at ss or ff.** In the loop the oscillator at the preset runs 190 ppm
+  (ss) and 250-450 ppm (ff) faster than the code search measures: the bias bypass opening kicks
+  the filter and the reference and divider switching moves the ring. The model started from the
+  search's frequency was 112 % off at tt. Fix, in part: the model takes the frequency run S
+  measures before its step (tt: 4.8 %), and run S runs 60 cycles. Open: loop_preset_offset.
+- **Design runs on stale codes cost 86 CPU-minutes** after the dco changed. Fix: with `--codes`
+  the bench measures the preset first and refuses codes more than 8 LSB off.
+
+## Model
+
+- **Ramp lost lock at the first hop after a cold start** (tt and ss). The hop preloads were
+  35-530 LSB off: the fine LSB's share of the starving current falls 12 % from -40 to 125 C while
+  the logic rescales steps with a constant base, and one measured step was copied to every
+  carry level. Open (pending: logic_drift_tracking, ramp rows).
+- **The model bench crashed when the bandwidth had no solution** (ss). Fix: the bandwidth
+  figures are left out and the time-domain runs go on.
+- **ISF kicks crowded into one part of the cycle.** A 0.9 % error in the estimated period put
+  all 28 kicks in 0.26-0.48 of the cycle. Fix: the deck measures the period after 25 periods and
+  places the kicks from it.
+- **A current-pulse kick delivered 36 % too much charge,** because ngspice takes no breakpoints
+  from a PWL altered during a run. Fix: a voltage step through a small coupling capacitor.
+- **ISF noise floor 0.69 ps.** Edges fitted before a kick lay within 1.9 periods of the previous
+  one. Fix: five periods between kicks: floor 0.05-0.14 ps.
+- **The `.noise` deck took over ten minutes.** The receiver's DC sweep shared the circuit with the
+  ring and stepped gmin at every point. Fix: two decks.
+- **The hop deck stopped with "Timestep too small"** in its eighth hop under trap. Fix: gear.
+- **DAC steps read to six digits only** through `echo`. Fix: `print` at ten digits.
