@@ -284,11 +284,14 @@ Findings of the model and the loop bench
      - Larger mirror and bias devices, filtering on vn (not done).
      - Model bench rj_ps and bw_track_mhz with the contributions from ``benches/noise.sp``.
    * - M-2
-     - In the loop the oscillator at the preset runs -60 to +450 ppm off the code search's
-       frequency: the bias bypass opening kicks the filter, and the reference and divider
-       switching move the ring.
-     - blocks model_match at ss and ff
-     - The model takes the frequency run S measures before its step; the cause is open.
+     - In the loop the oscillator at the preset runs off the code search's frequency: -60 to
+       +450 ppm on the earlier cells (the bias bypass opening kicks the filter, and the
+       reference and divider switching move the ring), 0.41 % and 0.57 % slow at tt and ss on
+       today's cells (the register block's reset band on the pins for the first clocks, and the
+       follower keepers' slow release of an off plate).
+     - blocks lock_typical, lock_corners, model_match
+     - The model takes the frequency run S measures before its step; the causes are open
+       (presets on the pins from reset, a faster keeper, a charge-balanced bypass switch).
      - ``loop`` bench run S at every corner (pending: loop_preset_offset, model_match).
    * - M-3
      - Without device noise the transistor loop changes sign a few times in 50 locked cycles,

@@ -4,14 +4,16 @@ ashbang is the core clock generator of a many-core accelerator. It is a bang-ban
 with gear shifting on SKY130 that takes a 50 MHz reference to 0.7–1.1 GHz (integer N = 14–22,
 N = 20 gives 1.0 GHz), and it is built to hold lock while the junction swings from −40 to
 125 °C on a 1.8 V ± 5 % supply. It ships as drop-in IP: transistor-level analog cells (xschem),
-the loop's logic in SystemVerilog, and benches in plain ngspice. The Python loop model and the
-datasheet are not built yet.
+the loop's logic in SystemVerilog, a Python loop model fitted to the cells at each corner, and
+benches in plain ngspice. The datasheet is not built yet.
 
 A sense-amplifier flip-flop decides at each reference edge whether the divided clock came early
 or late. A proportional-integral filter with shift gains turns that sign into an 11-bit fine
-code for a current-starved ring oscillator, whose coarse band is a 6-bit MIM bank. The loop
-acquires in a fast gear and shifts to a quiet tracking gear, adding (α1 − α2)·s_last to the
-integrator at the instant of the shift so that the tuning word stays continuous.
+code for a current-starved ring oscillator, whose coarse band is a 6-bit MIM bank. After a
+band search and a two-point frequency correction, the loop acquires in a fast gear and shifts
+to a quiet tracking gear, adding (α1 − α2)·s_last to the integrator at the instant of the shift
+so that the tuning word stays continuous. In lock it follows temperature drift by hopping bands
+with a preloaded step.
 
 ## 1. Block diagram
 
@@ -21,10 +23,10 @@ integrator at the instant of the shift so that the tuning word stays continuous.
  (50 ohm, 1 pF)    +------+                                            |
                       | ref                                            v
                       v clk                                 +---------------------+
-                 +---------+ q (sign)                       |    pll_ctrl (SV)    |
-        div ---->|  bbpd   |------------------------------->|  PI filter, gears,  |
-        divb --->|  (SAFF) |                                |  shift, presets,    |
-                 +---------+                                |  start-up           |
+                 +---------+ q (sign)                       |    pll_ctrl (SV)    |<--> registers
+        div ---->|  bbpd   |------------------------------->|  PI filter, gears,  |     (ref domain)
+        divb --->|  (SAFF) |                        div --->|  band search, slip  |
+                 +---------+                   (Gray count) |  timing, lock, hops |---> lock
                       ^ div, divb                           +--+-------+-------+--+
                  +---------+    ck    +----------------+       |       |       |
                  |   div   |<---------|      dco       |<------+       |       |
@@ -45,46 +47,52 @@ integrator at the instant of the shift so that the tuning word stays continuous.
 ## 2. Results
 
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
-estimated wire loads). None is from an extracted layout, since no layout is drawn yet, and
-none is from the loop model, which is not built yet. The run that made each figure is named
-beside it. "CI" is `.ci/run` on a clean clone (2026-12-20), which runs `signoff run
-signoff/ashbang.toml`.
+estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
+extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone on
+2026-12-20, which runs `signoff run signoff/ashbang.toml`; "design run" names the command.
+Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
-| Figure | Limit | Result | Run (all schematic) |
+| Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| lock_cycles at tt_27C_1v80 (row lock_typical) | ≥ 40 | **met**: 60 of 126 cycles | `loop` bench run A at tt in CI: 300 ps step, shift at 80, 45 tracking cycles |
-| lock_cycles at every corner (row lock_corners) | ≥ 40 | met: 60 / 40 / 73 (tt / ss 125 °C / ff −40 °C); ss is at the limit | `loop` bench run A at each corner in CI |
-| gear shift: fine code across the shift | continuous | 0 / −1 / −1 LSB at the shift (cycle 80) | `loop` run A in CI; `tests/test_pll_ctrl.py` checks both sign cases in Icarus |
-| divider count and correction sign on transistors | 0 errors | 0 count errors, 0 sign errors at each corner | `loop` runs A and B in CI |
-| period jitter p-p, tracking gear (row period_jitter) | ≤ 8 ps | met: 1.93 / 0.85 / 0.65 ps, noiseless runs (deterministic jitter only) | `loop` run B in CI: started in lock, 10 cycles at T/200 |
-| analog supply power at 1.0 GHz, in lock | (row power: ≤ 22 mW with the logic) | 3.15 / 2.71 / 3.81 mW, analog cells and the logic's interface cells | `loop` run B in CI |
-| loop CPU time, one thread a run | 30 min a corner | tt: search 4.8, run A 37.7, run B 16.2 min (A and B side by side); run A 35.6 at ss, 41.2 at ff | `loop` bench in CI |
-| lowest band frequency (row range_low) | ≤ 0.7 GHz at 12 points | met: 0.27–0.68 GHz; highest 0.676 GHz at ff −40 °C 1.89 V | `dco` bench in CI, 3 corners × (−40, 125 °C) × (1.71, 1.89 V) |
-| highest band frequency (row range_high) | ≥ 1.1 GHz at 12 points | met: 1.14–2.56 GHz; lowest 1.135 GHz at ss −40 °C 1.71 V | `dco` bench, same 12 points |
-| least band overlap (row band_overlap) | ≥ 25 % at 12 points | **not met** at 4 of 12 points: 17.4 % (tt 125 °C 1.71 V), 20.9 % (ss 125 °C 1.71 V), gaps of −24.0 % and −39.3 % (ff 125 °C); 28–52 % elsewhere | `dco` bench, same 12 points |
-| fixed-code temperature coefficient (DR-7) | ≤ 0.1 %/°C (plan) | −0.021 to +0.094 %/°C | `dco` bench, same 12 points |
-| vbp error at the end of the 64-cycle bias wait (own row bias_settle, DR-6) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV (tt / ss / ff) | `bias` bench in CI, 10 µs supply ramp |
-| divider: highest clock it counts right at (N = 19) | 1.25 × the DCO's top | 2.38 / 1.81 / 2.99 GHz (tt / ss 125 °C / ff −40 °C) | `make div` |
-| divider: div/divb skew | ≤ 5 ps | −0.75 / 2.52 / −4.16 ps; 4.82 ps at ss −40 °C | `make div` |
-| detector offset | aim ≤ 5 ps | −0.9 / −8.7 / +6.8 ps | `make bbpd` |
-| detector resolution of a 1 ps input | ≤ 150 ps (plan) | 257 / 303 / 212 ps: not met | `make bbpd` |
-| output buffer duty at 1.1 GHz | 50 ± 2 % (plan) | 50.5 / 50.1 / 50.7 % | `make obuf` |
+| locked cycles at the end of run A (lock_typical, lock_corners) | ≥ 40 | **not met**: 0 at tt; the oscillator starts 0.41 % slow after the co-simulation's start-up band glitch and the phase runs away (ss starts 0.57 % slow) | schematic, `loop` run A, CI; tt also `python3 benches/loop.py --runs A` |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.88 / 1.45 / 0.60 ps, noiseless; at tt and ss the loop was drifting, not in lock | schematic, `loop` run B (10 cycles at T/200), CI |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: run S does not settle to ± 20 ps in 60 cycles at any corner; 4.8 % at tt on the cells before the keeper change | schematic and model, `loop` run S, CI |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.25 / 2.78 / 3.91 mW analog only; the logic's part needs the flow | schematic, `loop` run B, CI |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 24.0 / no lock / 12.0 µs | model, `model` bench, CI |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 2.00 / 1.21 / 0.020 % | model, `model` bench, CI |
+| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 2 / 3, lost, 1 / 0, 96.9 ps, 0 | model, `model` bench, CI |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | 0.82 / not solved / 4.97 MHz | model, `model` bench, CI |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.110 / not solved / 1.90 MHz | model, `model` bench, CI |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 86.9 ps, an estimate from device noise and simulated sensitivities (flicker noise of the starving current) | model, `model` bench, CI |
+| hop phase kick (R2-4) | — | 157 / 249 / 100 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
+| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | met: 0 failures in 18 cases, 0 unknown bits | RTL in Icarus around the bit-true model, `logic` bench, CI |
+| lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.677 GHz at ff −40 °C 1.89 V | schematic, `dco` bench, CI (3 corners × −40, 125 °C × 1.71, 1.89 V) |
+| highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.145 GHz at ss −40 °C 1.71 V | schematic, `dco` bench, CI |
+| least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 31.1 % (ss 125 °C 1.71 V) to 65.8 %, no inverted band step | schematic, `dco` bench, CI |
+| starving devices' saturation margin at 1.71 V (own row starving_headroom) | ≥ 150 mV | **not met**: −244 to −340 mV at the six 1.71 V points | schematic, `dco` bench, CI |
+| supply pushing at the loop's code | — | −1.9 to 100 %/V | schematic, `dco` bench, CI |
+| fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB (mean 1.37, σ 0.80) | schematic, `dac` bench, CI |
+| div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
+| detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
+| vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
+| CPU a corner, one thread a run | 30 min (aim) | loop: run A about 53, run S about 20, run B about 19; model 15-17 | `loop` and `model` benches, CI |
+| CI wall time of `signoff run` | ≤ 75 min | WALLTIME | `.ci/run`, CI |
 
-The plots are `doc/plots/tuning.png` (band spans at five of the twelve points, `dco` bench in
-CI) and `doc/plots/lock.png` (phase error and fine code of run A at tt, `loop` bench), both
-written by `tools/plots.py`. What is not met or not built yet stands in `signoff/pending`: the
-loop model and every row it feeds, the logic's lock detector, band search, drift tracking and
-registers, the logic bench, the flow, the duty bench, the layout, the planted faults and the
-datasheet.
+The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
+`doc/plots/lock.png` (run A at tt on the cells of that run), and the model's
+`doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png` (model bench at
+tt, a design run), all written by `tools/plots.py`. What is not met or not built stands in
+`signoff/pending`, with its figure, its cause and the attempts made.
 
 ## 3. Commands
 
-    make          # the main job: the whole loop on transistors at tt_27C_1v80, N = 20 (about 40 min)
+    make          # the main job: the whole loop on transistors at tt_27C_1v80, N = 20 (about 55 min)
     make test     # the tests: pytest, then `signoff run signoff/ashbang.toml`, then the pending list
 
-The other targets are `make dco CORNER=...` (the band table at the corner's four temperature
-and supply points), `make loop CORNER=... N=...`, `make swaps` (the behavioural loop with each
-block swapped for its cells, tt), `make bias|div|rx|bbpd|obuf CORNER=...` (block benches),
+Other targets: `make logic` (the logic bench), `make model CORNER=...` (the model bench at one
+corner, with its plots), `make dco CORNER=...` (the band table at the corner's four temperature
+and supply points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...`
+(block benches), `make swaps` (the behavioural loop with each block swapped for its cells, tt),
 `make netlists` and `make cosim`. The corners are `tt_27C_1v80`, `ss_125C_1v71` and
 `ff_m40C_1v89`. A wrong corner or N is refused before anything is built.
 
@@ -94,63 +102,76 @@ block swapped for its cells, tt), `make bias|div|rx|bbpd|obuf CORNER=...` (block
   runs it whole. Only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means
   that every failure stands in `signoff/pending`.
 - ngspice (with d_cosim and vlnggen), Verilator, xschem, Icarus Verilog, the SKY130 kit under
-  `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt`. `.ci/run` installs the
-  Python packages and fails if a tool is missing.
+  `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (cocotb among them). `.ci/run`
+  installs the Python packages and fails if a tool is missing.
 
-## 5. How the loop is judged
+## 5. How the IP is judged
 
-`signoff run signoff/ashbang.toml` runs three benches at the three corners of the locked limits
-(`tt_27C_1v80`, `ss_125C_1v71`, `ff_m40C_1v89`).
+`signoff run signoff/ashbang.toml` runs these benches at the three corners of the locked limits
+(`tt_27C_1v80`, `ss_125C_1v71`, `ff_m40C_1v89`), the logic bench once.
 
-- `dco` (`benches/dco.sp`, `benches/dco_post.py`) runs the bias, oscillator, divider and output
-  buffer with every band at fine 0 and 2047, at each corner's four temperature and supply
-  points. It writes the band table and prints f_min_ghz, f_max_ghz, overlap_min_pct, the
-  fixed-code temperature coefficient tc_pct_per_c, u_ppm and dco_power_mw.
-- `bias` (`benches/bias.sp`) starts the bias from a 10 µs supply ramp, with `en` rising at the
-  end of the ramp and `byp` falling at the end of the 64-cycle wait, and prints vbp_err_mv.
-- `loop` (`benches/loop.py`, deck `benches/loop.sp`) first finds the band and fine code for
-  N × 50 MHz on the oscillator with the loop's own loads and supply network, then builds the
-  logic with them as presets and runs two whole loops side by side. Run A starts from a 300 ps
-  phase step and goes through acquisition (α 4 LSB, ρ 1/8), the gear shift at 80 filter
-  updates and 45 cycles of tracking (α 2 LSB, ρ 1/4), at 50 steps a cycle. Run B starts in lock
-  and runs 10 reference cycles in the tracking gear at 200 steps a cycle. Every analog block is
-  its transistor cell, the logic runs in d_cosim through Verilator, and its outputs reach the
-  cells through sky130_fd_sc_hd cells at transistor level. A cycle counts as locked when the
-  detector's phase error (ref at the bbpd clock pin against div at its input) is within
-  ± 50 ps. The lock flag is not built yet.
+| bench | what it runs | figures |
+|---|---|---|
+| `dco` | bias, oscillator, divider and buffer; every band at fine 0 and 2047 at the corner's four temperature and supply points; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct, tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv |
+| `loop` | preset codes for N × 50 MHz found on the oscillator with the loop's loads and supply; then side by side: run A (300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 75 tracking cycles, seeded 3.6 ps reference jitter), run S (60 ps step in the tracking gear, 60 cycles), run B (in lock, 10 cycles at T/200) | lock_cycles (A), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), count and sign errors, CPU time of each run |
+| `model` | block runs at the corner (oscillator points at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them, then its cold starts and 165 °C ramp with seeded noise | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps |
+| `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
+| `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt | carry_step_lsb |
+| `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
 
-Run A takes 36-41 CPU-minutes a corner, over the specification's 30 minutes a corner. About 700
-BSIM4 devices (the six cells and the logic's interface cells) are evaluated at about 140,000
-time steps, and the 300 ps step needs about 70 cycles to settle before 40 locked cycles can be
-counted. Each figure of the loop bench names its run: lock_cycles comes from run A, which runs
-at every corner in place of the two-run rule's behavioural settling run, and run B is the
-second run of that rule (on transistors, started in lock, with count_errors and sign_errors).
-The bench prints each run's CPU time (cpu_min_search, cpu_min_a, cpu_min_b).
+Every analog block in the loop runs as its transistor cell, the logic runs in d_cosim through
+Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells at transistor level. A
+cycle counts as locked when the detector's phase error (ref at the bbpd clock pin against div at
+its input) is within ± 50 ps and the logic's lock flag is high. The flag needs e unchanged for
+64 cycles and eight sign changes in that window. Devices are silent in a transient run, so run
+A's reference carries seeded white jitter of 3.6 ps (the ring's walk per reference cycle at
+−92 dBc/Hz) to give the detector the dither the rule is built for. Run A takes longer than the
+specification's 30 CPU-minutes a corner, and it runs at every corner in place of the two-run
+rule's behavioural settling run. Run B is the second run of that rule.
 
-The whole `signoff run` (dco at 12 points, bias and loop at 3 corners) took 3420 s of wall
-time on 8 cores in the clean-clone CI run of 2026-12-20 and ended `SIGNOFF OPEN`, with every
-failure in `signoff/pending`.
+Random jitter, the bandwidths and the temperature ramp are model figures. The model reads its
+parameters from the block runs made in the same bench at the same corner, and ngspice has no
+periodic noise analysis, so rj_ps is an estimate from device noise and the simulated impulse
+sensitivity.
 
-## 6. Layout
+## 6. Registers
+
+The register port is in the reference domain and works before lock. Writing N re-acquires.
+
+| addr | name | fields (reset value) |
+|---|---|---|
+| 0 | CTRL | [4:0] N (20), [8] en (1), [9] hold (0), [10] drift tracking (1), [15] restart (write 1) |
+| 1 | GAIN | [2:0] α1 (2), [5:3] ρ1 (3), [8:6] α2 (1), [11:9] ρ2 (2), as shifts |
+| 2 | SHIFT | [9:0] acquisition updates before the gear shift (80; 0 never) |
+| 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100) |
+| 4 | OFFSET | [9:0] two-point offset (300 LSB) |
+| 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0) |
+| 6 | FINE | [10:0] fine preset or override (1024) |
+| 7 | BASE | base of the total word W = BASE + fine (26200) |
+| 8 | STEP | [12:0] hop step as a share of the home band's capacitance, [15:13] carry level; a write sets cal_done and skips calibration |
+| 9 | STATUS | read: [0] lock, [1] cal_done, [2] cal_fail, [3] gear, [9:4] band, [15:10] loss count |
+| 10 | WORD | read: [10:0] fine, [13:11] sequence state |
+| 11 | CAL | read: [10:0] calibrated home word |
+
+## 7. Layout of the repository
 
 `cells/` xschem leaf cells · `spice/` the hand-written levels above them (`pll_analog.spice`,
-`logic_if.spice`) · `rtl/` SystemVerilog · `benches/` ngspice decks and the loop's command
-scripts · `model/` measurements (the loop model comes later) · `tools/` netlisting, corner
-headers and bench runners · `signoff/` configuration, locked limits, pending list · `tests/`
-pytest · `doc/` design review, failure notes, plots.
+`logic_if.spice`) · `rtl/` SystemVerilog · `tb/` cocotb bench and Icarus benches · `benches/`
+ngspice decks and command benches · `model/` the loop model, its fits and measurements ·
+`tools/` netlisting, corner headers, bench runners and plots · `signoff/` configuration, locked
+limits, pending list · `tests/` pytest and the planted faults · `doc/` design review, failure
+notes, plots.
 
-## 7. Changes to the architecture's ports
+## 8. Changes to the architecture's ports
 
 - `bias` has one port more than the architecture's table: `vdd vss en byp vbp vbn`. `byp` closes
   the switch across the filter resistor (DR-6) from reset to the end of the bias wait. Only the
-  logic knows when the wait ends, so the logic drives it (`pll_ctrl` output `byp`).
-- `pll_ctrl` in this first loop has no register port and no `div_clk` input yet. Its presets
-  (band, fine, integrator, N, bias wait, gear gains, the shift's cycle count) are input pins,
-  tied by the co-simulation wrapper `rtl/pll_cosim.v` to build parameters, because ngspice's
-  Verilator shim carries at most 32 bits a vector. The register block and the lock detector
-  bring those ports.
-- `en` is high from power-up, in reset too, so a reset of the controller does not stop the bias
-  or the oscillator. The power-down bit comes with the register block. At the transistor level
-  the logic's `en` reaches the cells through an inverter (`logic_if.spice`), so that the
-  operating point, at which d_cosim's outputs are all 0, already has the bias and oscillator
-  running.
+  logic knows when the wait ends, so the logic drives it.
+- `pll_ctrl` adds `gear`, `cal_done` and `cal_fail` to the architecture's ports. In the
+  transistor loop the co-simulation wrapper `rtl/pll_cosim.v` writes the presets (band, fine,
+  integrator, gains, shift, a step preload that sets cal_done, N) through the register port on
+  the first clocks after reset, from build parameters, because ngspice's Verilator shim carries
+  at most 32 bits a vector.
+- `en` is high from reset until the power-down bit is written. At the transistor level the
+  logic's `en` reaches the cells through an inverter (`logic_if.spice`), so that the operating
+  point, at which d_cosim's outputs are all 0, already has the bias and oscillator running.
