@@ -287,8 +287,9 @@ Findings of the model and the loop bench
      - In the loop the oscillator at the preset runs off the code search's frequency: -60 to
        +450 ppm on the earlier cells (the bias bypass opening kicks the filter, and the
        reference and divider switching move the ring), 0.41 % and 0.57 % slow at tt and ss on
-       today's cells (the register block's reset band on the pins for the first clocks, and the
-       follower keepers' slow release of an off plate).
+       today's cells (codes 0 at the operating point and the register block's reset band on the
+       pins for the first clocks, and the follower keepers' slow release of an off plate: 0.44 %
+       slow 100 ns after the presets land, 0.20 % after 1 us, design run at tt).
      - blocks lock_typical, lock_corners, model_match
      - The model takes the frequency run S measures before its step; the causes are open
        (presets on the pins from reset, a faster keeper, a charge-balanced bypass switch).

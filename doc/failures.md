@@ -260,9 +260,10 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 - **Design runs on stale codes cost 86 CPU-minutes** after the dco changed. Fix: with `--codes`
   the bench measures the preset first and refuses codes more than 8 LSB off.
 - **On today's cells the loop starts 0.41 % slow at tt and 0.57 % at ss, and no run locks.** The
-  register block resets band to 32, and in the co-simulation that band is on the pins for the
-  first clocks until the wrapper's preset writes land. The band-32 plates, released again, float
-  back only over microseconds through the follower keepers that mended the band overlap; ff,
+  codes are 0 at the operating point and the register block's reset band (32) for the first
+  clocks, until the wrapper's preset writes land. The plates switched on meanwhile float back
+  only over microseconds through the follower keepers that mended the band overlap (design run
+  of the oscillator with those codes at tt: 0.44 % slow after 100 ns, 0.20 % after 1 us); ff,
   whose band keeps bit 5, starts on frequency. Open (pending: lock_typical, dco_plate_release):
   presets on the pins from reset, and a keeper that restores an off plate within a cycle.
 - **Opening the bias bypass moves the ring.** After byp high for 80 ns the ring runs 0.04 % fast
