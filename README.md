@@ -54,7 +54,7 @@ Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of run A (lock_typical, lock_corners) | ≥ 40 | **not met**: 0 at tt; the oscillator starts 0.41 % slow after the co-simulation's start-up band glitch and the phase runs away (ss starts 0.57 % slow) | schematic, `loop` run A, CI; tt also `python3 benches/loop.py --runs A` |
+| locked cycles at the end of run A (lock_typical, lock_corners) | ≥ 40 | **not met**: 0 at every corner; at tt and ss the oscillator starts 0.41 % and 0.57 % slow after the co-simulation's start-up band glitch and the phase runs away; at ff the phase swings ± 120 ps with too few sign changes for the lock flag | schematic, `loop` run A, CI; tt also `python3 benches/loop.py --runs A` |
 | period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.88 / 1.45 / 0.60 ps, noiseless; at tt and ss the loop was drifting, not in lock | schematic, `loop` run B (10 cycles at T/200), CI |
 | model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: run S does not settle to ± 20 ps in 60 cycles at any corner; 4.8 % at tt on the cells before the keeper change | schematic and model, `loop` run S, CI |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.25 / 2.78 / 3.91 mW analog only; the logic's part needs the flow | schematic, `loop` run B, CI |
@@ -76,7 +76,7 @@ Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
 | CPU a corner, one thread a run | 30 min (aim) | loop: run A about 53, run S about 20, run B about 19; model 15-17 | `loop` and `model` benches, CI |
-| CI wall time of `signoff run` | ≤ 75 min | WALLTIME | `.ci/run`, CI |
+| CI wall time of `signoff run` | ≤ 75 min | **over**: the spec check alone took 5680 s (95 min), the faults after it | `.ci/run`, CI |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
 `doc/plots/lock.png` (run A at tt on the cells of that run), and the model's
