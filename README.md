@@ -76,7 +76,7 @@ Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
 | CPU a corner, one thread a run | 30 min (aim) | loop: run A about 53, run S about 20, run B about 19; model 15-17 | `loop` and `model` benches, CI |
-| CI wall time of `signoff run` | ≤ 75 min | **over**: the spec check alone took 5680 s (95 min), the faults after it | `.ci/run`, CI |
+| CI wall time of `signoff run` | ≤ 75 min | **over**: 6424 s (107 min), of which the faults 743 s | `.ci/run`, CI |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
 `doc/plots/lock.png` (run A at tt on the cells of that run), and the model's
