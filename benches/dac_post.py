@@ -3,34 +3,15 @@
 # dac_post.py  fine DAC carry steps from the dac bench's records
 # ---------------------------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from dco_post import BenchError, parse  # noqa: E402  (the deck's 'name = number' records)
 
 FINE_MAX = 2047
 CARRIES = (511, 1023, 1535)
 FIELDS = ("code", "i_start_a")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class BenchError(Exception):
-    """The deck's output is missing, garbled or incomplete."""
-
-
-def parse(text):
-    """The (name, value) pairs of the deck's file; any other non-blank line is an error."""
-    pairs = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise BenchError(f"line {number} is not 'name = number': {line.strip()!r}")
-        try:
-            pairs.append((match[1], float(match[2])))
-        except ValueError:
-            raise BenchError(f"line {number} has no number: {line.strip()!r}") from None
-    return pairs
 
 
 def currents(text):
