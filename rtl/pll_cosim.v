@@ -10,6 +10,10 @@
 // the first six clocks of the bias wait. The step preload sets cal_done, so the logic skips
 // calibration and releases the divider after BIAS_WAIT clocks, as the loop bench expects. The
 // integrator's integer part is the fine preset: PRESET_INT supplies its fraction bits only.
+// Until the writes are done the wrapper puts the presets on the band and fine pins itself, so
+// the oscillator never sees the register block's reset band (32) between the operating point
+// (codes 0, all plates off) and the presets: a plate switched on and off again there settles
+// back over microseconds and would start the loop off its preset frequency.
 `timescale 1ns/1ps
 
 module pll_cosim #(
@@ -53,14 +57,20 @@ module pll_cosim #(
     endcase
   end
 
+  wire [5:0]  band;
+  wire [10:0] fine;
+  wire        loading = step != 3'd6;
+
   pll_ctrl #(.BIAS_WAIT(BIAS_WAIT)) u_ctrl (
     .clk(clk), .rst_n(rst_n), .bb(i[1]), .div_clk(i[0]),
-    .reg_we(step != 3'd6), .reg_addr(addr), .reg_wdata(data), .reg_rdata(rdata),
-    .band(o[26:21]), .fine(o[20:10]), .n(o[9:5]),
+    .reg_we(loading), .reg_addr(addr), .reg_wdata(data), .reg_rdata(rdata),
+    .band(band), .fine(fine), .n(o[9:5]),
     .div_rst(o[4]), .en(en), .byp(o[2]), .lock(o[0]), .gear(o[1]),
     .cal_done(), .cal_fail()
   );
 
   assign o[3] = ~en;
+  assign o[26:21] = loading ? PRESET_BAND[5:0] : band;
+  assign o[20:10] = loading ? PRESET_FINE[10:0] : fine;
 
 endmodule

@@ -22,9 +22,14 @@ WRITES = [(ctrl.BAND, 77 << 8 | 15), (ctrl.FINE, 914), (ctrl.STEP, 7 << 13 | 197
           (ctrl.GAIN, 2 << 9 | 1 << 6 | 3 << 3 | 2), (ctrl.SHIFT, 20)]
 
 
-def vector(out):
-    """The wrapper's output vector from the model's outputs, most significant bit first."""
-    bits = (out.band << 21 | out.fine << 10 | out.n << 5 | out.div_rst << 4 | (1 - out.en) << 3
+PRESET_BAND, PRESET_FINE = 15, 914
+
+
+def vector(out, loading=False):
+    """The wrapper's output vector from the model's outputs, most significant bit first. While
+    its writes are loading the wrapper holds the presets on the band and fine pins."""
+    band, fine = (PRESET_BAND, PRESET_FINE) if loading else (out.band, out.fine)
+    bits = (band << 21 | fine << 10 | out.n << 5 | out.div_rst << 4 | (1 - out.en) << 3
             | out.byp << 2 | out.gear << 1 | out.lock)
     return format(bits, "027b")
 
@@ -49,11 +54,17 @@ def lines(tmp_path_factory):
 def test_wrapper_matches_model(lines):
     reset, rows = lines
     model = Controller(bias_wait=BIAS_WAIT)
-    assert reset == vector(model.outputs())
+    assert reset == vector(model.outputs(), loading=True)
     for k, bb, count, out in rows:
         if k <= len(WRITES):
             model.write(*WRITES[k - 1])
-        assert out == vector(model.clock(bb, count)), f"edge {k}"
+        assert out == vector(model.clock(bb, count), loading=k < len(WRITES)), f"edge {k}"
+
+
+def test_presets_on_the_pins_from_reset(lines):
+    reset, rows = lines
+    for k, out in [(0, reset)] + [(k, out) for k, _, _, out in rows if k < len(WRITES)]:
+        assert int(out[0:6], 2) == PRESET_BAND and int(out[6:17], 2) == PRESET_FINE, f"edge {k}"
 
 
 def test_release_and_first_updates(lines):
