@@ -27,7 +27,7 @@ BIAS_WAIT = 4
 # run A: 300 ps step, acquisition, shift, tracking
 STEP_A = 300e-12       # divided edge late at the first comparison
 SHIFT_AT = 80          # filter updates in the acquisition gear before the shift
-TRACK = 75             # reference cycles in the tracking gear after the shift
+TRACK = 95             # reference cycles in the tracking gear after the shift
 # Devices are silent in a transient run, so without noise the detector's sign changes a few
 # times in 50 cycles and the lock detector (e still for 64 cycles with eight sign changes) never
 # fires. Run A's reference edges carry seeded white jitter of the ring's walk per reference
@@ -48,7 +48,14 @@ FINE_MID = 1024
 U_NOMINAL = 35e-6      # fine LSB as a share of the frequency, first guess of the code search
 KDCO_SPAN = 32         # design runs with known codes: the gain from presets +-32 LSB
 STALE_LSB = 8          # and the farthest from the target that they may run
-RUNS = ("A", "B", "S")
+RUNS = ("A", "L", "B", "S")
+
+# run L: the settling run, run A's deck with the oscillator and divider behavioural. At about
+# 0.012 CPU-min a cycle it runs on well past the lock flag, which needs 64 cycles without a
+# slip and eight sign changes after the phase has come in.
+TRACK_L = 150          # reference cycles in the tracking gear after the shift
+RELEASE_DIV = 30e-9    # the divider-delay point releases its divider here
+TYPICAL = "tt_27C_1v80"
 
 
 class BenchError(RuntimeError):
@@ -183,13 +190,16 @@ cdec vdd vd 1n
 rdec vd 0 0.2
 {drivers}
 vref ref_in 0 0
-vdrst divrst 0 {{vdd}}
+{divider_reset}
 xana vdd 0 ref_in en byp {bands} {fines} n4 n3 n2 n1 n0 divrst ref refb q qb div clk_out pll_analog
 cload clk_out 0 100f
-* start: the operating point with en high (bias settled, its filter charged), the ring's first
-* node held low for it and released at t = 0, as the dco bench starts it. The ring needs about
-* 40 ns to settle at ss 125 C (300 ppm in its first 30 periods), so 16 periods from 50 ns count.
-.ic v(xana.xdco.n1)=0
+* start: the operating point with en high (bias settled, its filter charged) and the ring's
+* three nodes held low for it, released at t = 0. Each node then rises to its mean, so every off
+* band plate starts above its keeper's level and stays there; with one node held, the plates of
+* the node that fell crept up for microseconds and the ring drifted +0.1 % in 1.3 us (tt). The
+* product's bias wait gives the plates that time; the bench's four cycles do not. The ring needs
+* about 40 ns to settle at ss 125 C, so 16 periods from 50 ns count.
+.ic v(xana.xdco.n1)=0 v(xana.xdco.n2)=0 v(xana.xdco.n3)=0
 .options method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
 .control
@@ -198,7 +208,21 @@ meas tran t1 when v(xana.ck)={half} rise=1 td=50n
 meas tran t2 when v(xana.ck)={half} rise=17 td=50n
 let fcode_ghz = 16/((t2 - t1)*1e9)
 print fcode_ghz
-.endc
+{divider_meas}.endc
+"""
+
+# The divider released at RELEASE_DIV: its second divided edge, well after the ring has settled,
+# against the ck edge just before it (the div cell's delay is under a DCO period at every corner),
+# and the 20-80 % time of that edge as a full ramp.
+DIVIDER_MEAS = """meas tran dv when v(div)={half} rise=2 td={release}
+let tck0 = dv - (t2 - t1)/16
+meas tran ck0 when v(xana.ck)={half} rise=1 td=$&tck0
+meas tran dv20 when v(div)={low} rise=2 td={release}
+meas tran dv80 when v(div)={high} rise=2 td={release}
+let t_ckdiv_ps = (dv - ck0)*1e12
+let div_edge_ps = (dv80 - dv20)/0.6*1e12
+let tdco_ps = (t2 - t1)/16*1e12
+print t_ckdiv_ps div_edge_ps tdco_ps
 """
 
 
@@ -206,16 +230,26 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-def code_job(setup, band, fine, n, name, steps_per_cycle=50):
-    """The deck for the DCO frequency at one band and fine code, with the loop's own loads."""
+def code_job(setup, band, fine, n, name, steps_per_cycle=50, release=False):
+    """The deck for the DCO frequency at one band and fine code, with the loop's own loads.
+
+    release: the divider runs from RELEASE_DIV and the deck also measures its delay (run L's fit).
+    """
     nodes = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(10, -1, -1)] + [f"n{k}" for k in range(4, -1, -1)]
     levels = bits(band, 6) + bits(fine, 11) + bits(n, 5)
     drivers = [f"vd_{node} d_{node} 0 {{{'vdd' if level else 0}}}\nxd_{node} d_{node} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
                for node, level in zip(nodes, levels)]
     drivers += ["vd_en d_en 0 {vdd}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
                 "vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2"]
+    if release:
+        reset = f"vdrst divrst 0 PWL(0 {{vdd}} {RELEASE_DIV:.4e} {{vdd}} {RELEASE_DIV + 100e-12:.4e} 0)"
+        meas = DIVIDER_MEAS.format(half=f"{setup.vdd / 2:.4f}", low=f"{0.2 * setup.vdd:.4f}",
+                                   high=f"{0.8 * setup.vdd:.4f}", release=f"{RELEASE_DIV:.4e}")
+    else:
+        reset, meas = "vdrst divrst 0 {vdd}", ""
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop="90n", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}")
+                            tstop="90n", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}",
+                            divider_reset=reset, divider_meas=meas)
     (setup.folder / f"{name}.sp").write_text(setup.deck(f"loop codes: band {band} fine {fine}", body))
     job = Job(setup.folder, name)
     job.code = (band, fine)
@@ -227,6 +261,42 @@ def job_frequency(job):
     if not found:
         raise BenchError(f"no frequency in {job.name}.log: the ring did not oscillate at band {job.code[0]} fine {job.code[1]}")
     return float(found[1]) * 1e9
+
+
+def job_divider(job):
+    """The divider's ck-to-div delay and its div edge (full ramp), in seconds, from the delay point's log."""
+    found = {}
+    for key in ("t_ckdiv_ps", "div_edge_ps", "tdco_ps"):
+        match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M)
+        if not match:
+            raise BenchError(f"no {key} in {job.name}.log: the divider did not run after its release")
+        found[key] = float(match[1]) * 1e-12
+    if not 0 < found["t_ckdiv_ps"] < found["tdco_ps"]:
+        raise BenchError(f"{job.name}: ck to div {found['t_ckdiv_ps'] * 1e12:.1f} ps is not within one DCO period "
+                         f"({found['tdco_ps'] * 1e12:.1f} ps)")
+    if not 0 < found["div_edge_ps"] < found["tdco_ps"] / 2:
+        raise BenchError(f"{job.name}: div edge {found['div_edge_ps'] * 1e12:.1f} ps is not a usable edge")
+    return found["t_ckdiv_ps"], found["div_edge_ps"]
+
+
+def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge):
+    """Run L's block values: d_osc about the preset, the divider's gate delay and edge.
+
+    The divider's last gate carries the ck-to-div delay less the two 1 ps gates before it and the
+    half ramp to the 50 % crossing.
+    """
+    if not (f_preset > 0 and gain > 0):
+        raise BenchError(f"run L: no oscillator fit from {f_preset:.6g} Hz and {gain:.6g} Hz/LSB")
+    gate = t_ckdiv - div_edge / 2 - 2e-12
+    if gate <= 0:
+        raise BenchError(f"run L: ck to div {t_ckdiv * 1e12:.1f} ps is shorter than half its edge")
+    return dict(f0=f_preset, fine0=fine, u=gain / f_preset, t_dac=200e-12, dco_ph0=0.0, c_pin=10e-15,
+                n_div=n, t_div_gate=gate, t_div_edge=div_edge)
+
+
+def default_runs(corner):
+    """Run A at the typical corner, the settling run L in its place elsewhere; B and S everywhere."""
+    return ("A" if corner == TYPICAL else "L", "B", "S")
 
 
 def code_frequency(setup, band, fine, n, name):
@@ -352,10 +422,11 @@ def release_edge(bias_wait):
     return 45e-9 + bias_wait * T_REF + T_REF
 
 
-def write_run(folder, t_stop, points, steps_per_cycle):
+def write_run(folder, t_stop, points, steps_per_cycle, tmax=None, values=None):
     # steps a cycle of the fastest output: 50 for frequency and phase, 200 for period jitter
-    tmax = 1.0 / (steps_per_cycle * 1.1e9)
+    tmax = tmax or 1.0 / (steps_per_cycle * 1.1e9)
     lines = [f".param tstop={t_stop:.6e} tmax={tmax:.4e}"]
+    lines += [f".param {name}={value:.9g}" for name, value in (values or {}).items()]
     lines.append("vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
     (folder / "loop_run.inc").write_text("\n".join(lines) + "\n")
 
@@ -367,10 +438,7 @@ stop when time > {t_check:.6e}
 run
 meas tran d1 when v(div)={half} rise=1 td={t_r1:.6e}
 meas tran r1 when v(ref)={half} rise=1 td={t_r1:.6e}
-let tda = d1 - 12n
-meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
-meas tran kb when v(xana.ck)={half} rise=11 td=$&tda
-let tdco = (kb - ka)/10
+{period}
 let d2 = d1 + {n}*tdco
 let delta = d2 - {step:.6e} - (r1 + {tref:.6e})
 print d1 r1 tdco delta
@@ -383,9 +451,22 @@ wrdata loop_wave.txt {signals}
 """
 SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
+# the DCO period before the step: ten ring periods, or the fit at the code the cells hold
+PERIOD_RING = """let tda = d1 - 12n
+meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
+meas tran kb when v(xana.ck)={half} rise=11 td=$&tda
+let tdco = (kb - ka)/10"""
+PERIOD_FIT = """let tfc = d1 - 1n
+meas tran fc find v(fcode) at=$&tfc
+let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))"""
+
 
 class Run(Job):
     """One whole-loop run in its own folder: presets, a phase step at the first comparison, a length."""
+
+    DECK = "loop.sp"
+    TITLE = "the whole loop on transistors"
+    SIGNALS = SIGNALS
 
     def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, bias_wait, steps_per_cycle=50,
                  jitter_cycles=None, lock_flag=False, reuse=False, after=(), ref_jitter=0.0):
@@ -405,7 +486,7 @@ class Run(Job):
             self.lock_flag = "v(lock)" in self.signals
             return
         self.lock_flag = lock_flag
-        self.signals = SIGNALS + (["v(lock)"] if lock_flag else [])
+        self.signals = self.SIGNALS + (["v(lock)"] if lock_flag else [])
         self.band, self.fine, self.shift_at, self.bias_wait = band, fine, shift_at, bias_wait
         self.steps_per_cycle = steps_per_cycle
 
@@ -421,23 +502,30 @@ class Run(Job):
         build_logic(self.folder, self.n, self.band, self.fine, self.shift_at, self.bias_wait)
         edges = source_edges(self.t_stop, self.ref_jitter, SEED_A)
         points, mask = reference_pwl(edges, setup.vdd, shift_from=self.t_r1 + 5e-9)
-        write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
-        body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
+        self.write_inputs(points)
+        body = (ROOT / "benches" / self.DECK).read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
         # the PWL as a vector, one element a line (compose takes too few arguments for it)
         flat = [x for pair in points for x in pair]
         vectors = [f"let pw0 = vector({len(flat)})*0", f"let mk = vector({len(flat)})*0"]
         vectors += [f"let pw0[{i}] = {x:.6e}" for i, x in enumerate(flat) if x]
         vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
+        half = f"{setup.vdd / 2:.4f}"
         control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check, t_r1=self.t_r1 - 5e-9,
-                                 half=f"{setup.vdd / 2:.4f}", n=self.n, step=self.step, tref=T_REF,
+                                 half=half, period=self.period(half), n=self.n, step=self.step, tref=T_REF,
                                  signals=" ".join(self.signals))
-        (self.folder / "loop.sp").write_text(
-            setup.deck(f"loop {self.folder.name}: the whole loop on transistors", body + control))
+        (self.folder / "loop.sp").write_text(setup.deck(f"loop {self.folder.name}: {self.TITLE}", body + control))
+
+    def write_inputs(self, points):
+        write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
+
+    def period(self, half):
+        return PERIOD_RING.format(half=half)
 
     def measure(self):
         """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
-        t, waves = measure.read_wrdata(self.folder / "loop_wave.txt", len(self.signals))
-        ref, div, out, gear, code, isup, ck = waves[:7]
+        t, columns = measure.read_wrdata(self.folder / "loop_wave.txt", len(self.signals))
+        waves = dict(zip(self.signals, columns))
+        ref, div, gear, code = (waves[name] for name in ("v(ref)", "v(div)", "v(gear)", "v(fcode)"))
         period = re.search(r"^tdco\s*=\s*([-+0-9.eE]+)", (self.folder / "loop.log").read_text(), re.M)
         if not period:
             raise BenchError(f"{self.folder}/loop.log: no DCO period before the step")
@@ -445,27 +533,80 @@ class Run(Job):
         half = self.setup.vdd / 2
         ref_edges = measure.crossings(t, ref, half, "rise")
         div_edges = measure.crossings(t, div, half, "rise")
-        ck_edges = measure.crossings(t, ck, half, "rise")
         self.ref = ref_edges[ref_edges > self.t_check]          # R2 on: the first comparison after the step
         self.errors = measure.phase_errors(self.ref, div_edges, T_REF)
         held = self.ref - 0.5e-9                                 # what the cells hold at each comparison
         self.code = np.interp(held, t, code)
         self.gear = measure.levels_at(t, gear, held, half)
-        self.flag = measure.levels_at(t, waves[7], held, half) if self.lock_flag else None
+        self.flag = measure.levels_at(t, waves["v(lock)"], held, half) if self.lock_flag else None
         with open(self.folder / "loop_cycles.csv", "w") as stream:
             stream.write("cycle,t_ref_s,phase_error_ps,fine_code,gear" + (",lock\n" if self.lock_flag else "\n"))
             for k, (tr, e, c, g) in enumerate(zip(self.ref, self.errors, self.code, self.gear)):
                 flag = f",{int(self.flag[k])}" if self.lock_flag else ""
                 stream.write(f"{k},{tr:.9e},{e * 1e12:.3f},{c:.0f},{int(g)}{flag}\n")
-        # the divider's count: DCO edges between successive divided edges, after the first
-        used = div_edges[div_edges > self.t_check - T_REF]
-        counts = [np.count_nonzero((ck_edges > a) & (ck_edges <= b)) for a, b in zip(used[:-1], used[1:])]
-        self.count_errors = sum(1 for c in counts if c != self.n)
+        # the divider's count: DCO edges between successive divided edges, after the first (where
+        # the ring's clock is saved)
+        self.count_errors = None
+        if "v(xana.ck)" in waves:
+            ck_edges = measure.crossings(t, waves["v(xana.ck)"], half, "rise")
+            used = div_edges[div_edges > self.t_check - T_REF]
+            counts = [np.count_nonzero((ck_edges > a) & (ck_edges <= b)) for a, b in zip(used[:-1], used[1:])]
+            self.count_errors = sum(1 for c in counts if c != self.n)
         # the correction's sign: a code change after comparison k follows the sign of its error
         moves = np.diff(self.code)
         clear = np.abs(self.errors[:-1]) > 10e-12
         self.sign_errors = int(np.count_nonzero(clear & (moves != 0) & (np.sign(moves) != np.sign(self.errors[:-1]))))
-        return t, out, isup
+        return t, waves.get("v(clk_out)"), waves["i(vsup)"]
+
+
+class SettleRun(Run):
+    """Run L: run A's presets, step, shift, length and reference jitter on benches/loop_settle.sp.
+
+    The oscillator and divider there are behavioural; blocks gives their values (settle_blocks),
+    called just before the run, once the code points it needs have run.
+    """
+
+    DECK = "loop_settle.sp"
+    TITLE = "the settling run, oscillator and divider behavioural"
+    SIGNALS = ["v(ref)", "v(div)", "v(gear)", "v(fcode)", "i(vsup)"]
+    TMAX = 200e-12     # no ring: the transistor cells' edges set the step, as in loop_behav.sp
+
+    def __init__(self, *args, blocks=None, **options):
+        super().__init__(*args, **options)
+        self.blocks = blocks
+
+    def fit(self):
+        if getattr(self, "values", None) is None:
+            self.values = self.blocks() if callable(self.blocks) else self.blocks
+        return self.values
+
+    def write_inputs(self, points):
+        write_run(self.folder, self.t_stop, points, self.steps_per_cycle, tmax=self.TMAX, values=self.fit())
+
+    def period(self, half):
+        return PERIOD_FIT.format(**self.fit())
+
+
+def settling_figures(run, label, suffix, figures, notes):
+    """Lock, step, shift and lock flag of a run from the 300 ps step (A or L), named with suffix."""
+    run.measure()
+    if not run.gear.any():
+        raise BenchError(f"run {label}: the gear shift did not happen")
+    shift = int(np.argmax(run.gear))
+    figures.update({
+        f"lock_cycles{suffix}": measure.lock_cycles(run.errors, flag=run.flag),
+        f"step_ps{suffix}": run.errors[0] * 1e12,
+        f"shift_cycle{suffix}": shift,
+        f"fine_shift_jump{suffix}": run.code[shift] - run.code[shift - 1],
+    })
+    if not run.lock_flag:
+        notes.append(f"run {label}: lock_cycles{suffix} counts the phase error alone: the loop deck exports no lock flag yet")
+        return
+    rise = measure.first_high(run.flag)
+    if rise is None:
+        notes.append(f"run {label}: the lock flag stayed low for all {run.flag.size} cycles")
+    else:
+        figures[f"lock_flag_cycle{suffix}"] = rise
 
 
 # ------------------------------------------------------------------------------ the model on run S
@@ -527,17 +668,23 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", help="BAND,FINE: skip the code search (design runs only)")
-    parser.add_argument("--runs", default=",".join(RUNS), help="which of A,B,S to run (design runs only)")
-    parser.add_argument("--jobs", type=int, default=len(RUNS), help="ngspice processes at once")
+    parser.add_argument("--runs", help=f"which of {','.join(RUNS)} to run (design runs only); by default A,B,S at "
+                                       f"{TYPICAL} and L,B,S elsewhere")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the loop runs an earlier call with the same --dir and --codes left; the code "
                              "points run again (design runs only)")
     parser.add_argument("--shift-at", type=int, default=SHIFT_AT)
     parser.add_argument("--track", type=int, default=TRACK)
+    parser.add_argument("--track-l", type=int, default=TRACK_L)
     args = parser.parse_args(argv)
     if not 14 <= args.n <= 22:
         raise SystemExit("N must be from 14 to 22")
-    runs = [name.strip().upper() for name in args.runs.split(",") if name.strip()]
+    # Run A takes over 30 CPU-min a corner (42-52 measured), so away from the typical corner the
+    # specification's settling run stands in for it: run L, with the oscillator and divider
+    # behavioural and fitted at the corner, beside run B on transistors for the count and sign.
+    chosen = args.runs if args.runs is not None else ",".join(default_runs(args.corner))
+    runs = [name.strip().upper() for name in chosen.split(",") if name.strip()]
     if not runs or any(name not in RUNS for name in runs) or len(set(runs)) != len(runs):
         raise SystemExit(f"--runs takes some of {','.join(RUNS)}, each once")
     if args.jobs < 1:
@@ -598,6 +745,17 @@ def main(argv=None):
             made["A"] = Run(setup, "runA", args.n, band, check_codes if points else fine, args.shift_at,
                             args.shift_at + args.track, STEP_A, BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse,
                             after=list(points), ref_jitter=JITTER_A)
+        if "L" in runs:
+            divider = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_div", release=True)
+
+            def blocks_l():
+                f_at, gain = code_gain()
+                return settle_blocks(f_at, gain, fine, args.n, *job_divider(divider))
+
+            made["L"] = SettleRun(setup, "runL", args.n, band, check_codes if args.codes else fine, args.shift_at,
+                                  args.shift_at + args.track_l, STEP_A, BIAS_WAIT, lock_flag=lock_flag,
+                                  reuse=args.reuse, after=list(points) + [divider], ref_jitter=JITTER_A,
+                                  blocks=blocks_l)
         if "S" in runs:
             made["S"] = Run(setup, "runS", args.n, band, check_codes if points else fine, 1, CYCLES_S, STEP_S,
                             BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse, after=list(points))
@@ -607,7 +765,9 @@ def main(argv=None):
             points.append(fast)
             made["B"] = Run(setup, "runB", args.n, band, preset_b, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
                             steps_per_cycle=200, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=[fast])
-        jobs = points + [made[name] for name in ("A", "S", "B") if name in made]
+        if "L" in made:
+            points.append(divider)
+        jobs = points + [made[name] for name in ("A", "L", "S", "B") if name in made]
         simulated += jobs
         run_jobs(jobs, args.jobs)
         if points:
@@ -622,26 +782,19 @@ def main(argv=None):
 
         if "A" in made:
             run_a = made["A"]
-            run_a.measure()
-            if not run_a.gear.any():
-                raise BenchError("run A: the gear shift did not happen")
-            shift = int(np.argmax(run_a.gear))
-            figures.update(
-                lock_cycles=measure.lock_cycles(run_a.errors, flag=run_a.flag),
-                step_ps=run_a.errors[0] * 1e12,
-                shift_cycle=shift,
-                fine_shift_jump=run_a.code[shift] - run_a.code[shift - 1],
-            )
-            if not run_a.lock_flag:
-                notes.append("lock_cycles counts the phase error alone: the loop deck exports no lock flag yet")
-            else:
-                rise = measure.first_high(run_a.flag)
-                if rise is None:
-                    notes.append(f"run A: the lock flag stayed low for all {run_a.flag.size} cycles")
-                else:
-                    figures["lock_flag_cycle"] = rise
+            settling_figures(run_a, "A", "", figures, notes)
             count_errors += run_a.count_errors
             sign_errors += run_a.sign_errors
+
+        # Run L's figures take run A's names where it stands in for run A; its sign errors are
+        # its own, since run B gives the count and the sign on transistors.
+        if "L" in made:
+            run_l = made["L"]
+            settling_figures(run_l, "L", "" if "A" not in made and args.corner != TYPICAL else "_l", figures, notes)
+            fit = run_l.fit()
+            figures.update(sign_errors_l=run_l.sign_errors, f_osc_l_ghz=fit["f0"] / 1e9,
+                           t_ckdiv_l_ps=(fit["t_div_gate"] + fit["t_div_edge"] / 2 + 2e-12) * 1e12,
+                           div_edge_l_ps=fit["t_div_edge"] * 1e12)
 
         if "B" in made:
             run_b = made["B"]
@@ -670,8 +823,10 @@ def main(argv=None):
             count_errors += run_s.count_errors
             sign_errors += run_s.sign_errors
 
-        figures.update(count_errors=count_errors, sign_errors=sign_errors)
-        for name in ("A", "B", "S"):
+        # run L alone counts nothing on transistors: no zero is printed for it
+        if any(name in made for name in ("A", "B", "S")):
+            figures.update(count_errors=count_errors, sign_errors=sign_errors)
+        for name in ("A", "L", "B", "S"):
             if name in made:
                 figures[f"cpu_min_{name.lower()}"] = made[name].cpu_min
 

@@ -38,7 +38,9 @@ xlogic vdd 0 rst_n refb ref q div en byp
 
 * loads: the core's clock tree on clk_out; the detector's qb as its q (an equal buf_2 input)
 cload clk_out 0 100f
-.ic v(xana.xdco.n1)=0
+* the ring's three nodes held low for the operating point, so every off band plate starts above
+* its keeper's level (see the code points in benches/loop.py)
+.ic v(xana.xdco.n1)=0 v(xana.xdco.n2)=0 v(xana.xdco.n3)=0
 xqbd qb 0 0 vdd vdd qbd_y sky130_fd_sc_hd__buf_2
 
 * observation only (no load on the IP): the fine code the cells see, as a number
