@@ -153,15 +153,20 @@ def main(argv=None):
         dco = DcoModel.fit(measured["dco_points"], dac_steps=measured.get("dac_steps"),
                            source=f"model bench fit, {args.corner}, schematic", supply=setup.vdd)
         figures["dco_fit_max_pct"] = max(r["max_pct"] for r in dco.residuals.values())
-        # Where the loop has no self-consistent detector jitter the bandwidth and jitter figures
-        # are left out, so their rows fail as not measured, and the runs in time still go on
-        # with the ring's white walk alone (its flicker has no walk a cycle outside a loop).
+        # Where the noise analysis cannot run, the bandwidth and jitter figures are left out, so
+        # their rows fail as not measured, and the runs in time still go on with the ring's white
+        # walk alone (its flicker has no walk a cycle outside a loop).
         try:
             analysis = noise.analyse(measured, dco, temp_c, folder=folder)
             for name in ("bw_acq_mhz", "bw_track_mhz", "rj_ps", "sigma_det_ps"):
                 figures[name] = analysis[name]
             sigma_white, walk = analysis["sigma_white_ps"], analysis["walk_ps"]
-            figures["bandwidth_solved"] = 1
+            figures["bandwidth_solved"] = int(analysis["sigma_solved_acq"] and analysis["sigma_solved_track"])
+            for short in ("acq", "track"):
+                if not analysis[f"sigma_solved_{short}"]:
+                    print(f"model: no self-consistent detector jitter in the {short} gear; its bandwidth is "
+                          f"linearised at the sign loop's {analysis[f'sigma_det_{short}_sign_loop_ps']:.1f} ps",
+                          file=sys.stderr)
         except noise.NoiseError as error:
             print(f"model: no bandwidth or jitter figures: {error}", file=sys.stderr)
             sigma_white = noise.detector_input_sigma(measured)[0] * 1e12

@@ -233,16 +233,23 @@ def analyse(params, dco=None, temp_c=None, folder=None, f_ref=F_REF, f_out=F_OUT
 
     for name, gear in gears.items():
         alpha, rho = gear["alpha"], gear["rho"]
-        sigma = solve_sigma(f, s_ring, s_input, u, alpha, rho, f_ref, latency)
+        short = "acq" if name == "acquisition" else "track"
+        sign_sigma = sign_loop_sigma(params, alpha, rho, u, sigma_own, f_ref=f_ref, latency=latency)
+        # Where the ring walks faster than the linearised loop can follow, the jitter has no
+        # self-consistent value; the loop is then linearised at the sign loop's own jitter.
+        try:
+            sigma = solve_sigma(f, s_ring, s_input, u, alpha, rho, f_ref, latency)
+            result[f"sigma_solved_{short}"] = 1
+        except NoiseError:
+            sigma = sign_sigma
+            result[f"sigma_solved_{short}"] = 0
         k_bb = math.sqrt(2 / math.pi) / sigma
         delta = alpha * u / f_ref
-        short = "acq" if name == "acquisition" else "track"
         result[f"sigma_det_{short}_ps"] = sigma * 1e12
         result[f"bw_{short}_mhz"] = k_bb * delta * f_ref / (2 * math.pi) / 1e6
         result[f"bw_{short}_3db_mhz"] = bandwidth_3db(k_bb, u, alpha, rho, f_ref, latency) / 1e6
         result[f"stable_{short}"] = stable(k_bb, u, alpha, rho, f_ref, latency)
-        result[f"sigma_det_{short}_sign_loop_ps"] = sign_loop_sigma(params, alpha, rho, u, sigma_own,
-                                                                     f_ref=f_ref, latency=latency) * 1e12
+        result[f"sigma_det_{short}_sign_loop_ps"] = sign_sigma * 1e12
         if name == "tracking":
             g = open_loop(f, k_bb, u, alpha, rho, f_ref, latency)
             error = np.abs(1 / (1 + g)) ** 2

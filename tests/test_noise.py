@@ -198,3 +198,13 @@ def test_sign_loop_agrees_with_the_linear_loop_on_white_walk():
     params = white_params(2 * 10 ** (-9.2) * 1e-6 / 3 / 1000.0 ** 2)
     result = noise.analyse(params)
     assert result["sigma_det_track_sign_loop_ps"] == pytest.approx(result["sigma_det_track_ps"], rel=0.2)
+
+
+def test_a_walk_the_linear_loop_cannot_follow_is_linearised_at_the_sign_loop():
+    params = white_params(2 * 10 ** (-9.2) * 1e-6 / 3 / 1000.0 ** 2 * 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.solve_sigma(np.logspace(2, 7, 400), np.full(400, 1e-16), np.zeros(400), 35e-6, 2.0, 0.25)
+    result = noise.analyse(params)
+    assert result["sigma_solved_track"] == 0
+    assert result["sigma_det_track_ps"] == pytest.approx(result["sigma_det_track_sign_loop_ps"])
+    assert 0 < result["bw_track_mhz"] < 0.1
