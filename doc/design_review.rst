@@ -58,8 +58,9 @@ First review (DR-1 to DR-11)
      - The transistor loop starts from preset band, fine and integrator (calibration skipped)
        and goes acquisition, gear shift, tracking.
      - The step register sets cal_done and skips calibration; the co-simulation wrapper loads
-       the presets through the register port (``tests/test_logic_cosim.py`` in Icarus, and the
-       ``loop`` bench's runs A, S and B in ``signoff run``).
+       the presets through the register port and holds them on the pins until the writes land
+       (``tests/test_logic_cosim.py`` in Icarus, and the ``loop`` bench's runs A, L, S and B in
+       ``signoff run``).
    * - DR-6
      - The bias filter (pole <= 100 kHz) is 380 mV off at the end of a 1.28 us wait.
      - blocks cold_start
@@ -212,8 +213,10 @@ Review of the first loop (RV-1 to RV-7)
        A as long as settling plus 40 cycles, the jitter run 10 cycles; each run's CPU time
        printed.
      - Run S (60 ps step in the tracking gear, 60 cycles), run B's preset from a T/200 code
-       point, run A with 75 tracking cycles and seeded reference jitter so the lock flag can rise;
-       every run prints its CPU time. Runs A and S together exceed 30 CPU-minutes a corner.
+       point, run A with 95 tracking cycles and seeded reference jitter so the lock flag can rise
+       (tt: flag at cycle 108, 68 locked cycles at the end, 45.7 CPU-minutes, design run); run L
+       in place of run A at ss and ff (100 and 136 locked cycles, 2.0 CPU-minutes); every run
+       prints its CPU time. Run A alone exceeds 30 CPU-minutes, so it runs at tt only.
    * - RV-7
      - Every schematic was written by a Python generator, so an edit in xschem was lost.
      - style, maintenance
@@ -287,16 +290,40 @@ Findings of the model and the loop bench
      - In the loop the oscillator at the preset runs off the code search's frequency: -60 to
        +450 ppm on the earlier cells (the bias bypass opening kicks the filter, and the
        reference and divider switching move the ring), 0.41 % and 0.57 % slow at tt and ss on
-       today's cells (codes 0 at the operating point and the register block's reset band on the
-       pins for the first clocks, and the follower keepers' slow release of an off plate: 0.44 %
-       slow 100 ns after the presets land, 0.20 % after 1 us, design run at tt).
+       the cells of the last CI run (codes 0 at the operating point and the register block's
+       reset band on the pins for the first clocks, and the follower keepers' slow release of
+       an off plate).
      - blocks lock_typical, lock_corners, model_match
-     - The model takes the frequency run S measures before its step; the causes are open
-       (presets on the pins from reset, a faster keeper, a charge-balanced bypass switch).
-     - ``loop`` bench run S at every corner (pending: loop_preset_offset, model_match).
+     - The co-simulation wrapper holds the presets on the band and fine pins until its writes
+       are done, so no plate is switched on and off at the start, and the loop decks hold all
+       three ring nodes low for the operating point, so no off plate starts below its keeper's
+       level (the plate creep of M-4 that the product's bias wait hides). The model takes the
+       frequency run S measures before its step.
+     - ``loop`` bench runs A and S at tt, run S at every corner (pending: loop_preset_offset).
+   * - M-4
+     - An off plate's level depends on its history: the follower keeper only lifts a plate, so
+       a released plate creeps up over microseconds (0.47 % slow 25 ns after a 40 ns on-time,
+       0.28 % slow 1.2 us later), and with fixed codes the ring drifts +0.11 % over 1.3 us
+       (design runs at tt, band 15 fine 981).
+     - costs lock_typical, the hops of drift tracking
+     - A plate level set at each dip whatever came before. A bleed on every plate set it within
+       about 400 ns at tt but took the bank's range and overlap at ss (f_max 1.072 GHz, overlap
+       -4.7 % at -40 C 1.71 V); ten times weaker still 1.098 GHz and 5.5 %. Not adopted.
+     - ``dco`` bench at ss (``signoff sim``, -40 C 1.71 V and 125 C); design runs of the ring
+       with the loop's start-up codes (pending: dco_plate_release).
    * - M-3
      - Without device noise the transistor loop changes sign a few times in 50 locked cycles,
        so the lock rule's eight changes in 64 cycles never hold.
      - blocks lock_typical, lock_corners
-     - Seeded reference jitter of 3.6 ps in run A, and 75 tracking cycles.
-     - ``loop`` bench run A at every corner.
+     - Seeded reference jitter of 3.6 ps in run A, and a run long enough for the flag to rise
+       and hold 40 cycles after the phase has come in.
+     - ``loop`` bench run A at tt, run L at ss and ff.
+   * - M-5
+     - Run A takes 42-52 CPU-minutes a corner, over the specification's 30, and the whole
+       sign-off over 75 minutes of wall time with run A at all three corners.
+     - blocks CI's time
+     - The specification's two runs away from tt: run L, the settling run on run A's deck with
+       the oscillator (d_osc about the code search's frequency and gain at the preset) and the
+       divider (a counter with the transistor divider's ck-to-div delay, measured at the corner)
+       behavioural, and run B on transistors for the count and sign.
+     - ``loop`` bench run L at ss and ff (about 2-3 CPU-minutes), run B at every corner.

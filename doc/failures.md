@@ -59,6 +59,18 @@ named (ngspice, kit models, the corner given).
   range_high at ff 125 C; a follower from vdd gave 7.7 % at tt 125 C. Fix: a minimum follower
   from bandb to the plate with its gate at vbn, which lifts the off plate until its lowest point
   sits near vbn - Vt and then carries only leakage: 31.1-65.8 % at all 12 points.
+- **An off plate's level depends on its history.** The follower keeper only lifts a plate, so
+  a plate released from 0 V creeps up over microseconds and one lifted by the start-up stays
+  high. With fixed codes from the operating point the ring drifted +0.11 % over 1.3 us (stage
+  2's bit-5 plate creeping from 0.81 to 0.92 V); with bit 5 on for 40 ns first, it ran 0.47 %
+  slow 25 ns after the release and still 0.28 % slow 1.2 us later (design runs at tt, band 15
+  fine 981). Tried: a bleed on every plate (gate vbk, mirrored from the ring's p starving diode,
+  one device a plate with L = 16 um / 2^k), so the follower carries a set current at each dip.
+  At 0.21 uA on the bit-5 plate the two runs at tt differed by 15 ppm after 225 ns and by
+  nothing from 375 ns on, but the bank lost its range and overlap at ss: f_max 1.072 GHz and
+  overlap -4.7 % at -40 C 1.71 V, overlap -0.4 % at 125 C 1.71 V (dco bench, `signoff sim`).
+  Ten times weaker it still gave 1.098 GHz and 5.5 % at ss -40 C 1.71 V. Both were taken out.
+  Open (pending: dco_plate_release): a plate level that the bank's range survives.
 - **Wider starving devices became resistors.** At 3.5 and 5 times the width fmax rose 56 % and the
   fine span fell to 1 % or less at the top bands, while the saturation margin at 1.71 V only
   moved from -269/-337 mV to -128/-188 mV. Not adopted (pending: starving_headroom).
@@ -264,8 +276,25 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   clocks, until the wrapper's preset writes land. The plates switched on meanwhile float back
   only over microseconds through the follower keepers that mended the band overlap (design run
   of the oscillator with those codes at tt: 0.44 % slow after 100 ns, 0.20 % after 1 us); ff,
-  whose band keeps bit 5, starts on frequency. Open (pending: lock_typical, dco_plate_release):
-  presets on the pins from reset, and a keeper that restores an off plate within a cycle.
+  whose band keeps bit 5, starts on frequency. Fix: the co-simulation wrapper puts the presets
+  on the band and fine pins itself until its writes are done, so the cells go from codes 0
+  (every plate off) straight to the presets; the slow release itself stays open (dco).
+- **With the glitch gone, run S still ran away at tt (-12 ps a cycle for 55 cycles) and started
+  0.094 % fast at ss.** Cause: the operating point held only the ring's first node low, so the
+  plates of the second node were pushed below their keeper's level as the ring started and
+  crept up for microseconds: +0.1 % in 1.3 us at fixed codes, faster than the tracking gear's
+  integrator (1/4 LSB a cycle) can follow. The product's 64-cycle bias wait gives the plates
+  that time; the bench's four cycles do not. Fix: the loop decks and their code points hold all
+  three ring nodes low for the operating point, so every off plate starts above its keeper's
+  level: the ring then holds its frequency within 3 ppm from 50 ns to 1.3 us at tt and drifts
+  58 ppm at ss 125 C (design runs, band 15 fine 981).
+- **Run L at ss held 13 locked cycles of 155.** The phase was within +-50 ps from cycle 53, but
+  the lock flag needs 64 cycles without a slip and eight sign changes, and the undershoot after
+  the shift delayed it to cycle 143. Fix: run L, at 0.012 CPU-minutes a cycle, tracks for 150
+  cycles after the shift (100 locked cycles at ss, 136 at ff, design runs).
+- **The settling run's divider started with a divided edge at t = 0.** XSPICE's d_fdiv starts
+  high when its count starts at 1. Fix: its output counts only once it has fallen after the
+  release.
 - **Opening the bias bypass moves the ring.** After byp high for 80 ns the ring runs 0.04 % fast
   at once and 0.10 % after 1 us (design run at tt, band 15 fine 981): the switch's charge and
   the filter's time constant. Open (pending: loop_preset_offset).
