@@ -78,7 +78,7 @@ results). Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
 | CPU a corner, one thread a run | 30 min (aim) | loop: search 3.5-8, run A 45.7 at tt, run L 2.0, run S 15-20, run B 16-20; model 15-17 | `loop` and `model` benches, design runs and CI |
-| CI wall time of `signoff run` | ≤ 75 min | **over**: 6424 s (107 min) with run A at all three corners; with run L at ss and ff the clean-clone run of 2026-12-21 took 5352 s (89 min) for the spec check alone, waiting on run A at tt (64.4 CPU-minutes under the full machine's load, against 45.7 alone) | `.ci/run`, CI |
+| CI wall time of `signoff run` | ≤ 75 min | **over**: 6424 s (107 min) with run A at all three corners; with run L at ss and ff the clean-clone run of 2026-12-21 took 6112 s (102 min): 5352 s for the spec check, waiting on run A at tt (64.4 CPU-minutes under the full machine's load, against 45.7 alone), and 759 s for the faults | `.ci/run`, CI |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
 `doc/plots/lock.png` (run A at tt, the design run of the table), and the model's
