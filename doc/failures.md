@@ -301,6 +301,12 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 
 ## Model
 
+- **No bandwidth at ss.** The ring walks 75 ps a cycle there, faster than the linearised loop
+  can follow, so the detector jitter had no self-consistent value and bw_acq and bw_track were
+  not printed. Fix: the loop is then linearised at the jitter of the time-domain sign loop
+  (ss: 0.0032 and 0.00053 MHz, model bench, CI).
+- **The model fault caught nothing.** It aimed at cold_start, which fails without it. Fix: it
+  now doubles the fine DAC's current and moves bw_acquisition (6.12 MHz at ff, design run).
 - **Ramp lost lock at the first hop after a cold start** (tt and ss). The hop preloads were
   35-530 LSB off: the fine LSB's share of the starving current falls 12 % from -40 to 125 C while
   the logic rescales steps with a constant base, and one measured step was copied to every
