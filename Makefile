@@ -26,11 +26,13 @@ cosim: build/cosim/pll_cosim.so
 build/cosim/pll_cosim.so: $(RTL) tools/build_cosim.sh
 	@tools/build_cosim.sh
 
+# The main job: run A, the whole loop on transistors from a 300 ps step through the gear shift,
+# beside the sign-off's runs S, B and L, four simulations at once.
 loop:
 	@$(CHECK_CORNER)
 	@$(CHECK_N)
 	@$(MAKE) --no-print-directory netlists cosim
-	$(PYTHON) benches/loop.py --corner '$(CORNER)' --n $(N) --dir build/runs/loop_$(CORNER)_n$(N)
+	$(PYTHON) benches/loop.py --corner '$(CORNER)' --n $(N) --runs A,S,B,L --jobs 4 --dir build/runs/loop_$(CORNER)_n$(N)
 
 # The model bench at one corner: block fits, then the loop model, with its plots in doc/plots
 model:
@@ -65,7 +67,8 @@ bias div rx bbpd obuf:
 # doc/plots/*.png from the runs above (make dco CORNER=tt_27C_1v80; make loop)
 plots:
 	$(PYTHON) tools/plots.py tuning build/runs/dco_$(CORNER)_*/band_table.csv -o doc/plots/tuning.png
-	$(PYTHON) tools/plots.py lock build/runs/loop_$(CORNER)_n$(N)/runA/loop_cycles.csv -o doc/plots/lock.png
+	$(PYTHON) tools/plots.py lock build/runs/loop_$(CORNER)_n$(N)/runA/loop_cycles.csv -o doc/plots/lock.png \
+	  --run "run A of make loop CORNER=$(CORNER) N=$(N): the whole loop on transistors (schematic), commit $$(git rev-parse --short HEAD)"
 
 # The logic bench: cocotb cases around the bit-true model, and the Icarus reset test
 .PHONY: logic
@@ -76,8 +79,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists cosim
-	@start=$$(date +%s); status=0; signoff run signoff/ashbang.toml || status=$$?; \
-	  echo "signoff run: wall time $$(( $$(date +%s) - start )) s"; exit $$status
+	$(PYTHON) tools/timed.py build/signoff/ashbang signoff run signoff/ashbang.toml
 
 pending:
 	@echo "== signoff/pending (figures not met yet, and parts not built yet)"; cat signoff/pending

@@ -19,42 +19,53 @@ from model import ctrl, measure  # noqa: E402
 
 T_REF = 20e-9          # 50 MHz reference
 T_EDGE = 200e-12       # reference edges at the source
+RESET_END = 10e-9      # chip reset released 5 ns before the logic's first clock edge (15 ns)
 
-# The bias starts settled (operating point, en high); four cycles are the least in which the
-# logic's wrapper writes its presets.
+# The bias starts released and settled (operating point, en high, byp low); four cycles are the
+# least in which the logic's wrapper writes its presets.
 BIAS_WAIT = 4
 
-# run A: 300 ps step, acquisition, shift, tracking
+# run A (make loop): 300 ps step, acquisition, shift, tracking, every block on transistors
 STEP_A = 300e-12       # divided edge late at the first comparison
 SHIFT_AT = 80          # filter updates in the acquisition gear before the shift
 TRACK = 95             # reference cycles in the tracking gear after the shift
 # Devices are silent in a transient run, so without noise the detector's sign changes a few
 # times in 50 cycles and the lock detector (e still for 64 cycles with eight sign changes) never
-# fires. Run A's reference edges carry seeded white jitter of the ring's walk per reference
-# cycle at -92 dBc/Hz, so the detector dithers as the loop's own noise makes it.
+# fires. The reference edges of runs A and L carry seeded white jitter of the ring's walk per
+# reference cycle at -92 dBc/Hz, so the detector dithers as the loop's own noise makes it.
 JITTER_A = 3.6e-12
 SEED_A = 1
 
-# runs B and S start in lock and shift at the second update
-JITTER_CYCLES = 10     # run B: tracking cycles at T/200
-SETTLE_B = 3           # run B: cycles before its jitter window
+# runs S and B start in lock and shift at the second update
 STEP_S = 60e-12        # run S: step in the tracking gear
-CYCLES_S = 60
+CYCLES_S = 40
+JITTER_CYCLES = 10     # run B: tracking cycles at T/200
+SETTLE_B = 1           # run B: cycles before its jitter window
 SETTLE_BAND = 20e-12   # settling of run S and its model
+
+# run L, the settling run: run A's step, shift and jitter with the oscillator and divider
+# behavioural and fitted in this bench. At about 0.012 CPU-min a cycle it runs on well past the
+# lock flag, which needs 64 cycles without a slip and eight sign changes after the phase is in.
+TRACK_L = 150          # reference cycles in the tracking gear after the shift
+MATCH_L = 5e-12        # run L stands in only if its repeat of run S is this close to run S
+LOCK_WINDOW = 50e-12   # a cycle counts as locked within +-50 ps with the flag high
+LIMIT_CYCLES = 64      # the limit cycle is read over the lock detector's window at the end
 
 # gains as shifts: acquisition 4 LSB and 1/8 LSB, tracking 2 LSB and 1/4 LSB
 GAINS = dict(ALPHA1=2, RHO1=3, ALPHA2=1, RHO2=2)
 FINE_MID = 1024
 U_NOMINAL = 35e-6      # fine LSB as a share of the frequency, first guess of the code search
-KDCO_SPAN = 32         # design runs with known codes: the gain from presets +-32 LSB
-STALE_LSB = 8          # and the farthest from the target that they may run
+STALE_LSB = 8          # given codes may run this far from the target at most
 RUNS = ("A", "L", "B", "S")
+SETTLED_PPM = 10       # at fixed code the ring stays this close to the search's figure
 
-# run L: the settling run, run A's deck with the oscillator and divider behavioural. At about
-# 0.012 CPU-min a cycle it runs on well past the lock flag, which needs 64 cycles without a
-# slip and eight sign changes after the phase has come in.
-TRACK_L = 150          # reference cycles in the tracking gear after the shift
-RELEASE_DIV = 30e-9    # the divider-delay point releases its divider here
+# the fit point: the divider released, then a fine code step, read for the oscillator's gain,
+# the DAC's delay and the pins' load
+RELEASE_DIV = 30e-9
+FIT_STEP_AT = 100e-9
+FIT_STEP_LSB = 64
+FIT_STOP = 135e-9
+C_ROUTE = 15e-15       # estimated route from the logic to each cell pin, as c_route in logic_if.spice
 TYPICAL = "tt_27C_1v80"
 
 
@@ -181,15 +192,20 @@ CODE_DECK = """
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/pll_analog.spice
 * The oscillator as in the loop: bias, dco, divider and buffer loads, codes held at DC by
-* sky130_fd_sc_hd__buf_2 drivers (as the logic holds them between updates), and the loop
-* bench's supply network (0.5 ohm, 1 nH, 1 nF on the die), whose drop moves the frequency.
+* sky130_fd_sc_hd__buf_2 drivers (as the logic holds them between updates) through the
+* estimated route to each pin, and the loop bench's supply network (0.5 ohm, 1 nH, 1 nF on the
+* die), whose drop moves the frequency. byp is low: the bias is released and settled.
 vsup vsrc 0 {{vdd}}
 rsup vsrc vl 0.5
 lsup vl vdd 1n
 cdec vdd vd 1n
 rdec vd 0 0.2
 {drivers}
-vref ref_in 0 0
+* the reference as in the loop (50 MHz through 50 ohm and 1 pF): the receiver and the detector
+* switch, and their current through the supply network moves the ring
+vrefs refsrc 0 PULSE(0 {{vdd}} 5n 200p 200p 9.8n 20n)
+rref refsrc ref_in 50
+cpin ref_in 0 1p
 {divider_reset}
 xana vdd 0 ref_in en byp {bands} {fines} n4 n3 n2 n1 n0 divrst ref refb q qb div clk_out pll_analog
 cload clk_out 0 100f
@@ -197,32 +213,37 @@ cload clk_out 0 100f
 * three nodes held low for it, released at t = 0. Each node then rises to its mean, so every off
 * band plate starts above its keeper's level and stays there; with one node held, the plates of
 * the node that fell crept up for microseconds and the ring drifted +0.1 % in 1.3 us (tt). The
-* product's bias wait gives the plates that time; the bench's four cycles do not. The ring needs
-* about 40 ns to settle at ss 125 C, so 16 periods from 50 ns count.
+* ring needs about 40 ns to settle at ss 125 C, so the periods from 50 ns count. The running
+* divider's load repeats every N periods and moves single periods by up to 0.05 %, so the
+* frequency is read over N of them.
 .ic v(xana.xdco.n1)=0 v(xana.xdco.n2)=0 v(xana.xdco.n3)=0
 .options method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
 .control
+save {saved}
 run
 meas tran t1 when v(xana.ck)={half} rise=1 td=50n
-meas tran t2 when v(xana.ck)={half} rise=17 td=50n
-let fcode_ghz = 16/((t2 - t1)*1e9)
+meas tran t2 when v(xana.ck)={half} rise={n_last} td=50n
+let fcode_ghz = {n}/((t2 - t1)*1e9)
 print fcode_ghz
-{divider_meas}.endc
+{fit_meas}.endc
 """
 
 # The divider released at RELEASE_DIV: its second divided edge, well after the ring has settled,
 # against the ck edge just before it (the div cell's delay is under a DCO period at every corner),
-# and the 20-80 % time of that edge as a full ramp.
-DIVIDER_MEAS = """meas tran dv when v(div)={half} rise=2 td={release}
-let tck0 = dv - (t2 - t1)/16
+# and the 20-80 % time of that edge as a full ramp. Then the fine step's charge into each pin it
+# moves, and the ring's clock and the first moved pin for the gain and the DAC's delay.
+FIT_MEAS = """meas tran dv when v(div)={half} rise=2 td={release}
+let tck0 = dv - (t2 - t1)/{n}
 meas tran ck0 when v(xana.ck)={half} rise=1 td=$&tck0
 meas tran dv20 when v(div)={low} rise=2 td={release}
 meas tran dv80 when v(div)={high} rise=2 td={release}
 let t_ckdiv_ps = (dv - ck0)*1e12
 let div_edge_ps = (dv80 - dv20)/0.6*1e12
-let tdco_ps = (t2 - t1)/16*1e12
+let tdco_ps = (t2 - t1)/{n}*1e12
 print t_ckdiv_ps div_edge_ps tdco_ps
+{charges}
+wrdata fit_wave.txt v(xana.ck) v({pin})
 """
 
 
@@ -230,29 +251,57 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
-def code_job(setup, band, fine, n, name, steps_per_cycle=50, release=False):
+def code_nodes():
+    return ([f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(10, -1, -1)]
+            + [f"n{k}" for k in range(4, -1, -1)])
+
+
+def fit_step(fine):
+    """The fine code after the fit point's step: 64 LSB toward mid code."""
+    return fine + FIT_STEP_LSB if fine < FINE_MID else fine - FIT_STEP_LSB
+
+
+def code_job(setup, band, fine, n, name, steps_per_cycle=50, fit=False):
     """The deck for the DCO frequency at one band and fine code, with the loop's own loads.
 
-    release: the divider runs from RELEASE_DIV and the deck also measures its delay (run L's fit).
+    fit: the fit point, which also releases the divider and steps the fine code (fit_point).
     """
-    nodes = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(10, -1, -1)] + [f"n{k}" for k in range(4, -1, -1)]
+    nodes = code_nodes()
     levels = bits(band, 6) + bits(fine, 11) + bits(n, 5)
-    drivers = [f"vd_{node} d_{node} 0 {{{'vdd' if level else 0}}}\nxd_{node} d_{node} 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
-               for node, level in zip(nodes, levels)]
-    drivers += ["vd_en d_en 0 {vdd}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-                "vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2"]
-    if release:
-        reset = f"vdrst divrst 0 PWL(0 {{vdd}} {RELEASE_DIV:.4e} {{vdd}} {RELEASE_DIV + 100e-12:.4e} 0)"
-        meas = DIVIDER_MEAS.format(half=f"{setup.vdd / 2:.4f}", low=f"{0.2 * setup.vdd:.4f}",
-                                   high=f"{0.8 * setup.vdd:.4f}", release=f"{RELEASE_DIV:.4e}")
+    after = bits(band, 6) + bits(fit_step(fine), 11) + bits(n, 5) if fit else levels
+    drivers, moved = [], []
+    for node, level, new in zip(nodes, levels, after):
+        if level == new:
+            source = f"{{{'vdd' if level else 0}}}"
+        else:
+            moved.append(node)
+            start, end = ("{vdd}", "0") if level else ("0", "{vdd}")
+            source = f"PWL(0 {start} {FIT_STEP_AT:.4e} {start} {FIT_STEP_AT + 100e-12:.4e} {end})"
+        # 0 V between the route and the pin: the pin's own charge is read there
+        drivers.append(f"vd_{node} d_{node} 0 {source}\nxd_{node} d_{node} 0 0 vdd vdd {node}_w sky130_fd_sc_hd__buf_2\n"
+                       f"cw_{node} {node}_w 0 {C_ROUTE:.3e}\nvq_{node} {node}_w {node} 0")
+    drivers += [f"vd_en d_en 0 {{vdd}}\nxd_en d_en 0 0 vdd vdd en sky130_fd_sc_hd__buf_2\ncw_en en 0 {C_ROUTE:.3e}",
+                f"vd_byp d_byp 0 0\nxd_byp d_byp 0 0 vdd vdd byp sky130_fd_sc_hd__buf_2\ncw_byp byp 0 {C_ROUTE:.3e}"]
+    saved = "v(xana.ck)"
+    # the divider runs, as in the loop: its current through the supply network moves the ring 10 ppm
+    reset = f"vdrst divrst 0 PWL(0 {{vdd}} {RELEASE_DIV:.4e} {{vdd}} {RELEASE_DIV + 100e-12:.4e} 0)"
+    if fit:
+        charges = "\n".join(f"meas tran q_{node} integ i(vq_{node}) from={FIT_STEP_AT:.4e} to={FIT_STEP_AT + 2e-9:.4e}"
+                            for node in moved)
+        charges += "\nprint " + " ".join(f"q_{node}" for node in moved)
+        meas = FIT_MEAS.format(half=f"{setup.vdd / 2:.4f}", low=f"{0.2 * setup.vdd:.4f}",
+                               high=f"{0.8 * setup.vdd:.4f}", release=f"{RELEASE_DIV:.4e}", charges=charges,
+                               pin=moved[0], n=n)
+        saved += " v(div) " + " ".join(f"i(vq_{node})" for node in moved) + f" v({moved[0]})"
+        stop = FIT_STOP
     else:
-        reset, meas = "vdrst divrst 0 {vdd}", ""
+        meas, stop = "", 100e-9
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop="90n", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}",
-                            divider_reset=reset, divider_meas=meas)
+                            tstop=f"{stop:.4e}", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}",
+                            divider_reset=reset, fit_meas=meas, saved=saved, n=n, n_last=n + 1)
     (setup.folder / f"{name}.sp").write_text(setup.deck(f"loop codes: band {band} fine {fine}", body))
     job = Job(setup.folder, name)
-    job.code = (band, fine)
+    job.code, job.moved, job.n = (band, fine), moved, n
     return job
 
 
@@ -263,14 +312,16 @@ def job_frequency(job):
     return float(found[1]) * 1e9
 
 
+def logged(job, key):
+    match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M)
+    if not match:
+        raise BenchError(f"no {key} in {job.name}.log")
+    return float(match[1])
+
+
 def job_divider(job):
-    """The divider's ck-to-div delay and its div edge (full ramp), in seconds, from the delay point's log."""
-    found = {}
-    for key in ("t_ckdiv_ps", "div_edge_ps", "tdco_ps"):
-        match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M)
-        if not match:
-            raise BenchError(f"no {key} in {job.name}.log: the divider did not run after its release")
-        found[key] = float(match[1]) * 1e-12
+    """The divider's ck-to-div delay and its div edge (full ramp), in seconds, from the fit point's log."""
+    found = {key: logged(job, key) * 1e-12 for key in ("t_ckdiv_ps", "div_edge_ps", "tdco_ps")}
     if not 0 < found["t_ckdiv_ps"] < found["tdco_ps"]:
         raise BenchError(f"{job.name}: ck to div {found['t_ckdiv_ps'] * 1e12:.1f} ps is not within one DCO period "
                          f"({found['tdco_ps'] * 1e12:.1f} ps)")
@@ -279,24 +330,74 @@ def job_divider(job):
     return found["t_ckdiv_ps"], found["div_edge_ps"]
 
 
-def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge):
-    """Run L's block values: d_osc about the preset, the divider's gate delay and edge.
+def fit_point(job, vdd):
+    """The fit point's oscillator: frequency before the step, gain, DAC delay and pin load.
+
+    The ring's edges before the step and well after it lie on two lines whose crossing comes
+    later than the pin's edge by the DAC's first-order delay (phase of a first-order step).
+    """
+    t, (ck, pin) = measure.read_wrdata(job.folder / "fit_wave.txt", 2)
+    edges = measure.crossings(t, ck, vdd / 2, "rise")
+    step = measure.crossings(t, pin, vdd / 2, "both")
+    if step.size != 1:
+        raise BenchError(f"{job.name}: the fine pin {job.moved[0]} crossed mid-rail {step.size} times, not once")
+    t_pin = float(step[0])
+    index = np.arange(edges.size)
+    before = (edges > t_pin - 25e-9) & (edges < t_pin)
+    after = (edges > t_pin + 5e-9) & (edges < t_pin + 30e-9)
+    try:
+        line = measure.frequency_step(index[before], edges[before], index[after], edges[after], job.n)
+    except measure.MeasureError as error:
+        raise BenchError(f"{job.name}: {error}") from None
+    charges = [logged(job, f"q_{node}") for node in job.moved]
+    if not charges or min(abs(q) for q in charges) <= 0:
+        raise BenchError(f"{job.name}: no charge into the moved pins")
+    delay = line["t_cross"] - t_pin
+    gain = (line["f_after"] - line["f_before"]) / (fit_step(job.code[1]) - job.code[1])
+    if gain <= 0:
+        raise BenchError(f"{job.name}: the fine code does not raise the frequency ({gain:.4g} Hz/LSB)")
+    if not 0 < delay < 2e-9:
+        raise BenchError(f"{job.name}: DAC delay {delay * 1e12:.0f} ps is not between 0 and 2 ns")
+    return dict(f_before=line["f_before"], gain=gain, t_dac=delay,
+                c_pin=float(np.mean(np.abs(charges))) / vdd)
+
+
+def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge, t_dac, c_pin, t_release=0.0):
+    """Run L's block values: d_osc about the preset, the DAC's delay, the pins' load, the divider.
 
     The divider's last gate carries the ck-to-div delay less the two 1 ps gates before it and the
     half ramp to the 50 % crossing.
     """
     if not (f_preset > 0 and gain > 0):
         raise BenchError(f"run L: no oscillator fit from {f_preset:.6g} Hz and {gain:.6g} Hz/LSB")
+    if not (t_dac > 0 and c_pin > 0):
+        raise BenchError(f"run L: no DAC delay or pin load ({t_dac:.3g} s, {c_pin:.3g} F)")
     gate = t_ckdiv - div_edge / 2 - 2e-12
     if gate <= 0:
         raise BenchError(f"run L: ck to div {t_ckdiv * 1e12:.1f} ps is shorter than half its edge")
-    return dict(f0=f_preset, fine0=fine, u=gain / f_preset, t_dac=200e-12, dco_ph0=0.0, c_pin=10e-15,
-                n_div=n, t_div_gate=gate, t_div_edge=div_edge)
+    return dict(f0=f_preset, fine0=fine, u=gain / f_preset, t_dac=t_dac, dco_ph0=0.0, c_pin=c_pin,
+                n_div=n, t_div_gate=gate, t_div_edge=div_edge, t_release=t_release)
+
+
+def release_periods(run, model_run, f_ring):
+    """Whole ring periods by which the settling deck's first divided edge comes before the cells'.
+
+    Both runs log d1 (first divided edge) and r1 (its reference edge, R1), from the same start.
+    """
+    def lead(job):
+        found = {key: re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M) for key in ("d1", "r1")}
+        if not all(found.values()):
+            raise BenchError(f"{job.folder.name}: no first divided edge in its log")
+        return float(found["d1"][1]) - float(found["r1"][1])
+    periods = int(round((lead(run) - lead(model_run)) * f_ring))
+    if periods < 0:
+        raise BenchError(f"the settling deck's divider starts {-periods} ring periods after the div cell's")
+    return periods
 
 
 def default_runs(corner):
-    """Run A at the typical corner, the settling run L in its place elsewhere; B and S everywhere."""
-    return ("A" if corner == TYPICAL else "L", "B", "S")
+    """The specification's two runs at every corner (the settling run L and run B), and run S."""
+    return ("S", "B", "L")
 
 
 def code_frequency(setup, band, fine, n, name):
@@ -306,51 +407,90 @@ def code_frequency(setup, band, fine, n, name):
     return job_frequency(job)
 
 
-def find_codes(setup, n):
-    """Band and fine code for N x f_ref, each measured at the code itself.
+SWEEP_BANDS = (6, 28, 50)
+SWEEP_FIRST = 50e-9    # the first window is read from here, once the ring has started
+SWEEP_WINDOW = 25e-9   # each later band: 3 ns to settle, then 8 periods read (0.4 GHz and up)
+SWEEP_PERIODS = 8
 
-    The ring's period grows about linearly with the band code (C0 + b Cu), so bands come from a
-    secant on the period; the slowest band whose mid code is still at or above the target is
-    taken. The fine code follows by secant steps from the nominal LSB, since the binary DAC's
-    major transitions are not on a straight line.
+
+def sweep_job(setup, n, name):
+    """One transient through SWEEP_BANDS at mid code: the band estimate of the code search."""
+    job = code_job(setup, SWEEP_BANDS[0], FINE_MID, n, name)
+    starts = [0.0] + [SWEEP_FIRST + 16e-9 + k * SWEEP_WINDOW for k in range(len(SWEEP_BANDS) - 1)]
+    text = (setup.folder / f"{name}.sp").read_text()
+    for bit in range(6):
+        levels = [(band >> bit) & 1 for band in SWEEP_BANDS]
+        points = [f"0 {{{'vdd' if levels[0] else 0}}}"]
+        for k in range(1, len(SWEEP_BANDS)):
+            if levels[k] != levels[k - 1]:
+                old, new = ("{vdd}", "0") if levels[k - 1] else ("0", "{vdd}")
+                points.append(f"{starts[k]:.4e} {old} {starts[k] + 100e-12:.4e} {new}")
+        source = "PWL(" + " ".join(points) + ")" if len(points) > 1 else points[0].split()[1]
+        text = re.sub(rf"^vd_band{bit} d_band{bit} 0 .*$", f"vd_band{bit} d_band{bit} 0 {source}", text, flags=re.M)
+    reads = []
+    for k, start in enumerate(starts):
+        first = SWEEP_FIRST if k == 0 else start + 3e-9
+        reads += [f"meas tran w{k}a when v(xana.ck)={setup.vdd / 2:.4f} rise=1 td={first:.4e}",
+                  f"meas tran w{k}b when v(xana.ck)={setup.vdd / 2:.4f} rise={SWEEP_PERIODS + 1} td={first:.4e}",
+                  f"let sweep{k}_ghz = {SWEEP_PERIODS}/((w{k}b - w{k}a)*1e9)", f"print sweep{k}_ghz"]
+    text = re.sub(r"^\.tran (\S+) \S+ 0 (\S+)$", lambda m: f".tran {m[1]} {starts[-1] + SWEEP_WINDOW:.4e} 0 {m[2]}",
+                  text, flags=re.M)
+    text = text.replace("run\n", "run\n" + "\n".join(reads) + "\n", 1)
+    (setup.folder / f"{name}.sp").write_text(text)
+    return job
+
+
+def sweep_band(frequencies, target):
+    """The band whose mid code runs nearest target, and its estimated frequency.
+
+    The ring's period grows about linearly with the band code (C0 + b Cu): a quadratic through the
+    swept bands' periods gives every band's.
+    """
+    bands = np.array(SWEEP_BANDS, dtype=float)
+    periods = 1 / np.asarray(frequencies, dtype=float)
+    if periods.shape != bands.shape or not np.all(np.isfinite(periods)) or np.any(np.diff(periods) <= 0):
+        raise BenchError(f"the band sweep's periods do not grow with the band: {list(frequencies)}")
+    fit = np.polyfit(bands, periods, 2)
+    estimate = 1 / np.polyval(fit, np.arange(64))
+    if not estimate[-1] < target < estimate[0]:
+        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the bands' estimated range "
+                         f"({estimate[-1] / 1e9:.4f} to {estimate[0] / 1e9:.4f} GHz)")
+    band = int(np.argmin(np.abs(estimate / target - 1)))
+    return band, float(estimate[band])
+
+
+def find_codes(setup, n):
+    """Band and fine code for N x f_ref, the fine code measured at the code itself.
+
+    One sweep through three bands estimates every band; the fine code follows by secant steps from
+    the nominal LSB, each a code point of its own, since the binary DAC's major transitions are not
+    on a straight line. A fine code beyond the rails moves the band by one.
     """
     target = n / T_REF
-    f_at = {}
-
-    def band_frequency(band):
-        if band not in f_at:
-            f_at[band] = code_frequency(setup, band, FINE_MID, n, f"codes_b{band}")
-        return f_at[band]
-
-    # band: secant on the period, then one band either way to bracket the target
-    first, second = 32, 16
-    for attempt in range(6):
-        p1, p2 = 1 / band_frequency(first), 1 / band_frequency(second)
-        guess = first + (1 / target - p1) * (second - first) / (p2 - p1) if p2 != p1 else first
-        band = min(max(int(np.floor(guess)), 0), 63)
-        if band_frequency(band) < target:
-            band = max(band - 1, 0)
-        elif band < 63 and band_frequency(band + 1) >= target:
-            band += 1
-        if band_frequency(band) >= target and (band == 63 or band_frequency(band + 1) < target):
-            break
-        first, second = band, band + 1 if band < 63 else band - 1
-    else:
-        raise BenchError(f"no band brackets {target / 1e9:.3f} GHz: {sorted(f_at.items())}")
-    if band_frequency(band) < target:
-        raise BenchError(f"even band 0 runs below {target / 1e9:.3f} GHz ({band_frequency(0) / 1e9:.4f})")
-
-    # fine: secant steps from the nominal LSB (35 ppm of the frequency)
-    fine, f_fine = FINE_MID, band_frequency(band)
-    slope = U_NOMINAL * f_fine
-    for step in range(5):
+    sweep = sweep_job(setup, n, "codes_sweep")
+    run_jobs([sweep], 1)
+    frequencies = []
+    for k in range(len(SWEEP_BANDS)):
+        found = re.search(rf"^sweep{k}_ghz\s*=\s*([-+0-9.eE]+)", sweep.text, re.M)
+        if not found:
+            raise BenchError(f"no frequency for band {SWEEP_BANDS[k]} in codes_sweep.log")
+        frequencies.append(float(found[1]) * 1e9)
+    band, f_mid = sweep_band(frequencies, target)
+    slope = U_NOMINAL * target
+    fine, f_fine = FINE_MID, f_mid
+    for step in range(6):
         nxt = int(round(fine + (target - f_fine) / slope))
         if not 0 <= nxt <= 2047:
-            raise BenchError(f"no fine code reaches {target / 1e9:.3f} GHz at band {band} (needs {nxt})")
-        if nxt == fine:
+            if step > 1 or not 0 < band < 63:
+                raise BenchError(f"no fine code reaches {target / 1e9:.3f} GHz at band {band} (needs {nxt})")
+            # the sweep's estimate put the band one off: the next band the other way, from mid code
+            band += 1 if nxt < 0 else -1
+            fine, f_fine = FINE_MID, code_frequency(setup, band, FINE_MID, n, f"codes_b{band}")
+            continue
+        if nxt == fine and step:
             break
         f_nxt = code_frequency(setup, band, nxt, n, f"codes_b{band}_f{nxt}")
-        if abs(nxt - fine) >= 8:
+        if step and abs(nxt - fine) >= 8:
             measured = (f_nxt - f_fine) / (nxt - fine)
             if measured <= 0:
                 raise BenchError(f"the fine code does not raise the frequency at band {band} "
@@ -359,13 +499,15 @@ def find_codes(setup, n):
         fine, f_fine = nxt, f_nxt
         if abs(target - f_fine) <= slope:
             break
+    else:
+        raise BenchError(f"the fine code search at band {band} did not converge ({fine}: {f_fine / 1e9:.6f} GHz)")
     return band, fine, slope, f_fine
 
 
 # ------------------------------------------------------------------------------ the logic
 def build_logic(folder, n, band, fine, shift_at, bias_wait):
     params = dict(N_SET=n, PRESET_BAND=band, PRESET_FINE=fine, PRESET_INT=fine << 8, SHIFT_AT=shift_at,
-                  BIAS_WAIT=bias_wait, **GAINS)
+                  BIAS_WAIT=bias_wait, BIAS_SETTLED=1, **GAINS)
     out = folder / "cosim"
     done = subprocess.run([str(ROOT / "tools" / "build_cosim.sh"), str(out), *(f"-G{k}={v}" for k, v in params.items())],
                           capture_output=True, text=True)
@@ -414,12 +556,12 @@ def reference_pwl(edges, vdd, shift_from):
 def release_edge(bias_wait):
     """Source time of the reference edge R1 near which the divider's first edge falls.
 
-    The chip reset ends at 30 ns; the logic's clock (refb) first rises on the reference's falling
-    edge at 35 ns; the bias wait ends bias_wait clocks later (div_rst falls); the release flop
-    passes that on the next rising reference R0 = 45 ns + 20 ns * bias_wait; the divider's first
+    The chip reset ends at 10 ns; the logic's clock (refb) first rises on the reference's falling
+    edge at 15 ns; the bias wait ends bias_wait clocks later (div_rst falls); the release flop
+    passes that on the next rising reference R0 = 25 ns + 20 ns * bias_wait; the divider's first
     edge comes N DCO periods later, near R1 = R0 + T.
     """
-    return 45e-9 + bias_wait * T_REF + T_REF
+    return 25e-9 + bias_wait * T_REF + T_REF
 
 
 def write_run(folder, t_stop, points, steps_per_cycle, tmax=None, values=None):
@@ -434,6 +576,7 @@ def write_run(folder, t_stop, points, steps_per_cycle, tmax=None, values=None):
 CONTROL = """
 .control
 {vectors}
+save {saved}
 stop when time > {t_check:.6e}
 run
 meas tran d1 when v(div)={half} rise=1 td={t_r1:.6e}
@@ -441,8 +584,9 @@ meas tran r1 when v(ref)={half} rise=1 td={t_r1:.6e}
 {period}
 let d2 = d1 + {n}*tdco
 let delta = d2 - {step:.6e} - (r1 + {tref:.6e})
-print d1 r1 tdco delta
-let pw1 = pw0 + mk*delta
+let stretch = {stretch}
+print d1 r1 tdco delta stretch
+let pw1 = pw0 + mk*(delta + (pw0 - {anchor:.6e})*stretch)
 alter @vref[pwl] = pw1
 delete all
 resume
@@ -451,11 +595,13 @@ wrdata loop_wave.txt {signals}
 """
 SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
-# the DCO period before the step: ten ring periods, or the fit at the code the cells hold
-PERIOD_RING = """let tda = d1 - 12n
+# The DCO period before the step: 16 ring periods ending before the divider's release at R0
+# (the running divider's load moves single periods by up to 0.05 % in a pattern of N), or the
+# fit at the code the cells hold.
+PERIOD_RING = """let tda = r1 - {tref:.6e} - 25n
 meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
-meas tran kb when v(xana.ck)={half} rise=11 td=$&tda
-let tdco = (kb - ka)/10"""
+meas tran kb when v(xana.ck)={half} rise=17 td=$&tda
+let tdco = (kb - ka)/16"""
 PERIOD_FIT = """let tfc = d1 - 1n
 meas tran fc find v(fcode) at=$&tfc
 let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))"""
@@ -467,14 +613,17 @@ class Run(Job):
     DECK = "loop.sp"
     TITLE = "the whole loop on transistors"
     SIGNALS = SIGNALS
+    MEASURED = ["v(ref)", "v(div)", "v(xana.ck)"]
 
     def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, bias_wait, steps_per_cycle=50,
-                 jitter_cycles=None, lock_flag=False, reuse=False, after=(), ref_jitter=0.0):
+                 jitter_cycles=None, lock_flag=False, reuse=False, after=(), ref_jitter=0.0, on_ring=False):
         super().__init__(setup.folder / name, "loop", after)
         self.setup, self.n, self.step = setup, n, step
         self.t_r1 = release_edge(bias_wait)
         self.t_check = self.t_r1 + 3e-9
-        self.t_stop = 45e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
+        self.t_stop = 25e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
+        # on_ring: from the step on the reference period is N ring periods as measured before it
+        self.on_ring = on_ring
         self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
         self.reused = reuse
         self.ref_jitter = ref_jitter
@@ -510,16 +659,18 @@ class Run(Job):
         vectors += [f"let pw0[{i}] = {x:.6e}" for i, x in enumerate(flat) if x]
         vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
         half = f"{setup.vdd / 2:.4f}"
+        stretch = f"{self.n}*tdco/{T_REF:.6e} - 1" if self.on_ring else "0"
         control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check, t_r1=self.t_r1 - 5e-9,
                                  half=half, period=self.period(half), n=self.n, step=self.step, tref=T_REF,
-                                 signals=" ".join(self.signals))
+                                 stretch=stretch, anchor=self.t_r1 + T_REF, signals=" ".join(self.signals),
+                                 saved=" ".join(dict.fromkeys(self.signals + self.MEASURED)))
         (self.folder / "loop.sp").write_text(setup.deck(f"loop {self.folder.name}: {self.TITLE}", body + control))
 
     def write_inputs(self, points):
         write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
 
     def period(self, half):
-        return PERIOD_RING.format(half=half)
+        return PERIOD_RING.format(half=half, tref=T_REF)
 
     def measure(self):
         """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
@@ -537,6 +688,7 @@ class Run(Job):
         self.errors = measure.phase_errors(self.ref, div_edges, T_REF)
         held = self.ref - 0.5e-9                                 # what the cells hold at each comparison
         self.code = np.interp(held, t, code)
+        self.wave = (t, code)
         self.gear = measure.levels_at(t, gear, held, half)
         self.flag = measure.levels_at(t, waves["v(lock)"], held, half) if self.lock_flag else None
         with open(self.folder / "loop_cycles.csv", "w") as stream:
@@ -569,6 +721,7 @@ class SettleRun(Run):
     DECK = "loop_settle.sp"
     TITLE = "the settling run, oscillator and divider behavioural"
     SIGNALS = ["v(ref)", "v(div)", "v(gear)", "v(fcode)", "i(vsup)"]
+    MEASURED = ["v(ref)", "v(div)", "v(fcode)"]
     TMAX = 200e-12     # no ring: the transistor cells' edges set the step, as in loop_behav.sp
 
     def __init__(self, *args, blocks=None, **options):
@@ -587,18 +740,40 @@ class SettleRun(Run):
         return PERIOD_FIT.format(**self.fit())
 
 
+def fixed_code(run, gain, fine0, reference):
+    """The ring's frequency at fixed code through a run, as a line in ppm of reference.
+
+    Each divided period is the reference period plus the phase error's step in that cycle; the
+    fine code's part of it is taken off with the gain (measure.free_running).
+    """
+    kept = np.isfinite(run.errors)
+    divided = (run.ref + run.errors)[kept]
+    try:
+        times, freqs = measure.free_running(divided, *run.wave, run.n, gain, fine0)
+        return measure.drift_line(times, freqs, reference), float(np.mean(freqs))
+    except measure.MeasureError as error:
+        raise BenchError(f"{run.folder.name}: no frequency at fixed code: {error}") from None
+
+
 def settling_figures(run, label, suffix, figures, notes):
-    """Lock, step, shift and lock flag of a run from the 300 ps step (A or L), named with suffix."""
+    """Lock, settling, limit cycle, shift and lock flag of a run from the 300 ps step (A or L)."""
     run.measure()
     if not run.gear.any():
         raise BenchError(f"run {label}: the gear shift did not happen")
     shift = int(np.argmax(run.gear))
+    tail = run.errors[-LIMIT_CYCLES:]
     figures.update({
-        f"lock_cycles{suffix}": measure.lock_cycles(run.errors, flag=run.flag),
+        f"lock_cycles{suffix}": measure.lock_cycles(run.errors, LOCK_WINDOW, flag=run.flag),
         f"step_ps{suffix}": run.errors[0] * 1e12,
         f"shift_cycle{suffix}": shift,
         f"fine_shift_jump{suffix}": run.code[shift] - run.code[shift - 1],
+        f"limit_cycle_pp_ps{suffix}": float(np.nanmax(tail) - np.nanmin(tail)) * 1e12,
     })
+    settle = measure.settling_cycle(run.errors, LOCK_WINDOW)
+    if settle is None:
+        notes.append(f"run {label}: the phase error does not stay within +-{LOCK_WINDOW * 1e12:.0f} ps to the end")
+    else:
+        figures[f"settle_cycle{suffix}"] = settle
     if not run.lock_flag:
         notes.append(f"run {label}: lock_cycles{suffix} counts the phase error alone: the loop deck exports no lock flag yet")
         return
@@ -626,16 +801,13 @@ def state_at_step(preset, code_first):
                      f"preset {preset}")
 
 
-def model_step(kdco, n, preset, run_s):
+def model_step(kdco, n, preset, run_s, f_preset):
     """The model's phase errors for run S: tracking gear from the filter state at the step.
 
-    The oscillator's frequency at the preset is the one run S measured before its step. In the
-    loop it runs 60 to 450 ppm from the code search's deck (the bias bypass opening and the
-    reference and divider switching), so the search's figure would start the model off lock.
+    f_preset is the ring's frequency at the preset as run S ran it (the fixed-code line's start).
     The model's filter starts at a whole code with no fraction; the logic's integrator after the
     shift is 2 1/8 LSB from the preset, so the model starts at the nearest code, 1/8 LSB off.
     """
-    f_preset = run_s.f_start
     from model import loop as loop_model
     state = state_at_step(preset, run_s.code[0])
     continuity = ((1 << GAINS["ALPHA1"]) - (1 << GAINS["ALPHA2"])) * (1 - 2 * state.last_bb)
@@ -656,33 +828,9 @@ def timed(figures, suffix, errors):
 
 
 # ------------------------------------------------------------------------------ the bench
-def known_codes(setup, n, band, fine):
-    """Jobs that measure the frequency at the preset and the local gain (design runs with known codes)."""
-    low, high = max(fine - KDCO_SPAN, 0), min(fine + KDCO_SPAN, 2047)
-    return [code_job(setup, band, code, n, f"codes_b{band}_f{code}") for code in (fine, low, high)]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="the whole loop on transistors at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
-    parser.add_argument("--n", type=int, default=20)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes", help="BAND,FINE: skip the code search (design runs only)")
-    parser.add_argument("--runs", help=f"which of {','.join(RUNS)} to run (design runs only); by default A,B,S at "
-                                       f"{TYPICAL} and L,B,S elsewhere")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
-    parser.add_argument("--reuse", action="store_true",
-                        help="measure the loop runs an earlier call with the same --dir and --codes left; the code "
-                             "points run again (design runs only)")
-    parser.add_argument("--shift-at", type=int, default=SHIFT_AT)
-    parser.add_argument("--track", type=int, default=TRACK)
-    parser.add_argument("--track-l", type=int, default=TRACK_L)
-    args = parser.parse_args(argv)
+def check_arguments(args):
     if not 14 <= args.n <= 22:
         raise SystemExit("N must be from 14 to 22")
-    # Run A takes over 30 CPU-min a corner (42-52 measured), so away from the typical corner the
-    # specification's settling run stands in for it: run L, with the oscillator and divider
-    # behavioural and fitted at the corner, beside run B on transistors for the count and sign.
     chosen = args.runs if args.runs is not None else ",".join(default_runs(args.corner))
     runs = [name.strip().upper() for name in chosen.split(",") if name.strip()]
     if not runs or any(name not in RUNS for name in runs) or len(set(runs)) != len(runs):
@@ -695,106 +843,134 @@ def main(argv=None):
         raise SystemExit("--codes: band 0-63, fine 0-2047")
     if args.reuse and not (args.codes and args.dir) or args.reuse and os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("--reuse needs the --codes and --dir of the earlier call, outside sign-off")
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the loop at one corner: settling run, step and jitter runs")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", TYPICAL))
+    parser.add_argument("--n", type=int, default=20)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--codes", help="BAND,FINE: skip the code search (design runs only)")
+    parser.add_argument("--runs", help=f"which of {','.join(RUNS)} to run; by default {','.join(default_runs(TYPICAL))} "
+                                       "(A, the whole loop on transistors, is the main job's)")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="ngspice processes at once (sign-off gives the bench one core)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the loop runs an earlier call with the same --dir and --codes left; the code "
+                             "points run again (design runs only)")
+    args = parser.parse_args(argv)
+    runs = check_arguments(args)
     setup = Setup(args.corner, args.dir or ROOT / "build" / "runs" / f"loop_{args.corner}_n{args.n}", keep=args.reuse)
     figures, notes, status, simulated = {}, [], 0, []
+    target = args.n / T_REF
     try:
         lock_flag = exports_lock((ROOT / "benches" / "loop.sp").read_text())
 
-        # codes: searched, or given with the frequency and gain at the preset measured here
+        # codes: searched, or given; then the preset point (given codes) and the fit point
         if args.codes:
             band, fine = (int(x) for x in args.codes.split(","))
+            points = [code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}")]
         else:
-            band, fine, slope, f_preset = find_codes(setup, args.n)
+            band, fine, _, f_search = find_codes(setup, args.n)
             search = resource.getrusage(resource.RUSAGE_CHILDREN)
             figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
+            points = []
+        fit_job = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_fit", fit=True)
+        points.append(fit_job)
         figures.update(preset_band=band, preset_fine=fine)
-        points = known_codes(setup, args.n, band, fine) if args.codes else []
+        fitted = {}
 
-        def code_gain():
-            if not args.codes:
-                return f_preset, slope
-            f_at, f_low, f_high = (job_frequency(job) for job in points[:3])
-            gain = (f_high - f_low) / (points[2].code[1] - points[1].code[1])
-            if gain <= 0:
-                raise BenchError(f"the fine code does not raise the frequency about {fine} at band {band}")
-            return f_at, gain
+        def oscillator():
+            """Frequency at the preset (the search's figure), gain, DAC delay, pin load."""
+            if not fitted:
+                fitted.update(fit_point(fit_job, setup.vdd))
+                fitted["f_search"] = job_frequency(points[0]) if args.codes else f_search
+                off = (fitted["f_search"] - target) / fitted["gain"]
+                if args.codes and abs(off) > STALE_LSB:
+                    raise BenchError(f"band {band} fine {fine} runs {off:+.0f} LSB from {target / 1e9:.3f} GHz "
+                                     f"on these cells: search the codes again")
+            return fitted
 
-        # Given codes go stale when the cells change: a run starts only on codes near the target.
-        def check_codes():
-            f_at, gain = code_gain()
-            off = (f_at - args.n / T_REF) / gain
-            if abs(off) > STALE_LSB:
-                raise BenchError(f"band {band} fine {fine} runs {off:+.0f} LSB from {args.n / T_REF / 1e9:.3f} GHz "
-                                 f"on these cells: search the codes again")
+        def preset():
+            oscillator()
             return fine
 
-        # Run B's steps are four times finer, and trap at T/50 runs the ring 0.1 % slow against
-        # T/200 (30 LSB): its preset comes from the frequency at T/200, so that it starts in lock.
-        def preset_b():
-            if args.codes:
-                check_codes()
-            gain = code_gain()[1]
-            code = fine + int(round((args.n / T_REF - job_frequency(fast)) / gain))
-            if not 0 <= code <= 2047:
-                raise BenchError(f"run B: no fine code at band {band} for T/200 ({code})")
-            return code
+        # The settling run stands in for the whole loop only where its repeat of run S on the
+        # same codes, same step and same logic follows run S within MATCH_L.
+        def blocks_l():
+            ring = oscillator()
+            if not free:
+                free.update(measure_s(made["S"], ring, fine, figures))
+            return settle_blocks(free["f_hz"], ring["gain"], fine, args.n, *job_divider(fit_job),
+                                 ring["t_dac"], ring["c_pin"], release.get("t", 0.0))
 
-        # the runs, each after the code points it needs
-        made = {}
-        if "A" in runs:
-            made["A"] = Run(setup, "runA", args.n, band, check_codes if points else fine, args.shift_at,
-                            args.shift_at + args.track, STEP_A, BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse,
-                            after=list(points), ref_jitter=JITTER_A)
-        if "L" in runs:
-            divider = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_div", release=True)
-
-            def blocks_l():
-                f_at, gain = code_gain()
-                return settle_blocks(f_at, gain, fine, args.n, *job_divider(divider))
-
-            made["L"] = SettleRun(setup, "runL", args.n, band, check_codes if args.codes else fine, args.shift_at,
-                                  args.shift_at + args.track_l, STEP_A, BIAS_WAIT, lock_flag=lock_flag,
-                                  reuse=args.reuse, after=list(points) + [divider], ref_jitter=JITTER_A,
-                                  blocks=blocks_l)
-        if "S" in runs:
-            made["S"] = Run(setup, "runS", args.n, band, check_codes if points else fine, 1, CYCLES_S, STEP_S,
-                            BIAS_WAIT, lock_flag=lock_flag, reuse=args.reuse, after=list(points))
+        free, release, made = {}, {}, {}
+        if "S" in runs or "L" in runs:
+            made["S"] = Run(setup, "runS", args.n, band, preset, 1, CYCLES_S, STEP_S, BIAS_WAIT,
+                            lock_flag=lock_flag, reuse=args.reuse, after=list(points))
         if "B" in runs:
-            fast = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_t200", 200)
-            fast.after = list(points)
-            points.append(fast)
-            made["B"] = Run(setup, "runB", args.n, band, preset_b, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
-                            steps_per_cycle=200, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=[fast])
+            made["B"] = Run(setup, "runB", args.n, band, preset, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
+                            steps_per_cycle=200, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=list(points),
+                            on_ring=True)
+        if "L" in runs:
+            made["R"] = SettleRun(setup, "runL_S", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
+                                  lock_flag=lock_flag, reuse=args.reuse, after=[made["S"]] + points, blocks=blocks_l)
+            made["L"] = SettleRun(setup, "runL", args.n, band, fine, SHIFT_AT, SHIFT_AT + TRACK_L, STEP_A, BIAS_WAIT,
+                                  lock_flag=lock_flag, reuse=args.reuse, after=[made["R"]], ref_jitter=JITTER_A,
+                                  blocks=blocks_l)
+        if "A" in runs:
+            made["A"] = Run(setup, "runA", args.n, band, preset, SHIFT_AT, SHIFT_AT + TRACK, STEP_A, BIAS_WAIT,
+                            lock_flag=lock_flag, reuse=args.reuse, after=list(points), ref_jitter=JITTER_A)
+
+        # run S before run L's repeat of it: run L's oscillator is fitted to it. Where the repeat's
+        # first divided edge comes whole ring periods early, its count starts that much later and
+        # it runs again.
+        first = points + [made[name] for name in ("A", "S", "B") if name in made]
+        simulated += first
+        run_jobs(first, args.jobs)
         if "L" in made:
-            points.append(divider)
-        jobs = points + [made[name] for name in ("A", "L", "S", "B") if name in made]
-        simulated += jobs
-        run_jobs(jobs, args.jobs)
-        if points:
-            figures["cpu_min_codes"] = sum(job.cpu_min for job in points)
-        if points or not args.codes:
-            f_preset, slope = code_gain()
-            figures.update(kdco_khz_per_lsb=slope / 1e3, f_preset_ghz=f_preset / 1e9)
-        if "B" in made:
-            figures.update(f_preset_t200_ghz=job_frequency(fast) / 1e9, preset_fine_b=preset_b())
+            repeat = made["R"]
+            simulated.append(repeat)
+            run_jobs([repeat], 1)
+            periods = release_periods(made["S"], repeat, free["f_hz"])
+            figures["release_periods_l"] = periods
+            if periods:
+                release["t"] = periods / free["f_hz"]
+                made["R"] = SettleRun(setup, "runL_S2", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
+                                      lock_flag=lock_flag, blocks=blocks_l)
+                simulated.append(made["R"])
+                run_jobs([made["R"]], 1)
+            simulated.append(made["L"])
+            run_jobs([made["L"]], 1)
+        figures["cpu_min_codes"] = sum(job.cpu_min for job in points)
+        ring = oscillator()
+        figures.update(f_preset_ghz=ring["f_search"] / 1e9, kdco_khz_per_lsb=ring["gain"] / 1e3,
+                       f_fit_ghz=ring["f_before"] / 1e9, t_dac_ps=ring["t_dac"] * 1e12, c_pin_ff=ring["c_pin"] * 1e15)
+        t_ckdiv, div_edge = job_divider(fit_job)
+        figures.update(t_ckdiv_ps=t_ckdiv * 1e12, div_edge_ps=div_edge * 1e12)
 
         count_errors = sign_errors = 0
-
         if "A" in made:
             run_a = made["A"]
-            settling_figures(run_a, "A", "", figures, notes)
+            settling_figures(run_a, "A", "_a", figures, notes)
             count_errors += run_a.count_errors
             sign_errors += run_a.sign_errors
 
-        # Run L's figures take run A's names where it stands in for run A; its sign errors are
-        # its own, since run B gives the count and the sign on transistors.
-        if "L" in made:
-            run_l = made["L"]
-            settling_figures(run_l, "L", "" if "A" not in made and args.corner != TYPICAL else "_l", figures, notes)
-            fit = run_l.fit()
-            figures.update(sign_errors_l=run_l.sign_errors, f_osc_l_ghz=fit["f0"] / 1e9,
-                           t_ckdiv_l_ps=(fit["t_div_gate"] + fit["t_div_edge"] / 2 + 2e-12) * 1e12,
-                           div_edge_l_ps=fit["t_div_edge"] * 1e12)
+        if "S" in made:
+            run_s = made["S"]
+            if not free:
+                free.update(measure_s(run_s, ring, fine, figures))
+            timed(figures, "", run_s.errors)
+            if run_s.lock_flag:
+                rise = measure.first_high(run_s.flag)
+                if rise is not None:
+                    figures["lock_flag_cycle_s"] = rise
+            count_errors += run_s.count_errors
+            sign_errors += run_s.sign_errors
+            if abs(free["start_ppm"]) > SETTLED_PPM or free["worst_ppm"] > SETTLED_PPM:
+                notes.append(f"run S: the ring at fixed code starts {free['start_ppm']:+.1f} ppm from the search's figure "
+                             f"and drifts {free['drift_ppm_per_us']:+.1f} ppm/us (settled is within {SETTLED_PPM} ppm)")
 
         if "B" in made:
             run_b = made["B"]
@@ -803,41 +979,45 @@ def main(argv=None):
             window = window[window >= run_b.jitter_from]
             inside = t >= run_b.jitter_from
             figures.update(pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
-                           supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3)
+                           supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3,
+                           f_ring_b_ghz=run_b.f_start / 1e9)
             count_errors += run_b.count_errors
             sign_errors += run_b.sign_errors
 
-        if "S" in made:
-            run_s = made["S"]
-            run_s.measure()
-            if run_s.gear[0] or not run_s.gear[1:].all():
-                raise BenchError("run S: the gear did not shift at the step's update")
-            figures["step_s_ps"] = run_s.errors[0] * 1e12
-            timed(figures, "", run_s.errors)
-            if run_s.lock_flag:
-                rise = measure.first_high(run_s.flag)
-                if rise is None:
-                    notes.append(f"run S: the lock flag stayed low for all {run_s.flag.size} cycles")
-                else:
-                    figures["lock_flag_cycle_s"] = rise
-            count_errors += run_s.count_errors
-            sign_errors += run_s.sign_errors
+        # run L stands in for the whole loop only once its repeat of run S follows run S
+        if "L" in made:
+            repeat, run_l = made["R"], made["L"]
+            repeat.measure()
+            length = min(repeat.errors.size, made["S"].errors.size)
+            if length < CYCLES_S - 2:
+                raise BenchError(f"run L's repeat of run S has {length} comparisons, not {CYCLES_S}")
+            gap = np.abs(repeat.errors[:length] - made["S"].errors[:length])
+            figures.update(l_vs_s_ps=float(np.nanmax(gap)) * 1e12,
+                           l_vs_s_codes=int(np.count_nonzero(repeat.code[:length] != made["S"].code[:length])))
+            fit = run_l.fit()
+            figures.update(sign_errors_l=0, f_osc_l_ghz=fit["f0"] / 1e9, u_l_ppm=fit["u"] * 1e6)
+            stands = figures["l_vs_s_ps"] <= MATCH_L * 1e12
+            settling_figures(run_l, "L", "" if stands else "_l", figures, notes)
+            if not stands:
+                notes.append(f"run L does not stand in: its repeat of run S differs by {figures['l_vs_s_ps']:.1f} ps "
+                             f"(at most {MATCH_L * 1e12:.0f} ps), so no lock_cycles is printed")
+            figures["sign_errors_l"] = run_l.sign_errors
 
-        # run L alone counts nothing on transistors: no zero is printed for it
         if any(name in made for name in ("A", "B", "S")):
             figures.update(count_errors=count_errors, sign_errors=sign_errors)
-        for name in ("A", "L", "B", "S"):
-            if name in made:
-                figures[f"cpu_min_{name.lower()}"] = made[name].cpu_min
+        for job in simulated:
+            if isinstance(job, Run):
+                figures[f"cpu_min_{job.folder.name.lower()[3:]}"] = job.cpu_min
 
-        # A step response that does not cross or settle in the run leaves model_error_pct unprinted,
-        # so its row fails with the reason on stderr; the other figures stand.
+        # a step response that does not cross or settle in the run leaves model_error_pct unprinted,
+        # so its row fails with the reason on stderr; the other figures stand
         if "S" in made:
             try:
-                model = model_step(code_gain()[1], args.n, fine, run_s)
+                f_model = ring["f_search"] * (1 + free["start_ppm"] * 1e-6)
+                model = model_step(ring["gain"], args.n, fine, run_s, f_model)
             except ImportError as error:
                 raise BenchError(f"run S: no loop model to compare with ({error})") from None
-            figures["f_start_s_ghz"] = run_s.f_start / 1e9
+            figures.update(f_start_s_ghz=f_model / 1e9, f_ring_s_ghz=run_s.f_start / 1e9)
             timed(figures, "_model", model)
             try:
                 match = measure.step_match(run_s.errors, model, SETTLE_BAND)
@@ -859,6 +1039,17 @@ def main(argv=None):
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
     return status
+
+
+def measure_s(run_s, ring, fine, figures):
+    """Run S's phase errors, and the ring at fixed code through it against the search's figure."""
+    run_s.measure()
+    if run_s.gear[0] or not run_s.gear[1:].all():
+        raise BenchError("run S: the gear did not shift at the step's update")
+    line, mean = fixed_code(run_s, ring["gain"], fine, ring["f_search"])
+    figures.update(step_s_ps=run_s.errors[0] * 1e12, start_error_ppm=line["start_ppm"],
+                   drift_ppm_per_us=line["drift_ppm_per_us"], fixed_code_worst_ppm=line["worst_ppm"])
+    return dict(line, f_hz=mean)
 
 
 if __name__ == "__main__":

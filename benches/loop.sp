@@ -24,7 +24,7 @@ rref refsrc ref_in 50
 cpin ref_in 0 1p
 
 * chip reset: released between two logic clock edges, through 50 ohm
-vrst rsts 0 PWL(0 0 30n 0 30.2n {vdd})
+vrst rsts 0 PWL(0 0 10n 0 10.2n {vdd})
 rrst rsts rst_n 50
 
 * ---------------------------------------------------------------- the IP

@@ -23,7 +23,7 @@ rref refsrc ref_in 50
 cpin ref_in 0 1p
 
 * chip reset: released between two logic clock edges, through 50 ohm
-vrst rsts 0 PWL(0 0 30n 0 30.2n {vdd})
+vrst rsts 0 PWL(0 0 10n 0 10.2n {vdd})
 rrst rsts rst_n 50
 
 * ---------------------------------------------------------------- transistor cells
@@ -59,9 +59,12 @@ xosc vdd 0 en byp band5 band4 band3 band2 band1 band0
 * d_fdiv starting at count 1 falls at edge n_div/2 and rises at edge n_div, but starts high:
 * its output counts only once it has fallen.
 * t_div_gate is the div cell's ck-to-div delay less half the div edge and the 2 ps of the two
-* gates before it; div and divb are ramps of the div cell's own edge (t_div_edge).
+* gates before it; div and divb are ramps of the div cell's own edge (t_div_edge). t_release
+* delays the count's start by whole ring periods, so the first divided edge falls where the
+* transistor divider put it in run S (which ring edge the div cell counts first depends on its
+* release setup time and the ring's phase, which d_osc does not share).
 aone one pullup_div
-arel [rst] [rst_d] adc_div
+arel [rst] [rst_d] adc_release
 aseen one rst_d null null seen null dff_div
 arstn rst_d rstn_d inv_div
 ago [seen rstn_d] go and_div
@@ -76,6 +79,7 @@ aoutb [count started] divb_d nand_out
 abr [div_d divb_d] [div divb] dac_div
 .model pullup_div d_pullup(load=0)
 .model adc_div adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model adc_release adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay={1e-12 + t_release})
 .model dff_div d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model latch_div d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 + rise_delay=1e-12 fall_delay=1e-12)

@@ -221,3 +221,84 @@ def read_wrdata(path, columns):
             raise MeasureError(f"{path}: signal {j + 1} has its own time axis")
     _series(time)
     return time, [data[:, 2 * j + 1] for j in range(columns)]
+
+
+def frequency_step(k_before, t_before, k_after, t_after, cycle):
+    """Frequencies before and after a step, and the time at which their phase lines cross.
+
+    The clock's period is modulated with a pattern that repeats every `cycle` edges (the
+    divider's load), so each side is read over one whole pattern: its last cycle + 1 edges
+    before the step and its first cycle + 1 after. Over a whole pattern the mean period and the
+    mean edge offset are exact. For a first-order change of time constant tau the lines cross
+    tau after the step starts, so the crossing less the step's own time is the delay of the
+    path that moved the frequency.
+    """
+    if not (isinstance(cycle, (int, np.integer)) and cycle >= 2):
+        raise MeasureError("the modulation cycle must be a whole number of edges, 2 or more")
+    lines, indices = [], []
+    for k, t, side in ((k_before, t_before, slice(-cycle - 1, None)), (k_after, t_after, slice(0, cycle + 1))):
+        k = np.asarray(k, dtype=float)
+        t = edges_from_times(t)
+        if k.shape != t.shape or k.size < cycle + 1:
+            raise MeasureError(f"a frequency line needs {cycle + 1} edges or more, one index each")
+        k, t = k[side], t[side]
+        if np.any(np.diff(k) != 1):
+            raise MeasureError("the edges of a line must be consecutive")
+        period = (t[-1] - t[0]) / cycle
+        if not period > 0:
+            raise MeasureError("edges do not advance with their index")
+        lines.append((float(np.mean(t[:-1] - k[:-1] * period)), period))
+        indices.append(k)
+    (a0, p0), (a1, p1) = lines
+    if indices[0][-1] >= indices[1][0]:
+        raise MeasureError("the edges after the step must follow those before it")
+    if abs(p0 - p1) < 1e-9 * p0:
+        raise MeasureError("the frequency did not change at the step")
+    crossing = (a1 - a0) / (p0 - p1)
+    return {"f_before": 1 / p0, "f_after": 1 / p1, "t_cross": a0 + p0 * crossing}
+
+
+def free_running(div_edges, t, code, n, gain, fine0):
+    """Frequency of the ring over each divided period at fixed code fine0, and the period's middle.
+
+    Each divided period is N ring periods at the frequency of the fine code's mean over it (code
+    waveform t, code), less the part that differs from fine0 (gain in Hz per LSB). The divided
+    edges at fixed code are the running sum of those periods; a quadratic through them against
+    the cycle count gives each period as the quadratic's slope, so the crossings' interpolation
+    error enters once, not in every difference.
+    """
+    div = edges_from_times(div_edges)
+    t, code = _series(t, code)
+    if div.size < 4:
+        raise MeasureError("free-running frequency needs four or more divided edges")
+    if div[0] < t[0] or div[-1] > t[-1]:
+        raise MeasureError("a divided edge lies outside the code waveform")
+    if not (gain > 0 and n > 0):
+        raise MeasureError("the gain and the division ratio must be positive")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (code[1:] + code[:-1]) / 2)))
+    spans = np.diff(div)
+    mean_code = np.diff(np.interp(div, t, area)) / spans
+    fixed = n / (n / spans - gain * (mean_code - fine0))
+    cycles = np.arange(div.size)
+    curve, slope, _ = np.polyfit(cycles, np.concatenate(([0.0], np.cumsum(fixed))), 2)
+    periods = slope + curve * (2 * cycles[:-1] + 1)
+    return (div[1:] + div[:-1]) / 2, n / periods
+
+
+def drift_line(times, freqs, reference):
+    """Straight line through the frequency error in ppm of reference against time.
+
+    Gives the error at the first time (start_ppm), the slope (ppm per us) and the larger error
+    of the line's two ends (worst_ppm).
+    """
+    times = edges_from_times(times)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != times.shape or times.size < 3:
+        raise MeasureError("a drift line needs three or more frequencies, one time each")
+    if not np.all(np.isfinite(freqs)) or not reference > 0:
+        raise MeasureError("frequencies and the reference must be finite, the reference positive")
+    ppm = (freqs / reference - 1) * 1e6
+    span = (times - times[0]) * 1e6
+    slope, start = np.polyfit(span, ppm, 1)
+    end = start + slope * span[-1]
+    return {"start_ppm": float(start), "drift_ppm_per_us": float(slope), "worst_ppm": float(max(abs(start), abs(end)))}

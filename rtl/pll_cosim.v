@@ -14,6 +14,9 @@
 // the oscillator never sees the register block's reset band (32) between the operating point
 // (codes 0, all plates off) and the presets: a plate switched on and off again there settles
 // back over microseconds and would start the loop off its preset frequency.
+// The loop decks start from an operating point at which the bias is already settled. With
+// BIAS_SETTLED the wrapper keeps byp low as it stands after the bias wait: closing and opening
+// the filter switch again would kick vbp, which then relaxes over the filter's microseconds.
 `timescale 1ns/1ps
 
 module pll_cosim #(
@@ -27,7 +30,8 @@ module pll_cosim #(
   parameter integer RHO1        = 1,
   parameter integer ALPHA2      = 1,
   parameter integer RHO2        = 2,
-  parameter integer STEP_G      = 1970     // band step, Q16 of the word (about 3 %)
+  parameter integer STEP_G      = 1970,    // band step, Q16 of the word (about 3 %)
+  parameter integer BIAS_SETTLED = 0       // 1: byp held low, the bias already released
 ) (
   input  [3:0]  i,   // {clk (refb), rst_n, bb, div_clk}
   output [26:0] o    // {band[5:0], fine[10:0], n[4:0], div_rst, en_n, byp, gear, lock}
@@ -59,17 +63,19 @@ module pll_cosim #(
 
   wire [5:0]  band;
   wire [10:0] fine;
+  wire        byp;
   wire        loading = step != 3'd6;
 
   pll_ctrl #(.BIAS_WAIT(BIAS_WAIT)) u_ctrl (
     .clk(clk), .rst_n(rst_n), .bb(i[1]), .div_clk(i[0]),
     .reg_we(loading), .reg_addr(addr), .reg_wdata(data), .reg_rdata(rdata),
     .band(band), .fine(fine), .n(o[9:5]),
-    .div_rst(o[4]), .en(en), .byp(o[2]), .lock(o[0]), .gear(o[1]),
+    .div_rst(o[4]), .en(en), .byp(byp), .lock(o[0]), .gear(o[1]),
     .cal_done(), .cal_fail()
   );
 
   assign o[3] = ~en;
+  assign o[2] = (BIAS_SETTLED != 0) ? 1'b0 : byp;
   assign o[26:21] = loading ? PRESET_BAND[5:0] : band;
   assign o[20:10] = loading ? PRESET_FINE[10:0] : fine;
 

@@ -14,22 +14,26 @@
 * logic_out: one logic output bit to a cell pin.
 * dac_bridge: the digital level as a 0/vdd ramp of t_edge (the logic's own flop output edge,
 * first cut), into the buf_2 that drives the pin (50-100 ps edges into a few to 20 fF).
-.subckt logic_out vdd vss d pin params: t_edge=100p
+* c_route is the estimated route from the logic to the cell pin: about 100 um of met2 at
+* 0.15 fF/um, the logic placed beside the analog cells. Observation outputs take 0.
+.subckt logic_out vdd vss d pin params: t_edge=100p c_route=15f
 abr [d] [a] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise={t_edge} t_fall={t_edge})
 xbuf a vss vss vdd vdd pin sky130_fd_sc_hd__buf_2
 Cw_a a vss 2f      $ estimated wire load
+Cw_pin pin vss {c_route}
 .ends logic_out
 
 * logic_out_n: the same for a bit that leaves the logic inverted; the pin gets its true level
 * from a sky130_fd_sc_hd__inv_2 (used for en: see pll_cosim.v).
-.subckt logic_out_n vdd vss d_n pin params: t_edge=100p
+.subckt logic_out_n vdd vss d_n pin params: t_edge=100p c_route=15f
 abr [d_n] [a] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise={t_edge} t_fall={t_edge})
 xinv a vss vss vdd vdd pin sky130_fd_sc_hd__inv_2
 Cw_a a vss 2f      $ estimated wire load
+Cw_pin pin vss {c_route}
 .ends logic_out_n
 
 * --------------------------------------------------------------------------------------------
@@ -48,6 +52,7 @@ abr [y] [d] adc_in
 * cell's rst.
 .subckt div_release vdd vss ref d rst
 xff ref d vss vss vdd vdd rst sky130_fd_sc_hd__dfxtp_1
+Cw_rst rst vss 15f $ estimated route to the div cell, as c_route
 .ends div_release
 
 * --------------------------------------------------------------------------------------------
@@ -97,8 +102,8 @@ xo_m1 vdd vss m1 n1 logic_out
 xo_m0 vdd vss m0 n0 logic_out
 xo_en vdd vss den_n en logic_out_n
 xo_byp vdd vss dbyp byp logic_out
-xo_gear vdd vss dgear gear logic_out
-xo_lock vdd vss dlock lock logic_out
+xo_gear vdd vss dgear gear logic_out c_route=0
+xo_lock vdd vss dlock lock logic_out c_route=0
 xo_drst vdd vss drst div_rst logic_out
 xrel vdd vss ref div_rst rst div_release
 .ends pll_logic

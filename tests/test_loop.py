@@ -61,8 +61,8 @@ def test_model_step_starts_two_codes_from_the_preset_in_the_release_sign():
     errors = np.full(41, 60e-12)
     kdco = 36.6e3
     for code, start in ((918, 916), (909, 912)):
-        run = SimpleNamespace(errors=errors, code=np.full(41, float(code)), f_start=1.0e9)
-        got = bench.model_step(kdco, 20, 914, run)
+        run = SimpleNamespace(errors=errors, code=np.full(41, float(code)))
+        got = bench.model_step(kdco, 20, 914, run, 1.0e9)
         want = loop_model.step_response(1.0e9 + kdco * (start - 914), kdco, 20, 60.0, 41, fine0=start)
         assert np.array_equal(got, want)
 
@@ -171,3 +171,49 @@ def test_run_a_reference_jitter_is_seeded_and_on_rising_edges_only():
     assert all(shift == 0.0 for shift, to in moved if to == 0.0)
     rising = np.array([shift for shift, to in moved if to == 1.0])
     assert 0.0 < np.std(rising) < 3 * bench.JITTER_A
+
+
+# ---------------------------------------------------------------------------------------------
+# the code search's band sweep
+# ---------------------------------------------------------------------------------------------
+def linear_bank(band, t0=0.62e-9, step=0.0235e-9):
+    return 1 / (t0 + step * band)
+
+
+def test_the_sweep_picks_the_band_whose_mid_code_runs_nearest_the_target():
+    swept = [linear_bank(b) for b in bench.SWEEP_BANDS]
+    band, estimate = bench.sweep_band(swept, 1.0e9)
+    # period 1 ns at band 16.17: band 16 runs 0.4 % fast, band 17 1.9 % slow
+    assert band == 16
+    assert estimate == pytest.approx(linear_bank(16), rel=1e-9)
+    # 0.7 GHz at band 34.4: band 34 runs 0.6 % fast, band 35 1.7 % slow
+    assert bench.sweep_band(swept, 0.7e9)[0] == 34
+    # a target at band 16.8 is nearer band 17 (0.4 % fast of it) than band 16 (1.9 % slow of it)
+    assert bench.sweep_band(swept, linear_bank(16.8))[0] == 17
+
+
+@pytest.mark.parametrize("swept", [
+    [0.8e9, 0.97e9, 1.25e9],                   # periods falling with the band
+    [1.25e9, float("nan"), 0.8e9],
+    [1.25e9, 0.97e9],
+])
+def test_a_sweep_that_cannot_be_read_fails(swept):
+    with pytest.raises(bench.BenchError):
+        bench.sweep_band(swept, 1.0e9)
+
+
+def test_no_band_fast_enough_fails():
+    with pytest.raises(bench.BenchError):
+        bench.sweep_band([linear_bank(b, t0=1.2e-9) for b in bench.SWEEP_BANDS], 1.0e9)
+
+
+def test_the_sweep_deck_steps_each_band_bit_at_its_window(tmp_path):
+    setup = SimpleNamespace(folder=tmp_path, vdd=1.8, deck=lambda title, body: f"{title}\n{body}\n.end\n")
+    bench.sweep_job(setup, 20, "sweep")
+    deck = (tmp_path / "sweep.sp").read_text()
+    # bands 6, 28, 50 (000110, 011100, 110010): bit 1 falls at the second window and rises again
+    # at the third, bit 0 stays low
+    assert "vd_band1 d_band1 0 PWL(0 {vdd} 6.6000e-08 {vdd} 6.6100e-08 0 9.1000e-08 0 9.1100e-08 {vdd})" in deck
+    assert "vd_band0 d_band0 0 {0}" in deck
+    assert ".tran 1.8182e-11 1.1600e-07 0 1.8182e-11" in deck
+    assert deck.count("print sweep") == len(bench.SWEEP_BANDS)

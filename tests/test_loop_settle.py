@@ -5,6 +5,7 @@ import importlib.util
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,10 +17,9 @@ _spec.loader.exec_module(bench)
 # ---------------------------------------------------------------------------------------------
 # which run settles the loop
 # ---------------------------------------------------------------------------------------------
-def test_run_a_at_typical_and_run_l_elsewhere():
-    assert bench.default_runs("tt_27C_1v80") == ("A", "B", "S")
-    assert bench.default_runs("ss_125C_1v71") == ("L", "B", "S")
-    assert bench.default_runs("ff_m40C_1v89") == ("L", "B", "S")
+def test_the_settling_run_stands_in_at_every_corner():
+    for corner in ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89"):
+        assert bench.default_runs(corner) == ("S", "B", "L")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -49,39 +49,109 @@ def test_a_delay_point_that_cannot_be_read_fails(text):
         bench.job_divider(point(text))
 
 
-def test_the_delay_point_releases_its_divider_and_measures_it(tmp_path):
+def test_the_fit_point_releases_its_divider_and_steps_the_fine_code(tmp_path):
     setup = SimpleNamespace(folder=tmp_path, vdd=1.8, deck=lambda title, body: f"{title}\n{body}\n.end\n")
     bench.code_job(setup, 15, 917, 20, "plain")
-    bench.code_job(setup, 15, 917, 20, "released", release=True)
+    job = bench.code_job(setup, 15, 917, 20, "fit", fit=True)
     plain = (tmp_path / "plain.sp").read_text()
-    released = (tmp_path / "released.sp").read_text()
-    assert "vdrst divrst 0 {vdd}\n" in plain and "t_ckdiv_ps" not in plain
-    assert "vdrst divrst 0 PWL(0 {vdd} 3.0000e-08 {vdd} 3.0100e-08 0)" in released
-    assert "print t_ckdiv_ps div_edge_ps tdco_ps" in released
+    fit = (tmp_path / "fit.sp").read_text()
+    release = "vdrst divrst 0 PWL(0 {vdd} 3.0000e-08 {vdd} 3.0100e-08 0)"
+    assert release in plain and "t_ckdiv_ps" not in plain and "vd_fine6 d_fine6 0 {0}" in plain
+    assert release in fit
+    assert "print t_ckdiv_ps div_edge_ps tdco_ps" in fit
+    # 917 + 64 = 981 moves bit 6 alone (0b01110010101 to 0b01111010101)
+    assert job.moved == ["fine6"]
+    assert "vd_fine6 d_fine6 0 PWL(0 0 1.0000e-07 0 1.0010e-07 {vdd})" in fit
+    assert "integ i(vq_fine6)" in fit and "wrdata fit_wave.txt v(xana.ck) v(fine6)" in fit
+
+
+@pytest.mark.parametrize("fine, after", [(917, 981), (1024, 960), (1500, 1436), (0, 64), (2047, 1983)])
+def test_the_fit_step_moves_toward_mid_code(fine, after):
+    assert bench.fit_step(fine) == after
 
 
 # ---------------------------------------------------------------------------------------------
 # the block values
 # ---------------------------------------------------------------------------------------------
 def test_the_oscillator_is_fitted_about_the_preset():
-    values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12)
+    values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15)
+    assert values["t_dac"] == 150e-12 and values["c_pin"] == 4e-15
     assert values["f0"] == 1.0e9 and values["fine0"] == 917 and values["n_div"] == 20
     assert values["u"] == pytest.approx(35e-6)
     # the 50 % crossing of the ramp lands at the measured delay
     assert values["t_div_gate"] + values["t_div_edge"] / 2 + 2e-12 == pytest.approx(338e-12)
 
 
-@pytest.mark.parametrize("f_preset, gain, delay, edge", [
-    (1.0e9, 0.0, 338e-12, 100e-12),
-    (0.0, 35e3, 338e-12, 100e-12),
-    (1.0e9, 35e3, 40e-12, 100e-12),
+@pytest.mark.parametrize("f_preset, gain, delay, edge, t_dac, c_pin", [
+    (1.0e9, 0.0, 338e-12, 100e-12, 150e-12, 4e-15),
+    (0.0, 35e3, 338e-12, 100e-12, 150e-12, 4e-15),
+    (1.0e9, 35e3, 40e-12, 100e-12, 150e-12, 4e-15),
+    (1.0e9, 35e3, 338e-12, 100e-12, 0.0, 4e-15),
+    (1.0e9, 35e3, 338e-12, 100e-12, 150e-12, 0.0),
 ])
-def test_unusable_block_values_are_refused(f_preset, gain, delay, edge):
+def test_unusable_block_values_are_refused(f_preset, gain, delay, edge, t_dac, c_pin):
     with pytest.raises(bench.BenchError):
-        bench.settle_blocks(f_preset, gain, 917, 20, delay, edge)
+        bench.settle_blocks(f_preset, gain, 917, 20, delay, edge, t_dac, c_pin)
 
 
 def test_the_fitted_period_reads_the_held_code():
-    values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12)
+    values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15)
     lines = bench.PERIOD_FIT.format(**values)
     assert "find v(fcode)" in lines and "(fc - 917)" in lines and "1.000000000e+09" in lines
+
+
+# ---------------------------------------------------------------------------------------------
+# the fit point's oscillator
+# ---------------------------------------------------------------------------------------------
+def fit_wave(folder, f0, f1, tau, t_pin, vdd=1.8, pin_moves=True):
+    t = np.arange(0, 135e-9, 5e-12)
+    f = np.where(t < t_pin, f0, f1 - (f1 - f0) * np.exp(-np.clip(t - t_pin, 0, None) / tau))
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    ck = vdd / 2 * (1 + np.sin(2 * np.pi * phase))
+    pin = np.clip((t - t_pin) / 100e-12 + 0.5, 0, 1) * vdd if pin_moves else np.zeros_like(t)
+    rows = np.column_stack([t, ck, t, pin])
+    np.savetxt(folder / "fit_wave.txt", rows, fmt="%.12e")
+
+
+def fit_job(folder, text="q_fine6 = 8.1e-15\n"):
+    return SimpleNamespace(folder=folder, name="codes_b15_f917_fit", moved=["fine6"], code=(15, 917), text=text, n=20)
+
+
+def test_the_fit_point_gives_gain_delay_and_pin_load(tmp_path):
+    fit_wave(tmp_path, 1.0e9, 1.0e9 * (1 + 64 * 35e-6), 150e-12, 100.05e-9)
+    ring = bench.fit_point(fit_job(tmp_path), 1.8)
+    assert ring["f_before"] == pytest.approx(1.0e9, rel=1e-6)
+    assert ring["gain"] == pytest.approx(35e3, rel=1e-3)
+    assert ring["t_dac"] == pytest.approx(150e-12, abs=5e-12)
+    assert ring["c_pin"] == pytest.approx(4.5e-15)
+
+
+@pytest.mark.parametrize("case", ["pin still", "frequency falls", "no charge"])
+def test_a_fit_point_that_cannot_be_read_fails(tmp_path, case):
+    falls = case == "frequency falls"
+    fit_wave(tmp_path, 1.0e9, 0.997e9 if falls else 1.002e9, 150e-12, 100.05e-9, pin_moves=case != "pin still")
+    with pytest.raises(bench.BenchError):
+        bench.fit_point(fit_job(tmp_path, "" if case == "no charge" else "q_fine6 = 8.1e-15\n"), 1.8)
+
+
+# ---------------------------------------------------------------------------------------------
+# where the settling deck's divider starts
+# ---------------------------------------------------------------------------------------------
+def logged_run(name, d1, r1):
+    return SimpleNamespace(folder=Path(name), text=f"d1 = {d1:.10e}\nr1 = {r1:.10e}\n")
+
+
+def test_the_repeat_starts_counting_whole_ring_periods_later():
+    cells = logged_run("runS", 125.7858e-9, 125.2456e-9)       # first divided edge 0.54 ns late
+    repeat = logged_run("runL_S", 124.9088e-9, 125.2444e-9)    # 0.34 ns early: one period before
+    assert bench.release_periods(cells, repeat, 1.0e9) == 1
+    assert bench.release_periods(cells, cells, 1.0e9) == 0
+
+
+def test_a_repeat_that_counts_later_than_the_cells_fails():
+    cells = logged_run("runS", 124.9e-9, 125.2e-9)
+    repeat = logged_run("runL_S", 126.9e-9, 125.2e-9)
+    with pytest.raises(bench.BenchError):
+        bench.release_periods(cells, repeat, 1.0e9)
+    with pytest.raises(bench.BenchError):
+        bench.release_periods(cells, SimpleNamespace(folder=Path("x"), text="d1 = 1e-7\n"), 1.0e9)

@@ -232,3 +232,130 @@ def test_first_high_and_lock_with_the_flag():
     assert m.lock_cycles(errors, flag=[1, 1, 1, 1, 1, 0, 1]) == 1
     with pytest.raises(m.MeasureError):
         m.first_high([])
+
+
+# ---------------------------------------------------------------------------------------------
+# frequency step, fixed-code frequency and drift
+# ---------------------------------------------------------------------------------------------
+def ring_edges(f0, f1, tau, t_step, t_stop=100e-9):
+    """Rising edges of a clock whose frequency moves from f0 to f1 at t_step with a first-order lag."""
+    t = np.linspace(0, t_stop, 2000001)
+    f = np.where(t < t_step, f0, f1 - (f1 - f0) * np.exp(-np.clip(t - t_step, 0, None) / tau))
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def ring_steps(f0, f1, tau, t_step, ripple=0.0, cycle=20):
+    edges = ring_edges(f0, f1, tau, t_step)
+    # the divider's load: a pattern of period offsets repeating every cycle edges
+    pattern = ripple * np.sin(2 * np.pi * np.arange(edges.size) / cycle) ** 3
+    return edges + pattern
+
+
+@pytest.mark.parametrize("f0, f1, tau, ripple", [
+    (1.0e9, 1.002e9, 150e-12, 0.0),
+    (1.002e9, 1.0e9, 400e-12, 0.0),
+    (1.0e9, 1.002e9, 150e-12, 0.9e-12),
+])
+def test_frequency_step_gives_both_frequencies_and_the_lag(f0, f1, tau, ripple):
+    t_step = 50.3e-9
+    edges = ring_steps(f0, f1, tau, t_step, ripple)
+    k = np.arange(edges.size)
+    before = (edges > t_step - 25e-9) & (edges < t_step)
+    after = (edges > t_step + 5e-9) & (edges < t_step + 30e-9)
+    found = m.frequency_step(k[before], edges[before], k[after], edges[after], 20)
+    assert found["f_before"] == pytest.approx(f0, rel=1e-7)
+    assert found["f_after"] == pytest.approx(f1, rel=1e-7)
+    assert found["t_cross"] - t_step == pytest.approx(tau, abs=2e-12)
+
+
+def test_frequency_step_over_part_of_the_pattern_would_be_off():
+    # the same ripple read over 15 edges instead of the pattern's 20 moves the lag by tens of ps
+    t_step = 50.3e-9
+    edges = ring_steps(1.0e9, 1.002e9, 150e-12, t_step, 0.9e-12)
+    k = np.arange(edges.size)
+    before = (edges > t_step - 25e-9) & (edges < t_step)
+    after = (edges > t_step + 5e-9) & (edges < t_step + 30e-9)
+    found = m.frequency_step(k[before], edges[before], k[after], edges[after], 15)
+    assert abs(found["t_cross"] - t_step - 150e-12) > 10e-12
+
+
+def test_frequency_step_refuses_what_it_cannot_read():
+    k = np.arange(30)
+    t = k * 1e-9
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[:5], t[:5], k[10:], t[10:] * 1.001, 8)       # too few edges before
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[15:], t[15:], k[:15], t[:15] * 1.001, 8)     # after before before
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[:15], t[:15], k[15:], t[15:], 8)             # no change of frequency
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[:15], t[:15], k[15:], t[15:][::-1], 8)       # time running back
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[:15:2], t[:15:2], k[15:], t[15:] * 1.001, 3)  # edges missing
+    with pytest.raises(m.MeasureError):
+        m.frequency_step(k[:15], t[:15], k[15:], t[15:] * 1.001, 1.5)    # no whole cycle
+
+
+def dithered_ring(codes, gain=35e3, n=20, f_free=1.0e9, drift=0.0):
+    """Divided edges and the code waveform of a ring whose fixed-code period moves by drift a cycle."""
+    div = [0.0]
+    for j, code in enumerate(codes):
+        period = 1 / f_free + drift * j
+        div.append(div[-1] + n / (1 / period + gain * (code - 900)))
+    t, level = [-1e-9], [codes[0]]
+    for j, code in enumerate(codes):
+        t += [div[j] + 1e-15, div[j + 1]]
+        level += [code, code]
+    t.append(div[-1] + 1e-9)
+    level.append(codes[-1])
+    return np.array(div), np.array(t), np.array(level, dtype=float)
+
+
+def test_free_running_takes_the_code_off_the_divided_period():
+    # 1 GHz at code 900 with 35 kHz a LSB, the code dithering 900/904/902 as the loop moves it
+    codes = [900, 904, 902, 904, 900, 898, 902, 904]
+    div, t, code = dithered_ring(codes)
+    mid, freqs = m.free_running(div, t, code, 20, 35e3, 900)
+    assert np.allclose(freqs, 1.0e9, rtol=1e-8)
+    assert mid[1] == pytest.approx((div[1] + div[2]) / 2)
+    # a gain twice too large leaves the code's moves in the fixed-code frequency
+    _, wrong = m.free_running(div, t, code, 20, 70e3, 900)
+    assert np.max(np.abs(wrong / 1.0e9 - 1)) > 20e-6
+
+
+def test_free_running_follows_a_drifting_ring():
+    # the fixed-code period grows 1 fs a cycle: the frequency falls 1 ppm a cycle
+    codes = [900, 904, 902, 904, 900, 898, 902, 904, 900, 902]
+    div, t, code = dithered_ring(codes, drift=1e-15)
+    _, freqs = m.free_running(div, t, code, 20, 35e3, 900)
+    want = 1 / (1e-9 + 1e-15 * np.arange(len(codes)))
+    assert np.allclose(freqs, want, rtol=1e-8)
+
+
+def test_free_running_refuses_edges_beyond_the_code():
+    with pytest.raises(m.MeasureError):
+        m.free_running([0, 20e-9, 40e-9], [5e-9, 50e-9], [900, 900], 20, 35e3, 900)
+    with pytest.raises(m.MeasureError):
+        m.free_running([0, 20e-9, 40e-9], [-1e-9, 50e-9], [900, 900], 20, -35e3, 900)
+
+
+def test_drift_line_gives_start_slope_and_worst_end():
+    times = np.arange(40) * 20e-9 + 150e-9
+    rising = 1.0e9 * (1 + (3 + 12 * (times - times[0]) * 1e6) * 1e-6)
+    line = m.drift_line(times, rising, 1.0e9)
+    assert line["start_ppm"] == pytest.approx(3, abs=1e-6)
+    assert line["drift_ppm_per_us"] == pytest.approx(12, rel=1e-6)
+    assert line["worst_ppm"] == pytest.approx(3 + 12 * 0.78, rel=1e-6)
+    # falling from +5 to about -4.4: the start is the worse end
+    falling = 1.0e9 * (1 + (5 - 12 * (times - times[0]) * 1e6) * 1e-6)
+    assert m.drift_line(times, falling, 1.0e9)["worst_ppm"] == pytest.approx(5, rel=1e-6)
+
+
+def test_drift_line_refuses_garbled_input():
+    with pytest.raises(m.MeasureError):
+        m.drift_line([0, 1e-9], [1e9, 1e9], 1e9)
+    with pytest.raises(m.MeasureError):
+        m.drift_line([0, 1e-9, 2e-9], [1e9, float("nan"), 1e9], 1e9)
+    with pytest.raises(m.MeasureError):
+        m.drift_line([0, 1e-9, 2e-9], [1e9, 1e9, 1e9], 0)

@@ -3,7 +3,7 @@
 # plots.py  the README's plots from bench runs
 # ---------------------------------------------------------------------------------------------
 #   tools/plots.py tuning BAND_TABLE.csv [BAND_TABLE.csv ...] -o doc/plots/tuning.png
-#   tools/plots.py lock LOOP_CYCLES.csv -o doc/plots/lock.png
+#   tools/plots.py lock LOOP_CYCLES.csv --run 'WHAT MADE IT' -o doc/plots/lock.png
 import argparse
 import csv
 from pathlib import Path
@@ -38,25 +38,38 @@ def tuning(tables, out):
     fig.savefig(out, dpi=90)
 
 
-def lock(table, out):
+def lock(table, out, run):
     rows = read(table)
+    if "lock" not in rows[0]:
+        raise SystemExit(f"plots: {table} has no lock flag column")
     k = [int(r["cycle"]) for r in rows]
     e = [float(r["phase_error_ps"]) for r in rows]
     code = [float(r["fine_code"]) for r in rows]
     gear = [int(r["gear"]) for r in rows]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    a1.plot(k, e, ".-", ms=3, lw=0.8)
-    a1.axhspan(-50, 50, color="C2", alpha=0.15, lw=0)
+    flag = [int(r["lock"]) for r in rows]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    a1.plot(k, e, ".-", ms=3, lw=0.8, label="phase error")
+    a1.axhspan(-50, 50, color="C2", alpha=0.15, lw=0, label="lock window +-50 ps")
     a1.set_ylabel("phase error, ps")
     a2.step(k, code, where="post", lw=0.8)
     a2.set_ylabel("fine code")
     a2.set_xlabel("reference cycle after the phase step")
+    flagged = a2.twinx()
+    flagged.step(k, flag, where="post", color="C1", lw=1.0)
+    flagged.set_ylim(-0.1, 3)
+    flagged.set_yticks([0, 1])
+    flagged.set_ylabel("lock flag", color="C1")
     if 1 in gear:
         s = gear.index(1)
         for ax in (a1, a2):
             ax.axvline(s, color="C3", lw=0.8, ls="--")
         a1.text(s, max(e), " gear shift", color="C3", fontsize=8, va="top")
-    fig.suptitle("loop bench run A, transistors (schematic), " + Path(table).parent.parent.name, fontsize=9)
+    if 1 in flag:
+        rise = flag.index(1)
+        a1.axvline(rise, color="C1", lw=0.8, ls=":")
+        a1.text(rise, min(e), " lock flag", color="C1", fontsize=8, va="bottom")
+    a1.legend(fontsize=7, loc="lower right")
+    fig.suptitle(run or Path(table).parent.name, fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -150,7 +163,7 @@ def main():
     if args.kind == "tuning":
         tuning(args.inputs, args.output)
     elif args.kind == "lock":
-        lock(args.inputs[0], args.output)
+        lock(args.inputs[0], args.output, args.run)
     else:
         {"noise": noise, "cold": cold, "ramp": ramp}[args.kind](args.inputs[0], args.output, args.run)
 

@@ -107,6 +107,12 @@ and supply points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obu
   `$PDK_ROOT`, and Python 3 with the packages of `requirements.txt` (cocotb among them). `.ci/run`
   installs the Python packages and fails if a tool is missing.
 
+On a new machine the Python packages are installed first, since the tests import numpy, scipy,
+matplotlib and cocotb:
+
+    python3 -m pip install -r requirements.txt
+    make test
+
 ## 5. How the IP is judged
 
 `signoff run signoff/ashbang.toml` runs these benches at the three corners of the locked limits
