@@ -64,6 +64,23 @@ bias div rx bbpd obuf:
 	@$(MAKE) --no-print-directory netlists
 	$(PYTHON) tools/run_deck.py benches/$@.sp '$(CORNER)' --dir build/runs/$@_$(CORNER)
 
+# Sweeps that no sign-off row reads, recorded in build/runs: the divider's counts, duty, power,
+# release setup and highest ck rate at both ends of temperature; the detector's offset,
+# resolution time, metastability window and power at the corner's own temperature.
+.PHONY: div_sweep bbpd_sweep
+div_sweep:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	for temp in -40 125; do \
+	  $(PYTHON) tools/run_deck.py benches/div_sweep.sp '$(CORNER)' --temp $$temp \
+	    --dir build/runs/div_sweep_$(CORNER)_$${temp}C || exit 1; \
+	done
+
+bbpd_sweep:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	$(PYTHON) tools/run_deck.py benches/bbpd_sweep.sp '$(CORNER)' --dir build/runs/bbpd_sweep_$(CORNER)
+
 # doc/plots/*.png from the runs above (make dco CORNER=tt_27C_1v80; make loop)
 plots:
 	$(PYTHON) tools/plots.py tuning build/runs/dco_$(CORNER)_*/band_table.csv -o doc/plots/tuning.png
