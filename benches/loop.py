@@ -39,8 +39,11 @@ SEED_A = 1
 # runs S and B start in lock and shift at the second update
 STEP_S = 60e-12        # run S: step in the tracking gear
 CYCLES_S = 40
-JITTER_CYCLES = 10     # run B: tracking cycles at T/200
+JITTER_CYCLES = 10     # run B: tracking cycles read for the period jitter
 SETTLE_B = 1           # run B: cycles before its jitter window
+# Run B's steps a DCO period. At tt the same run B gave 0.99 ps of period jitter at T/100 and
+# 0.94 ps at T/200 (design runs, band 15 fine 903), at half the CPU time (15.5 against 29 min).
+STEPS_B = 100
 SETTLE_BAND = 20e-12   # settling of run S and its model
 
 # run L, the settling run: run A's step, shift and jitter with the oscillator and divider
@@ -911,7 +914,7 @@ def main(argv=None):
                             lock_flag=lock_flag, reuse=args.reuse, after=list(points))
         if "B" in runs:
             made["B"] = Run(setup, "runB", args.n, band, preset, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
-                            steps_per_cycle=200, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=list(points),
+                            steps_per_cycle=STEPS_B, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=list(points),
                             on_ring=True)
         if "L" in runs:
             made["R"] = SettleRun(setup, "runL_S", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
