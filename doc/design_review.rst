@@ -327,3 +327,59 @@ Findings of the model and the loop bench
        divider (a counter with the transistor divider's ck-to-div delay, measured at the corner)
        behavioural, and run B on transistors for the count and sign.
      - ``loop`` bench run L at ss and ff (about 2-3 CPU-minutes), run B at every corner.
+
+Review of the loop at every corner (RV3-10, RV3-11, RV3-13)
+------------------------------------------------------------
+
+Three findings of that review are repaired in the benches, the Makefile and CI; the others
+(RV3-1 to RV3-9 and RV3-12) need the cells, the logic or the model and stand open with the
+rows they block in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV3-10
+     - The transistor loop started off the code search's frequency and drifted (ss: run S 202
+       ppm fast at fine 404, then -156 ppm/us), and run L's oscillator was fitted to constants
+       (DAC delay 200 ps, pin load 10 fF) and to the search's frequency.
+     - blocks model_match; weakens lock_corners
+     - The loop decks start from an operating point with the bias released and settled: the
+       co-simulation wrapper keeps byp low (``BIAS_SETTLED``), so the filter switch is never
+       closed and opened again. The code points run as the ring runs in the loop (divider
+       released and read over N periods, the reference on the receiver and detector, the
+       logic's drivers through a 15 fF route on every pin). A fit point in the same bench
+       steps the fine code by 64 LSB and gives the gain, the DAC's delay (crossing of the
+       phase lines) and the pins' charge; run L takes those and the frequency at fixed code
+       that run S measures. Run L first repeats run S on the same codes; its divider starts
+       counting whole ring periods later where the div cell's first counted edge came later.
+       The 26 nets from the logic to the cells carry the 15 fF route estimate at the pins.
+     - ``loop`` bench at every corner prints start_error_ppm, drift_ppm_per_us,
+       fixed_code_worst_ppm, l_vs_s_ps and l_vs_s_codes; run L's lock figures count only
+       where l_vs_s_ps is within 5 ps.
+   * - RV3-11
+     - lock_cycles was the run's length less the flag's rise, and run L was lengthened until
+       the count passed.
+     - misreads lock_typical, lock_corners
+     - Runs of fixed length, the same at every corner: run S 40 cycles, run B 11, run L 80
+       acquisition updates and 150 tracking cycles. The bench prints the settling cycle
+       (within +-50 ps to the end), the limit cycle's peak-to-peak over the last 64 cycles,
+       the flag's cycle and lock_cycles; ``doc/plots/lock.png`` draws the flag and the window.
+     - ``loop`` bench at every corner; ``make loop`` and ``make plots`` for the plot.
+   * - RV3-13
+     - CI spent 305-415 CPU-minutes, and benches started several simulations at once where
+       signoff counts one core.
+     - blocks every landing on a smaller machine
+     - Every bench runs one simulation at a time under sign-off. The two runs stand in at
+       every corner, tt included; run A is the main job ``make loop``. Run B at T/100 (at tt
+       0.99 ps against 0.94 ps at T/200). The code search sweeps three bands in one transient.
+       The div and bbpd sign-off decks read their rows alone; their sweeps are
+       ``make div_sweep`` and ``make bbpd_sweep``. The dco and model benches are cut to
+       their budgets.
+     - ``.ci/run`` prints the wall time and the CPU time of the whole ``signoff run`` and the
+       sum of the benches' printed cpu_min.

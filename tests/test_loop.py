@@ -211,9 +211,9 @@ def test_the_sweep_deck_steps_each_band_bit_at_its_window(tmp_path):
     setup = SimpleNamespace(folder=tmp_path, vdd=1.8, deck=lambda title, body: f"{title}\n{body}\n.end\n")
     bench.sweep_job(setup, 20, "sweep")
     deck = (tmp_path / "sweep.sp").read_text()
-    # bands 6, 28, 50 (000110, 011100, 110010): bit 1 falls at the second window and rises again
+    # bands 2, 22, 42 (000010, 010110, 101010): bit 2 rises at the second window and falls again
     # at the third, bit 0 stays low
-    assert "vd_band1 d_band1 0 PWL(0 {vdd} 6.6000e-08 {vdd} 6.6100e-08 0 9.1000e-08 0 9.1100e-08 {vdd})" in deck
+    assert "vd_band2 d_band2 0 PWL(0 {0} 6.6000e-08 0 6.6100e-08 {vdd} 9.6000e-08 {vdd} 9.6100e-08 0)" in deck
     assert "vd_band0 d_band0 0 {0}" in deck
-    assert ".tran 1.8182e-11 1.1600e-07 0 1.8182e-11" in deck
+    assert ".tran 1.8182e-11 1.2600e-07 0 1.8182e-11" in deck
     assert deck.count("print sweep") == len(bench.SWEEP_BANDS)

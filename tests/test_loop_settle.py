@@ -155,3 +155,26 @@ def test_a_repeat_that_counts_later_than_the_cells_fails():
         bench.release_periods(cells, repeat, 1.0e9)
     with pytest.raises(bench.BenchError):
         bench.release_periods(cells, SimpleNamespace(folder=Path("x"), text="d1 = 1e-7\n"), 1.0e9)
+
+
+# ---------------------------------------------------------------------------------------------
+# run L's repeat against run S
+# ---------------------------------------------------------------------------------------------
+def test_the_repeat_is_judged_while_it_holds_run_s_codes():
+    run = SimpleNamespace(code=np.array([907, 907, 908, 910, 906, 905]),
+                          errors=np.array([59.8, 53.3, 41.4, 3.0, -10.2, -13.3]) * 1e-12)
+    repeat = SimpleNamespace(code=np.array([907, 907, 908, 910, 905, 905]),
+                             errors=np.array([58.9, 51.4, 40.0, -0.4, -7.7, -9.6]) * 1e-12)
+    match = bench.repeat_match(run, repeat, 6)
+    assert match["same"] == 4
+    assert match["gap_same"] == pytest.approx(3.4e-12)
+    assert match["gap_all"] == pytest.approx(3.7e-12)
+    # the same comparison both ways round
+    assert bench.repeat_match(repeat, run, 6) == match
+
+
+def test_a_repeat_off_run_s_codes_from_the_start_fails():
+    run = SimpleNamespace(code=np.array([907, 907]), errors=np.array([59.8, 53.3]) * 1e-12)
+    repeat = SimpleNamespace(code=np.array([898, 903]), errors=np.array([62.2, 63.7]) * 1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.repeat_match(run, repeat, 2)
