@@ -1,4 +1,4 @@
-dco bench: band table at fine 0 and full scale, fixed-code temperature coefficient, power
+dco bench: band table from the fast bands and the carries, fixed-code temperature coefficient, power
 * ---------------------------------------------------------------------------------------------
 * dco.sp  oscillator band table, pushing and starving headroom
 * ---------------------------------------------------------------------------------------------
@@ -8,28 +8,35 @@ dco bench: band table at fine 0 and full scale, fixed-code temperature coefficie
 * under a name: every measured value goes to that file.
 *
 * Method. The codes step inside long transients instead of one transient (and one start-up)
-* for each code: a transient holds one sweep segment of 8 bands at one fine code, the band
-* stepping up at the start of each window (5 periods of the band expected there). After a
-* band step the ring and the dco's internal bias nodes settle to ~1e-4 within 2 periods
-* (tt runs, 10 ps steps); the frequency is read over the last 2 whole periods of the window
-* (rising ck crossings at vdd/2, interpolated), and the number of periods from the code step
-* to the first crossing used is written with it (settle), which the post script checks.
-* The first window of a transient starts from the operating point, where the ring is
-* stopped, and is 10 periods longer, so it is read 12 or more periods after the start: at ss,
-* 125 C (band 31, fine 1024; 2-period frequency against the mean of 60 to 95 ns, 20 ps steps) the
+* for each code: a transient holds a list of bands at one fine code, the band stepping at the
+* start of each window (5 periods of the band expected there). After a band step the ring and
+* the dco's internal bias nodes settle to ~1e-4 within 2 periods (tt runs, 10 ps steps); the
+* frequency is read over the last 2 whole periods of the window (rising ck crossings at vdd/2,
+* interpolated), and the number of periods from the code step to the first crossing used is
+* written with it (settle), with the kind of step, which the post script checks.
+* The first window of a transient starts from the operating point, where the ring is stopped,
+* and is 10 periods longer, so it is read 12 or more periods after the start: at ss, 125 C
+* (band 31, fine 1024; 2-period frequency against the mean of 60 to 95 ns, 20 ps steps) the
 * start leaves -4.0e-4 after 6 periods and -4.2e-4 after 10, the slow tail of the floating
-* band plates below. The maximum step of a segment is T/50 of its fastest band (the band
-* measured just before it, or for the fine-0 sweep the same band at full fine, which runs
-* faster).
+* band plates below. The maximum step of a transient is T/50 of its fastest band (the band
+* measured just before it, or for a fine-0 list the same band at full fine, which runs faster).
+*
+* Simulated bands. Bands 0 to 8 (the fast end, where a band step is the largest share of the
+* fine span and the overlap is least), both bands of every carry (0/1, 1/2, 3/4, 7/8, 15/16,
+* 31/32), band 63 at fine 0 (the low end of the range) and the loop's band. Bands 0 to 7 and the
+* start of band 8 run exactly as the first two transients of a sweep of all 64 bands in lists of
+* 8 would run them; 15, 16, 31, 32 and 63 follow band 8 by band steps. benches/dco_post.py fits
+* the bands between and checks the fit against the simulated bands it predicts.
 * The floating bottom plates of switched-off band capacitors pump up slowly, so a band's
 * frequency depends on its history: after a step to band 32 it rises 1.9e-3 from 20 to 600 ns
 * at tt, 27 C and 2.5e-3 at ss, 125 C, and ends 3.4e-3 (tt) or 3.6e-3 (ss) lower when reached
 * from band 31 than from band 33. The figures are those of bands within ~10 to 40 ns of a
-* start or a band step, as the sweep runs them.
+* start or a band step, as the lists run them.
 * At the loop's code (the band and fine code nearest 1.0 GHz) two short runs, at vdd and at
 * vdd + 20 mV, give the supply pushing, and they and one at that band's full fine code give the
 * starving devices' saturation margin (vds - vdsat) over the part of each edge in which a device
-* carries half its peak current or more.
+* carries half its peak current or more. Where no list holds the loop's band, the full-fine run
+* then steps to fine 0, so both ends of its span are simulated.
 * byp is high: the bias's filter switch is closed, so vbp is the mirror node itself and
 * follows code steps at once; at DC it is the same vbp as with byp low (the filter carries
 * no DC current).
@@ -114,22 +121,23 @@ shell rm -f dco_runs.txt
 
 * ---- state kept across transients (each transient makes a new plot; the const plot stays)
 setplot const
-* measured periods, s: per_hi at fine 2047, per_lo at fine 0, for bands 0..63
+* measured periods, s: per_hi at fine 2047, per_lo at fine 0, for bands 0..63 (0: not simulated)
 let per_hi = vector(64)*0
 let per_lo = vector(64)*0
-* the windows of one transient: band, expected period, start time (and the end, tw[nw])
+* the same with the bands between filled in, for the loop's band and the window lengths
+let est_hi = vector(64)*0
+let est_lo = vector(64)*0
+* the windows of one transient: band, fine code, kind of step (0 band, 1 operating point,
+* 2 fine code), expected period, start time (and the end, tw[nw])
 let wb = vector(8)*0
+let wf = vector(8)*0
+let wk = vector(8)*0
 let te = vector(8)*0
 let tw = vector(9)*0
-* PWL points of the six band sources (2 + 4*7 values each) and of the two fine sources
-let pw5 = vector(30)*0
-let pw4 = vector(30)*0
-let pw3 = vector(30)*0
-let pw2 = vector(30)*0
-let pw1 = vector(30)*0
-let pw0 = vector(30)*0
-let pwm = vector(4)*0
-let pwf = vector(4)*0
+* PWL points of one code source (2 + 4*7 values)
+let pv = vector(30)*0
+* the bands after band 8 in the second list of each fine code
+compose upper values 8 15 16 31 32 63
 * one window's results
 let w_f = 0
 let w_settle = 0
@@ -147,124 +155,175 @@ let t1v = t0v + 10 - 20*(t0v gt 100)
 set t1 = $&t1v
 
 * windows: nwin = 5 expected periods (2 to 3 settle, 2 measured), the first of a transient
-* 10 more; 2 whole periods measured; 80 ps code edges
+* 10 more, nfine = 8 after a fine-code step (the DAC's current settles to 2e-4 in 5 periods at
+* ss, 125 C); 2 whole periods measured; 80 ps code edges. The runs whose difference is the
+* figure (the two temperatures, the two supplies) are 16 periods long and measure the last 5:
+* at 50 steps a period a crossing lands up to 0.4 ps off, which over 2 periods of 1 ns is 2e-4,
+* an eighth of what 10 C moves the ring at ff, -40 C, 1.89 V (band 36, fine 1024: 0.015 %/C in
+* 30-period runs at 200 steps a period).
 set nwin = 5
 set nfirst = 10
+set nfine = 8
+set nlong = 16
 set nmeas = 2
+set nread = 5
 set tedge = 80p
 
-* jobs: 0 probe (band 0 at full fine, 4 ns at 8 ps steps: the first segment's step and
-* windows); 1..8 the fine-2047 sweep, 9..16 the fine-0 sweep (8 bands each); 17, 18 the
-* temperature runs at the band nearest 1.0 GHz, fine 1024, at this point's temperature and
-* 10 C away; 19, 20 the loop's code (that band, the fine code nearest 1.0 GHz) at vdd and at
-* vdd + 20 mV, for the supply pushing; 21 that band at full fine. Jobs 19 and 21 also read the
+* jobs: 0 probe (band 0 at full fine, 4 ns at 8 ps steps: the first list's step and windows);
+* 1 bands 0..7 at fine 2047, 2 bands 8, 15, 16, 31, 32 at fine 2047, 3 and 4 the same at fine 0
+* (4 adds band 63); 5, 6 the temperature runs at the loop's band, fine 1024, at this point's
+* temperature and 10 C away; 7 the loop's band at full fine from the operating point, then at
+* fine 0 where no list holds it; 8, 9 the loop's code (that band, the fine code nearest
+* 1.0 GHz) at vdd and at vdd + 20 mV, for the supply pushing. Jobs 7 and 8 also read the
 * starving devices' saturation margin.
 set bb = 0
 set fb = 1024
 set job = 0
-while $job < 22
+while $job < 10
   * ---- this job's windows, codes and step
-  * kind 0: probe, 1: sweep segment, 2: temperature run, 3: loop's code
+  * kind 0: probe, 1: list of bands, 2: temperature run, 3: loop's code, 4: loop's band
   set kind = 1
   if $job = 0
     set kind = 0
   end
-  if $job > 16
+  if $job > 4
     set kind = 2
   end
-  if $job > 18
+  if $job = 7
+    set kind = 4
+  end
+  if $job > 7
     set kind = 3
   end
+  let wf = vector(8)*0
+  let wk = vector(8)*0
   if $kind = 0
     set nw = 1
-    set fcode = 2047
     let wb[0] = 0
+    let wf[0] = 2047
+    let wk[0] = 1
     let te[0] = 4n/($nwin + $nfirst)
     set tmax = 8p
   end
   if $kind = 1
-    set nw = 8
-    let s = 8*(($job - 1) - 8*floor(($job - 1)/8))
     set fcode = 2047
-    if $job > 8
+    if $job > 2
       set fcode = 0
     end
-    let k = 0
-    while k < 8
-      let wb[$&k] = s + k
-      let k = k + 1
-    end
-    if $fcode = 2047
-      * expected periods: the period grows about linearly with the band's capacitance;
-      * from the mean step of the last 8 bands measured (first segment: from the probe, 5 % a
-      * band); a single step misleads where odd and even steps differ
-      if s = 0
-        let slope = 0.05*per_hi[0]
-        let base = per_hi[0] - slope
-        let tmv = per_hi[0]/50
-      else
-        let slope = (per_hi[s - 1] - per_hi[s - 8])/7
-        let base = per_hi[s - 1]
-        let tmv = per_hi[s - 1]/50
-      end
+    let wf = vector(8)*0 + $fcode
+    let wk[0] = 1
+    if ($job = 1) or ($job = 3)
+      set nw = 8
       let k = 0
       while k < 8
-        let te[$&k] = 1.03*(base + slope*(k + 1))
+        let wb[$&k] = k
         let k = k + 1
       end
     else
-      * fine 0: the full-fine period of the same band times the last fine-0/full-fine ratio
-      let ratio = 1.1
-      if s > 0
-        let ratio = per_lo[s - 1]/per_hi[s - 1]
-      end
+      let nwv = 5 + ($job = 4)
+      set nw = $&nwv
       let k = 0
-      while k < 8
-        let te[$&k] = 1.03*ratio*per_hi[s + k]
+      while k < $nw
+        let wb[$&k] = upper[k]
         let k = k + 1
       end
-      let tmv = per_hi[s]/50
+    end
+    if $fcode = 2047
+      if $job = 1
+        * expected periods: the period grows about linearly with the band's capacitance (5 % a
+        * band from the probe)
+        let slope = 0.05*per_hi[0]
+        let base = per_hi[0] - slope
+        let tmv = per_hi[0]/50
+        let k = 0
+        while k < 8
+          let te[$&k] = 1.03*(base + slope*(k + 1))
+          let k = k + 1
+        end
+      else
+        * band 8 from the mean step of bands 0..7; the later bands from that step scaled by
+        * their place in the bank (bands 15, 16, 31, 32 lie 1.22-1.24, 1.43-1.44, 3.74-3.78 and
+        * 3.96-3.99 of the span of bands 0..7 above band 7 at tt -40 C and ss 125 C)
+        let span = per_hi[7] - per_hi[0]
+        let te[0] = 1.03*(per_hi[7] + span/7)
+        let te[1] = 1.03*(per_hi[7] + 1.25*span)
+        let te[2] = 1.03*(per_hi[7] + 1.46*span)
+        let te[3] = 1.03*(per_hi[7] + 3.80*span)
+        let te[4] = 1.03*(per_hi[7] + 4.02*span)
+        let tmv = per_hi[7]/50
+      end
+    else
+      * fine 0: the full-fine period of the same band times the last fine-0/full-fine ratio;
+      * band 63 from bands 31 and 32, 3 % above their sum (2.1-2.5 % at tt -40 C and ss 125 C)
+      let ratio = 1.1
+      if $job = 4
+        let ratio = per_lo[7]/per_hi[7]
+      end
+      let k = 0
+      while k < $nw
+        let b = wb[k]
+        if b = 63
+          let te[$&k] = 1.03*ratio*(per_hi[32] + 1.03*(per_hi[31] - per_hi[0]))
+        else
+          let te[$&k] = 1.03*ratio*per_hi[b]
+        end
+        let k = k + 1
+      end
+      let tmv = per_hi[wb[0]]/50
     end
     set tmax = $&tmv
   end
   if $kind = 2
     set nw = 1
-    set fcode = 1024
     let wb[0] = $bb
-    let te[0] = 1.03*(per_hi[$bb] + per_lo[$bb])/2
+    let wf[0] = 1024
+    let wk[0] = 1
+    let te[0] = 1.03*(est_hi[$bb] + est_lo[$bb])/2
     * the other temperature may run faster: 5 % on the step
     let tmv = te[0]/1.03/50/1.05
     set tmax = $&tmv
     set tc = $t0
-    if $job = 18
+    if $job = 6
       set tc = $t1
     end
     option temp = $tc
   end
-  if $kind = 3
+  if $kind = 4
     option temp = $t0
-    if $job = 19
-      * starving devices: drain-source voltage, saturation voltage and current over the cycle,
-      * saved for the last three runs only (saving them throughout costs CPU at every step)
-      save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id]
-      save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id]
-      save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id]
-      save @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id]
-      save @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id]
-      save @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id]
-    end
-    set nw = 1
-    set fcode = $fb
+    * starving devices: drain-source voltage, saturation voltage and current over the cycle,
+    * saved for the last three runs only (saving them throughout costs CPU at every step)
+    save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id]
+    save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id]
+    save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id]
+    save @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id]
+    save @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id]
+    save @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id]
+    * full fine from the operating point, then a fine-code step to 0 where no list holds the band
+    let nwv = 1 + (per_lo[$bb] = 0)
+    set nw = $&nwv
     set vrun = $vh
-    if $job = 20
+    let wb[0] = $bb
+    let wb[1] = $bb
+    let wf[0] = 2047
+    let wk[0] = 1
+    let wk[1] = 2
+    let te[0] = 1.03*est_hi[$bb]
+    let te[1] = 1.03*est_lo[$bb]
+    let tmv = est_hi[$bb]/50/1.02
+    set tmax = $&tmv
+    alter @vsup[dc] = $vrun
+  end
+  if $kind = 3
+    set nw = 1
+    set vrun = $vh
+    if $job = 9
       let vv = $vh + 0.02
       set vrun = $&vv
     end
-    if $job = 21
-      set fcode = 2047
-    end
     let wb[0] = $bb
-    let fexp = 1/per_lo[$bb] + (1/per_hi[$bb] - 1/per_lo[$bb])*$fcode/2047
+    let wf[0] = $fb
+    let wk[0] = 1
+    let fexp = 1/per_lo[$bb] + (1/per_hi[$bb] - 1/per_lo[$bb])*$fb/2047
     let te[0] = 1.03/fexp
     let tmv = 1/fexp/50/1.02
     set tmax = $&tmv
@@ -276,8 +335,14 @@ while $job < 22
   let k = 0
   while k < $nw
     let wl = $nwin*te[k]
-    if k = 0
-      let wl = ($nwin + $nfirst)*te[0]
+    if wk[k] = 1
+      let wl = ($nwin + $nfirst)*te[k]
+      if ($kind = 2) or ($kind = 3)
+        let wl = $nlong*te[k]
+      end
+    end
+    if wk[k] = 2
+      let wl = $nfine*te[k]
     end
     let k1 = k + 1
     let tw[$&k1] = tw[k] + wl
@@ -286,12 +351,18 @@ while $job < 22
   let tsv = tw[$nw]
   set tstop = $&tsv
 
-  * ---- PWL points of the band bits: the first code from 0, then at each later window's
-  * start the old level and, one edge later, the new one; unused points hold the last level
-  * after the stop time
-  let i = 5
-  while i >= 0
-    let p = floor(wb[0]/2^i) - 2*floor(wb[0]/2^(i + 1))
+  * ---- PWL points of the code bits (band[5:0], then fine[10:0]): the first code from 0, then at
+  * each later window's start the old level and, one edge later, the new one; unused points hold
+  * the last level after the stop time
+  let src = 0
+  while src < 17
+    let i = 5 - src
+    let code = wb
+    if src > 5
+      let i = 16 - src
+      let code = wf
+    end
+    let p = floor(code[0]/2^i) - 2*floor(code[0]/2^(i + 1))
     let pv = vector(30)*0
     let pv[1] = p*$vh
     let j = 2
@@ -301,7 +372,7 @@ while $job < 22
       let j2 = j + 2
       let j3 = j + 3
       if k < $nw
-        let pn = floor(wb[k]/2^i) - 2*floor(wb[k]/2^(i + 1))
+        let pn = floor(code[k]/2^i) - 2*floor(code[k]/2^(i + 1))
         let pv[$&j] = tw[k]
         let pv[$&j2] = tw[k] + $tedge
       else
@@ -315,70 +386,59 @@ while $job < 22
       let j = j + 4
       let k = k + 1
     end
-    if i = 5
-      let pw5 = pv
+    if src = 0
+      alter @vb5[pwl] = pv
     end
-    if i = 4
-      let pw4 = pv
+    if src = 1
+      alter @vb4[pwl] = pv
     end
-    if i = 3
-      let pw3 = pv
+    if src = 2
+      alter @vb3[pwl] = pv
     end
-    if i = 2
-      let pw2 = pv
+    if src = 3
+      alter @vb2[pwl] = pv
     end
-    if i = 1
-      let pw1 = pv
+    if src = 4
+      alter @vb1[pwl] = pv
     end
-    if i = 0
-      let pw0 = pv
+    if src = 5
+      alter @vb0[pwl] = pv
     end
-    let i = i - 1
+    if src = 6
+      alter @vfm[pwl] = pv
+    end
+    if src = 7
+      alter @vf9[pwl] = pv
+    end
+    if src = 8
+      alter @vf8[pwl] = pv
+    end
+    if src = 9
+      alter @vf7[pwl] = pv
+    end
+    if src = 10
+      alter @vf6[pwl] = pv
+    end
+    if src = 11
+      alter @vf5[pwl] = pv
+    end
+    if src = 12
+      alter @vf4[pwl] = pv
+    end
+    if src = 13
+      alter @vf3[pwl] = pv
+    end
+    if src = 14
+      alter @vf2[pwl] = pv
+    end
+    if src = 15
+      alter @vf1[pwl] = pv
+    end
+    if src = 16
+      alter @vf0[pwl] = pv
+    end
+    let src = src + 1
   end
-  alter @vb5[pwl] = pw5
-  alter @vb4[pwl] = pw4
-  alter @vb3[pwl] = pw3
-  alter @vb2[pwl] = pw2
-  alter @vb1[pwl] = pw1
-  alter @vb0[pwl] = pw0
-  * fine bits, static through the transient
-  let pwm[0] = 0
-  let pwm[1] = ($fcode ge 1024)*$vh
-  let pwm[2] = 1
-  let pwm[3] = pwm[1]
-  alter @vfm[pwl] = pwm
-  let pwf[0] = 0
-  let pwf[2] = 1
-  let pwf[1] = (floor($fcode/512) - 2*floor($fcode/1024))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf9[pwl] = pwf
-  let pwf[1] = (floor($fcode/256) - 2*floor($fcode/512))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf8[pwl] = pwf
-  let pwf[1] = (floor($fcode/128) - 2*floor($fcode/256))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf7[pwl] = pwf
-  let pwf[1] = (floor($fcode/64) - 2*floor($fcode/128))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf6[pwl] = pwf
-  let pwf[1] = (floor($fcode/32) - 2*floor($fcode/64))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf5[pwl] = pwf
-  let pwf[1] = (floor($fcode/16) - 2*floor($fcode/32))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf4[pwl] = pwf
-  let pwf[1] = (floor($fcode/8) - 2*floor($fcode/16))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf3[pwl] = pwf
-  let pwf[1] = (floor($fcode/4) - 2*floor($fcode/8))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf2[pwl] = pwf
-  let pwf[1] = (floor($fcode/2) - 2*floor($fcode/4))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf1[pwl] = pwf
-  let pwf[1] = (floor($fcode/1) - 2*floor($fcode/2))*$vh
-  let pwf[3] = pwf[1]
-  alter @vf0[pwl] = pwf
 
   tran $tmax $tstop 0 $tmax
 
@@ -395,19 +455,23 @@ while $job < 22
   let up = (x0 lt $vm) and (x1 ge $vm)
   let tx = ta + ($vm - x0)*(tb - ta)/((x1 - x0)*up + (1 - up))
 
+  set nm = $nmeas
+  if ($kind = 2) or ($kind = 3)
+    set nm = $nread
+  end
   let k = 0
   while k < $nw
-    * the last nmeas whole periods of window k: the last rise, the one before it (the local
-    * period), then every rise within nmeas + 0.5 local periods of the last
+    * the last nm whole periods of window k: the last rise, the one before it (the local
+    * period), then every rise within nm + 0.5 local periods of the last
     let w_f = 0
     let w_settle = 0
     let w = up*(tx gt tw[k])*(tx lt tw[k + 1])
     let cnt = mean(w)*length(w)
-    if cnt > $nmeas
+    if cnt > $nm
       let w_last = vecmax(tx*w)
       let tprev = vecmax(tx*w*(tx lt w_last))
       let tloc = w_last - tprev
-      let wm = w*(tx gt w_last - ($nmeas + 0.5)*tloc)
+      let wm = w*(tx gt w_last - ($nm + 0.5)*tloc)
       let cm = mean(wm)*length(wm)
       let w_first = vecmin(tx*wm + (1 - wm))
       if cm > 1
@@ -416,21 +480,27 @@ while $job < 22
       end
     end
     let band = wb[k]
-    let fine = $fcode
-    if $kind = 1
-      * a window that measured nothing keeps its expected period for the next estimates
+    let fine = wf[k]
+    let start = wk[k]
+    if ($kind = 1) or ($kind = 4)
+      * a window that measured nothing keeps its expected period for the next estimates; the
+      * loop's band keeps a list's reading where a list holds it
       let pk = te[k]/1.03
       if w_f > 0
         let pk = 1/w_f
       end
-      if $fcode = 2047
-        let per_hi[$&band] = pk
+      if fine = 2047
+        if ($kind = 1) or (per_hi[band] = 0)
+          let per_hi[$&band] = pk
+        end
       else
-        let per_lo[$&band] = pk
+        if ($kind = 1) or (per_lo[band] = 0)
+          let per_lo[$&band] = pk
+        end
       end
       let f_hz = w_f
       let settle = w_settle
-      print band fine f_hz settle >> dco_runs.txt
+      print band fine f_hz settle start >> dco_runs.txt
     end
     if $kind = 0
       let per_hi[0] = 1/(4n/($nwin + $nfirst))
@@ -460,7 +530,7 @@ while $job < 22
       let tc_settle = w_settle
       print tc_band tc_fine tc_temp tc_f_hz tc_settle dco_w >> dco_runs.txt
     end
-    if $kind = 3
+    if ($kind = 3) or (($kind = 4) and (k = 0))
       * least vds - vdsat of the six starving devices over the measured periods, taken while
       * the device carries at least half its peak current: a stage's starving device carries
       * the edge and then idles in deep triode with no current until the next edge
@@ -494,7 +564,7 @@ while $job < 22
         let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
       end
       let lc_band = $bb
-      let lc_fine = $fcode
+      let lc_fine = fine
       let lc_vdd = $vrun
       let lc_f_hz = w_f
       let lc_settle = w_settle
@@ -503,12 +573,37 @@ while $job < 22
     let k = k + 1
   end
 
-  * ---- after both sweeps: the band whose fine span's middle lies nearest 1.0 GHz
-  if $job = 16
+  * ---- after the lists: the bands between, then the band whose fine span's middle lies
+  * nearest 1.0 GHz. A band of block 8, 16 or 32 is the block's first band plus the period its
+  * lower bits add in the bands below, scaled to meet the block's last band (15, 31, 63); full
+  * fine takes fine 0's scale in block 32 plus the difference of the two in block 16.
+  if $job = 4
+    let est_hi = per_hi
+    let est_lo = per_lo
+    let s8h = (per_hi[15] - per_hi[8])/(per_hi[7] - per_hi[0])
+    let s8l = (per_lo[15] - per_lo[8])/(per_lo[7] - per_lo[0])
+    let s16h = (per_hi[31] - per_hi[16])/(per_hi[15] - per_hi[0])
+    let s16l = (per_lo[31] - per_lo[16])/(per_lo[15] - per_lo[0])
+    let s32l = (per_lo[63] - per_lo[32])/(per_lo[31] - per_lo[0])
+    let s32h = s32l + s16h - s16l
+    let b = 9
+    while b < 64
+      let u = 8 + 8*(b ge 16) + 16*(b ge 32)
+      let r = b - u
+      let sh = s8h*(u = 8) + s16h*(u = 16) + s32h*(u = 32)
+      let sl = s8l*(u = 8) + s16l*(u = 16) + s32l*(u = 32)
+      if est_hi[b] = 0
+        let est_hi[$&b] = est_hi[u] + (est_hi[r] - est_hi[0])*sh
+      end
+      if est_lo[b] = 0
+        let est_lo[$&b] = est_lo[u] + (est_lo[r] - est_lo[0])*sl
+      end
+      let b = b + 1
+    end
     let best = 1e30
     let b = 0
     while b < 64
-      let d = abs((1/per_hi[b] + 1/per_lo[b])/2 - 1e9)
+      let d = abs((1/est_hi[b] + 1/est_lo[b])/2 - 1e9)
       if d < best
         let best = d
         let bbv = b
@@ -516,7 +611,10 @@ while $job < 22
       end
       let b = b + 1
     end
-    * the fine code nearest 1.0 GHz in that band, by linear interpolation
+  end
+
+  * ---- after the loop's band: the fine code nearest 1.0 GHz in it, by linear interpolation
+  if $job = 7
     let fbv = floor(2047*(1e9 - 1/per_lo[$bb])/(1/per_hi[$bb] - 1/per_lo[$bb]) + 0.5)
     let fbv = max(0, min(2047, fbv))
     set fb = $&fbv

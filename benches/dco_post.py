@@ -11,13 +11,28 @@ import numpy as np
 
 BANDS = 64
 FINE_MAX = 2047
-# least periods between a code step and the first crossing read: after a band step the ring
-# and the dco's bias nodes settle to ~1e-4 in 2 periods; after a start from the operating
-# point (the ring stopped there) read after 10 or more (at ss, 125 C -4e-4 is left after 6 to
-# 14 periods, the slow tail of the floating band plates)
-SETTLE_STEP = 2.0
-SETTLE_START = 10.0
-BAND_FIELDS = ("band", "fine", "f_hz", "settle")
+# bands the deck simulates at both fine codes (and band 63 at fine 0): the fit's anchors, and both
+# bands of every carry (0/1, 1/2, 3/4, 7/8, 15/16, 31/32)
+SIMULATED = tuple(range(9)) + (15, 16, 31, 32)
+# blocks of the fit: first band, last band (fine 0 has band 63; see block_scales for full fine).
+# A band of a block is its first band plus the period its lower bits add in the bands below,
+# scaled to meet the block's last band. Against full sweeps of all 64 bands at five points
+# (tt -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V, ff 125 C 1.89 V, tt 125 C 1.89 V) the
+# fitted bands lie within 0.50-0.72 %, the worst in the middle of block 32 (bands 40-43).
+BLOCKS = ((8, 15), (16, 31), (32, 63))
+# least periods between a code step and the first crossing read, by kind of step: after a band
+# step the ring and the dco's bias nodes settle to ~1e-4 in 2 periods; after a start from the
+# operating point (the ring stopped there) read after 10 or more (at ss, 125 C -4e-4 is left
+# after 6 to 14 periods, the slow tail of the floating band plates); after a fine-code step the
+# DAC's current leaves 2e-4 after 5 periods at ss, 125 C
+SETTLE = {0: 2.0, 1: 10.0, 2: 5.0}
+SETTLE_START = SETTLE[1]
+# a fitted band may sit this far (relative frequency) from a simulated band it predicts: two
+# thirds of the least band step (1.1 %), so a bank bit off by a unit, a whole step at its carry,
+# fails. The floating plates' history alone moves a band by 0.2-0.4 %; at the 12 points the fit
+# is 0.15-0.49 % off the bands it predicts.
+FIT_TOLERANCE = 0.0075
+BAND_FIELDS = ("band", "fine", "f_hz", "settle", "start")
 TEMP_FIELDS = ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "tc_settle", "dco_w")
 LOOP_FIELDS = ("lc_band", "lc_fine", "lc_vdd", "lc_f_hz", "lc_settle", "margin_n_v", "margin_p_v")
 # a margin left at the deck's start value means no period was measured
@@ -69,21 +84,81 @@ def check_settled(runs, field, least):
         raise BenchError(f"{len(early)} record(s) read before settling ({field} {run[field]:.2f} < {least} periods)")
 
 
-def band_table(runs):
-    """Array (64, 2) of frequencies in Hz: column 0 at fine 0, column 1 at full fine."""
+def check_band_settled(runs):
+    """Band records by their kind of step (band, operating point, fine code)."""
+    for run in runs:
+        if run["start"] not in SETTLE:
+            raise BenchError(f"unknown kind of step {run['start']:g} at band {run['band']:g}")
+    for kind, least in SETTLE.items():
+        check_settled([run for run in runs if run["start"] == kind and run["f_hz"] > 0], "settle", least)
+
+
+def simulated_table(runs):
+    """Array (64, 2) of simulated frequencies in Hz, NaN where not simulated: column 0 at fine 0,
+    column 1 at full fine. A band read twice keeps its first (list) reading."""
     table = np.full((BANDS, 2), np.nan)
     for run in runs:
         band, fine = int(round(run["band"])), int(round(run["fine"]))
         if not 0 <= band < BANDS or fine not in (0, FINE_MAX):
             raise BenchError(f"unexpected code band {band} fine {fine}")
-        table[band, 0 if fine == 0 else 1] = run["f_hz"]
-    missing = [f"{b}/{'0' if c == 0 else FINE_MAX}" for b, c in zip(*np.nonzero(np.isnan(table)))]
+        if run["f_hz"] <= 0:
+            raise BenchError(f"no oscillation measured at band/fine {band}/{fine}")
+        column = 0 if fine == 0 else 1
+        if np.isnan(table[band, column]):
+            table[band, column] = run["f_hz"]
+    missing = [f"{b}/{fine}" for b in SIMULATED for fine, c in ((0, 0), (FINE_MAX, 1)) if np.isnan(table[b, c])]
+    missing += ["63/0"] if np.isnan(table[63, 0]) else []
     if missing:
         raise BenchError(f"missing band/fine: {', '.join(missing)}")
-    dead = [f"{b}/{'0' if c == 0 else FINE_MAX}" for b, c in zip(*np.nonzero(table <= 0))]
-    if dead:
-        raise BenchError(f"no oscillation measured at band/fine: {', '.join(dead)}")
     return table
+
+
+def block_scales(periods):
+    """Each block's scale, per column: (T(last) - T(first)) / (T(last - first) - T(0)); block 32 at
+    full fine takes fine 0's scale plus the difference of the two columns' scales in block 16."""
+    scales = np.zeros((len(BLOCKS), 2))
+    for i, (first, last) in enumerate(BLOCKS):
+        for column in (0, 1) if i < 2 else (0,):
+            t = periods[:, column]
+            scales[i, column] = (t[last] - t[first]) / (t[last - first] - t[0])
+    scales[2, 1] = scales[2, 0] + scales[1, 1] - scales[1, 0]
+    return scales
+
+
+def block_period(periods, scales, band, column, block=None):
+    """A band's period from a block's first band (its own block unless given) and the period its
+    lower bits add in the bands below, scaled."""
+    if block is None:
+        block = max(i for i, (first, _) in enumerate(BLOCKS) if band >= first)
+    first = BLOCKS[block][0]
+    t = periods[:, column]
+    return t[first] + (t[band - first] - t[0]) * scales[block, column]
+
+
+def fit(simulated):
+    """The band table with the bands between filled in (Hz), and the fit's error at every
+    simulated band it predicts but does not use: bands 16 and 32 from the block below (bit 4
+    twice bit 3, bit 5 twice bit 4), and any other simulated band outside the anchors.
+    Returns (table, fitted mask, {(band, fine): fitted over simulated frequency, less 1})."""
+    periods = 1.0 / simulated
+    if np.any(periods[1:] <= periods[0]):
+        raise BenchError("a band runs faster than band 0 (band order)")
+    scales = block_scales(periods)
+    filled = periods.copy()
+    for band in range(BANDS):
+        for column in (0, 1):
+            if np.isnan(filled[band, column]):
+                filled[band, column] = block_period(filled, scales, band, column)
+    anchors = set(SIMULATED) - {16, 32}
+    errors = {}
+    for band in range(BANDS):
+        for column, fine in ((0, 0), (1, FINE_MAX)):
+            if np.isnan(simulated[band, column]) or band in anchors or (band, column) == (63, 0):
+                continue
+            block = {16: 0, 32: 1}.get(band)
+            predicted = block_period(filled, scales, band, column, block)
+            errors[(band, fine)] = periods[band, column] / predicted - 1.0
+    return 1.0 / filled, np.isnan(simulated), errors
 
 
 def overlaps_pct(table):
@@ -97,10 +172,10 @@ def overlaps_pct(table):
     return (hi[1:] - lo[:-1]) / np.minimum(span[:-1], span[1:]) * 100.0
 
 
-def order_errors(table):
-    """Adjacent band pairs in which the higher band code runs faster at fine 0 (a non-monotonic
-    bank: a band search that assumes the order can be led astray there)."""
-    return int(np.count_nonzero(np.diff(table[:, 0]) >= 0))
+def order_errors(table, pairs):
+    """Adjacent band pairs b/b+1 (of those given) in which the higher band code runs faster at
+    fine 0 (a non-monotonic bank: a band search that assumes the order can be led astray there)."""
+    return int(sum(table[b + 1, 0] >= table[b, 0] for b in pairs))
 
 
 def nearest_band(table, target_hz=1.0e9):
@@ -126,16 +201,16 @@ def tc_pct_per_c(temps):
 
 def loop_code(runs):
     """Pushing (%/V) and the starving devices' least margins (V) from the three loop-code records:
-    the loop's code at vdd, the same at a higher supply, and that band at full fine."""
+    the loop's band at full fine, the loop's code at vdd, the same at a higher supply."""
     if len(runs) != 3:
         raise BenchError(f"expected 3 loop-code records, got {len(runs)}")
-    base, raised, full = runs
+    full, base, raised = runs
     if (base["lc_band"], base["lc_fine"]) != (raised["lc_band"], raised["lc_fine"]):
         raise BenchError("the pushing runs are not at one code")
     if raised["lc_vdd"] <= base["lc_vdd"]:
         raise BenchError("the pushing run's supply is not above the first")
-    if full["lc_band"] != base["lc_band"] or full["lc_fine"] != FINE_MAX:
-        raise BenchError("the full-fine record is not at the loop's band")
+    if full["lc_band"] != base["lc_band"] or full["lc_fine"] != FINE_MAX or full["lc_vdd"] != base["lc_vdd"]:
+        raise BenchError("the full-fine record is not at the loop's band and supply")
     if min(run["lc_f_hz"] for run in runs) <= 0:
         raise BenchError("a loop-code run measured no frequency")
     margins = [run[key] for run in (base, full) for key in ("margin_n_v", "margin_p_v")]
@@ -156,51 +231,90 @@ def cpu_seconds(text):
 
 
 def figures(text):
-    """All figures of one point from the text the deck wrote."""
+    """All figures of one point from the text the deck wrote; also the table and its fitted mask."""
     pairs = parse(text)
     runs = records(pairs, BAND_FIELDS)
-    table = band_table(runs)
     temps = records(pairs, TEMP_FIELDS)
     loops = records(pairs, LOOP_FIELDS)
-    check_settled([run for run in runs if run["f_hz"] > 0], "settle", SETTLE_STEP)
+    simulated = simulated_table(runs)
+    check_band_settled(runs)
     check_settled([run for run in temps if run["tc_f_hz"] > 0], "tc_settle", SETTLE_START)
     check_settled(loops, "lc_settle", SETTLE_START)
     pushing, margin_n, margin_p = loop_code(loops)
-    band = nearest_band(table)
+    band = int(loops[0]["lc_band"])
+    if np.isnan(simulated[band]).any():
+        raise BenchError(f"the loop's band {band} is not simulated at both fine codes")
+
+    table, fitted, errors = fit(simulated)
+    worst = max(errors, key=lambda key: abs(errors[key]))
+    if abs(errors[worst]) > FIT_TOLERANCE:
+        raise BenchError(f"the fit is {errors[worst] * 100:+.2f} % off simulated band {worst[0]} at fine {worst[1]} "
+                         f"(tolerance {FIT_TOLERANCE * 100:g} %)")
+
+    # overlap: a figure of simulated pairs only. A fitted pair must lie clear of it by the fit's
+    # worst error over the least relative span, which is how far that error moves an overlap when
+    # both bands of the pair are off alike (they come from one block and one scale).
+    overlaps = overlaps_pct(table)
+    measured = ~(fitted[:-1].any(axis=1) | fitted[1:].any(axis=1))
+    least = overlaps[measured].min()
+    spans = (table[:, 1] - table[:, 0]) / table.mean(axis=1)
+    guard = abs(errors[worst]) / spans.min() * 100.0
+    close = [b for b in np.flatnonzero(~measured) if overlaps[b] < least + guard]
+    if close:
+        b = close[0]
+        raise BenchError(f"fitted pair {b}/{b + 1} overlaps {overlaps[b]:.1f} %, within {guard:.1f} points of the "
+                         f"least simulated overlap {least:.1f} %: the least overlap may lie at a pair not simulated")
+
+    lo_sim, hi_sim = simulated[:, 0], simulated[:, 1]
+    nearest = nearest_band(table)
+    distance = np.abs(table.mean(axis=1) - 1.0e9)
+    if nearest != band and distance[band] - distance[nearest] > FIT_TOLERANCE * 1.0e9:
+        raise BenchError(f"the loop's band {band} is not the band nearest 1.0 GHz ({nearest})")
+    simulated_pairs = [b for b in range(BANDS - 1) if measured[b]]
     out = {
-        "f_min_ghz": table[:, 0].min() / 1e9,
-        "f_max_ghz": table[:, 1].max() / 1e9,
-        "overlap_min_pct": overlaps_pct(table).min(),
+        "f_min_ghz": np.nanmin(lo_sim) / 1e9,
+        "f_max_ghz": np.nanmax(hi_sim) / 1e9,
+        "overlap_min_pct": least,
+        "overlap_pair": int(np.flatnonzero(measured)[np.argmin(overlaps[measured])]),
+        "fit_error_pct": errors[worst] * 100.0,
         "tc_pct_per_c": tc_pct_per_c(temps),
-        "u_ppm": lsb_ppm(table, band),
-        "band_order_errors": order_errors(table),
-        "loop_band": int(loops[0]["lc_band"]),
-        "loop_fine": int(loops[0]["lc_fine"]),
+        "u_ppm": lsb_ppm(simulated, band),
+        "band_order_errors": order_errors(simulated, simulated_pairs),
+        "loop_band": band,
+        "loop_fine": int(loops[1]["lc_fine"]),
         "pushing_pct_per_v": pushing,
         "sat_margin_mv": min(margin_n, margin_p) * 1e3,
         "sat_margin_n_mv": margin_n * 1e3,
         "sat_margin_p_mv": margin_p * 1e3,
     }
+    if not measured.all():
+        out["overlap_fitted_min_pct"] = overlaps[~measured].min()
+    if table[:, 0].argmin() != np.nanargmin(lo_sim) or table[:, 1].argmax() != np.nanargmax(hi_sim):
+        raise BenchError("a fitted band lies outside the simulated range")
     if temps and temps[0]["dco_w"] > 0:
         out["dco_power_mw"] = temps[0]["dco_w"] * 1e3
-    return out, table
+    return out, table, fitted
 
 
-def write_table(path, table):
-    lines = ["band,f_fine0_ghz,f_fine2047_ghz"]
-    lines += [f"{b},{lo / 1e9:.6f},{hi / 1e9:.6f}" for b, (lo, hi) in enumerate(table)]
+def write_table(path, table, fitted):
+    lines = ["band,f_fine0_ghz,f_fine2047_ghz,fitted_fine0,fitted_fine2047"]
+    lines += [f"{b},{lo / 1e9:.6f},{hi / 1e9:.6f},{int(f0)},{int(f1)}"
+              for b, ((lo, hi), (f0, f1)) in enumerate(zip(table, fitted))]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ---------------------------------------------------------------- figures
-#   f_min_ghz          slowest band at fine 0
-#   f_max_ghz          fastest band at full fine
-#   overlap_min_pct    least overlap of adjacent bands over the smaller fine span,
-#                      (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower
+#   f_min_ghz          slowest simulated band at fine 0 (band 63)
+#   f_max_ghz          fastest simulated band at full fine (band 0)
+#   overlap_min_pct    least overlap of adjacent simulated bands over the smaller fine span,
+#                      (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower;
+#                      overlap_pair is its b
+#   overlap_fitted_min_pct  the same over pairs with a fitted band
+#   fit_error_pct      the fit's worst error at a simulated band it predicts
 #   tc_pct_per_c       fixed-code temperature coefficient, signed
 #   u_ppm              fine LSB over the frequency, band nearest 1.0 GHz
-#   dco_power_mw       dco supply power at that code
-#   band_order_errors  adjacent bands whose higher code runs faster at fine 0
+#   dco_power_mw       dco supply power at that band, fine 1024
+#   band_order_errors  adjacent simulated bands whose higher code runs faster at fine 0
 #   loop_band, loop_fine  band and fine code nearest 1.0 GHz
 #   pushing_pct_per_v  (f(vdd + dv) - f(vdd)) / f(vdd) / dv at the loop's code
 #   sat_margin_mv      least vds - vdsat of the starving devices while each carries half its
@@ -212,7 +326,7 @@ def main():
     try:
         if not source.is_file():
             raise BenchError(f"{source} is missing (did the deck run?)")
-        values, table = figures(source.read_text())
+        values, table, fitted = figures(source.read_text())
         cpu = folder / "dco_cpu.txt"
         if not cpu.is_file():
             raise BenchError(f"{cpu} is missing (did the deck finish?)")
@@ -220,7 +334,7 @@ def main():
     except BenchError as error:
         print(f"dco_post: {source}: {error}", file=sys.stderr)
         return 1
-    write_table(folder / "band_table.csv", table)
+    write_table(folder / "band_table.csv", table, fitted)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

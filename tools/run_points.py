@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------------------------
 # run_points.py  a deck bench at every range point
 # ---------------------------------------------------------------------------------------------
-#   tools/run_points.py dco CORNER
+#   tools/run_points.py dco CORNER [--jobs N]
+import argparse
 import itertools
 import os
 import subprocess
@@ -37,14 +38,16 @@ def one(bench, corner, temp, vdd):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in BENCHES:
-        raise SystemExit(f"usage: run_points.py {{{','.join(BENCHES)}}} CORNER")
-    bench, corner = argv
-    run_deck.corner_header.header(corner)  # refuses an unknown corner before anything runs
-    todo = points(BENCHES[bench][2])
-    with ThreadPoolExecutor(len(todo)) as pool:
-        results = list(pool.map(lambda p: one(bench, corner, *p), todo))
+    parser = argparse.ArgumentParser(description="a deck bench at every temperature and supply point of one corner")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("corner")
+    parser.add_argument("--jobs", type=int, default=0, help="points run at once (default: all of them)")
+    args = parser.parse_args(argv)
+    run_deck.corner_header.header(args.corner)  # refuses an unknown corner before anything runs
+    todo = points(BENCHES[args.bench][2])
+    jobs = args.jobs if args.jobs > 0 else len(todo)
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda p: one(args.bench, args.corner, *p), todo))
     for _, text in results:
         print(text)
     return max(code for code, _ in results)
