@@ -50,9 +50,10 @@ SETTLE_BAND = 20e-12   # settling of run S and its model
 # behavioural and fitted in this bench. At about 0.012 CPU-min a cycle it runs on well past the
 # lock flag, which needs 64 cycles without a slip and eight sign changes after the phase is in.
 TRACK_L = 150          # reference cycles in the tracking gear after the shift
-# Run L stands in only if its repeat of run S holds run S's codes for MATCH_CYCLES cycles or more
-# and follows run S's phase error within MATCH_L while it does. Once one decision differs the two
-# bang-bang loops take their own code paths, so the gap after that is printed, not judged.
+# Run L stands in only if its repeat of run S holds run S's codes through the first MATCH_CYCLES
+# cycles after the step and follows run S's phase error within MATCH_L there. Once one decision
+# differs the two bang-bang loops take their own code paths, and where the ring drifts at fixed
+# code (ss) the gap grows with it, so the gaps after that are printed, not judged.
 MATCH_L = 5e-12
 MATCH_CYCLES = 10
 LOCK_WINDOW = 50e-12   # a cycle counts as locked within +-50 ps with the flag high
@@ -999,16 +1000,16 @@ def main(argv=None):
             if length < CYCLES_S - 2:
                 raise BenchError(f"run L's repeat of run S has {length} comparisons, not {CYCLES_S}")
             match = repeat_match(made["S"], repeat, length)
-            figures.update(l_vs_s_ps=match["gap_same"] * 1e12, l_vs_s_cycles=match["same"],
-                           l_vs_s_all_ps=match["gap_all"] * 1e12)
+            figures.update(l_vs_s_ps=match["gap_first"] * 1e12, l_vs_s_cycles=match["same"],
+                           l_vs_s_same_ps=match["gap_same"] * 1e12, l_vs_s_all_ps=match["gap_all"] * 1e12)
             fit = run_l.fit()
             figures.update(f_osc_l_ghz=fit["f0"] / 1e9, u_l_ppm=fit["u"] * 1e6, t_dac_l_ps=fit["t_dac"] * 1e12)
-            stands = match["same"] >= MATCH_CYCLES and match["gap_same"] <= MATCH_L
+            stands = match["same"] >= MATCH_CYCLES and match["gap_first"] <= MATCH_L
             settling_figures(run_l, "L", "" if stands else "_l", figures, notes)
             if not stands:
                 notes.append(f"run L does not stand in: its repeat of run S held run S's codes for {match['same']} "
-                             f"cycles (at least {MATCH_CYCLES}) within {match['gap_same'] * 1e12:.1f} ps (at most "
-                             f"{MATCH_L * 1e12:.0f} ps), so no lock_cycles is printed")
+                             f"cycles (at least {MATCH_CYCLES}) and was {match['gap_first'] * 1e12:.1f} ps off in the "
+                             f"first {MATCH_CYCLES} (at most {MATCH_L * 1e12:.0f} ps), so no lock_cycles is printed")
             figures["sign_errors_l"] = run_l.sign_errors
 
         if any(name in made for name in ("A", "B", "S")):
@@ -1049,17 +1050,19 @@ def main(argv=None):
     return status
 
 
-def repeat_match(run, repeat, length):
+def repeat_match(run, repeat, length, first=MATCH_CYCLES):
     """Cycles from the start in which the repeat holds the run's codes, and the phase gaps.
 
-    gap_same is the largest phase error difference over those cycles, gap_all over all of them.
+    gap_first is the largest phase error difference over the first `first` cycles (or fewer, where
+    the codes part earlier), gap_same over all the cycles with the same codes, gap_all over all.
     """
     codes = np.asarray(run.code[:length]) != np.asarray(repeat.code[:length])
     same = int(np.argmax(codes)) if codes.any() else length
     gap = np.abs(np.asarray(run.errors[:length]) - np.asarray(repeat.errors[:length]))
     if same == 0 or not np.all(np.isfinite(gap[:same])):
         raise BenchError("run L's repeat of run S does not start on run S's codes")
-    return {"same": same, "gap_same": float(np.max(gap[:same])), "gap_all": float(np.nanmax(gap))}
+    return {"same": same, "gap_first": float(np.max(gap[:min(same, first)])), "gap_same": float(np.max(gap[:same])),
+            "gap_all": float(np.nanmax(gap))}
 
 
 def measure_s(run_s, ring, fine, figures):

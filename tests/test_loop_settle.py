@@ -165,12 +165,15 @@ def test_the_repeat_is_judged_while_it_holds_run_s_codes():
                           errors=np.array([59.8, 53.3, 41.4, 3.0, -10.2, -13.3]) * 1e-12)
     repeat = SimpleNamespace(code=np.array([907, 907, 908, 910, 905, 905]),
                              errors=np.array([58.9, 51.4, 40.0, -0.4, -7.7, -9.6]) * 1e-12)
-    match = bench.repeat_match(run, repeat, 6)
+    match = bench.repeat_match(run, repeat, 6, first=2)
     assert match["same"] == 4
+    assert match["gap_first"] == pytest.approx(1.9e-12)
     assert match["gap_same"] == pytest.approx(3.4e-12)
     assert match["gap_all"] == pytest.approx(3.7e-12)
+    # codes that part before the first cycles end cut the judged span there
+    assert bench.repeat_match(run, repeat, 6, first=10)["gap_first"] == pytest.approx(3.4e-12)
     # the same comparison both ways round
-    assert bench.repeat_match(repeat, run, 6) == match
+    assert bench.repeat_match(repeat, run, 6, first=2) == match
 
 
 def test_a_repeat_off_run_s_codes_from_the_start_fails():

@@ -88,13 +88,17 @@ tt, a design run), all written by `tools/plots.py`. What is not met or not built
 
 ## 3. Commands
 
-    make          # the main job: the whole loop on transistors at tt_27C_1v80, N = 20 (about 50 min)
+    make          # the main job: the whole loop on transistors at tt_27C_1v80, N = 20 (run A, about 1 h)
     make test     # the tests: pytest, then `signoff run signoff/ashbang.toml`, then the pending list
 
-Other targets: `make logic` (the logic bench), `make model CORNER=...` (the model bench at one
-corner, with its plots), `make dco CORNER=...` (the band table at the corner's four temperature
-and supply points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...`
-(block benches), `make swaps` (the behavioural loop with each block swapped for its cells, tt),
+`make` is `make loop`: run A, the whole loop on transistors from a 300 ps step through the gear
+shift, beside the sign-off's runs S, B and L, four simulations at once. Other targets:
+`make logic` (the logic bench), `make model CORNER=...` (the model bench at one corner, with its
+plots), `make dco CORNER=...` (the band table at the corner's four temperature and supply
+points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...` (block
+benches), `make div_sweep|bbpd_sweep CORNER=...` (the divider's counts, duty, release setup and
+highest rate, and the detector's resolution, window and power, which no sign-off row reads),
+`make swaps` (the behavioural loop with each block swapped for its cells, tt), `make plots`,
 `make netlists` and `make cosim`. The corners are `tt_27C_1v80`, `ss_125C_1v71` and
 `ff_m40C_1v89`. A wrong corner or N is refused before anything is built.
 
@@ -120,25 +124,32 @@ matplotlib and cocotb:
 
 | bench | what it runs | figures |
 |---|---|---|
-| `dco` | bias, oscillator, divider and buffer; every band at fine 0 and 2047 at the corner's four temperature and supply points; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct, tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv |
-| `loop` | preset codes for N × 50 MHz found on the oscillator with the loop's loads and supply; then side by side: at tt run A (300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 95 tracking cycles, seeded 3.6 ps reference jitter), at ss and ff run L (run A's deck and logic with the oscillator and divider behavioural, fitted at the corner, 150 tracking cycles), run S (60 ps step in the tracking gear, 60 cycles), run B (in lock, 10 cycles at T/200) | lock_cycles (A at tt, L at ss and ff), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), count and sign errors, CPU time of each run |
+| `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
+| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points), a fit point (gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, count and sign errors, CPU time of each run |
 | `model` | block runs at the corner (oscillator points at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them, then its cold starts and 165 °C ramp with seeded noise | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt | carry_step_lsb |
 | `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
 
-Every analog block in the loop runs as its transistor cell, the logic runs in d_cosim through
-Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells at transistor level. A
-cycle counts as locked when the detector's phase error (ref at the bbpd clock pin against div at
-its input) is within ± 50 ps and the logic's lock flag is high. The flag needs e unchanged for
-64 cycles and eight sign changes in that window. Devices are silent in a transient run, so run
-A's reference carries seeded white jitter of 3.6 ps (the ring's walk per reference cycle at
-−92 dBc/Hz) to give the detector the dither the rule is built for. Run A takes 42-55
-CPU-minutes, over the specification's 30 a corner, so it runs at tt only. At ss and ff the
-specification's two runs stand in for it: run L, the settling run, with the oscillator as d_osc
-about the code search's frequency and gain at the preset and the divider as a counter carrying
-the transistor divider's ck-to-div delay measured at the corner (receiver, detector and the
-logic's interface stay transistors), and run B on transistors for the count and the sign.
+Every analog block in runs S, B and A runs as its transistor cell, the logic runs in d_cosim
+through Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells at transistor
+level, each through an estimated 15 fF route to its pin. A cycle counts as locked when the
+detector's phase error (ref at the bbpd clock pin against div at its input) is within ± 50 ps and
+the logic's lock flag is high. The flag needs e unchanged for 64 cycles and eight sign changes in
+that window. Devices are silent in a transient run, so the reference of runs A and L carries
+seeded white jitter of 3.6 ps (the ring's walk per reference cycle at −92 dBc/Hz) to give the
+detector the dither the rule is built for.
+
+The whole transistor loop takes 45-65 CPU-minutes a corner, over the specification's 30, so the
+specification's two runs stand in for it at every corner: run L, the settling run, with the
+oscillator as d_osc and the divider as a counter (receiver, detector and the logic's interface
+stay transistors), and run B on transistors for the count and the sign. Run L's oscillator takes
+the frequency at fixed code that run S measures, and the gain, the DAC's delay and the pins' load
+that the fit point measures; its divider takes the div cell's ck-to-div delay and edge and starts
+on the ring edge the div cell counted first in run S. Before run L stands in, its repeat of run S
+must hold run S's codes for ten cycles or more and follow run S's phase error within 5 ps while
+it does. Every run starts from an operating point with the bias released (byp low) and the three
+ring nodes held low, and has a length fixed before it starts. Run A is the main job, `make loop`.
 
 Random jitter, the bandwidths and the temperature ramp are model figures. The model reads its
 parameters from the block runs made in the same bench at the same corner, and ngspice has no
