@@ -370,7 +370,7 @@ def fit_point(job, vdd):
                 c_pin=float(np.mean(np.abs(charges))) / vdd)
 
 
-def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge, t_dac, c_pin, t_release=0.0):
+def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge, t_dac, c_pin, periods=0):
     """Run L's block values: d_osc about the preset, the DAC's delay, the pins' load, the divider.
 
     The divider's last gate carries the ck-to-div delay less the two 1 ps gates before it and the
@@ -384,23 +384,28 @@ def settle_blocks(f_preset, gain, fine, n, t_ckdiv, div_edge, t_dac, c_pin, t_re
     if gate <= 0:
         raise BenchError(f"run L: ck to div {t_ckdiv * 1e12:.1f} ps is shorter than half its edge")
     return dict(f0=f_preset, fine0=fine, u=gain / f_preset, t_dac=t_dac, dco_ph0=0.0, c_pin=c_pin,
-                n_div=n, t_div_gate=gate, t_div_edge=div_edge, t_release=t_release)
+                n_div=n, t_div_gate=gate, t_div_edge=div_edge, t_release=max(periods, 0) / f_preset,
+                count_ahead=max(-periods, 0))
 
 
 def release_periods(run, model_run, f_ring):
-    """Whole ring periods by which the settling deck's first divided edge comes before the cells'.
+    """Whole ring periods to move the settling deck's first divided edge by (later if positive).
 
-    Both runs log d1 (first divided edge) and r1 (its reference edge, R1), from the same start.
+    Both runs log d1 (the first divided edge) and r1 (its reference edge, R1), from the same
+    start. The release comparison at R1 is a sign, so the repeat's first edge is moved the fewest
+    whole periods that put it on the side of R1 on which the div cell's came.
     """
     def lead(job):
         found = {key: re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M) for key in ("d1", "r1")}
         if not all(found.values()):
             raise BenchError(f"{job.folder.name}: no first divided edge in its log")
         return float(found["d1"][1]) - float(found["r1"][1])
-    periods = int(round((lead(run) - lead(model_run)) * f_ring))
-    if periods < 0:
-        raise BenchError(f"the settling deck's divider starts {-periods} ring periods after the div cell's")
-    return periods
+    cells, model = lead(run), lead(model_run)
+    if cells * model > 0:
+        return 0
+    if cells > 0:
+        return int(np.floor(-model * f_ring)) + 1
+    return -(int(np.floor(model * f_ring)) + 1)
 
 
 def default_runs(corner):
@@ -911,7 +916,7 @@ def main(argv=None):
             if not free:
                 free.update(measure_s(made["S"], ring, fine, figures))
             return settle_blocks(free["f_hz"], ring["gain"], fine, args.n, *job_divider(fit_job),
-                                 ring["t_dac"], ring["c_pin"], release.get("t", 0.0))
+                                 ring["t_dac"], ring["c_pin"], release.get("periods", 0))
 
         free, release, made = {}, {}, {}
         if "S" in runs or "L" in runs:
@@ -944,7 +949,7 @@ def main(argv=None):
             periods = release_periods(made["S"], repeat, free["f_hz"])
             figures["release_periods_l"] = periods
             if periods:
-                release["t"] = periods / free["f_hz"]
+                release["periods"] = periods
                 made["R"] = SettleRun(setup, "runL_S2", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
                                       lock_flag=lock_flag, blocks=blocks_l)
                 simulated.append(made["R"])

@@ -60,9 +60,10 @@ xosc vdd 0 en byp band5 band4 band3 band2 band1 band0
 * its output counts only once it has fallen.
 * t_div_gate is the div cell's ck-to-div delay less half the div edge and the 2 ps of the two
 * gates before it; div and divb are ramps of the div cell's own edge (t_div_edge). t_release
-* delays the count's start by whole ring periods, so the first divided edge falls where the
-* transistor divider put it in run S (which ring edge the div cell counts first depends on its
-* release setup time and the ring's phase, which d_osc does not share).
+* delays the count's start by whole ring periods and count_ahead starts it that many edges on,
+* so the first divided edge falls on the same side of the reference edge as the div cell's did
+* in run S (which ring edge the div cell counts first depends on its release setup time and the
+* ring's phase, which d_osc does not share).
 aone one pullup_div
 arel [rst] [rst_d] adc_release
 aseen one rst_d null null seen null dff_div
@@ -85,7 +86,7 @@ abr [div_d divb_d] [div divb] dac_div
 + rise_delay=1e-12 fall_delay=1e-12)
 .model inv_div d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model and_div d_and(rise_delay=1e-12 fall_delay=1e-12)
-.model fdiv_div d_fdiv(div_factor={n_div} high_cycles={floor(n_div/2)} i_count=1
+.model fdiv_div d_fdiv(div_factor={n_div} high_cycles={floor(n_div/2)} i_count={1 + count_ahead}
 + rise_delay=1e-12 fall_delay=1e-12)
 .model and_out d_and(rise_delay={t_div_gate} fall_delay={t_div_gate})
 .model nand_out d_nand(rise_delay={t_div_gate} fall_delay={t_div_gate})

@@ -141,18 +141,31 @@ def logged_run(name, d1, r1):
     return SimpleNamespace(folder=Path(name), text=f"d1 = {d1:.10e}\nr1 = {r1:.10e}\n")
 
 
-def test_the_repeat_starts_counting_whole_ring_periods_later():
+def test_the_repeat_moves_its_first_edge_to_the_cells_side_of_the_reference():
     cells = logged_run("runS", 125.7858e-9, 125.2456e-9)       # first divided edge 0.54 ns late
-    repeat = logged_run("runL_S", 124.9088e-9, 125.2444e-9)    # 0.34 ns early: one period before
-    assert bench.release_periods(cells, repeat, 1.0e9) == 1
+    early = logged_run("runL_S", 124.9088e-9, 125.2444e-9)     # 0.34 ns early: one period on
+    assert bench.release_periods(cells, early, 1.0e9) == 1
     assert bench.release_periods(cells, cells, 1.0e9) == 0
+    # late by 54 ps against 362 ps early (ff): one period on, then 638 ps late
+    assert bench.release_periods(logged_run("runS", 125.2798e-9, 125.2256e-9),
+                                 logged_run("runL_S", 124.8628e-9, 125.2250e-9), 1.0e9) == 1
+    # both late (ss): nothing to move
+    assert bench.release_periods(logged_run("runS", 125.7232e-9, 125.2672e-9),
+                                 logged_run("runL_S", 125.9838e-9, 125.2657e-9), 1.0e9) == 0
+    # early in the cells, 1.2 ns late in the repeat: two edges ahead
+    assert bench.release_periods(logged_run("runS", 125.0e-9, 125.2e-9),
+                                 logged_run("runL_S", 126.4e-9, 125.2e-9), 1.0e9) == -2
 
 
-def test_a_repeat_that_counts_later_than_the_cells_fails():
+def test_the_periods_become_a_delay_or_a_count_ahead():
+    later = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15, periods=1)
+    ahead = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15, periods=-2)
+    assert (later["t_release"], later["count_ahead"]) == (pytest.approx(1e-9), 0)
+    assert (ahead["t_release"], ahead["count_ahead"]) == (0, 2)
+
+
+def test_a_run_without_its_first_edge_fails():
     cells = logged_run("runS", 124.9e-9, 125.2e-9)
-    repeat = logged_run("runL_S", 126.9e-9, 125.2e-9)
-    with pytest.raises(bench.BenchError):
-        bench.release_periods(cells, repeat, 1.0e9)
     with pytest.raises(bench.BenchError):
         bench.release_periods(cells, SimpleNamespace(folder=Path("x"), text="d1 = 1e-7\n"), 1.0e9)
 
