@@ -10,6 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Sign-off counts this bench as one core, so numpy's BLAS gets one thread like each ngspice run.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 ROOT = Path(__file__).resolve().parent.parent
 # This file would shadow the model package as "model": benches/ goes to the end of the path.
 sys.path[:] = [str(ROOT)] + [p for p in sys.path if Path(p or ".").resolve() != ROOT / "benches"]
@@ -22,7 +26,7 @@ from model.dco import DcoModel  # noqa: E402
 COLD_N = (14, 20, 22)
 COLD_SEEDS = (1, 2, 3)
 RAMP_SEEDS = (11, 12, 13, 14)      # MIM mismatch samples of the band bank
-JOBS = 4                           # block simulations at once, one thread each
+JOBS = 4                           # block simulations at once outside sign-off, one thread each
 
 
 def cpu_minutes():
@@ -124,12 +128,16 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plots", help="folder for the plots (make model)")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("MODEL_JOBS", JOBS)),
-                        help="block simulations at once, one thread each")
+    # sign-off gives a bench run one core, so under it the block simulations run one at a time
+    signoff = bool(os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--jobs", type=int, default=1 if signoff else int(os.environ.get("MODEL_JOBS", JOBS)),
+                        help="block simulations at once, one thread each (1 under sign-off)")
     parser.add_argument("--fit-json", help="block results stored by model/fit.py (design runs only)")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= JOBS:
         parser.error(f"--jobs must be from 1 to {JOBS}")
+    if signoff and args.jobs != 1:
+        parser.error("--jobs must be 1 under sign-off, which counts this bench as one core")
     folder = Path(args.dir or ROOT / "build" / "runs" / f"model_{args.corner}")
     figures = {}
     try:
@@ -153,6 +161,8 @@ def main(argv=None):
         dco = DcoModel.fit(measured["dco_points"], dac_steps=measured.get("dac_steps"),
                            source=f"model bench fit, {args.corner}, schematic", supply=setup.vdd)
         figures["dco_fit_max_pct"] = max(r["max_pct"] for r in dco.residuals.values())
+        if "points_steps_a_cycle" in measured:
+            figures["dco_points_steps_a_cycle"] = measured["points_steps_a_cycle"]
         # Where the noise analysis cannot run, the bandwidth and jitter figures are left out, so
         # their rows fail as not measured, and the runs in time still go on with the ring's white
         # walk alone (its flicker has no walk a cycle outside a loop).
