@@ -356,12 +356,17 @@ rows they block in ``signoff/pending``.
        logic's drivers through a 15 fF route on every pin). A fit point in the same bench
        steps the fine code by 64 LSB and gives the gain, the DAC's delay (crossing of the
        phase lines) and the pins' charge; run L takes those and the frequency at fixed code
-       that run S measures. Run L first repeats run S on the same codes; its divider starts
-       counting whole ring periods later where the div cell's first counted edge came later.
-       The 26 nets from the logic to the cells carry the 15 fF route estimate at the pins.
+       that run S measures. Run L first repeats run S with the same presets, step and logic;
+       its count starts whole ring periods later or earlier, so that its first divided edge
+       lies on the side of R1 on which the div cell's came. The 26 nets from the logic to the
+       cells carry the 15 fF route estimate at the pins.
      - ``loop`` bench at every corner prints start_error_ppm, drift_ppm_per_us,
-       fixed_code_worst_ppm, l_vs_s_ps and l_vs_s_codes; run L's lock figures count only
-       where l_vs_s_ps is within 5 ps.
+       fixed_code_worst_ppm, l_vs_s_ps (first ten cycles), l_vs_s_cycles (cycles on run S's
+       codes) and the gaps beyond; run L's lock figures count only where the repeat holds run
+       S's codes for ten cycles within 5 ps. Design runs on run S of each corner: 3.1 / 3.4 /
+       3.2 ps, codes held 14 / 21 / 35 cycles. Not met: the ring at fixed code still starts
+       16-36 ppm off the code points' figure and drifts -73 ppm/us at ss (pending:
+       loop_start_drift).
    * - RV3-11
      - lock_cycles was the run's length less the flag's rise, and run L was lengthened until
        the count passed.

@@ -298,6 +298,37 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 - **Opening the bias bypass moves the ring.** After byp high for 80 ns the ring runs 0.04 % fast
   at once and 0.10 % after 1 us (design run at tt, band 15 fine 981): the switch's charge and
   the filter's time constant. Open (pending: loop_preset_offset).
+- **The code points and the loop ran different rings.** The points held the divider in reset
+  and the reference at 0 V; in the loop both run. Releasing the divider moved the ring -10.6 ppm
+  at tt, and its load repeats every N periods and moves single periods by up to 0.05 %, so a
+  frequency read over 10 or 16 periods was off by up to a few hundred ppm. Fix: every code point
+  releases the divider and drives the reference as the loop does, and reads N periods; the
+  loop's own period before the step is read over 16 periods before the divider's release.
+- **At ss run S drifted -156 ppm/us from a start 202 ppm fast.** The logic closes the bias
+  filter's switch from reset to the end of its bias wait; opening it kicks vbp, which relaxes
+  over the filter's microseconds. Fix: the loop decks start with the bias released and settled
+  at the operating point, and the co-simulation wrapper keeps byp low (BIAS_SETTLED). At tt run S
+  then holds its fixed-code frequency within 13 ppm/us (design run, make loop).
+- **Run L's repeat of run S took the other sign at the release comparison** (tt and ff), so every
+  code after it differed and the phase 51 ps. d_osc does not share the ring's phase, and the div
+  cell counts its first ring edge after a release setup time. Fix: the repeat's count starts
+  whole ring periods later (or earlier) until its first divided edge lies on the side of R1 on
+  which the div cell's came; the repeat then holds run S's codes for 14 (tt), 21 (ss) and 35
+  (ff) cycles, within 4 ps over the first ten (design runs on run S of each corner).
+- **The fine DAC's delay read 1.36 ns from 25-period lines.** The divider's load pattern does not
+  average out over 25 periods. Fix: each phase line is read over one whole pattern of N periods
+  (measure.frequency_step); the delay still reads 1.31 ns at tt, 1.94 ns at ss and 1.32 ns at ff,
+  against the 200 ps run L took before.
+- **Run B cost 27-29 CPU-minutes at T/200 under load.** Fix: T/100, which at tt gave 0.99 ps of
+  period jitter against 0.94 ps at T/200 on the same deck, and one settling cycle before the
+  window instead of three.
+- **The code search took 6 code points (9-12 CPU-minutes under load).** Fix: one transient steps
+  through bands 2, 22 and 42, a quadratic in the period estimates every band, and the fine secant
+  starts from the estimate: one sweep and three points at every corner in the design runs.
+- **At ss the ring still drifts at fixed code with the bias released.** Run S at fine 404 starts
+  16 ppm slow of the code points' figure and drifts -73 ppm/us; at tt it starts 36 ppm fast and
+  drifts -13 ppm/us, at ff 17 ppm slow and +14 ppm/us (design runs). Open (pending:
+  loop_start_drift).
 
 ## Model
 
