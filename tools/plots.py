@@ -6,6 +6,7 @@
 #   tools/plots.py lock LOOP_CYCLES.csv --run 'WHAT MADE IT' -o doc/plots/lock.png
 import argparse
 import csv
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -69,7 +70,7 @@ def lock(table, out, run):
         a1.axvline(rise, color="C1", lw=0.8, ls=":")
         a1.text(rise, min(e), " lock flag", color="C1", fontsize=8, va="bottom")
     a1.legend(fontsize=7, loc="lower right")
-    fig.suptitle(run or Path(table).parent.name, fontsize=8)
+    fig.suptitle(textwrap.fill(run or Path(table).parent.name, 110), fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

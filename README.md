@@ -50,16 +50,20 @@ Every figure below is from ngspice on the schematic netlists (kit models, juncti
 estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
 extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone on
 2026-12-20 (commit 243ed64, whose cells are today's); "design run" names the command, run on
-2026-12-21 on today's sources (the loop with `python3 benches/loop.py --corner C`, the model's
-ss figures with `python3 benches/model.py --corner ss_125C_1v71 --fit-json` on that CI's block
-results). Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
+2026-12-21 with the commit given (the loop bench with `python3 benches/loop.py --corner C`, the
+model's ss figures with `python3 benches/model.py --corner ss_125C_1v71 --fit-json` on that CI's
+block results). The loop figures of this table come from design runs of the loop bench on the
+commits named, taken while other simulations shared the machine, so their CPU times are high.
+Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 68 / 100 / 136 | tt: schematic, `loop` run A (175 cycles); ss, ff: `loop` run L (transistor receiver, detector and logic interface, behavioural oscillator and divider fitted at the corner, 230 cycles); design runs |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.91 / 1.07 / 0.63 ps, noiseless | schematic, `loop` run B (10 cycles at T/200), design runs |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: 65.6 % (zero crossing 14 cycles against the model's 15, settling 32 against 11) / run S does not settle to ± 20 ps in 60 cycles (it starts 200 ppm fast and swings ± 47 ps) / 66.7 % (settling 27 cycles against the model's 9; zero crossing within 8 %) | schematic and model, `loop` run S, design runs |
-| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.25 / 2.78 / 3.93 mW analog only; the logic's part needs the flow | schematic, `loop` run B, design runs |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 123 / 116 / 132 (flag at cycle 108 / 115 / 99, within ± 50 ps from cycle 45 / 67 / 44, limit cycle 18.1 / 18.6 / 21.7 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), run on the run S and fit point of the design runs below with the bench of commit 80906f6 |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles) | ≤ 5 ps | 3.1 / 3.4 / 3.2 ps over the first 10 cycles; run S's codes held for 14 / 21 / 35 cycles | schematic, `loop` runs S and L's repeat, as above |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.88 ps at tt (T/200, `make loop` of a79a5c1); 0.99 ps at T/100 against 0.94 ps at T/200 on one run B (design runs); ss and ff not run at T/100 yet | schematic, `loop` run B (10 cycles) |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | 18.4 / 6.2 / 0.0 % (zero crossing 14 / 21 / 14 cycles against the model's 13 / 20 / 14, settling 38 / 16 / 10 against 31 / 15 / 10) | schematic and model: run S of `make loop` (a79a5c1, fine 903) at tt and of design runs (fine 404 at ss, 1016 at ff), measured with the bench of 80906f6 |
+| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +36 / −16 / −17 ppm, drifts −13 / −73 / +14 ppm/µs | schematic, `loop` run S, as above |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt analog only; the logic's part needs the flow | schematic, `loop` run B of `make loop` (a79a5c1) |
 | cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 24.0 / no lock / 12.0 µs | model, `model` bench, CI; ss design run |
 | gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 2.00 / 2.94 / 0.020 % | model, `model` bench, CI; ss design run |
 | 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 2 / 6, lost, 0 / 0, 96.9 ps, 0 | model, `model` bench, CI; ss design run |
@@ -77,11 +81,11 @@ results). Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
-| CPU a corner, one thread a run | 30 min (aim) | loop: search 3.5-8, run A 45.7 at tt, run L 2.0, run S 15-20, run B 16-20; model 15-17 | `loop` and `model` benches, design runs and CI |
-| CI wall time of `signoff run` | ≤ 75 min | **over**: 6424 s (107 min) with run A at all three corners; with run L at ss and ff the clean-clone run of 2026-12-21 took 6112 s (102 min): 5352 s for the spec check, waiting on run A at tt (64.4 CPU-minutes under the full machine's load, against 45.7 alone), and 759 s for the faults | `.ci/run`, CI |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop: code search 8.4-10.8 (a sweep and three points), fit point 2.2-3.0, run S 23.3-26.9, run B 27 at T/200 and 15.5 at T/100, run L with its repeat 5-6, so about 55-60 a corner; dco 4.0-5.7 a point (58 for 12, 3.2 times less than the old bench side by side); div about 1 and bbpd about 0.7 a run (57 and 12 before) | design runs of 2026-12-21 at a load of 10-20 processes on 8 cores, so every figure is high by an unknown factor |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not measured on today's benches**: the clean-clone `.ci/run` of commit 0da478a started at 12:49 shared the machine with other simulations and had not ended when the session did. The last whole run (2026-12-21, commit 54b23e2) took 6112 s | `.ci/run`, which now prints both |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
-`doc/plots/lock.png` (run A at tt, the design run of the table), and the model's
+`doc/plots/lock.png` (run L at tt of the table: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's
 `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png` (model bench at
 tt, a design run), all written by `tools/plots.py`. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
