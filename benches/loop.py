@@ -985,6 +985,23 @@ def main(argv=None):
                 notes.append(f"run S: the ring at fixed code starts {free['start_ppm']:+.1f} ppm from the search's figure "
                              f"and drifts {free['drift_ppm_per_us']:+.1f} ppm/us (settled is within {SETTLED_PPM} ppm)")
 
+        # a step response that does not cross or settle in the run leaves model_error_pct unprinted,
+        # so its row fails with the reason on stderr; the other figures stand
+        if "S" in made:
+            try:
+                f_model = ring["f_search"] * (1 + free["start_ppm"] * 1e-6)
+                model = model_step(ring["gain"], args.n, fine, run_s, f_model)
+            except ImportError as error:
+                raise BenchError(f"run S: no loop model to compare with ({error})") from None
+            figures.update(f_start_s_ghz=f_model / 1e9, f_ring_s_ghz=run_s.f_start / 1e9)
+            timed(figures, "_model", model)
+            try:
+                match = measure.step_match(run_s.errors, model, SETTLE_BAND)
+            except measure.MeasureError as error:
+                notes.append(f"run S: no model_error_pct: {error}")
+            else:
+                figures.update(model_error_zero_pct=match["error_zero_pct"],
+                               model_error_settle_pct=match["error_settle_pct"], model_error_pct=match["error_pct"])
         if "B" in made:
             run_b = made["B"]
             t, out, isup = run_b.measure()
@@ -1023,23 +1040,6 @@ def main(argv=None):
             if isinstance(job, Run):
                 figures[f"cpu_min_{job.folder.name.lower()[3:]}"] = job.cpu_min
 
-        # a step response that does not cross or settle in the run leaves model_error_pct unprinted,
-        # so its row fails with the reason on stderr; the other figures stand
-        if "S" in made:
-            try:
-                f_model = ring["f_search"] * (1 + free["start_ppm"] * 1e-6)
-                model = model_step(ring["gain"], args.n, fine, run_s, f_model)
-            except ImportError as error:
-                raise BenchError(f"run S: no loop model to compare with ({error})") from None
-            figures.update(f_start_s_ghz=f_model / 1e9, f_ring_s_ghz=run_s.f_start / 1e9)
-            timed(figures, "_model", model)
-            try:
-                match = measure.step_match(run_s.errors, model, SETTLE_BAND)
-            except measure.MeasureError as error:
-                notes.append(f"run S: no model_error_pct: {error}")
-            else:
-                figures.update(model_error_zero_pct=match["error_zero_pct"],
-                               model_error_settle_pct=match["error_settle_pct"], model_error_pct=match["error_pct"])
     except (BenchError, measure.MeasureError) as error:
         notes.append(str(error))
         status = 1

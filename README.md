@@ -61,7 +61,7 @@ Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 123 / 116 / 132 (flag at cycle 108 / 115 / 99, within ± 50 ps from cycle 45 / 67 / 44, limit cycle 18.1 / 18.6 / 21.7 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), run on the run S and fit point of the design runs below with the bench of commit 80906f6 |
 | run L's repeat of run S (stands in within 5 ps over 10 cycles) | ≤ 5 ps | 3.1 / 3.4 / 3.2 ps over the first 10 cycles; run S's codes held for 14 / 21 / 35 cycles | schematic, `loop` runs S and L's repeat, as above |
 | period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.88 ps at tt (T/200, `make loop` of a79a5c1); 0.99 ps at T/100 against 0.94 ps at T/200 on one run B (design runs); ss and ff not run at T/100 yet | schematic, `loop` run B (10 cycles) |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | 18.4 / 6.2 / 0.0 % (zero crossing 14 / 21 / 14 cycles against the model's 13 / 20 / 14, settling 38 / 16 / 10 against 31 / 15 / 10) | schematic and model: run S of `make loop` (a79a5c1, fine 903) at tt and of design runs (fine 404 at ss, 1016 at ff), measured with the bench of 80906f6 |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 7.7 / 6.2 / 0.0 % (zero crossing 13 / 21 / 14 cycles against the model's 12 / 20 / 14, settling 38 / 16 / 10 against 39 / 15 / 10); 18.4 % at tt on fine 903 | schematic and model, `loop` run S: at tt the clean-clone `.ci/run` of 0da478a (fine 904, measured with the bench of that commit from its run folder), at ss and ff design runs (fine 404 and 1016, the codes that run's search also found), at tt on fine 903 `make loop` of a79a5c1 |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +36 / −16 / −17 ppm, drifts −13 / −73 / +14 ppm/µs | schematic, `loop` run S, as above |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt analog only; the logic's part needs the flow | schematic, `loop` run B of `make loop` (a79a5c1) |
 | cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 24.0 / no lock / 12.0 µs | model, `model` bench, CI; ss design run |
