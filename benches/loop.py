@@ -395,12 +395,7 @@ def release_periods(run, model_run, f_ring):
     start. The release comparison at R1 is a sign, so the repeat's first edge is moved the fewest
     whole periods that put it on the side of R1 on which the div cell's came.
     """
-    def lead(job):
-        found = {key: re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", job.text, re.M) for key in ("d1", "r1")}
-        if not all(found.values()):
-            raise BenchError(f"{job.folder.name}: no first divided edge in its log")
-        return float(found["d1"][1]) - float(found["r1"][1])
-    cells, model = lead(run), lead(model_run)
+    cells, model = (logged(job, "d1") - logged(job, "r1") for job in (run, model_run))
     if cells * model > 0:
         return 0
     if cells > 0:

@@ -138,7 +138,7 @@ def test_a_fit_point_that_cannot_be_read_fails(tmp_path, case):
 # where the settling deck's divider starts
 # ---------------------------------------------------------------------------------------------
 def logged_run(name, d1, r1):
-    return SimpleNamespace(folder=Path(name), text=f"d1 = {d1:.10e}\nr1 = {r1:.10e}\n")
+    return SimpleNamespace(name=name, text=f"d1 = {d1:.10e}\nr1 = {r1:.10e}\n")
 
 
 def test_the_repeat_moves_its_first_edge_to_the_cells_side_of_the_reference():
@@ -167,7 +167,7 @@ def test_the_periods_become_a_delay_or_a_count_ahead():
 def test_a_run_without_its_first_edge_fails():
     cells = logged_run("runS", 124.9e-9, 125.2e-9)
     with pytest.raises(bench.BenchError):
-        bench.release_periods(cells, SimpleNamespace(folder=Path("x"), text="d1 = 1e-7\n"), 1.0e9)
+        bench.release_periods(cells, SimpleNamespace(name="x", text="d1 = 1e-7\n"), 1.0e9)
 
 
 # ---------------------------------------------------------------------------------------------
