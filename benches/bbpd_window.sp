@@ -4,8 +4,9 @@ bbpd window: the detector's flip point and metastability window, bisection runs 
 * ---------------------------------------------------------------------------------------------
 * The circuit, the runs and the two figures are those of benches/bbpd.sp (its calibration and
 * its bisection of the flip point), without the resolution and power runs, which the model does
-* not use, and with 14 bisection runs in place of 20: a bracket of 30 fs is ample for a loop whose
-* detector sees picoseconds of jitter. offset_ps is dt at the flip point (q = 1 for dt above it).
+* not use, and with 12 bisection runs in place of 20. Their last bracket, 0.12 ps, adds 0.03 ps rms
+* as metastability against the 0.38 ps or more that the detector's input carries of its own, and
+* the loop sees picoseconds. offset_ps is dt at the flip point (q = 1 for dt above it).
 * window_fs is the span around it in which q is unsettled at the end of a run, or the last
 * bisection bracket when every run settled (an upper bound).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -77,7 +78,7 @@ set unmin = 0
 set qlo = 0
 set qhi = 0
 let n = 0
-while n lt 14
+while n lt 12
   let a = ($txlo + $txhi)/2
   if n = 0
     let a = $txlo

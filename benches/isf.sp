@@ -7,10 +7,12 @@ isf: the ring's impulse sensitivity from small charge kicks into one node, one t
 * ckick into xdco.n1 (charge / volts), and the .csparam values used below.
 * The run stops after start_periods estimated periods, measures the period over the last ten and
 * places the kicks from it, spacing periods plus 1/nkick of a period apart, so that they step
-* evenly through the cycle however far the estimate was off. A kick is a step of vkick, up and
-* down in turn, so each delivers exactly +-charge. A current pulse placed after the start would
-* not, because ngspice takes no breakpoints from a PWL altered during the run. The kick times
-* and charges go to kicks.txt.
+* evenly through the cycle however far the estimate was off. The run ends tail periods after the
+* last kick, which leaves four edges to read that kick by, and tstop only bounds a run whose
+* period came out far longer than the estimate. A kick is a step of vkick, up and down in turn,
+* so each delivers exactly +-charge. A current pulse placed after the start would not, because
+* ngspice takes no breakpoints from a PWL altered during the run. The kick times and charges go
+* to kicks.txt.
 * Each kick moves the later edges by a fixed time once the ring's amplitude has settled again,
 * a picosecond or two, so the ring stays in its small-signal range; model/fit.py reads that
 * shift against the edges before the kick.
@@ -93,6 +95,8 @@ while j < nkick
 end
 alter @vkick[pwl] = pw
 delete all
+let t_end = tk + tail*per
+stop when time > $&t_end
 resume
 let temp_read = v(tsense)[0]
 print temp_read per

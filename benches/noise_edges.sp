@@ -44,13 +44,31 @@ btemp tsense 0 v=temper
 .control
 option temp = $&temp_point
 * trip points of the two first stages
-dc vrx 0 $&vdd_level 2m
+* A 20 mV sweep brackets each trip point and a 2 mV sweep on the grid of 2 mV steps from 0 V
+* reads it, over 44 mV. At ff, -40 C every DC point of this circuit takes dynamic gmin stepping,
+* so the sweep over the whole supply at 2 mV cost three CPU-minutes. Each fine sweep reads its
+* own name, so a coarse value can never stand in for it.
+dc vrx 0 $&vdd_level 20m
+meas dc rx_coarse when v(xrx.a)=$&vdd_half
+let a = 2m*floor((rx_coarse - 20m)/2m)
+set lo = $&a
+let a = a + 44m
+set hi = $&a
+destroy all
+dc vrx $lo $hi 2m
 meas dc rx_trip when v(xrx.a)=$&vdd_half
 let a = rx_trip
 set rxtrip = $&a
 destroy all
 alter vrx dc = $rxtrip
-dc vd 0 $&vdd_level 2m
+dc vd 0 $&vdd_level 20m
+meas dc pd_coarse when v(xpd.dbi)=$&vdd_half
+let a = 2m*floor((pd_coarse - 20m)/2m)
+set lo = $&a
+let a = a + 44m
+set hi = $&a
+destroy all
+dc vd $lo $hi 2m
 meas dc pd_trip when v(xpd.dbi)=$&vdd_half
 let a = pd_trip
 set pdtrip = $&a

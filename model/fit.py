@@ -33,7 +33,14 @@ DAC_CODES = (0, 1, 2, 511, 512, 1023, 1024, 1535, 1536, 2046, 2047)
 SETTLE_PERIODS = 2.5
 START_NS = 10.0
 WINDOW_NS = 6.0
-F_FASTEST = 2.8e9
+
+# time step of the point runs
+F_FASTEST = 2.8e9                  # above band 0 at every corner (2.17 GHz at ff)
+STEPS_A_CYCLE = 50
+PROBE_STEPS = 25
+PROBE_START_NS = 2.0
+SAME_MARGIN = 1.05                 # over the probe, within 0.6 % of the run at tt, ss and ff
+OTHER_MARGIN = 1.08                # band 0 moves 3.4 % or less between temperatures there
 
 
 class FitError(RuntimeError):
@@ -57,7 +64,10 @@ class Runner:
         return folder
 
     def run(self, name, deck, extra=None):
-        """Run benches/<deck> in folder <name>, with extra files written beside it; return the log."""
+        """Run benches/<deck> in folder <name>, with extra files written beside it; return the log.
+
+        A second run under the same name adds its CPU time to the first's.
+        """
         folder = self.folder(name)
         for file, text in (extra or {}).items():
             (folder / file).write_text(text)
@@ -69,7 +79,7 @@ class Runner:
                                        env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
             _, status, usage = os.wait4(process.pid, 0)
         with self.lock:
-            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text()
         code = os.waitstatus_to_exitcode(status)
         bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
@@ -86,11 +96,11 @@ def printed(log, name):
 
 
 # ------------------------------------------------------------------------------ dco points
-def point_schedule(codes):
+def point_schedule(codes, start_ns=START_NS):
     """Windows (band, fine, start, end) in seconds: a long first window, then longer for slow bands."""
     windows, t = [], 0.0
     for k, (band, fine) in enumerate(codes):
-        length = (WINDOW_NS + 0.25 * band) * 1e-9 + (START_NS * 1e-9 if k == 0 else 0.0)
+        length = (WINDOW_NS + 0.25 * band) * 1e-9 + (start_ns * 1e-9 if k == 0 else 0.0)
         windows.append((band, fine, t, t + length))
         t += length
     return windows
@@ -134,19 +144,52 @@ def dco_codes():
     return [(band, FINE_MID) for band in BANDS] + [(FINE_BAND, 0), (FINE_BAND, 2047)]
 
 
-def run_points(runner, temp, codes=None):
-    windows = point_schedule(codes or dco_codes())
+def max_step(fastest_hz, steps=STEPS_A_CYCLE):
+    """Largest time step of a run whose fastest ring frequency gets `steps` steps a cycle."""
+    if not (np.isfinite(fastest_hz) and fastest_hz > 0):
+        raise FitError(f"no time step for a fastest frequency of {fastest_hz} Hz")
+    return 1.0 / (steps * fastest_hz)
+
+
+def simulate_points(runner, name, temp, windows, tmax):
+    """Frequencies of the windows from one dco_points.sp run at one temperature."""
     tstop = windows[-1][3]
     inc = (code_pwl(windows, runner.setup.vdd) + "\n"
-           + f".csparam temp_point = {temp:g}\n.csparam tstop = {tstop:.6e}\n.csparam tmax = {1 / (50 * F_FASTEST):.4e}\n")
-    name = f"points_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+           + f".csparam temp_point = {temp:g}\n.csparam tstop = {tstop:.6e}\n.csparam tmax = {tmax:.4e}\n")
     folder, log = runner.run(name, "dco_points.sp", {"points.inc": inc})
     read = printed(log, "temp_read")
     if abs(read - temp) > 0.01:
         raise FitError(f"{name}: ran at {read} C, not {temp} C")
     t, (ck,) = waves.read_wrdata(folder / "points_wave.txt", 1)
-    freqs = window_frequencies(t, ck, runner.setup.vdd, windows)
-    return [dict(band=b, fine=f, temp_c=temp, f_hz=fr) for (b, f, _, _), fr in zip(windows, freqs)]
+    return window_frequencies(t, ck, runner.setup.vdd, windows)
+
+
+def probe_fastest(runner, temp):
+    """Band 0 at mid code, the fastest of the fit codes, from a short run at a coarse step."""
+    windows = point_schedule([(0, FINE_MID)], start_ns=PROBE_START_NS)
+    return simulate_points(runner, "points_probe", temp, windows, max_step(F_FASTEST, PROBE_STEPS))[0]
+
+
+def run_points(runner, temp, codes=None, fastest_hz=F_FASTEST):
+    """The fit points at one temperature, their step set for the fastest frequency expected.
+
+    A run whose fastest window got fewer than STEPS_A_CYCLE steps a cycle is run again at a step
+    from that window's frequency, so an estimate that was low costs time and never accuracy.
+    """
+    windows = point_schedule(codes or dco_codes())
+    name = f"points_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+    for attempt in range(2):
+        tmax = max_step(fastest_hz)
+        freqs = simulate_points(runner, name, temp, windows, tmax)
+        steps = 1.0 / (max(freqs) * tmax)
+        if steps >= STEPS_A_CYCLE:
+            break
+        if attempt:
+            raise FitError(f"{name}: {steps:.1f} steps a cycle after a second run")
+        print(f"fit: {name} ran at {steps:.1f} steps a cycle, so it runs again", file=sys.stderr)
+        fastest_hz = SAME_MARGIN * max(freqs)
+    return [dict(band=b, fine=f, temp_c=temp, f_hz=fr, steps_a_cycle=1.0 / (fr * tmax))
+            for (b, f, _, _), fr in zip(windows, freqs)]
 
 
 # ------------------------------------------------------------------------------ fine DAC
@@ -221,6 +264,7 @@ ISF_KICKS = 20
 ISF_SPACING = 5
 ISF_CHARGE = 2e-15
 ISF_START = 25
+ISF_TAIL = 4.5
 ISF_WIDTH = 5e-12
 ISF_EMPTY = (3, 12)
 ISF_VOLTS = 4.0
@@ -277,7 +321,7 @@ def run_isf(runner, band, fine, period, temp):
     inc = "\n".join([dc_codes(band, fine, runner.setup.vdd), kick_placeholder()]
                      + [f".csparam {name} = {value:.6g}" for name, value in
                         (("temp_point", temp), ("tstop", tstop), ("tmax", period / 100), ("period_guess", period),
-                         ("start_periods", ISF_START), ("nkick", ISF_KICKS), ("spacing", ISF_SPACING),
+                         ("start_periods", ISF_START), ("nkick", ISF_KICKS), ("spacing", ISF_SPACING), ("tail", ISF_TAIL),
                          ("charge", ISF_CHARGE), ("volts", ISF_VOLTS), ("width", ISF_WIDTH), ("empty_a", ISF_EMPTY[0]),
                          ("empty_b", ISF_EMPTY[1]))]) + "\n"
     folder, log = runner.run("isf", "isf.sp", {"kicks.inc": inc})
@@ -286,7 +330,7 @@ def run_isf(runner, band, fine, period, temp):
     measured = printed(log, "per")
     times, charges = read_kicks(folder / "kicks.txt")
     t, (ck, n1, n3) = waves.read_wrdata(folder / "isf_wave.txt", 3)
-    if times[-1] + (ISF_SPACING + 0.5) * measured > t[-1]:
+    if times[-1] + ISF_TAIL * measured > t[-1]:
         raise FitError("isf: the run stopped before the last kick had settled")
     rows = kick_shifts(t, ck, n1, n3, runner.setup.vdd, times, charges, measured)
     empty = [shift for _, q, shift, _, _ in rows if q == 0]
@@ -303,17 +347,19 @@ HOP_SKEWS = {"high bit first": {4: 0, 3: 40, 2: 50, 1: 60, 0: 70},
 HOP_PHASES = 2
 HOP_SPACING = 12
 HOP_START = 25
+HOP_TAIL = 9
 
 
 def hop_schedule(period):
-    """Hops (time, from, to, skew) at three ring phases for each direction and skew."""
+    """Hops (time, from, to, skew) at HOP_PHASES ring phases for each direction and skew, and the
+    stop time, HOP_TAIL periods after the last hop (hop_kicks reads 8.5 periods after each)."""
     hops, t = [], HOP_START * period
     for skew in HOP_SKEWS:
         for j in range(HOP_PHASES):
             for start, end in HOP_PAIRS:
                 hops.append((t, start, end, skew))
                 t += (HOP_SPACING + (j + 1) / (HOP_PHASES + 1) / 2) * period
-    return hops, t + HOP_SPACING * period
+    return hops, hops[-1][0] + HOP_TAIL * period
 
 
 def hop_pwl(hops, fine, vdd, edge=100e-12):
@@ -489,34 +535,49 @@ def corner_temperature(setup):
 
 
 # ------------------------------------------------------------------------------ all of it
-def measure(setup, workers=4, jobs=None):
+def block_runs(pool, runner, corner_temp, temps):
+    """Every block run at the corner, submitted in the order they run on one worker."""
+    probe = pool.submit(probe_fastest, runner, corner_temp)
+    dac = pool.submit(run_dac, runner)
+    bbpd = pool.submit(run_bbpd, runner)
+    edges = pool.submit(run_edges, runner, corner_temp)
+    points = pool.submit(run_points, runner, corner_temp, None, SAME_MARGIN * probe.result()).result()
+
+    fastest = next(p["f_hz"] for p in points if p["band"] == 0 and p["fine"] == FINE_MID)
+    other_points = [pool.submit(run_points, runner, t, list(REDUCED), OTHER_MARGIN * fastest)
+                    for t in temps if t != corner_temp]
+    band, fine, period = code_near(points, corner_temp)
+    period_16 = 1 / next(p["f_hz"] for p in points if p["band"] == FINE_BAND and p["fine"] == FINE_MID)
+    isf = pool.submit(run_isf, runner, band, fine, period, corner_temp)
+    hop = pool.submit(run_hop, runner, period_16, corner_temp)
+    noise = pool.submit(run_noise, runner, band, fine, corner_temp)
+    for job in other_points:
+        points += job.result()
+    results = dict(dac=dac.result(), bbpd=bbpd.result(), edges=edges.result(), isf=isf.result(),
+                   hop=hop.result(), noise=noise.result())
+    return results, points
+
+
+def measure(setup, jobs=1):
     """The model's block simulations at the setup's corner; each run's CPU time is kept.
 
-    workers (or jobs) is the number of simulations at once, one thread each.
+    jobs is the number of simulations at once, one thread each. With one, they run one after
+    another in the order of block_runs.
     """
-    workers = jobs or workers
     corner_temp = corner_temperature(setup)
     temps = sorted(set(TEMPS) | {corner_temp})
     runner = Runner(setup)
     start = time.time()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        main_points = pool.submit(run_points, runner, corner_temp)
-        other_points = [pool.submit(run_points, runner, t, list(REDUCED)) for t in temps if t != corner_temp]
-        dac = pool.submit(run_dac, runner)
-        bbpd = pool.submit(run_bbpd, runner)
-        edges = pool.submit(run_edges, runner, corner_temp)
-        points = main_points.result()
-        band, fine, period = code_near(points, corner_temp)
-        period_16 = 1 / next(p["f_hz"] for p in points if p["band"] == FINE_BAND and p["fine"] == FINE_MID)
-        isf = pool.submit(run_isf, runner, band, fine, period, corner_temp)
-        hop = pool.submit(run_hop, runner, period_16, corner_temp)
-        noise = pool.submit(run_noise, runner, band, fine, corner_temp)
-        for job in other_points:
-            points += job.result()
-        results = dict(dac=dac.result(), bbpd=bbpd.result(), edges=edges.result(), isf=isf.result(),
-                       hop=hop.result(), noise=noise.result())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        try:
+            results, points = block_runs(pool, runner, corner_temp, temps)
+        except BaseException:
+            # runs still queued would otherwise go on to the end before the error is seen
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
     wall = time.time() - start
 
+    band, fine, period = code_near(points, corner_temp)
     steps, lsb_current = carry_steps(results["dac"], corner_temp)
     u_by_temp = {t: fine_lsb(points, t) for t in temps}
     u = u_by_temp[corner_temp]
@@ -528,6 +589,7 @@ def measure(setup, workers=4, jobs=None):
                 dac_steps={int(key.split("/")[1]): step - 1.0 for key, step in steps.items() if (int(key.split("/")[0]) + 1) % 512 == 0},
                 hop_kick_ps=results["hop"]["hop_kick_ps"], kick_ps=results["hop"]["hop_kick_ps"],
                 offset_ps=results["bbpd"]["offset_ps"], window_ps=results["bbpd"]["window_fs"] * 1e-3,
+                points_steps_a_cycle=min(p["steps_a_cycle"] for p in points),
                 cpu_s=dict(runner.cpu), cpu_min=sum(runner.cpu.values()) / 60, wall_min=wall / 60,
                 **results)
 
@@ -553,11 +615,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the model's block simulations at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once, one thread each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     folder = Path(args.dir or ROOT / "build" / "runs" / f"fit_{args.corner}")
     try:
-        result = plain(measure(Setup(args.corner, folder), args.workers))
+        result = plain(measure(Setup(args.corner, folder), args.jobs))
     except (FitError, waves.MeasureError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

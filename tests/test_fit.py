@@ -80,6 +80,70 @@ def test_fine_lsb_refuses_a_missing_sweep():
         fit.fine_lsb(points, 27.0)
 
 
+
+# ------------------------------------------------------------------------------ time step of the points
+def test_max_step_gives_the_steps_a_cycle_asked():
+    assert fit.max_step(1.0e9) == pytest.approx(20e-12, rel=1e-12)
+    assert fit.max_step(2.0e9, steps=25) == pytest.approx(20e-12, rel=1e-12)
+    for bad in (0.0, -1e9, math.nan, math.inf):
+        with pytest.raises(fit.FitError):
+            fit.max_step(bad)
+
+
+def test_probe_window_is_short_and_its_step_coarse(monkeypatch):
+    seen = {}
+
+    def simulate(runner, name, temp, windows, tmax):
+        seen.update(name=name, windows=windows, tmax=tmax)
+        return [1.5e9]
+
+    monkeypatch.setattr(fit, "simulate_points", simulate)
+    assert fit.probe_fastest(None, 27.0) == 1.5e9
+    (band, fine, start, end), = seen["windows"]
+    assert (band, fine, start) == (0, fit.FINE_MID, 0.0)
+    assert end == pytest.approx((fit.PROBE_START_NS + fit.WINDOW_NS) * 1e-9)
+    assert seen["tmax"] == pytest.approx(1 / (fit.PROBE_STEPS * fit.F_FASTEST))
+
+
+def fake_points(frequencies):
+    """simulate_points that reads the given frequencies, run after run, and keeps each step."""
+    steps = []
+
+    def simulate(runner, name, temp, windows, tmax):
+        steps.append(tmax)
+        return frequencies[len(steps) - 1][:len(windows)]
+
+    return simulate, steps
+
+
+def test_points_run_once_when_the_estimate_holds(monkeypatch):
+    freqs = [1.5e9, 1.0e9, 0.45e9, 0.95e9, 1.05e9]
+    simulate, steps = fake_points([freqs])
+    monkeypatch.setattr(fit, "simulate_points", simulate)
+    rows = fit.run_points(None, 125.0, list(fit.REDUCED), fastest_hz=1.6e9)
+    assert steps == [pytest.approx(1 / (50 * 1.6e9))]
+    assert [r["f_hz"] for r in rows] == freqs
+    assert rows[0]["steps_a_cycle"] == pytest.approx(50 * 1.6 / 1.5)
+    assert rows[2]["steps_a_cycle"] == pytest.approx(50 * 1.6 / 0.45)
+
+
+@pytest.mark.parametrize("fast", [0, 4])
+def test_points_run_again_when_a_window_was_too_coarse(monkeypatch, fast):
+    freqs = [1.0e9] * 5
+    freqs[fast] = 1.7e9
+    simulate, steps = fake_points([freqs, freqs])
+    monkeypatch.setattr(fit, "simulate_points", simulate)
+    rows = fit.run_points(None, -40.0, list(fit.REDUCED), fastest_hz=1.6e9)
+    assert steps[1] == pytest.approx(1 / (50 * fit.SAME_MARGIN * 1.7e9))
+    assert min(r["steps_a_cycle"] for r in rows) == pytest.approx(50 * fit.SAME_MARGIN)
+
+
+def test_points_fail_when_the_second_run_is_too_coarse_as_well(monkeypatch):
+    simulate, _ = fake_points([[1.7e9] * 5, [2.0e9] * 5])
+    monkeypatch.setattr(fit, "simulate_points", simulate)
+    with pytest.raises(fit.FitError):
+        fit.run_points(None, 27.0, list(fit.REDUCED), fastest_hz=1.6e9)
+
 # ------------------------------------------------------------------------------ DAC carries
 def dac_rows(error_at_1024=0.0, temps=(-40.0, 27.0, 125.0)):
     rows = []
@@ -151,6 +215,15 @@ def test_hop_kick_refuses_a_hop_that_never_switched():
     with pytest.raises(fit.FitError):
         fit.hop_kicks(t, ck, np.zeros_like(t), VDD, [(30e-9, 15, 16, "high bit first")], 1e-9)
 
+
+
+def test_hop_run_stops_after_the_last_hop_has_been_read():
+    period = 1e-9
+    hops, tstop = fit.hop_schedule(period)
+    assert len(hops) == 2 * len(fit.HOP_SKEWS) * fit.HOP_PHASES
+    # hop_kicks reads edges up to 8.5 periods after the switch, which comes up to 170 ps after the hop
+    assert tstop - hops[-1][0] >= 8.5 * period + 170e-12
+    assert tstop - hops[-1][0] < fit.HOP_SPACING * period
 
 # ------------------------------------------------------------------------------ raw files
 RAW = """Title: noise

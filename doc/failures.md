@@ -355,3 +355,13 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   ring and stepped gmin at every point. Fix: two decks.
 - **The hop deck stopped with "Timestep too small"** in its eighth hop under trap. Fix: gear.
 - **DAC steps read to six digits only** through `echo`. Fix: `print` at ten digits.
+
+## Model bench
+
+- **The edges deck cost 3.3 CPU-minutes at ff, against 0.5 at tt and ss.** At ff, -40 C every DC
+  operating point of the deck needs dynamic gmin stepping (so does the detector alone with its
+  input at mid-supply, and the receiver with its loads and its input at 0 V), so the two sweeps
+  for the trip points, 946 points each at 2 mV, cost 17 times more. Fix: a 20 mV sweep brackets
+  each trip point and a 2 mV sweep over 44 mV on the same grid reads it. The trip points, noise
+  and slews agree to every printed digit at tt and ff, and the deck takes 0.45 CPU-minutes at ff
+  (design runs).
