@@ -55,6 +55,8 @@ TRACK_L = 150          # reference cycles in the tracking gear after the shift
 # differs the two bang-bang loops take their own code paths, and where the ring drifts at fixed
 # code (ss) the gap grows with it, so the gaps after that are printed, not judged.
 MATCH_L = 5e-12
+START_MATCH = 0.1e-12  # the repeat starts this close to run S's first phase error
+REPEAT_PASSES = 4
 MATCH_CYCLES = 10
 LOCK_WINDOW = 50e-12   # a cycle counts as locked within +-50 ps with the flag high
 LIMIT_CYCLES = 64      # the limit cycle is read over the lock detector's window at the end
@@ -70,9 +72,10 @@ SETTLED_PPM = 10       # at fixed code the ring stays this close to the search's
 # the fit point: the divider released, then a fine code step, read for the oscillator's gain,
 # the DAC's delay and the pins' load
 RELEASE_DIV = 30e-9
-FIT_STEP_AT = 100e-9
+READ_FROM = 50e-9      # a code point reads N ring periods from here, once the ring has settled
+FIT_STEP_AT = 80e-9    # after those N periods and the divider's second edge (near 70 ns)
 FIT_STEP_LSB = 64
-FIT_STOP = 135e-9
+FIT_STOP = 112e-9      # the step, the pin's edge, 5 ns, then N + 1 edges read at 0.9 GHz or more
 C_ROUTE = 15e-15       # estimated route from the logic to each cell pin, as c_route in logic_if.spice
 TYPICAL = "tt_27C_1v80"
 
@@ -128,12 +131,12 @@ def run_jobs(jobs, limit):
     """Run the jobs, at most limit at a time, each in the order given once the jobs it follows are done.
 
     A failure starts nothing more and is raised when the running jobs end. A job marked reused takes
-    the log of an earlier call instead.
+    the log of an earlier call instead; a job already run in this call is not run again.
     """
     for job in jobs:
         if job.reused:
             job.reload()
-    waiting, running, failures = [job for job in jobs if not job.reused], {}, []
+    waiting, running, failures = [job for job in jobs if not (job.reused or job.ok)], {}, []
     while waiting or running:
         while len(running) < limit and not failures:
             ready = [job for job in waiting if all(first.ok for first in job.after)]
@@ -230,8 +233,8 @@ cload clk_out 0 100f
 .control
 save {saved}
 run
-meas tran t1 when v(xana.ck)={half} rise=1 td=50n
-meas tran t2 when v(xana.ck)={half} rise={n_last} td=50n
+meas tran t1 when v(xana.ck)={half} rise=1 td={read_from}
+meas tran t2 when v(xana.ck)={half} rise={n_last} td={read_from}
 let fcode_ghz = {n}/((t2 - t1)*1e9)
 print fcode_ghz
 {fit_meas}.endc
@@ -303,10 +306,12 @@ def code_job(setup, band, fine, n, name, steps_per_cycle=50, fit=False):
         saved += " v(div) " + " ".join(f"i(vq_{node})" for node in moved) + f" v({moved[0]})"
         stop = FIT_STOP
     else:
-        meas, stop = "", 100e-9
+        # N + 1 edges from READ_FROM at 0.8 of the target or faster
+        meas, stop = "", READ_FROM + (n + 1) * T_REF / n / 0.8
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
                             tstop=f"{stop:.4e}", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}",
-                            divider_reset=reset, fit_meas=meas, saved=saved, n=n, n_last=n + 1)
+                            divider_reset=reset, fit_meas=meas, saved=saved, n=n, n_last=n + 1,
+                            read_from=f"{READ_FROM:.4e}")
     (setup.folder / f"{name}.sp").write_text(setup.deck(f"loop codes: band {band} fine {fine}", body))
     job = Job(setup.folder, name)
     job.code, job.moved, job.n = (band, fine), moved, n
@@ -468,11 +473,14 @@ def sweep_band(frequencies, target):
 
 
 def find_codes(setup, n):
-    """Band and fine code for N x f_ref, the fine code measured at the code itself.
+    """Band and fine code for N x f_ref, the fine code measured at the code itself, and the fit
+    point at that code where the search ended on one (else None).
 
     One sweep through three bands estimates every band; the fine code follows by secant steps from
     the nominal LSB, each a code point of its own, since the binary DAC's major transitions are not
-    on a straight line. A fine code beyond the rails moves the band by one.
+    on a straight line. Once two points have measured the slope, the next code is run as the fit
+    point, which reads the same frequency before its step (the same deck up to then), so the last
+    code point is not run twice. A fine code beyond the rails moves the band by one.
     """
     target = n / T_REF
     sweep = sweep_job(setup, n, "codes_sweep")
@@ -485,7 +493,7 @@ def find_codes(setup, n):
         frequencies.append(float(found[1]) * 1e9)
     band, f_mid = sweep_band(frequencies, target)
     slope = U_NOMINAL * target
-    fine, f_fine = FINE_MID, f_mid
+    fine, f_fine, measured_slope, fit = FINE_MID, f_mid, False, None
     for step in range(6):
         nxt = int(round(fine + (target - f_fine) / slope))
         if not 0 <= nxt <= 2047:
@@ -493,23 +501,30 @@ def find_codes(setup, n):
                 raise BenchError(f"no fine code reaches {target / 1e9:.3f} GHz at band {band} (needs {nxt})")
             # the sweep's estimate put the band one off: the next band the other way, from mid code
             band += 1 if nxt < 0 else -1
-            fine, f_fine = FINE_MID, code_frequency(setup, band, FINE_MID, n, f"codes_b{band}")
+            fine, f_fine, measured_slope = FINE_MID, code_frequency(setup, band, FINE_MID, n, f"codes_b{band}"), False
             continue
         if nxt == fine and step:
             break
-        f_nxt = code_frequency(setup, band, nxt, n, f"codes_b{band}_f{nxt}")
+        if measured_slope:
+            fit = code_job(setup, band, nxt, n, f"codes_b{band}_f{nxt}_fit", fit=True)
+            run_jobs([fit], 1)
+            f_nxt = job_frequency(fit)
+        else:
+            fit, f_nxt = None, code_frequency(setup, band, nxt, n, f"codes_b{band}_f{nxt}")
         if step and abs(nxt - fine) >= 8:
             measured = (f_nxt - f_fine) / (nxt - fine)
             if measured <= 0:
                 raise BenchError(f"the fine code does not raise the frequency at band {band} "
                                  f"({measured:.3g} Hz/LSB from {fine} to {nxt})")
-            slope = max(measured, slope / 4)
+            slope, measured_slope = max(measured, slope / 4), True
         fine, f_fine = nxt, f_nxt
         if abs(target - f_fine) <= slope:
             break
     else:
         raise BenchError(f"the fine code search at band {band} did not converge ({fine}: {f_fine / 1e9:.6f} GHz)")
-    return band, fine, slope, f_fine
+    if fit is not None and fit.code != (band, fine):
+        fit = None
+    return band, fine, slope, f_fine, fit
 
 
 # ------------------------------------------------------------------------------ the logic
@@ -590,7 +605,6 @@ run
 meas tran d1 when v(div)={half} rise=1 td={t_r1:.6e}
 meas tran r1 when v(ref)={half} rise=1 td={t_r1:.6e}
 {period}
-let d2 = d1 + {n}*tdco
 let delta = d2 - {step:.6e} - (r1 + {tref:.6e})
 let stretch = {stretch}
 print d1 r1 tdco delta stretch
@@ -603,16 +617,18 @@ wrdata loop_wave.txt {signals}
 """
 SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
-# The DCO period before the step: 16 ring periods ending before the divider's release at R0
-# (the running divider's load moves single periods by up to 0.05 % in a pattern of N), or the
-# fit at the code the cells hold.
+# The DCO period before the step and the second divided edge d2 it predicts, N periods after d1:
+# 16 ring periods ending before the divider's release at R0 (the running divider's load moves
+# single periods by up to 0.05 % in a pattern of N), or the fit at the code the cells hold.
 PERIOD_RING = """let tda = r1 - {tref:.6e} - 25n
 meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
 meas tran kb when v(xana.ck)={half} rise=17 td=$&tda
-let tdco = (kb - ka)/16"""
+let tdco = (kb - ka)/16
+let d2 = d1 + {n}*tdco"""
 PERIOD_FIT = """let tfc = d1 - 1n
 meas tran fc find v(fcode) at=$&tfc
-let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))"""
+let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))
+let d2 = d1 + {n}*tdco"""
 
 
 class Run(Job):
@@ -629,6 +645,7 @@ class Run(Job):
         self.setup, self.n, self.step = setup, n, step
         self.t_r1 = release_edge(bias_wait)
         self.t_check = self.t_r1 + 3e-9
+        self.shift_from = self.t_r1 + 5e-9
         self.t_stop = 25e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
         # on_ring: from the step on the reference period is N ring periods as measured before it
         self.on_ring = on_ring
@@ -658,7 +675,7 @@ class Run(Job):
             (self.folder / part).write_text((setup.folder / part).read_text())
         build_logic(self.folder, self.n, self.band, self.fine, self.shift_at, self.bias_wait)
         edges = source_edges(self.t_stop, self.ref_jitter, SEED_A)
-        points, mask = reference_pwl(edges, setup.vdd, shift_from=self.t_r1 + 5e-9)
+        points, mask = reference_pwl(edges, setup.vdd, shift_from=self.shift_from)
         self.write_inputs(points)
         body = (ROOT / "benches" / self.DECK).read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
         # the PWL as a vector, one element a line (compose takes too few arguments for it)
@@ -668,8 +685,10 @@ class Run(Job):
         vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
         half = f"{setup.vdd / 2:.4f}"
         stretch = f"{self.n}*tdco/{T_REF:.6e} - 1" if self.on_ring else "0"
+        # the step may be a function, for a step that a run before this one measures
+        step = self.step() if callable(self.step) else self.step
         control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check, t_r1=self.t_r1 - 5e-9,
-                                 half=half, period=self.period(half), n=self.n, step=self.step, tref=T_REF,
+                                 half=half, period=self.period(half), n=self.n, step=step, tref=T_REF,
                                  stretch=stretch, anchor=self.t_r1 + T_REF, signals=" ".join(self.signals),
                                  saved=" ".join(dict.fromkeys(self.signals + self.MEASURED)))
         (self.folder / "loop.sp").write_text(setup.deck(f"loop {self.folder.name}: {self.TITLE}", body + control))
@@ -678,7 +697,7 @@ class Run(Job):
         write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
 
     def period(self, half):
-        return PERIOD_RING.format(half=half, tref=T_REF)
+        return PERIOD_RING.format(half=half, tref=T_REF, n=self.n)
 
     def measure(self):
         """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
@@ -745,7 +764,7 @@ class SettleRun(Run):
         write_run(self.folder, self.t_stop, points, self.steps_per_cycle, tmax=self.TMAX, values=self.fit())
 
     def period(self, half):
-        return PERIOD_FIT.format(**self.fit())
+        return PERIOD_FIT.format(n=self.n, **self.fit())
 
 
 def fixed_code(run, gain, fine0, reference):
@@ -880,11 +899,14 @@ def main(argv=None):
             band, fine = (int(x) for x in args.codes.split(","))
             points = [code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}")]
         else:
-            band, fine, _, f_search = find_codes(setup, args.n)
+            band, fine, _, f_search, fit_job = find_codes(setup, args.n)
             search = resource.getrusage(resource.RUSAGE_CHILDREN)
             figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
             points = []
-        fit_job = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_fit", fit=True)
+        if not args.codes:
+            figures["search_ends_on_fit"] = int(fit_job is not None)
+        if args.codes or fit_job is None:
+            fit_job = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_fit", fit=True)
         points.append(fit_job)
         figures.update(preset_band=band, preset_fine=fine)
         fitted = {}
@@ -931,9 +953,13 @@ def main(argv=None):
             made["A"] = Run(setup, "runA", args.n, band, preset, SHIFT_AT, SHIFT_AT + TRACK, STEP_A, BIAS_WAIT,
                             lock_flag=lock_flag, reuse=args.reuse, after=list(points), ref_jitter=JITTER_A)
 
-        # run S before run L's repeat of it: run L's oscillator is fitted to it. Where the repeat's
-        # first divided edge comes whole ring periods early, its count starts that much later and
-        # it runs again.
+        # run S before run L's repeat of it: run L's oscillator is fitted to it. The repeat runs
+        # again (REPEAT_PASSES in all at most) where its first divided edge fell on the other side
+        # of R1 than run S's (its count then starts whole ring periods later or earlier), or where
+        # its first phase error is more than START_MATCH from run S's: each ring's first divided
+        # period differs from the period its own step was placed by (the code R1's comparison sets
+        # lands within it, and the transistor ring also feels the divider start), so the next pass
+        # moves its step by the difference, and the repeat starts where run S started.
         first = points + [made[name] for name in ("A", "S", "B") if name in made]
         simulated += first
         run_jobs(first, args.jobs)
@@ -941,14 +967,32 @@ def main(argv=None):
             repeat = made["R"]
             simulated.append(repeat)
             run_jobs([repeat], 1)
-            periods = release_periods(made["S"], repeat, free["f_hz"])
-            figures["release_periods_l"] = periods
-            if periods:
-                release["periods"] = periods
-                made["R"] = SettleRun(setup, "runL_S2", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
-                                      lock_flag=lock_flag, blocks=blocks_l)
-                simulated.append(made["R"])
-                run_jobs([made["R"]], 1)
+            tried = []          # (step, first phase error) of the passes on the final release
+            for attempt in range(2, REPEAT_PASSES + 1):
+                periods = release_periods(made["S"], repeat, free["f_hz"])
+                repeat.measure()
+                missed = made["S"].errors[0] - repeat.errors[0]
+                if not np.isfinite(missed):
+                    raise BenchError("run L's repeat of run S has no first phase error")
+                if not periods and abs(missed) <= START_MATCH:
+                    break
+                release["periods"] = release.get("periods", 0) + periods
+                if periods:
+                    tried, step = [], repeat.step
+                else:
+                    # the first error follows the step less than one for one (the reference edge
+                    # is moved between the run's time points): a secant once two passes have run
+                    tried.append((repeat.step, repeat.errors[0]))
+                    slope = 1.0
+                    if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+                        slope = (tried[-1][0] - tried[-2][0]) / (tried[-1][1] - tried[-2][1])
+                    step = repeat.step + missed * min(max(slope, 0.5), 2.0)
+                repeat = made["R"] = SettleRun(setup, f"runL_S{attempt}", args.n, band, fine, 1, CYCLES_S, step,
+                                               BIAS_WAIT, lock_flag=lock_flag, blocks=blocks_l)
+                simulated.append(repeat)
+                run_jobs([repeat], 1)
+            figures.update(release_periods_l=release.get("periods", 0), repeat_passes_l=sum(
+                1 for job in simulated if isinstance(job, SettleRun) and job.folder.name.startswith("runL_S")))
             simulated.append(made["L"])
             run_jobs([made["L"]], 1)
         figures["cpu_min_codes"] = sum(job.cpu_min for job in points)
@@ -1018,6 +1062,7 @@ def main(argv=None):
                 raise BenchError(f"run L's repeat of run S has {length} comparisons, not {CYCLES_S}")
             match = repeat_match(made["S"], repeat, length)
             figures.update(l_vs_s_ps=match["gap_first"] * 1e12, l_vs_s_cycles=match["same"],
+                           l_vs_s_start_ps=match["gap_start"] * 1e12,
                            l_vs_s_same_ps=match["gap_same"] * 1e12, l_vs_s_all_ps=match["gap_all"] * 1e12)
             fit = run_l.fit()
             figures.update(f_osc_l_ghz=fit["f0"] / 1e9, u_l_ppm=fit["u"] * 1e6, t_dac_l_ps=fit["t_dac"] * 1e12)
@@ -1061,7 +1106,8 @@ def repeat_match(run, repeat, length, first=MATCH_CYCLES):
     gap = np.abs(np.asarray(run.errors[:length]) - np.asarray(repeat.errors[:length]))
     if same == 0 or not np.all(np.isfinite(gap[:same])):
         raise BenchError("run L's repeat of run S does not start on run S's codes")
-    return {"same": same, "gap_first": float(np.max(gap[:min(same, first)])), "gap_same": float(np.max(gap[:same])),
+    return {"same": same, "gap_start": float(repeat.errors[0] - run.errors[0]),
+            "gap_first": float(np.max(gap[:min(same, first)])), "gap_same": float(np.max(gap[:same])),
             "gap_all": float(np.nanmax(gap))}
 
 

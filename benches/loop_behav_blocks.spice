@@ -37,9 +37,11 @@ cf2  fine2  vss {c_pin}
 cf1  fine1  vss {c_pin}
 cf0  fine0  vss {c_pin}
 
-* fine DAC in LSB
+* fine DAC in LSB: each pin against the supply node that its buffer runs from, so the code is
+* whole under the bench supply's drop (against the nominal vdd, 1 mV of drop read 0.45 LSB low at
+* code 900, 18 ppm)
 bdac fsum vss V = (1024*v(fine10) + 512*v(fine9) + 256*v(fine8) + 128*v(fine7) + 64*v(fine6)
-+ + 32*v(fine5) + 16*v(fine4) + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0))/{vdd}
++ + 32*v(fine5) + 16*v(fine4) + 8*v(fine3) + 4*v(fine2) + 2*v(fine1) + v(fine0))/v(vdd)
 rdac fsum fctl 1k
 cdac fctl vss {t_dac/1k}
 

@@ -217,3 +217,44 @@ def test_the_sweep_deck_steps_each_band_bit_at_its_window(tmp_path):
     assert "vd_band0 d_band0 0 {0}" in deck
     assert ".tran 1.8182e-11 1.2600e-07 0 1.8182e-11" in deck
     assert deck.count("print sweep") == len(bench.SWEEP_BANDS)
+
+
+# ---------------------------------------------------------------------------------------------
+# the code search's fine steps
+# ---------------------------------------------------------------------------------------------
+def stub_search(monkeypatch, ring):
+    """find_codes on a ring given as frequency(band, fine); returns the names of the points run."""
+    ran = []
+
+    def sweep_job(setup, n, name):
+        return SimpleNamespace(text="\n".join(f"sweep{k}_ghz = {ring(b, 1024) / 1e9:.9f}"
+                                              for k, b in enumerate(bench.SWEEP_BANDS)))
+
+    def code_job(setup, band, fine, n, name, fit=False):
+        ran.append(name)
+        return SimpleNamespace(code=(band, fine), text=f"fcode_ghz = {ring(band, fine) / 1e9:.12f}", ok=True)
+
+    monkeypatch.setattr(bench, "sweep_job", sweep_job)
+    monkeypatch.setattr(bench, "code_job", code_job)
+    monkeypatch.setattr(bench, "run_jobs", lambda jobs, limit: None)
+    return ran
+
+
+def test_the_search_ends_on_the_fit_point_once_the_slope_is_measured(monkeypatch):
+    # band 16 at mid code 0.4 % fast, 45 kHz a code: two points at the nominal slope (35 kHz)
+    # fall short, the second measures the slope, and the third is the fit point
+    ring = lambda band, fine: linear_bank(band) + 45e3 * (fine - 1024)  # noqa: E731
+    ran = stub_search(monkeypatch, ring)
+    band, fine, slope, f_fine, fit = bench.find_codes(None, 20)
+    assert band == 16 and abs(ring(band, fine) - 1.0e9) <= slope
+    assert ran[-1].endswith("_fit") and fit is not None and fit.code == (band, fine)
+    assert not any(name.endswith("_fit") for name in ran[:-1]) and len(ran) == 3
+    assert f_fine == pytest.approx(ring(band, fine), rel=1e-12)
+
+
+def test_a_search_that_lands_on_its_first_point_leaves_the_fit_to_the_bench(monkeypatch):
+    # the nominal slope is right and the band's mid code is 100 LSB off: one point lands
+    ring = lambda band, fine: linear_bank(band) * (1 + bench.U_NOMINAL * (fine - 1024))  # noqa: E731
+    ran = stub_search(monkeypatch, ring)
+    *_, fit = bench.find_codes(None, 20)
+    assert fit is None and len(ran) == 1 and not ran[0].endswith("_fit")

@@ -61,8 +61,13 @@ def test_the_fit_point_releases_its_divider_and_steps_the_fine_code(tmp_path):
     assert "print t_ckdiv_ps div_edge_ps tdco_ps" in fit
     # 917 + 64 = 981 moves bit 6 alone (0b01110010101 to 0b01111010101)
     assert job.moved == ["fine6"]
-    assert "vd_fine6 d_fine6 0 PWL(0 0 1.0000e-07 0 1.0010e-07 {vdd})" in fit
+    assert "vd_fine6 d_fine6 0 PWL(0 0 8.0000e-08 0 8.0100e-08 {vdd})" in fit
     assert "integ i(vq_fine6)" in fit and "wrdata fit_wave.txt v(xana.ck) v(fine6)" in fit
+    # both read the frequency the same way, before the fit's step; the plain point stops once
+    # N + 1 edges at 0.8 of the target are in
+    reads = [line for line in plain.split("\n") if line.startswith("meas tran t")]
+    assert len(reads) == 2 and all(line in fit for line in reads) and "td=5.0000e-08" in reads[0]
+    assert ".tran 1.8182e-11 7.6250e-08 0" in plain and ".tran 1.8182e-11 1.1200e-07 0" in fit
 
 
 @pytest.mark.parametrize("fine, after", [(917, 981), (1024, 960), (1500, 1436), (0, 64), (2047, 1983)])
@@ -96,8 +101,9 @@ def test_unusable_block_values_are_refused(f_preset, gain, delay, edge, t_dac, c
 
 def test_the_fitted_period_reads_the_held_code():
     values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15)
-    lines = bench.PERIOD_FIT.format(**values)
+    lines = bench.PERIOD_FIT.format(n=20, **values)
     assert "find v(fcode)" in lines and "(fc - 917)" in lines and "1.000000000e+09" in lines
+    assert lines.endswith("let d2 = d1 + 20*tdco")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -183,10 +189,13 @@ def test_the_repeat_is_judged_while_it_holds_run_s_codes():
     assert match["gap_first"] == pytest.approx(1.9e-12)
     assert match["gap_same"] == pytest.approx(3.4e-12)
     assert match["gap_all"] == pytest.approx(3.7e-12)
+    assert match["gap_start"] == pytest.approx(-0.9e-12)
     # codes that part before the first cycles end cut the judged span there
     assert bench.repeat_match(run, repeat, 6, first=10)["gap_first"] == pytest.approx(3.4e-12)
-    # the same comparison both ways round
-    assert bench.repeat_match(repeat, run, 6, first=2) == match
+    # the same comparison both ways round, the start's difference with its sign turned
+    other = bench.repeat_match(repeat, run, 6, first=2)
+    assert other.pop("gap_start") == pytest.approx(0.9e-12)
+    assert other == {key: value for key, value in match.items() if key != "gap_start"}
 
 
 def test_a_repeat_off_run_s_codes_from_the_start_fails():
