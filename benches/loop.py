@@ -1013,7 +1013,7 @@ def main(argv=None):
             run_s = made["S"]
             if not free:
                 free.update(measure_s(run_s, ring, fine, figures))
-            timed(figures, "", run_s.errors)
+            timed(figures, "_s", run_s.errors)
             if run_s.lock_flag:
                 rise = measure.first_high(run_s.flag)
                 if rise is not None:

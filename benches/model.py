@@ -161,6 +161,8 @@ def main(argv=None):
         dco = DcoModel.fit(measured["dco_points"], dac_steps=measured.get("dac_steps"),
                            source=f"model bench fit, {args.corner}, schematic", supply=setup.vdd)
         figures["dco_fit_max_pct"] = max(r["max_pct"] for r in dco.residuals.values())
+        # the fine LSB's share of the frequency at the fit's band, mid code, corner temperature
+        figures["u_ppm"] = measured["u"] * 1e6
         if "points_steps_a_cycle" in measured:
             figures["dco_points_steps_a_cycle"] = measured["points_steps_a_cycle"]
         # Where the noise analysis cannot run, the bandwidth and jitter figures are left out, so

@@ -329,6 +329,26 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   16 ppm slow of the code points' figure and drifts -73 ppm/us; at tt it starts 36 ppm fast and
   drifts -13 ppm/us, at ff 17 ppm slow and +14 ppm/us (design runs). Open (pending:
   loop_start_drift).
+- **Run L did not stand in at tt in CI** (commit aec5cf7): its repeat of run S was 5.3 ps off over
+  the first ten cycles against 5, and held run S's codes for 12 cycles (repeated on this machine
+  from the same search, fine 904). Cause: the repeat started 2.0 ps below run S's first phase
+  error. Each run places its step by the period it reads before the step, and its first divided
+  period differs from that: the code set by R1's comparison (10 ns after R1, at the logic's
+  clock) lands within it, and the transistor ring also feels the divider start (run S came out
+  +0.5 ps from its aim, the repeat -1.5 ps). Tried first: a repeat that stops 2.5 ns before R2
+  and predicts d2 from the fitted ring's phase at the settled code; it still started 0.94 ps
+  off (the moved reference edge came 0.47 ps late through the receiver, the prediction 0.5 ps
+  early). Fix: the repeat runs again with its step moved by what it missed (a secant from the
+  third pass, four passes at most), so it starts on run S's first phase error: 0.06 ps at tt,
+  then 2.5 ps over the first ten cycles, codes held 12 cycles (design run on that run S).
+- **The behavioural DAC read its pins against the nominal supply.** The pins sit at the supply
+  node that their buffers run from, about 1 mV under the nominal vdd through the bench supply, so
+  the code read 0.45 LSB low at code 900 (18 ppm of frequency). Fix: it reads them against the
+  supply node.
+- **The code search ran its last code point twice.** It ran as a code point and again as the fit
+  point, whose first 80 ns are the same deck. Fix: once two points have measured the slope, the
+  next code runs as the fit point, and a code point stops once its N periods are read (76 ns at
+  N = 20 against 100); the fit point steps at 80 ns and stops at 112 ns.
 
 ## Model
 
@@ -338,6 +358,12 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   (ss: 0.0032 and 0.00053 MHz, model bench, CI).
 - **The model fault caught nothing.** It aimed at cold_start, which fails without it. Fix: it
   now doubles the fine DAC's current and moves bw_acquisition (6.12 MHz at ff, design run).
+- **The model fault cost CI half an hour.** bw_acquisition is judged at every corner, so the
+  fault reran the model bench at three corners, two at a time, after the spec runs (about 36
+  minutes of the clean-clone CI of 8d654e7, 15-19 CPU-minutes a run). Fix: it aims at the
+  project's own row fine_lsb_typical, the fine LSB at tt against the 0.7-1.4 times 35 ppm that
+  the loop's gains are set for (24.5-49 ppm): 38.5 ppm without the fault, 50.9 ppm with it
+  (model bench at tt, design run), so one model bench shows it.
 - **Ramp lost lock at the first hop after a cold start** (tt and ss). The hop preloads were
   35-530 LSB off: the fine LSB's share of the starving current falls 12 % from -40 to 125 C while
   the logic rescales steps with a constant base, and one measured step was copied to every
