@@ -358,15 +358,18 @@ rows they block in ``signoff/pending``.
        phase lines) and the pins' charge; run L takes those and the frequency at fixed code
        that run S measures. Run L first repeats run S with the same presets, step and logic;
        its count starts whole ring periods later or earlier, so that its first divided edge
-       lies on the side of R1 on which the div cell's came. The 26 nets from the logic to the
-       cells carry the 15 fF route estimate at the pins.
+       lies on the side of R1 on which the div cell's came, and it runs again with its step
+       moved by what it missed until it starts on run S's own first phase error (four passes
+       at most). The 26 nets from the logic to the cells carry the 15 fF route estimate at the
+       pins.
      - ``loop`` bench at every corner prints start_error_ppm, drift_ppm_per_us,
        fixed_code_worst_ppm, l_vs_s_ps (first ten cycles), l_vs_s_cycles (cycles on run S's
-       codes) and the gaps beyond; run L's lock figures count only where the repeat holds run
-       S's codes for ten cycles within 5 ps. Design runs on run S of each corner: 3.1 / 3.4 /
-       3.2 ps, codes held 14 / 21 / 35 cycles. Not met: the ring at fixed code still starts
-       16-36 ppm off the code points' figure and drifts -73 ppm/us at ss (pending:
-       loop_start_drift).
+       codes), l_vs_s_start_ps and the gaps beyond; run L's lock figures count only where the
+       repeat holds run S's codes for ten cycles within 5 ps. Clean-clone CI of 8d654e7
+       (2026-12-21): 2.98 / 4.10 / 2.52 ps, codes held 12 / 21 / 35 cycles, starts 0.11 / 0.01 /
+       -0.37 ps from run S's, lock_cycles 128 / 116 / 132. Not met: the ring at fixed code still
+       starts +22.5 / -15.7 / -18.0 ppm off the code points' figure and drifts -7.4 / -74.2 /
+       +14.7 ppm/us (same run; pending: loop_start_drift).
    * - RV3-11
      - lock_cycles was the run's length less the flag's rise, and run L was lengthened until
        the count passed.
@@ -382,9 +385,16 @@ rows they block in ``signoff/pending``.
      - blocks every landing on a smaller machine
      - Every bench runs one simulation at a time under sign-off. The two runs stand in at
        every corner, tt included; run A is the main job ``make loop``. Run B at T/100 (at tt
-       0.99 ps against 0.94 ps at T/200). The code search sweeps three bands in one transient.
-       The div and bbpd sign-off decks read their rows alone; their sweeps are
-       ``make div_sweep`` and ``make bbpd_sweep``. The dco and model benches are cut to
-       their budgets.
+       0.99 ps against 0.94 ps at T/200). The code search sweeps three bands in one transient
+       and ends on the fit point; a code point stops once its N periods are read. The div and
+       bbpd sign-off decks read their rows alone; their sweeps are ``make div_sweep`` and
+       ``make bbpd_sweep``. The dco bench fits the bands between simulated ones; the model
+       bench's point runs take their step from a probe of band 0, and its ISF and hop runs end
+       after their last kick. The model's planted fault aims at a row judged at tt alone
+       (fine_lsb_typical), so the faults rerun one model bench, not three.
      - ``.ci/run`` prints the wall time and the CPU time of the whole ``signoff run`` and the
-       sum of the benches' printed cpu_min.
+       sum of the benches' printed cpu_min. Clean-clone CI of 8d654e7 (2026-12-21, 8 cores):
+       92.2 min and 321.6 CPU-minutes, the loop bench 47.5-55.3 CPU-minutes a corner; of
+       deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes, faults 19.3 min against
+       36.8, the same decks 15-20 % slower. Not met: 45 minutes and 230 CPU-minutes (pending:
+       ci_wall_time).

@@ -48,44 +48,42 @@ with a preloaded step.
 
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
 estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
-extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone on
-2026-12-20 (commit 243ed64, whose cells are today's); "design run" names the command, run on
-2026-12-21 with the commit given (the loop bench with `python3 benches/loop.py --corner C`, the
-model's ss figures with `python3 benches/model.py --corner ss_125C_1v71 --fit-json` on that CI's
-block results). The loop figures of this table come from design runs of the loop bench on the
-commits named, taken while other simulations shared the machine, so their CPU times are high.
-Corners are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
+extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone of commit
+8d654e7 on 2026-12-21, with `../shared` beside it and the machine (8 cores) otherwise idle; its
+figures are read from that run's logs under `build/signoff/ashbang/`. Corners are given as tt /
+ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 123 / 116 / 132 (flag at cycle 108 / 115 / 99, within ± 50 ps from cycle 45 / 67 / 44, limit cycle 18.1 / 18.6 / 21.7 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), run on the run S and fit point of the design runs below with the bench of commit 80906f6 |
-| run L's repeat of run S (stands in within 5 ps over 10 cycles) | ≤ 5 ps | 3.1 / 3.4 / 3.2 ps over the first 10 cycles; run S's codes held for 14 / 21 / 35 cycles | schematic, `loop` runs S and L's repeat, as above |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.88 ps at tt (T/200, `make loop` of a79a5c1); 0.99 ps at T/100 against 0.94 ps at T/200 on one run B (design runs); ss and ff not run at T/100 yet | schematic, `loop` run B (10 cycles) |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 7.7 / 6.2 / 0.0 % (zero crossing 13 / 21 / 14 cycles against the model's 12 / 20 / 14, settling 38 / 16 / 10 against 39 / 15 / 10); 18.4 % at tt on fine 903 | schematic and model, `loop` run S: at tt the clean-clone `.ci/run` of 0da478a (fine 904, measured with the bench of that commit from its run folder), at ss and ff design runs (fine 404 and 1016, the codes that run's search also found), at tt on fine 903 `make loop` of a79a5c1 |
-| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +36 / −16 / −17 ppm, drifts −13 / −73 / +14 ppm/µs | schematic, `loop` run S, as above |
-| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt analog only; the logic's part needs the flow | schematic, `loop` run B of `make loop` (a79a5c1) |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 24.0 / no lock / 12.0 µs | model, `model` bench, CI; ss design run |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 2.00 / 2.94 / 0.020 % | model, `model` bench, CI; ss design run |
-| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 2 / 6, lost, 0 / 0, 96.9 ps, 0 | model, `model` bench, CI; ss design run |
-| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 0.82 / 0.0032 / 4.97 MHz | model, `model` bench, CI; ss design run |
-| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.110 / 0.00053 / 1.90 MHz | model, `model` bench, CI; ss design run |
-| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 86.9 ps, an estimate from device noise and simulated sensitivities (flicker noise of the starving current) | model, `model` bench, CI |
-| hop phase kick (R2-4) | — | 157 / 249 / 100 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 128 / 116 / 132 (flag at cycle 103 / 115 / 99, within ± 50 ps from cycle 41 / 67 / 44, limit cycle 20.2 / 18.5 / 19.2 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 2.98 / 4.10 / 2.52 ps over the first 10 cycles; run S's codes held for 12 / 21 / 35 cycles; started 0.11 / 0.01 / −0.37 ps from run S's first phase error after 4 / 3 / 4 passes | schematic, `loop` runs S and L's repeat, CI |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.93 / 0.88 / 0.62 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), CI |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 7.7 / 6.3 / 0.0 % (zero crossing at cycle 13 / 21 / 14 against the model's 12 / 20 / 14) | schematic and model, `loop` run S (fine 904 / 404 / 1016), CI |
+| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +22.5 / −15.7 / −18.0 ppm, drifts −7.4 / −74.2 / +14.7 ppm/µs | schematic, `loop` run S, CI |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt, analog only (2.79 / 3.94 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 29.4 / no lock / 13.4 µs | model, `model` bench, CI |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 1.97 / 1.28 / 0.047 % | model, `model` bench, CI |
+| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 2 / 7, lost, 0 / 0, 89.4 ps, 0 | model, `model` bench, CI |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 0.82 / 0.0022 / 4.94 MHz | model, `model` bench, CI |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.109 / 0.00080 / 1.88 MHz | model, `model` bench, CI |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 87.7 ps, an estimate from device noise and simulated sensitivities (flicker noise of the starving current) | model, `model` bench, CI |
+| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 38.5 ppm (28.9 / 46.0 ppm at ss / ff); 50.9 ppm with the planted fault fault_circuit_model | schematic, the `model` bench's oscillator points, the clean-clone `.ci/run` of deb8328 |
+| hop phase kick (R2-4) | — | 162 / 245 / 109 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
 | logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | met: 0 failures in 18 cases, 0 unknown bits | RTL in Icarus around the bit-true model, `logic` bench, CI |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.677 GHz at ff −40 °C 1.89 V | schematic, `dco` bench, CI (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.145 GHz at ss −40 °C 1.71 V | schematic, `dco` bench, CI |
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 31.1 % (ss 125 °C 1.71 V) to 65.8 %, no inverted band step | schematic, `dco` bench, CI |
-| starving devices' saturation margin at 1.71 V (own row starving_headroom) | ≥ 150 mV | **not met**: −244 to −340 mV at the six 1.71 V points | schematic, `dco` bench, CI |
-| supply pushing at the loop's code | — | −1.9 to 100 %/V | schematic, `dco` bench, CI |
+| starving devices' saturation margin at 1.71 V (own row starving_headroom) | ≥ 150 mV | **not met**: −245 to −348 mV at the six 1.71 V points | schematic, `dco` bench, CI |
+| supply pushing at the loop's code | — | −1.1 to 100 %/V | schematic, `dco` bench, CI |
 | fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB (mean 1.37, σ 0.80) | schematic, `dac` bench, CI |
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
-| detector offset (own row bbpd_offset) | ± 10 ps | met: −0.91 / −8.69 / +6.79 ps | schematic, `bbpd` bench, CI |
+| detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop: code search 8.4-10.8 (a sweep and three points), fit point 2.2-3.0, run S 23.3-26.9, run B 27 at T/200 and 15.5 at T/100, run L with its repeat 5-6, so about 55-60 a corner; dco 4.0-5.7 a point (58 for 12, 3.2 times less than the old bench side by side); div about 1 and bbpd about 0.7 a run (57 and 12 before) | design runs of 2026-12-21 at a load of 10-20 processes on 8 cores, so every figure is high by an unknown factor |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not measured on today's benches**: the clean-clone `.ci/run` of commit 0da478a started at 12:49 shared the machine with other simulations and had not ended when the session did. The last whole run (2026-12-21, commit 54b23e2) took 6112 s | `.ci/run`, which now prints both |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop: 51.0 / 47.5 / 55.3 (code search with the fit point 8.1 / 7.4 / 9.0, run S 20.4 / 19.8 / 22.8, run B at T/100 13.5 / 12.9 / 14.1, run L's repeats 2.9 / 2.0 / 3.1 and run L 3.9 / 3.6 / 4.2); model 16.5 / 14.9 / 19.1; dco 51.1 for 12 points (3.7-5.2 a point); the model fault 50 (the model bench at three corners). The CI of deb8328 ran the same decks 15-20 % slower: loop 61.3 / 56.8 / 66.0, model 17.5 / 16.4 / 21.1, dco 57.7, the model fault 19.2 (tt alone) | CI (printed cpu_min of each run), and the CI of deb8328 |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met**: 92.2 min and 321.6 CPU-min (spec runs 55.4 min, faults 36.8 min), `.ci/run` 5575 s; with the model fault at tt alone (commit deb8328, same decks): 85.6 min and 332.8 CPU-min (spec runs 66.3 min, faults 19.3 min), `.ci/run` 5179 s | CI, and the clean-clone `.ci/run` of deb8328 on 2026-12-21 (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
-`doc/plots/lock.png` (run L at tt of the table: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's
+`doc/plots/lock.png` (run L at tt of the CI run above: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's
 `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png` (model bench at
 tt, a design run), all written by `tools/plots.py`. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
@@ -129,8 +127,8 @@ matplotlib and cocotb:
 | bench | what it runs | figures |
 |---|---|---|
 | `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
-| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points), a fit point (gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, count and sign errors, CPU time of each run |
-| `model` | block runs at the corner (oscillator points at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them, then its cold starts and 165 °C ramp with seeded noise | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps |
+| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), count and sign errors, CPU time of each run |
+| `model` | block runs at the corner (oscillator points at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them, then its cold starts and 165 °C ramp with seeded noise | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt | carry_step_lsb |
 | `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
@@ -152,7 +150,9 @@ the frequency at fixed code that run S measures, and the gain, the DAC's delay a
 that the fit point measures; its divider takes the div cell's ck-to-div delay and edge and starts
 on the ring edge the div cell counted first in run S. Before run L stands in, its repeat of run S
 must hold run S's codes for ten cycles or more and follow run S's phase error within 5 ps while
-it does. Every run starts from an operating point with the bias released (byp low) and the three
+it does. The repeat starts on run S's own first phase error: each ring's first divided period
+differs from the period its step was placed by, so the repeat runs again with its step moved by
+what it missed, four passes at most. Every run starts from an operating point with the bias released (byp low) and the three
 ring nodes held low, and has a length fixed before it starts. Run A is the main job, `make loop`.
 
 Random jitter, the bandwidths and the temperature ramp are model figures. The model reads its
