@@ -605,6 +605,7 @@ run
 meas tran d1 when v(div)={half} rise=1 td={t_r1:.6e}
 meas tran r1 when v(ref)={half} rise=1 td={t_r1:.6e}
 {period}
+let d2 = d1 + {n}*tdco
 let delta = d2 - {step:.6e} - (r1 + {tref:.6e})
 let stretch = {stretch}
 print d1 r1 tdco delta stretch
@@ -617,18 +618,16 @@ wrdata loop_wave.txt {signals}
 """
 SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
-# The DCO period before the step and the second divided edge d2 it predicts, N periods after d1:
-# 16 ring periods ending before the divider's release at R0 (the running divider's load moves
-# single periods by up to 0.05 % in a pattern of N), or the fit at the code the cells hold.
+# The DCO period before the step: 16 ring periods ending before the divider's release at R0
+# (the running divider's load moves single periods by up to 0.05 % in a pattern of N), or the
+# fit at the code the cells hold.
 PERIOD_RING = """let tda = r1 - {tref:.6e} - 25n
 meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
 meas tran kb when v(xana.ck)={half} rise=17 td=$&tda
-let tdco = (kb - ka)/16
-let d2 = d1 + {n}*tdco"""
+let tdco = (kb - ka)/16"""
 PERIOD_FIT = """let tfc = d1 - 1n
 meas tran fc find v(fcode) at=$&tfc
-let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))
-let d2 = d1 + {n}*tdco"""
+let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))"""
 
 
 class Run(Job):
@@ -645,7 +644,6 @@ class Run(Job):
         self.setup, self.n, self.step = setup, n, step
         self.t_r1 = release_edge(bias_wait)
         self.t_check = self.t_r1 + 3e-9
-        self.shift_from = self.t_r1 + 5e-9
         self.t_stop = 25e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
         # on_ring: from the step on the reference period is N ring periods as measured before it
         self.on_ring = on_ring
@@ -675,7 +673,7 @@ class Run(Job):
             (self.folder / part).write_text((setup.folder / part).read_text())
         build_logic(self.folder, self.n, self.band, self.fine, self.shift_at, self.bias_wait)
         edges = source_edges(self.t_stop, self.ref_jitter, SEED_A)
-        points, mask = reference_pwl(edges, setup.vdd, shift_from=self.shift_from)
+        points, mask = reference_pwl(edges, setup.vdd, shift_from=self.t_r1 + 5e-9)
         self.write_inputs(points)
         body = (ROOT / "benches" / self.DECK).read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
         # the PWL as a vector, one element a line (compose takes too few arguments for it)
@@ -685,10 +683,8 @@ class Run(Job):
         vectors += [f"let mk[{2 * k}] = 1" for k, m in enumerate(mask) if m]
         half = f"{setup.vdd / 2:.4f}"
         stretch = f"{self.n}*tdco/{T_REF:.6e} - 1" if self.on_ring else "0"
-        # the step may be a function, for a step that a run before this one measures
-        step = self.step() if callable(self.step) else self.step
         control = CONTROL.format(vectors="\n".join(vectors), t_check=self.t_check, t_r1=self.t_r1 - 5e-9,
-                                 half=half, period=self.period(half), n=self.n, step=step, tref=T_REF,
+                                 half=half, period=self.period(half), n=self.n, step=self.step, tref=T_REF,
                                  stretch=stretch, anchor=self.t_r1 + T_REF, signals=" ".join(self.signals),
                                  saved=" ".join(dict.fromkeys(self.signals + self.MEASURED)))
         (self.folder / "loop.sp").write_text(setup.deck(f"loop {self.folder.name}: {self.TITLE}", body + control))
@@ -697,7 +693,7 @@ class Run(Job):
         write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
 
     def period(self, half):
-        return PERIOD_RING.format(half=half, tref=T_REF, n=self.n)
+        return PERIOD_RING.format(half=half, tref=T_REF)
 
     def measure(self):
         """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
@@ -764,7 +760,7 @@ class SettleRun(Run):
         write_run(self.folder, self.t_stop, points, self.steps_per_cycle, tmax=self.TMAX, values=self.fit())
 
     def period(self, half):
-        return PERIOD_FIT.format(n=self.n, **self.fit())
+        return PERIOD_FIT.format(**self.fit())
 
 
 def fixed_code(run, gain, fine0, reference):
@@ -901,10 +897,9 @@ def main(argv=None):
         else:
             band, fine, _, f_search, fit_job = find_codes(setup, args.n)
             search = resource.getrusage(resource.RUSAGE_CHILDREN)
-            figures["cpu_min_search"] = (search.ru_utime + search.ru_stime) / 60
+            figures.update(cpu_min_search=(search.ru_utime + search.ru_stime) / 60,
+                           search_ends_on_fit=int(fit_job is not None))
             points = []
-        if not args.codes:
-            figures["search_ends_on_fit"] = int(fit_job is not None)
         if args.codes or fit_job is None:
             fit_job = code_job(setup, band, fine, args.n, f"codes_b{band}_f{fine}_fit", fit=True)
         points.append(fit_job)
@@ -967,7 +962,7 @@ def main(argv=None):
             repeat = made["R"]
             simulated.append(repeat)
             run_jobs([repeat], 1)
-            tried = []          # (step, first phase error) of the passes on the final release
+            tried, passes = [], 1  # tried: (step, first phase error) of the passes on the last release
             for attempt in range(2, REPEAT_PASSES + 1):
                 periods = release_periods(made["S"], repeat, free["f_hz"])
                 repeat.measure()
@@ -980,19 +975,14 @@ def main(argv=None):
                 if periods:
                     tried, step = [], repeat.step
                 else:
-                    # the first error follows the step less than one for one (the reference edge
-                    # is moved between the run's time points): a secant once two passes have run
                     tried.append((repeat.step, repeat.errors[0]))
-                    slope = 1.0
-                    if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
-                        slope = (tried[-1][0] - tried[-2][0]) / (tried[-1][1] - tried[-2][1])
-                    step = repeat.step + missed * min(max(slope, 0.5), 2.0)
+                    step = next_step(tried, missed)
                 repeat = made["R"] = SettleRun(setup, f"runL_S{attempt}", args.n, band, fine, 1, CYCLES_S, step,
                                                BIAS_WAIT, lock_flag=lock_flag, blocks=blocks_l)
                 simulated.append(repeat)
                 run_jobs([repeat], 1)
-            figures.update(release_periods_l=release.get("periods", 0), repeat_passes_l=sum(
-                1 for job in simulated if isinstance(job, SettleRun) and job.folder.name.startswith("runL_S")))
+                passes = attempt
+            figures.update(release_periods_l=release.get("periods", 0), repeat_passes_l=passes)
             simulated.append(made["L"])
             run_jobs([made["L"]], 1)
         figures["cpu_min_codes"] = sum(job.cpu_min for job in points)
@@ -1093,6 +1083,19 @@ def main(argv=None):
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
     return status
+
+
+def next_step(tried, missed):
+    """The repeat's next step from its passes on one release, (step, first phase error) each.
+
+    The first error follows the step less than one for one (the reference edge is moved between
+    the run's time points), so once two passes have run their secant scales the miss, within a
+    factor of two of one for one.
+    """
+    slope = 1.0
+    if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+        slope = (tried[-1][0] - tried[-2][0]) / (tried[-1][1] - tried[-2][1])
+    return tried[-1][0] + missed * min(max(slope, 0.5), 2.0)
 
 
 def repeat_match(run, repeat, length, first=MATCH_CYCLES):

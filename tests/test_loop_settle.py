@@ -101,9 +101,10 @@ def test_unusable_block_values_are_refused(f_preset, gain, delay, edge, t_dac, c
 
 def test_the_fitted_period_reads_the_held_code():
     values = bench.settle_blocks(1.0e9, 35e3, 917, 20, 338e-12, 100e-12, 150e-12, 4e-15)
-    lines = bench.PERIOD_FIT.format(n=20, **values)
+    lines = bench.PERIOD_FIT.format(**values)
     assert "find v(fcode)" in lines and "(fc - 917)" in lines and "1.000000000e+09" in lines
-    assert lines.endswith("let d2 = d1 + 20*tdco")
+    # the control block predicts d2 from that period, for the ring and the fit alike
+    assert "{period}\nlet d2 = d1 + {n}*tdco\n" in bench.CONTROL
 
 
 # ---------------------------------------------------------------------------------------------
@@ -189,12 +190,12 @@ def test_the_repeat_is_judged_while_it_holds_run_s_codes():
     assert match["gap_first"] == pytest.approx(1.9e-12)
     assert match["gap_same"] == pytest.approx(3.4e-12)
     assert match["gap_all"] == pytest.approx(3.7e-12)
-    assert match["gap_start"] == pytest.approx(-0.9e-12)
+    assert match["gap_start"] == pytest.approx(-0.9e-12, abs=1e-18)
     # codes that part before the first cycles end cut the judged span there
     assert bench.repeat_match(run, repeat, 6, first=10)["gap_first"] == pytest.approx(3.4e-12)
     # the same comparison both ways round, the start's difference with its sign turned
     other = bench.repeat_match(repeat, run, 6, first=2)
-    assert other.pop("gap_start") == pytest.approx(0.9e-12)
+    assert other.pop("gap_start") == pytest.approx(0.9e-12, abs=1e-18)
     assert other == {key: value for key, value in match.items() if key != "gap_start"}
 
 
@@ -203,3 +204,14 @@ def test_a_repeat_off_run_s_codes_from_the_start_fails():
     repeat = SimpleNamespace(code=np.array([898, 903]), errors=np.array([62.2, 63.7]) * 1e-12)
     with pytest.raises(bench.BenchError):
         bench.repeat_match(run, repeat, 2)
+
+
+def test_the_repeat_moves_its_step_by_what_it_missed():
+    # one pass: one for one
+    assert bench.next_step([(60e-12, 58.5e-12)], 2.0e-12) == pytest.approx(62e-12, abs=1e-18)
+    # two passes: their secant (the error moved 0.8 ps for 1 ps of step)
+    tried = [(60e-12, 58.5e-12), (62e-12, 60.1e-12)]
+    assert bench.next_step(tried, 0.4e-12) == pytest.approx(62e-12 + 0.4e-12 * 2 / 1.6, abs=1e-18)
+    # a secant far from one for one is held within a factor of two
+    assert bench.next_step([(60e-12, 58e-12), (62e-12, 58.1e-12)], 1e-12) == pytest.approx(64e-12, abs=1e-18)
+    assert bench.next_step([(60e-12, 58e-12), (62e-12, 66e-12)], 1e-12) == pytest.approx(62.5e-12, abs=1e-18)
