@@ -398,3 +398,74 @@ rows they block in ``signoff/pending``.
        deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes, faults 19.3 min against
        36.8, the same decks 15-20 % slower. Not met: 45 minutes and 230 CPU-minutes (pending:
        ci_wall_time).
+
+The other findings of that review need the cells, the logic or the model; none is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV3-1
+     - The shared mirror devices of the starving current and the bias core carry flicker 13 dB
+       above the ring stages' own; XMND alone is 47 % of the current noise at 1 MHz.
+     - blocks random_jitter, bw_tracking_typical
+     - Open: larger shared devices or a filtered bias core, no filter on vn.
+     - Not run. random_jitter 87.7 ps and bw_tracking_typical 0.109 MHz (model bench, clean-
+       clone CI of 8d654e7) stand in signoff/pending.
+   * - RV3-2
+     - The tracking gear's integral zero sits at its crossover, so its damping and bandwidth
+       collapse as the noise rises.
+     - blocks random_jitter, bw_tracking
+     - Open: both gears' shifts chosen by the model after the tuning path's noise is fixed.
+     - Not run; pending rows random_jitter, bw_tracking.
+   * - RV3-3
+     - The model's oscillator is fitted from one swept band, which makes the ss figures
+       artefacts.
+     - blocks every ss model row
+     - Open: the fine span measured at the bands that hold the targets.
+     - Not run; the ss model rows stand in signoff/pending.
+   * - RV3-4
+     - The time-domain runs read a walk derived from the loop they drive.
+     - blocks cold_start, the ramp rows
+     - Open: a seeded phase walk from the noise bench's spectrum.
+     - Not run; pending rows cold_start and the ramp rows.
+   * - RV3-5
+     - The drift hop reuses one step for every carry level, scaled by a reset constant.
+     - blocks ramp_unlocks, ramp_phase, gear_excursion
+     - Open: hop steps per carry level and direction, relearned after each hop.
+     - Not run; worst hop preload 532 LSB at tt (model bench, clean-clone CI of 8d654e7);
+       pending: logic_drift_tracking and the ramp rows.
+   * - RV3-6
+     - The gear-shift row scores the hops' shifts.
+     - misreads gear_excursion
+     - Open: RV3-5, and each shift labelled with its cause in the trace.
+     - Not run; pending row gear_excursion.
+   * - RV3-7
+     - A two-point measurement that times out is taken as the zero.
+     - blocks cold_start at ss
+     - Open: a window that ends with no slip bounds the zero.
+     - Not run; pending row cold_start.
+   * - RV3-8
+     - Calibration overruns its time (14.1-14.5 us against the plan's 8.8).
+     - blocks cold_start
+     - Open: bias wait to the neighbour's word within 8 us; a rail hop repeats only the home
+       point.
+     - Not run; pending row cold_start.
+   * - RV3-9
+     - The band bank's off plates remember their history by 50-130 LSB.
+     - blocks the ramp rows, model_match's settled start
+     - Open: an off plate held from both sides.
+     - Not run; pending rows dco_plate_release and loop_start_drift (run S starts +22.5 / -15.7
+       / -18.0 ppm, clean-clone CI of 8d654e7).
+   * - RV3-12
+     - The starving-headroom row measures the triode tail, not the mid-rail crossing.
+     - misreads starving_headroom
+     - Open: the margin read at the mid-rail crossing; wider starving devices with the diodes
+       scaled alike.
+     - Not run on the new reading; the row's present reading is -245 to -348 mV (dco bench,
+       clean-clone CI of 8d654e7), pending: starving_headroom.

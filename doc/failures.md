@@ -345,6 +345,11 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   node that their buffers run from, about 1 mV under the nominal vdd through the bench supply, so
   the code read 0.45 LSB low at code 900 (18 ppm of frequency). Fix: it reads them against the
   supply node.
+- **Behavioural drivers for the logic's static outputs did not pay.** Band, N, en and byp driven
+  through 3.5 kohm from ideal levels instead of sky130_fd_sc_hd__buf_2 cells: a code point took
+  106.6 against 112.3 CPU-seconds (5 %), and the ring moved 13 ppm (tt, band 15 fine 1029, a
+  design run). The time goes into the BSIM4 load of every device, four Newton iterations a
+  time point, not into the drivers. Not adopted.
 - **The code search ran its last code point twice.** It ran as a code point and again as the fit
   point, whose first 80 ns are the same deck. Fix: once two points have measured the slope, the
   next code runs as the fit point, and a code point stops once its N periods are read (76 ns at
