@@ -187,12 +187,12 @@ def test_the_repeat_is_judged_while_it_holds_run_s_codes():
                              errors=np.array([58.9, 51.4, 40.0, -0.4, -7.7, -9.6]) * 1e-12)
     match = bench.repeat_match(run, repeat, 6, first=2)
     assert match["same"] == 4
-    assert match["gap_first"] == pytest.approx(1.9e-12)
-    assert match["gap_same"] == pytest.approx(3.4e-12)
-    assert match["gap_all"] == pytest.approx(3.7e-12)
+    assert match["gap_first"] == pytest.approx(1.9e-12, abs=1e-18)
+    assert match["gap_same"] == pytest.approx(3.4e-12, abs=1e-18)
+    assert match["gap_all"] == pytest.approx(3.7e-12, abs=1e-18)
     assert match["gap_start"] == pytest.approx(-0.9e-12, abs=1e-18)
     # codes that part before the first cycles end cut the judged span there
-    assert bench.repeat_match(run, repeat, 6, first=10)["gap_first"] == pytest.approx(3.4e-12)
+    assert bench.repeat_match(run, repeat, 6, first=10)["gap_first"] == pytest.approx(3.4e-12, abs=1e-18)
     # the same comparison both ways round, the start's difference with its sign turned
     other = bench.repeat_match(repeat, run, 6, first=2)
     assert other.pop("gap_start") == pytest.approx(0.9e-12, abs=1e-18)
