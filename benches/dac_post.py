@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dco_post import BenchError, parse  # noqa: E402  (the deck's 'name = number' records)
 
 FINE_MAX = 2047
+FINE_MID = 1024
 CARRIES = (511, 1023, 1535)
 FIELDS = ("code", "i_start_a")
 
@@ -45,7 +46,8 @@ def figures(table):
     lsb = (table[FINE_MAX] - table[0]) / FINE_MAX
     if lsb <= 0:
         raise BenchError("the starving current does not rise with the fine code")
-    out = {"dac_lsb_na": lsb * 1e9}
+    # the LSB as a share of the starving current at mid code, which sets the fine gain
+    out = {"dac_lsb_na": lsb * 1e9, "lsb_share_ppm": lsb / table[FINE_MID] * 1e6}
     for carry in CARRIES:
         out[f"step_{carry}_lsb"] = (table[carry + 1] - table[carry]) / lsb
     out["carry_step_lsb"] = max(abs(out[f"step_{carry}_lsb"] - 1) for carry in CARRIES)

@@ -20,6 +20,13 @@ from model import ctrl, measure  # noqa: E402
 T_REF = 20e-9          # 50 MHz reference
 T_EDGE = 200e-12       # reference edges at the source
 RESET_END = 10e-9      # chip reset released 5 ns before the logic's first clock edge (15 ns)
+FIRST_CLOCK = 15e-9    # the logic's first clock, a falling reference edge
+# The logic counts the bias wait in clocks, so until the release the reference runs at 8 ns a
+# period: the first comparison (R1) comes at 71 ns (125 ns at 20 ns a period), a lead-in that
+# runs S and B pay on transistors. The last falling edge comes 4 ns before R0, time enough for
+# div_rst to pass the logic's output cell to the release flop.
+T_LEAD = 8e-9
+STEPS_A_CYCLE = 50     # time steps a cycle of the loop's frequency N x 50 MHz, for frequency and phase
 
 # The bias starts released and settled (operating point, en high, byp low); four cycles are the
 # least in which the logic's wrapper writes its presets.
@@ -56,7 +63,11 @@ TRACK_L = 150          # reference cycles in the tracking gear after the shift
 # code (ss) the gap grows with it, so the gaps after that are printed, not judged.
 MATCH_L = 5e-12
 START_MATCH = 0.1e-12  # the repeat starts this close to run S's first phase error
-REPEAT_PASSES = 4
+# The repeat's start is found by short probes (PROBE_CYCLES comparisons each, about a tenth of a
+# whole repeat): the deck is deterministic, so the whole repeat run on the last probe's step and
+# release starts where that probe started.
+REPEAT_PASSES = 6
+PROBE_CYCLES = 2
 MATCH_CYCLES = 10
 LOCK_WINDOW = 50e-12   # a cycle counts as locked within +-50 ps with the flag high
 LIMIT_CYCLES = 64      # the limit cycle is read over the lock detector's window at the end
@@ -272,7 +283,7 @@ def fit_step(fine):
     return fine + FIT_STEP_LSB if fine < FINE_MID else fine - FIT_STEP_LSB
 
 
-def code_job(setup, band, fine, n, name, steps_per_cycle=50, fit=False):
+def code_job(setup, band, fine, n, name, fit=False):
     """The deck for the DCO frequency at one band and fine code, with the loop's own loads.
 
     fit: the fit point, which also releases the divider and steps the fine code (fit_point).
@@ -309,7 +320,7 @@ def code_job(setup, band, fine, n, name, steps_per_cycle=50, fit=False):
         # N + 1 edges from READ_FROM at 0.8 of the target or faster
         meas, stop = "", READ_FROM + (n + 1) * T_REF / n / 0.8
     body = CODE_DECK.format(drivers="\n".join(drivers), bands=" ".join(nodes[:6]), fines=" ".join(nodes[6:17]),
-                            tstop=f"{stop:.4e}", tmax=f"{1 / (steps_per_cycle * 1.1e9):.4e}", half=f"{setup.vdd / 2:.4f}",
+                            tstop=f"{stop:.4e}", tmax=f"{time_step(n, STEPS_A_CYCLE):.4e}", half=f"{setup.vdd / 2:.4f}",
                             divider_reset=reset, fit_meas=meas, saved=saved, n=n, n_last=n + 1,
                             read_from=f"{READ_FROM:.4e}")
     (setup.folder / f"{name}.sp").write_text(setup.deck(f"loop codes: band {band} fine {fine}", body))
@@ -528,14 +539,23 @@ def find_codes(setup, n):
 
 
 # ------------------------------------------------------------------------------ the logic
+BUILT = {}  # the logic's libraries built by this process, by their parameters
+
+
 def build_logic(folder, n, band, fine, shift_at, bias_wait):
+    """The logic's d_cosim library with these presets, linked into the run's folder. Runs with the
+    same presets share one build (13 s of CPU each) within a call of the bench."""
     params = dict(N_SET=n, PRESET_BAND=band, PRESET_FINE=fine, PRESET_INT=fine << 8, SHIFT_AT=shift_at,
                   BIAS_WAIT=bias_wait, BIAS_SETTLED=1, **GAINS)
-    out = folder / "cosim"
-    done = subprocess.run([str(ROOT / "tools" / "build_cosim.sh"), str(out), *(f"-G{k}={v}" for k, v in params.items())],
-                          capture_output=True, text=True)
-    if done.returncode or not (out / "pll_cosim.so").is_file():
-        raise BenchError(f"the logic's library did not build: {done.stdout[-400:]}{done.stderr[-400:]}")
+    key = tuple(sorted(params.items()))
+    out = BUILT.get(key)
+    if out is None:
+        out = folder / "cosim"
+        done = subprocess.run([str(ROOT / "tools" / "build_cosim.sh"), str(out), *(f"-G{k}={v}" for k, v in params.items())],
+                              capture_output=True, text=True)
+        if done.returncode or not (out / "pll_cosim.so").is_file():
+            raise BenchError(f"the logic's library did not build: {done.stdout[-400:]}{done.stderr[-400:]}")
+        BUILT[key] = out
     link = folder / "pll_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(out / "pll_cosim.so")
@@ -552,13 +572,23 @@ def exports_lock(deck_text):
 
 
 # ------------------------------------------------------------------------------ the loop run
-def source_edges(t_stop, jitter=0.0, seed=1):
-    """Source edge starts: rising at 5 ns + k T (plus seeded white jitter), falling half a period later."""
-    edges, k = [], 0
+def release_reference(bias_wait):
+    """R0, the rising reference edge after the bias wait's last clock (bias_wait + 1 clocks from
+    FIRST_CLOCK at T_LEAD)."""
+    return FIRST_CLOCK + (bias_wait + 0.5) * T_LEAD
+
+
+def source_edges(t_stop, jitter=0.0, seed=1, bias_wait=BIAS_WAIT):
+    """Source edge starts: the bias wait's clocks at T_LEAD, then from R0 rising edges at R0 + k T
+    (plus seeded white jitter) and falling edges half a period later."""
+    edges = []
+    for k in range(bias_wait + 1):
+        edges += [(FIRST_CLOCK - T_LEAD / 2 + k * T_LEAD, 1.0), (FIRST_CLOCK + k * T_LEAD, 0.0)]
+    r0, k = release_reference(bias_wait), 0
     draw = np.random.default_rng(seed)
     while True:
-        rise = 5e-9 + k * T_REF + (draw.normal(0.0, jitter) if jitter else 0.0)
-        for t, to in ((rise, 1.0), (5e-9 + k * T_REF + T_REF / 2, 0.0)):
+        rise = r0 + k * T_REF + (draw.normal(0.0, jitter) if jitter else 0.0)
+        for t, to in ((rise, 1.0), (r0 + k * T_REF + T_REF / 2, 0.0)):
             if t > t_stop:
                 return edges
             edges.append((t, to))
@@ -581,15 +611,18 @@ def release_edge(bias_wait):
 
     The chip reset ends at 10 ns; the logic's clock (refb) first rises on the reference's falling
     edge at 15 ns; the bias wait ends bias_wait clocks later (div_rst falls); the release flop
-    passes that on the next rising reference R0 = 25 ns + 20 ns * bias_wait; the divider's first
-    edge comes N DCO periods later, near R1 = R0 + T.
+    passes that on the next rising reference R0; the divider's first edge comes N DCO periods
+    later, near R1 = R0 + T.
     """
-    return 25e-9 + bias_wait * T_REF + T_REF
+    return release_reference(bias_wait) + T_REF
 
 
-def write_run(folder, t_stop, points, steps_per_cycle, tmax=None, values=None):
-    # steps a cycle of the fastest output: 50 for frequency and phase, 200 for period jitter
-    tmax = tmax or 1.0 / (steps_per_cycle * 1.1e9)
+def time_step(n, steps_per_cycle):
+    """The largest time step: steps_per_cycle a period of the loop's frequency N x f_ref."""
+    return T_REF / (n * steps_per_cycle)
+
+
+def write_run(folder, t_stop, points, tmax, values=None):
     lines = [f".param tstop={t_stop:.6e} tmax={tmax:.4e}"]
     lines += [f".param {name}={value:.9g}" for name, value in (values or {}).items()]
     lines.append("vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
@@ -618,13 +651,13 @@ wrdata loop_wave.txt {signals}
 """
 SIGNALS = ["v(ref)", "v(div)", "v(clk_out)", "v(gear)", "v(fcode)", "i(vsup)", "v(xana.ck)"]
 
-# The DCO period before the step: 16 ring periods ending before the divider's release at R0
-# (the running divider's load moves single periods by up to 0.05 % in a pattern of N), or the
-# fit at the code the cells hold.
-PERIOD_RING = """let tda = r1 - {tref:.6e} - 25n
+# The DCO period before the step: N ring periods from 1 ns after the divider's release at R0, as
+# the code points read them (the running divider's load moves single periods by up to 0.05 % in
+# a pattern of N), or the fit at the code the cells hold.
+PERIOD_RING = """let tda = r1 - {tref:.6e} + 1n
 meas tran ka when v(xana.ck)={half} rise=1 td=$&tda
-meas tran kb when v(xana.ck)={half} rise=17 td=$&tda
-let tdco = (kb - ka)/16"""
+meas tran kb when v(xana.ck)={half} rise={n_last} td=$&tda
+let tdco = (kb - ka)/{n}"""
 PERIOD_FIT = """let tfc = d1 - 1n
 meas tran fc find v(fcode) at=$&tfc
 let tdco = 1/({f0:.9e}*(1 + {u:.9e}*(fc - {fine0})))"""
@@ -638,13 +671,13 @@ class Run(Job):
     SIGNALS = SIGNALS
     MEASURED = ["v(ref)", "v(div)", "v(xana.ck)"]
 
-    def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, bias_wait, steps_per_cycle=50,
+    def __init__(self, setup, name, n, band, fine, shift_at, cycles, step, bias_wait, steps_per_cycle=STEPS_A_CYCLE,
                  jitter_cycles=None, lock_flag=False, reuse=False, after=(), ref_jitter=0.0, on_ring=False):
         super().__init__(setup.folder / name, "loop", after)
         self.setup, self.n, self.step = setup, n, step
         self.t_r1 = release_edge(bias_wait)
         self.t_check = self.t_r1 + 3e-9
-        self.t_stop = 25e-9 + (bias_wait + 2 + cycles) * T_REF + 2e-9
+        self.t_stop = self.t_r1 + (1 + cycles) * T_REF + 2e-9
         # on_ring: from the step on the reference period is N ring periods as measured before it
         self.on_ring = on_ring
         self.jitter_from = None if jitter_cycles is None else self.t_stop - (jitter_cycles + 0.5) * T_REF
@@ -672,7 +705,7 @@ class Run(Job):
         for part in ("header.spice", "cells.spice", ".spiceinit"):
             (self.folder / part).write_text((setup.folder / part).read_text())
         build_logic(self.folder, self.n, self.band, self.fine, self.shift_at, self.bias_wait)
-        edges = source_edges(self.t_stop, self.ref_jitter, SEED_A)
+        edges = source_edges(self.t_stop, self.ref_jitter, SEED_A, self.bias_wait)
         points, mask = reference_pwl(edges, setup.vdd, shift_from=self.t_r1 + 5e-9)
         self.write_inputs(points)
         body = (ROOT / "benches" / self.DECK).read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
@@ -690,10 +723,10 @@ class Run(Job):
         (self.folder / "loop.sp").write_text(setup.deck(f"loop {self.folder.name}: {self.TITLE}", body + control))
 
     def write_inputs(self, points):
-        write_run(self.folder, self.t_stop, points, self.steps_per_cycle)
+        write_run(self.folder, self.t_stop, points, time_step(self.n, self.steps_per_cycle))
 
     def period(self, half):
-        return PERIOD_RING.format(half=half, tref=T_REF)
+        return PERIOD_RING.format(half=half, tref=T_REF, n=self.n, n_last=self.n + 1)
 
     def measure(self):
         """Per comparison from the first after the step: phase error, code, gear, lock flag; and checks."""
@@ -757,7 +790,7 @@ class SettleRun(Run):
         return self.values
 
     def write_inputs(self, points):
-        write_run(self.folder, self.t_stop, points, self.steps_per_cycle, tmax=self.TMAX, values=self.fit())
+        write_run(self.folder, self.t_stop, points, self.TMAX, values=self.fit())
 
     def period(self, half):
         return PERIOD_FIT.format(**self.fit())
@@ -941,6 +974,8 @@ def main(argv=None):
         if "L" in runs:
             made["R"] = SettleRun(setup, "runL_S", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
                                   lock_flag=lock_flag, reuse=args.reuse, after=[made["S"]] + points, blocks=blocks_l)
+            made["P"] = SettleRun(setup, "runL_P1", args.n, band, fine, 1, PROBE_CYCLES, STEP_S, BIAS_WAIT,
+                                  lock_flag=lock_flag, reuse=args.reuse, after=[made["S"]] + points, blocks=blocks_l)
             made["L"] = SettleRun(setup, "runL", args.n, band, fine, SHIFT_AT, SHIFT_AT + TRACK_L, STEP_A, BIAS_WAIT,
                                   lock_flag=lock_flag, reuse=args.reuse, after=[made["R"]], ref_jitter=JITTER_A,
                                   blocks=blocks_l)
@@ -948,40 +983,46 @@ def main(argv=None):
             made["A"] = Run(setup, "runA", args.n, band, preset, SHIFT_AT, SHIFT_AT + TRACK, STEP_A, BIAS_WAIT,
                             lock_flag=lock_flag, reuse=args.reuse, after=list(points), ref_jitter=JITTER_A)
 
-        # run S before run L's repeat of it: run L's oscillator is fitted to it. The repeat runs
-        # again (REPEAT_PASSES in all at most) where its first divided edge fell on the other side
-        # of R1 than run S's (its count then starts whole ring periods later or earlier), or where
-        # its first phase error is more than START_MATCH from run S's: each ring's first divided
-        # period differs from the period its own step was placed by (the code R1's comparison sets
-        # lands within it, and the transistor ring also feels the divider start), so the next pass
-        # moves its step by the difference, and the repeat starts where run S started.
+        # run S before run L's repeat of it: run L's oscillator is fitted to it. The repeat's start
+        # is probed again (REPEAT_PASSES probes in all at most) where its first divided edge fell on
+        # the other side of R1 than run S's (its count then starts whole ring periods later or
+        # earlier), or where its first phase error is more than START_MATCH from run S's: each
+        # ring's first divided period differs from the period its own step was placed by (the code
+        # R1's comparison sets lands within it, and the transistor ring also feels the divider
+        # start), so the next probe moves its step by the difference. The whole repeat then runs
+        # on the last probe's step and release, and starts where run S started.
         first = points + [made[name] for name in ("A", "S", "B") if name in made]
         simulated += first
         run_jobs(first, args.jobs)
         if "L" in made:
-            repeat = made["R"]
-            simulated.append(repeat)
-            run_jobs([repeat], 1)
-            tried, passes = [], 1  # tried: (step, first phase error) of the passes on the last release
+            probe = made["P"]
+            simulated.append(probe)
+            run_jobs([probe], 1)
+            tried, passes = [], 1  # tried: (step, first phase error) of the probes on the last release
             for attempt in range(2, REPEAT_PASSES + 1):
-                periods = release_periods(made["S"], repeat, free["f_hz"])
-                repeat.measure()
-                missed = made["S"].errors[0] - repeat.errors[0]
+                periods = release_periods(made["S"], probe, free["f_hz"])
+                probe.measure()
+                missed = made["S"].errors[0] - probe.errors[0]
                 if not np.isfinite(missed):
-                    raise BenchError("run L's repeat of run S has no first phase error")
+                    raise BenchError("run L's probe of run S's start has no first phase error")
                 if not periods and abs(missed) <= START_MATCH:
                     break
                 release["periods"] = release.get("periods", 0) + periods
                 if periods:
-                    tried, step = [], repeat.step
+                    tried, step = [], probe.step
                 else:
-                    tried.append((repeat.step, repeat.errors[0]))
+                    tried.append((probe.step, probe.errors[0]))
                     step = next_step(tried, missed)
-                repeat = made["R"] = SettleRun(setup, f"runL_S{attempt}", args.n, band, fine, 1, CYCLES_S, step,
-                                               BIAS_WAIT, lock_flag=lock_flag, blocks=blocks_l)
-                simulated.append(repeat)
-                run_jobs([repeat], 1)
+                probe = made["P"] = SettleRun(setup, f"runL_P{attempt}", args.n, band, fine, 1, PROBE_CYCLES, step,
+                                              BIAS_WAIT, lock_flag=lock_flag, blocks=blocks_l)
+                simulated.append(probe)
+                run_jobs([probe], 1)
                 passes = attempt
+            repeat = made["R"]
+            if not repeat.reused:
+                repeat.step = probe.step
+            simulated.append(repeat)
+            run_jobs([repeat], 1)
             figures.update(release_periods_l=release.get("periods", 0), repeat_passes_l=passes)
             simulated.append(made["L"])
             run_jobs([made["L"]], 1)

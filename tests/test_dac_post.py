@@ -38,6 +38,8 @@ def test_ideal_dac_gives_unit_steps():
     for carry in post.CARRIES:
         assert values[f"step_{carry}_lsb"] == pytest.approx(1.0, rel=1e-9)
     assert values["carry_step_lsb"] == pytest.approx(0.0, abs=1e-6)
+    # 5 nA of 80 uA + 1024 x 5 nA at mid code
+    assert values["lsb_share_ppm"] == pytest.approx(5e-9 / (80e-6 + 1024 * 5e-9) * 1e6, rel=1e-9)
 
 
 def test_fold_at_the_major_carry():

@@ -162,6 +162,29 @@ def test_a_code_point_without_a_frequency_fails(tmp_path, text):
         bench.job_frequency(code_point(tmp_path, text))
 
 
+def test_the_bias_wait_clocks_run_fast_and_the_release_keeps_a_whole_period():
+    edges = bench.source_edges(200e-9)
+    r1 = bench.release_edge(bench.BIAS_WAIT)
+    r0 = r1 - bench.T_REF
+    falling = [t for t, to in edges if to == 0.0]
+    rising = [t for t, to in edges if to == 1.0]
+    # the logic's clocks (falling edges) after the chip reset and before R0: the bias wait's
+    # BIAS_WAIT clocks and the one that ends it, as at 20 ns a period
+    before = [t for t in falling if bench.RESET_END < t < r0]
+    assert len(before) == bench.BIAS_WAIT + 1 and before[0] == pytest.approx(bench.FIRST_CLOCK, abs=1e-18)
+    assert all(t > bench.RESET_END for t in rising)
+    assert min(abs(np.array(rising) - r0)) < 1e-18 and min(abs(np.array(rising) - r1)) < 1e-18
+    assert r0 - before[-1] >= 4e-9 - 1e-18
+    # from R0 on, the reference period
+    assert np.diff([t for t in rising if t >= r0]) == pytest.approx(bench.T_REF, abs=1e-18)
+    assert r1 == pytest.approx(71e-9, abs=1e-18)
+
+
+def test_the_time_step_is_a_share_of_the_loop_period():
+    assert bench.time_step(20, 50) == pytest.approx(20e-12, abs=1e-20)
+    assert bench.time_step(22, 100) == pytest.approx(1 / (100 * 1.1e9), abs=1e-20)
+
+
 def test_run_a_reference_jitter_is_seeded_and_on_rising_edges_only():
     plain = bench.source_edges(400e-9)
     first = bench.source_edges(400e-9, bench.JITTER_A, bench.SEED_A)
@@ -215,7 +238,8 @@ def test_the_sweep_deck_steps_each_band_bit_at_its_window(tmp_path):
     # at the third, bit 0 stays low
     assert "vd_band2 d_band2 0 PWL(0 {0} 6.6000e-08 0 6.6100e-08 {vdd} 9.6000e-08 {vdd} 9.6100e-08 0)" in deck
     assert "vd_band0 d_band0 0 {0}" in deck
-    assert ".tran 1.8182e-11 1.2600e-07 0 1.8182e-11" in deck
+    # 50 steps a period at N x 50 MHz = 1.0 GHz
+    assert ".tran 2.0000e-11 1.2600e-07 0 2.0000e-11" in deck
     assert deck.count("print sweep") == len(bench.SWEEP_BANDS)
 
 

@@ -67,7 +67,7 @@ def test_the_fit_point_releases_its_divider_and_steps_the_fine_code(tmp_path):
     # N + 1 edges at 0.8 of the target are in
     reads = [line for line in plain.split("\n") if line.startswith("meas tran t")]
     assert len(reads) == 2 and all(line in fit for line in reads) and "td=5.0000e-08" in reads[0]
-    assert ".tran 1.8182e-11 7.6250e-08 0" in plain and ".tran 1.8182e-11 1.1200e-07 0" in fit
+    assert ".tran 2.0000e-11 7.6250e-08 0" in plain and ".tran 2.0000e-11 1.1200e-07 0" in fit
 
 
 @pytest.mark.parametrize("fine, after", [(917, 981), (1024, 960), (1500, 1436), (0, 64), (2047, 1983)])

@@ -127,7 +127,7 @@ matplotlib and cocotb:
 | bench | what it runs | figures |
 |---|---|---|
 | `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
-| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), count and sign errors, CPU time of each run |
+| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), count and sign errors, CPU time of each run |
 | `model` | block runs at the corner (oscillator points at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them, then its cold starts and 165 °C ramp with seeded noise | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt | carry_step_lsb |
@@ -151,9 +151,13 @@ that the fit point measures; its divider takes the div cell's ck-to-div delay an
 on the ring edge the div cell counted first in run S. Before run L stands in, its repeat of run S
 must hold run S's codes for ten cycles or more and follow run S's phase error within 5 ps while
 it does. The repeat starts on run S's own first phase error: each ring's first divided period
-differs from the period its step was placed by, so the repeat runs again with its step moved by
-what it missed, four passes at most. Every run starts from an operating point with the bias released (byp low) and the three
-ring nodes held low, and has a length fixed before it starts. Run A is the main job, `make loop`.
+differs from the period its step was placed by, so probes of two comparisons each move the step
+by what the last one missed (six at most), and the whole repeat runs on the last probe's step.
+Every run starts from an operating point with the bias released (byp low) and the three ring
+nodes held low, and has a length fixed before it starts. The logic counts the bias wait in
+clocks, so until the divider's release the reference runs at 8 ns a period and the first
+comparison comes at 71 ns. Time steps are a fiftieth of the loop's own period (a hundredth in
+run B). Run A is the main job, `make loop`.
 
 Random jitter, the bandwidths and the temperature ramp are model figures. The model reads its
 parameters from the block runs made in the same bench at the same corner, and ngspice has no

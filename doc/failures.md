@@ -354,6 +354,21 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   point, whose first 80 ns are the same deck. Fix: once two points have measured the slope, the
   next code runs as the fit point, and a code point stops once its N periods are read (76 ns at
   N = 20 against 100); the fit point steps at 80 ns and stops at 112 ns.
+- **Run L at the loop deck's truncation tolerance lost its edges' timing.** Run L's steps are
+  set by the transistor cells' edges, and ngspice cuts the truncation tolerance to 1 for any
+  XSPICE device. With xtrtol=7, as in the transistor decks, run L took 154 against 279
+  CPU-seconds (38798 against 56697 time points, tt, design runs on the CI's run L deck), but its
+  phase errors moved 1-4 ps from cycle to cycle against the same run at 1, as much as the 5 ps
+  its repeat of run S is judged by. Not adopted.
+- **Run S and run B spent 125 ns on transistors before the first comparison.** The reset and the
+  bias wait's five logic clocks ran at the reference period. The logic counts clocks, so the
+  reference runs at 8 ns a period until the release and the first comparison comes at 71 ns
+  (run S 893 ns against 947, run B 313 against 367). The periods before the step are read over N
+  ring periods after the release, as the code points read them.
+- **Each pass of run L's repeat ran all 40 cycles** (1.0-1.3 CPU-minutes, three or four passes a
+  corner in CI), though only the last was judged. Fix: probes of two comparisons find the start,
+  and the whole repeat runs once on the last probe's step; the behavioural deck is deterministic,
+  so it starts where that probe started.
 
 ## Model
 
@@ -369,6 +384,16 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   project's own row fine_lsb_typical, the fine LSB at tt against the 0.7-1.4 times 35 ppm that
   the loop's gains are set for (24.5-49 ppm): 38.5 ppm without the fault, 50.9 ppm with it
   (model bench at tt, design run), so one model bench shows it.
+- **Even at tt alone the model fault cost 19 minutes of CI** (the clean-clone CI of deb8328):
+  the faults ran after the spec runs, and the model bench was their longest. Fix: it aims at the
+  DAC's own row, dac_lsb_share (the fine LSB as a share of the starving current at mid code,
+  37-74 ppm, fine_lsb_typical's bounds through the ring's measured 0.656 of frequency to
+  current): 58.7 ppm without the fault and 79.0 ppm with it, seconds a run (dac bench at tt,
+  design runs).
+- **The hop deck at T/50 measured other kicks, not the same kicks cheaper.** Under gear the ring's
+  period at T/50 differed by about 0.24 % from T/100, so each hop landed at another ring phase and the
+  kicks moved by up to 50 ps (worst 160 against 127 ps, tt, design runs), for 29 % less CPU.
+  Not adopted.
 - **Ramp lost lock at the first hop after a cold start** (tt and ss). The hop preloads were
   35-530 LSB off: the fine LSB's share of the starving current falls 12 % from -40 to 125 C while
   the logic rescales steps with a constant base, and one measured step was copied to every
