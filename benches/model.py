@@ -161,18 +161,23 @@ def main(argv=None):
         dco = DcoModel.fit(measured["dco_points"], dac_steps=measured.get("dac_steps"),
                            source=f"model bench fit, {args.corner}, schematic", supply=setup.vdd)
         figures["dco_fit_max_pct"] = max(r["max_pct"] for r in dco.residuals.values())
-        # the fine LSB's share of the frequency at the fit's band, mid code, corner temperature
+        rows = fit.fit_errors(dco, measured["dco_points"])
+        write_csv(folder / "fit_errors.csv", ["kind", "band", "temp_c", "measured", "fitted", "error_pct"], rows)
+        kind, band, temp, _, _, error = fit.worst_fit_error(rows)
+        figures.update(fit_error_pct=abs(error), fit_error_band=band, fit_error_temp_c=temp,
+                       fit_error_is_overlap=int(kind == "overlap"))
+        fit.check_fit(dco, measured["dco_points"])
+        # the fine LSB's share of the frequency at band 16, corner temperature, from its fine span
         figures["u_ppm"] = measured["u"] * 1e6
         if "points_steps_a_cycle" in measured:
             figures["dco_points_steps_a_cycle"] = measured["points_steps_a_cycle"]
         # Where the noise analysis cannot run, the bandwidth and jitter figures are left out, so
-        # their rows fail as not measured, and the runs in time still go on with the ring's white
-        # walk alone (its flicker has no walk a cycle outside a loop).
+        # their rows fail as not measured. The runs in time need only the ring's spectrum (the
+        # ISF and the noise table), which every run draws its own seeded noise from.
         try:
             analysis = noise.analyse(measured, dco, temp_c, folder=folder)
             for name in ("bw_acq_mhz", "bw_track_mhz", "rj_ps", "sigma_det_ps"):
                 figures[name] = analysis[name]
-            sigma_white, walk = analysis["sigma_white_ps"], analysis["walk_ps"]
             figures["bandwidth_solved"] = int(analysis["sigma_solved_acq"] and analysis["sigma_solved_track"])
             for short in ("acq", "track"):
                 if not analysis[f"sigma_solved_{short}"]:
@@ -181,29 +186,31 @@ def main(argv=None):
                           file=sys.stderr)
         except noise.NoiseError as error:
             print(f"model: no bandwidth or jitter figures: {error}", file=sys.stderr)
-            sigma_white = noise.detector_input_sigma(measured)[0] * 1e12
-            walk = noise.white_walk(measured, loop_model.T_REF) * 1e12
             figures["bandwidth_solved"] = 0
+        figures.update({f"pn_{name}_dbc": value for name, value in noise.l_by_group(measured).items()})
+        ring = noise.RingNoise(measured)
+        figures["pn_total_dbc"] = ring.l_dbc(1e6)
+        figures["ring_step_ps"] = ring.step_rms(loop_model.COLD_LIMIT + loop_model.AFTER_LOCK + 1) * 1e12
         own_noise, children_noise = cpu_minutes()
         figures["cpu_min_analysis"] = own_noise - own + children_noise - children
 
         # the loop in time; the detector bench's flip point is reference minus divided edge,
         # the plant's is divided minus reference edge, so its sign turns
-        detector = loop_model.Detector(sigma_ps=sigma_white, walk_ps=walk,
-                                       offset_ps=-measured["offset_ps"], window_ps=measured["window_ps"],
-                                       kick_ps=measured["kick_ps"])
+        detector = loop_model.Detector(sigma_ps=noise.detector_input_sigma(measured)[0] * 1e12,
+                                       offset_ps=-measured["offset_ps"],
+                                       window_ps=measured["window_ps"], kick_ps=measured["kick_ps"], ring=ring)
         figures.update(detector_offset_ps=detector.offset_ps, detector_sigma_ps=detector.sigma_ps,
-                       ring_walk_ps=detector.walk_ps, hop_kick_ps=detector.kick_ps)
+                       hop_kick_ps=detector.kick_ps)
         figures.update(time_domain(dco, detector, temp_c, folder))
         own_end, _ = cpu_minutes()
         figures["cpu_min_loop"] = own_end - own_noise
     except KeyError as error:
         print(f"model: the block results lack {error}", file=sys.stderr)
-        return 1
+        return failed(figures)
     except (BenchError, fit.FitError, noise.NoiseError, measure.MeasureError, RuntimeError, ValueError,
             OSError) as error:
         print(f"model: {error}", file=sys.stderr)
-        return 1
+        return failed(figures)
     own, children = cpu_minutes()
     figures["cpu_min"] = own + children
     for name, value in figures.items():
@@ -211,6 +218,13 @@ def main(argv=None):
     if args.plots:
         plots(folder, Path(args.plots), args.corner)
     return 0
+
+
+def failed(figures):
+    """The figures found before a failure, on stderr so that no row reads them."""
+    for name, value in figures.items():
+        print(f"model: before the failure, {name} = {value:.6g}", file=sys.stderr)
+    return 1
 
 
 def setup_temperature(corner):

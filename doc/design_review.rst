@@ -414,9 +414,15 @@ The other findings of that review need the cells, the logic or the model; none i
      - The shared mirror devices of the starving current and the bias core carry flicker 13 dB
        above the ring stages' own; XMND alone is 47 % of the current noise at 1 MHz.
      - blocks random_jitter, bw_tracking_typical
-     - Open: larger shared devices or a filtered bias core, no filter on vn.
-     - Not run. random_jitter 87.7 ps and bw_tracking_typical 0.109 MHz (model bench, clean-
-       clone CI of 8d654e7) stand in signoff/pending.
+     - Open: larger shared devices or a filtered bias core, no filter on vn. The model bench
+       now prints the noise table by group in dBc/Hz at 1 MHz (pn_stages_dbc, pn_mirror_dbc,
+       pn_bias_dbc, pn_dac_dbc, pn_rest_dbc), and its bookkeeping check fails a run whose
+       devices miss the total by more than 0.1 % (it had counted resistors three times).
+     - Design runs (not CI), today's cells: mirror -87.5, stages -97.5, bias -94.7, DAC
+       -108.6 dBc/Hz at tt; -88.1, -96.1, -97.4, -111.1 at ss; -87.2, -99.1, -92.3, -109.2 at
+       ff. random_jitter 87.7 ps and
+       bw_tracking_typical 0.109 MHz (model bench, clean-clone CI of 8d654e7) stand in
+       signoff/pending.
    * - RV3-2
      - The tracking gear's integral zero sits at its crossover, so its damping and bandwidth
        collapse as the noise rises.
@@ -427,13 +433,30 @@ The other findings of that review need the cells, the logic or the model; none i
      - The model's oscillator is fitted from one swept band, which makes the ss figures
        artefacts.
      - blocks every ss model row
-     - Open: the fine span measured at the bands that hold the targets.
-     - Not run; the ss model rows stand in signoff/pending.
+     - Built (``model/fit.py``): the fine span is measured at band 0 and at the bands that hold
+       0.7, 1.0 and 1.1 GHz at -40, 27 and 125 C, with the next band's top for the overlap of
+       each pair at the corner temperature and of the 1.0 GHz pair elsewhere; one point run a
+       fine code, since the DAC settles over tens of nanoseconds after a step. The bands are
+       placed by a first fit (at the other temperatures scaled by band 0's shift), and a band
+       that turns out not to hold its target is measured again. The other temperatures refit
+       the bank's scale and power as well. The bench fails when the fit's fine LSB at a
+       measured span, or a measured pair's overlap (in points of the span), is more than 10 %
+       off.
+     - Model bench prints fit_error_pct and writes ``fit_errors.csv``; pytest
+       (``tests/test_fit.py``). Design runs (not CI): 7.5 % at tt (overlap 16/17 at 125 C),
+       3.6 % at ss (fine LSB at band 0, 125 C), 4.1 % at ff. Not met: the bench's CPU, whose
+       point runs take 9.9 / 8.1 / 11.7 CPU-minutes at tt / ss / ff against 7.0 / 5.2 before
+       on the same loaded machine (whole bench 20.8 / 19.5 / 22.9 against 22.2 / 16.7).
    * - RV3-4
      - The time-domain runs read a walk derived from the loop they drive.
      - blocks cold_start, the ramp rows
-     - Open: a seeded phase walk from the noise bench's spectrum.
-     - Not run; pending rows cold_start and the ramp rows.
+     - Built in the model (``model/noise.py`` RingNoise, ``model/plant.py``): every cold start
+       and ramp draws the free-running ring's seeded time deviation from its spectrum by source
+       (flicker included) on its own seed stream; walk_ps is gone. The transistor loop's runs
+       still carry white reference jitter (``benches/loop.py`` not changed).
+     - Model bench prints ring_step_ps and pn_total_dbc; pytest (``tests/test_noise.py``,
+       ``tests/test_model_plant.py``). Design runs (not CI): cold_start 14.4 / 18.3 / 17.1 us
+       at tt / ss / ff; the ramp rows still fail (RV3-5), at ff by 470 ps of phase.
    * - RV3-5
      - The drift hop reuses one step for every carry level, scaled by a reset constant.
      - blocks ramp_unlocks, ramp_phase, gear_excursion

@@ -196,8 +196,10 @@ class DcoModel:
 
         A temperature whose points hold the whole fit gets it: two fine codes or more and bands
         that set every bank bit alone (0, 1, 2, 4, 8, 16, 32) plus one with several bits set, ten
-        distinct codes at least. Any other temperature refits only t_fixed, t_cap and gain with the bank of the
-        best-covered temperature held, so two bands at both fine ends hold it.
+        distinct codes at least. Any other temperature holds the shape of the best-covered
+        temperature's bank: with six codes or more over three bands or more it refits t_fixed,
+        t_cap, gain, power and the bank's scale, else t_fixed, t_cap and gain alone, which two
+        bands at two fine codes hold.
         """
         rows = np.array([(int(p["band"]), int(p["fine"]), float(p["temp_c"]), float(p["f_hz"])) if isinstance(p, dict)
                          else tuple(float(x) for x in p) for p in points], dtype=float)
@@ -258,6 +260,14 @@ class DcoModel:
             high = np.r_[np.inf, np.inf, 10.0, 2.0, np.full(BAND_BITS, np.inf)]
             done = least_squares(lambda x: np.log(period(x) * f_hz), x0, bounds=(low, high), max_nfev=50000)
             x = done.x * scale
+        elif len(set(band.tolist())) >= 3 and len(set(map(tuple, group[:, :2].tolist()))) >= 6:
+            # the bank's shape held, its scale and the power free: spans at three bands or more
+            # fix how the band capacitance and the fixed delay share the period at this temperature
+            bank = np.asarray(held[4:], dtype=float)
+            y0 = np.r_[np.asarray(held[:4], dtype=float) / scale[:4], 1.0]
+            done = least_squares(lambda y: np.log(period(np.r_[y[:4], bank * y[4]]) * f_hz), y0,
+                                 bounds=([0.0, 0.0, 0.0, 0.5, 0.2], [np.inf, np.inf, 10.0, 2.0, 5.0]), max_nfev=50000)
+            x = np.r_[done.x[:4] * scale[:4], bank * done.x[4]]
         else:
             rest = np.asarray(held[3:], dtype=float)
             y0 = np.asarray(held[:3], dtype=float) / scale[:3]

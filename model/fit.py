@@ -21,18 +21,32 @@ for path in (ROOT / "tools", ROOT / "benches"):
         sys.path.append(str(path))
 from loop import Setup, bits  # noqa: E402
 from model import measure as waves  # noqa: E402
+from model.dco import DcoError, DcoModel  # noqa: E402
 from run_deck import ERROR  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 125.0)
-BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
 FINE_BAND = 16
 FINE_MID = 1024
-REDUCED = ((0, FINE_MID), (FINE_BAND, FINE_MID), (63, FINE_MID), (FINE_BAND, 0), (FINE_BAND, 2047))
+FINE_TOP = 2047
+TARGETS = (0.7e9, 1.0e9, 1.1e9)   # N = 14, 20 and 22
+PAIR_TARGETS = (1.0e9,)           # away from the corner temperature, the one pair measured
+
+# oscillator codes: every bank bit alone at the corner temperature and band 31 (a band of several
+# bits sets the bank's power law), with the fine span at bands 0 and FINE_BAND; elsewhere enough
+# to place the targets, whose bands are measured after
+BANK = ((0, 0), (0, FINE_TOP), (1, FINE_TOP), (2, 0), (4, 0), (8, 0),
+        (FINE_BAND, 0), (FINE_BAND, FINE_TOP), (31, 0), (32, 0))
+ANCHORS = ((0, 0), (0, FINE_TOP))
+FIT_LIMIT_PCT = 10.0
 CARRIES = ((511, 512), (1023, 1024), (1535, 1536))
 DAC_CODES = (0, 1, 2, 511, 512, 1023, 1024, 1535, 1536, 2046, 2047)
-SETTLE_PERIODS = 2.5
-START_NS = 10.0
+SETTLE_PERIODS = 3.0               # after a band step: within 0.05 % in two periods (tt)
+FINE_SETTLE_PERIODS = 6.0          # a run of two fine codes: after its one step up
+START_NS = 8.0
 WINDOW_NS = 6.0
+FINE_SETTLE_NS = 4.0
+WINDOW_PERIODS = 6.5               # SETTLE_PERIODS, then 3.5 read
+WINDOW_MIN_NS = 5.0
 
 # time step of the point runs
 F_FASTEST = 2.8e9                  # above band 0 at every corner (2.17 GHz at ff)
@@ -41,6 +55,7 @@ PROBE_STEPS = 25
 PROBE_START_NS = 2.0
 SAME_MARGIN = 1.05                 # over the probe, within 0.6 % of the run at tt, ss and ff
 OTHER_MARGIN = 1.08                # band 0 moves 3.4 % or less between temperatures there
+PLACED_MARGIN = 1.03               # over a frequency the fit expects, within 1 % at tt
 
 
 class FitError(RuntimeError):
@@ -96,14 +111,52 @@ def printed(log, name):
 
 
 # ------------------------------------------------------------------------------ dco points
-def point_schedule(codes, start_ns=START_NS):
-    """Windows (band, fine, start, end) in seconds: a long first window, then longer for slow bands."""
+def point_schedule(codes, start_ns=START_NS, expected_hz=None):
+    """Windows (band, fine, start, end) in seconds, one a code.
+
+    The first window is read from start_ns, once the ring has started; its code is set from the
+    beginning. A window lasts WINDOW_NS and a quarter nanosecond a band code, or, where the
+    frequencies are expected from an earlier fit, WINDOW_PERIODS of its period. A window whose
+    fine code differs from the one before is longer by FINE_SETTLE_NS, or by the periods that
+    FINE_SETTLE_PERIODS adds.
+    """
     windows, t = [], 0.0
     for k, (band, fine) in enumerate(codes):
-        length = (WINDOW_NS + 0.25 * band) * 1e-9 + (start_ns * 1e-9 if k == 0 else 0.0)
-        windows.append((band, fine, t, t + length))
-        t += length
+        stepped = k > 0 and fine != codes[k - 1][1]
+        if expected_hz is None:
+            length = (WINDOW_NS + 0.25 * band + (FINE_SETTLE_NS if stepped else 0.0)) * 1e-9
+        else:
+            extra = FINE_SETTLE_PERIODS - SETTLE_PERIODS if stepped else 0.0
+            length = max(WINDOW_MIN_NS * 1e-9, (WINDOW_PERIODS + extra) / expected_hz[k])
+        start = t + (start_ns * 1e-9 if k == 0 else 0.0)
+        windows.append((band, fine, start, start + length))
+        t = start + length
     return windows
+
+
+def submit_by_fine(pool, runner, temp, codes, fastest_hz, kind, expected_hz=None):
+    """One point run for each fine code among the codes, so that no run steps its DAC; the
+    step of each run comes from fastest_hz, or from its own expected frequencies.
+
+    The DAC's gates settle over tens of nanoseconds after a step of the fine code (a step from
+    0 to 2047 still moved the ring 0.05 % a period ten periods later, tt), so each run starts
+    from an operating point at its own fine code and changes only the band.
+    """
+    jobs = []
+    for fine in sorted({f for _, f in codes}):
+        picked = [k for k, code in enumerate(codes) if code[1] == fine]
+        group = [codes[k] for k in picked]
+        expected = None if expected_hz is None else [expected_hz[k] for k in picked]
+        fastest = fastest_hz if expected is None else PLACED_MARGIN * max(expected)
+        jobs.append(pool.submit(run_points, runner, temp, group, fastest, f"{kind}_f{fine}", expected))
+    return jobs
+
+
+def fine_order(codes):
+    """The codes with the fine code rising, so that a run of several fine codes steps its DAC
+    upward only: 2.5 periods after a step from 2047 to 0 the ring was still about 2 % fast (tt,
+    125 C), against 0.6 % after one from 0 to 2047 (tt, 27 C)."""
+    return sorted(codes, key=lambda code: code[1])
 
 
 def code_pwl(windows, vdd, edge=50e-12):
@@ -128,20 +181,17 @@ def window_frequencies(time_s, ck, vdd, windows):
     """Frequency in each window from its rising crossings after the code has settled."""
     edges = waves.crossings(time_s, ck, vdd / 2, "rise")
     found = []
-    for band, fine, start, end in windows:
+    for k, (band, fine, start, end) in enumerate(windows):
         inside = edges[(edges > start) & (edges < end)]
         if inside.size < 5:
             raise FitError(f"band {band} fine {fine}: {inside.size} edges in its window")
         local = float(np.median(np.diff(inside[-4:])))
-        used = inside[inside >= start + max(SETTLE_PERIODS * local, 2e-9)]
+        settle = FINE_SETTLE_PERIODS if k > 0 and fine != windows[k - 1][1] else SETTLE_PERIODS
+        used = inside[inside >= start + max(settle * local, 2e-9)]
         if used.size < 3:
             raise FitError(f"band {band} fine {fine}: too few settled edges")
         found.append((len(used) - 1) / (used[-1] - used[0]))
     return found
-
-
-def dco_codes():
-    return [(band, FINE_MID) for band in BANDS] + [(FINE_BAND, 0), (FINE_BAND, 2047)]
 
 
 def max_step(fastest_hz, steps=STEPS_A_CYCLE):
@@ -170,14 +220,20 @@ def probe_fastest(runner, temp):
     return simulate_points(runner, "points_probe", temp, windows, max_step(F_FASTEST, PROBE_STEPS))[0]
 
 
-def run_points(runner, temp, codes=None, fastest_hz=F_FASTEST):
-    """The fit points at one temperature, their step set for the fastest frequency expected.
+def run_name(kind, temp):
+    return f"{kind}_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+
+
+def run_points(runner, temp, codes, fastest_hz=F_FASTEST, kind="points", expected_hz=None):
+    """Frequencies at the codes at one temperature, the step set for the fastest frequency expected.
 
     A run whose fastest window got fewer than STEPS_A_CYCLE steps a cycle is run again at a step
     from that window's frequency, so an estimate that was low costs time and never accuracy.
     """
-    windows = point_schedule(codes or dco_codes())
-    name = f"points_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+    if expected_hz is not None:
+        expected_hz = [f for _, f in sorted(zip(codes, expected_hz), key=lambda pair: pair[0][1])]
+    windows = point_schedule(fine_order(codes), expected_hz=expected_hz)
+    name = run_name(kind, temp)
     for attempt in range(2):
         tmax = max_step(fastest_hz)
         freqs = simulate_points(runner, name, temp, windows, tmax)
@@ -190,6 +246,140 @@ def run_points(runner, temp, codes=None, fastest_hz=F_FASTEST):
         fastest_hz = SAME_MARGIN * max(freqs)
     return [dict(band=b, fine=f, temp_c=temp, f_hz=fr, steps_a_cycle=1.0 / (fr * tmax))
             for (b, f, _, _), fr in zip(windows, freqs)]
+
+
+# ------------------------------------------------------------------------------ bands of the targets
+def fit_model(points):
+    try:
+        return DcoModel.fit(points)
+    except DcoError as error:
+        raise FitError(f"oscillator fit: {error}") from None
+
+
+def holding_band(model, target, temp):
+    """The band whose fine span holds the target nearest its middle code; where the fit puts the
+    target in no span, the band whose span lies nearest it (the run then shows where it lies)."""
+    found = model.lock_code(target, temp)
+    if found:
+        return min(found, key=lambda code: abs(code[1] - FINE_MID))[0]
+    spans = [(model.freq(b, 0, temp), model.freq(b, FINE_TOP, temp)) for b in range(64)]
+    return int(np.argmin([max(low - target, target - high) for low, high in spans]))
+
+
+def target_codes(model, temp, pairs=TARGETS, ratio=1.0):
+    """Codes that measure each target's band: its fine span, and for the targets in `pairs` the
+    next, slower band at the top code for the overlap of the pair. The model's frequencies are
+    read as `ratio` times the ring's."""
+    codes = []
+    for target in TARGETS:
+        band = holding_band(model, target * ratio, temp)
+        codes += [(band, 0), (band, FINE_TOP)] + ([(band + 1, FINE_TOP)] if band < 63 and target in pairs else [])
+    return list(dict.fromkeys(codes))
+
+
+def placing_model(points, temp, corner_temp):
+    """A model that places the targets at `temp`: (model, temperature to read it at, ratio).
+
+    Where `temp` has no more than band 0's span, the corner temperature's fit is read with every
+    frequency scaled by band 0's measured shift between the two temperatures (ratio: fitted
+    over measured); this placed every target band right at tt between -40 and 125 C.
+    """
+    corner = [p for p in points if p["temp_c"] == corner_temp]
+    here = [p for p in points if p["temp_c"] == temp]
+    if temp == corner_temp or len({p["band"] for p in here}) >= 2:
+        return fit_model(corner + ([] if temp == corner_temp else here)), temp, 1.0
+    model = fit_model(corner)
+    shifts = [model.freq(p["band"], p["fine"], corner_temp) / p["f_hz"] for p in here if p["band"] == 0]
+    if not shifts:
+        raise FitError(f"no point of band 0 at {temp:g} C to place the targets by")
+    return model, corner_temp, float(np.mean(shifts))
+
+
+def span(points, band, temp):
+    """Measured (f at fine 0, f at the top code) of a band, or None."""
+    at = {p["fine"]: p["f_hz"] for p in points if p["temp_c"] == temp and p["band"] == band}
+    return (at[0], at[FINE_TOP]) if {0, FINE_TOP} <= set(at) else None
+
+
+def unheld_targets(points, temp):
+    """Targets that no measured fine span at `temp` holds."""
+    spans = [span(points, band, temp) for band in {p["band"] for p in points if p["temp_c"] == temp}]
+    return [t for t in TARGETS if not any(s and s[0] <= t <= s[1] for s in spans)]
+
+
+def measure_targets(pool, runner, points, temps, corner_temp, attempts=2):
+    """Measure the bands that hold the targets at every temperature, every target's pair at the
+    corner temperature; a band the fit misplaced is replaced by the one the measured points then
+    place, `attempts` runs at most."""
+    for attempt in range(attempts):
+        jobs = []
+        for temp in temps:
+            have = {(p["band"], p["fine"]) for p in points if p["temp_c"] == temp}
+            if attempt and not unheld_targets(points, temp):
+                continue
+            model, read_at, ratio = placing_model(points, temp, corner_temp)
+            pairs = TARGETS if temp == corner_temp else PAIR_TARGETS
+            codes = [c for c in target_codes(model, read_at, pairs, ratio) if c not in have]
+            if codes:
+                expected = [float(model.freq(b, f, read_at)) / ratio for b, f in codes]
+                kind = "targets" if attempt == 0 else f"targets{attempt + 1}"
+                jobs += submit_by_fine(pool, runner, temp, codes, None, kind, expected)
+        for job in jobs:
+            points = points + job.result()
+        if not any(unheld_targets(points, t) for t in temps):
+            return points
+    missing = {t: unheld_targets(points, t) for t in temps if unheld_targets(points, t)}
+    raise FitError("no measured fine span holds " + "; ".join(
+        f"{', '.join(f'{f / 1e9:.2f}' for f in fs)} GHz at {t:g} C" for t, fs in missing.items()))
+
+
+# ------------------------------------------------------------------------------ the fit against its points
+def fit_errors(model, points):
+    """The fit against every measured fine span and band pair, per cent.
+
+    A band measured at fine 0 and the top code gives its fine LSB (the span over the codes, as a
+    share of the mean of its ends); the fit's LSB there is judged as a relative error. With the
+    next, slower band measured at the top code, the pair's overlap is that top less the first
+    band's bottom, as a share of the first band's span; the fit's overlap is judged in points of
+    that span, since an overlap can lie near zero. Returns rows (kind, band, temp_c, measured, fitted, error_pct).
+    """
+    rows = []
+    for temp in sorted({p["temp_c"] for p in points}):
+        for band in sorted({p["band"] for p in points if p["temp_c"] == temp}):
+            measured = span(points, band, temp)
+            if measured is None:
+                continue
+            low, high = measured
+            fitted_low, fitted_high = model.freq(band, 0, temp), model.freq(band, FINE_TOP, temp)
+            u = (high - low) / FINE_TOP / ((high + low) / 2)
+            u_fit = (fitted_high - fitted_low) / FINE_TOP / ((fitted_high + fitted_low) / 2)
+            if not u > 0:
+                raise FitError(f"band {band} at {temp:g} C: the frequency does not rise with the fine code")
+            rows.append(("u", band, temp, u, u_fit, (u_fit / u - 1) * 100))
+            next_top = [p["f_hz"] for p in points
+                        if p["temp_c"] == temp and p["band"] == band + 1 and p["fine"] == FINE_TOP]
+            if next_top:
+                overlap = (next_top[0] - low) / (high - low)
+                overlap_fit = (model.freq(band + 1, FINE_TOP, temp) - fitted_low) / (fitted_high - fitted_low)
+                rows.append(("overlap", band, temp, overlap, overlap_fit, (overlap_fit - overlap) * 100))
+    if not any(r[0] == "u" for r in rows) or not any(r[0] == "overlap" for r in rows):
+        raise FitError("the points hold no fine span or no band pair to judge the fit by")
+    return rows
+
+
+def worst_fit_error(rows):
+    """The row whose |error| is largest."""
+    return max(rows, key=lambda r: abs(r[5]))
+
+
+def check_fit(model, points, limit_pct=FIT_LIMIT_PCT):
+    """The worst row of fit_errors; FitError when it is more than limit_pct off."""
+    worst = worst_fit_error(fit_errors(model, points))
+    if abs(worst[5]) > limit_pct:
+        kind, band, temp, measured, fitted, error = worst
+        raise FitError(f"the oscillator fit is {error:+.1f} % off its {kind} at band {band}, {temp:g} C "
+                       f"(measured {measured:.4g}, fitted {fitted:.4g}), beyond {limit_pct:g} %")
+    return worst
 
 
 # ------------------------------------------------------------------------------ fine DAC
@@ -220,30 +410,23 @@ def run_dac(runner):
 
 
 # ------------------------------------------------------------------------------ code for 1.0 GHz
-def code_near(points, temp, target=1.0e9):
-    """Band and fine code of about `target` at one temperature, from the fit points.
-
-    The period is taken as linear in the band code between the measured bands, and the fine code
-    as linear in frequency with the LSB of the fine sweep.
-    """
-    mid = sorted((p["band"], 1 / p["f_hz"]) for p in points
-                 if p["temp_c"] == temp and p["fine"] == FINE_MID and p["band"] in BANDS)
-    bands = np.array([b for b, _ in mid], dtype=float)
-    period = np.array([t for _, t in mid])
-    lsb = fine_lsb(points, temp)
-    guess = np.interp(1 / target, period, bands)
-    band = int(min(max(np.floor(guess), 0), 63))
-    f_band = 1 / np.interp(band, bands, period)
-    fine = int(round(FINE_MID + (target / f_band - 1) / lsb))
-    return band, min(max(fine, 0), 2047), 1 / (f_band * (1 + (fine - FINE_MID) * lsb))
+def code_near(model, temp, target=1.0e9):
+    """Band and fine code of the fit nearest `target` at one temperature, the fine code nearest
+    mid code where two bands hold it, and the period there."""
+    found = model.lock_code(target, temp)
+    if not found:
+        raise FitError(f"no band of the fit holds {target / 1e9:.2f} GHz at {temp:g} C")
+    band, fine = min(found, key=lambda code: abs(code[1] - FINE_MID))
+    return band, fine, 1 / model.freq(band, fine, temp)
 
 
-def fine_lsb(points, temp):
-    """The fine LSB as a share of the mid-code frequency at FINE_BAND."""
-    at = {p["fine"]: p["f_hz"] for p in points if p["temp_c"] == temp and p["band"] == FINE_BAND}
-    if not {0, 2047, FINE_MID} <= set(at):
-        raise FitError(f"no fine sweep at band {FINE_BAND}, {temp} C")
-    return (at[2047] - at[0]) / 2047 / at[FINE_MID]
+def fine_lsb(points, temp, band=FINE_BAND):
+    """The fine LSB of a band as a share of the mean of its span's ends, from measured points."""
+    measured = span(points, band, temp)
+    if measured is None:
+        raise FitError(f"no fine span at band {band}, {temp:g} C")
+    low, high = measured
+    return (high - low) / FINE_TOP / ((high + low) / 2)
 
 
 def dc_codes(band, fine, vdd):
@@ -420,7 +603,7 @@ def run_hop(runner, period, temp):
 
 
 # ------------------------------------------------------------------------------ noise sources
-COMPONENTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal|flicker)$")
+BOOKKEEPING_RTOL = 1e-3
 
 
 def read_raw(path):
@@ -464,29 +647,65 @@ def group_of(device):
     return "other"
 
 
+def device_noise(spectra, total):
+    """Each device's output noise power (V^2/Hz) from the noise run's vectors, and its check.
+
+    ngspice writes a device's total and each of its generators, a MOSFET's as name.id, name.rd
+    and so on and a resistor's as name_thermal and name_1overf. A vector whose name less its
+    last "." or "_" part is another vector is taken as a generator. Every device must equal the
+    sum of its generators, and the devices the total, within BOOKKEEPING_RTOL at every frequency,
+    so that a generator counted twice or a device left out fails the run.
+    """
+    names = set(spectra)
+    parent = {}
+    for name in names:
+        for separator in (".", "_"):
+            head = name.rpartition(separator)[0]
+            if head in names:
+                parent[name] = head
+                break
+    devices = {name: np.asarray(spectra[name], float) ** 2 for name in names if name not in parent}
+    generators = {}
+    for name, head in parent.items():
+        generators[head] = generators.get(head, 0.0) + np.asarray(spectra[name], float) ** 2
+    total = np.asarray(total, float) ** 2
+    if not devices or not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise FitError("noise: no devices, or a total that is not positive")
+    for name, power in generators.items():
+        if np.any(np.abs(power - devices[name]) > BOOKKEEPING_RTOL * devices[name]):
+            raise FitError(f"noise: the generators of {name} do not add up to its total")
+    found = sum(devices.values())
+    worst = float(np.max(np.abs(found / total - 1)))
+    if worst > BOOKKEEPING_RTOL:
+        raise FitError(f"noise: the devices add up to the total within {worst:.2%} only")
+    return devices
+
+
 def run_noise(runner, band, fine, temp):
     inc = dc_codes(band, fine, runner.setup.vdd).replace("s 0 ", " 0 ") + f"\n.csparam temp_point = {temp:g}\n"
     folder, log = runner.run("noise", "noise.sp", {"noise.inc": inc})
     if abs(printed(log, "temp_read") - temp) > 0.01:
         raise FitError("noise: ran at the wrong temperature")
     spectra = read_raw(folder / "noise_y.raw")
+    return dict(band=band, fine=fine, **noise_groups(spectra, printed(log, "i_n"), printed(log, "i_p")))
+
+
+def noise_groups(spectra, i_n, i_p):
+    """The noise run's spectra by group: y_* as the starving current's fractional noise (1/Hz),
+    s_n and s_p as one stage's starving devices' drain current noise (A^2/Hz)."""
+    spectra = dict(spectra)
     freq = spectra.pop("frequency")
-    total = spectra.pop("onoise_spectrum") ** 2
+    total = spectra.pop("onoise_spectrum")
     spectra.pop("inoise_spectrum", None)
-    devices = [name for name in spectra if not COMPONENTS.search(name)]
-    groups = {}
-    for name in devices:
-        groups.setdefault(group_of(name), np.zeros_like(freq))
-        groups[group_of(name)] += spectra[name] ** 2
-    missing = {"bias", "dac", "mirror", "starving_n", "starving_p"} - set(groups)
-    if missing:
-        raise FitError(f"noise: no contributions of {', '.join(sorted(missing))}")
-    if not np.allclose(sum(groups.values()), total, rtol=0.02):
-        raise FitError("noise: the device contributions do not add up to the total")
-    i_n, i_p = printed(log, "i_n"), printed(log, "i_p")
+    groups = {name: np.zeros_like(freq) for name in ("bias", "dac", "mirror", "other", "starving_n", "starving_p")}
+    for name, power in device_noise(spectra, total).items():
+        groups[group_of(name)] += power
+    empty = [name for name in ("bias", "dac", "mirror", "starving_n", "starving_p") if not np.any(groups[name] > 0)]
+    if empty:
+        raise FitError(f"noise: no contributions of {', '.join(empty)}")
     return dict(freq_hz=freq.tolist(),
                 y_bias=groups["bias"].tolist(), y_mirror=groups["mirror"].tolist(), y_dac=groups["dac"].tolist(),
-                # one stage's starving devices, as drain current noise (A^2/Hz)
+                y_other=groups["other"].tolist(),
                 s_n=(groups["starving_n"] * (2 * i_n) ** 2).tolist(), s_p=(groups["starving_p"] * (2 * i_p) ** 2).tolist(),
                 i_n=i_n, i_p=i_p)
 
@@ -541,18 +760,23 @@ def block_runs(pool, runner, corner_temp, temps):
     dac = pool.submit(run_dac, runner)
     bbpd = pool.submit(run_bbpd, runner)
     edges = pool.submit(run_edges, runner, corner_temp)
-    points = pool.submit(run_points, runner, corner_temp, None, SAME_MARGIN * probe.result()).result()
+    fastest = SAME_MARGIN * probe.result()
+    jobs = submit_by_fine(pool, runner, corner_temp, list(BANK), fastest, "points")
+    for t in temps:
+        if t != corner_temp:
+            jobs += submit_by_fine(pool, runner, t, list(ANCHORS), OTHER_MARGIN * fastest / SAME_MARGIN, "points")
+    points = []
+    for job in jobs:
+        points += job.result()
 
-    fastest = next(p["f_hz"] for p in points if p["band"] == 0 and p["fine"] == FINE_MID)
-    other_points = [pool.submit(run_points, runner, t, list(REDUCED), OTHER_MARGIN * fastest)
-                    for t in temps if t != corner_temp]
-    band, fine, period = code_near(points, corner_temp)
-    period_16 = 1 / next(p["f_hz"] for p in points if p["band"] == FINE_BAND and p["fine"] == FINE_MID)
+    # the blocks at the corner's code for 1.0 GHz, from the fit of the corner's points
+    model = fit_model([p for p in points if p["temp_c"] == corner_temp])
+    band, fine, period = code_near(model, corner_temp)
+    period_16 = 1 / model.freq(FINE_BAND, FINE_MID, corner_temp)
     isf = pool.submit(run_isf, runner, band, fine, period, corner_temp)
     hop = pool.submit(run_hop, runner, period_16, corner_temp)
     noise = pool.submit(run_noise, runner, band, fine, corner_temp)
-    for job in other_points:
-        points += job.result()
+    points = measure_targets(pool, runner, points, temps, corner_temp)
     results = dict(dac=dac.result(), bbpd=bbpd.result(), edges=edges.result(), isf=isf.result(),
                    hop=hop.result(), noise=noise.result())
     return results, points
@@ -577,15 +801,18 @@ def measure(setup, jobs=1):
             raise
     wall = time.time() - start
 
-    band, fine, period = code_near(points, corner_temp)
+    # The noise and ISF ran at the band that holds 1.0 GHz, whose fine span is among the targets'
+    # so the starving current's noise reaches the frequency through that band's own LSB.
+    model = fit_model(points)
+    band, fine = results["isf"]["band"], results["isf"]["fine"]
     steps, lsb_current = carry_steps(results["dac"], corner_temp)
-    u_by_temp = {t: fine_lsb(points, t) for t in temps}
-    u = u_by_temp[corner_temp]
+    u = fine_lsb(points, corner_temp)
+    u_noise = fine_lsb(points, corner_temp, band)
     return dict(corner_temp_c=corner_temp, temps_c=temps, dco_points=points, fine_band=FINE_BAND,
-                u=u, u_by_temp=u_by_temp, fine_carry_lsb=steps,
+                u=u, u_noise_band=u_noise, fine_carry_lsb=steps,
                 fine_carry_lsb_by_temp={t: carry_steps(results["dac"], t)[0] for t in TEMPS},
-                u_current=lsb_current, sensitivity=u / lsb_current,
-                code_1ghz=dict(band=band, fine=fine, f_hz=1 / period),
+                u_current=lsb_current, sensitivity=u_noise / lsb_current,
+                code_1ghz=dict(band=band, fine=fine, f_hz=float(model.freq(band, fine, corner_temp))),
                 dac_steps={int(key.split("/")[1]): step - 1.0 for key, step in steps.items() if (int(key.split("/")[0]) + 1) % 512 == 0},
                 hop_kick_ps=results["hop"]["hop_kick_ps"], kick_ps=results["hop"]["hop_kick_ps"],
                 offset_ps=results["bbpd"]["offset_ps"], window_ps=results["bbpd"]["window_fs"] * 1e-3,

@@ -90,15 +90,21 @@ def new_logic(n):
 
 
 class Detector:
-    """The detector and ring figures a run needs, from the block fits and the noise analysis."""
+    """The detector and ring figures a run needs, from the block fits and the noise analysis.
 
-    def __init__(self, sigma_ps=0.0, walk_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0):
-        self.sigma_ps, self.walk_ps, self.offset_ps = sigma_ps, walk_ps, offset_ps
+    ring draws the free-running ring's seeded noise for each run (model.noise.RingNoise); None
+    leaves the ring silent.
+    """
+
+    def __init__(self, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0, ring=None):
+        self.sigma_ps, self.offset_ps = sigma_ps, offset_ps
         self.window_ps, self.kick_ps = window_ps, kick_ps
+        self.ring = ring
 
-    def plant(self, dco, n, temp_c, seed):
+    def plant(self, dco, n, temp_c, seed, cycles):
+        ring_s = None if self.ring is None else self.ring.sequence(cycles + 1, seed)
         return Plant(dco, n, temp_c=temp_c, sigma_ps=self.sigma_ps, offset_ps=self.offset_ps,
-                     window_ps=self.window_ps, kick_ps=self.kick_ps, seed=seed, f_ref=F_REF, walk_ps=self.walk_ps)
+                     window_ps=self.window_ps, kick_ps=self.kick_ps, seed=seed, f_ref=F_REF, ring_s=ring_s)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -114,7 +120,7 @@ def cold_start(dco, n, temp_c, detector, seed, limit=COLD_LIMIT, after=AFTER_LOC
     """Reference cycles from power-up to the lock flag (limit when it never rises), and the trace
     with `after` cycles more."""
     logic = new_logic(n)
-    plant = detector.plant(dco, n, temp_c, seed)
+    plant = detector.plant(dco, n, temp_c, seed, limit + after)
     trace = run(logic, plant, limit, until=lambda out, k: bool(out.lock))
     locked = bool(trace.lock and trace.lock[-1])
     cycles = len(trace) if locked else limit
@@ -213,7 +219,7 @@ def ramp(dco, n, upward, detector, seed, cycles=RAMP_CYCLES):
     """
     start, end = (T_COLD, T_HOT) if upward else (T_HOT, T_COLD)
     logic = new_logic(n)
-    plant = detector.plant(dco, n, start, seed)
+    plant = detector.plant(dco, n, start, seed, COLD_LIMIT + cycles)
     trace = run(logic, plant, COLD_LIMIT, until=lambda out, k: bool(out.lock))
     if not (trace.lock and trace.lock[-1]):
         return dict(ramp_unlocks=1, ramp_phase_ps=T_REF / 2 * 1e12, ramp_hops=0, locked=False), trace, len(trace)

@@ -11,6 +11,10 @@ F_OUT = 1.0e9
 LATENCY = 0.5
 GEARS = {"acquisition": dict(alpha=4.0, rho=2.0 ** -3), "tracking": dict(alpha=2.0, rho=2.0 ** -2)}
 BAND = (10e3, 25e6)
+# groups of the starving current's common noise in the noise table, and the names the bench
+# prints the free-running phase noise of each group under
+COMMON = ("bias", "mirror", "dac", "other")
+PRINTED = (("stages", "ring"), ("mirror", "mirror"), ("bias", "bias"), ("dac", "dac"), ("rest", "other"))
 GRID = 600
 # variance of the sign's quantisation error against its linear part, per decision
 QUANTISATION = 1.0 - 2.0 / math.pi
@@ -72,8 +76,8 @@ def ring_sources(params, f, f_sample=None):
     """Time-deviation spectra of the free-running dco by source, s^2/Hz one-sided.
 
     ring: the three stages' own starving devices through the ISF (white part through <h^2 w>,
-    slow part through <h w>); bias, mirror, dac: the starving current's common noise as frequency
-    modulation, scaled by the measured frequency-per-current sensitivity.
+    slow part through <h w>); bias, mirror, dac, other: the starving current's common noise as
+    frequency modulation, scaled by the measured frequency-per-current sensitivity.
     """
     isf, noise = params["isf"], params["noise"]
     terms = isf_terms(isf["phase"], isf["h_s_per_c"], isf["nmos_on"])
@@ -87,10 +91,16 @@ def ring_sources(params, f, f_sample=None):
         ring += 2 * diffusion / rate + 3 * h1 ** 2 * np.interp(f, freq, slow, right=0.0) / rate
     out["ring"] = ring
     sensitivity = params["sensitivity"]
-    for group in ("bias", "mirror", "dac"):
+    for group in COMMON:
         fm = sensitivity ** 2 * np.interp(f, freq, np.asarray(noise[f"y_{group}"], float))
         out[group] = fm / rate
     return out
+
+
+def l_by_group(params, offset_hz=1e6, f_out=F_OUT):
+    """Free-running phase noise of each group at one offset, dBc/Hz, keyed by its printed name."""
+    free = ring_sources(params, np.array([float(offset_hz)]))
+    return {name: float(l_dbc(free[key], f_out)[0]) for name, key in PRINTED}
 
 
 def l_dbc(s_x, f0=F_OUT):
@@ -180,7 +190,11 @@ def detector_input_sigma(params):
 
 # ------------------------------------------------------------------------------ sign loop in time
 def dco_noise_sequence(params, cycles, seed, f_ref=F_REF):
-    """Seeded time deviation of the free-running dco at each reference edge (s), from its spectra."""
+    """Seeded time deviation of the free-running dco at each reference edge (s), from its spectra.
+
+    seed is an integer or a list of them (numpy's seed sequence), so that a run can draw its
+    ring from a stream of its own.
+    """
     count = 1 << int(math.ceil(math.log2(max(cycles, 16))))
     f = np.fft.rfftfreq(count, 1 / f_ref)[1:]
     s_x = sum(ring_sources(params, f, f_sample=f_ref).values())
@@ -188,6 +202,40 @@ def dco_noise_sequence(params, cycles, seed, f_ref=F_REF):
     spectrum = np.zeros(count // 2 + 1, complex)
     spectrum[1:] = np.sqrt(s_x * f_ref * count / 4) * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size))
     return np.fft.irfft(spectrum, count)[:cycles]
+
+
+class RingNoise:
+    """The free-running ring's own noise in time: every source of its spectrum, flicker included.
+
+    sequence(edges, seed) is the time deviation at `edges` successive reference edges, drawn
+    from the spectrum on a grid of the next power of two. Frequencies below f_ref over that
+    count are left out, so a longer run sees more of the flicker.
+    """
+
+    STREAM = 7                                  # keeps the ring's draws apart from the plant's
+
+    def __init__(self, params, f_ref=F_REF, f_out=F_OUT):
+        self.params, self.f_ref, self.f_out = params, f_ref, f_out
+        sources = ring_sources(params, np.array([1e6]))
+        if not all(np.all(np.isfinite(v)) and np.all(v >= 0) for v in sources.values()):
+            raise NoiseError("the ring's spectrum is not finite and non-negative at 1 MHz")
+
+    def sequence(self, edges, seed):
+        if edges < 2:
+            raise NoiseError("a noise sequence needs two edges or more")
+        return dco_noise_sequence(self.params, edges, [self.STREAM, int(seed)], self.f_ref)
+
+    def step_rms(self, edges):
+        """Expected rms step of the time deviation from one reference edge to the next (s)."""
+        count = 1 << int(math.ceil(math.log2(max(edges, 16))))
+        f = np.fft.rfftfreq(count, 1 / self.f_ref)[1:]
+        s_x = sum(ring_sources(self.params, f, f_sample=self.f_ref).values())
+        step = s_x * (2 * np.sin(math.pi * f / self.f_ref)) ** 2
+        return math.sqrt(float(np.sum(step)) * self.f_ref / count)
+
+    def l_dbc(self, offset_hz):
+        """Free-running single-sideband phase noise at an offset, every source (dBc/Hz)."""
+        return float(l_dbc(sum(ring_sources(self.params, np.array([float(offset_hz)])).values()), self.f_out)[0])
 
 
 def sign_loop_sigma(params, alpha, rho, u, own, cycles=1 << 18, seed=1, f_ref=F_REF, latency=LATENCY):
@@ -262,9 +310,6 @@ def analyse(params, dco=None, temp_c=None, folder=None, f_ref=F_REF, f_out=F_OUT
             result["rj_ps"] = math.sqrt(sum(v ** 2 for v in rj.values())) * 1e12
             result.update({f"rj_{key}_ps": value * 1e12 for key, value in rj.items()})
             result["sigma_det_ps"] = sigma * 1e12
-            # the white walk a cycle that gives the detector the same variance through this loop
-            unit = 2 * f_ref / phase_walk_rate(f, f_ref)
-            result["walk_ps"] = math.sqrt(trapezoid(s_ring * error, f) / trapezoid(unit * error, f)) * 1e12
             result["freq_hz"] = f
             result["l_free_dbc"] = {key: l_dbc(value, f_out) for key, value in sources.items()}
             result["l_closed_dbc"] = {key: l_dbc(value, f_out) for key, value in closed_loop.items()}

@@ -19,13 +19,15 @@ class Plant:
 
     The detector samples the divided clock at k T + offset + noise: bb = 1 (divided edge first)
     when the phase error, divided edge minus reference edge, is at most offset + noise. Within
-    half the metastability window of a transition the outcome is a coin toss. walk_ps is the
-    ring's own jitter accumulated over a reference cycle, and kick_ps moves the ring's phase at
-    every band change (positive: later edges). All draws come from the plant's seeded generator.
+    half the metastability window of a transition the outcome is a coin toss. ring_s is the
+    free-running ring's time deviation at each reference edge (positive: later edges), one value
+    more than the run has cycles; walk_ps is instead a white walk a reference cycle, for benches
+    that give the ring one figure. kick_ps moves the ring's phase at every band change (positive:
+    later edges). The plant's own draws come from its seeded generator.
     """
 
     def __init__(self, dco, n, temp_c=27.0, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0,
-                 seed=1, f_ref=50e6, walk_ps=0.0, duty=None):
+                 seed=1, f_ref=50e6, walk_ps=0.0, duty=None, ring_s=None):
         if not 1 <= n <= 64:
             raise ValueError(f"divide ratio {n} out of range")
         self.dco, self.n, self.temp_c = dco, int(n), float(temp_c)
@@ -33,7 +35,10 @@ class Plant:
         self.offset = offset_ps * 1e-12
         self.window = window_ps * 1e-12
         self.kick = kick_ps * 1e-12
-        self.walk = walk_ps * 1e-12              # the ring's own jitter accumulated per reference cycle
+        self.walk = walk_ps * 1e-12              # white walk per reference cycle
+        self.ring = None if ring_s is None else np.asarray(ring_s, dtype=float)
+        if self.ring is not None and (self.ring.ndim != 1 or self.ring.size < 2 or not np.all(np.isfinite(self.ring))):
+            raise ValueError("the ring's noise sequence needs two finite values or more")
         self.period = 1.0 / f_ref
         self.high_cycles = (self.n // 2 if duty is None else duty * self.n)   # divided clock high time, DCO cycles
         self.rng = np.random.default_rng(seed)
@@ -70,6 +75,10 @@ class Plant:
         f = self.dco.freq(band, fine, self.temp_c)
 
         # ring jitter and the hop kick move the ring's phase at the start of the call
+        if self.ring is not None:
+            if self.k + 1 >= self.ring.size:
+                raise ValueError(f"the ring's noise sequence ends at cycle {self.k}")
+            self.theta -= (self.ring[self.k + 1] - self.ring[self.k]) * f
         if self.walk:
             self.theta -= self.rng.normal() * self.walk * f
         if self.band is not None and band != self.band:

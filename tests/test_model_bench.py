@@ -62,6 +62,9 @@ class Counted:
         self.order = []
 
     def run(self, name, result):
+        if "_f" in name:
+            # a point run holds one fine code, so its DAC never steps
+            assert len({p["fine"] for p in result}) == 1, name
         with self.lock:
             self.running += 1
             self.most = max(self.most, self.running)
@@ -72,11 +75,12 @@ class Counted:
         return result
 
 
-def points(temp):
-    rows = [dict(band=band, fine=1024, temp_c=temp, f_hz=1.6e9 * 26 / (26 + band), steps_a_cycle=55.0)
-            for band in fit.BANDS]
-    rows += [dict(band=16, fine=fine, temp_c=temp, f_hz=1.6e9 * 26 / 42 * (1 + 35e-6 * (fine - 1024)),
-                  steps_a_cycle=55.0) for fine in (0, 2047)]
+def points(temp, codes):
+    """A ring whose band capacitance is binary and whose fine LSB is about 35 ppm."""
+    rows = []
+    for band, fine in codes:
+        period = 120e-12 + 480e-12 * (1 + 0.045 * band) / (1 + 35e-6 * fine)
+        rows.append(dict(band=band, fine=fine, temp_c=temp, f_hz=1 / period, steps_a_cycle=55.0))
     return rows
 
 
@@ -93,8 +97,9 @@ def counted(monkeypatch):
         run_dac=lambda runner: log.run("dac", dac_rows()),
         run_bbpd=lambda runner: log.run("bbpd", dict(offset_ps=0.9, window_fs=110.0)),
         run_edges=lambda runner, temp: log.run("edges", {}),
-        run_points=lambda runner, temp, codes, fastest: log.run(f"points {temp:g}", points(temp)),
-        run_isf=lambda runner, band, fine, period, temp: log.run("isf", {}),
+        run_points=lambda runner, temp, codes, fastest, kind="points", expected=None:
+            log.run(f"{kind} {temp:g}", points(temp, codes)),
+        run_isf=lambda runner, band, fine, period, temp: log.run("isf", dict(band=band, fine=fine)),
         run_hop=lambda runner, period, temp: log.run("hop", dict(hop_kick_ps=150.0)),
         run_noise=lambda runner, band, fine, temp: log.run("noise", {}))
     for name, stub in stubs.items():
@@ -110,13 +115,19 @@ class Corner:
 def test_measure_runs_one_block_at_a_time(counted, tmp_path):
     measured = fit.measure(Corner(tmp_path), jobs=1)
     assert counted.most == 1
-    assert counted.order == ["probe", "dac", "bbpd", "edges", "points 27", "points -40", "points 125",
-                             "isf", "hop", "noise"]
+    assert counted.order == ["probe", "dac", "bbpd", "edges", "points_f0 27", "points_f2047 27", "points_f0 -40",
+                             "points_f2047 -40", "points_f0 125", "points_f2047 125", "isf", "hop", "noise",
+                             "targets_f0 -40", "targets_f2047 -40", "targets_f0 27", "targets_f2047 27",
+                             "targets_f0 125", "targets_f2047 125"]
     assert measured["points_steps_a_cycle"] == 55.0
+    # the noise ran at the band that holds 1.0 GHz, whose measured LSB sets the sensitivity
+    assert measured["code_1ghz"]["f_hz"] == pytest.approx(1e9, rel=1e-3)
+    assert measured["sensitivity"] == pytest.approx(measured["u_noise_band"] / measured["u_current"])
 
 
 def test_measure_at_the_desk_runs_no_more_than_its_jobs(counted, tmp_path):
     fit.measure(Corner(tmp_path), jobs=4)
     assert 1 < counted.most <= 4
-    assert sorted(counted.order) == sorted(["probe", "dac", "bbpd", "edges", "points 27", "points -40",
-                                            "points 125", "isf", "hop", "noise"])
+    assert sorted(counted.order) == sorted(["probe", "dac", "bbpd", "edges", "isf", "hop", "noise"]
+                                           + [f"{kind}_f{fine} {temp}" for kind in ("points", "targets")
+                                              for fine in (0, 2047) for temp in (-40, 27, 125)])

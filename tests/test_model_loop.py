@@ -80,9 +80,16 @@ def test_predicted_bands_walk_toward_the_slower_band_as_the_ring_speeds_up():
     assert all(b - a == 1 for a, b in zip(bands[:-1], bands[1:]))
 
 
+class WhiteRing:
+    """A ring whose time deviation walks 3.6 ps rms a reference cycle, seeded."""
+
+    def sequence(self, edges, seed):
+        return np.cumsum(np.random.default_rng([7, seed]).normal(0.0, 3.6e-12, edges))
+
+
 def test_cold_start_locks_on_the_typical_table_and_is_seeded():
     typical = DcoModel.table("typical")
-    detector = loop.Detector(sigma_ps=3.0, walk_ps=3.6)
+    detector = loop.Detector(sigma_ps=3.0, ring=WhiteRing())
     first, trace, logic, plant = loop.cold_start(typical, 20, 27.0, detector, seed=5)
     again, *_ = loop.cold_start(typical, 20, 27.0, detector, seed=5)
     assert first == again

@@ -113,3 +113,35 @@ def test_step_response_settles_and_crosses_zero_as_the_linear_loop_does():
     figures = measure.step_figures(errors)
     # 1.46 ps a cycle of proportional slope plus the integral: the first zero near cycle 20
     assert 15 <= figures["zero"] <= 25
+
+
+# ---------------------------------------------------------------------------------------------
+# the ring's own noise sequence
+# ---------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("step", [1.5e-12, -0.7e-12])
+def test_ring_sequence_moves_the_divided_edge_by_its_steps(step):
+    f = 1.0e9
+    ring = np.r_[0.0, 0.0, step * np.arange(1, 8)]
+    plant = Plant(LinearDco(f, 0.0), 20, ring_s=ring)
+    plant.preset(0.0, 0, 1024)
+    errors = []
+    for _ in range(6):
+        plant.cycle(0, 1024, 0)
+        errors.append(plant.phase_error_s)
+    # positive time deviation: later edges, so a positive error (divided edge late)
+    assert np.allclose(errors, [0.0] + [k * step for k in range(1, 6)], atol=1e-17)
+
+
+def test_ring_sequence_too_short_for_the_run_fails():
+    plant = Plant(LinearDco(1e9, 0.0), 20, ring_s=np.zeros(3))
+    plant.preset(0.0, 0, 1024)
+    plant.cycle(0, 1024, 0)
+    plant.cycle(0, 1024, 0)
+    with pytest.raises(ValueError):
+        plant.cycle(0, 1024, 0)
+
+
+@pytest.mark.parametrize("ring", [np.zeros(1), np.array([0.0, float("nan")]), np.zeros((2, 2))])
+def test_ring_sequence_garbled_fails(ring):
+    with pytest.raises(ValueError):
+        Plant(LinearDco(1e9, 0.0), 20, ring_s=ring)

@@ -24,7 +24,8 @@ def white_params(s_white=1e-22, h0=1000.0, u=35e-6):
     freq = np.logspace(1, 9, 81)
     zero = np.zeros_like(freq)
     return dict(u=u, sensitivity=1.0, isf=flat_isf(h0),
-                noise=dict(freq_hz=freq, s_n=zero + s_white, s_p=zero + s_white, y_bias=zero, y_mirror=zero, y_dac=zero),
+                noise=dict(freq_hz=freq, s_n=zero + s_white, s_p=zero + s_white, y_bias=zero, y_mirror=zero, y_dac=zero,
+                           y_other=zero),
                 edges=dict(rx_s=0.0, pd_s=0.0), bbpd=dict(window_fs=0.0))
 
 
@@ -160,16 +161,16 @@ def test_analyse_gives_every_figure_and_wider_acquisition():
     for name in ("bw_acq_mhz", "bw_track_mhz", "rj_ps", "sigma_det_ps", "sigma_det_acq_ps", "l_ring_1mhz_dbc"):
         assert math.isfinite(result[name])
     assert result["l_ring_1mhz_dbc"] == pytest.approx(-92.0, abs=0.1)
-    # a ring of white noise alone: the loop's equivalent walk is its own walk
-    assert result["walk_ps"] == pytest.approx(result["walk_white_ps"], rel=1e-3)
     assert result["walk_white_ps"] == pytest.approx(3.55, abs=0.03)
+    assert "walk_ps" not in result
     assert result["bw_acq_mhz"] > result["bw_track_mhz"] > 0
     # the plan's reference point: a ring at -92 dBc/Hz gives about 7.5 to 8.8 ps and 1.0 MHz
     assert 7.0 < result["sigma_det_ps"] < 9.0
     assert 0.9 < result["bw_track_mhz"] < 1.3
-    parts = [result[f"rj_{key}_ps"] for key in ("ring", "bias", "mirror", "dac", "detector_input", "quantisation")]
+    parts = [result[f"rj_{key}_ps"] for key in ("ring", "bias", "mirror", "dac", "other", "detector_input",
+                                                 "quantisation")]
     assert result["rj_ps"] == pytest.approx(math.sqrt(sum(p ** 2 for p in parts)))
-    assert set(result["l_closed_dbc"]) == {"ring", "bias", "mirror", "dac", "detector_input", "quantisation"}
+    assert set(result["l_closed_dbc"]) == {"ring", "bias", "mirror", "dac", "other", "detector_input", "quantisation"}
 
 
 @pytest.mark.parametrize("change", [dict(u=0.0), dict(u=float("nan")), dict(isf=dict(phase=[0.1], h_s_per_c=[1.0], nmos_on=[True]))])
@@ -208,3 +209,76 @@ def test_a_walk_the_linear_loop_cannot_follow_is_linearised_at_the_sign_loop():
     assert result["sigma_solved_track"] == 0
     assert result["sigma_det_track_ps"] == pytest.approx(result["sigma_det_track_sign_loop_ps"])
     assert 0 < result["bw_track_mhz"] < 0.1
+
+
+# ------------------------------------------------------------------------------ noise by group
+@pytest.mark.parametrize("group, name", [("mirror", "mirror"), ("bias", "bias"), ("dac", "dac"), ("other", "rest")])
+def test_each_group_at_one_megahertz_in_dbc(group, name):
+    # y = 2e-12 /Hz at sensitivity 1: S_x = y / (2 pi f)^2, L = (2 pi f0)^2 S_x / 2 = 1e-6 at 1 MHz from 1 GHz
+    params = white_params(0.0)
+    params["noise"][f"y_{group}"] = np.full(81, 2e-12)
+    found = noise.l_by_group(params)
+    assert found[name] == pytest.approx(-60.0, abs=0.01)
+    assert all(value < -1000 for key, value in found.items() if key != name)
+    params["sensitivity"] = 0.5
+    assert noise.l_by_group(params)[name] == pytest.approx(-66.02, abs=0.01)
+
+
+def test_the_stages_group_is_the_ring_own_noise():
+    diffusion = 10 ** (-9.2) * (1e6 / 1e9) ** 2
+    found = noise.l_by_group(white_params(2 * diffusion / 3 / 1000.0 ** 2))
+    assert found["stages"] == pytest.approx(-92.0, abs=0.05)
+    assert set(found) == {"stages", "mirror", "bias", "dac", "rest"}
+
+
+def test_a_missing_group_fails():
+    params = white_params()
+    del params["noise"]["y_other"]
+    with pytest.raises(KeyError):
+        noise.l_by_group(params)
+
+
+# ------------------------------------------------------------------------------ the ring's own noise in time
+def test_ring_noise_steps_of_a_white_ring_are_its_walk():
+    params = white_params(2 * 10 ** (-9.2) * 1e-6 / 3 / 1000.0 ** 2)
+    ring = noise.RingNoise(params)
+    assert ring.step_rms(1 << 14) * 1e12 == pytest.approx(3.55, abs=0.03)
+    x = ring.sequence(1 << 14, seed=4)
+    assert np.std(np.diff(x)) * 1e12 == pytest.approx(3.55, rel=0.03)
+    assert ring.l_dbc(1e6) == pytest.approx(-92.0, abs=0.05)
+
+
+def test_ring_noise_is_seeded_and_apart_from_the_plant_stream():
+    ring = noise.RingNoise(white_params())
+    first = ring.sequence(5000, seed=2)
+    assert first.size == 5000
+    assert np.array_equal(first, ring.sequence(5000, seed=2))
+    scale = np.std(first)
+    assert np.std(first - ring.sequence(5000, seed=3)) > 0.5 * scale
+    assert np.std(first - noise.dco_noise_sequence(white_params(), 5000, 2)) > 0.5 * scale
+
+
+def test_ring_noise_carries_flicker_with_its_spectrum():
+    # flicker FM on the mirror: S_x = A / f^3; the time deviation's periodogram follows it
+    params = white_params(0.0)
+    freq = np.asarray(params["noise"]["freq_hz"])
+    params["noise"]["y_mirror"] = 1e-9 / freq
+    ring = noise.RingNoise(params)
+    count = 1 << 14
+    runs = np.array([np.abs(np.fft.rfft(ring.sequence(count, seed)))[1:] ** 2 for seed in range(40)]).mean(axis=0)
+    f = np.fft.rfftfreq(count, 1 / F_REF)[1:]
+    measured = runs * 2 / (F_REF * count)
+    expected = sum(noise.ring_sources(params, f, f_sample=F_REF).values())
+    for low, high in ((2e4, 6e4), (2e5, 6e5), (2e6, 6e6)):
+        inside = (f >= low) & (f < high)
+        assert measured[inside].mean() / expected[inside].mean() == pytest.approx(1.0, rel=0.15)
+    # the step's spectrum falls as 1/f, so a longer run steps further
+    assert ring.step_rms(1 << 16) > 1.05 * ring.step_rms(1 << 10)
+
+
+@pytest.mark.parametrize("garbled", [dict(h_s_per_c=[float("nan")] * 40), dict(phase=[0.1] * 3)])
+def test_ring_noise_refuses_a_garbled_isf(garbled):
+    params = white_params()
+    params["isf"] = {**params["isf"], **garbled}
+    with pytest.raises(noise.NoiseError):
+        noise.RingNoise(params)

@@ -386,6 +386,34 @@ every block on transistors (`benches/loop.py`). What broke on the way:
   ring and stepped gmin at every point. Fix: two decks.
 - **The hop deck stopped with "Timestep too small"** in its eighth hop under trap. Fix: gear.
 - **DAC steps read to six digits only** through `echo`. Fix: `print` at ten digits.
+- **The noise table's bookkeeping check could never fire, and it counted resistors three
+  times.** It compared the device sum with the total under numpy's default absolute tolerance
+  of 1e-8 V^2/Hz, where the total is near 1e-15 at 1 MHz. ngspice writes a resistor's total and
+  its two generators as `name`, `name_thermal` and `name_1overf`, and only the MOSFETs'
+  generators (`name.id`, `name.1overf` ...) were left out of the sum, so the bias group read
+  20-50 % high above 100 kHz at tt. Fix: a vector whose name less its last "." or "_" part is
+  another vector is a generator; every device must equal its generators and the devices the
+  total within 0.1 % at every frequency. The corrected table alone took rj_ps at tt from 87.7 to
+  54.8 ps on the same runs (the tracking gear's cliff, RV3-2).
+- **The first window of a point run read the ring's start.** Its edges were read from 2 ns,
+  while the ring runs 1 % fast at 2 ns and still 0.05 % fast at 6 ns (tt, band 0), about 0.1 %
+  over the window, which would put about 1.5 % into a fine LSB read at band 0. Fix: the first
+  window is read from the run's start time on.
+- **A bank of single bits cannot set the power law.** With every bank bit alone and nothing
+  else, any power fits, each bit's weight taking up the rest, so the first fit placed the
+  targets' bands by an arbitrary law (unit test). Fix: band 31 at mid code in the corner's run.
+- **Fine spans read while the DAC settled.** The first point runs held both fine codes and
+  stepped between them: after a step from 2047 to 0 the ring was still about 2 % fast 2.5
+  periods later, and after one from 0 to 2047 it drifted 0.7 % over the next 15 periods (tt).
+  The fine LSBs read that way moved 4 % with the window's length (band 13 at 125 C, tt) and
+  scattered 2.50 / 2.82 / 2.53 x 10^-5 over bands 3, 5 and 6 at ss, 125 C, where the fit then
+  failed at 14.7 points of overlap. The DAC's gates settle over tens of nanoseconds (pending:
+  dac_gate_settling). Fix: one point run for each fine code, each from its own operating point,
+  so that only the band steps inside a run; the fit's worst error at ss is then 3.6 % (design
+  run).
+- **Overlap read against the wrong band end.** The first cut measured the slower band at
+  fine 0; a pair's overlap is the slower band's top less the faster band's bottom. Fix: the
+  slower band at the top code.
 
 ## Model bench
 
