@@ -86,6 +86,37 @@ named (ngspice, kit models, the corner given).
   (model bench). Open (pending: random_jitter).
 
 
+- **Starving devices three times wider, diodes scaled alike (MNS/MPS m 21; MND/MNP/MDD W 6;
+  MPD W 15), for the headroom and the mirror's flicker.** At ss -40 C 1.71 V f_max rose to
+  1.370 GHz and the margin read +303 mV (NMOS) and -42 mV (PMOS); at ss 125 C 1.71 V f_max was
+  1.928 GHz and the least overlap -24.3 %; XMND still carried 45 % of the current noise at 1 MHz
+  (dco bench and noise runs, design runs). Cause: at the same mirror current the wide devices no
+  longer set the edge current. Not adopted; next: a lower mirror current with the DAC rescaled.
+- **Long diodes (L 4 and L 2) against the stages' L 0.5.** The lvt threshold depends on L, so
+  the diodes' vgs sat 65-169 mV off the stage devices' over corners and temperatures, and the
+  replica NMOS carried 169 uA instead of 542. Not adopted.
+- **Four stacked diodes (13 of W 2 L 0.5 each).** XMND's noise fell 4 dB, but vgs tracked the
+  stages' within 15-30 mV only, and the shared branch stayed far above the stages. Not adopted.
+- **Area alone cannot take the shared branch under the stages.** At 85 uA an lvt diode's thermal
+  noise is -145 to -149 dB/Hz at 1 MHz whatever its area; area removes only its flicker (W 2 L
+  0.5: flicker -144.8, thermal -148.5; W 12 L 3: -157.8 and -147.8; W 48 L 4: -164.9 and
+  -145.7, noise runs at tt). At the 7:1 mirror ratio the branch stays above the stages' own, so
+  the fix needs more diode current (the DAC rescaled) or a filtered base path (which needs the
+  filter settled within the bias wait).
+- **Plate keepers held from both sides (RV3-9).** A follower on a new diode gate with a bleed on
+  every plate (follower and bleed lengths doubled): at ss 125 C 1.71 V band 0 ran 7.7 % and band 4
+  8.5 % slower, and the bench's band fit refused band 16, since the long follower gates load the
+  small plates. The same with every follower at minimum size: at ss -40 C 1.71 V f_max 1.103 GHz
+  and the least overlap 15.9 %, since each bleed's drain junction adds off-capacitance, most on
+  the small plates (band 0 -4.2 %). History not measured; both taken out. Next, untried: each
+  bank switch leaking a set current as its own bleed, its off-gate level raised from a replica,
+  so no device is added on the plate.
+- **The dco's estimated wire loads doubled (5 to 10 fF on n1-n3, ck and ckb), a margin run for
+  the layout.** range_high failed at ss -40 C 1.71 V with 1.063 GHz (1.145 GHz with the
+  estimated loads); every other point held range_high (next lowest 1.175 GHz), range_low held
+  (highest 0.656 GHz) and the least overlap rose to 36.4 % (dco bench at the 12 points, design
+  runs). Open: the ring needs speed in hand before it is drawn.
+
 ## div
 
 - **div/divb skew out of its 5 ps limit at ss_125C_1v71 (5.9 ps; ff -4.4, tt +0.4).** Cause: the
