@@ -358,18 +358,18 @@ rows they block in ``signoff/pending``.
        phase lines) and the pins' charge; run L takes those and the frequency at fixed code
        that run S measures. Run L first repeats run S with the same presets, step and logic;
        its count starts whole ring periods later or earlier, so that its first divided edge
-       lies on the side of R1 on which the div cell's came, and it runs again with its step
-       moved by what it missed until it starts on run S's own first phase error (four passes
-       at most). The 26 nets from the logic to the cells carry the 15 fF route estimate at the
+       lies on the side of R1 on which the div cell's came, and probes of two comparisons move
+       its step by what the last one missed until it starts on run S's own first phase error
+       (six probes at most); the whole repeat then runs once on the last probe's step. The 26 nets from the logic to the cells carry the 15 fF route estimate at the
        pins.
      - ``loop`` bench at every corner prints start_error_ppm, drift_ppm_per_us,
        fixed_code_worst_ppm, l_vs_s_ps (first ten cycles), l_vs_s_cycles (cycles on run S's
        codes), l_vs_s_start_ps and the gaps beyond; run L's lock figures count only where the
-       repeat holds run S's codes for ten cycles within 5 ps. Clean-clone CI of 8d654e7
-       (2026-12-21): 2.98 / 4.10 / 2.52 ps, codes held 12 / 21 / 35 cycles, starts 0.11 / 0.01 /
-       -0.37 ps from run S's, lock_cycles 128 / 116 / 132. Not met: the ring at fixed code still
-       starts +22.5 / -15.7 / -18.0 ppm off the code points' figure and drifts -7.4 / -74.2 /
-       +14.7 ppm/us (same run; pending: loop_start_drift).
+       repeat holds run S's codes for ten cycles within 5 ps. Clean-clone CI of 1f79f14
+       (2026-12-22): 3.25 / 2.76 / 2.48 ps, codes held 41 / 28 / 34 cycles, starts -0.07 /
+       -0.34 / +0.02 ps from run S's, lock_cycles 123 / 111 / 128. Not met: the ring at fixed
+       code still starts +21.7 / -11.9 / +36.5 ppm off the code points' figure and drifts
+       +19.8 / -5.0 / -44.0 ppm/us (same run; pending: loop_start_drift).
    * - RV3-11
      - lock_cycles was the run's length less the flag's rise, and run L was lengthened until
        the count passed.
@@ -390,14 +390,18 @@ rows they block in ``signoff/pending``.
        bbpd sign-off decks read their rows alone; their sweeps are ``make div_sweep`` and
        ``make bbpd_sweep``. The dco bench fits the bands between simulated ones; the model
        bench's point runs take their step from a probe of band 0, and its ISF and hop runs end
-       after their last kick. The model's planted fault aims at a row judged at tt alone
-       (fine_lsb_typical), so the faults rerun one model bench, not three.
+       after their last kick. The model's planted fault aims at the DAC's own row
+       (dac_lsb_share), so the faults rerun one operating-point deck, not a model bench. The
+       logic counts the bias wait in clocks, so the reference runs at 8 ns a period until the
+       release and the first comparison comes at 71 ns (125 ns before); time steps are a share
+       of the loop's own period; short probes find the start of run L's repeat, which then runs
+       once; runs with the same presets share one build of the logic.
      - ``.ci/run`` prints the wall time and the CPU time of the whole ``signoff run`` and the
        sum of the benches' printed cpu_min. Clean-clone CI of 8d654e7 (2026-12-21, 8 cores):
        92.2 min and 321.6 CPU-minutes, the loop bench 47.5-55.3 CPU-minutes a corner; of
-       deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes, faults 19.3 min against
-       36.8, the same decks 15-20 % slower. Not met: 45 minutes and 230 CPU-minutes (pending:
-       ci_wall_time).
+       deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes; of 1f79f14 (2026-12-22):
+       46.6 min and 254.9 CPU-minutes, the loop bench 39.5-45.8 a corner, the faults 41 s. Not
+       met: 45 minutes and 230 CPU-minutes (pending: ci_wall_time).
 
 The other findings of that review need the cells, the logic or the model; none is mended yet.
 
@@ -483,12 +487,17 @@ The other findings of that review need the cells, the logic or the model; none i
      - The band bank's off plates remember their history by 50-130 LSB.
      - blocks the ramp rows, model_match's settled start
      - Open: an off plate held from both sides.
-     - Not run; pending rows dco_plate_release and loop_start_drift (run S starts +22.5 / -15.7
-       / -18.0 ppm, clean-clone CI of 8d654e7).
+     - Keepers held from both sides tried in design runs and taken out (doc/failures.md); the
+       dco bench's reading from both neighbours is not in the bench yet (its job costs 15-16
+       CPU-minutes a point). Pending rows dco_plate_release and loop_start_drift (run S starts
+       +21.7 / -11.9 / +36.5 ppm, clean-clone CI of 1f79f14).
    * - RV3-12
      - The starving-headroom row measures the triode tail, not the mid-rail crossing.
      - misreads starving_headroom
      - Open: the margin read at the mid-rail crossing; wider starving devices with the diodes
        scaled alike.
-     - Not run on the new reading; the row's present reading is -245 to -348 mV (dco bench,
-       clean-clone CI of 8d654e7), pending: starving_headroom.
+     - The bench's present reading is -245 to -348 mV (dco bench, clean-clone CI of 1f79f14).
+       Read at each stage output's mid-rail crossing in design runs (not yet in the bench):
+       -63 to +108 mV at the six points, the PMOS the worse; three times wider devices with the
+       diodes scaled alike lost the overlap at ss 125 C (doc/failures.md). Pending:
+       starving_headroom.

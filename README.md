@@ -49,26 +49,27 @@ with a preloaded step.
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
 estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
 extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone of commit
-8d654e7 on 2026-12-21, with `../shared` beside it and the machine (8 cores) otherwise idle; its
+1f79f14 on 2026-12-22, with `../shared` beside it and the machine (8 cores) otherwise idle; its
 figures are read from that run's logs under `build/signoff/ashbang/`. Corners are given as tt /
 ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 128 / 116 / 132 (flag at cycle 103 / 115 / 99, within ± 50 ps from cycle 41 / 67 / 44, limit cycle 20.2 / 18.5 / 19.2 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
-| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 2.98 / 4.10 / 2.52 ps over the first 10 cycles; run S's codes held for 12 / 21 / 35 cycles; started 0.11 / 0.01 / −0.37 ps from run S's first phase error after 4 / 3 / 4 passes | schematic, `loop` runs S and L's repeat, CI |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 0.93 / 0.88 / 0.62 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), CI |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 7.7 / 6.3 / 0.0 % (zero crossing at cycle 13 / 21 / 14 against the model's 12 / 20 / 14) | schematic and model, `loop` run S (fine 904 / 404 / 1016), CI |
-| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +22.5 / −15.7 / −18.0 ppm, drifts −7.4 / −74.2 / +14.7 ppm/µs | schematic, `loop` run S, CI |
-| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt, analog only (2.79 / 3.94 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met**: 29.4 / no lock / 13.4 µs | model, `model` bench, CI |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 1.97 / 1.28 / 0.047 % | model, `model` bench, CI |
-| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 2 / 7, lost, 0 / 0, 89.4 ps, 0 | model, `model` bench, CI |
-| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 0.82 / 0.0022 / 4.94 MHz | model, `model` bench, CI |
-| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.109 / 0.00080 / 1.88 MHz | model, `model` bench, CI |
-| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 87.7 ps, an estimate from device noise and simulated sensitivities (flicker noise of the starving current) | model, `model` bench, CI |
-| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 38.5 ppm (28.9 / 46.0 ppm at ss / ff); 50.9 ppm with the planted fault fault_circuit_model | schematic, the `model` bench's oscillator points, the clean-clone `.ci/run` of deb8328 |
-| hop phase kick (R2-4) | — | 162 / 245 / 109 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 123 / 111 / 128 (flag at cycle 108 / 120 / 103, within ± 50 ps from cycle 47 / 62 / 44, limit cycle 21.6 / 19.2 / 22.0 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 3.25 / 2.76 / 2.48 ps over the first 10 cycles; run S's codes held for 41 / 28 / 34 cycles; started −0.07 / −0.34 / +0.02 ps from run S's first phase error after 4 / 6 / 6 probes | schematic, `loop` runs S and L's repeat, CI |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 2.67 / 0.98 / 3.07 ps at T/100 (the architecture's bench asks T/200); at tt the largest period step comes with the DAC's multi-bit code change 912 to 907 | schematic, `loop` run B (10 cycles in lock), CI |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 0.0 / 0.0 / 0.0 % (zero crossing at cycle 14 / 15 / 12, the model's the same) | schematic and model, `loop` run S (fine 909 / 412 / 1023), CI |
+| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +21.7 / −11.9 / +36.5 ppm, drifts +19.8 / −5.0 / −44.0 ppm/µs | schematic, `loop` run S, CI |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt, analog only (2.79 / 3.96 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 14.4 / 18.3 / 17.1 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, CI |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 1.20 / 1.76 / 0.034 % | model, `model` bench, CI |
+| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 1 / 2, lost, 1 / 0, 470 ps, 0; worst hop preload 296 / 532 / 0 LSB | model, `model` bench, CI |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.26 / 0.80 / 1.71 MHz | model, `model` bench, CI |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.223 / 0.141 / 0.306 MHz | model, `model` bench, CI |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 45.2 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −97.5, mirror −87.5, bias −94.7, DAC −108.6, total −86.4 dBc/Hz | model, `model` bench, CI |
+| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 41.1 ppm (33.8 / 47.2 ppm at ss / ff); the model's fit within 7.5 / 3.6 / 4.1 % of its measured points | schematic, the `model` bench's oscillator points, CI |
+| fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt; 79.0 ppm with the planted fault fault_circuit_model | schematic, `dac` bench, CI and design runs |
+| hop phase kick (R2-4) | — | 164 / 216 / 100 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
 | logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | met: 0 failures in 18 cases, 0 unknown bits | RTL in Icarus around the bit-true model, `logic` bench, CI |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.677 GHz at ff −40 °C 1.89 V | schematic, `dco` bench, CI (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.145 GHz at ss −40 °C 1.71 V | schematic, `dco` bench, CI |
@@ -79,8 +80,8 @@ ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop: 51.0 / 47.5 / 55.3 (code search with the fit point 8.1 / 7.4 / 9.0, run S 20.4 / 19.8 / 22.8, run B at T/100 13.5 / 12.9 / 14.1, run L's repeats 2.9 / 2.0 / 3.1 and run L 3.9 / 3.6 / 4.2); model 16.5 / 14.9 / 19.1; dco 51.1 for 12 points (3.7-5.2 a point); the model fault 50 (the model bench at three corners). The CI of deb8328 ran the same decks 15-20 % slower: loop 61.3 / 56.8 / 66.0, model 17.5 / 16.4 / 21.1, dco 57.7, the model fault 19.2 (tt alone) | CI (printed cpu_min of each run), and the CI of deb8328 |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met**: 92.2 min and 321.6 CPU-min (spec runs 55.4 min, faults 36.8 min), `.ci/run` 5575 s; with the model fault at tt alone (commit deb8328, same decks): 85.6 min and 332.8 CPU-min (spec runs 66.3 min, faults 19.3 min), `.ci/run` 5179 s | CI, and the clean-clone `.ci/run` of deb8328 on 2026-12-21 (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop and the model: loop 41.3 / 39.5 / 45.8 (code search with the fit point 8.2 / 7.5 / 9.9, run S 18.9 / 18.2 / 21.2, run B at T/100 9.7 / 9.0 / 9.1, the probes of run S's start 0.5 / 0.9 / 0.8, run L's repeat 0.6 / 0.5 / 0.6, run L 2.8 / 2.8 / 3.6); model 19.3 / 17.7 / 21.8; dco 55.1 for 12 points; the faults 41 s of wall time | CI (printed cpu_min of each run; the dco's from its points' dco_cpu.txt) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met**: 46.6 min and 254.9 CPU-min, `.ci/run` 2830 s (earlier: 92.2 min and 321.6 CPU-min at 8d654e7, 85.6 min and 332.8 at deb8328) | CI (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
 `doc/plots/lock.png` (run L at tt of the CI run above: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's

@@ -84,8 +84,6 @@ named (ngspice, kit models, the corner given).
   100 kHz and the dco's mirror diode (xmnd, xmb, xmnp) above it give L(1 MHz) of -86 dBc/Hz
   against the ring's own -97, a self-consistent detector jitter of 65-87 ps and rj 62-87 ps
   (model bench). Open (pending: random_jitter).
-
-
 - **Starving devices three times wider, diodes scaled alike (MNS/MPS m 21; MND/MNP/MDD W 6;
   MPD W 15), for the headroom and the mirror's flicker.** At ss -40 C 1.71 V f_max rose to
   1.370 GHz and the margin read +303 mV (NMOS) and -42 mV (PMOS); at ss 125 C 1.71 V f_max was
