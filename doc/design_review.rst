@@ -400,8 +400,9 @@ rows they block in ``signoff/pending``.
        sum of the benches' printed cpu_min. Clean-clone CI of 8d654e7 (2026-12-21, 8 cores):
        92.2 min and 321.6 CPU-minutes, the loop bench 47.5-55.3 CPU-minutes a corner; of
        deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes; of 1f79f14 (2026-12-22):
-       46.6 min and 254.9 CPU-minutes, the loop bench 39.5-45.8 a corner, the faults 41 s. Not
-       met: 45 minutes and 230 CPU-minutes (pending: ci_wall_time).
+       46.6 min and 254.9 CPU-minutes, the loop bench 39.5-45.8 a corner, the faults 41 s; of
+       23500bf (same decks): 44.2 min and 224.5 CPU-minutes. Met in one of the two runs only,
+       within the machine's run-to-run spread (pending: ci_wall_time).
 
 The other findings of that review need the cells, the logic or the model; none is mended yet.
 

@@ -81,7 +81,7 @@ ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
 | CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop and the model: loop 41.3 / 39.5 / 45.8 (code search with the fit point 8.2 / 7.5 / 9.9, run S 18.9 / 18.2 / 21.2, run B at T/100 9.7 / 9.0 / 9.1, the probes of run S's start 0.5 / 0.9 / 0.8, run L's repeat 0.6 / 0.5 / 0.6, run L 2.8 / 2.8 / 3.6); model 19.3 / 17.7 / 21.8; dco 55.1 for 12 points; the faults 41 s of wall time | CI (printed cpu_min of each run; the dco's from its points' dco_cpu.txt) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met**: 46.6 min and 254.9 CPU-min, `.ci/run` 2830 s (earlier: 92.2 min and 321.6 CPU-min at 8d654e7, 85.6 min and 332.8 at deb8328) | CI (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met in one of two runs on the same decks: 44.2 min and 224.5 CPU-min, `.ci/run` 2686 s (CI of 23500bf, 2026-12-22); 46.6 min and 254.9 CPU-min, `.ci/run` 2830 s (CI of 1f79f14); the machine's run-to-run spread is larger than the margin (earlier: 92.2 min and 321.6 CPU-min at 8d654e7) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
 `doc/plots/lock.png` (run L at tt of the CI run above: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's
