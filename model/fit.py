@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
 for path in (ROOT / "tools", ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.append(str(path))
-from loop import Setup, bits  # noqa: E402
+from loop import STEPS_A_CYCLE, Setup, bits  # noqa: E402
 from model import measure as waves  # noqa: E402
 from model.dco import DcoError, DcoModel  # noqa: E402
 from run_deck import ERROR  # noqa: E402
@@ -50,7 +50,6 @@ WINDOW_MIN_NS = 5.0
 
 # time step of the point runs
 F_FASTEST = 2.8e9                  # above band 0 at every corner (2.17 GHz at ff)
-STEPS_A_CYCLE = 50
 PROBE_STEPS = 25
 PROBE_START_NS = 2.0
 SAME_MARGIN = 1.05                 # over the probe, within 0.6 % of the run at tt, ss and ff
