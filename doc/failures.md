@@ -115,6 +115,53 @@ named (ngspice, kit models, the corner given).
   (highest 0.656 GHz) and the least overlap rose to 36.4 % (dco bench at the 12 points, design
   runs). Open: the ring needs speed in hand before it is drawn.
 
+- **The shared branch's noise, split starving current (design runs of a cell kept off these
+  schematics until the loop locks on it, see the last entry).** The base now runs
+  through its own diode (vnr) and a 1.3 Mohm, 11 pF low-pass (vnb, pole 11 kHz) to the stages'
+  base devices; the DAC and a 2.7 uA pedestal run through a second diode at vn to DAC devices
+  beside them, unfiltered. Noise runs at tt (the starving current's fractional noise at 1 MHz,
+  y of benches/noise.sp): mirror group -142.9 dB/Hz before. Tried on the way:
+  - DAC devices W 1 L 1 (7 units, pedestal 5 uA): mirror -152.4, its flicker no lower than one
+    stage's own.
+  - Long DAC devices (W 1 L 4, then W 0.5 L 2, 7 units): mirror -156.6 to -164, but vn rose to
+    1.16 V at full code (the DAC's cells lose their headroom) and the fine path's poles fell to
+    9-12 MHz at ss 125 C.
+  - W 1.4 L 1.4, 5 units: mirror -156.2, flicker 6.6 dB under one stage's own, poles 16 MHz or
+    more, but the fine LSB moved with the band by +-10 % (55.8 ppm at band 0 against 46.1 at
+    band 40, tt 125 C), so the model's fit was 11.5 % off a measured overlap and the model
+    bench failed. Cause: the long DAC devices stay saturated through each edge while the base
+    devices go into triode, so the DAC's share of the edge current depends on the band.
+  - DAC devices of the base's own unit (W 2 L 0.5, 7 units): mirror -151.5, but at 7 uA the
+    unit sits in weak inversion and stays saturated through each edge, so the fine LSB rose to
+    50-62 ppm and f_max by 20 % (tt -40 C 1.71 V: 1.73 against 1.44 GHz, dco bench).
+  - Adopted: DAC units of W 0.42 L 1 (NMOS) and W 0.5 L 0.5 (PMOS), near the base units'
+    overdrive, 7 units a stage: mirror -155.0, its flicker as large as one stage's own and 4.8 dB
+    under the three stages' together; fine path poles 24 MHz or more (ac, code 0, ss 125 C).
+    With a 2.7 uA pedestal added to the base the ring ran 3 % faster at fine 0 and lost 0.70 GHz
+    at ff -40 C (model bench); a sink of the same size (MNK, at vbn) now takes it back out of
+    the base before the base diode, where the filter takes its noise.
+- **The dco bench read the loop's band at fine 0 before the fine path settled.** After the split
+  the full-scale fine step needs 40-50 ns to 1e-4 (design run at tt: 1.4 % left after 10 ns),
+  and the 8-period window left the reading 1.7-3.2 % off the fit. Fix: a 60-period window, and
+  the bench prints the share of the step left 40 ns after it (fine_settle_pct).
+- **Opening the vnb and vpb bypass moves the ring.** At the end of the bias wait the ring ran
+  +285 ppm faster 300 ns after byp fell than with byp held high (design run at tt, the bias's
+  own switch held closed), and the offset decays with the filter's 14 us. Not mended: the loop
+  follows it, and the loop bench starts with byp low (pending: loop_preset_offset).
+- **The loop ran 400 ppm slow and drifted -900 ppm/us after the split (loop bench at tt, design
+  run of 1891162).** Run S's phase error never crossed zero, run L's repeat was 75 ps off and the
+  lock flag stayed low; the code points, read 50-76 ns after the start, did not see it. At fixed
+  code without the logic (design run, 800 ns) vnb started 0.40 mV above vnr and decayed with
+  about 250 ns, and the ring moved -1200 ppm by 400 ns. Cause: the ring's start kicks vnb by its
+  Miller charge, and the NMOS bypass (MSWN, gate at vdd) across RNF is nearly off with its
+  source and drain at 0.92 V (body effect), so even bypassed the 11 pF settles slowly. Not yet
+  mended: a transmission-gate or low-threshold bypass that stays strong at 0.92 V, and code
+  points read only after vnb has settled.
+- **Benches after the split: a pytest miss in CI.** The fit point's read window moved from 5 to
+  15 ns after the fine step (the fine path's time constants of a few ns), and two tests of the
+  fit point still built their waveform for the old window; the clean-clone CI stopped in pytest.
+  Fix: the tests' waveform long enough for the new window.
+
 ## div
 
 - **div/divb skew out of its 5 ps limit at ss_125C_1v71 (5.9 ps; ff -4.4, tt +0.4).** Cause: the
