@@ -67,12 +67,22 @@ class LoopFilter:
 # the whole logic
 # ---------------------------------------------------------------------------------------------
 # register addresses
-CTRL, GAIN, SHIFT, SLIP, OFFSET, BAND, FINE, BASE, STEP, STATUS, WORD, CAL = range(12)
+CTRL, GAIN, SHIFT, SLIP, OFFSET, BAND, FINE, BASE, STEP, STATUS, WORD, CAL, SLOPE = range(13)
 
 # sequence states and calibration phases, numbered as in the RTL
 S_WAIT, S_OFF, S_SKIP, S_HOLD, S_TIME, S_CALC, S_RUN, S_FAIL = range(8)
 P_LOAD, P_SEARCH, P_END, P_HOME, P_HOME2, P_NB1, P_NB2, P_RETURN = range(8)
-D_INTERP, D_FORM, D_HOP = range(3)
+D_INTERP, D_FORM, D_BACK, D_RATE, D_SLOPE = range(5)
+
+BASE_RESET = 20000                        # base current in fine LSB, typical dco fit
+SLOPE_RESET = -137                        # step change per LSB of drift, Q12 (tt, level 0)
+HOP_LOW, HOP_HIGH = 256, 1791             # words at which drift hops are taken
+HOP_TIMER = 32                            # acquisition updates after a hop
+BOOST = 16                                # of them in the boosted gear
+BLOCK = 64                                # updates in a window block
+AFTER = 224                               # hop to the centre of the after window
+SLOPE_SPAN = 64                           # least drift between two measurements for a slope
+SINCE_MAX = 65535                         # updates since the drift reference: none held
 
 FAST, SLOW, NONE = 1, 3, 0                # slip directions as the RTL codes them
 
@@ -87,6 +97,12 @@ def gray_to_binary(code):
         value ^= code
         code >>= 1
     return value
+
+
+def wrap(value, bits):
+    """Two's complement value of the low `bits` bits."""
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
 
 
 def trailing_ones(band):
@@ -117,9 +133,11 @@ class Controller:
         self.r_n, self.r_en, self.r_hold, self.r_drift = 20, 1, 0, 1
         self.r_a1, self.r_r1, self.r_a2, self.r_r2 = 2, 3, 1, 2
         self.r_shift, self.r_near, self.r_limit, self.r_offset = 80, 32, 100, 300
-        self.r_band, self.r_override, self.r_frac, self.r_fine, self.r_base = 32, 0, 0, 1024, 26200
-        self.step_g = [0] * 6
-        self.step_known = [0] * 6
+        self.r_band, self.r_override, self.r_frac, self.r_fine, self.r_base = 32, 0, 0, 1024, BASE_RESET
+        self.step = [0] * 12                 # index level * 2 + direction (1: down)
+        self.step_known = [0] * 12
+        self.step_drift = [0] * 12           # thermometer when measured
+        self.slope = [SLOPE_RESET] * 6
         self.skip = 0
 
         self.state, self.phase, self.wait_cnt = S_WAIT, P_LOAD, 0
@@ -127,17 +145,23 @@ class Controller:
         self.ref_cnt = self.e_base = self.e_prev = self.sync1 = self.sync2 = 0
         self.bit_i = self.band_acc = self.home_band = self.point = 0
         self.est = self.w1 = self.w2 = self.w_home = self.w_nb = self.p1 = self.s1 = self.hops = 0
+        self.nb_band = self.cal_index = self.last_up = self.last_down = 0
 
         self.integ, self.fine_q, self.band_q = 1024 << FRACTION, 1024, 32
         self.gear_q = self.last_bb = self.upd_cnt = self.hop_timer = self.out_cnt = self.rail_cnt = 0
-        self.ratio = 65536
+        self.a_prev = self.r_a1
+        self.hop_sum = 0
+        self.blk_cnt = self.blk_acc = self.blk_a = self.blk_b = self.blk_n = 0
+        self.rl_on = self.rl_index = self.rl_before = self.rl_after = self.rl_dist = self.rl_count = 0
+        self.rl_drift = self.ref_word = 0
+        self.since = SINCE_MAX
 
         self.lock_q = self.bb_prev = self.stable = self.changes = self.history = self.run_len = 0
         self.losses = self.cal_done_q = self.cal_fail_q = 0
 
         self.div_busy = self.div_step = self.div_quo = self.div_rem = self.div_den = 0
         self.div_use = D_INTERP
-        self.div_neg = self.hop_up = self.hop_level = 0
+        self.div_neg = self.hop_up = self.sl_level = 0
         self._write = None
 
     # ---- register port
@@ -164,7 +188,9 @@ class Controller:
         if addr == BASE:
             return self.r_base
         if addr == STEP:
-            return self.step_g[0]
+            return self.step[0]
+        if addr == SLOPE:
+            return self.slope[0] & 0xFFF
         if addr == STATUS:
             return (self.losses << 10 | self.band_q << 4 | self.gear_q << 3 | self.cal_fail_q << 2
                     | self.cal_done_q << 1 | self.lock_q)
@@ -198,6 +224,7 @@ class Controller:
         n_new = wr_ctrl and (data & 31) != s.r_n and s.r_en and data >> 8 & 1 and s.state != S_WAIT
         power_down = wr_ctrl and not data >> 8 & 1
         power_up = wr_ctrl and data >> 8 & 1 and not s.r_en
+        release = we and addr == BAND and not data >> 7 & 1 and s.r_override and s.state == S_RUN
 
         # ---- slip timing
         div_seen = gray_to_binary(s.sync2)
@@ -227,38 +254,60 @@ class Controller:
         rem_shift = s.div_rem << 1 | s.div_quo >> 31
         quo_shift = s.div_quo << 1 & 0xFFFFFFFF
         div_q = quo_shift | 1 if rem_shift >= s.div_den else quo_shift
-        hop_q = min(div_q, 2047)
-
-        # ---- filter
-        run_upd = s.state == S_RUN and not s.r_hold
-        hop_apply = run_upd and s.div_busy and s.div_use == D_HOP and s.div_step == 1
-        shift_down = run_upd and s.gear_q and (hop_apply or loss)
-        shift_up = (run_upd and not s.gear_q and not hop_apply and not loss
-                    and ((s.r_shift != 0 and s.upd_cnt == s.r_shift and s.hop_timer == 0) or s.hop_timer == 1))
-        tracking = (s.gear_q and not shift_down) or shift_up
-        alpha = s.r_a2 if tracking else s.r_a1
-        rho = s.r_r2 if tracking else s.r_r1
-        sign = -1 if bb else 1
-        cont = ((1 << s.r_a1) - (1 << s.r_a2)) << FRACTION
-        last = -1 if s.last_bb else 1
-        i_cont = last * cont if shift_up else -last * cont if shift_down else 0
-        i_hop = (hop_q if s.hop_up else -hop_q) << FRACTION if hop_apply else 0
-        i_next = clamp(s.integ + sign * (1 << (FRACTION - rho)) + i_cont + i_hop, 0, INTEG_MAX)
-        f_next = clamp((i_next >> FRACTION) + sign * (1 << alpha), 0, FINE_MAX)
-        i_int = s.integ >> FRACTION
+        div_done = s.div_busy and s.div_step == 1
 
         # ---- drift tracking and fine rails
+        i_int = s.integ >> FRACTION
+        run_upd = s.state == S_RUN and not s.r_hold and not s.r_override
         outer_lo = s.fine_q < 256 and s.band_q != 63
         outer_hi = s.fine_q >= 1792 and s.band_q != 0
         drift_ok = run_upd and s.cal_done_q and s.r_drift and s.hop_timer == 0 and not s.div_busy
         out_same = s.out_cnt != 0 and s.hop_up == outer_lo
         out_cnt_d = 0 if not (drift_ok and (outer_lo or outer_hi)) else (s.out_cnt + 1) & 31 if out_same else 1
-        hop_start = out_cnt_d == 16
-        level_up = trailing_ones(s.band_q)
-        level_dn = trailing_ones((s.band_q - 1) & 63)
+        hop = out_cnt_d == 16
+        up = outer_lo
+        level = trailing_ones(s.band_q) if up else trailing_ones((s.band_q - 1) & 63)
+        index = level * 2 + (0 if up else 1)
+        used = index if s.step_known[index] else s.last_up if up else s.last_down
+        therm = wrap(i_int - s.hop_sum, 16)
+        preload = clamp(s.step[used] + (s.slope[used >> 1] * wrap(therm - s.step_drift[used], 17) >> 12), 0, 4095)
         rail = i_int in (0, 2047)
         rail_hop = run_upd and not s.cal_done_q and rail and s.rail_cnt == 15
+        recal = run_upd and s.cal_done_q and not s.skip and not s.lock_q and rail and s.rail_cnt == 15
         hop_band = (s.band_q + 1 if i_int == 0 else s.band_q - 1) & 63
+
+        # settled word before a hop: two blocks' mean, 2 * BLOCK times the word
+        before = s.blk_a + s.blk_b
+        before_dist = BLOCK + s.blk_cnt
+        before_count = s.since - before_dist
+
+        # ---- filter
+        shift_down = run_upd and s.gear_q and (hop or loss)
+        shift_up = (run_upd and not s.gear_q and not hop and not loss
+                    and ((s.r_shift != 0 and s.upd_cnt == s.r_shift and s.hop_timer == 0) or s.hop_timer == 1))
+        tracking = (s.gear_q and not shift_down) or shift_up
+        boost = not tracking and (hop or s.hop_timer > HOP_TIMER - BOOST + 1)
+        alpha = s.r_a2 if tracking else min(s.r_a1 + 1, 7) if boost else s.r_a1
+        rho = s.r_r2 if tracking else max(s.r_r1 - 3, 0) if boost else s.r_r1
+        sign = -1 if bb else 1
+        last = -1 if s.last_bb else 1
+        i_cont = ((1 << s.a_prev) - (1 << alpha)) * last << FRACTION
+        i_hop = (preload if up else -preload) << FRACTION if hop else 0
+        i_next = clamp(s.integ + sign * (1 << (FRACTION - rho)) + i_cont + i_hop, 0, INTEG_MAX)
+        f_next = clamp((i_next >> FRACTION) + sign * (1 << alpha), 0, FINE_MAX)
+
+        # window blocks of the settled word, tracking updates only
+        in_block = run_upd and s.gear_q and not shift_down
+        block_end = in_block and s.blk_cnt == BLOCK - 1
+        closing = s.blk_acc + i_int
+        relearn = block_end and s.rl_on and s.blk_n == 3 and not s.div_busy
+
+        # both windows carried to the hop at the drift rate since the last reference
+        rate = -min(div_q, 32767) if s.div_neg else min(div_q, 32767)
+        word_step = s.rl_after - s.rl_before - (rate * (AFTER + s.rl_dist) >> 12)
+        learned = clamp(((word_step if s.rl_index & 1 == 0 else -word_step) + 64) >> 7, 0, 4095)
+        span_d = wrap(s.rl_drift - s.step_drift[s.rl_index], 17)
+        slope_new = s.step_known[s.rl_index] and abs(span_d) >= SLOPE_SPAN
 
         # ---- every cycle
         x.sync1 = gray((div_count - s.div_zero) & 255)
@@ -297,12 +346,17 @@ class Controller:
             elif addr == BASE:
                 x.r_base = data
             elif addr == STEP:
-                for k in range(6):
-                    if data >> 13 == 7 or data >> 13 == k:
-                        x.step_g[k] = data & 8191
+                for k in range(12):
+                    if (data >> 13 == 7 or data >> 13 == k >> 1) and data >> 12 & 1 == k & 1:
+                        x.step[k] = data & 4095
                         x.step_known[k] = 1
+                        x.step_drift[k] = therm
                 x.skip = 1
                 x.cal_done_q = 1
+            elif addr == SLOPE:
+                for k in range(6):
+                    if data >> 13 == 7 or data >> 13 == k:
+                        x.slope[k] = wrap(data, 12)
 
         # ---- sequence
         if s.state == S_WAIT:
@@ -377,7 +431,7 @@ class Controller:
 
         elif s.state == S_RUN:
             if run_upd:
-                x.integ, x.fine_q, x.last_bb = i_next, f_next, bb
+                x.integ, x.fine_q, x.last_bb, x.a_prev = i_next, f_next, bb, alpha
                 x.upd_cnt = min(s.upd_cnt + 1, 1023)
                 if s.hop_timer:
                     x.hop_timer = s.hop_timer - 1
@@ -389,39 +443,91 @@ class Controller:
                     x.upd_cnt = 0
                 x.out_cnt = out_cnt_d
                 x.rail_cnt = min(s.rail_cnt + 1, 31) if rail else 0
-
-                if hop_start:
-                    level = level_up if outer_lo else level_dn
-                    x.out_cnt, x.div_busy, x.div_step = 0, 1, 32
-                    x.div_quo = (s.r_base + i_int) * s.step_g[level]
-                    x.div_rem, x.div_den, x.div_use, x.hop_level = 0, s.ratio, D_HOP, level
                 if out_cnt_d == 1:
                     x.hop_up = int(outer_lo)
-                if hop_apply:
-                    step = s.step_g[s.hop_level]
-                    x.band_q = (s.band_q + 1 if s.hop_up else s.band_q - 1) & 63
-                    x.ratio = (s.ratio + step if s.hop_up else s.ratio - step) & 0x3FFFF
-                    x.hop_timer, x.out_cnt = 32, 0
 
+                x.since = min(s.since + 1, SINCE_MAX) if s.since != SINCE_MAX else SINCE_MAX
+
+                # window blocks
+                if not in_block:
+                    x.blk_cnt, x.blk_acc, x.blk_n = 0, 0, 0
+                elif block_end:
+                    x.blk_cnt, x.blk_acc, x.blk_a, x.blk_b = 0, 0, s.blk_b, closing
+                    x.blk_n = min(s.blk_n + 1, 7)
+                else:
+                    x.blk_cnt, x.blk_acc = s.blk_cnt + 1, closing
+
+                # drift hop: the level's step, corrected by the drift since it was measured
+                if hop:
+                    x.band_q = (s.band_q + 1 if up else s.band_q - 1) & 63
+                    x.hop_sum = wrap(s.hop_sum + (preload if up else -preload), 16)
+                    x.hop_timer, x.out_cnt = HOP_TIMER, 0
+                    x.rl_on = int(s.blk_n >= 2 and s.since != SINCE_MAX and before_count > 0)
+                    x.rl_index, x.rl_before, x.rl_dist, x.rl_count = index, before, before_dist, before_count
+                    x.rl_drift = wrap((before >> 7) - s.hop_sum, 16)
+                elif loss:
+                    x.rl_on, x.since = 0, SINCE_MAX
+
+                # window after the hop: the drift rate from the reference to the window before it
+                if relearn:
+                    x.rl_on, x.rl_after, x.ref_word, x.since = 0, closing + s.blk_b, closing + s.blk_b, BLOCK
+                    x.div_busy, x.div_step, x.div_use = 1, 32, D_RATE
+                    x.div_quo, x.div_rem, x.div_den = min(abs(s.rl_before - s.ref_word), 0x3FFFF) << 12, 0, s.rl_count
+                    x.div_neg = int(s.rl_before < s.ref_word)
+
+                # a fine rail before the steps are formed: next band, timed again
                 if rail_hop:
                     if s.hops == 3 or (i_int == 0 and s.band_q == 63) or (i_int != 0 and s.band_q == 0):
                         x.state, x.cal_fail_q = S_FAIL, 1
+                    elif hop_band == s.nb_band:
+                        x.hops = s.hops + 1
+                        x.phase = P_HOME2
+                        x.two_point(hop_band, clamp(s.w_nb, 0, FINE_MAX))
                     else:
                         x.hops = s.hops + 1
                         x.phase = P_HOME
                         x.two_point(hop_band, 1024)
+                if recal:
+                    x.recalibrate()
 
+            # steps formed from the neighbour's word and the settled home word, both directions
             if lock_set and not s.cal_done_q and not s.div_busy and s.phase == P_RETURN:
-                x.div_busy, x.div_step = 1, 32
-                x.div_quo = abs(s.w_nb - i_int) << 16
-                x.div_rem, x.div_den, x.div_use = 0, s.r_base + i_int, D_FORM
-            if s.div_busy and s.div_use == D_FORM and s.div_step == 1:
-                for k in range(6):
-                    if not s.step_known[k]:
-                        x.step_g[k] = min(div_q, 8191)
-                x.cal_done_q, x.ratio = 1, 65536
-            if not run_upd and s.div_busy and s.div_use == D_HOP:
-                x.div_busy = 0
+                nb_up = s.nb_band == (s.home_band + 1) & 63
+                x.div_busy, x.div_step, x.div_use = 1, 32, D_FORM
+                x.div_quo = min(abs(s.w_nb - i_int), 4095) * (s.r_base + (HOP_LOW if nb_up else HOP_HIGH))
+                x.div_rem, x.div_den = 0, s.r_base + i_int
+                x.w_home, x.ref_word, x.since = i_int, i_int << 7, 0
+            if div_done and s.div_use == D_FORM:
+                nb_up = s.nb_band == (s.home_band + 1) & 63
+                x.step[s.cal_index] = min(div_q, 4095)
+                x.step_known[s.cal_index] = 1
+                x.step_drift[s.cal_index] = wrap(s.w_home - s.hop_sum, 16)
+                x.div_busy, x.div_step, x.div_use = 1, 32, D_BACK
+                x.div_quo = min(abs(s.w_nb - s.w_home), 4095) * (s.r_base + (HOP_HIGH if nb_up else HOP_LOW))
+                x.div_rem, x.div_den = 0, max(s.r_base + s.w_nb, 1)
+            if div_done and s.div_use == D_BACK:
+                back = s.cal_index ^ 1
+                x.step[back] = min(div_q, 4095)
+                x.step_known[back] = 1
+                x.step_drift[back] = wrap(s.w_home - s.hop_sum, 16)
+                x.last_up, x.last_down = (s.cal_index, back) if s.cal_index & 1 == 0 else (back, s.cal_index)
+                x.cal_done_q = 1
+            # relearned step, and the level's slope from its last measurement
+            if div_done and s.div_use == D_RATE:
+                x.step[s.rl_index] = learned
+                x.step_known[s.rl_index] = 1
+                x.step_drift[s.rl_index] = s.rl_drift
+                if s.rl_index & 1:
+                    x.last_down = s.rl_index
+                else:
+                    x.last_up = s.rl_index
+                if slope_new:
+                    step_change = learned - s.step[s.rl_index]
+                    x.div_busy, x.div_step, x.div_use, x.sl_level = 1, 32, D_SLOPE, s.rl_index >> 1
+                    x.div_quo, x.div_rem, x.div_den = abs(step_change) << 12, 0, abs(span_d)
+                    x.div_neg = int((step_change < 0) != (span_d < 0))
+            if div_done and s.div_use == D_SLOPE:
+                x.slope[s.sl_level] = -min(div_q, 2047) if s.div_neg else min(div_q, 2047)
 
             if lock_set:
                 x.lock_q = 1
@@ -432,6 +538,12 @@ class Controller:
         if s.state != S_RUN:
             x.lock_q = 0
 
+        # ---- override released: the loop goes on from the override code
+        if release:
+            x.band_q, x.fine_q, x.integ = data & 63, s.r_fine, s.r_fine << FRACTION | data >> 8
+            x.rl_on = 0
+            x.loop_start()
+
         # ---- restarts and power
         if power_down:
             x.state, x.byp_q, x.div_rst_q, x.lock_q, x.gear_q, x.div_busy = S_OFF, 1, 1, 0, 0, 0
@@ -441,6 +553,8 @@ class Controller:
             x.byp_q = int(bool(power_up))
             x.div_rst_q, x.lock_q, x.gear_q, x.div_busy, x.hops, x.cal_fail_q = 1, 0, 0, 0, 0, 0
             x.cal_done_q = int(bool(s.skip or wr_step))
+            if not (s.skip or wr_step):
+                x.forget()
 
         x.commit()
         return self.outputs()
@@ -449,9 +563,11 @@ class Controller:
 class _Next:
     """The values a clock edge assigns, read from the state before it (non-blocking)."""
 
+    LISTS = ("step", "step_known", "step_drift", "slope")
+
     def __init__(self, ctrl):
         object.__setattr__(self, "_ctrl", ctrl)
-        object.__setattr__(self, "_new", {"step_g": list(ctrl.step_g), "step_known": list(ctrl.step_known)})
+        object.__setattr__(self, "_new", {name: list(getattr(ctrl, name)) for name in self.LISTS})
 
     def __setattr__(self, name, value):
         self._new[name] = int(value)
@@ -482,7 +598,10 @@ class _Next:
         elif s.phase == P_HOME2:
             self.w_home, self.home_band, self.phase = word, s.band_q, P_NB1
             up = (word < 1024 and s.band_q != 63) or s.band_q == 0
-            self.two_point(s.band_q + 1 if up else s.band_q - 1, 1024)
+            nb = (s.band_q + 1 if up else s.band_q - 1) & 63
+            level = trailing_ones(s.band_q if up else nb)
+            self.nb_band, self.cal_index = nb, level * 2 + (0 if up else 1)
+            self.two_point(nb, 1024)
         elif s.phase == P_NB1 and w0 == word:
             self.phase = P_NB2
             self.two_point(s.band_q, word)
@@ -491,4 +610,18 @@ class _Next:
             self.measure(s.home_band, s.w_home)
 
     def loop_start(self):
+        s = self._ctrl
         self.state, self.gear_q, self.upd_cnt, self.hop_timer, self.out_cnt, self.rail_cnt = S_RUN, 0, 0, 0, 0, 0
+        self.a_prev = s.r_a1
+
+    def forget(self):
+        """Steps and their thermometer dropped: a new calibration measures them again."""
+        for k in range(12):
+            self.step_known[k] = 0
+        self.hop_sum = 0
+
+    def recalibrate(self):
+        s = self._ctrl
+        self.state, self.phase, self.wait_cnt = S_WAIT, P_LOAD, s.bias_wait & 127
+        self.div_rst_q, self.lock_q, self.gear_q, self.div_busy, self.hops, self.cal_done_q = 1, 0, 0, 0, 0, 0
+        self.forget()

@@ -30,7 +30,7 @@ module pll_cosim #(
   parameter integer RHO1        = 1,
   parameter integer ALPHA2      = 1,
   parameter integer RHO2        = 2,
-  parameter integer STEP_G      = 1970,    // band step, Q16 of the word (about 3 %)
+  parameter integer STEP_LSB    = 600,     // band step in fine LSB at the hop word, every level up
   parameter integer BIAS_SETTLED = 0       // 1: byp held low, the bias already released
 ) (
   input  [3:0]  i,   // {clk (refb), rst_n, bb, div_clk}
@@ -54,7 +54,7 @@ module pll_cosim #(
     case (step)
       3'd0:    begin addr = 4'd5; data = {PRESET_INT[7:0], 2'b00, PRESET_BAND[5:0]}; end
       3'd1:    begin addr = 4'd6; data = {5'd0, PRESET_FINE[10:0]}; end
-      3'd2:    begin addr = 4'd8; data = {3'd7, STEP_G[12:0]}; end
+      3'd2:    begin addr = 4'd8; data = {3'd7, 1'b0, STEP_LSB[11:0]}; end
       3'd3:    begin addr = 4'd0; data = {5'd0, 3'b101, 3'd0, N_SET[4:0]}; end
       3'd4:    begin addr = 4'd1; data = {4'd0, RHO2[2:0], ALPHA2[2:0], RHO1[2:0], ALPHA1[2:0]}; end
       default: begin addr = 4'd2; data = {6'd0, SHIFT_AT[9:0]}; end

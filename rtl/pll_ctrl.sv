@@ -39,11 +39,24 @@ module pll_ctrl #(
 
   localparam logic [3:0] A_CTRL = 4'd0, A_GAIN = 4'd1, A_SHIFT = 4'd2, A_SLIP = 4'd3,
                          A_OFFSET = 4'd4, A_BAND = 4'd5, A_FINE = 4'd6, A_BASE = 4'd7,
-                         A_STEP = 4'd8, A_STATUS = 4'd9, A_WORD = 4'd10, A_CAL = 4'd11;
+                         A_STEP = 4'd8, A_STATUS = 4'd9, A_WORD = 4'd10, A_CAL = 4'd11,
+                         A_SLOPE = 4'd12;
+
+  // drift tracking
+  localparam logic [15:0] BASE_RESET  = 16'd20000;   // base current in fine LSB, typical dco fit
+  localparam logic [11:0] SLOPE_RESET = 12'hF77;     // -137: step per LSB of drift, Q12 (tt, level 0)
+  localparam int          HOP_LOW     = 256;         // words at which drift hops are taken
+  localparam int          HOP_HIGH    = 1791;
+  localparam logic [5:0]  HOP_TIMER   = 6'd32;       // acquisition updates after a hop
+  localparam logic [5:0]  BOOST_END   = 6'd17;       // the first 16 of them boosted
+  localparam int          BLOCK       = 64;          // updates in a window block
+  localparam int          AFTER       = 224;         // hop to the centre of the after window
+  localparam int          SLOPE_SPAN  = 64;          // least drift between two measurements for a slope
+  localparam logic [15:0] SINCE_MAX   = 16'hFFFF;    // no drift reference held
 
   typedef enum logic [2:0] {S_WAIT, S_OFF, S_SKIP, S_HOLD, S_TIME, S_CALC, S_RUN, S_FAIL} state_t;
   typedef enum logic [2:0] {P_LOAD, P_SEARCH, P_END, P_HOME, P_HOME2, P_NB1, P_NB2, P_RETURN} phase_t;
-  typedef enum logic [1:0] {D_INTERP, D_FORM, D_HOP} use_t;
+  typedef enum logic [2:0] {D_INTERP, D_FORM, D_BACK, D_RATE, D_SLOPE} use_t;
 
   // ------------------------------------------------------------------------------------------
   // divided-clock count: Gray code on div_clk, two flops into the reference domain
@@ -86,9 +99,13 @@ module pll_ctrl #(
   logic [7:0]  r_frac;
   logic [10:0] r_fine;
   logic [15:0] r_base;
-  logic [12:0] step_g [6];                   // band step of each carry level, Q16 of the home C
-  logic [5:0]  step_known;
   logic        skip;                         // steps preloaded: calibration skipped
+
+  // hop steps, index level * 2 + direction (1: down)
+  logic [11:0]        step [12];             // fine LSB at the hop word
+  logic [11:0]        step_known;
+  logic signed [15:0] step_drift [12];       // thermometer when measured
+  logic signed [11:0] slope [6];             // step per LSB of drift, Q12
 
   // sequence
   state_t      state;
@@ -105,6 +122,8 @@ module pll_ctrl #(
   logic [7:0]  p1;
   logic [1:0]  s1;                           // slip direction: 01 fast, 11 slow, 00 none
   logic [1:0]  hops;
+  logic [5:0]  nb_band;
+  logic [3:0]  cal_index, last_up, last_down;
 
   // loop
   logic [IW-1:0] integ;
@@ -114,7 +133,19 @@ module pll_ctrl #(
   logic [9:0]  upd_cnt;
   logic [5:0]  hop_timer;
   logic [4:0]  out_cnt, rail_cnt;
-  logic [17:0] ratio;                        // C(band) / C(home), Q16
+  logic [2:0]  a_prev;                       // alpha of the last update
+  logic signed [15:0] hop_sum;               // preloads since calibration
+
+  // settled word: 64-update blocks, and the step being relearned after a hop
+  logic [5:0]  blk_cnt;
+  logic [16:0] blk_acc, blk_a, blk_b;
+  logic [2:0]  blk_n;
+  logic        rl_on;
+  logic [3:0]  rl_index;
+  logic [17:0] rl_before, rl_after, ref_word; // 128 times the word
+  logic [6:0]  rl_dist;
+  logic [15:0] rl_count, since;
+  logic signed [15:0] rl_drift;
 
   // lock detector
   logic        lock_q, bb_prev;
@@ -133,12 +164,12 @@ module pll_ctrl #(
   use_t        div_use;
   logic        div_neg;                      // interpolation: the quotient is added to w1
   logic        hop_up;
-  logic [2:0]  hop_level;
+  logic [2:0]  sl_level;
 
   // ------------------------------------------------------------------------------------------
   // register writes
   // ------------------------------------------------------------------------------------------
-  logic wr_ctrl, wr_step, restart, n_new, power_down, power_up;
+  logic wr_ctrl, wr_step, restart, n_new, power_down, power_up, override_off;
 
   assign wr_ctrl    = reg_we && reg_addr == A_CTRL;
   assign wr_step    = reg_we && reg_addr == A_STEP;
@@ -147,6 +178,7 @@ module pll_ctrl #(
   assign n_new      = wr_ctrl && reg_wdata[4:0] != r_n && !r_off && reg_wdata[8] && state != S_WAIT;
   assign power_down = wr_ctrl && !reg_wdata[8];
   assign power_up   = wr_ctrl && reg_wdata[8] && r_off;
+  assign override_off = reg_we && reg_addr == A_BAND && !reg_wdata[7] && r_override && state == S_RUN;
 
   // ------------------------------------------------------------------------------------------
   // slip timing: e = divided edges - reference edges, compared with its value at the release
@@ -183,40 +215,41 @@ module pll_ctrl #(
   // ------------------------------------------------------------------------------------------
   // filter: I <- sat(I + s 2^(8-r) + continuity + hop step), fine <- clamp(I/2^8 + s 2^a)
   // ------------------------------------------------------------------------------------------
-  logic        run_upd, loss, lock_set, shift_up, shift_down, hop_apply;
-  logic        tracking;
+  logic        run_upd, loss, lock_set, shift_up, shift_down, hop, up;
+  logic        tracking, boost;
   logic [2:0]  a_sh, r_sh;
   logic signed [IW+4:0] i_unit, i_step, i_cont, i_hop, i_sum, cont_lsb;
   logic [IW-1:0] i_next;
   logic signed [13:0] p_step, f_sum;
-  logic [10:0] f_next, i_int, hop_q;
-  logic [11:0] q_word;
+  logic [10:0] f_next, i_int;
+  logic [11:0] q_word, preload;
   logic signed [14:0] nb_diff;
 
-  assign run_upd    = state == S_RUN && !r_hold;
-  assign hop_apply  = run_upd && div_busy && div_use == D_HOP && div_step == 6'd1;
-  assign shift_down = run_upd && gear_q && (hop_apply || loss);
-  assign shift_up   = run_upd && !gear_q && !hop_apply && !loss &&
+  assign run_upd    = state == S_RUN && !r_hold && !r_override;
+  assign shift_down = run_upd && gear_q && (hop || loss);
+  assign shift_up   = run_upd && !gear_q && !hop && !loss &&
                       ((r_shift != '0 && upd_cnt == r_shift && hop_timer == '0) || hop_timer == 6'd1);
   assign tracking   = (gear_q && !shift_down) || shift_up;
-  assign a_sh       = tracking ? r_a2 : r_a1;
-  assign r_sh       = tracking ? r_r2 : r_r1;
+  assign boost      = !tracking && (hop || hop_timer > BOOST_END);
+  assign a_sh       = tracking ? r_a2 : boost ? (r_a1 == 3'd7 ? 3'd7 : r_a1 + 3'd1) : r_a1;
+  assign r_sh       = tracking ? r_r2 : boost ? (r_r1 > 3'd3 ? r_r1 - 3'd3 : 3'd0) : r_r1;
 
   // the divider's last step gives the quotient's low bit on this cycle
   logic [20:0] rem_shift;
   logic [31:0] quo_shift, div_q;
+  logic        div_done;
   assign rem_shift = {div_rem, div_quo[31]};
   assign quo_shift = {div_quo[30:0], 1'b0};
   assign div_q     = rem_shift >= {1'b0, div_den} ? (quo_shift | 32'd1) : quo_shift;
-  assign hop_q     = div_q > 32'd2047 ? 11'd2047 : div_q[10:0];
   assign q_word    = div_q > 32'd4095 ? 12'd4095 : div_q[11:0];
+  assign div_done  = div_busy && div_step == 6'd1;
 
+  // a change of alpha adds its proportional step to I, so the word stays continuous
   assign i_unit   = (IW+5)'(1) <<< (4'(FW) - {1'b0, r_sh});
   assign i_step   = bb ? -i_unit : i_unit;
-  assign cont_lsb = ((IW+5)'(1) <<< r_a1) - ((IW+5)'(1) <<< r_a2);
-  assign i_cont   = shift_up   ? (last_bb ? -(cont_lsb <<< FW) : (cont_lsb <<< FW)) :
-                    shift_down ? (last_bb ? (cont_lsb <<< FW) : -(cont_lsb <<< FW)) : '0;
-  assign i_hop    = !hop_apply ? '0 : hop_up ? $signed({13'b0, hop_q} <<< FW) : -$signed({13'b0, hop_q} <<< FW);
+  assign cont_lsb = ((IW+5)'(1) <<< a_prev) - ((IW+5)'(1) <<< a_sh);
+  assign i_cont   = last_bb ? -(cont_lsb <<< FW) : (cont_lsb <<< FW);
+  assign i_hop    = !hop ? '0 : up ? $signed({12'b0, preload} <<< FW) : -$signed({12'b0, preload} <<< FW);
   assign i_sum    = $signed({5'b0, integ}) + i_step + i_cont + i_hop;
   assign i_next   = (i_sum < 0) ? '0 : (i_sum > $signed({5'b0, I_MAX})) ? I_MAX : i_sum[IW-1:0];
 
@@ -225,6 +258,19 @@ module pll_ctrl #(
   assign f_next = (f_sum < 0) ? 11'd0 : (f_sum > 14'sd2047) ? 11'd2047 : f_sum[10:0];
   assign i_int  = integ[IW-1:FW];
   assign nb_diff = 15'(w_nb) - $signed({4'b0, i_int});
+
+  // the calibration's step, carried from the home word to the hop words of both directions
+  logic        nb_up;
+  logic [11:0] nb_mag, back_mag;
+  logic signed [14:0] back_diff;
+  logic signed [19:0] back_sum;
+  logic [19:0] back_den;
+  assign nb_up     = nb_band == home_band + 6'd1;
+  assign nb_mag    = (nb_diff[14] ? -nb_diff : nb_diff) > 15'sd4095 ? 12'd4095 : 12'(nb_diff[14] ? -nb_diff : nb_diff);
+  assign back_diff = 15'(w_nb) - $signed({4'b0, w_home});
+  assign back_mag  = (back_diff[14] ? -back_diff : back_diff) > 15'sd4095 ? 12'd4095 : 12'(back_diff[14] ? -back_diff : back_diff);
+  assign back_sum  = $signed({4'b0, r_base}) + 20'(w_nb);
+  assign back_den  = back_sum < 20'sd1 ? 20'd1 : back_sum;
 
   // ------------------------------------------------------------------------------------------
   // lock detector: e still for 64 cycles and at least eight sign changes in them
@@ -243,10 +289,15 @@ module pll_ctrl #(
   // ------------------------------------------------------------------------------------------
   // drift tracking and fine rails
   // ------------------------------------------------------------------------------------------
-  logic        outer_lo, outer_hi, drift_ok, out_same, hop_start, rail, rail_hop;
+  logic        outer_lo, outer_hi, drift_ok, out_same, rail, rail_hop, recal;
   logic [5:0]  hop_band;
-  logic [2:0]  level_up, level_dn;
+  logic [2:0]  level;
+  logic [3:0]  index, used;
   logic [4:0]  out_cnt_d;
+  logic signed [15:0] therm;
+  logic signed [16:0] drift_gap, span_d;
+  logic signed [28:0] drift_corr;
+  logic signed [17:0] preload_sum;
 
   function automatic logic [2:0] trailing_ones(input logic [5:0] b);
     trailing_ones = 3'd0;
@@ -261,13 +312,59 @@ module pll_ctrl #(
   assign drift_ok  = run_upd && cal_done_q && r_drift && hop_timer == '0 && !div_busy;
   assign out_same  = out_cnt != '0 && (hop_up == outer_lo);
   assign out_cnt_d = !(drift_ok && (outer_lo || outer_hi)) ? 5'd0 : out_same ? out_cnt + 5'd1 : 5'd1;
-  assign hop_start = out_cnt_d == 5'd16;
-  assign level_up  = trailing_ones(band_q);
-  assign level_dn  = trailing_ones(band_q - 6'd1);
+  assign hop       = out_cnt_d == 5'd16;
+  assign up        = outer_lo;
+  assign level     = up ? trailing_ones(band_q) : trailing_ones(band_q - 6'd1);
+  assign index     = {level, !up};
+
+  // an unmeasured level takes the last step measured in its direction
+  assign used        = step_known[index] ? index : up ? last_up : last_down;
+  assign therm       = $signed({5'b0, i_int}) - hop_sum;
+  assign drift_gap   = 17'(therm) - 17'(step_drift[used]);
+  assign drift_corr  = slope[used[3:1]] * drift_gap;
+  assign preload_sum = $signed({6'b0, step[used]}) + 18'(drift_corr >>> 12);
+  assign preload     = preload_sum < 0 ? 12'd0 : preload_sum > 18'sd4095 ? 12'd4095 : preload_sum[11:0];
 
   assign rail      = i_int == 11'd0 || i_int == 11'd2047;
   assign rail_hop  = run_upd && !cal_done_q && rail && rail_cnt == 5'd15;
+  assign recal     = run_upd && cal_done_q && !skip && !lock_q && rail && rail_cnt == 5'd15;
   assign hop_band  = i_int == 11'd0 ? band_q + 6'd1 : band_q - 6'd1;
+
+  // settled word before a hop: the mean of two blocks, 128 times the word
+  logic        in_block, block_end, relearn, slope_new;
+  logic [17:0] before_sum, after_sum;
+  logic [6:0]  before_dist;
+  logic signed [16:0] before_count;
+  logic [16:0] closing;
+
+  assign before_sum   = 18'(blk_a) + 18'(blk_b);
+  assign before_dist  = 7'(BLOCK) + {1'b0, blk_cnt};
+  assign before_count = $signed({1'b0, since}) - $signed({10'b0, before_dist});
+
+  assign in_block  = run_upd && gear_q && !shift_down;
+  assign block_end = in_block && blk_cnt == 6'(BLOCK - 1);
+  assign closing   = blk_acc + 17'(i_int);
+  assign after_sum = 18'(blk_b) + 18'(closing);
+  assign relearn   = block_end && rl_on && blk_n == 3'd3 && !div_busy;
+
+  // both windows carried to the hop at the drift rate since the last reference
+  logic signed [15:0] rate;
+  logic signed [25:0] rate_move;
+  logic signed [19:0] word_step, step_signed;
+  logic [11:0]        learned;
+  logic signed [12:0] step_change;
+  logic [17:0]        ref_gap;
+
+  assign rate        = div_neg ? -$signed({1'b0, div_q > 32'd32767 ? 15'd32767 : div_q[14:0]})
+                               : $signed({1'b0, div_q > 32'd32767 ? 15'd32767 : div_q[14:0]});
+  assign rate_move   = rate * $signed({17'b0, 9'(AFTER) + {2'b0, rl_dist}});
+  assign word_step   = $signed({2'b0, rl_after}) - $signed({2'b0, rl_before}) - 20'(rate_move >>> 12);
+  assign step_signed = (rl_index[0] ? -word_step : word_step) + 20'sd64;
+  assign learned     = step_signed < 0 ? 12'd0 : (step_signed >>> 7) > 20'sd4095 ? 12'd4095 : 12'(step_signed >>> 7);
+  assign span_d      = 17'(rl_drift) - 17'(step_drift[rl_index]);
+  assign slope_new   = step_known[rl_index] && (span_d >= 17'(SLOPE_SPAN) || span_d <= -17'(SLOPE_SPAN));
+  assign step_change = $signed({1'b0, learned}) - $signed({1'b0, step[rl_index]});
+  assign ref_gap     = rl_before >= ref_word ? rl_before - ref_word : ref_word - rl_before;
 
   // ------------------------------------------------------------------------------------------
   // outputs
@@ -293,7 +390,8 @@ module pll_ctrl #(
       A_BAND:   reg_rdata = {r_frac, r_override, 1'b0, r_band};
       A_FINE:   reg_rdata = {5'b0, r_fine};
       A_BASE:   reg_rdata = r_base;
-      A_STEP:   reg_rdata = {3'b0, step_g[0]};
+      A_STEP:   reg_rdata = {4'b0, step[0]};
+      A_SLOPE:  reg_rdata = {4'b0, slope[0]};
       A_STATUS: reg_rdata = {losses, band_q, gear_q, cal_fail_q, cal_done_q, lock_q};
       A_WORD:   reg_rdata = {2'b0, state, fine_q};
       A_CAL:    reg_rdata = {5'b0, w_home};
@@ -338,8 +436,15 @@ module pll_ctrl #(
         w_home    <= word;
         home_band <= band_q;
         phase     <= P_NB1;
-        if ((word < 11'd1024 && band_q != 6'd63) || band_q == 6'd0) two_point(band_q + 6'd1, 11'd1024);
-        else two_point(band_q - 6'd1, 11'd1024);
+        if ((word < 11'd1024 && band_q != 6'd63) || band_q == 6'd0) begin
+          nb_band   <= band_q + 6'd1;
+          cal_index <= {trailing_ones(band_q), 1'b0};
+          two_point(band_q + 6'd1, 11'd1024);
+        end else begin
+          nb_band   <= band_q - 6'd1;
+          cal_index <= {trailing_ones(band_q - 6'd1), 1'b1};
+          two_point(band_q - 6'd1, 11'd1024);
+        end
       end
       default: begin                         // P_NB1, P_NB2
         // a neighbour word beyond a rail is kept as extrapolated: it still gives the step
@@ -364,6 +469,13 @@ module pll_ctrl #(
     hop_timer <= '0;
     out_cnt   <= '0;
     rail_cnt  <= '0;
+    a_prev    <= r_a1;
+  endtask
+
+  // steps and their thermometer dropped: a new calibration measures them again
+  task automatic forget();
+    step_known <= '0;
+    hop_sum    <= '0;
   endtask
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -384,10 +496,14 @@ module pll_ctrl #(
       r_override <= 1'b0;
       r_frac     <= 8'd0;
       r_fine     <= 11'd1024;
-      r_base     <= 16'd26200;
-      for (int k = 0; k < 6; k++) step_g[k] <= '0;
-      step_known <= '0;
+      r_base     <= BASE_RESET;
       skip       <= 1'b0;
+      for (int k = 0; k < 12; k++) begin
+        step[k]       <= '0;
+        step_drift[k] <= '0;
+      end
+      step_known <= '0;
+      for (int k = 0; k < 6; k++) slope[k] <= SLOPE_RESET;
 
       state      <= S_WAIT;
       phase      <= P_LOAD;
@@ -412,6 +528,10 @@ module pll_ctrl #(
       p1         <= '0;
       s1         <= '0;
       hops       <= '0;
+      nb_band    <= '0;
+      cal_index  <= '0;
+      last_up    <= '0;
+      last_down  <= '0;
 
       integ      <= 19'(1024 << FW);
       fine_q     <= 11'd1024;
@@ -422,7 +542,22 @@ module pll_ctrl #(
       hop_timer  <= '0;
       out_cnt    <= '0;
       rail_cnt   <= '0;
-      ratio      <= 18'd65536;
+      a_prev     <= 3'd2;
+      hop_sum    <= '0;
+      blk_cnt    <= '0;
+      blk_acc    <= '0;
+      blk_a      <= '0;
+      blk_b      <= '0;
+      blk_n      <= '0;
+      rl_on      <= 1'b0;
+      rl_index   <= '0;
+      rl_before  <= '0;
+      rl_after   <= '0;
+      ref_word   <= '0;
+      rl_dist    <= '0;
+      rl_count   <= '0;
+      since      <= SINCE_MAX;
+      rl_drift   <= '0;
 
       lock_q     <= 1'b0;
       bb_prev    <= 1'b0;
@@ -442,7 +577,7 @@ module pll_ctrl #(
       div_use    <= D_INTERP;
       div_neg    <= 1'b0;
       hop_up     <= 1'b0;
-      hop_level  <= '0;
+      sl_level   <= '0;
     end else begin
       // ---------------------------------------------------------------- every cycle
       sync1   <= div_gray;
@@ -492,14 +627,20 @@ module pll_ctrl #(
           A_FINE:   r_fine   <= reg_wdata[10:0];
           A_BASE:   r_base   <= reg_wdata;
           A_STEP: begin
-            for (int k = 0; k < 6; k++) begin
-              if (reg_wdata[15:13] == 3'd7 || reg_wdata[15:13] == 3'(k)) begin
-                step_g[k]     <= reg_wdata[12:0];
+            for (int k = 0; k < 12; k++) begin
+              if ((reg_wdata[15:13] == 3'd7 || reg_wdata[15:13] == 3'(k >> 1)) && reg_wdata[12] == k[0]) begin
+                step[k]       <= reg_wdata[11:0];
                 step_known[k] <= 1'b1;
+                step_drift[k] <= therm;
               end
             end
             skip       <= 1'b1;
             cal_done_q <= 1'b1;
+          end
+          A_SLOPE: begin
+            for (int k = 0; k < 6; k++) begin
+              if (reg_wdata[15:13] == 3'd7 || reg_wdata[15:13] == 3'(k)) slope[k] <= reg_wdata[11:0];
+            end
           end
           default: ;
         endcase
@@ -623,6 +764,7 @@ module pll_ctrl #(
             integ   <= i_next;
             fine_q  <= f_next;
             last_bb <= bb;
+            a_prev  <= a_sh;
             if (upd_cnt != '1) upd_cnt <= upd_cnt + 10'd1;
             if (hop_timer != '0) hop_timer <= hop_timer - 6'd1;
             if (shift_up) gear_q <= 1'b1;
@@ -630,24 +772,55 @@ module pll_ctrl #(
             if (loss) upd_cnt <= '0;
             out_cnt  <= out_cnt_d;
             rail_cnt <= rail ? (rail_cnt == 5'd31 ? rail_cnt : rail_cnt + 5'd1) : 5'd0;
-
-            // drift hop: the step from the present word and the level's fraction
-            if (hop_start) begin
-              out_cnt   <= '0;
-              div_busy  <= 1'b1;
-              div_step  <= 6'd32;
-              div_quo   <= 32'({16'b0, r_base} + 32'(i_int)) * 32'(step_g[outer_lo ? level_up : level_dn]);
-              div_rem   <= '0;
-              div_den   <= 20'(ratio);
-              div_use   <= D_HOP;
-              hop_level <= outer_lo ? level_up : level_dn;
-            end
             if (out_cnt_d == 5'd1) hop_up <= outer_lo;
-            if (hop_apply) begin
-              band_q    <= hop_up ? band_q + 6'd1 : band_q - 6'd1;
-              ratio     <= hop_up ? ratio + 18'(step_g[hop_level]) : ratio - 18'(step_g[hop_level]);
-              hop_timer <= 6'd32;
+            if (since != SINCE_MAX) since <= since + 16'd1;
+
+            // window blocks
+            if (!in_block) begin
+              blk_cnt <= '0;
+              blk_acc <= '0;
+              blk_n   <= '0;
+            end else if (block_end) begin
+              blk_cnt <= '0;
+              blk_acc <= '0;
+              blk_a   <= blk_b;
+              blk_b   <= closing;
+              if (blk_n != 3'd7) blk_n <= blk_n + 3'd1;
+            end else begin
+              blk_cnt <= blk_cnt + 6'd1;
+              blk_acc <= closing;
+            end
+
+            // drift hop: the level's step, corrected by the drift since it was measured
+            if (hop) begin
+              band_q    <= up ? band_q + 6'd1 : band_q - 6'd1;
+              hop_sum   <= up ? hop_sum + $signed({4'b0, preload}) : hop_sum - $signed({4'b0, preload});
+              hop_timer <= HOP_TIMER;
               out_cnt   <= '0;
+              rl_on     <= blk_n >= 3'd2 && since != SINCE_MAX && before_count > 0;
+              rl_index  <= index;
+              rl_before <= before_sum;
+              rl_dist   <= before_dist;
+              rl_count  <= before_count[15:0];
+              rl_drift  <= $signed({5'b0, before_sum[17:7]}) - hop_sum;
+            end else if (loss) begin
+              rl_on <= 1'b0;
+              since <= SINCE_MAX;
+            end
+
+            // window after the hop: the drift rate from the reference to the window before it
+            if (relearn) begin
+              rl_on    <= 1'b0;
+              rl_after <= after_sum;
+              ref_word <= after_sum;
+              since    <= 16'(BLOCK);
+              div_busy <= 1'b1;
+              div_step <= 6'd32;
+              div_use  <= D_RATE;
+              div_quo  <= {2'b0, ref_gap, 12'b0};
+              div_rem  <= '0;
+              div_den  <= {4'b0, rl_count};
+              div_neg  <= rl_before < ref_word;
             end
 
             // a fine rail before the steps are formed: next band, timed again
@@ -655,32 +828,86 @@ module pll_ctrl #(
               if (hops == 2'd3 || (i_int == 11'd0 && band_q == 6'd63) || (i_int != 11'd0 && band_q == 6'd0)) begin
                 state      <= S_FAIL;
                 cal_fail_q <= 1'b1;
+              end else if (hop_band == nb_band) begin
+                // the measured neighbour: its word is the home estimate
+                hops  <= hops + 2'd1;
+                phase <= P_HOME2;
+                two_point(hop_band, w_nb < 0 ? 11'd0 : w_nb > 14'sd2047 ? 11'd2047 : w_nb[10:0]);
               end else begin
                 hops  <= hops + 2'd1;
                 phase <= P_HOME;
                 two_point(hop_band, 11'd1024);
               end
             end
+
+            // lost and railed after calibration: calibrate again
+            if (recal) begin
+              state      <= S_WAIT;
+              phase      <= P_LOAD;
+              wait_cnt   <= 7'(BIAS_WAIT);
+              div_run    <= 1'b0;
+              lock_q     <= 1'b0;
+              gear_q     <= 1'b0;
+              div_busy   <= 1'b0;
+              hops       <= '0;
+              cal_done_q <= 1'b0;
+              forget();
+            end
           end
 
-          // steps formed from the neighbour's word and the settled home word
+          // steps of both directions from the neighbour's word and the settled home word
           if (lock_set && !cal_done_q && !div_busy && phase == P_RETURN) begin
             div_busy <= 1'b1;
             div_step <= 6'd32;
-            div_quo  <= {2'b0, nb_diff[14] ? 14'(-nb_diff) : nb_diff[13:0], 16'b0};
-            div_rem  <= '0;
-            div_den  <= 20'({16'b0, r_base} + 32'(i_int));
             div_use  <= D_FORM;
+            div_quo  <= 32'(nb_mag) * 32'({16'b0, r_base} + (nb_up ? 32'(HOP_LOW) : 32'(HOP_HIGH)));
+            div_rem  <= '0;
+            div_den  <= 20'({4'b0, r_base} + 20'(i_int));
+            w_home   <= i_int;
+            ref_word <= {i_int, 7'b0};
+            since    <= '0;
           end
-          if (div_busy && div_use == D_FORM && div_step == 6'd1) begin
-            for (int k = 0; k < 6; k++) begin
-              if (!step_known[k]) step_g[k] <= div_q > 32'd8191 ? 13'd8191 : div_q[12:0];
-            end
+          if (div_done && div_use == D_FORM) begin
+            step[cal_index]       <= q_word;
+            step_known[cal_index] <= 1'b1;
+            step_drift[cal_index] <= $signed({5'b0, w_home}) - hop_sum;
+            div_busy <= 1'b1;
+            div_step <= 6'd32;
+            div_use  <= D_BACK;
+            div_quo  <= 32'(back_mag) * 32'({16'b0, r_base} + (nb_up ? 32'(HOP_HIGH) : 32'(HOP_LOW)));
+            div_rem  <= '0;
+            div_den  <= back_den;
+          end
+          if (div_done && div_use == D_BACK) begin
+            step[cal_index ^ 4'd1]       <= q_word;
+            step_known[cal_index ^ 4'd1] <= 1'b1;
+            step_drift[cal_index ^ 4'd1] <= $signed({5'b0, w_home}) - hop_sum;
+            last_up    <= cal_index[0] ? cal_index ^ 4'd1 : cal_index;
+            last_down  <= cal_index[0] ? cal_index : cal_index ^ 4'd1;
             cal_done_q <= 1'b1;
-            ratio      <= 18'd65536;
           end
-          // a hop result the hold has overtaken is dropped
-          if (!run_upd && div_busy && div_use == D_HOP) div_busy <= 1'b0;
+
+          // relearned step, and the level's slope from its last measurement
+          if (div_done && div_use == D_RATE) begin
+            step[rl_index]       <= learned;
+            step_known[rl_index] <= 1'b1;
+            step_drift[rl_index] <= rl_drift;
+            if (rl_index[0]) last_down <= rl_index;
+            else last_up <= rl_index;
+            if (slope_new) begin
+              div_busy <= 1'b1;
+              div_step <= 6'd32;
+              div_use  <= D_SLOPE;
+              sl_level <= rl_index[3:1];
+              div_quo  <= {8'b0, step_change < 0 ? 12'(-step_change) : 12'(step_change), 12'b0};
+              div_rem  <= '0;
+              div_den  <= span_d < 0 ? 20'(-span_d) : 20'(span_d);
+              div_neg  <= (step_change < 0) != (span_d < 0);
+            end
+          end
+          if (div_done && div_use == D_SLOPE)
+            slope[sl_level] <= div_neg ? -(div_q > 32'd2047 ? 12'sd2047 : $signed(div_q[11:0]))
+                                       : (div_q > 32'd2047 ? 12'sd2047 : $signed(div_q[11:0]));
 
           if (lock_set) lock_q <= 1'b1;
           if (loss) begin
@@ -693,6 +920,15 @@ module pll_ctrl #(
       endcase
 
       if (state != S_RUN) lock_q <= 1'b0;
+
+      // ---------------------------------------------------------------- override released
+      if (override_off) begin
+        band_q <= reg_wdata[5:0];
+        fine_q <= r_fine;
+        integ  <= {r_fine, reg_wdata[15:8]};
+        rl_on  <= 1'b0;
+        loop_start();
+      end
 
       // ---------------------------------------------------------------- restarts and power
       if (power_down) begin
@@ -714,6 +950,7 @@ module pll_ctrl #(
         hops       <= '0;
         cal_fail_q <= 1'b0;
         cal_done_q <= skip || wr_step;
+        if (!(skip || wr_step)) forget();
       end
     end
   end

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 TB = ROOT / "tb" / "pll_ctrl_tb.sv"
-CONTINUITY = "cont_lsb = ((IW+5)'(1) <<< r_a1) - ((IW+5)'(1) <<< r_a2);"
+CONTINUITY = "cont_lsb = ((IW+5)'(1) <<< a_prev) - ((IW+5)'(1) <<< a_sh);"
 
 
 def run_bench(rtl, folder):
@@ -43,7 +43,7 @@ def test_wrong_continuity_is_caught(tmp_path):
     # two wrong terms: none at all, and the gears' steps the wrong way round
     wrong = {
         "none": "cont_lsb = '0;",
-        "reversed": "cont_lsb = ((IW+5)'(1) <<< r_a2) - ((IW+5)'(1) <<< r_a1);",
+        "reversed": "cont_lsb = ((IW+5)'(1) <<< a_sh) - ((IW+5)'(1) <<< a_prev);",
     }
     for name, term in wrong.items():
         folder = tmp_path / name
