@@ -26,6 +26,12 @@ READ_ADDRESSES = (ctrl.STATUS, ctrl.WORD, ctrl.CAL, ctrl.CTRL, ctrl.GAIN, ctrl.S
 SIGMA_PS = 2.0
 WALK_PS = 3.6
 
+# drift hops: the words of the outer eighth where they are taken, and their bounds
+HOP_UP_WORD = 256
+HOP_DOWN_WORD = 1792
+PRELOAD_LSB = 6
+PEAK_PS = 150
+
 
 # ---------------------------------------------------------------------------------------------
 # oscillator variants for the calibration's edge cases
@@ -69,6 +75,40 @@ class GapDco:
         return f / self.factor if band > self.after else f
 
 
+class NarrowDco:
+    """A table's oscillator whose fine span is shrunk about the mid code by `share`, so a target
+    between two bands lies in neither band's span."""
+
+    def __init__(self, dco, share):
+        self.dco, self.share = dco, share
+
+    def freq(self, band, fine, temp_c=27.0):
+        mid = self.dco.freq(band, 1024, temp_c)
+        return mid * (self.dco.freq(band, fine, temp_c) / mid) ** self.share
+
+
+class MovingStepDco:
+    """f = K(T) (B(T) + fine) / C(band, T) on the typical table's bank weights with a seeded MIM
+    mismatch sample, where the base current B and the bank fractions both move with temperature.
+    The logic's own law holds B and the fractions still, so its steps in LSB are wrong by what
+    they move: base_tc and bank_tc set the steps to move about 15 % over -40 to 125 C, and the
+    frequency at a fixed code about 0.05 %/C, as on the typical table."""
+
+    def __init__(self, band, fine, target_hz, temp_c, seed, base=26200, base_tc=6.6e-4, bank_tc=3.4e-4):
+        self.base, self.base_tc, self.bank_tc = base, base_tc, bank_tc
+        self.weights = DcoModel.table("typical").with_mismatch(seed).weights(27.0)
+        self.k = 1.0
+        self.k = target_hz / self.freq(band, fine, temp_c)
+
+    def cap(self, band, temp_c=27.0):
+        bank = sum(w for i, w in enumerate(self.weights) if band >> i & 1)
+        return 1.0 + bank * (1.0 + self.bank_tc * (temp_c - 27.0))
+
+    def freq(self, band, fine, temp_c=27.0):
+        base = self.base * (1.0 + self.base_tc * (temp_c - 27.0))
+        return self.k * (base + fine) / self.cap(band, temp_c)
+
+
 # ---------------------------------------------------------------------------------------------
 # the bench
 # ---------------------------------------------------------------------------------------------
@@ -86,6 +126,10 @@ class Bench:
         self.longest_run = 0
         self._run = 0
         self._last_bb = None
+        self.watch = False                  # drift hops, phase and lock recorded from here on
+        self.hops = []                      # (cycle, band before, band after, preload error in LSB)
+        self.peak_s = 0.0
+        self.unlocked = 0
         dut.clk.value = 0
         dut.rst_n.value = 1
         dut.bb.value = 0
@@ -178,9 +222,12 @@ class Bench:
         await Timer(HALF_NS - pulses, unit="ns")
 
         dut.clk.value = 1
+        integ, band = self.model.integ, self.out["band"]
         self.model.clock(bb, count)
         await Timer(1, unit="ns")
         self.compare(addr)
+        if self.watch:
+            self.record(integ, band)
         dut.clk.value = 0
         dut.reg_we.value = 0
         await Timer(HALF_NS - 1, unit="ns")
@@ -193,6 +240,21 @@ class Bench:
             if until is not None and until(self.out):
                 return k + 1
         return None
+
+    def record(self, integ, band):
+        """Phase, lock and any band change of this cycle. A comparison with no divided edge near
+        it counts as half a reference period of phase."""
+        error = self.plant.phase_error_s
+        self.peak_s = max(self.peak_s, 0.5 / F_REF if math.isnan(error) else abs(error))
+        self.unlocked += self.out["lock"] == 0
+        if self.out["band"] != band:
+            dco, temp = self.plant.dco, self.plant.temp_c
+            held = freq_at(dco, band, integ / (1 << ctrl.FRACTION), temp)
+            error = self.model.integ / (1 << ctrl.FRACTION) - word_of(dco, self.out["band"], held, temp)
+            self.hops.append((self.cycle, band, self.out["band"], error))
+            if len(self.hops) <= 8:
+                    self.dut._log.info("%s, cycle %d: hop %d -> %d, preload error %+.1f LSB", self.name, self.cycle,
+                                   band, self.out["band"], error)
 
     def freq_error(self):
         return self.plant.freq_hz / (self.plant.n * F_REF) - 1.0
@@ -217,22 +279,49 @@ def fine_at(dco, band, f_hz, temp_c=27.0):
     return low
 
 
-def level_steps(dco, band, hops, up=True, temp_c=27.0, base=26200):
-    """The step register's values, Q16 of the home band's capacitance, for the carry levels of
-    `hops` hops from `band`, each measured on the table where both bands of the hop overlap
-    (as a production test would load them). Levels not crossed take level 0's value."""
-    ratio, table = 65536, {}
+def freq_at(dco, band, word, temp_c=27.0):
+    """The frequency at a fractional fine word, between the codes either side."""
+    low = min(int(word), 2046)
+    f_low, f_high = dco.freq(band, low, temp_c), dco.freq(band, low + 1, temp_c)
+    return f_low + (word - low) * (f_high - f_low)
+
+
+def word_of(dco, band, f_hz, temp_c=27.0):
+    """The fractional fine word of band at f_hz, extrapolated by the end code's gain past a rail."""
+    low, high = 0, 2047
+    if f_hz < dco.freq(band, 0, temp_c):
+        high = 1
+    elif f_hz > dco.freq(band, 2047, temp_c):
+        low = 2046
+    else:
+        while high - low > 1:
+            mid = (low + high) // 2
+            low, high = (mid, high) if dco.freq(band, mid, temp_c) < f_hz else (low, mid)
+    f_low, f_high = dco.freq(band, low, temp_c), dco.freq(band, high, temp_c)
+    return low + (f_hz - f_low) / (f_high - f_low)
+
+
+def hop_step(dco, band, up, temp_c=27.0):
+    """The step in LSB of a drift hop from band, at the word where it is taken."""
+    here = HOP_UP_WORD if up else HOP_DOWN_WORD
+    there = word_of(dco, band + 1 if up else band - 1, dco.freq(band, here, temp_c), temp_c)
+    return round(there - here if up else here - there)
+
+
+def level_steps(dco, band, hops, up=True, temp_c=27.0):
+    """The steps of `hops` drift hops from band in one direction, keyed by (carry level, up), each
+    taken from the table at its hop word (as a production test would load them)."""
+    steps = {}
     for k in range(hops):
-        low = band + k if up else band - k - 1
-        f = 0.5 * (max(dco.freq(low, 0, temp_c), dco.freq(low + 1, 0, temp_c))
-                   + min(dco.freq(low, 2047, temp_c), dco.freq(low + 1, 2047, temp_c)))
-        a, z = fine_at(dco, low, f, temp_c), fine_at(dco, low + 1, f, temp_c)
-        level = ctrl.trailing_ones(low)
-        here = a if up else z
-        g = round((z - a) * ratio / (base + here))
-        table.setdefault(level, g)
-        ratio += table[level] if up else -table[level]
-    return [table.get(level, table[ctrl.trailing_ones(band if up else band - 1)]) for level in range(6)]
+        here = band + k if up else band - k
+        level = ctrl.trailing_ones(here if up else here - 1)
+        steps.setdefault((level, up), hop_step(dco, here, up, temp_c))
+    return steps
+
+
+def step_word(level, up, lsb):
+    """STEP register: level (7: every level), direction (1: hop to band - 1), step in LSB."""
+    return level << 13 | (0 if up else 1) << 12 | lsb & 4095
 
 
 async def preload(bench, band, fine, steps, shift_at=80):
@@ -241,17 +330,44 @@ async def preload(bench, band, fine, steps, shift_at=80):
     await bench.step()
     bench.write(ctrl.FINE, fine)
     await bench.step()
-    for level, g in enumerate(steps):
-        bench.write(ctrl.STEP, level << 13 | g)
+    for (level, up), lsb in steps.items():
+        bench.write(ctrl.STEP, step_word(level, up, lsb))
         await bench.step()
     bench.write(ctrl.SHIFT, shift_at)
     await bench.step()
 
 
+async def ramp(bench, per_cycle, cycles, stop=None):
+    """Move the plant's temperature by per_cycle a reference cycle; stop early once stop() holds."""
+    for _ in range(cycles):
+        bench.plant.temp_c += per_cycle
+        await bench.step()
+        if stop is not None and stop():
+            return
+
+
+def check_hops(bench, bands):
+    """The drift hops seen while watching walk through `bands` (at least), each preloaded within
+    PRELOAD_LSB, with lock kept and the phase within PEAK_PS."""
+    walked = [bands[0]] + [after for _, _, after, _ in bench.hops]
+    step = 1 if bands[-1] > bands[0] else -1
+    bench.expect(walked[:len(bands)] == bands and all(b - a == step for a, b in zip(walked, walked[1:])),
+                 f"bands {walked}, expected {bands} first and every hop the same way")
+    if bench.hops:
+        cycle, before, after, error = max(bench.hops, key=lambda hop: abs(hop[3]))
+        over = sum(abs(hop[3]) > PRELOAD_LSB for hop in bench.hops)
+        bench.expect(not over, f"{over} of {len(bench.hops)} hops preloaded over {PRELOAD_LSB} LSB, the worst "
+                     f"{error:+.1f} LSB ({before} -> {after}, cycle {cycle})")
+    bench.expect(bench.unlocked == 0, f"lock flag low on {bench.unlocked} cycles of the ramp")
+    bench.expect(bench.peak_s * 1e12 < PEAK_PS, f"peak phase error {bench.peak_s * 1e12:.0f} ps")
+
+
 # ---------------------------------------------------------------------------------------------
 # cold starts
 # ---------------------------------------------------------------------------------------------
-LOCK_BUDGET = 3000            # reference cycles from reset (60 us)
+LOCK_BUDGET = 1000            # reference cycles from reset to the lock flag (20 us)
+RAMP_CYCLES = 50000           # 165 C of the ramp (1 ms)
+RELOCK_BUDGET = 2000          # from the override's release
 
 
 async def cold_start(dut, table, n, seed):
@@ -372,6 +488,123 @@ async def unreachable(dut):
     bench.verdict()
 
 
+@cocotb.test()
+async def zero_near_rail(dut):
+    """Band 14's zero 50 LSB above fine 0, the bands above it 2.5 % slower: the point at fine 0
+    is 0.18 % slow and sees no slip in its window, and the calibration still locks on band 14."""
+    base = DcoModel.table("typical")
+    n, band = 20, 14
+    target = n * F_REF
+    scaled = ScaledDco(base, target / base.freq(band, 50))
+    dco = GapDco(scaled, band, scaled.freq(band + 1, 1024) / (0.975 * target))
+    bench = Bench(dut, "zero near the rail", table_plant("typical", n, 42, dco=dco))
+    await bench.reset(n)
+    cycles = await bench.run(LOCK_BUDGET, until=lambda o: o["lock"])
+    bench.expect(cycles is not None, f"no lock within {LOCK_BUDGET} cycles")
+    if cycles is not None:
+        dut._log.info("%s: lock after %d cycles, band %d fine %d, home word %d", bench.name, cycles,
+                      bench.out["band"], bench.out["fine"], bench.model.w_home)
+        bench.expect(bench.out["band"] == band, f"locked on band {bench.out['band']}, not {band}")
+        await bench.run(300)
+        bench.expect(bench.out["lock"] == 1, "lock lost within 300 cycles")
+        bench.expect(abs(bench.freq_error()) < 5e-4, f"frequency {bench.freq_error() * 100:.3f} % off")
+    bench.expect(bench.out["cal_fail"] == 0, "cal_fail raised")
+    bench.verdict()
+
+
+@cocotb.test()
+async def every_band_rails(dut):
+    """Fine spans a tenth of the table's, the target between bands 14 and 15: the word rails on
+    every band, and cal_fail follows the third rail hop."""
+    base = DcoModel.table("typical")
+    n = 20
+    target = n * F_REF
+    narrow = NarrowDco(base, 0.1)
+    dco = ScaledDco(narrow, target / math.sqrt(narrow.freq(14, 1024) * narrow.freq(15, 1024)))
+    bench = Bench(dut, "every band rails", table_plant("typical", n, 43, dco=dco))
+    await bench.reset(n)
+    cycles = await bench.run(2 * LOCK_BUDGET, until=lambda o: o["cal_fail"] or o["lock"])
+    bench.expect(cycles is not None and bench.out["cal_fail"] == 1, f"no cal_fail within {2 * LOCK_BUDGET} cycles")
+    bench.expect(bench.out["lock"] == 0, f"lock on band {bench.out['band']} fine {bench.out['fine']}")
+    bench.expect(bench.model.hops == 3, f"cal_fail after {bench.model.hops} rail hops, not 3")
+    word = (bench.out["band"], bench.out["fine"], bench.out["div_rst"])
+    still = True
+    for _ in range(200):
+        await bench.step()
+        still &= (bench.out["band"], bench.out["fine"], bench.out["div_rst"]) == word
+    bench.expect(still, "outputs move after cal_fail")
+    bench.expect(bench.out["cal_fail"] == 1 and bench.out["lock"] == 0, "cal_fail not held")
+    bench.verdict()
+
+
+async def end_check_63(dut, name, scale_of, seed):
+    base = DcoModel.table("typical")
+    n = 14
+    dco = ScaledDco(base, scale_of(base, n * F_REF))
+    bench = Bench(dut, name, table_plant("typical", n, seed, dco=dco))
+    await bench.reset(n)
+    cycles = await bench.run(LOCK_BUDGET, until=lambda o: o["lock"] or o["cal_fail"])
+    return bench, cycles
+
+
+@cocotb.test()
+async def end_63_reachable(dut):
+    """Band 63 at mid code still fast, its zero at fine 150: the end check at fine 0 sees no
+    fast slip, and the loop locks on band 63."""
+    bench, cycles = await end_check_63(dut, "band 63 reachable", lambda base, f: f / base.freq(63, 150), 52)
+    bench.expect(cycles is not None and bench.out["lock"] == 1, f"no lock within {LOCK_BUDGET} cycles")
+    bench.expect(bench.out["band"] == 63, f"lock on band {bench.out['band']}, not 63")
+    await bench.run(200)
+    bench.expect(bench.out["cal_fail"] == 0, "cal_fail raised")
+    bench.expect(abs(bench.freq_error()) < 5e-4, f"frequency {bench.freq_error() * 100:.3f} % off")
+    bench.verdict()
+
+
+@cocotb.test()
+async def end_63_unreachable(dut):
+    """Band 63 at fine 0 2 % fast: the end check raises cal_fail, and the logic settles there."""
+    bench, cycles = await end_check_63(dut, "band 63 unreachable", lambda base, f: 1.02 * f / base.freq(63, 0), 62)
+    bench.expect(cycles is not None and bench.out["cal_fail"] == 1, f"no cal_fail within {LOCK_BUDGET} cycles")
+    word = (bench.out["band"], bench.out["fine"], bench.out["div_rst"])
+    await bench.run(100)
+    bench.expect((bench.out["band"], bench.out["fine"], bench.out["div_rst"]) == word, "outputs move after cal_fail")
+    bench.expect(bench.out["cal_fail"] == 1 and bench.out["lock"] == 0, "cal_fail not held")
+    bench.verdict()
+
+
+@cocotb.test()
+async def rail_hop_then_drift_hop(dut):
+    """The search ends on band 15, whose fine 0 is 0.4 % fast; the word rails, the loop hops to
+    band 16 and locks near its top code. Heating then walks the word down to the outer eighth,
+    and the drift hop to band 17 uses the step from band 16, timed after the rail hop."""
+    n, band, base = 20, 15, 26200
+    target = n * F_REF
+    law = LawDco(base, band, 0, 1.004 * target)
+    dco = GapDco(law, band, law.freq(band + 1, 1024) / (0.975 * target))
+    plant = table_plant("typical", n, 44, dco=dco)
+    bench = Bench(dut, "rail hop then drift hop", plant)
+    await bench.reset(n)
+    bench.write(ctrl.BASE, base)
+    await bench.step()
+    cycles = await bench.run(2 * LOCK_BUDGET, until=lambda o: o["lock"])
+    bench.expect(cycles is not None, f"no lock within {2 * LOCK_BUDGET} cycles")
+    bench.expect(bench.model.hops >= 1, "no hop from the fine rail")
+    bench.expect(bench.out["band"] == band + 1, f"locked on band {bench.out['band']}, not {band + 1}")
+    if cycles is not None:
+        formed = await bench.run(200, until=lambda o: o["cal_done"])
+        bench.expect(formed is not None, "steps not formed within 200 cycles of lock")
+
+        # 4 ppm a cycle until the hop, then 1,500 cycles more
+        bench.watch = True
+        await ramp(bench, 0.004, 16000, stop=lambda: bench.hops)
+        await ramp(bench, 0.004, 1500)
+        dut._log.info("%s: temperature %.1f C, peak phase error %.0f ps", bench.name, plant.temp_c,
+                      bench.peak_s * 1e12)
+        check_hops(bench, [band + 1, band + 2])
+    bench.expect(bench.out["cal_fail"] == 0, "cal_fail raised")
+    bench.verdict()
+
+
 # ---------------------------------------------------------------------------------------------
 # drift tracking
 # ---------------------------------------------------------------------------------------------
@@ -386,7 +619,7 @@ async def two_hops_one_direction(dut):
     await bench.reset()
     bench.write(ctrl.BASE, base)
     await bench.step()
-    await preload(bench, band, 300, level_steps(dco, band, 4, base=base))
+    await preload(bench, band, 300, level_steps(dco, band, 4))
     cycles = await bench.run(1500, until=lambda o: o["lock"])
     bench.expect(cycles is not None, "no lock before the ramp")
     # 4 ppm a cycle, a little above the 165 C/ms ramp at 0.1 %/C
@@ -405,6 +638,64 @@ async def two_hops_one_direction(dut):
     bench.expect(bench.out["lock"] == 1 and bench.model.losses == 0, "lock lost in the ramp")
     bench.verdict()
 
+
+@cocotb.test()
+async def two_hops_down(dut):
+    """Cooling from a high lock word: the word rises to the outer eighth twice, two hops down,
+    the second across the 15/16 carry."""
+    n, band, base = 20, 17, 26200
+    dco = LawDco(base, band, 1650, n * F_REF)
+    plant = table_plant("typical", n, 72, dco=dco)
+    bench = Bench(dut, "two hops down", plant)
+    await bench.reset(n)
+    bench.write(ctrl.BASE, base)
+    await bench.step()
+    await preload(bench, band, 1650, level_steps(dco, band, 2, up=False))
+    cycles = await bench.run(1500, until=lambda o: o["lock"])
+    bench.expect(cycles is not None, "no lock before the ramp")
+    bench.watch = True
+    await ramp(bench, -0.004, 9000)
+    dut._log.info("%s: temperature %.1f C, peak phase error %.0f ps", bench.name, plant.temp_c, bench.peak_s * 1e12)
+    check_hops(bench, [band, band - 1, band - 2])
+    bench.verdict()
+
+
+async def moving_steps_ramp(dut, name, band, fine, start_c, end_c, bands, seed):
+    """Cold start at start_c on the MovingStepDco, then the specification's ramp, 165 C in a
+    millisecond, to end_c from the lock flag."""
+    n, base = 20, 26200
+    dco = MovingStepDco(band, fine, n * F_REF, start_c, seed)
+    plant = table_plant("typical", n, seed, temp_c=start_c, dco=dco)
+    bench = Bench(dut, name, plant)
+    await bench.reset(n)
+    bench.write(ctrl.BASE, base)
+    await bench.step()
+    cycles = await bench.run(LOCK_BUDGET, until=lambda o: o["lock"])
+    bench.expect(cycles is not None, f"no lock within {LOCK_BUDGET} cycles")
+    bench.expect(bench.out["band"] == band, f"cold start on band {bench.out['band']}, not {band}")
+    if cycles is not None:
+        bench.watch = True
+        steps = round(abs(end_c - start_c) / 165.0 * RAMP_CYCLES)
+        await ramp(bench, (end_c - start_c) / steps, steps)
+        dut._log.info("%s: temperature %.1f C, %d hops, peak phase error %.0f ps", bench.name, plant.temp_c,
+                      len(bench.hops), bench.peak_s * 1e12)
+        check_hops(bench, bands)
+    bench.expect(bench.out["cal_fail"] == 0, "cal_fail raised")
+    bench.verdict()
+
+
+@cocotb.test()
+async def ramp_up_moving_steps(dut):
+    """-40 to 125 C from a cold start on band 18 at fine 700, its neighbour timed above it: three
+    hops up, at carry levels 0, 2 and 0."""
+    await moving_steps_ramp(dut, "ramp up, moving steps", 18, 700, -40.0, 125.0, [18, 19, 20, 21], 73)
+
+
+@cocotb.test()
+async def ramp_down_moving_steps(dut):
+    """125 to -40 C from a cold start on band 18 at fine 1350, its neighbour timed below it: three
+    hops down, at carry levels 1, 0 and 4."""
+    await moving_steps_ramp(dut, "ramp down, moving steps", 18, 1350, 125.0, -40.0, [18, 17, 16, 15], 74)
 
 # ---------------------------------------------------------------------------------------------
 # lock detector
@@ -479,6 +770,49 @@ async def hold_freezes_word(dut):
 
 
 @cocotb.test()
+async def override_in_lock(dut):
+    """BAND and FINE written with the override at the locked code, held while the temperature
+    moves 9 C: the logic's band and word stay put. On release the loop goes on from that code
+    and relocks on the same band at the word of N f_ref."""
+    bench = await locked_bench(dut, "override in lock", 121)
+    plant = bench.plant
+    await bench.run(200)
+    band, fine = bench.out["band"], bench.out["fine"]
+    bench.write(ctrl.FINE, fine)
+    await bench.step()
+    bench.write(ctrl.BAND, 0x80 | band)
+    await bench.step()
+    await bench.step()
+    inside = (bench.model.read(ctrl.STATUS) >> 4 & 63, bench.model.read(ctrl.WORD) & 2047)
+    held, still = True, True
+    for _ in range(3000):
+        plant.temp_c += 0.003
+        await bench.step()
+        held &= (bench.out["band"], bench.out["fine"]) == (band, fine)
+        still &= (bench.model.read(ctrl.STATUS) >> 4 & 63, bench.model.read(ctrl.WORD) & 2047) == inside
+    walked = (bench.model.read(ctrl.STATUS) >> 4 & 63, bench.model.read(ctrl.WORD) & 2047)
+    bench.expect(held, f"outputs left the override code {band}/{fine}")
+    bench.expect(still, f"band and word inside the logic walked from {inside} to {walked} under the override")
+
+    # release at the same code, the temperature now still
+    bench.write(ctrl.BAND, band)
+    await bench.step()
+    cycles = await bench.run(RELOCK_BUDGET, until=lambda o: o["lock"])
+    bench.expect(cycles is not None, f"no relock within {RELOCK_BUDGET} cycles of the release")
+    if cycles is not None:
+        await bench.run(200)
+        word = bench.model.integ / (1 << ctrl.FRACTION)
+        exact = word_of(plant.dco, bench.out["band"], plant.n * F_REF, plant.temp_c)
+        dut._log.info("%s: relock after %d cycles on band %d, word %.1f against %.1f", bench.name, cycles,
+                      bench.out["band"], word, exact)
+        bench.expect(bench.out["band"] == band, f"relock on band {bench.out['band']}, not {band}")
+        bench.expect(abs(word - exact) <= 8, f"relock at word {word:.1f}, {word - exact:+.1f} LSB off N f_ref")
+        bench.expect(bench.out["lock"] == 1, "lock lost within 200 cycles of the relock")
+    bench.expect(bench.out["cal_fail"] == 0, "cal_fail raised")
+    bench.verdict()
+
+
+@cocotb.test()
 async def power_down_and_restart(dut):
     bench = await locked_bench(dut, "power-down and restart", 111)
     bench.write(ctrl.CTRL, 0x0400 | 20)
@@ -515,7 +849,7 @@ async def shift_continuity(dut):
     for (before, at), move in cases.items():
         await bench.reset()
         # integrator at 1000 + 3/8: no carry of its own within these seven updates
-        await preload(bench, 0x60 << 8 | 20, 1000, [1970] * 6, shift_at=6)
+        await preload(bench, 0x60 << 8 | 20, 1000, {(7, True): 1970}, shift_at=6)
         released = await bench.run(100, until=lambda o: not o["div_rst"])
         bench.expect(released is not None, "no release")
         await bench.step()                      # the skipped decision
