@@ -91,11 +91,11 @@ class MovingStepDco:
     """f = K(T) (B(T) + fine) / C(band, T) on the typical table's bank weights with a seeded MIM
     mismatch sample, where the base current B and the bank fractions both move with temperature.
     The logic's own law holds B and the fractions still, so its steps in LSB are wrong by what
-    they move: base_tc and bank_tc set the steps to move about 15 % over -40 to 125 C, and the
-    frequency at a fixed code about 0.05 %/C, as on the typical table."""
+    they move: base_tc and bank_tc set the steps to move about 15 % over -40 to 125 C, and with
+    tc the frequency at a fixed code moves about 0.1 %/C, the drift the ramp's budget is set for."""
 
-    def __init__(self, band, fine, target_hz, temp_c, seed, base=26200, base_tc=6.6e-4, bank_tc=3.4e-4):
-        self.base, self.base_tc, self.bank_tc = base, base_tc, bank_tc
+    def __init__(self, band, fine, target_hz, temp_c, seed, base=26200, tc=5e-4, base_tc=6.6e-4, bank_tc=3.4e-4):
+        self.base, self.tc, self.base_tc, self.bank_tc = base, tc, base_tc, bank_tc
         self.weights = DcoModel.table("typical").with_mismatch(seed).weights(27.0)
         self.k = 1.0
         self.k = target_hz / self.freq(band, fine, temp_c)
@@ -106,7 +106,7 @@ class MovingStepDco:
 
     def freq(self, band, fine, temp_c=27.0):
         base = self.base * (1.0 + self.base_tc * (temp_c - 27.0))
-        return self.k * (base + fine) / self.cap(band, temp_c)
+        return self.k * (1.0 + self.tc * (temp_c - 27.0)) * (base + fine) / self.cap(band, temp_c)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -686,16 +686,16 @@ async def moving_steps_ramp(dut, name, band, fine, start_c, end_c, bands, seed):
 
 @cocotb.test()
 async def ramp_up_moving_steps(dut):
-    """-40 to 125 C from a cold start on band 18 at fine 700, its neighbour timed above it: three
-    hops up, at carry levels 0, 2 and 0."""
-    await moving_steps_ramp(dut, "ramp up, moving steps", 18, 700, -40.0, 125.0, [18, 19, 20, 21], 73)
+    """-40 to 125 C from a cold start on band 18 at fine 650, its neighbour timed above it: about
+    seven hops up, the first two at carry levels 0 and 2."""
+    await moving_steps_ramp(dut, "ramp up, moving steps", 18, 650, -40.0, 125.0, [18, 19, 20], 73)
 
 
 @cocotb.test()
 async def ramp_down_moving_steps(dut):
-    """125 to -40 C from a cold start on band 18 at fine 1350, its neighbour timed below it: three
-    hops down, at carry levels 1, 0 and 4."""
-    await moving_steps_ramp(dut, "ramp down, moving steps", 18, 1350, 125.0, -40.0, [18, 17, 16, 15], 74)
+    """125 to -40 C from a cold start on band 18 at fine 1400, its neighbour timed below it: about
+    seven hops down, the first two at carry levels 1 and 0."""
+    await moving_steps_ramp(dut, "ramp down, moving steps", 18, 1400, 125.0, -40.0, [18, 17, 16], 74)
 
 # ---------------------------------------------------------------------------------------------
 # lock detector
