@@ -110,6 +110,36 @@ class MovingStepDco:
 
 
 # ---------------------------------------------------------------------------------------------
+# plants of the calibration cases
+# ---------------------------------------------------------------------------------------------
+def zero_near_rail_dco():
+    """N = 20 on band 14 at fine 50 of the typical table, the bands above it 2.5 % slower at
+    their mid code than the target."""
+    base = DcoModel.table("typical")
+    n, band = 20, 14
+    target = n * F_REF
+    scaled = ScaledDco(base, target / base.freq(band, 50))
+    return n, band, GapDco(scaled, band, scaled.freq(band + 1, 1024) / (0.975 * target))
+
+
+def every_band_rails_dco():
+    """N = 20 between bands 14 and 15 of the typical table, with a tenth of its fine span."""
+    base = DcoModel.table("typical")
+    n = 20
+    narrow = NarrowDco(base, 0.1)
+    return n, ScaledDco(narrow, n * F_REF / math.sqrt(narrow.freq(14, 1024) * narrow.freq(15, 1024)))
+
+
+def rail_hop_dco():
+    """N = 20 below band 15's fine 0 by 0.4 % on the drift law, the bands above it 2.5 % slower
+    at their mid code than the target."""
+    n, band, base = 20, 15, 26200
+    target = n * F_REF
+    law = LawDco(base, band, 0, 1.004 * target)
+    return n, band, base, GapDco(law, band, law.freq(band + 1, 1024) / (0.975 * target))
+
+
+# ---------------------------------------------------------------------------------------------
 # the bench
 # ---------------------------------------------------------------------------------------------
 class Bench:
@@ -492,11 +522,7 @@ async def unreachable(dut):
 async def zero_near_rail(dut):
     """Band 14's zero 50 LSB above fine 0, the bands above it 2.5 % slower: the point at fine 0
     is 0.18 % slow and sees no slip in its window, and the calibration still locks on band 14."""
-    base = DcoModel.table("typical")
-    n, band = 20, 14
-    target = n * F_REF
-    scaled = ScaledDco(base, target / base.freq(band, 50))
-    dco = GapDco(scaled, band, scaled.freq(band + 1, 1024) / (0.975 * target))
+    n, band, dco = zero_near_rail_dco()
     bench = Bench(dut, "zero near the rail", table_plant("typical", n, 42, dco=dco))
     await bench.reset(n)
     cycles = await bench.run(LOCK_BUDGET, until=lambda o: o["lock"])
@@ -516,11 +542,7 @@ async def zero_near_rail(dut):
 async def every_band_rails(dut):
     """Fine spans a tenth of the table's, the target between bands 14 and 15: the word rails on
     every band, and cal_fail follows the third rail hop."""
-    base = DcoModel.table("typical")
-    n = 20
-    target = n * F_REF
-    narrow = NarrowDco(base, 0.1)
-    dco = ScaledDco(narrow, target / math.sqrt(narrow.freq(14, 1024) * narrow.freq(15, 1024)))
+    n, dco = every_band_rails_dco()
     bench = Bench(dut, "every band rails", table_plant("typical", n, 43, dco=dco))
     await bench.reset(n)
     cycles = await bench.run(2 * LOCK_BUDGET, until=lambda o: o["cal_fail"] or o["lock"])
@@ -577,10 +599,7 @@ async def rail_hop_then_drift_hop(dut):
     """The search ends on band 15, whose fine 0 is 0.4 % fast; the word rails, the loop hops to
     band 16 and locks near its top code. Heating then walks the word down to the outer eighth,
     and the drift hop to band 17 uses the step from band 16, timed after the rail hop."""
-    n, band, base = 20, 15, 26200
-    target = n * F_REF
-    law = LawDco(base, band, 0, 1.004 * target)
-    dco = GapDco(law, band, law.freq(band + 1, 1024) / (0.975 * target))
+    n, band, base, dco = rail_hop_dco()
     plant = table_plant("typical", n, 44, dco=dco)
     bench = Bench(dut, "rail hop then drift hop", plant)
     await bench.reset(n)

@@ -11,6 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+import test_logic as cases  # noqa: E402
 from model import ctrl  # noqa: E402
 from model.ctrl import Controller, LoopFilter  # noqa: E402
 from model.dco import DcoModel  # noqa: E402
@@ -89,6 +91,108 @@ def test_cold_start_on_the_typical_table():
             break
     assert out.lock and not out.cal_fail
     assert abs(plant.freq_hz / 1e9 - 1.0) < 5e-4
+
+
+def preset(c, band, fine, *steps):
+    """Skip calibration: presets and steps in the bias wait, clocked until the loop runs."""
+    for addr, data in ((ctrl.BAND, band), (ctrl.FINE, fine)) + tuple((ctrl.STEP, word) for word in steps):
+        c.write(addr, data)
+        c.clock(0, 0)
+    for _ in range(80):
+        c.clock(0, 0)
+    assert c.state == ctrl.S_RUN
+
+
+def test_drift_hop_down_subtracts_the_step():
+    c = Controller()
+    preset(c, 17, 1850, cases.step_word(0, False, 600))
+    for k in range(60):
+        c.clock(k & 1, 0)
+        if c.band_q != 17:
+            break
+    assert c.band_q == 16
+    assert abs((c.integ >> ctrl.FRACTION) - 1250) <= 8
+
+
+def test_override_freezes_the_loop_and_its_release_reloads_it():
+    c = Controller()
+    preset(c, 14, 838, cases.step_word(7, True, 600))
+    c.write(ctrl.FINE, 900)
+    c.clock(0, 0)
+    c.write(ctrl.BAND, 0x80 | 14)
+    c.clock(0, 0)
+    inside = (c.band_q, c.integ)
+    for _ in range(300):
+        out = c.clock(0, 0)
+        assert (out.band, out.fine) == (14, 900)
+    assert (c.band_q, c.integ) == inside
+
+    c.write(ctrl.BAND, 0x40 << 8 | 14)
+    c.clock(0, 0)
+    assert c.band_q == 14 and c.gear_q == 0
+    assert abs(c.integ - ((900 << ctrl.FRACTION) | 0x40)) <= 1 << ctrl.FRACTION
+
+
+# ---------------------------------------------------------------------------------------------
+# the logic bench's plants hold what its cases claim of them
+# ---------------------------------------------------------------------------------------------
+def test_step_register_words():
+    assert cases.step_word(7, True, 1970) == 7 << 13 | 1970
+    assert cases.step_word(2, False, 600) == 2 << 13 | 1 << 12 | 600
+
+
+def test_word_of_inverts_freq_at():
+    dco = DcoModel.table("typical")
+    for band, word in ((14, 300.25), (15, 1791.5), (40, 17.75)):
+        assert cases.word_of(dco, band, cases.freq_at(dco, band, word)) == pytest.approx(word, abs=1e-6)
+
+
+def test_hop_steps_follow_the_drift_law():
+    law = cases.LawDco(26200, 14, 300, 1e9)
+    for band, up in ((14, True), (15, True), (17, False), (16, False)):
+        here = cases.HOP_UP_WORD if up else cases.HOP_DOWN_WORD
+        other = band + 1 if up else band - 1
+        exact = (law.base + here) * (law.cap(other) / law.cap(band) - 1.0)
+        assert cases.hop_step(law, band, up) == round(exact if up else -exact)
+
+
+def test_zero_near_rail_plant():
+    n, band, dco = cases.zero_near_rail_dco()
+    target = n * cases.F_REF
+    zero = cases.word_of(dco, band, target)
+    assert 0 < zero < 100 and 0 < band < 63
+    # fine 0 slips less than half a divided period in the two-point's longer window of 200
+    assert (1 - dco.freq(band, 0) / target) * 200 < 0.5
+    # band + 1 at its mid code slips within the search's 32 cycles, band at mid code too
+    assert (1 - dco.freq(band + 1, 1024) / target) * 32 > 0.5
+    assert (dco.freq(band, 1024) / target - 1) * 32 > 0.5
+
+
+def test_every_band_rails_plant():
+    n, dco = cases.every_band_rails_dco()
+    target = n * cases.F_REF
+    assert not any(dco.freq(b, 0) <= target <= dco.freq(b, 2047) for b in range(64))
+
+
+def test_rail_hop_plant():
+    n, band, base, dco = cases.rail_hop_dco()
+    target = n * cases.F_REF
+    assert dco.freq(band, 0) > target > dco.freq(band + 1, 1024)
+    assert 1024 < cases.word_of(dco, band + 1, target) < cases.HOP_DOWN_WORD
+    # heating takes band + 1 to the outer eighth, where band + 2 holds the frequency mid-span
+    assert 512 < cases.word_of(dco, band + 2, dco.freq(band + 1, cases.HOP_UP_WORD)) < 1536
+
+
+@pytest.mark.parametrize("band, fine, start_c, seed", [(18, 650, -40.0, 73), (18, 1400, 125.0, 74)])
+def test_moving_steps_plant(band, fine, start_c, seed):
+    dco = cases.MovingStepDco(band, fine, 1e9, start_c, seed)
+    assert dco.freq(band, fine, start_c) == pytest.approx(1e9)
+    for up in (True, False):
+        moved = cases.hop_step(dco, band, up, 125.0) / cases.hop_step(dco, band, up, -40.0) - 1
+        assert 0.13 < moved < 0.17
+    drift = (dco.freq(band, 1024, 125.0) / dco.freq(band, 1024, -40.0)) ** (1 / 165) - 1
+    assert drift == pytest.approx(1e-3, rel=0.15)
+    assert any(dco.weights != DcoModel.table("typical").weights(27.0))
 
 
 # ---------------------------------------------------------------------------------------------
