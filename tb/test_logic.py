@@ -397,7 +397,7 @@ def check_hops(bench, bands):
 # ---------------------------------------------------------------------------------------------
 LOCK_BUDGET = 1000            # reference cycles from reset to the lock flag (20 us)
 RAMP_CYCLES = 50000           # 165 C of the ramp (1 ms)
-RELOCK_BUDGET = 2000          # from the override's release
+RELOCK_BUDGET = 2000          # from the override's release (40 us)
 
 
 async def cold_start(dut, table, n, seed):
