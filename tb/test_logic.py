@@ -252,7 +252,8 @@ class Bench:
         await Timer(HALF_NS - pulses, unit="ns")
 
         dut.clk.value = 1
-        integ, band = self.model.integ, self.out["band"]
+        integ = self.model.integ if self.watch else None
+        band = self.out["band"]
         self.model.clock(bb, count)
         await Timer(1, unit="ns")
         self.compare(addr)
@@ -381,8 +382,9 @@ def check_hops(bench, bands):
     PRELOAD_LSB, with lock kept and the phase within PEAK_PS."""
     walked = [bands[0]] + [after for _, _, after, _ in bench.hops]
     step = 1 if bands[-1] > bands[0] else -1
+    shown = f"{walked[:8]}{' ...' if len(walked) > 8 else ''} ({len(walked) - 1} hops)"
     bench.expect(walked[:len(bands)] == bands and all(b - a == step for a, b in zip(walked, walked[1:])),
-                 f"bands {walked}, expected {bands} first and every hop the same way")
+                 f"bands {shown}, expected {bands} first and every hop the same way")
     if bench.hops:
         cycle, before, after, error = max(bench.hops, key=lambda hop: abs(hop[3]))
         over = sum(abs(hop[3]) > PRELOAD_LSB for hop in bench.hops)
