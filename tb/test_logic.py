@@ -793,7 +793,7 @@ async def hold_freezes_word(dut):
 @cocotb.test()
 async def override_in_lock(dut):
     """BAND and FINE written with the override at the locked code, held while the temperature
-    moves 9 C: the logic's band and word stay put. On release the loop goes on from that code
+    moves 1.8 C: the logic's band and word stay put. On release the loop goes on from that code
     and relocks on the same band at the word of N f_ref."""
     bench = await locked_bench(dut, "override in lock", 121)
     plant = bench.plant
@@ -806,8 +806,9 @@ async def override_in_lock(dut):
     await bench.step()
     inside = (bench.model.read(ctrl.STATUS) >> 4 & 63, bench.model.read(ctrl.WORD) & 2047)
     held, still = True, True
+    # 23 LSB on this band, within the sign path's reach of about 45 from a held code
     for _ in range(3000):
-        plant.temp_c += 0.003
+        plant.temp_c += 0.0006
         await bench.step()
         held &= (bench.out["band"], bench.out["fine"]) == (band, fine)
         still &= (bench.model.read(ctrl.STATUS) >> 4 & 63, bench.model.read(ctrl.WORD) & 2047) == inside
