@@ -284,7 +284,7 @@ class Bench:
             error = self.model.integ / (1 << ctrl.FRACTION) - word_of(dco, self.out["band"], held, temp)
             self.hops.append((self.cycle, band, self.out["band"], error))
             if len(self.hops) <= 8:
-                    self.dut._log.info("%s, cycle %d: hop %d -> %d, preload error %+.1f LSB", self.name, self.cycle,
+                self.dut._log.info("%s, cycle %d: hop %d -> %d, preload error %+.1f LSB", self.name, self.cycle,
                                    band, self.out["band"], error)
 
     def freq_error(self):
@@ -297,17 +297,6 @@ class Bench:
 
 def table_plant(table, n, seed, temp_c=27.0, dco=None):
     return Plant(dco or DcoModel.table(table), n, temp_c=temp_c, sigma_ps=SIGMA_PS, walk_ps=WALK_PS, seed=seed)
-
-
-def fine_at(dco, band, f_hz, temp_c=27.0):
-    """The fine code of band whose frequency is nearest f_hz from below, or None out of its span."""
-    if not dco.freq(band, 0, temp_c) <= f_hz <= dco.freq(band, 2047, temp_c):
-        return None
-    low, high = 0, 2047
-    while high - low > 1:
-        mid = (low + high) // 2
-        low, high = (mid, high) if dco.freq(band, mid, temp_c) < f_hz else (low, mid)
-    return low
 
 
 def freq_at(dco, band, word, temp_c=27.0):
