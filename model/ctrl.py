@@ -264,13 +264,16 @@ class Controller:
         drift_ok = run_upd and s.cal_done_q and s.r_drift and s.hop_timer == 0 and not s.div_busy
         out_same = s.out_cnt != 0 and s.hop_up == outer_lo
         out_cnt_d = 0 if not (drift_ok and (outer_lo or outer_hi)) else (s.out_cnt + 1) & 31 if out_same else 1
-        hop = out_cnt_d == 16
         up = outer_lo
         level = trailing_ones(s.band_q) if up else trailing_ones((s.band_q - 1) & 63)
         index = level * 2 + (0 if up else 1)
         used = index if s.step_known[index] else s.last_up if up else s.last_down
         therm = wrap(i_int - s.hop_sum, 16)
         preload = clamp(s.step[used] + (s.slope[used >> 1] * wrap(therm - s.step_drift[used], 17) >> 12), 0, 4095)
+
+        # a hop whose word would land in the new band's outer eighth is not taken
+        fits = i_int + preload <= HOP_HIGH if up else i_int >= preload + HOP_LOW
+        hop = out_cnt_d == 16 and fits
         rail = i_int in (0, 2047)
         rail_hop = run_upd and not s.cal_done_q and rail and s.rail_cnt == 15
         recal = run_upd and s.cal_done_q and not s.skip and not s.lock_q and rail and s.rail_cnt == 15
@@ -372,8 +375,11 @@ class Controller:
                 x.wait_cnt = s.wait_cnt + 1
 
         elif s.state == S_SKIP:
+            # loaded steps hold at the preset word's temperature
             if s.phase == P_LOAD:
                 x.band_q, x.fine_q, x.integ = s.r_band, s.r_fine, s.r_fine << FRACTION | s.r_frac
+                for k in range(12):
+                    x.step_drift[k] = wrap(s.r_fine - s.hop_sum, 16)
             x.loop_start()
 
         elif s.state == S_HOLD:
@@ -538,11 +544,10 @@ class Controller:
         if s.state != S_RUN:
             x.lock_q = 0
 
-        # ---- override released: the loop goes on from the override code
+        # ---- override released: the loop goes on from the override code after a zero-phase restart
         if release:
-            x.band_q, x.fine_q, x.integ = data & 63, s.r_fine, s.r_fine << FRACTION | data >> 8
-            x.rl_on = 0
-            x.loop_start()
+            x.integ, x.rl_on, x.phase = s.r_fine << FRACTION | data >> 8, 0, P_RETURN
+            x.measure(data & 63, s.r_fine)
 
         # ---- restarts and power
         if power_down:

@@ -312,7 +312,6 @@ module pll_ctrl #(
   assign drift_ok  = run_upd && cal_done_q && r_drift && hop_timer == '0 && !div_busy;
   assign out_same  = out_cnt != '0 && (hop_up == outer_lo);
   assign out_cnt_d = !(drift_ok && (outer_lo || outer_hi)) ? 5'd0 : out_same ? out_cnt + 5'd1 : 5'd1;
-  assign hop       = out_cnt_d == 5'd16;
   assign up        = outer_lo;
   assign level     = up ? trailing_ones(band_q) : trailing_ones(band_q - 6'd1);
   assign index     = {level, !up};
@@ -324,6 +323,11 @@ module pll_ctrl #(
   assign drift_corr  = slope[used[3:1]] * drift_gap;
   assign preload_sum = $signed({6'b0, step[used]}) + 18'(drift_corr >>> 12);
   assign preload     = preload_sum < 0 ? 12'd0 : preload_sum > 18'sd4095 ? 12'd4095 : preload_sum[11:0];
+
+  // a hop whose word would land in the new band's outer eighth is not taken
+  logic fits;
+  assign fits = up ? 13'(i_int) + 13'(preload) <= 13'(HOP_HIGH) : 13'(i_int) >= 13'(preload) + 13'(HOP_LOW);
+  assign hop  = out_cnt_d == 5'd16 && fits;
 
   assign rail      = i_int == 11'd0 || i_int == 11'd2047;
   assign rail_hop  = run_upd && !cal_done_q && rail && rail_cnt == 5'd15;
@@ -672,10 +676,12 @@ module pll_ctrl #(
         end
 
         S_SKIP: begin
+          // loaded steps hold at the preset word's temperature
           if (phase == P_LOAD) begin
             band_q <= r_band;
             fine_q <= r_fine;
             integ  <= {r_fine, r_frac};
+            for (int k = 0; k < 12; k++) step_drift[k] <= $signed({5'b0, r_fine}) - hop_sum;
           end
           loop_start();
         end
@@ -922,12 +928,12 @@ module pll_ctrl #(
       if (state != S_RUN) lock_q <= 1'b0;
 
       // ---------------------------------------------------------------- override released
+      // the loop goes on from the override code after a zero-phase restart
       if (override_off) begin
-        band_q <= reg_wdata[5:0];
-        fine_q <= r_fine;
-        integ  <= {r_fine, reg_wdata[15:8]};
-        rl_on  <= 1'b0;
-        loop_start();
+        integ <= {r_fine, reg_wdata[15:8]};
+        rl_on <= 1'b0;
+        phase <= P_RETURN;
+        measure(reg_wdata[5:0], r_fine);
       end
 
       // ---------------------------------------------------------------- restarts and power
