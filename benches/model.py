@@ -42,85 +42,199 @@ def write_csv(path, header, rows):
             stream.write(",".join(f"{x:.6g}" if isinstance(x, float) else str(x) for x in row) + "\n")
 
 
-def write_trace(path, trace, first=0):
+def write_trace(path, trace, first=None):
     data = trace.arrays()
+    first = len(trace) if first is None else first
     rows = []
     for k in range(len(trace)):
+        shift = int(data["shift"][k])
         rows.append([k, (k + 1) * loop_model.T_REF * 1e6, int(data["band"][k]), int(data["fine"][k]),
-                     int(data["gear"][k]), int(data["lock"][k]), float(data["error_s"][k] * 1e12),
-                     float(data["freq_hz"][k] / 1e9), float(data["temp_c"][k]), int(k >= first)])
-    write_csv(path, ["cycle", "t_us", "band", "fine", "gear", "lock", "phase_error_ps", "f_ghz", "temp_c", "ramp"],
-              rows)
+                     float(data["integ"][k]), int(data["gear"][k]), shift,
+                     loop_model.SHIFT_CAUSES[shift].replace(" ", "_") if shift else "", int(data["lock"][k]),
+                     float(data["error_s"][k] * 1e12), float(data["freq_hz"][k] / 1e9), float(data["temp_c"][k]),
+                     int(k >= first)])
+    write_csv(path, ["cycle", "t_us", "band", "fine", "integ", "gear", "shift", "shift_cause", "lock",
+                     "phase_error_ps", "f_ghz", "temp_c", "ramp"], rows)
 
 
 # ---------------------------------------------------------------------------------------------
 # time-domain runs
 # ---------------------------------------------------------------------------------------------
 def time_domain(dco, detector, temp_c, folder):
-    figures, worst = {}, None
-    excursion, shifts, into_tracking = 0.0, 0, 0.0
+    """The time-domain figures, the labels of the runs the plots draw, and every gear shift."""
+    traces = folder / "runs"
+    traces.mkdir(parents=True, exist_ok=True)
+    figures, labels, shifts = {}, {}, []
 
-    # cold start, worst of N and seeds
+    # cold start and calibration phases, worst of N and seeds
+    starts, phases = [], []
     for n in COLD_N:
         for seed in COLD_SEEDS:
+            name = f"cold start N = {n} seed {seed}"
             cycles, trace, _, _ = loop_model.cold_start(dco, n, temp_c, detector, seed)
-            if worst is None or cycles > worst[0]:
-                worst = (cycles, n, seed, trace)
-            found, count = loop_model.gear_excursions(trace, n)
-            excursion, shifts = max(excursion, found), shifts + count
-            into_tracking = max(into_tracking, loop_model.gear_excursions(trace, n, direction=1)[0])
+            write_trace(traces / f"cold_start_n{n}_seed{seed}.csv", trace)
+            shifts += [dict(shift, run=name, n=n) for shift in loop_model.gear_shifts(trace, n)]
+            starts.append((cycles, n, seed, trace))
+            try:
+                phases.append((loop_model.calibration_cycles(trace, cycles), name))
+            except ValueError as error:
+                print(f"model: {name}: {error}", file=sys.stderr)
+                phases.append((None, name))
+    figures.update(cold_start_figures(starts, folder, labels))
+    figures.update(calibration_figures(phases))
+
+    # ramps across level 0 and the worst carry, on bank samples with mismatch
+    figures.update(ramp_runs(dco, detector, folder, traces, labels, shifts))
+
+    figures.update(gear_figures(shifts))
+    write_csv(folder / "gear_shifts.csv", ["run", "cycle", "change", "cause", "cause_name", "excursion_pct"],
+              [[s["run"].replace(" ", "_"), s["cycle"], s["change"], s["cause"],
+                loop_model.SHIFT_CAUSES.get(s["cause"], "none").replace(" ", "_"),
+                "" if s["excursion_pct"] is None else float(s["excursion_pct"])] for s in shifts])
+    return figures, labels
+
+
+def cold_start_figures(starts, folder, labels):
+    """cold_start_us, the worst start; a start with no lock flag leaves it out."""
+    unlocked = [(n, seed) for cycles, n, seed, _ in starts if cycles is None]
+    worst = max(starts, key=lambda s: loop_model.COLD_LIMIT + 1 if s[0] is None else s[0])
     cycles, n, seed, trace = worst
     write_trace(folder / "cold_start.csv", trace)
-    figures.update(cold_start_us=cycles * loop_model.T_REF * 1e6, cold_start_n=n, cold_start_seed=seed,
-                   cold_start_locked=int(cycles < loop_model.COLD_LIMIT))
+    labels["cold"] = f"worst cold start: N = {n}, seed {seed}"
+    figures = dict(cold_start_n=n, cold_start_seed=seed, cold_start_locked=int(not unlocked))
+    if unlocked:
+        runs = ", ".join(f"N = {n} seed {seed}" for n, seed in unlocked)
+        print(f"model: no lock flag within {loop_model.COLD_LIMIT} cycles at {runs}, so no cold_start_us",
+              file=sys.stderr)
+    else:
+        figures["cold_start_us"] = cycles * loop_model.T_REF * 1e6
+    return figures
 
-    # ramp across a carry, on bank samples with mismatch
-    plan = loop_model.ramp_plan(dco, detector, COLD_SEEDS[0])
-    if plan is None:
-        # no N locks at either end of the range, so no ramp can start: the loss of lock, half a
-        # period of phase and no hop stand for it
-        figures.update(ramp_unlocks=1, ramp_phase_ps=loop_model.T_REF / 2 * 1e12, ramp_hops=0, ramp_n=0)
-        return gear_figures(figures, excursion, shifts, into_tracking)
-    figures.update(ramp_n=plan["n"], ramp_upward=int(plan["upward"]), ramp_start_band=plan["band"],
-                   ramp_start_fine=plan["fine"], ramp_carry_level=plan["carry_level"])
-    results = []
-    for seed in RAMP_SEEDS:
-        sample = dco.with_mismatch(seed)
-        result, trace, first = loop_model.ramp(sample, plan["n"], plan["upward"], detector, seed)
-        results.append((result, seed, trace, first))
-        found, count = loop_model.gear_excursions(trace, plan["n"])
-        excursion, shifts = max(excursion, found), shifts + count
-        into_tracking = max(into_tracking, loop_model.gear_excursions(trace, plan["n"], direction=1)[0])
-    worst_ramp = max(results, key=lambda r: (r[0]["ramp_unlocks"], r[0]["ramp_phase_ps"]))
-    write_trace(folder / "ramp.csv", worst_ramp[2], worst_ramp[3])
+
+def calibration_figures(phases):
+    """Worst cycles of each calibration phase over the cold starts, and cal_cycles from reset to
+    the end of the neighbour's timing; a phase some start did not measure is left out."""
+    figures = {}
+    for key in loop_model.CAL_PHASES + ("cal", "return"):
+        missing = [name for counts, name in phases if counts is None or key not in counts]
+        if missing:
+            print(f"model: no {key} cycles from {', '.join(missing)}", file=sys.stderr)
+            continue
+        worst, name = max((counts[key], name) for counts, name in phases)
+        figures["cal_cycles" if key == "cal" else f"cal_{key}_cycles"] = worst
+        if key == "cal":
+            print(f"model: cal_cycles {worst} from reset to the end of the neighbour's timing, {name}",
+                  file=sys.stderr)
+    return figures
+
+
+def ramp_runs(dco, detector, folder, traces, labels, shifts):
+    """The ramp figures over every plan and bank sample. A figure is printed only when every ramp
+    measured it; ramp_preload_error_lsb needs every ramp to cross the levels of its plan."""
+    plans = loop_model.ramp_plans(dco)
+    if not plans:
+        print("model: no N and direction whose drift reaches a hop, so no ramp runs", file=sys.stderr)
+        return {}
+    figures, results, missing = {}, [], []
+    if all(0 not in plan["cross"] for plan in plans):
+        missing.append("no ramp's drift reaches a hop across level 0")
+    worst_level = max(max(plan["cross"]) for plan in plans)
+    figures["ramp_carry_level"] = worst_level
+    for plan in plans:
+        short = "level0" if plan["cross"] == [0] else f"level{worst_level}" if 0 not in plan["cross"] else "both"
+        figures.update({f"ramp_{short}_n": plan["n"], f"ramp_{short}_upward": int(plan["upward"]),
+                        f"ramp_{short}_band": plan["band"], f"ramp_{short}_fine": plan["fine"]})
+        for seed in RAMP_SEEDS:
+            name = f"ramp {plan['kind']} N = {plan['n']} seed {seed}"
+            result, reason, trace, first = loop_model.ramp(dco.with_mismatch(seed), plan, detector, seed)
+            write_trace(traces / f"ramp_{short}_seed{seed}.csv", trace, first)
+            shifts += [dict(shift, run=name, n=plan["n"]) for shift in loop_model.gear_shifts(trace, plan["n"])]
+            if result is None:
+                missing.append(f"{name}: {reason}")
+                continue
+            results.append((result, name, trace, first))
+            levels = ", ".join(str(level) for level in result["levels"]) or "none"
+            print(f"model: {name}: {result['ramp_hops']} hops (levels {levels}), start band {result['start_band']} "
+                  f"fine {result['start_fine']}{', moved by the override' if result['moved'] else ''}",
+                  file=sys.stderr)
+            if not result["landed"]:
+                missing.append(f"{name} started on band {result['start_band']}, not the plan's {plan['band']}")
+            if not result["ramp_hops"]:
+                missing.append(f"{name} made no hop")
+            for level in plan["cross"]:
+                if level not in result["levels"]:
+                    missing.append(f"{name} made no hop across level {level}")
+    if len(results) < len(plans) * len(RAMP_SEEDS):
+        for reason in missing:
+            print(f"model: {reason}", file=sys.stderr)
+        print("model: not every ramp ran, so no ramp figures", file=sys.stderr)
+        return figures
+
+    result, name, trace, first = max(results, key=lambda r: (r[0]["ramp_unlocks"], r[0]["ramp_phase_ps"]))
+    write_trace(folder / "ramp.csv", trace, first)
+    labels["ramp"] = f"worst ramp: {name}"
     figures.update(ramp_unlocks=max(r[0]["ramp_unlocks"] for r in results),
                    ramp_phase_ps=max(r[0]["ramp_phase_ps"] for r in results),
-                   ramp_hops=min(r[0]["ramp_hops"] for r in results),
-                   ramp_preload_error_lsb=max(r[0].get("ramp_preload_error_lsb", 0.0) for r in results),
-                   ramp_worst_seed=worst_ramp[1])
-    return gear_figures(figures, excursion, shifts, into_tracking)
-
-
-def gear_figures(figures, excursion, shifts, into_tracking):
-    """The gear figures; with no shift in any run gear_excursion_pct is left out, so its row fails."""
-    figures["gear_shifts"] = shifts
-    if shifts:
-        figures.update(gear_excursion_pct=excursion, gear_excursion_into_tracking_pct=into_tracking)
+                   ramp_hops=min(r[0]["ramp_hops"] for r in results))
+    errors = [(r[0]["preload_error_lsb"], r[1]) for r in results if r[0]["preload_error_lsb"] is not None]
+    if errors:
+        print("model: worst hop preload error %.1f LSB, %s" % max(errors), file=sys.stderr)
+    for reason in missing:
+        print(f"model: {reason}", file=sys.stderr)
+    if missing or len(errors) < len(results):
+        print("model: no ramp_preload_error_lsb, since not every ramp crossed the levels of its plan",
+              file=sys.stderr)
     else:
+        figures["ramp_preload_error_lsb"] = max(errors)[0]
+    return figures
+
+
+def gear_figures(shifts):
+    """The gear figures over every shift of every run, and the cause of the worst; with no
+    measured shift gear_excursion_pct is left out, so its row fails."""
+    figures = {"gear_shifts": len(shifts)}
+    worst = loop_model.worst_shift(shifts)
+    if worst is None:
         print("model: no gear shift in any run, so no gear excursion", file=sys.stderr)
+        return figures
+    into = loop_model.worst_shift([s for s in shifts if s["change"] > 0])
+    figures.update(gear_excursion_pct=worst["excursion_pct"], gear_excursion_cause=worst["cause"])
+    if into is not None:
+        figures["gear_excursion_into_tracking_pct"] = into["excursion_pct"]
+    cause = loop_model.SHIFT_CAUSES.get(worst["cause"], "none recorded")
+    print(f"model: worst gear shift {worst['excursion_pct']:.4g} %, cause {worst['cause']} ({cause}), "
+          f"{worst['run']} cycle {worst['cycle']}", file=sys.stderr)
     return figures
 
 
 # ---------------------------------------------------------------------------------------------
 # the bench
 # ---------------------------------------------------------------------------------------------
-def plots(folder, out, corner):
+def command_line(corner, argv):
+    """The command that made this run, as the plots name it."""
+    if os.environ.get("MAKELEVEL"):
+        made = f"make model CORNER={corner}"
+    else:
+        made = " ".join(["python3 benches/model.py"] + list(sys.argv[1:] if argv is None else argv))
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, timeout=10).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        commit = ""
+    return f"{made} at {commit}" if commit else made
+
+
+def plots(folder, out, corner, command, labels):
     out.mkdir(parents=True, exist_ok=True)
     for kind, source, name in (("noise", "phase_noise.csv", "model_phase_noise.png"),
                                ("cold", "cold_start.csv", "model_cold_start.png"),
                                ("ramp", "ramp.csv", "model_ramp.png")):
+        if kind != "noise" and kind not in labels:
+            print(f"model: no {name}, since no run made its trace", file=sys.stderr)
+            continue
+        run = f"{command}; corner {corner}" + (f"; {labels[kind]}" if kind in labels else "")
         subprocess.run([sys.executable, str(ROOT / "tools" / "plots.py"), kind, str(folder / source),
-                        "--run", f"make model CORNER={corner}", "-o", str(out / name)], check=True)
+                        "--run", run, "-o", str(out / name)], check=True)
 
 
 def main(argv=None):
@@ -201,7 +315,8 @@ def main(argv=None):
                                        window_ps=measured["window_ps"], kick_ps=measured["kick_ps"], ring=ring)
         figures.update(detector_offset_ps=detector.offset_ps, detector_sigma_ps=detector.sigma_ps,
                        hop_kick_ps=detector.kick_ps)
-        figures.update(time_domain(dco, detector, temp_c, folder))
+        found, labels = time_domain(dco, detector, temp_c, folder)
+        figures.update(found)
         own_end, _ = cpu_minutes()
         figures["cpu_min_loop"] = own_end - own_noise
     except KeyError as error:
@@ -216,7 +331,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plots:
-        plots(folder, Path(args.plots), args.corner)
+        plots(folder, Path(args.plots), args.corner, command_line(args.corner, argv), labels)
     return 0
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import loop
+from model import ctrl, loop
 from model.dco import DcoModel
 
 
@@ -15,6 +15,20 @@ def trace_of(**columns):
     for name in loop.Trace.FIELDS:
         getattr(trace, name).extend(columns.get(name, [0] * length))
     return trace
+
+
+class Flat:
+    """Bands 400 LSB apart, 100 kHz a fine LSB, no temperature coefficient."""
+
+    def freq(self, band, fine, temp_c=27.0):
+        return 1.0e9 - 40e6 * band + 100e3 * fine
+
+    def lsb_hz(self, band, fine, temp_c=27.0):
+        return 100e3
+
+    def lock_code(self, target_hz, temp_c=27.0):
+        codes = [(band, round((target_hz - self.freq(band, 0)) / 100e3)) for band in range(64)]
+        return [(band, fine) for band, fine in codes if 0 <= fine <= 2047]
 
 
 def test_gear_excursion_is_the_mean_of_eight_cycles_after_the_shift():
@@ -71,13 +85,16 @@ def test_carry_levels():
     assert loop.carry_level(34, 33) == 1
 
 
-def test_predicted_bands_walk_toward_the_slower_band_as_the_ring_speeds_up():
+def test_ramp_walk_steps_one_band_at_a_time_toward_the_slower_band_as_the_ring_speeds_up():
     typical = DcoModel.table("typical")
     target = 14 * loop.F_REF
     (band, fine), *_ = [c for c in typical.lock_code(target, loop.T_COLD) if c[1] < 600]
-    bands = loop.predicted_bands(typical, 14, band, upward=True)
-    assert bands[0] == band and bands[-1] > band
-    assert all(b - a == 1 for a, b in zip(bands[:-1], bands[1:]))
+    walk = loop.ramp_walk(typical, 14, band, upward=True)
+    assert walk and walk[0][1] == band
+    assert all(to - start == 1 for _, start, to in walk)
+    assert all(a[2] == b[1] and a[0] <= b[0] for a, b in zip(walk[:-1], walk[1:]))
+    # a word that stays inside the outer eighths never hops
+    assert loop.ramp_walk(Flat(), 14, 10, upward=True) == []
 
 
 class WhiteRing:
@@ -98,3 +115,202 @@ def test_cold_start_locks_on_the_typical_table_and_is_seeded():
     locked_at = np.asarray(trace.error_s[first - 10:first])
     assert np.all(np.abs(locked_at) < 100e-12)
     assert abs(trace.freq_hz[first - 1] / (20 * loop.F_REF) - 1) < 5e-4
+
+
+# ---------------------------------------------------------------------------------------------
+# gear shifts and their causes
+# ---------------------------------------------------------------------------------------------
+def outputs(gear, band=20, lock=1, losses=0):
+    return ctrl.Outputs(gear=gear, band=band, lock=lock, status=losses << 10)
+
+
+def test_shift_causes():
+    cause = loop.shift_cause
+    assert cause(outputs(1), outputs(1), False, 0) == 0
+    assert cause(outputs(0), outputs(1), False, 0) == loop.ACQUIRED
+    assert cause(outputs(0), outputs(1), False, loop.HOP) == loop.HOP_END
+    assert cause(outputs(0), outputs(1), False, loop.LOSS) == loop.ACQUIRED
+    assert cause(outputs(1), outputs(0, band=21), False, 0) == loop.HOP
+    assert cause(outputs(1), outputs(0, lock=0, losses=1), False, 0) == loop.LOSS
+    assert cause(outputs(1, losses=63), outputs(0, lock=0, losses=63), False, 0) == loop.LOSS
+    assert cause(outputs(1), outputs(0, band=21), True, 0) == loop.REGISTER
+    assert cause(outputs(1), outputs(0), False, 0) == loop.UNEXPLAINED
+
+
+def test_gear_shifts_carry_their_cause_and_the_worst_is_taken_in_either_order():
+    target = 20 * loop.F_REF
+    small, large = [target * 1.0005] * 8, [target * 0.996] * 8
+    for first, second, worst_cause in ((small, large, loop.HOP), (large, small, loop.ACQUIRED)):
+        freq = [target] * 4 + first + [target] * 20 + second + [target] * 4
+        gear = [0] * 3 + [1] * 28 + [0] * 13
+        shift = [0] * 44
+        shift[3], shift[31] = loop.ACQUIRED, loop.HOP
+        shifts = loop.gear_shifts(trace_of(gear=gear, freq_hz=freq, shift=shift), 20)
+        assert [(s["cycle"], s["change"], s["cause"]) for s in shifts] == [(3, 1, loop.ACQUIRED), (31, -1, loop.HOP)]
+        worst = loop.worst_shift(shifts)
+        assert worst["cause"] == worst_cause and worst["excursion_pct"] == pytest.approx(0.4)
+
+
+def test_a_shift_at_the_end_of_a_trace_has_no_excursion():
+    shifts = loop.gear_shifts(trace_of(gear=[0] * 5 + [1] * 4, freq_hz=[1e9] * 9), 20)
+    assert shifts[0]["excursion_pct"] is None
+    assert loop.worst_shift(shifts) is None
+
+
+# ---------------------------------------------------------------------------------------------
+# calibration phases
+# ---------------------------------------------------------------------------------------------
+def sequence(*parts):
+    state, phase = [], []
+    for count, s, p in parts:
+        state += [s] * count
+        phase += [p] * count
+    return trace_of(state=state, phase=phase)
+
+
+CALIBRATION = ((65, ctrl.S_WAIT, ctrl.P_LOAD), (90, ctrl.S_TIME, ctrl.P_SEARCH), (20, ctrl.S_TIME, ctrl.P_END),
+               (110, ctrl.S_TIME, ctrl.P_HOME), (105, ctrl.S_TIME, ctrl.P_HOME2), (120, ctrl.S_TIME, ctrl.P_NB1),
+               (100, ctrl.S_TIME, ctrl.P_NB2), (300, ctrl.S_RUN, ctrl.P_RETURN))
+
+
+def test_calibration_cycles_count_each_phase_to_the_lock_flag():
+    counts = loop.calibration_cycles(sequence(*CALIBRATION), locked_at=800)
+    assert counts == dict(bias_wait=65, search=90, end_check=20, home=215, neighbour=220, cal=610, **{"return": 190})
+    assert "return" not in loop.calibration_cycles(sequence(*CALIBRATION))
+
+
+def test_a_rail_hop_adds_its_rounds_and_moves_the_neighbour_end():
+    parts = CALIBRATION[:-1] + ((50, ctrl.S_RUN, ctrl.P_RETURN), (40, ctrl.S_TIME, ctrl.P_HOME2),
+                                (30, ctrl.S_TIME, ctrl.P_NB1), (100, ctrl.S_RUN, ctrl.P_RETURN))
+    counts = loop.calibration_cycles(sequence(*parts), locked_at=800)
+    assert counts["home"] == 255 and counts["neighbour"] == 250 and counts["cal"] == 730
+    assert counts["return"] == 70
+
+
+def test_calibration_cycles_refuse_a_start_with_no_neighbour_or_no_sequence():
+    with pytest.raises(ValueError):
+        loop.calibration_cycles(sequence(*CALIBRATION[:5]), locked_at=300)
+    short = sequence(*CALIBRATION)
+    short.phase = short.phase[:100]
+    with pytest.raises(ValueError):
+        loop.calibration_cycles(short, locked_at=800)
+
+
+# ---------------------------------------------------------------------------------------------
+# hop preload
+# ---------------------------------------------------------------------------------------------
+def hop(band, held, error, p_before, p_after):
+    """Two cycles either side of a hop on Flat from `band` to the next slower one: the integrator
+    holds `held`, whose frequency is code held + 400 there, and the hop loads that code plus
+    `error`; a change of the proportional step p is a gear shift, with its continuity term."""
+    loaded = held + 400 + error
+    after = loaded - np.sign(p_before) * (abs(p_after) - abs(p_before))
+    return dict(band=[band, band + 1], integ=[held, after], fine=[int(held) + p_before, int(after) + p_after])
+
+
+def hop_trace(*hops):
+    columns = dict(band=[], integ=[], fine=[])
+    for one in hops:
+        for name in columns:
+            columns[name] += [one[name][0]] * 3 + [one[name][1]] * 3
+    return trace_of(temp_c=[27.0] * len(columns["band"]), **columns)
+
+
+@pytest.mark.parametrize("p_after", [4, -4])
+@pytest.mark.parametrize("error", [3.0, -3.0])
+def test_preload_error_is_the_loaded_code_against_the_held_frequency(error, p_after):
+    found = loop.hops(Flat(), hop_trace(hop(10, 250.5, error, 2, p_after)), 1)
+    assert len(found) == 1
+    assert found[0]["error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert (found[0]["cycle"], found[0]["band_from"], found[0]["band_to"], found[0]["level"]) == (3, 10, 11, 0)
+
+
+def test_preload_error_takes_the_worst_hop_in_either_order():
+    for first, second in ((3.0, -5.0), (-5.0, 3.0)):
+        trace = hop_trace(hop(10, 250.5, first, 2, 4), hop(11, 700.25, second, -2, -2))
+        found = loop.hops(Flat(), trace, 1)
+        assert [h["level"] for h in found] == [0, 2]
+        assert [h["error_lsb"] for h in found] == pytest.approx([abs(first), abs(second)])
+        assert loop.preload_error(Flat(), trace, 1) == pytest.approx(5.0)
+    # hops before the ramp's first cycle are not the ramp's
+    assert loop.preload_error(Flat(), trace, 6) == pytest.approx(3.0)
+
+
+def test_preload_error_of_a_ramp_without_a_hop_is_not_a_figure():
+    assert loop.preload_error(Flat(), trace_of(band=[4] * 6, integ=[1000.0] * 6, fine=[1002] * 6,
+                                               temp_c=[27.0] * 6), 1) is None
+
+
+def test_preload_error_refuses_a_trace_with_no_integrator_or_a_garbled_one():
+    trace = hop_trace(hop(11, 700.25, 1.0, 2, 2))
+    trace.integ = trace.integ[:2]
+    with pytest.raises(ValueError):
+        loop.hops(Flat(), trace, 1)
+    trace = hop_trace(hop(11, 700.25, 1.0, 2, 2))
+    trace.integ[2] = float("nan")
+    with pytest.raises(ValueError):
+        loop.hops(Flat(), trace, 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# ramp plans and the move to the plan's code
+# ---------------------------------------------------------------------------------------------
+def test_ramp_plans_cross_level_0_and_the_worst_carry_from_the_code_nearest_the_rail():
+    typical = DcoModel.table("typical")
+    plans = loop.ramp_plans(typical)
+    assert plans
+    assert any(0 in plan["cross"] for plan in plans)
+    worst = max(max(plan["cross"]) for plan in plans)
+    for plan in plans:
+        assert set(plan["cross"]) <= set(plan["levels"])
+        start = loop.ramp_ends(plan["upward"])[0]
+        codes = [f for b, f in typical.lock_code(plan["n"] * loop.F_REF, start)
+                 if loop.LOW_EDGE + loop.START_MARGIN <= f < loop.HIGH_EDGE - loop.START_MARGIN]
+        assert plan["fine"] in codes
+        falling = plan["walk"][0][2] > plan["band"]
+        assert plan["fine"] == (min(codes) if falling else max(codes))
+    assert worst == max(max(plan["levels"]) for plan in plans)
+    assert loop.ramp_plans(Flat()) == []
+
+
+class Overriding(ctrl.Controller):
+    """The logic with the override the register map gives: BAND bit 7 holds the outputs at the
+    registers and stops the updates, and its release reloads band and integrator from them into
+    the acquisition gear."""
+
+    def clock(self, bb, div_count):
+        write = self._write
+        release = write is not None and write[0] == ctrl.BAND and not write[1] >> 7 & 1 and self.r_override
+        super().clock(bb, div_count)
+        if write is not None and write[0] == ctrl.BAND:
+            self.r_hold = write[1] >> 7 & 1
+        if release:
+            self.band_q, self.fine_q, self.integ = self.r_band, self.r_fine, self.r_fine << ctrl.FRACTION
+            self.gear_q = self.upd_cnt = self.hop_timer = self.out_cnt = 0
+        return self.outputs()
+
+
+def test_a_ramp_moves_the_locked_loop_to_the_plan_band_through_the_override(monkeypatch):
+    monkeypatch.setattr(loop.ctrl, "Controller", Overriding)
+    typical = DcoModel.table("typical")
+    detector = loop.Detector(sigma_ps=3.0, ring=WhiteRing())
+    _, trace, logic, _ = loop.cold_start(typical, 14, loop.T_COLD, detector, seed=5, after=0)
+    landed = logic.outputs().band
+    band, fine = next((b, f) for b, f in typical.lock_code(14 * loop.F_REF, loop.T_COLD)
+                      if b != landed and 300 < f < 1700)
+    plan = dict(n=14, upward=True, band=band, fine=fine)
+    figures, reason, trace, first = loop.ramp(typical, plan, detector, seed=5, cycles=200)
+    assert reason == "" and figures["moved"] == 1 and figures["landed"] == 1
+    assert figures["start_band"] == band and abs(figures["start_fine"] - fine) < 30
+    assert trace.band[first] == band and trace.lock[first - 1] == 1 and trace.gear[first] == 1
+    assert trace.shift[first] == loop.ACQUIRED
+
+
+def test_a_ramp_from_a_cold_start_in_the_plan_band_writes_nothing():
+    typical = DcoModel.table("typical")
+    detector = loop.Detector(sigma_ps=3.0, ring=WhiteRing())
+    _, _, logic, _ = loop.cold_start(typical, 14, loop.T_COLD, detector, seed=5, after=0)
+    plan = dict(n=14, upward=True, band=logic.outputs().band, fine=logic.outputs().fine)
+    figures, _, trace, first = loop.ramp(typical, plan, detector, seed=5, cycles=200)
+    assert figures["moved"] == 0 and figures["landed"] == 1
+    assert loop.REGISTER not in trace.shift

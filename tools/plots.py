@@ -121,14 +121,17 @@ def cold(table, out, run):
         for ax in (a1, a2, a3):
             ax.axvline(at, color="C3", lw=0.8, ls="--")
         a1.text(at, 1800, " lock flag", color="C3", fontsize=8, va="top")
-    fig.suptitle(f"model: worst cold start\n({run})", fontsize=9)
+    fig.suptitle("model: cold start\n" + textwrap.fill(run or Path(table).parent.name, 110), fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
 
 def ramp(table, out, run):
     rows = read(table)
-    t, error, fine, band, temp, on = columns(rows, "t_us", "phase_error_ps", "fine", "band", "temp_c", "ramp")
+    t, error, fine, band, temp, on, gear, shift = columns(rows, "t_us", "phase_error_ps", "fine", "band", "temp_c",
+                                                         "ramp", "gear", "shift")
+    if "shift_cause" not in rows[0]:
+        raise SystemExit(f"plots: {table} has no shift_cause column")
     keep = [k for k, x in enumerate(on) if x]
     if not keep:
         raise SystemExit(f"plots: {table} holds no ramp cycles")
@@ -137,7 +140,7 @@ def ramp(table, out, run):
         return [values[k] for k in keep]
 
     t_ms = [x / 1000.0 for x in pick(t)]
-    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(7.2, 5.6), sharex=True)
     a1.plot(t_ms, pick(error), lw=0.4)
     a1.axhspan(-150, 150, color="C2", alpha=0.12, lw=0)
     a1.set_ylabel("phase error, ps")
@@ -149,7 +152,32 @@ def ramp(table, out, run):
     twin.plot(t_ms, pick(temp), lw=0.8, color="C3")
     twin.set_ylabel("temperature, C", color="C3")
     a3.set_xlabel("time from power-up, ms")
-    fig.suptitle(f"model: 165 C ramp in 1 ms from a cold start, shaded +-150 ps\n({run})", fontsize=9)
+
+    # hops, with their carry level
+    for k in keep[1:]:
+        if band[k] != band[k - 1]:
+            at = t[k] / 1000.0
+            for ax in (a1, a2, a3):
+                ax.axvline(at, color="0.4", lw=0.7, ls="--")
+            level = bin(int(band[k]) ^ int(band[k - 1])).count("1") - 1
+            a3.annotate(f" hop {int(band[k - 1])}->{int(band[k])}, level {level}", (at, band[k]), fontsize=7,
+                        va="bottom")
+
+    # gear shifts by cause, up and down
+    causes = {}
+    for k in keep:
+        if shift[k]:
+            causes.setdefault((int(shift[k]), rows[k]["shift_cause"].replace("_", " ")), []).append(k)
+    for index, ((code, name), ks) in enumerate(sorted(causes.items())):
+        marker = ["^" if gear[k] > gear[k - 1] else "v" for k in ks]
+        for symbol in sorted(set(marker)):
+            picked = [k for k, m in zip(ks, marker) if m == symbol]
+            a2.plot([t[k] / 1000.0 for k in picked], [fine[k] for k in picked], symbol, ms=5, color=f"C{index + 4}",
+                    label=f"{code}: {name}" if symbol == sorted(set(marker))[0] else None)
+    if causes:
+        a2.legend(fontsize=6, loc="upper right", ncol=2, title="gear shifts (cause code: name)", title_fontsize=6)
+    fig.suptitle("model: 165 C ramp in 1 ms, shaded +-150 ps\n" + textwrap.fill(run or Path(table).parent.name, 120),
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
