@@ -70,7 +70,7 @@ def time_domain(dco, detector, temp_c, folder):
     starts, phases = [], []
     for n in COLD_N:
         for seed in COLD_SEEDS:
-            name = f"cold start N = {n} seed {seed}"
+            name = f"cold start, N = {n}, seed {seed}"
             cycles, trace, _, _ = loop_model.cold_start(dco, n, temp_c, detector, seed)
             write_trace(traces / f"cold_start_n{n}_seed{seed}.csv", trace)
             shifts += [dict(shift, run=name, n=n) for shift in loop_model.gear_shifts(trace, n)]
@@ -103,7 +103,7 @@ def cold_start_figures(starts, folder, labels):
     labels["cold"] = f"worst cold start: N = {n}, seed {seed}"
     figures = dict(cold_start_n=n, cold_start_seed=seed, cold_start_locked=int(not unlocked))
     if unlocked:
-        runs = ", ".join(f"N = {n} seed {seed}" for n, seed in unlocked)
+        runs = "; ".join(f"N = {n}, seed {seed}" for n, seed in unlocked)
         print(f"model: no lock flag within {loop_model.COLD_LIMIT} cycles at {runs}, so no cold_start_us",
               file=sys.stderr)
     else:
@@ -145,7 +145,7 @@ def ramp_runs(dco, detector, folder, traces, labels, shifts):
         figures.update({f"ramp_{short}_n": plan["n"], f"ramp_{short}_upward": int(plan["upward"]),
                         f"ramp_{short}_band": plan["band"], f"ramp_{short}_fine": plan["fine"]})
         for seed in RAMP_SEEDS:
-            name = f"ramp {plan['kind']} N = {plan['n']} seed {seed}"
+            name = f"ramp {plan['kind']}, N = {plan['n']}, seed {seed}"
             result, reason, trace, first = loop_model.ramp(dco.with_mismatch(seed), plan, detector, seed)
             write_trace(traces / f"ramp_{short}_seed{seed}.csv", trace, first)
             shifts += [dict(shift, run=name, n=plan["n"]) for shift in loop_model.gear_shifts(trace, plan["n"])]

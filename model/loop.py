@@ -356,9 +356,10 @@ def ramp_plans(dco):
     if level0:
         first = nearest(level0)
         if first is carry:
-            return [dict(first, kind=f"level 0 and {worst}" if worst else "level 0", cross=sorted({0, worst}))]
-        plans.append(dict(first, kind="level 0", cross=[0]))
-    plans.append(dict(carry, kind=f"level {worst}", cross=[worst]))
+            kind = f"across levels 0 and {worst}" if worst else "across level 0"
+            return [dict(first, kind=kind, cross=sorted({0, worst}))]
+        plans.append(dict(first, kind="across level 0", cross=[0]))
+    plans.append(dict(carry, kind=f"across level {worst}", cross=[worst]))
     return plans
 
 
