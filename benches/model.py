@@ -131,7 +131,7 @@ def calibration_figures(phases):
 def ramp_runs(dco, detector, folder, traces, labels, shifts):
     """The ramp figures over every plan and bank sample. A figure is printed only when every ramp
     measured it; ramp_preload_error_lsb needs every ramp to cross the levels of its plan."""
-    plans = loop_model.ramp_plans(dco)
+    plans = loop_model.ramp_plans(dco, detector, COLD_SEEDS[0])
     if not plans:
         print("model: no N and direction whose drift reaches a hop, so no ramp runs", file=sys.stderr)
         return {}
@@ -144,6 +144,10 @@ def ramp_runs(dco, detector, folder, traces, labels, shifts):
         short = "level0" if plan["cross"] == [0] else f"level{worst_level}" if 0 not in plan["cross"] else "both"
         figures.update({f"ramp_{short}_n": plan["n"], f"ramp_{short}_upward": int(plan["upward"]),
                         f"ramp_{short}_band": plan["band"], f"ramp_{short}_fine": plan["fine"]})
+        cold = ("has no lock flag" if plan["cold_band"] is None
+                else f"locks on band {plan['cold_band']}" if plan["cold_band"] != plan["band"] else "locks there")
+        print(f"model: ramp {plan['kind']}: N = {plan['n']}, {'rising' if plan['upward'] else 'falling'}, from band "
+              f"{plan['band']} fine {plan['fine']} without mismatch, where the cold start {cold}", file=sys.stderr)
         for seed in RAMP_SEEDS:
             name = f"ramp {plan['kind']}, N = {plan['n']}, seed {seed}"
             result, reason, trace, first = loop_model.ramp(dco.with_mismatch(seed), plan, detector, seed)

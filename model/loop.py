@@ -318,13 +318,14 @@ def ramp_walk(dco, n, band, upward):
     return hops
 
 
-def ramp_plans(dco):
+def ramp_plans(dco, detector=None, seed=1):
     """The ramps to run: one whose drift hops across level 0 and one across the worst carry
     the drift reaches, a single plan where one ramp does both.
 
     For each N and direction the ramp starts at the lock code nearest the rail the drift moves
     toward that lies START_MARGIN inside the outer eighths. Among the ramps that cross a level,
-    the one whose start lies nearest its rail is taken, then the lower N, then the rising ramp.
+    one whose cold start (run when a detector is given) locks in that code's band comes first,
+    so that it needs no move; then the start nearest its rail, the lower N and the rising ramp.
     """
     candidates = []
     for upward in (True, False):
@@ -340,14 +341,18 @@ def ramp_plans(dco):
                 distance = fine - LOW_EDGE if walk[0][2] > band else HIGH_EDGE - 1 - fine
                 if best is None or distance < best["rail_distance"]:
                     best = dict(n=n, upward=upward, band=band, fine=fine, rail_distance=distance, walk=walk,
-                                levels=[carry_level(a, b) for _, a, b in walk])
-            if best is not None:
-                candidates.append(best)
+                                levels=[carry_level(a, b) for _, a, b in walk], cold_band=None)
+            if best is None:
+                continue
+            if detector is not None:
+                cycles, trace, logic, _ = cold_start(dco, n, start, detector, seed, after=0)
+                best["cold_band"] = logic.outputs().band if cycles else None
+            candidates.append(best)
     if not candidates:
         return []
 
     def nearest(group):
-        return min(group, key=lambda c: (c["rail_distance"], c["n"], not c["upward"]))
+        return min(group, key=lambda c: (c["cold_band"] != c["band"], c["rail_distance"], c["n"], not c["upward"]))
 
     worst = max(max(c["levels"]) for c in candidates)
     carry = nearest([c for c in candidates if worst in c["levels"]])

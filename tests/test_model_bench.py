@@ -215,8 +215,8 @@ class Bank:
         return self
 
 
-PLANS = [dict(n=15, upward=True, band=25, fine=373, kind="level 0", cross=[0]),
-         dict(n=14, upward=False, band=34, fine=1570, kind="level 5", cross=[5])]
+PLANS = [dict(n=15, upward=True, band=25, fine=373, kind="across level 0", cross=[0], cold_band=26),
+         dict(n=14, upward=False, band=34, fine=1570, kind="across level 5", cross=[5], cold_band=34)]
 
 
 def ramp_result(error, levels, hops=None, landed=1, unlocks=0, phase=80.0):
@@ -236,7 +236,7 @@ def ramps(bench, monkeypatch, tmp_path):
             return None, "no lock flag", short_trace(), 12
         return result, "", short_trace(), 2
 
-    monkeypatch.setattr(bench.loop_model, "ramp_plans", lambda dco: [dict(p) for p in PLANS])
+    monkeypatch.setattr(bench.loop_model, "ramp_plans", lambda dco, detector, seed: [dict(p) for p in PLANS])
     monkeypatch.setattr(bench.loop_model, "ramp", ramp)
     for band, levels in ((25, [0, 1]), (34, [5])):
         for seed in bench.RAMP_SEEDS:
@@ -288,7 +288,7 @@ def test_a_ramp_that_never_locks_prints_no_ramp_figures(ramps, capsys):
 
 
 def test_no_ramp_plan_prints_no_ramp_figures(bench, monkeypatch, tmp_path):
-    monkeypatch.setattr(bench.loop_model, "ramp_plans", lambda dco: [])
+    monkeypatch.setattr(bench.loop_model, "ramp_plans", lambda dco, detector, seed: [])
     assert bench.ramp_runs(Bank(), None, tmp_path, tmp_path, {}, []) == {}
 
 
