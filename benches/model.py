@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -40,6 +41,11 @@ def write_csv(path, header, rows):
         stream.write(",".join(header) + "\n")
         for row in rows:
             stream.write(",".join(f"{x:.6g}" if isinstance(x, float) else str(x) for x in row) + "\n")
+
+
+def run_key(name):
+    """A run's name as one CSV field: "ramp across level 0, N = 20, seed 11" -> ramp_across_level_0_N20_seed11."""
+    return re.sub(r"[^A-Za-z0-9]+", "_", re.sub(r" = |(seed) ", r"\1", name)).strip("_")
 
 
 def write_trace(path, trace, first=None):
@@ -88,7 +94,7 @@ def time_domain(dco, detector, temp_c, folder):
 
     figures.update(gear_figures(shifts))
     write_csv(folder / "gear_shifts.csv", ["run", "cycle", "change", "cause", "cause_name", "excursion_pct"],
-              [[s["run"].replace(" ", "_"), s["cycle"], s["change"], s["cause"],
+              [[run_key(s["run"]), s["cycle"], s["change"], s["cause"],
                 loop_model.SHIFT_CAUSES.get(s["cause"], "none").replace(" ", "_"),
                 "" if s["excursion_pct"] is None else float(s["excursion_pct"])] for s in shifts])
     return figures, labels
@@ -141,7 +147,7 @@ def ramp_runs(dco, detector, folder, traces, labels, shifts):
     worst_level = max(max(plan["cross"]) for plan in plans)
     figures["ramp_carry_level"] = worst_level
     for plan in plans:
-        short = "level0" if plan["cross"] == [0] else f"level{worst_level}" if 0 not in plan["cross"] else "both"
+        short = "level" + "_".join(str(level) for level in plan["cross"])
         figures.update({f"ramp_{short}_n": plan["n"], f"ramp_{short}_upward": int(plan["upward"]),
                         f"ramp_{short}_band": plan["band"], f"ramp_{short}_fine": plan["fine"]})
         cold = ("has no lock flag" if plan["cold_band"] is None
@@ -180,9 +186,13 @@ def ramp_runs(dco, detector, folder, traces, labels, shifts):
     figures.update(ramp_unlocks=max(r[0]["ramp_unlocks"] for r in results),
                    ramp_phase_ps=max(r[0]["ramp_phase_ps"] for r in results),
                    ramp_hops=min(r[0]["ramp_hops"] for r in results))
+    write_csv(folder / "hops.csv", ["run", "cycle", "band_from", "band_to", "level", "temp_c", "preload_error_lsb"],
+              [[run_key(r[1]), h["cycle"], h["band_from"], h["band_to"], h["level"],
+                h["temp_c"], h["error_lsb"]] for r in results for h in r[0]["hop_list"]])
     errors = [(r[0]["preload_error_lsb"], r[1]) for r in results if r[0]["preload_error_lsb"] is not None]
     if errors:
-        print("model: worst hop preload error %.1f LSB, %s" % max(errors), file=sys.stderr)
+        error, name = max(errors)
+        print(f"model: worst hop preload error {error:.1f} LSB, {name}", file=sys.stderr)
     for reason in missing:
         print(f"model: {reason}", file=sys.stderr)
     if missing or len(errors) < len(results):

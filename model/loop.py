@@ -253,7 +253,7 @@ T_COLD, T_HOT = -40.0, 125.0
 FINE_MAX = ctrl.FINE_MAX
 LOW_EDGE, HIGH_EDGE = 256, 1792   # the outer eighths: fine below LOW_EDGE or from HIGH_EDGE up
 START_MARGIN = 32              # a start code lies this far inside the outer eighths at least
-REACH_MARGIN = 64              # a hop is counted on when the drift takes the word this far past the edge
+REACH_MARGIN = 64              # past the edge: over three sigma of one bank unit's mismatch, 19 LSB
 WALK_STEPS = 166               # temperatures 1 C apart
 OVERRIDE_HOLD = 4              # cycles the override holds the chosen code before its release
 

@@ -299,3 +299,8 @@ def test_a_missing_or_garbled_block_result_fails(bench, tmp_path):
     assert bench.main(["--dir", str(tmp_path), "--fit-json", str(tmp_path / "garbled.json")]) == 1
     (tmp_path / "short.json").write_text('{"dco_points": []}')
     assert bench.main(["--dir", str(tmp_path), "--fit-json", str(tmp_path / "short.json")]) == 1
+
+
+def test_run_names_become_one_csv_field(bench):
+    assert bench.run_key("ramp across level 0, N = 20, seed 11") == "ramp_across_level_0_N20_seed11"
+    assert bench.run_key("cold start, N = 14, seed 1") == "cold_start_N14_seed1"
