@@ -180,11 +180,12 @@ def gear_shifts(trace, n, span=8):
 
 
 def gear_excursions(trace, n, span=8, direction=None):
-    """Largest excursion of gear_shifts in per cent and the number of shifts; direction 1 takes
-    only shifts into tracking, -1 only shifts out of it, None both."""
+    """Largest excursion of gear_shifts in per cent (None when no shift has its whole window) and
+    the number of shifts; direction 1 takes only shifts into tracking, -1 only shifts out of it,
+    None both."""
     picked = [s for s in gear_shifts(trace, n, span) if direction is None or s["change"] == direction]
     measured = [s["excursion_pct"] for s in picked if s["excursion_pct"] is not None]
-    return max(measured, default=0.0), len(picked)
+    return max(measured, default=None), len(picked)
 
 
 def worst_shift(shifts):

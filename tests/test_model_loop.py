@@ -155,6 +155,7 @@ def test_a_shift_at_the_end_of_a_trace_has_no_excursion():
     shifts = loop.gear_shifts(trace_of(gear=[0] * 5 + [1] * 4, freq_hz=[1e9] * 9), 20)
     assert shifts[0]["excursion_pct"] is None
     assert loop.worst_shift(shifts) is None
+    assert loop.gear_excursions(trace_of(gear=[0] * 5 + [1] * 4, freq_hz=[1e9] * 9), 20) == (None, 1)
 
 
 # ---------------------------------------------------------------------------------------------
