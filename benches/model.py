@@ -182,7 +182,7 @@ def ramp_runs(dco, detector, folder, traces, labels, shifts):
 
     result, name, trace, first = max(results, key=lambda r: (r[0]["ramp_unlocks"], r[0]["ramp_phase_ps"]))
     write_trace(folder / "ramp.csv", trace, first)
-    labels["ramp"] = f"worst ramp: {name}"
+    labels["ramp"] = f"worst {name}"
     figures.update(ramp_unlocks=max(r[0]["ramp_unlocks"] for r in results),
                    ramp_phase_ps=max(r[0]["ramp_phase_ps"] for r in results),
                    ramp_hops=min(r[0]["ramp_hops"] for r in results))

@@ -304,3 +304,24 @@ def test_a_missing_or_garbled_block_result_fails(bench, tmp_path):
 def test_run_names_become_one_csv_field(bench):
     assert bench.run_key("ramp across level 0, N = 20, seed 11") == "ramp_across_level_0_N20_seed11"
     assert bench.run_key("cold start, N = 14, seed 1") == "cold_start_N14_seed1"
+
+
+# ------------------------------------------------------------------------------ plots
+def plot(kind, table, out, run="make model CORNER=tt_27C_1v80"):
+    import subprocess
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "plots.py"), kind, str(table), "--run", run,
+                           "-o", str(out)], capture_output=True, text=True)
+
+
+def test_the_ramp_plot_draws_a_bench_trace_and_refuses_one_without_shift_causes(bench, tmp_path):
+    trace = short_trace(cycles=40, shift_at=20, cause=loop_model.HOP)
+    trace.band[20:] = [21] * 20
+    bench.write_trace(tmp_path / "ramp.csv", trace, first=5)
+    assert plot("ramp", tmp_path / "ramp.csv", tmp_path / "ramp.png").returncode == 0
+    assert (tmp_path / "ramp.png").stat().st_size > 0
+    lines = (tmp_path / "ramp.csv").read_text().splitlines()
+    header = lines[0].split(",")
+    keep = [i for i, name in enumerate(header) if name not in ("shift", "shift_cause")]
+    (tmp_path / "old.csv").write_text("\n".join(",".join(row.split(",")[i] for i in keep) for row in lines) + "\n")
+    refused = plot("ramp", tmp_path / "old.csv", tmp_path / "old.png")
+    assert refused.returncode != 0 and not (tmp_path / "old.png").exists()

@@ -160,8 +160,8 @@ def ramp(table, out, run):
             for ax in (a1, a2, a3):
                 ax.axvline(at, color="0.4", lw=0.7, ls="--")
             level = bin(int(band[k]) ^ int(band[k - 1])).count("1") - 1
-            a3.annotate(f" hop {int(band[k - 1])}->{int(band[k])}, level {level}", (at, band[k]), fontsize=7,
-                        va="bottom")
+            a1.text(at, 0.97, f" hop {int(band[k - 1])}->{int(band[k])}, level {level}",
+                    transform=a1.get_xaxis_transform(), rotation=90, fontsize=6, va="top", ha="right")
 
     # gear shifts by cause, up and down
     causes = {}
@@ -174,11 +174,13 @@ def ramp(table, out, run):
             picked = [k for k, m in zip(ks, marker) if m == symbol]
             a2.plot([t[k] / 1000.0 for k in picked], [fine[k] for k in picked], symbol, ms=5, color=f"C{index + 4}",
                     label=f"{code}: {name}" if symbol == sorted(set(marker))[0] else None)
-    if causes:
-        a2.legend(fontsize=6, loc="upper right", ncol=2, title="gear shifts (cause code: name)", title_fontsize=6)
     fig.suptitle("model: 165 C ramp in 1 ms, shaded +-150 ps\n" + textwrap.fill(run or Path(table).parent.name, 120),
                  fontsize=8)
-    fig.tight_layout()
+    if causes:
+        fig.legend(fontsize=6, loc="lower center", ncol=4, title="gear shifts (cause code: name)", title_fontsize=6)
+        fig.tight_layout(rect=(0, 0.07, 1, 1))
+    else:
+        fig.tight_layout()
     fig.savefig(out, dpi=90)
 
 
