@@ -392,6 +392,8 @@ def ramp(dco, plan, detector, seed, cycles=RAMP_CYCLES):
         release = 2 + OVERRIDE_HOLD
         writes = {0: (ctrl.FINE, fine), 1: (ctrl.BAND, 1 << 7 | band), release: (ctrl.BAND, band)}
         run(logic, plant, release + 1, trace=trace, writes=writes)
+        # A logic that drops the flag or the gear at the release may do so a cycle or two later,
+        # so the first cycles after it never start the ramp.
         run(logic, plant, COLD_LIMIT, trace=trace, until=lambda out, k: k >= 3 and bool(out.lock) and out.gear == 1)
         out = logic.outputs()
         if not (out.lock and out.gear == 1):
