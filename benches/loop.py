@@ -38,9 +38,14 @@ SHIFT_AT = 80          # filter updates in the acquisition gear before the shift
 TRACK = 95             # reference cycles in the tracking gear after the shift
 # Devices are silent in a transient run, so without noise the detector's sign changes a few
 # times in 50 cycles and the lock detector (e still for 64 cycles with eight sign changes) never
-# fires. The reference edges of runs A and L carry seeded white jitter of the ring's walk per
-# reference cycle at -92 dBc/Hz, so the detector dithers as the loop's own noise makes it.
-JITTER_A = 3.6e-12
+# fires. The reference edges of runs A and L carry seeded white jitter of the ring's rms step a
+# reference cycle at that corner, so the detector dithers as the loop's own noise makes it.
+# ring's rms step a reference cycle and L(1 MHz), model bench at that corner (schematic)
+JITTER = {
+    "tt_27C_1v80":  7.17e-12,    # pn_total_dbc -86.4
+    "ss_125C_1v71": 6.48e-12,    # pn_total_dbc -87.0
+    "ff_m40C_1v89": 7.91e-12,    # pn_total_dbc -85.8
+}
 SEED_A = 1
 
 # runs S and B start in lock and shift at the second update
@@ -858,19 +863,43 @@ def state_at_step(preset, code_first):
 
 
 def model_step(kdco, n, preset, run_s, f_preset):
-    """The model's phase errors for run S: tracking gear from the filter state at the step.
+    """The model's phase errors for run S, from the logic's filter as run S leaves it at the step.
 
-    f_preset is the ring's frequency at the preset as run S ran it (the fixed-code line's start).
-    The model's filter starts at a whole code with no fraction; the logic's integrator after the
-    shift is 2 1/8 LSB from the preset, so the model starts at the nearest code, 1/8 LSB off.
+    f_preset is the ring's frequency at the preset code. The model holds the code the cells hold
+    at the step, and its integrator starts where the shift at the next update puts the logic's:
+    the release update's integrator plus the proportional difference of the two gears.
     """
     from model import loop as loop_model
     state = state_at_step(preset, run_s.code[0])
     continuity = ((1 << GAINS["ALPHA1"]) - (1 << GAINS["ALPHA2"])) * (1 - 2 * state.last_bb)
-    start = int(round(state.integ / 256)) + continuity
-    f_start = f_preset + kdco * (start - preset)
-    return loop_model.step_response(f_start, kdco, n, run_s.errors[0] * 1e12, len(run_s.errors),
-                                    alpha_shift=GAINS["ALPHA2"], rho_shift=GAINS["RHO2"], fine0=start)
+    f_held = f_preset + kdco * (state.fine - preset)
+    return loop_model.step_response(f_held, kdco, n, run_s.errors[0] * 1e12, len(run_s.errors),
+                                    alpha_shift=GAINS["ALPHA2"], rho_shift=GAINS["RHO2"], fine0=state.fine,
+                                    integ0=state.integ + (continuity << ctrl.FRACTION))
+
+
+def model_match(figures, notes, name, errors, model):
+    """One model start's score against run S, its figures named after it; a note where it can't be scored."""
+    score = "model_error" + ("" if name == "model" else f"_{name}")
+    try:
+        match = measure.step_match(errors, model, SETTLE_BAND)
+    except measure.MeasureError as error:
+        notes.append(f"run S: no {score}_pct: {error}")
+        return
+    figures.update({"zero_cycles_s": match["zero"], "settle_cycles_s": match["settle"],
+                    f"zero_cycles_{name}": match["zero_model"], f"settle_cycles_{name}": match["settle_model"],
+                    f"{score}_zero_pct": match["error_zero_pct"], f"{score}_settle_pct": match["error_settle_pct"],
+                    f"{score}_rms_pct": match["error_rms_pct"], f"{score}_pct": match["error_pct"]})
+
+
+def errors_of(run, label, figures, notes):
+    """A run's divider count errors and correction sign errors, printed where both were read."""
+    if run.count_errors is None:
+        notes.append(f"run {label}: the ring's clock was not saved, so its divider count was not read")
+        return None
+    suffix = label.lower()
+    figures.update({f"count_errors_{suffix}": run.count_errors, f"sign_errors_{suffix}": run.sign_errors})
+    return run.count_errors + run.sign_errors
 
 
 def timed(figures, suffix, errors):
@@ -884,6 +913,13 @@ def timed(figures, suffix, errors):
 
 
 # ------------------------------------------------------------------------------ the bench
+def reference_jitter(corner):
+    """The lock runs' reference dither at a corner (s)."""
+    if corner not in JITTER:
+        raise BenchError(f"no ring step from the model bench at {corner}: the lock runs have no dither to carry")
+    return JITTER[corner]
+
+
 def check_arguments(args):
     if not 14 <= args.n <= 22:
         raise SystemExit("N must be from 14 to 22")
@@ -922,6 +958,7 @@ def main(argv=None):
     target = args.n / T_REF
     try:
         lock_flag = exports_lock((ROOT / "benches" / "loop.sp").read_text())
+        jitter = reference_jitter(args.corner)
 
         # codes: searched, or given; then the preset point (given codes) and the fit point
         if args.codes:
@@ -971,17 +1008,19 @@ def main(argv=None):
             made["B"] = Run(setup, "runB", args.n, band, preset, 1, SETTLE_B + JITTER_CYCLES, 0.0, BIAS_WAIT,
                             steps_per_cycle=STEPS_B, jitter_cycles=JITTER_CYCLES, reuse=args.reuse, after=list(points),
                             on_ring=True)
+        if "L" in runs or "A" in runs:
+            figures["ref_jitter_ps"] = jitter * 1e12
         if "L" in runs:
             made["R"] = SettleRun(setup, "runL_S", args.n, band, fine, 1, CYCLES_S, STEP_S, BIAS_WAIT,
                                   lock_flag=lock_flag, reuse=args.reuse, after=[made["S"]] + points, blocks=blocks_l)
             made["P"] = SettleRun(setup, "runL_P1", args.n, band, fine, 1, PROBE_CYCLES, STEP_S, BIAS_WAIT,
                                   lock_flag=lock_flag, reuse=args.reuse, after=[made["S"]] + points, blocks=blocks_l)
             made["L"] = SettleRun(setup, "runL", args.n, band, fine, SHIFT_AT, SHIFT_AT + TRACK_L, STEP_A, BIAS_WAIT,
-                                  lock_flag=lock_flag, reuse=args.reuse, after=[made["R"]], ref_jitter=JITTER_A,
+                                  lock_flag=lock_flag, reuse=args.reuse, after=[made["R"]], ref_jitter=jitter,
                                   blocks=blocks_l)
         if "A" in runs:
             made["A"] = Run(setup, "runA", args.n, band, preset, SHIFT_AT, SHIFT_AT + TRACK, STEP_A, BIAS_WAIT,
-                            lock_flag=lock_flag, reuse=args.reuse, after=list(points), ref_jitter=JITTER_A)
+                            lock_flag=lock_flag, reuse=args.reuse, after=list(points), ref_jitter=jitter)
 
         # run S before run L's repeat of it: run L's oscillator is fitted to it. The repeat's start
         # is probed again (REPEAT_PASSES probes in all at most) where its first divided edge fell on
@@ -1033,12 +1072,10 @@ def main(argv=None):
         t_ckdiv, div_edge = job_divider(fit_job)
         figures.update(t_ckdiv_ps=t_ckdiv * 1e12, div_edge_ps=div_edge * 1e12)
 
-        count_errors = sign_errors = 0
         if "A" in made:
             run_a = made["A"]
             settling_figures(run_a, "A", "_a", figures, notes)
-            count_errors += run_a.count_errors
-            sign_errors += run_a.sign_errors
+            errors_of(run_a, "A", figures, notes)
 
         if "S" in made:
             run_s = made["S"]
@@ -1049,29 +1086,26 @@ def main(argv=None):
                 rise = measure.first_high(run_s.flag)
                 if rise is not None:
                     figures["lock_flag_cycle_s"] = rise
-            count_errors += run_s.count_errors
-            sign_errors += run_s.sign_errors
+            errors_of(run_s, "S", figures, notes)
             if abs(free["start_ppm"]) > SETTLED_PPM or free["worst_ppm"] > SETTLED_PPM:
                 notes.append(f"run S: the ring at fixed code starts {free['start_ppm']:+.1f} ppm from the search's figure "
                              f"and drifts {free['drift_ppm_per_us']:+.1f} ppm/us (settled is within {SETTLED_PPM} ppm)")
 
-        # a step response that does not cross or settle in the run leaves model_error_pct unprinted,
-        # so its row fails with the reason on stderr; the other figures stand
+        # The model starts from the code search's frequency at the preset and the fit point's gain,
+        # and again from run S's own start (the fixed-code line's), printed beside it. A step
+        # response that does not cross or settle leaves its score unprinted, so its row fails with
+        # the reason on stderr; the other figures stand.
         if "S" in made:
-            try:
-                f_model = ring["f_search"] * (1 + free["start_ppm"] * 1e-6)
-                model = model_step(ring["gain"], args.n, fine, run_s, f_model)
-            except ImportError as error:
-                raise BenchError(f"run S: no loop model to compare with ({error})") from None
-            figures.update(f_start_s_ghz=f_model / 1e9, f_ring_s_ghz=run_s.f_start / 1e9)
-            timed(figures, "_model", model)
-            try:
-                match = measure.step_match(run_s.errors, model, SETTLE_BAND)
-            except measure.MeasureError as error:
-                notes.append(f"run S: no model_error_pct: {error}")
-            else:
-                figures.update(model_error_zero_pct=match["error_zero_pct"],
-                               model_error_settle_pct=match["error_settle_pct"], model_error_pct=match["error_pct"])
+            starts = {"model": ring["f_search"], "borrowed": ring["f_search"] * (1 + free["start_ppm"] * 1e-6)}
+            figures.update(f_ring_s_ghz=run_s.f_start / 1e9, model_start_ppm=(starts["model"] / target - 1) * 1e6,
+                           model_start_borrowed_ppm=(starts["borrowed"] / target - 1) * 1e6)
+            for name, f_preset in starts.items():
+                try:
+                    model = model_step(ring["gain"], args.n, fine, run_s, f_preset)
+                except ImportError as error:
+                    raise BenchError(f"run S: no loop model to compare with ({error})") from None
+                model_match(figures, notes, name, run_s.errors, model)
+
         if "B" in made:
             run_b = made["B"]
             t, out, isup = run_b.measure()
@@ -1081,8 +1115,9 @@ def main(argv=None):
             figures.update(pj_pp_ps=measure.period_jitter_pp(window) * 1e12,
                            supply_power_mw=setup.vdd * float(np.mean(-isup[inside])) * 1e3,
                            f_ring_b_ghz=run_b.f_start / 1e9)
-            count_errors += run_b.count_errors
-            sign_errors += run_b.sign_errors
+            both = errors_of(run_b, "B", figures, notes)
+            if both is not None:
+                figures["count_sign_errors_b"] = both
 
         # run L stands in for the whole loop only once its repeat of run S follows run S
         if "L" in made:
@@ -1105,8 +1140,6 @@ def main(argv=None):
                              f"first {MATCH_CYCLES} (at most {MATCH_L * 1e12:.0f} ps), so no lock_cycles is printed")
             figures["sign_errors_l"] = run_l.sign_errors
 
-        if any(name in made for name in ("A", "B", "S")):
-            figures.update(count_errors=count_errors, sign_errors=sign_errors)
         for job in simulated:
             if isinstance(job, Run):
                 figures[f"cpu_min_{job.folder.name.lower()[3:]}"] = job.cpu_min

@@ -15,21 +15,25 @@ T_REF = 1.0 / F_REF
 # phase step in the tracking gear
 # ---------------------------------------------------------------------------------------------
 def step_response(f_dco_hz, kdco_hz_per_lsb, n, step_ps, cycles, alpha_shift=1, rho_shift=2, fine0=1024,
-                  sigma_ps=0.0, offset_ps=0.0, seed=1):
+                  sigma_ps=0.0, offset_ps=0.0, seed=1, integ0=None):
     """Phase error (s) at each comparison from the first after the step, positive with the
     divided edge late, as model.measure.phase_errors gives it on a waveform.
 
-    The filter starts at fine0 with its integrator there, and the divided edge is step_ps late
-    at the first comparison. Both of its gears carry the tracking gains, so the shift at the
-    first update adds nothing and the run is in the tracking gear throughout.
+    The ring runs at f_dco_hz on fine0, the code held at the step, and the divided edge is
+    step_ps late at the first comparison. The filter's integrator starts at integ0 (with its
+    fraction bits; fine0 and no fraction by default). Both of its gears carry the tracking gains,
+    so the shift at the first update adds nothing and the run is in the tracking gear throughout.
     """
     if cycles < 1:
         raise ValueError("a step response needs at least one comparison")
     plant = Plant(LinearDco(f_dco_hz, kdco_hz_per_lsb, fine0), n, sigma_ps=sigma_ps, offset_ps=offset_ps,
                   seed=seed, f_ref=F_REF)
     plant.preset(step_ps * 1e-12, 0, fine0)
+    integ = fine0 << ctrl.FRACTION if integ0 is None else int(integ0)
+    if not 0 <= integ <= ctrl.INTEG_MAX:
+        raise ValueError(f"integrator start {integ} outside the filter's range")
     loop_filter = LoopFilter(alpha1=alpha_shift, rho1=rho_shift, alpha2=alpha_shift, rho2=rho_shift,
-                             shift_at=1, fine=fine0)
+                             shift_at=1, integ=integ, fine=fine0)
     fine = fine0
     errors = np.empty(cycles)
     for k in range(cycles):

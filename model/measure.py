@@ -148,31 +148,72 @@ def settling_cycle(errors, band=20e-12, start=0):
     return start + (int(last_out[-1]) + 1 if last_out.size else 0)
 
 
-def step_figures(errors, band=20e-12):
-    """First zero crossing and settling cycle of a step response; MeasureError where either is missing."""
+def step_response(errors):
+    """A step response's phase errors, every comparison present."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 2:
         raise MeasureError("a step response needs at least two comparisons")
-    zero = first_zero_crossing(errors)
-    if zero is None:
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a step response with a comparison missing can't be timed")
+    return errors
+
+
+def zero_time(errors):
+    """First zero crossing of a step response, in cycles from the step.
+
+    The phase error is taken as a straight line between the comparisons on each side of the
+    crossing.
+    """
+    errors = step_response(errors)
+    k = first_zero_crossing(errors)
+    if k is None:
         raise MeasureError(f"the phase error does not cross zero in {errors.size} comparisons")
-    settle = settling_cycle(errors, band)
-    if settle is None:
+    before, after = errors[k - 1], errors[k]
+    return (k - 1) + before / (before - after)
+
+
+def settle_time(errors, band=20e-12):
+    """Time from the step, in cycles, after which the phase error stays within +-band, and the
+    first comparison that stays there.
+
+    The phase error is taken as a straight line from the last comparison outside the band to the
+    next, which may lie on the band's other side.
+    """
+    errors = step_response(errors)
+    k = settling_cycle(errors, band)
+    if k is None:
         raise MeasureError(f"the phase error does not settle within +-{band * 1e12:.0f} ps by the end of the run")
-    if settle == 0:
+    if k == 0:
         raise MeasureError(f"the step is already within +-{band * 1e12:.0f} ps: no settling to time")
-    return {"zero": zero, "settle": settle}
+    before, after = errors[k - 1], errors[k]
+    edge = math.copysign(band, before)
+    return (k - 1) + (before - edge) / (before - after), k
+
+
+def step_figures(errors, band=20e-12):
+    """Interpolated zero crossing and settling time of a step response, and the first settled comparison."""
+    settle, settled = settle_time(errors, band)
+    return {"zero": zero_time(errors), "settle": settle, "settled": settled}
 
 
 def step_match(measured, model, band=20e-12):
-    """Relative errors of the model's zero crossing and settling against the measured ones, and the larger."""
-    run = step_figures(measured, band)
-    repeat = step_figures(model, band)
+    """The model's step response against the measured one.
+
+    The relative errors of the zero crossing and of the settling time, and the RMS difference of
+    the two phase errors relative to the measured step, over the comparisons from the step to the
+    later of the two first settled ones. error_pct is the largest of the three.
+    """
+    measured, model = step_response(measured), step_response(model)
+    if model.size != measured.size:
+        raise MeasureError(f"the model has {model.size} comparisons and the run {measured.size}")
+    run, repeat = step_figures(measured, band), step_figures(model, band)
     zero = 100 * abs(repeat["zero"] - run["zero"]) / run["zero"]
     settle = 100 * abs(repeat["settle"] - run["settle"]) / run["settle"]
+    window = max(run["settled"], repeat["settled"]) + 1
+    rms = 100 * math.sqrt(float(np.mean((model[:window] - measured[:window]) ** 2))) / abs(measured[0])
     return {"zero": run["zero"], "settle": run["settle"], "zero_model": repeat["zero"],
-            "settle_model": repeat["settle"], "error_zero_pct": zero, "error_settle_pct": settle,
-            "error_pct": max(zero, settle)}
+            "settle_model": repeat["settle"], "window": window, "error_zero_pct": zero,
+            "error_settle_pct": settle, "error_rms_pct": rms, "error_pct": max(zero, settle, rms)}
 
 
 def levels_at(t, v, times, level):

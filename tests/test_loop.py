@@ -14,7 +14,8 @@ _spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-from model import loop as loop_model  # noqa: E402
+from model import ctrl  # noqa: E402
+from model.plant import LinearDco, Plant  # noqa: E402
 
 
 # ---------------------------------------------------------------------------------------------
@@ -57,14 +58,79 @@ def test_state_at_step_refuses_a_code_no_update_gives(code):
         bench.state_at_step(914, code)
 
 
-def test_model_step_starts_two_codes_from_the_preset_in_the_release_sign():
-    errors = np.full(41, 60e-12)
+def logic_step(kdco, n, preset, release_bb, f_preset, step_ps, cycles):
+    """Run S's step on the logic's own filter: the release update in the acquisition gear, the
+    shift at the next, on a linear ring about the preset."""
+    loop_filter = ctrl.LoopFilter(alpha1=bench.GAINS["ALPHA1"], rho1=bench.GAINS["RHO1"], alpha2=bench.GAINS["ALPHA2"],
+                                  rho2=bench.GAINS["RHO2"], shift_at=1, fine=preset)
+    fine = held = loop_filter.update(release_bb)
+    plant = Plant(LinearDco(f_preset, kdco, preset), n)
+    plant.preset(step_ps * 1e-12, 0, fine)
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        bb, _ = plant.cycle(0, fine, 0)
+        errors[k] = plant.phase_error_s
+        fine = loop_filter.update(bb)
+    return errors, held
+
+
+@pytest.mark.parametrize("release_bb, step_ps", [(0, 60.0), (1, 60.0), (0, -45.0), (1, -45.0)])
+def test_model_step_follows_the_logic_filter_from_the_step(release_bb, step_ps):
+    kdco, f_preset = 36.6e3, 1.00002e9
+    want, held = logic_step(kdco, 20, 914, release_bb, f_preset, step_ps, 41)
+    run = SimpleNamespace(errors=np.r_[step_ps * 1e-12, np.zeros(40)], code=np.full(41, float(held)))
+    got = bench.model_step(kdco, 20, 914, run, f_preset)
+    assert held == (918 if release_bb == 0 else 909)
+    assert np.array_equal(got, want)
+
+
+def test_model_step_reads_the_start_it_is_given():
     kdco = 36.6e3
-    for code, start in ((918, 916), (909, 912)):
-        run = SimpleNamespace(errors=errors, code=np.full(41, float(code)))
-        got = bench.model_step(kdco, 20, 914, run, 1.0e9)
-        want = loop_model.step_response(1.0e9 + kdco * (start - 914), kdco, 20, 60.0, 41, fine0=start)
-        assert np.array_equal(got, want)
+    run = SimpleNamespace(errors=np.r_[60e-12, np.zeros(40)], code=np.full(41, 918.0))
+    slow = bench.model_step(kdco, 20, 914, run, 1.0e9)
+    fast = bench.model_step(kdco, 20, 914, run, 1.0e9 + 5 * kdco)
+    # 5 LSB fast brings the next divided edge 5 x 36.6 ppm x 20 ns = 3.66 ps earlier
+    assert slow[1] - fast[1] == pytest.approx(3.66e-12, rel=0.01)
+    assert fast[0] == slow[0] == pytest.approx(60e-12, abs=1e-18)
+
+
+# ---------------------------------------------------------------------------------------------
+# model_match and the runs' error counts as printed
+# ---------------------------------------------------------------------------------------------
+STEP = np.array([60, 50, 38, 25, 12, 2, -6, -10, -8, -4, 1, 3, 2, 0.5, -1, -1]) * 1e-12
+
+
+def test_model_match_prints_each_start_under_its_own_name():
+    figures, notes = {}, []
+    late = np.concatenate([STEP[:1], STEP[:-1]])
+    bench.model_match(figures, notes, "model", STEP, STEP)
+    bench.model_match(figures, notes, "borrowed", STEP, late)
+    assert not notes
+    assert figures["model_error_pct"] == 0.0
+    assert figures["model_error_borrowed_pct"] == pytest.approx(100 / (3 + 5 / 13))
+    assert figures["zero_cycles_s"] == figures["zero_cycles_model"] == pytest.approx(5.25)
+    assert figures["zero_cycles_borrowed"] == pytest.approx(6.25)
+
+
+def test_a_model_that_does_not_settle_prints_no_score():
+    figures, notes = {}, []
+    bench.model_match(figures, notes, "model", STEP, np.full(STEP.size, 60e-12))
+    bench.model_match(figures, notes, "borrowed", STEP, STEP)
+    assert "model_error_pct" not in figures and figures["model_error_borrowed_pct"] == 0.0
+    assert len(notes) == 1 and "model_error_pct" in notes[0]
+
+
+def test_run_b_count_and_sign_errors_are_its_own():
+    figures, notes = {}, []
+    run = SimpleNamespace(count_errors=2, sign_errors=1)
+    assert bench.errors_of(run, "B", figures, notes) == 3
+    assert figures == {"count_errors_b": 2, "sign_errors_b": 1} and not notes
+
+
+def test_a_count_not_read_is_not_printed_as_none_found():
+    figures, notes = {}, []
+    assert bench.errors_of(SimpleNamespace(count_errors=None, sign_errors=0), "B", figures, notes) is None
+    assert figures == {} and notes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -185,15 +251,29 @@ def test_the_time_step_is_a_share_of_the_loop_period():
     assert bench.time_step(22, 100) == pytest.approx(1 / (100 * 1.1e9), abs=1e-20)
 
 
-def test_run_a_reference_jitter_is_seeded_and_on_rising_edges_only():
-    plain = bench.source_edges(400e-9)
-    first = bench.source_edges(400e-9, bench.JITTER_A, bench.SEED_A)
-    again = bench.source_edges(400e-9, bench.JITTER_A, bench.SEED_A)
+@pytest.mark.parametrize("corner", ["tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89"])
+def test_run_a_reference_jitter_is_seeded_and_on_rising_edges_only(corner):
+    jitter = bench.reference_jitter(corner)
+    plain = bench.source_edges(4000e-9)
+    first = bench.source_edges(4000e-9, jitter, bench.SEED_A)
+    again = bench.source_edges(4000e-9, jitter, bench.SEED_A)
     assert first == again
     moved = [(a[0] - b[0], a[1]) for a, b in zip(first, plain)]
     assert all(shift == 0.0 for shift, to in moved if to == 0.0)
     rising = np.array([shift for shift, to in moved if to == 1.0])
-    assert 0.0 < np.std(rising) < 3 * bench.JITTER_A
+    assert 0.7 * jitter < np.std(rising) < 1.3 * jitter
+
+
+def test_the_dither_is_the_ring_step_of_its_corner():
+    # the ring's rms step a reference cycle is sqrt(L(f) f^2 T) / f_out for white frequency noise
+    for corner, pn_dbc in (("tt_27C_1v80", -86.39), ("ss_125C_1v71", -87.05), ("ff_m40C_1v89", -85.80)):
+        white = np.sqrt(10 ** (pn_dbc / 10) * 1e6 ** 2 * bench.T_REF) / 1e9
+        assert 0.9 * white < bench.reference_jitter(corner) < 1.25 * white
+
+
+def test_a_corner_without_a_ring_step_has_no_dither():
+    with pytest.raises(bench.BenchError):
+        bench.reference_jitter("nokit_27C_1v80")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -157,33 +157,73 @@ STEP = np.array([60, 50, 38, 25, 12, 2, -6, -10, -8, -4, 1, 3, 2, 0.5, -1, -1]) 
 
 
 def test_step_figures_of_a_known_response():
-    # crosses at 6 (-6 ps after +2), enters +-20 ps at 4 (12 ps) and stays
-    assert m.step_figures(STEP) == {"zero": 6, "settle": 4}
-    assert m.step_figures(-STEP) == {"zero": 6, "settle": 4}
-    # a narrower band moves the settling later, not the crossing
-    assert m.step_figures(STEP, 5e-12) == {"zero": 6, "settle": 9}
+    # crosses between 5 (+2 ps) and 6 (-6 ps), a quarter of the way; leaves +-20 ps between 3
+    # (25 ps) and 4 (12 ps), 5 of its 13 ps on
+    figures = m.step_figures(STEP)
+    assert figures["zero"] == pytest.approx(5.25, abs=1e-12)
+    assert figures["settle"] == pytest.approx(3 + 5 / 13, abs=1e-12)
+    assert figures["settled"] == 4
+    assert m.step_figures(-STEP) == pytest.approx(figures, abs=1e-12)
+    # a narrower band moves the settling later, not the crossing: -8 ps to -4 ps crosses -5 ps
+    # three quarters of the way
+    narrow = m.step_figures(STEP, 5e-12)
+    assert narrow["zero"] == pytest.approx(5.25, abs=1e-12)
+    assert (narrow["settle"], narrow["settled"]) == (pytest.approx(8.75, abs=1e-12), 9)
+
+
+def test_settling_interpolates_to_the_band_on_its_own_side():
+    # from +30 ps to -10 ps the error leaves the +20 ps edge a quarter of the way
+    assert m.settle_time(np.array([60, 30, -10, 5, -2]) * 1e-12)[0] == pytest.approx(1.25, abs=1e-12)
+    assert m.settle_time(np.array([-60, -30, 10, -5, 2]) * 1e-12)[0] == pytest.approx(1.25, abs=1e-12)
+
+
+def test_a_crossing_on_a_comparison_is_that_comparison():
+    assert m.zero_time(np.array([60, 30, 0, -10]) * 1e-12) == pytest.approx(2.0, abs=1e-12)
 
 
 def test_step_match_is_relative_to_the_transistors_and_takes_the_worse_part():
-    slow = np.concatenate([STEP[:1], STEP[:1], STEP[1:-1]])       # everything one cycle later
+    slow = np.concatenate([STEP[:1], STEP[:-1]])                   # everything one cycle later
     match = m.step_match(STEP, slow)
-    assert (match["zero_model"], match["settle_model"]) == (7, 5)
-    assert match["error_zero_pct"] == pytest.approx(100 / 6)
-    assert match["error_settle_pct"] == pytest.approx(25)
-    assert match["error_pct"] == pytest.approx(25)
-    # the other way round the reference is the slow response: errors over 7 and 5 cycles
+    assert match["zero_model"] == pytest.approx(6.25) and match["settle_model"] == pytest.approx(4 + 5 / 13)
+    assert match["error_zero_pct"] == pytest.approx(100 / 5.25)
+    assert match["error_settle_pct"] == pytest.approx(100 / (3 + 5 / 13))
+    # over comparisons 0 to 5 (the slow one settles at 5): 0, 10, 12, 13, 13 and 10 ps apart
+    rms = np.sqrt((0 + 100 + 144 + 169 + 169 + 100) / 6)
+    assert match["window"] == 6
+    assert match["error_rms_pct"] == pytest.approx(100 * rms / 60)
+    assert match["error_pct"] == pytest.approx(100 / (3 + 5 / 13)) == match["error_settle_pct"]
+    # the other way round the slow response is the reference: its own times and step
     back = m.step_match(slow, STEP)
-    assert back["error_zero_pct"] == pytest.approx(100 / 7)
-    assert back["error_settle_pct"] == pytest.approx(20)
-    assert back["error_pct"] == pytest.approx(20)
+    assert back["error_zero_pct"] == pytest.approx(100 / 6.25)
+    assert back["error_settle_pct"] == pytest.approx(100 / (4 + 5 / 13))
+    assert back["error_rms_pct"] == pytest.approx(match["error_rms_pct"])
+    assert back["error_pct"] == pytest.approx(back["error_settle_pct"])
 
 
 def test_step_match_worse_part_in_either_place():
-    # the crossing four cycles late, the settling the same: the crossing's error is the figure
+    # the crossing four cycles late, the settling earlier: the crossing's error is the figure
     late = np.array([60, 50, 38, 18, 12, 9, 7, 5, 3, 1, -1, -2, -1, 0.5, -1, -1]) * 1e-12
     match = m.step_match(STEP, late)
-    assert (match["zero_model"], match["settle_model"]) == (10, 3)
-    assert match["error_pct"] == pytest.approx(100 * 4 / 6) == match["error_zero_pct"]
+    assert match["zero_model"] == pytest.approx(9.5) and match["settle_model"] == pytest.approx(2.9)
+    assert match["error_pct"] == pytest.approx(100 * 4.25 / 5.25) == match["error_zero_pct"]
+    back = m.step_match(late, STEP)
+    assert back["error_pct"] == pytest.approx(100 * 4.25 / 9.5) == back["error_zero_pct"]
+
+
+def test_the_rms_part_of_a_known_difference():
+    # 3 ps either way on every comparison after the step: crossing and settling nearly unmoved,
+    # the RMS over comparisons 0 to 4 is 3 ps times sqrt(4/5), 4.47 % of the 60 ps step
+    wobble = STEP + np.r_[0, np.tile([3, -3], STEP.size // 2)][:STEP.size] * 1e-12
+    match = m.step_match(STEP, wobble)
+    assert match["window"] == 5
+    assert match["error_rms_pct"] == pytest.approx(100 * 3 * np.sqrt(4 / 5) / 60, rel=1e-9)
+    assert match["error_pct"] == pytest.approx(max(match["error_zero_pct"], match["error_settle_pct"], 4.4721359))
+    # the RMS is the figure where the trajectories part and rejoin within the same times
+    bulge = STEP.copy()
+    bulge[2] += 24e-12
+    far = m.step_match(STEP, bulge)
+    assert far["error_zero_pct"] == 0 and far["error_settle_pct"] == 0
+    assert far["error_pct"] == far["error_rms_pct"] == pytest.approx(100 * np.sqrt(24 ** 2 / 5) / 60)
 
 
 @pytest.mark.parametrize("errors", [
@@ -192,6 +232,8 @@ def test_step_match_worse_part_in_either_place():
     np.array([10, 5, -3, 1]) * 1e-12,                       # inside the band from the start
     np.array([60e-12]),
     np.array([np.nan, 1e-12, -1e-12]),
+    np.concatenate([STEP[:8], [np.nan], STEP[9:]]),         # a comparison missing
+    np.array([[60e-12, -60e-12]]),
 ])
 def test_step_figures_refuse_what_cannot_be_timed(errors):
     with pytest.raises(m.MeasureError):
@@ -201,6 +243,11 @@ def test_step_figures_refuse_what_cannot_be_timed(errors):
 def test_step_match_fails_when_the_model_does_not_settle():
     with pytest.raises(m.MeasureError):
         m.step_match(STEP, np.full(STEP.size, 60e-12))
+
+
+def test_step_match_refuses_responses_of_unequal_length():
+    with pytest.raises(m.MeasureError):
+        m.step_match(STEP, STEP[:-1])
 
 
 # ---------------------------------------------------------------------------------------------
