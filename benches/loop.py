@@ -40,7 +40,7 @@ TRACK = 95             # reference cycles in the tracking gear after the shift
 # times in 50 cycles and the lock detector (e still for 64 cycles with eight sign changes) never
 # fires. The reference edges of runs A and L carry seeded white jitter of the ring's rms step a
 # reference cycle at that corner, so the detector dithers as the loop's own noise makes it.
-# ring's rms step a reference cycle and L(1 MHz), model bench at that corner (schematic)
+# ring_step_ps and pn_total_dbc of the model bench at each corner (schematic)
 JITTER = {
     "tt_27C_1v80":  7.17e-12,    # pn_total_dbc -86.4
     "ss_125C_1v71": 6.48e-12,    # pn_total_dbc -87.0
