@@ -84,6 +84,10 @@ AFTER = 224                               # hop to the centre of the after windo
 SLOPE_SPAN = 64                           # least drift between two measurements for a slope
 SINCE_MAX = 65535                         # updates since the drift reference: none held
 
+# each carry level's capacitance step over bit 0's, Q8, and its reciprocal, Q24 (typical dco fit)
+LEVEL_STEP = (256, 313, 333, 386, 379, 434)
+LEVEL_INVERSE = tuple(round((1 << 24) / k) for k in LEVEL_STEP)
+
 FAST, SLOW, NONE = 1, 3, 0                # slip directions as the RTL codes them
 
 
@@ -238,8 +242,15 @@ class Controller:
         s_now = NONE if e_diff == 0 else SLOW if e_diff & 128 else FAST
         p_now = limit if e_diff == 0 else (s.cnt - 1) & 255
 
-        num_s = 0 if s.s1 == NONE else -p_now if s.s1 == SLOW else p_now
-        den_s = (0 if s_now == NONE else -s.p1 if s_now == SLOW else s.p1) - num_s
+        # a point at a rail with no slip holds the zero inside: half its bound, against the other's sign
+        edge1 = s.s1 == NONE and s_now != NONE and s.w1 == 0
+        edge2 = s_now == NONE and s.s1 != NONE and s.w2 == FINE_MAX
+        s1e = (FAST if s_now == SLOW else SLOW) if edge1 else s.s1
+        p1e = 2 * s.p1 if edge1 else s.p1
+        s2e = (FAST if s.s1 == SLOW else SLOW) if edge2 else s_now
+        p2e = 2 * p_now if edge2 else p_now
+        num_s = 0 if s1e == NONE else -p2e if s1e == SLOW else p2e
+        den_s = (0 if s2e == NONE else -p1e if s2e == SLOW else p1e) - num_s
         span = (s.w2 - s.w1) & 2047
 
         # ---- lock detector
@@ -269,7 +280,8 @@ class Controller:
         index = level * 2 + (0 if up else 1)
         used = index if s.step_known[index] else s.last_up if up else s.last_down
         therm = wrap(i_int - s.hop_sum, 16)
-        preload = clamp(s.step[used] + (s.slope[used >> 1] * wrap(therm - s.step_drift[used], 17) >> 12), 0, 4095)
+        carried = s.step[used] + (s.slope[used >> 1] * wrap(therm - s.step_drift[used], 17) >> 12)
+        preload = clamp(carried * LEVEL_STEP[level] * LEVEL_INVERSE[used >> 1] >> 24, 0, 4095)
 
         # a hop whose word would land in the new band's outer eighth is not taken
         fits = i_int + preload <= HOP_HIGH if up else i_int >= preload + HOP_LOW

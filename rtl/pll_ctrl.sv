@@ -54,6 +54,29 @@ module pll_ctrl #(
   localparam int          SLOPE_SPAN  = 64;          // least drift between two measurements for a slope
   localparam logic [15:0] SINCE_MAX   = 16'hFFFF;    // no drift reference held
 
+  // each carry level's capacitance step over bit 0's, Q8, and its reciprocal, Q24 (typical dco fit)
+  function automatic logic [8:0] level_step(input logic [2:0] level);
+    case (level)
+      3'd0:    level_step = 9'd256;
+      3'd1:    level_step = 9'd313;
+      3'd2:    level_step = 9'd333;
+      3'd3:    level_step = 9'd386;
+      3'd4:    level_step = 9'd379;
+      default: level_step = 9'd434;
+    endcase
+  endfunction
+
+  function automatic logic [16:0] level_inverse(input logic [2:0] level);
+    case (level)
+      3'd0:    level_inverse = 17'd65536;
+      3'd1:    level_inverse = 17'd53601;
+      3'd2:    level_inverse = 17'd50382;
+      3'd3:    level_inverse = 17'd43464;
+      3'd4:    level_inverse = 17'd44267;
+      default: level_inverse = 17'd38657;
+    endcase
+  endfunction
+
   typedef enum logic [2:0] {S_WAIT, S_OFF, S_SKIP, S_HOLD, S_TIME, S_CALC, S_RUN, S_FAIL} state_t;
   typedef enum logic [2:0] {P_LOAD, P_SEARCH, P_END, P_HOME, P_HOME2, P_NB1, P_NB2, P_RETURN} phase_t;
   typedef enum logic [2:0] {D_INTERP, D_FORM, D_BACK, D_RATE, D_SLOPE} use_t;
@@ -201,15 +224,25 @@ module pll_ctrl #(
   assign p_now       = e_diff == '0 ? limit : 8'(cnt - 9'd1);
 
   // two-point result: w0 = w1 - (w2 - w1) * s1 * P2 / (s2 * P1 - s1 * P2)
-  logic signed [9:0]  num_s, den_s;
-  logic [9:0]         num_mag, den_mag;
+  logic signed [10:0] num_s, den_s;
+  logic [10:0]        num_mag, den_mag;
+  logic               edge1, edge2;
+  logic [1:0]         s1e, s2e;
+  logic [8:0]         p1e, p2e;
   logic [10:0]        span;
 
   // s1 * P2, and s2 * P1 - s1 * P2
-  assign num_s   = (s1 == 2'b00) ? '0 : (s1 == 2'b11) ? -$signed({2'b0, p_now}) : $signed({2'b0, p_now});
-  assign den_s   = ((s_now == 2'b00) ? 10'sd0 : (s_now == 2'b11) ? -$signed({2'b0, p1}) : $signed({2'b0, p1})) - num_s;
-  assign num_mag = num_s[9] ? 10'(-num_s) : 10'(num_s);
-  assign den_mag = den_s[9] ? 10'(-den_s) : 10'(den_s);
+  // a point at a rail with no slip holds the zero inside: half its bound, against the other's sign
+  assign edge1   = s1 == 2'b00 && s_now != 2'b00 && w1 == 11'd0;
+  assign edge2   = s_now == 2'b00 && s1 != 2'b00 && w2 == 11'd2047;
+  assign s1e     = edge1 ? (s_now == 2'b11 ? 2'b01 : 2'b11) : s1;
+  assign p1e     = edge1 ? {p1, 1'b0} : {1'b0, p1};
+  assign s2e     = edge2 ? (s1 == 2'b11 ? 2'b01 : 2'b11) : s_now;
+  assign p2e     = edge2 ? {p_now, 1'b0} : {1'b0, p_now};
+  assign num_s   = (s1e == 2'b00) ? '0 : (s1e == 2'b11) ? -$signed({2'b0, p2e}) : $signed({2'b0, p2e});
+  assign den_s   = ((s2e == 2'b00) ? 11'sd0 : (s2e == 2'b11) ? -$signed({2'b0, p1e}) : $signed({2'b0, p1e})) - num_s;
+  assign num_mag = num_s[10] ? 11'(-num_s) : 11'(num_s);
+  assign den_mag = den_s[10] ? 11'(-den_s) : 11'(den_s);
   assign span    = w2 - w1;
 
   // ------------------------------------------------------------------------------------------
@@ -297,7 +330,8 @@ module pll_ctrl #(
   logic signed [15:0] therm;
   logic signed [16:0] drift_gap, span_d;
   logic signed [28:0] drift_corr;
-  logic signed [17:0] preload_sum;
+  logic signed [17:0] carried;
+  logic signed [44:0] scaled;
 
   function automatic logic [2:0] trailing_ones(input logic [5:0] b);
     trailing_ones = 3'd0;
@@ -321,8 +355,9 @@ module pll_ctrl #(
   assign therm       = $signed({5'b0, i_int}) - hop_sum;
   assign drift_gap   = 17'(therm) - 17'(step_drift[used]);
   assign drift_corr  = slope[used[3:1]] * drift_gap;
-  assign preload_sum = $signed({6'b0, step[used]}) + 18'(drift_corr >>> 12);
-  assign preload     = preload_sum < 0 ? 12'd0 : preload_sum > 18'sd4095 ? 12'd4095 : preload_sum[11:0];
+  assign carried     = $signed({6'b0, step[used]}) + 18'(drift_corr >>> 12);
+  assign scaled      = (carried * $signed({1'b0, level_step(level)})) * $signed({1'b0, level_inverse(used[3:1])});
+  assign preload     = scaled < 0 ? 12'd0 : (scaled >>> 24) > 45'sd4095 ? 12'd4095 : 12'(scaled >>> 24);
 
   // a hop whose word would land in the new band's outer eighth is not taken
   logic fits;
@@ -751,7 +786,7 @@ module pll_ctrl #(
                   div_rem  <= '0;
                   div_den  <= 20'(den_mag);
                   div_use  <= D_INTERP;
-                  div_neg  <= num_s[9] ^ den_s[9];
+                  div_neg  <= num_s[10] ^ den_s[10];
                 end
               end
             endcase
