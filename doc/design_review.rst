@@ -465,25 +465,38 @@ The other findings of that review need the cells, the logic or the model; none i
    * - RV3-5
      - The drift hop reuses one step for every carry level, scaled by a reset constant.
      - blocks ramp_unlocks, ramp_phase, gear_excursion
-     - Open: hop steps per carry level and direction, relearned after each hop.
-     - Not run; worst hop preload 532 LSB at tt (model bench, clean-clone CI of 8d654e7);
-       pending: logic_drift_tracking and the ramp rows.
+     - Built in part (``rtl/pll_ctrl.sv``, ``model/ctrl.py``): steps kept by carry level and
+       direction in fine LSB at the hop word, both directions of the calibration's pair carried
+       there through the base current, each relearned after a hop from two settled windows
+       carried to the hop at the drift rate. A level the calibration did not measure takes the
+       last measured step scaled by the typical fit's level steps.
+     - Model bench ramps across level 0 and the worst carry (design runs on this tree's block
+       results): worst preload 129 / not printed / 57 LSB at tt / ss / ff, all at first
+       crossings of unmeasured levels; logic bench ramp cases miss (pending:
+       ramp_preload_error_lsb, logic_failures, the ramp rows).
    * - RV3-6
      - The gear-shift row scores the hops' shifts.
      - misreads gear_excursion
-     - Open: RV3-5, and each shift labelled with its cause in the trace.
-     - Not run; pending row gear_excursion.
+     - Built: every shift labelled with its cause in the trace, the worst's cause printed
+       (gear_excursion_cause).
+     - Model bench design runs: the worst shift is a drift hop's at every corner (0.47 / 0.66 /
+       0.25 %); pending row gear_excursion.
    * - RV3-7
      - A two-point measurement that times out is taken as the zero.
      - blocks cold_start at ss
-     - Open: a window that ends with no slip bounds the zero.
-     - Not run; pending row cold_start.
+     - Built in part: a point clamped at a rail with no slip is taken as half its bound inside.
+       Taking every timed-out point so slowed cold starts at ss (doc/failures.md).
+     - Logic bench case zero_near_rail: home word 50 against 50, lock after 1,084 cycles, over
+       the 1,000 asked (listed miss, pending: logic_failures).
    * - RV3-8
      - Calibration overruns its time (14.1-14.5 us against the plan's 8.8).
      - blocks cold_start
-     - Open: bias wait to the neighbour's word within 8 us; a rail hop repeats only the home
-       point.
-     - Not run; pending row cold_start.
+     - Open: bias wait to the neighbour's word within 8 us. A wider first round was tried and
+       not adopted (doc/failures.md). A rail hop onto the measured neighbour repeats only that
+       band's second round (RV4-1).
+     - The model bench prints each phase's cycles: cal_cycles 651 / 828 / 612 (13.0 / 16.6 /
+       12.2 us) at tt / ss / ff, worst of N = 14, 20, 22 (design runs); cold_start met at 14.4 /
+       18.28 / 17.14 us. Pending: calibration_time.
    * - RV3-9
      - The band bank's off plates remember their history by 50-130 LSB.
      - blocks the ramp rows, model_match's settled start
@@ -502,3 +515,89 @@ The other findings of that review need the cells, the logic or the model; none i
        -63 to +108 mV at the six points, the PMOS the worse; three times wider devices with the
        diodes scaled alike lost the overlap at ss 125 C (doc/failures.md). Pending:
        starving_headroom.
+
+Review before the calibration, oscillator and layout work (RV4-1 to RV4-10)
+----------------------------------------------------------------------------
+
+Four readers took the specification, the plan and the landed project: the calibration and drift
+logic, the oscillator's speed once drawn and its output's duty, the project as a new user meets
+it, and the block benches at the corner crossings. The table gives each finding and where it
+stands in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV4-1
+     - A rail hop that repeats only the home point keeps the old band's neighbour word, so the
+       first drift hop preloads 3 LSB where about 1,870 are needed.
+     - blocks cold_start, the ramp rows
+     - Built: a rail hop that lands on the measured neighbour takes its stored word as the home
+       estimate (second round only) and times the band beyond it; steps are then formed from
+       the new pair.
+     - Logic bench case rail_hop_then_drift_hop: listed miss (the next band's step exceeds the
+       fine range on its plant, so no drift hop is taken and lock is lost in the ramp).
+   * - RV4-2
+     - Set before clear done by the logic holds the OR code for a reference period.
+     - blocks ramp_phase
+     - The logic changes the band in one refb edge (as built before). The order inside the band
+       drivers belongs to the dco and is not built.
+     - Logic bench drift cases hop in one edge; the hop kick with set-before-clear drivers is
+       not measured (pending: dco_hop_kick).
+   * - RV4-3
+     - A hop step moves 15-19 % over temperature, so a step relearned one hop earlier is 40-80
+       LSB off.
+     - blocks ramp_unlocks, ramp_phase
+     - Built in the logic: a slope a level times the thermometer, reset from the typical fit
+       and learned from successive measurements. The dco's own step law is not changed here.
+     - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 129 / not printed /
+       57 LSB (design runs); the first level-0 hop at tt preloads within 2.1 LSB.
+   * - RV4-4
+     - An override written in lock lets the loop run blind, and it never relocks.
+     - a mode change that loses lock
+     - Built: no updates while the override is set; its release reloads band and integrator
+       from the override values after a zero-phase restart; a loss whose word then rails for 16
+       updates goes back to calibration.
+     - Logic bench case override_in_lock: passes (relock after the release, word within 8 LSB).
+   * - RV4-5
+     - Drift during the relearning gap is counted as step.
+     - weakens ramp_preload_error_lsb
+     - Built: both windows carried to the hop at the drift rate since the last reference.
+     - Model ramp at tt, seed 11: relearned 371 against 373 LSB (design run).
+   * - RV4-6
+     - The drawn ring will miss range_high by 16-27 %.
+     - blocks range_high after extraction
+     - Open (the dco's schematic and layout).
+     - Not run.
+   * - RV4-7
+     - The output's duty cycle is 59.6 % with no mismatch.
+     - blocks duty_corners, duty_mismatch
+     - Open (the duty bench and the dco's taps).
+     - Not run; pending duty rows.
+   * - RV4-8
+     - A drawn bank loses its binary weights to plate-route parasitics.
+     - weakens band_overlap
+     - Open (the layout).
+     - Not run.
+   * - RV4-9
+     - Figures and documents out of step with the runs; a ramp with no hop prints a preload
+       error of 0; run B's count and sign errors judged by no row; the lock runs' dither sized
+       from -92 dBc/Hz.
+     - misleads every reader
+     - Built: the model bench prints no figure it did not measure; run B's count and sign are
+       the project row loop_count_sign; the lock runs' dither is each corner's ring step from
+       the model bench; the cold-start and ramp plots are remade by ``make model`` and name their
+       run.
+     - Clean-clone CI (README, results).
+   * - RV4-10
+     - model_match is scored in whole cycles on a start borrowed from run S.
+     - weakens model_match
+     - Built: the model starts from the code search's figures and is scored on the phase
+       trajectory (interpolated crossing and settling, RMS over the settling window); the
+       borrowed start is printed beside it.
+     - Loop bench model_error_pct at every corner (clean-clone CI, README).

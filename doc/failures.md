@@ -256,6 +256,51 @@ named (ngspice, kit models, the corner given).
   Fix: run A's reference edges carry seeded white jitter of 3.6 ps, the ring's walk per
   reference cycle at -92 dBc/Hz, and run A tracks for 75 cycles after the shift.
 
+The drift tracking below was worked on the model's ramps (`benches/model.py` with the block
+results of this tree's cells read back through `--fit-json`, design runs at each corner) and on
+the logic bench's cases; each figure names its corner and the model's seed.
+
+- **A step measured once was 26 LSB off at its first hop.** The calibration's step (level 0,
+  tt, -40 C) was 348 LSB and the hop 66 C later needed 373 (tt, seed 11). Cause: the step moves
+  with temperature. Fix: the preload adds a slope a level times the thermometer (the word's
+  drift less the preloads since calibration), reset to -137/4096 from the typical fit and
+  relearned from successive measurements of a level: 2.1 LSB off at that hop.
+- **The relearned step read 29 LSB high.** The window after the hop (64 to 160 updates after it)
+  caught the integrator winding down from the hop's phase error. Fix: the window after the hop
+  is 161 to 288 updates after it.
+- **The relearned step then read 15 LSB low.** Each window's own slope, over 128 updates, is
+  set by the word's wander under the ring's flicker (several LSB), so carrying each window 96 to
+  224 updates to the hop added that noise. Fix: both windows are carried to the hop at the drift
+  rate since the last reference (the previous hop's window, or the calibration's lock),
+  thousands of updates back: 371 against 373 LSB.
+- **A carry level the calibration did not measure was 124 to 522 LSB off at its first hop**
+  (tt, ss and ff ramps, seeded bank mismatch). Cause: the bank's carry steps are not binary
+  multiples of bit 0's: the fits put levels 1 to 5 at 1.18 to 1.75 times bit 0's step, and differ
+  by up to 13 % between corners. Taking the last measured level's step unscaled missed by 124
+  to 522 LSB. Fix, in part: an unmeasured level's step is the last measured one scaled by the
+  typical fit's level steps, which left 57 to 220 LSB at first crossings. Open (pending).
+- **Drift hops across a band gap went back and forth.** On a plant whose next band is 2.5 %
+  slower, the step exceeded the fine range, each hop landed in the other outer eighth and hopped
+  back. Fix: a hop whose word would land in the new band's outer eighth is not taken.
+- **Relock after the override took 1,933 cycles.** While the override held the code the phase
+  walked 2.6 ns, which the tracking gear pulls in slowly. Fix: the release restarts the divider
+  (zero phase) and goes on from the override code: 632 cycles.
+- **Loaded steps were corrected by a drift they never saw.** A step written in the bias wait
+  took its thermometer from the integrator's preset in flight (1024), and a hop at 1850 preloaded
+  28 LSB short. Fix: loaded steps take their thermometer from the preset word when the loop
+  starts.
+- **A two-point point that times out, taken at half its bound, slowed cold starts.** Taken as
+  half its bound against the other point's sign (and at a quarter, a second attempt), the home
+  word moved by up to 6 LSB and the lock took up to 20.24 and 26.32 us at ss (N = 14 and 22)
+  against 15.56 and 12.04 us. Fix: only a point clamped at a rail is taken as half its bound
+  (the zero can then lie only inside); elsewhere a point that times out is still taken as the
+  zero (pending). The logic bench's zero 50 LSB above fine 0 then calibrates to 50 but locks
+  after 1,084 cycles, over the 1,000 of 20 us.
+- **A wide first round of the two-point timing did not shorten calibration.** With the first
+  round's points at twice the offset, cold starts took 17.24 / 18.58 / 16.50 us at tt / ss / ff
+  against 14.4 / 18.28 / 17.14 us: the coarser first estimate cost more in the sign path than
+  the shorter slips saved. Not adopted.
+
 
 ## The loop on transistors
 
@@ -473,7 +518,9 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 - **Ramp lost lock at the first hop after a cold start** (tt and ss). The hop preloads were
   35-530 LSB off: the fine LSB's share of the starving current falls 12 % from -40 to 125 C while
   the logic rescales steps with a constant base, and one measured step was copied to every
-  carry level. Open (pending: logic_drift_tracking, ramp rows).
+  carry level. Fixed in part since: steps by level and direction, relearned after each hop
+  (see Logic); first crossings of levels the calibration did not measure stay open (pending:
+  the ramp rows).
 - **The model bench crashed when the bandwidth had no solution** (ss). Fix: the bandwidth
   figures are left out and the time-domain runs go on.
 - **ISF kicks crowded into one part of the cycle.** A 0.9 % error in the estimated period put
