@@ -325,8 +325,9 @@ def ramp_plans(dco, detector=None, seed=1):
 
     For each N and direction the ramp starts at the lock code nearest the rail the drift moves
     toward that lies START_MARGIN inside the outer eighths. Among the ramps that cross a level,
-    one whose cold start (run when a detector is given) locks in that code's band comes first,
-    so that it needs no move; then the start nearest its rail, the lower N and the rising ramp.
+    the one that crosses it at its earliest hop comes first, so that fewer hops stand before it;
+    then one whose cold start (run when a detector is given) locks in that code's band, so that
+    it needs no move; then the start nearest its rail, the lower N and the rising ramp.
     """
     candidates = []
     for upward in (True, False):
@@ -352,15 +353,16 @@ def ramp_plans(dco, detector=None, seed=1):
     if not candidates:
         return []
 
-    def nearest(group):
-        return min(group, key=lambda c: (c["cold_band"] != c["band"], c["rail_distance"], c["n"], not c["upward"]))
+    def nearest(group, level):
+        return min(group, key=lambda c: (c["levels"].index(level), c["cold_band"] != c["band"], c["rail_distance"],
+                                         c["n"], not c["upward"]))
 
     worst = max(max(c["levels"]) for c in candidates)
-    carry = nearest([c for c in candidates if worst in c["levels"]])
+    carry = nearest([c for c in candidates if worst in c["levels"]], worst)
     level0 = [c for c in candidates if 0 in c["levels"]]
     plans = []
     if level0:
-        first = nearest(level0)
+        first = nearest(level0, 0)
         if first is carry:
             kind = f"across levels 0 and {worst}" if worst else "across level 0"
             return [dict(first, kind=kind, cross=sorted({0, worst}))]
