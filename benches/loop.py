@@ -1037,6 +1037,9 @@ def main(argv=None):
             probe = made["P"]
             simulated.append(probe)
             run_jobs([probe], 1)
+            # an earlier call's probe never fitted the blocks, so run S is read here
+            if not free:
+                free.update(measure_s(made["S"], oscillator(), fine, figures))
             tried, passes = [], 1  # tried: (step, first phase error) of the probes on the last release
             for attempt in range(2, REPEAT_PASSES + 1):
                 periods = release_periods(made["S"], probe, free["f_hz"])
