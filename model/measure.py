@@ -155,6 +155,8 @@ def step_response(errors):
         raise MeasureError("a step response needs at least two comparisons")
     if not np.all(np.isfinite(errors)):
         raise MeasureError("a step response with a comparison missing can't be timed")
+    if errors[0] == 0:
+        raise MeasureError("the step response starts with no phase error: there is no step")
     return errors
 
 

@@ -234,6 +234,7 @@ def test_the_rms_part_of_a_known_difference():
     np.array([np.nan, 1e-12, -1e-12]),
     np.concatenate([STEP[:8], [np.nan], STEP[9:]]),         # a comparison missing
     np.array([[60e-12, -60e-12]]),
+    np.array([0, 60, 30, 0, -10, 5]) * 1e-12,              # no step at the first comparison
 ])
 def test_step_figures_refuse_what_cannot_be_timed(errors):
     with pytest.raises(m.MeasureError):
