@@ -87,6 +87,16 @@ plots:
 	$(PYTHON) tools/plots.py lock build/runs/loop_$(CORNER)_n$(N)/runA/loop_cycles.csv -o doc/plots/lock.png \
 	  --run "run A of make loop CORNER=$(CORNER) N=$(N): the whole loop on transistors (schematic), commit $$(git rev-parse --short HEAD)"
 
+# doc/plots/tuning.png and lock.png from the last sign-off run (make test): the dco bench's band
+# tables at the typical corner's four points and run L at tt
+SIGNED := build/signoff/ashbang/spec
+.PHONY: signoff_plots
+signoff_plots:
+	$(PYTHON) tools/plots.py tuning $(SIGNED)/dco/tt_27C_1v80_temp_*/band_table.csv -o doc/plots/tuning.png \
+	  --run "dco bench of signoff run signoff/ashbang.toml at $$(git rev-parse --short HEAD), tt points"
+	$(PYTHON) tools/plots.py lock $(SIGNED)/loop/tt_27C_1v80/runL/loop_cycles.csv -o doc/plots/lock.png \
+	  --run "run L at tt of signoff run signoff/ashbang.toml at $$(git rev-parse --short HEAD): settling run, oscillator and divider behavioural (schematic)"
+
 # The logic bench: cocotb cases around the bit-true model, and the Icarus reset test
 .PHONY: logic
 logic:

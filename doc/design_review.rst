@@ -402,7 +402,9 @@ rows they block in ``signoff/pending``.
        deb8328 (model fault at tt): 85.6 min and 332.8 CPU-minutes; of 1f79f14 (2026-12-22):
        46.6 min and 254.9 CPU-minutes, the loop bench 39.5-45.8 a corner, the faults 41 s; of
        23500bf (same decks): 44.2 min and 224.5 CPU-minutes. Met in one of the two runs only,
-       within the machine's run-to-run spread (pending: ci_wall_time).
+       within the machine's run-to-run spread. The CI of 72319ec (same cells, changed logic and
+       benches) took 19.1 min and 96.2 CPU-minutes, `.ci/run` 1173 s, and the CI of 4ba02bb the
+       same day 21.4 min and 91.2 CPU-minutes: met with margin, so the pending row went.
 
 The other findings of that review need the cells, the logic or the model; none is mended yet.
 
@@ -470,8 +472,8 @@ The other findings of that review need the cells, the logic or the model; none i
        there through the base current, each relearned after a hop from two settled windows
        carried to the hop at the drift rate. A level the calibration did not measure takes the
        last measured step scaled by the typical fit's level steps.
-     - Model bench ramps across level 0 and the worst carry (design runs on this tree's block
-       results): worst preload 129 / not printed / 57 LSB at tt / ss / ff, all at first
+     - Model bench ramps across level 0 and the worst carry (clean-clone CI of 72319ec): worst
+       preload 129 / 221 / 57 LSB at tt / ss / ff, all at first
        crossings of unmeasured levels; logic bench ramp cases miss (pending:
        ramp_preload_error_lsb, logic_failures, the ramp rows).
    * - RV3-6
@@ -479,7 +481,7 @@ The other findings of that review need the cells, the logic or the model; none i
      - misreads gear_excursion
      - Built: every shift labelled with its cause in the trace, the worst's cause printed
        (gear_excursion_cause).
-     - Model bench design runs: the worst shift is a drift hop's at every corner (0.47 / 0.66 /
+     - Model bench, CI of 72319ec: the worst shift is a drift hop's at every corner (0.47 / 0.66 /
        0.25 %); pending row gear_excursion.
    * - RV3-7
      - A two-point measurement that times out is taken as the zero.
@@ -495,7 +497,7 @@ The other findings of that review need the cells, the logic or the model; none i
        not adopted (doc/failures.md). A rail hop onto the measured neighbour repeats only that
        band's second round (RV4-1).
      - The model bench prints each phase's cycles: cal_cycles 651 / 828 / 612 (13.0 / 16.6 /
-       12.2 us) at tt / ss / ff, worst of N = 14, 20, 22 (design runs); cold_start met at 14.4 /
+       12.2 us) at tt / ss / ff, worst of N = 14, 20, 22 (CI of 72319ec); cold_start met at 14.4 /
        18.28 / 17.14 us. Pending: calibration_time.
    * - RV3-9
      - The band bank's off plates remember their history by 50-130 LSB.
@@ -555,8 +557,9 @@ stands in this tree.
      - blocks ramp_unlocks, ramp_phase
      - Built in the logic: a slope a level times the thermometer, reset from the typical fit
        and learned from successive measurements. The dco's own step law is not changed here.
-     - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 129 / not printed /
-       57 LSB (design runs); the first level-0 hop at tt preloads within 2.1 LSB.
+     - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 129 / 221 / 57 LSB
+       (CI of 72319ec); the first level-0 hop at tt after a level-0 calibration preloads within
+       2.1 LSB (design run, seed 11).
    * - RV4-4
      - An override written in lock lets the loop run blind, and it never relocks.
      - a mode change that loses lock
@@ -593,11 +596,13 @@ stands in this tree.
        the project row loop_count_sign; the lock runs' dither is each corner's ring step from
        the model bench; the cold-start and ramp plots are remade by ``make model`` and name their
        run.
-     - Clean-clone CI (README, results).
+     - Clean-clone CI of 72319ec: loop_count_sign 0 / 0 / 0, dither 7.17 / 6.48 / 7.91 ps,
+       lock_cycles 127 / 107 / 126; the plots name their run on the image.
    * - RV4-10
      - model_match is scored in whole cycles on a start borrowed from run S.
      - weakens model_match
      - Built: the model starts from the code search's figures and is scored on the phase
        trajectory (interpolated crossing and settling, RMS over the settling window); the
        borrowed start is printed beside it.
-     - Loop bench model_error_pct at every corner (clean-clone CI, README).
+     - Loop bench, clean-clone CI of 72319ec: model_error_pct 9.39 / 6.76 / 9.39 % from the
+       block figures, 2.09 / 7.12 / 5.89 % from run S's own start.

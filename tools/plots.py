@@ -23,7 +23,7 @@ def read(path):
     return rows
 
 
-def tuning(tables, out):
+def tuning(tables, out, run=""):
     fig, axes = plt.subplots(1, len(tables), figsize=(3.2 * len(tables), 3.4), sharey=True, squeeze=False)
     for ax, path in zip(axes[0], tables):
         rows = read(path)
@@ -34,7 +34,7 @@ def tuning(tables, out):
         ax.set_title(Path(path).parent.name, fontsize=7)
         ax.set_xlabel("band code")
     axes[0][0].set_ylabel("DCO frequency, GHz (fine 0 to 2047)")
-    fig.suptitle("dco bench, schematic: band spans; shaded: 0.7-1.1 GHz", fontsize=9)
+    fig.suptitle("dco bench, schematic: band spans; shaded: 0.7-1.1 GHz" + (f"\n{run}" if run else ""), fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -192,7 +192,7 @@ def main():
     parser.add_argument("--run", default="", help="the command and corner that made the input")
     args = parser.parse_args()
     if args.kind == "tuning":
-        tuning(args.inputs, args.output)
+        tuning(args.inputs, args.output, args.run)
     elif args.kind == "lock":
         lock(args.inputs[0], args.output, args.run)
     else:

@@ -13,7 +13,8 @@ code for a current-starved ring oscillator, whose coarse band is a 6-bit MIM ban
 band search and a two-point frequency correction, the loop acquires in a fast gear and shifts
 to a quiet tracking gear, adding (α1 − α2)·s_last to the integrator at the instant of the shift
 so that the tuning word stays continuous. In lock it follows temperature drift by hopping bands
-with a preloaded step.
+with a preloaded step, kept for each carry level and direction, corrected by the word's drift
+since it was measured and relearned after every hop.
 
 ## 1. Block diagram
 
@@ -49,44 +50,48 @@ with a preloaded step.
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
 estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
 extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone of commit
-1f79f14 on 2026-12-22, with `../shared` beside it and the machine (8 cores) otherwise idle; its
-figures are read from that run's logs under `build/signoff/ashbang/`. Corners are given as tt /
-ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
+72319ec on 2026-12-22, with `../shared` beside it, an empty HOME and the machine (8 cores)
+otherwise idle; its figures are read from that run's logs under `build/signoff/ashbang/`. The
+cells are those of the earlier CI runs, and every cell figure came out equal to theirs. Corners
+are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 123 / 111 / 128 (flag at cycle 108 / 120 / 103, within ± 50 ps from cycle 47 / 62 / 44, limit cycle 21.6 / 19.2 / 22.0 ps p-p over the last 64) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
-| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 3.25 / 2.76 / 2.48 ps over the first 10 cycles; run S's codes held for 41 / 28 / 34 cycles; started −0.07 / −0.34 / +0.02 ps from run S's first phase error after 4 / 6 / 6 probes | schematic, `loop` runs S and L's repeat, CI |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 2.67 / 0.98 / 3.07 ps at T/100 (the architecture's bench asks T/200); at tt the largest period step comes with the DAC's multi-bit code change 912 to 907 | schematic, `loop` run B (10 cycles in lock), CI |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 0.0 / 0.0 / 0.0 % (zero crossing at cycle 14 / 15 / 12, the model's the same) | schematic and model, `loop` run S (fine 909 / 412 / 1023), CI |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 127 / 107 / 126 (flag at cycle 104 / 124 / 105, within ± 50 ps from cycle 47 / 62 / 44, limit cycle 36.8 / 33.8 / 43.8 ps p-p over the last 64, reference dither 7.17 / 6.48 / 7.91 ps) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 3.25 / 2.76 / 2.48 ps over the first 10 cycles; run S's codes held for 41 / 28 / 34 cycles | schematic, `loop` runs S and L's repeat, CI |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 2.67 / 0.98 / 3.07 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), CI |
+| run B's count and correction signs (own row loop_count_sign) | 0 | met: 0 / 0 / 0 | schematic, `loop` run B, CI |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 9.39 / 6.76 / 9.39 %, the model started from the code search's frequency and the fit point's gain (−23.0 / −31.0 / −32.5 ppm), scored on the interpolated zero crossing, the settling to ± 20 ps and the RMS difference; 2.09 / 7.12 / 5.89 % from run S's own start (−1.3 / −42.9 / +4.0 ppm) | schematic and model, `loop` run S (fine 909 / 412 / 1023), CI |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +21.7 / −11.9 / +36.5 ppm, drifts +19.8 / −5.0 / −44.0 ppm/µs | schematic, `loop` run S, CI |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt, analog only (2.79 / 3.96 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 14.4 / 18.3 / 17.1 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, CI |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 1.20 / 1.76 / 0.034 % | model, `model` bench, CI |
-| 165 °C ramp in 1 ms: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | **not met**: 1, lost, 1 / 2, lost, 1 / 0, 470 ps, 0; worst hop preload 296 / 532 / 0 LSB | model, `model` bench, CI |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 14.4 / 18.28 / 17.14 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, CI |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 651 / 828 / 612 cycles (13.0 / 16.6 / 12.2 µs), worst of N = 14, 20, 22 | model, `model` bench, CI |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.469 / 0.662 / 0.247 %, the worst at every corner a shift down at a drift hop | model, `model` bench, CI |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (2 / 2 / 1); **not met**: 2 / 3 / 0 unlocks, lock lost / lost / 5.59 ns | model, `model` bench, CI |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 129 / 221 / 57 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, CI |
 | acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.26 / 0.80 / 1.71 MHz | model, `model` bench, CI |
 | tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.223 / 0.141 / 0.306 MHz | model, `model` bench, CI |
 | random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 45.2 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −97.5, mirror −87.5, bias −94.7, DAC −108.6, total −86.4 dBc/Hz | model, `model` bench, CI |
 | fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 41.1 ppm (33.8 / 47.2 ppm at ss / ff); the model's fit within 7.5 / 3.6 / 4.1 % of its measured points | schematic, the `model` bench's oscillator points, CI |
 | fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt; 79.0 ppm with the planted fault fault_circuit_model | schematic, `dac` bench, CI and design runs |
 | hop phase kick (R2-4) | — | 164 / 216 / 100 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
-| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | met: 0 failures in 18 cases, 0 unknown bits | RTL in Icarus around the bit-true model, `logic` bench, CI |
+| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 5 listed misses in 27 cases (zero_near_rail, rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, CI |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.677 GHz at ff −40 °C 1.89 V | schematic, `dco` bench, CI (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.145 GHz at ss −40 °C 1.71 V | schematic, `dco` bench, CI |
-| least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 31.1 % (ss 125 °C 1.71 V) to 65.8 %, no inverted band step | schematic, `dco` bench, CI |
+| least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 31.1 % (ss 125 °C 1.71 V) to 65.8 % | schematic, `dco` bench, CI |
 | starving devices' saturation margin at 1.71 V (own row starving_headroom) | ≥ 150 mV | **not met**: −245 to −348 mV at the six 1.71 V points | schematic, `dco` bench, CI |
-| supply pushing at the loop's code | — | −1.1 to 100 %/V | schematic, `dco` bench, CI |
-| fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB (mean 1.37, σ 0.80) | schematic, `dac` bench, CI |
+| fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, CI |
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, CI |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | **over** for the loop and the model: loop 41.3 / 39.5 / 45.8 (code search with the fit point 8.2 / 7.5 / 9.9, run S 18.9 / 18.2 / 21.2, run B at T/100 9.7 / 9.0 / 9.1, the probes of run S's start 0.5 / 0.9 / 0.8, run L's repeat 0.6 / 0.5 / 0.6, run L 2.8 / 2.8 / 3.6); model 19.3 / 17.7 / 21.8; dco 55.1 for 12 points; the faults 41 s of wall time | CI (printed cpu_min of each run; the dco's from its points' dco_cpu.txt) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met in one of two runs on the same decks: 44.2 min and 224.5 CPU-min, `.ci/run` 2686 s (CI of 23500bf, 2026-12-22); 46.6 min and 254.9 CPU-min, `.ci/run` 2830 s (CI of 1f79f14); the machine's run-to-run spread is larger than the margin (earlier: 92.2 min and 321.6 CPU-min at 8d654e7) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | met: loop 15.7 / 14.5 / 18.2 (code search 2.7 / 2.6 / 3.3, run S 6.9 / 5.8 / 7.7, run B at T/100 3.4 / 3.5 / 4.1, run L with its probes and repeat 2.2 / 1.9 / 2.5); model 7.3 / 7.0 / 7.8; dco about 18 for 12 points; the faults 52 s of wall time | CI (printed cpu_min of each run) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met: 19.1 min and 96.2 CPU-min, `.ci/run` 1173 s (CI of 72319ec); 21.4 min and 91.2 CPU-min in the CI of 4ba02bb the same day, with other runs on the machine. Earlier runs on the same cells took 44-47 min and 225-255 CPU-min (CI of 23500bf and 1f79f14) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
-The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run),
-`doc/plots/lock.png` (run L at tt of the CI run above: phase error, the ± 50 ps window, the lock flag and the gear shift), and the model's
-`doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png` (model bench at
-tt, a design run), all written by `tools/plots.py`. What is not met or not built stands in
+The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run on the same
+cells), `doc/plots/lock.png` (run L at tt of the CI of 1f79f14: phase error, the ± 50 ps window,
+the lock flag and the gear shift), and the model's `doc/plots/model_phase_noise.png`,
+`model_cold_start.png` and `model_ramp.png` (`make model CORNER=tt_27C_1v80`, each naming its
+commit on the image), all written by `tools/plots.py`. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
 
 ## 3. Commands
@@ -128,8 +133,8 @@ matplotlib and cocotb:
 | bench | what it runs | figures |
 |---|---|---|
 | `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
-| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded 3.6 ps reference jitter, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps and supply_power_mw (B), model_error_pct (S against the model), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), count and sign errors, CPU time of each run |
-| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts and 165 °C ramp, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct, ramp_unlocks, ramp_phase_ps, ramp_hops, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
+| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded reference jitter of the corner's ring step, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps, supply_power_mw and count_sign_errors_b (B), model_error_pct (the model started from the code search's figures, against S) and model_error_borrowed_pct (from S's own start), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), CPU time of each run |
+| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts (N = 14, 20, 22) and 165 °C ramps across level 0 and across the worst carry the drift reaches, each from the lock code nearest the rail the drift moves toward, on band tables with seeded MIM mismatch and the measured hop kick, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct (and the worst shift's cause), ramp_unlocks, ramp_phase_ps, ramp_hops, ramp_preload_error_lsb, the cycles of each calibration phase, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt, and nominal at tt | carry_step_lsb, lsb_share_ppm |
 | `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
@@ -140,8 +145,9 @@ level, each through an estimated 15 fF route to its pin. A cycle counts as locke
 detector's phase error (ref at the bbpd clock pin against div at its input) is within ± 50 ps and
 the logic's lock flag is high. The flag needs e unchanged for 64 cycles and eight sign changes in
 that window. Devices are silent in a transient run, so the reference of runs A and L carries
-seeded white jitter of 3.6 ps (the ring's walk per reference cycle at −92 dBc/Hz) to give the
-detector the dither the rule is built for.
+seeded white jitter of the corner's ring step a reference cycle (7.17 / 6.48 / 7.91 ps at tt / ss /
+ff, the model bench's ring_step_ps at a total L(1 MHz) of −86.4 / −87.0 / −85.8 dBc/Hz, schematic)
+to give the detector the dither the rule is built for.
 
 The whole transistor loop takes 45-65 CPU-minutes a corner, over the specification's 30, so the
 specification's two runs stand in for it at every corner: run L, the settling run, with the
@@ -176,13 +182,14 @@ The register port is in the reference domain and works before lock. Writing N re
 | 2 | SHIFT | [9:0] acquisition updates before the gear shift (80; 0 never) |
 | 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100) |
 | 4 | OFFSET | [9:0] two-point offset (300 LSB) |
-| 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0) |
+| 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0); while the override is set the loop does not update, and clearing it restarts the divider and hands band, fine and fraction to the loop in the acquisition gear |
 | 6 | FINE | [10:0] fine preset or override (1024) |
-| 7 | BASE | base of the total word W = BASE + fine (26200) |
-| 8 | STEP | [12:0] hop step as a share of the home band's capacitance, [15:13] carry level; a write sets cal_done and skips calibration |
+| 7 | BASE | base current in fine LSB (20000), which carries the calibration's step from the home word to the hop words (256 up, 1791 down) |
+| 8 | STEP | [11:0] hop step in fine LSB at the hop word, [12] direction (0 to band + 1, 1 to band − 1), [15:13] carry level (7 every level); a write sets cal_done and skips calibration; read: level 0 upward |
 | 9 | STATUS | read: [0] lock, [1] cal_done, [2] cal_fail, [3] gear, [9:4] band, [15:10] loss count |
 | 10 | WORD | read: [10:0] fine, [13:11] sequence state |
-| 11 | CAL | read: [10:0] calibrated home word |
+| 11 | CAL | read: [10:0] calibrated home word, the settled word once steps are formed |
+| 12 | SLOPE | [11:0] signed step change per LSB of the word's drift, Q12 (−137), [15:13] carry level (7 every level); relearned from successive hops of a level |
 
 ## 7. Layout of the repository
 
