@@ -298,8 +298,8 @@ the logic bench's cases; each figure names its corner and the model's seed.
   after 1,084 cycles, over the 1,000 of 20 us.
 - **A stronger boost after a hop did not hold the ramps.** After a hop, 8 or 12 updates at an
   integral step of 8 to 16 LSB and a proportional step of 8 to 16 LSB, then the present boost,
-  gave gear_excursion 0.40-0.53 / 0.60-0.76 / 0.22-0.27 % and 1 / 2-3 / 0 losses at tt / ss /
-  ff. The present boost gives 0.47 / 0.66 / 0.25 % and 2 / 3 / 0 losses (model bench design runs
+  gave gear_excursion 0.40-0.53 / 0.48-0.76 / 0.22-0.33 % and 1 / 2-3 / 0 losses at tt / ss /
+  ff over three settings. A fourth setting (6 updates at 32 LSB) also lost lock at ff. The present boost gives 0.47 / 0.66 / 0.25 % and 2 / 3 / 0 losses (model bench design runs
   on the block results of this tree's cells). The preload errors of 57-221 LSB at first
   crossings are too large for any boost. Not adopted.
 - **A wide first round of the two-point timing did not shorten calibration.** With the first
