@@ -87,11 +87,12 @@ are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 | CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | met: loop 15.7 / 14.5 / 18.2 (code search 2.7 / 2.6 / 3.3, run S 6.9 / 5.8 / 7.7, run B at T/100 3.4 / 3.5 / 4.1, run L with its probes and repeat 2.2 / 1.9 / 2.5); model 7.3 / 7.0 / 7.8; dco about 18 for 12 points; the faults 52 s of wall time | CI (printed cpu_min of each run) |
 | CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met: 19.1 min and 96.2 CPU-min, `.ci/run` 1173 s (CI of 72319ec); 21.4 min and 91.2 CPU-min in the CI of 4ba02bb the same day, with other runs on the machine. Earlier runs on the same cells took 44-47 min and 225-255 CPU-min (CI of 23500bf and 1f79f14) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
-The plots are `doc/plots/tuning.png` (band spans, `dco` bench, an earlier CI run on the same
-cells), `doc/plots/lock.png` (run L at tt of the CI of 1f79f14: phase error, the ± 50 ps window,
-the lock flag and the gear shift), and the model's `doc/plots/model_phase_noise.png`,
-`model_cold_start.png` and `model_ramp.png` (`make model CORNER=tt_27C_1v80`, each naming its
-commit on the image), all written by `tools/plots.py`. What is not met or not built stands in
+The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
+bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
+the gear shift), both drawn by `make signoff_plots` from the sign-off run of the CI of 72319ec,
+and the model's `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png`
+(`make model CORNER=tt_27C_1v80` at 98b1f44), all written by `tools/plots.py` and each naming its
+run on the image. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
 
 ## 3. Commands
@@ -106,7 +107,7 @@ plots), `make dco CORNER=...` (the band table at the corner's four temperature a
 points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...` (block
 benches), `make div_sweep|bbpd_sweep CORNER=...` (the divider's counts, duty, release setup and
 highest rate, and the detector's resolution, window and power, which no sign-off row reads),
-`make swaps` (the behavioural loop with each block swapped for its cells, tt), `make plots`,
+`make swaps` (the behavioural loop with each block swapped for its cells, tt), `make plots` (from `make dco` and `make loop`), `make signoff_plots` (from the last `make test`),
 `make netlists` and `make cosim`. The corners are `tt_27C_1v80`, `ss_125C_1v71` and
 `ff_m40C_1v89`. A wrong corner or N is refused before anything is built.
 
