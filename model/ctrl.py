@@ -156,7 +156,7 @@ class Controller:
         self.a_prev = self.r_a1
         self.hop_sum = 0
         self.blk_cnt = self.blk_acc = self.blk_a = self.blk_b = self.blk_n = 0
-        self.rl_on = self.rl_index = self.rl_before = self.rl_after = self.rl_dist = self.rl_count = 0
+        self.rl_on = self.rl_index = self.rl_before = self.rl_dist = self.rl_count = 0
         self.rl_drift = self.ref_word = 0
         self.since = SINCE_MAX
 
@@ -317,9 +317,10 @@ class Controller:
         closing = s.blk_acc + i_int
         relearn = block_end and s.rl_on and s.blk_n == 3 and not s.div_busy
 
-        # both windows carried to the hop at the drift rate since the last reference
+        # both windows carried to the hop at the drift rate since the last reference; the window
+        # after the hop is the new reference
         rate = -min(div_q, 32767) if s.div_neg else min(div_q, 32767)
-        word_step = s.rl_after - s.rl_before - (rate * (AFTER + s.rl_dist) >> 12)
+        word_step = s.ref_word - s.rl_before - (rate * (AFTER + s.rl_dist) >> 12)
         learned = clamp(((word_step if s.rl_index & 1 == 0 else -word_step) + 64) >> 7, 0, 4095)
         span_d = wrap(s.rl_drift - s.step_drift[s.rl_index], 17)
         slope_new = s.step_known[s.rl_index] and abs(span_d) >= SLOPE_SPAN
@@ -488,7 +489,7 @@ class Controller:
 
                 # window after the hop: the drift rate from the reference to the window before it
                 if relearn:
-                    x.rl_on, x.rl_after, x.ref_word, x.since = 0, closing + s.blk_b, closing + s.blk_b, BLOCK
+                    x.rl_on, x.ref_word, x.since = 0, closing + s.blk_b, BLOCK
                     x.div_busy, x.div_step, x.div_use = 1, 32, D_RATE
                     x.div_quo, x.div_rem, x.div_den = min(abs(s.rl_before - s.ref_word), 0x3FFFF) << 12, 0, s.rl_count
                     x.div_neg = int(s.rl_before < s.ref_word)

@@ -165,7 +165,7 @@ module pll_ctrl #(
   logic [2:0]  blk_n;
   logic        rl_on;
   logic [3:0]  rl_index;
-  logic [17:0] rl_before, rl_after, ref_word; // 128 times the word
+  logic [17:0] rl_before, ref_word;          // 128 times the word
   logic [6:0]  rl_dist;
   logic [15:0] rl_count, since;
   logic signed [15:0] rl_drift;
@@ -386,7 +386,8 @@ module pll_ctrl #(
   assign after_sum = 18'(blk_b) + 18'(closing);
   assign relearn   = block_end && rl_on && blk_n == 3'd3 && !div_busy;
 
-  // both windows carried to the hop at the drift rate since the last reference
+  // both windows carried to the hop at the drift rate since the last reference; the window
+  // after the hop is the new reference
   logic signed [15:0] rate;
   logic signed [25:0] rate_move;
   logic signed [19:0] word_step, step_signed;
@@ -397,7 +398,7 @@ module pll_ctrl #(
   assign rate        = div_neg ? -$signed({1'b0, div_q > 32'd32767 ? 15'd32767 : div_q[14:0]})
                                : $signed({1'b0, div_q > 32'd32767 ? 15'd32767 : div_q[14:0]});
   assign rate_move   = rate * $signed({17'b0, 9'(AFTER) + {2'b0, rl_dist}});
-  assign word_step   = $signed({2'b0, rl_after}) - $signed({2'b0, rl_before}) - 20'(rate_move >>> 12);
+  assign word_step   = $signed({2'b0, ref_word}) - $signed({2'b0, rl_before}) - 20'(rate_move >>> 12);
   assign step_signed = (rl_index[0] ? -word_step : word_step) + 20'sd64;
   assign learned     = step_signed < 0 ? 12'd0 : (step_signed >>> 7) > 20'sd4095 ? 12'd4095 : 12'(step_signed >>> 7);
   assign span_d      = 17'(rl_drift) - 17'(step_drift[rl_index]);
@@ -591,7 +592,6 @@ module pll_ctrl #(
       rl_on      <= 1'b0;
       rl_index   <= '0;
       rl_before  <= '0;
-      rl_after   <= '0;
       ref_word   <= '0;
       rl_dist    <= '0;
       rl_count   <= '0;
@@ -852,7 +852,6 @@ module pll_ctrl #(
             // window after the hop: the drift rate from the reference to the window before it
             if (relearn) begin
               rl_on    <= 1'b0;
-              rl_after <= after_sum;
               ref_word <= after_sum;
               since    <= 16'(BLOCK);
               div_busy <= 1'b1;
