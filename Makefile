@@ -15,7 +15,7 @@ CHECK_CORNER = $(PYTHON) tools/header.py --check '$(CORNER)'
 CHECK_N = if ! [[ '$(N)' =~ ^(1[4-9]|2[0-2])$$ ]]; then \
             echo "N must be a whole number from 14 to 22 in plain decimal, not '$(N)'"; exit 2; fi
 
-.PHONY: all loop model swaps dco dac bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
+.PHONY: all loop model swaps dco dac duty bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
 all: loop
 
 netlists: $(NETLISTS)
@@ -57,6 +57,13 @@ dac:
 	@$(MAKE) --no-print-directory netlists
 	$(PYTHON) tools/run_deck.py benches/dac.sp '$(CORNER)' --dir build/runs/dac_$(CORNER)
 	SIGNOFF_DIR=build/runs/dac_$(CORNER) $(PYTHON) benches/dac_post.py
+
+# The output's duty cycle at 1.1 GHz at one corner, nominal devices (schematic); signoff sim ...
+# duty --samples 30 gives the mismatch run.
+duty:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	$(PYTHON) tools/run_deck.py benches/duty.sp '$(CORNER)' --dir build/runs/duty_$(CORNER)
 
 # Block benches at one corner (schematic), for design work.
 bias div rx bbpd obuf:
