@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------------------------
+# test_duty_deck.py  known-answer runs of the duty bench's search and reading
+# ---------------------------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "duty.sp"
+VDD = 1.8
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def stand_ins(f0, band_step, fine_lsb, out_duty, ring_duty):
+    """Behavioural cells: a ring whose frequency is f0 (1 - band_step band)(1 + fine_lsb (fine -
+    1024)); its node n1 high ring_duty % of the period, ckb and out high out_duty %, ck the
+    complement, each crossing vdd/2 where sin(2 pi phase) meets a level."""
+    band = " + ".join(f"{2 ** k}*(v(b{k}) > {VDD / 2})" for k in range(6))
+    fine = " + ".join(f"{2 ** k}*(v(f{k}) > {VDD / 2})" for k in range(11))
+    def square(duty):
+        # sin(2 pi phase) > s for a share 1/2 - asin(s)/pi of each cycle
+        level = math.sin(math.pi * (0.5 - duty / 100))
+        return f"{VDD / 2}*(1 + tanh(6*(sin(2*pi*v(ph)) - {level:.9f})))"
+    ports = "vdd vss vbp vbn en " + " ".join(f"b{k}" for k in range(5, -1, -1)) + " " + \
+            " ".join(f"f{k}" for k in range(10, -1, -1)) + " ck ckb"
+    return f"""
+.subckt bias vdd vss en byp vbp vbn
+rp vbp vdd 1k
+rn vbn vss 1k
+.ends
+.subckt dco {ports}
+bf 0 ph i = {f0}*(1 - {band_step}*({band}))*(1 + {fine_lsb}*({fine} - 1024))*(v(en) > {VDD / 2})*(time > 0)
+cph ph 0 1
+rph ph 0 1e12
+bn n1s 0 v = {square(ring_duty)}
+rn1 n1s n1 10
+cn1 n1 0 1f
+bck ck 0 v = {square(100 - out_duty)}
+bckb ckb 0 v = {square(out_duty)}
+.ends
+.subckt div vdd vss ck rst n4 n3 n2 n1 n0 div divb
+rl ck vss 1meg
+.ends
+.subckt obuf vdd vss in out
+bo out 0 v = v(in)
+.ends
+"""
+
+
+def run_deck(tmp_path, **law):
+    lines = DECK.read_text().split("\n")
+    text = "\n".join([lines[0], f".param vdd={VDD}", stand_ins(**law)] + lines[1:])
+    (tmp_path / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)", log, re.M)}
+    return figures, log
+
+
+LAW = dict(f0=1.30e9, band_step=0.01, fine_lsb=35e-6)
+
+
+def test_known_duty_and_code(tmp_path):
+    figures, log = run_deck(tmp_path, out_duty=40, ring_duty=45, **LAW)
+    assert figures["duty_pct"] == pytest.approx(40, abs=0.3), log
+    assert figures["ckb_pct"] == pytest.approx(40, abs=0.3)
+    assert figures["ck_pct"] == pytest.approx(60, abs=0.3)
+    assert figures["ring_pct"] == pytest.approx(45, abs=0.3)
+    assert figures["f_ghz"] == pytest.approx(1.1, rel=0.01)
+    # 1.30 (1 - 0.01 b) within the fine span of 1.1 GHz: band 15 or 16
+    assert figures["code_band"] in (15, 16)
+    assert figures["cpu_min"] > 0
+
+
+def test_swapped_duty_reads_the_other_side(tmp_path):
+    figures, log = run_deck(tmp_path, out_duty=60, ring_duty=55, **LAW)
+    assert figures["duty_pct"] == pytest.approx(60, abs=0.3), log
+    assert figures["ring_pct"] == pytest.approx(55, abs=0.3)
+
+
+def test_a_ring_out_of_range_prints_no_duty(tmp_path):
+    figures, log = run_deck(tmp_path, out_duty=40, ring_duty=45, f0=0.9e9, band_step=0.01, fine_lsb=35e-6)
+    assert "duty_pct" not in figures
+    assert "duty: error" in log
+
+
+def test_a_stopped_ring_prints_no_duty(tmp_path):
+    figures, log = run_deck(tmp_path, out_duty=40, ring_duty=45, f0=0.0, band_step=0.01, fine_lsb=35e-6)
+    assert "duty_pct" not in figures
+    assert "duty: error" in log
