@@ -161,6 +161,44 @@ named (ngspice, kit models, the corner given).
   15 ns after the fine step (the fine path's time constants of a few ns), and two tests of the
   fit point still built their waveform for the old window; the clean-clone CI stopped in pytest.
   Fix: the tests' waveform long enough for the new window.
+- **The output's duty cycle was 59.8 % at ss -40 C 1.71 V (RV4-7).** Duty bench at 1.1 GHz
+  (band 0, fine 780): the ring node n1 high 45.6 % of the period at vdd/2, ckb 61.1 %, clk_out
+  59.8 %; at the corners 56.7 % (tt), 53.8 % (ss 125 C) and 58.9 % (ff -40 C) (`signoff sim`,
+  duty bench). Each tap stage's own share, its output's high share less its input's low share
+  (for the pass gate, less its input's high share): tap inverter -3.5, restorer -5.7, pass gate
+  -6.6, ckb driver -2.1 points. Cause: every tap stage had P/N 2 at L 0.15, so each output rose
+  later than it fell, and the chain's three inversions and one pass gate added these instead of
+  cancelling them; the pass gate's NMOS (W 1) let pb fall early and rise late. Fix: the tap
+  stages at P/N 3 (the tap still puts 3 um of gate on each ring node), the pass gate at P 3 N 0.5,
+  the cross-coupled pair at P 1.26, the ck and ckb drivers at P 3 N 1. The chain now adds -0.1
+  (tt), +0.9 (ss 125 C), -1.1 (ff -40 C) and -1.7 points (ss -40 C) to ckb (design runs at the
+  bench's codes).
+- **The tap's threshold follows temperature.** An inverter of these devices at P/N 3 switches at
+  0.466 of vdd at ss -40 C and 0.530 at ss 125 C (DC sweeps), about 110 mV apart; on the ring
+  node's slow edges (3.4 points of duty per 100 mV at ss -40 C) the tap inverter's own share
+  moves from -2.0 to +3.4 points between the two. The restorer cancels it when hot but not when
+  cold, which leaves the -1.7 points at ss -40 C. With lvt devices on both sides the threshold
+  moves about 40 mV (DC sweeps); not tried in the cell, since the lvt PMOS's least length
+  (0.35 um) puts more gate on the ring node.
+- **The ring node is high 45.2-48.9 % of the period at vdd/2** (duty bench: tt 46.8, ss 125 C
+  48.9, ff -40 C 45.2, ss -40 C 45.6; n1, n2 and n3 within 0.2 of each other in design runs).
+  Its rising edge is slower than its falling edge, and its top stops about 70 mV under vdd at ss
+  -40 C. With the taps and obuf above, clk_out is 53.3 / 52.0 / 54.2 % at tt / ss 125 C / ff -40 C
+  and 52.8 % at ss -40 C, and duty_mismatch misses at tt: mean 53.4 %, sigma 1.11 points, so
+  +3 sigma is 56.7 % against 55. The core change that centres it is a stronger PMOS starving
+  side. With XMPS1-3 at W 7 instead of 5 (design runs on a private copy at the bench's codes),
+  clk_out came to 49.9 % at tt and 49.2 % at ss -40 C, the node itself to 48.5 and 46.6 %, and
+  the ring ran 7.6 % faster at the same code; W 6 gave 51.3 and 50.7 %, 4.5 % faster. Not made
+  here: the ring core is being resized, and the bank and DAC must follow the faster ring.
+
+## obuf
+
+- **obuf took 1.4-1.7 points off at ss and added 0.5 at ff -40 C** (duty bench, driven from the
+  dco's ckb). Cause: its first stage, at the least NMOS width (0.42), moved its own share from
+  -0.4 (-40 C) to +2.4 points (125 C) at ss, while stages 2 to 4 moved together and cancelled in
+  pairs. Fix: stage 1 twice as wide (P 2.36 N 0.84) and stage 2 1.5 times (P 4.62 N 1.65): obuf
+  now adds -0.02 to +0.58 points at tt, ss 125 C, ff -40 C and ss -40 C (design runs at the
+  bench's codes). Its load on ckb grows from about 2 to 4 fF.
 
 ## div
 
