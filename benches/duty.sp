@@ -112,6 +112,7 @@ let fine = 1024
 let stage = 0
 let runs = 0
 let found = 0
+let failed = 0
 let band_prev = -1
 let period_prev = 0
 let fine_prev = -1
@@ -129,7 +130,7 @@ let ok_ckb = 0
 let ok_ck = 0
 let ok_n1 = 0
 
-while (found = 0) and (runs < 12)
+while (found = 0) and (failed = 0) and (runs < 12)
   * ---- this run's code
   let bit = 0
   while bit < 6
@@ -171,7 +172,7 @@ while (found = 0) and (runs < 12)
   echo "duty: search run $&runs band $&band fine $&fine f_hz $&f_run"
   if f_run = 0
     echo "duty: error: the ring did not run at band $&band fine $&fine"
-    let runs = 99
+    let failed = 1
     let stage = 2
   end
 
@@ -204,7 +205,7 @@ while (found = 0) and (runs < 12)
 
   if stage = 1
     * ---- fine search in the band: a secant from the nominal LSB; a code off the rails moves
-    * the band by one, back to mid code
+    * the band by one, back to mid code, or at the last band is tried at the rail
     if abs(f_run/target - 1) le tol_search
       let found = 1
     else
@@ -215,12 +216,22 @@ while (found = 0) and (runs < 12)
       let fine_prev = fine
       let f_prev = f_run
       if (next lt 0) or (next gt 2047)
-        let band = band + 1 - 2*(next gt 2047)
-        let fine = 1024
-        let fine_prev = -1
-        let slope = u_nominal*target
-        if (band lt 0) or (band gt 63)
-          let runs = 99
+        let nb = band + 1 - 2*(next gt 2047)
+        let rail = 2047*(next gt 2047)
+        if ((nb lt 0) or (nb gt 63)) and (fine = rail)
+          * the rail code stands if it is within the final run's tolerance
+          let found = abs(f_run/target - 1) le tol_final
+          let failed = 1 - found
+        end
+        if ((nb lt 0) or (nb gt 63)) and (fine ne rail)
+          * no band beyond: the rail code is tried once
+          let fine = rail
+        end
+        if (nb ge 0) and (nb le 63)
+          let band = nb
+          let fine = 1024
+          let fine_prev = -1
+          let slope = u_nominal*target
         end
       else
         let fine = next
@@ -230,7 +241,7 @@ while (found = 0) and (runs < 12)
 end
 
 if found = 0
-  echo "duty: error: no code within $&tol_search of 1.1 GHz after $&runs search runs"
+  echo "duty: error: no code within 0.3 % of 1.1 GHz, the last run at band $&band fine $&fine ran at $&f_run Hz"
 else
   * ---- final run at T/200
   let tmv = 1/(200*f_run)

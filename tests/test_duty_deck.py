@@ -92,3 +92,12 @@ def test_a_stopped_ring_prints_no_duty(tmp_path):
     figures, log = run_deck(tmp_path, out_duty=40, ring_duty=45, f0=0.0, band_step=0.01, fine_lsb=35e-6)
     assert "duty_pct" not in figures
     assert "duty: error" in log
+
+
+def test_the_rail_code_stands_within_one_percent(tmp_path):
+    # band 0 at full fine code runs 0.45 % under 1.1 GHz
+    f0 = 1.095e9 / (1 + 35e-6 * 1023)
+    figures, log = run_deck(tmp_path, out_duty=40, ring_duty=45, f0=f0, band_step=0.01, fine_lsb=35e-6)
+    assert figures["duty_pct"] == pytest.approx(40, abs=0.3), log
+    assert (figures["code_band"], figures["code_fine"]) == (0, 2047)
+    assert figures["f_ghz"] == pytest.approx(1.095, rel=1e-3)
