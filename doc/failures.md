@@ -182,16 +182,18 @@ named (ngspice, kit models, the corner given).
   (0.35 um) puts more gate on the ring node.
 - **The ring node is high 45.2-48.9 % of the period at vdd/2** (duty bench: tt 46.8, ss 125 C
   48.9, ff -40 C 45.2, ss -40 C 45.6; n1, n2 and n3 within 0.2 of each other in design runs).
-  Its rising edge is slower than its falling edge, and its top stops 64-183 mV under vdd (design
-  runs at the four points). Read at the tap inverter's own threshold (0.80-0.91 V by DC sweeps) the node is
-  high 46.8-47.6 % at all four points, and the stages after that threshold add +0.1 (tt), -1.1
-  (ss 125 C), +0.5 (ff -40 C) and +0.3 points (ss -40 C) to ckb. With the taps and obuf above, clk_out is 53.3 / 52.0 / 54.2 % at tt / ss 125 C / ff -40 C
+  Its rising edge is slower than its falling edge, and its top stops 64-183 mV under vdd
+  (design runs at the four points). Read at the tap inverter's own threshold (0.80-0.91 V by
+  DC sweeps) the node is high 46.8-47.6 % at all four points, and the stages after that
+  threshold add +0.1 (tt), -1.1 (ss 125 C), +0.5 (ff -40 C) and +0.3 points (ss -40 C) to ckb.
+  With the taps and obuf above, clk_out is 53.3 / 52.0 / 54.2 % at tt / ss 125 C / ff -40 C
   and 52.8 % at ss -40 C, and duty_mismatch misses at tt: mean 53.4 %, sigma 1.11 points, so
   +3 sigma is 56.7 % against 55. The core change that centres it is a stronger PMOS starving
-  side. With XMPS1-3 at W 7 instead of 5 (design runs on a private copy at the bench's codes),
-  clk_out came to 49.9 % at tt and 49.2 % at ss -40 C, the node itself to 48.5 and 46.6 %, and
-  the ring ran 7.6 % faster at the same code; W 6 gave 51.3 and 50.7 %, 4.5 % faster. Not made
-  here: the ring core is being resized, and the bank and DAC must follow the faster ring.
+  side. With XMPS1-3 at W 7 instead of 5 (design runs on a private copy at the bench's codes,
+  so at 1.18 GHz), clk_out came to 49.9 % at tt and 49.2 % at ss -40 C, the node itself to
+  48.5 and 46.6 %, and the ring ran 7.6 % faster at the same code; W 6 gave 51.3 and 50.7 %,
+  4.5 % faster. Not made here: the ring core is being resized, and the bank and DAC must
+  follow the faster ring.
 
 ## obuf
 
