@@ -1,12 +1,12 @@
-hop: the dco hopping one band across a carry, band bits skewed as the logic drives them
+hop: the dco hopping one band across each carry level, band bits skewed as the logic drives them
 * ---------------------------------------------------------------------------------------------
 * hop.sp  phase kick of a band hop on the transistor dco
 * ---------------------------------------------------------------------------------------------
-* hops.inc (written by model/fit.py in the run folder) holds the code sources: the band bits
-* step between 15 and 16 and back at several ring phases, each bit with its own delay (tens of
-* ps, as the logic's flops and drivers skew them), the fine code held at DC; and .csparam
-* temp_point, tstop and tmax. model/fit.py fits the edges before and after each hop and reads
-* the kick as the phase jump at the instant the bits reach the dco's pins.
+* hops.inc (written by model/fit.py in the run folder) holds the code sources: rounds of band
+* hops across every carry level (0/1 to 31/32), up and down, at several ring phases, each bit
+* with its own delay (tens of ps, as the logic's flops and drivers skew them), the fine code held
+* at DC; and .csparam temp_point, tstop and tmax. model/fit.py fits the edges before and after
+* each hop and reads the kick as the phase jump at the instant the top bit reaches the dco's pin.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include hops.inc
 
@@ -58,6 +58,6 @@ option temp = $&temp_point
 tran $&tmax $&tstop 0 $&tmax
 let temp_read = v(tsense)[0]
 print temp_read
-wrdata hop_wave.txt v(ck) v(b4) v(b0)
+wrdata hop_wave.txt v(ck) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .endc
 .end

@@ -221,6 +221,14 @@ def gear_figures(shifts):
     return figures
 
 
+def hop_figures(hop):
+    """The hop bench's worst kick at each carry level, signed (positive: the edges come late)."""
+    rows = hop["levels"]
+    if [row["level"] for row in rows] != list(range(fit.HOP_LEVELS)):
+        raise ValueError(f"the hop bench read levels {[row['level'] for row in rows]}, not 0 to {fit.HOP_LEVELS - 1}")
+    return {f"hop_kick_level{row['level']}_ps": row["kick_ps"] for row in rows}
+
+
 # ---------------------------------------------------------------------------------------------
 # the bench
 # ---------------------------------------------------------------------------------------------
@@ -329,6 +337,7 @@ def main(argv=None):
                                        window_ps=measured["window_ps"], kick_ps=measured["kick_ps"], ring=ring)
         figures.update(detector_offset_ps=detector.offset_ps, detector_sigma_ps=detector.sigma_ps,
                        hop_kick_ps=detector.kick_ps)
+        figures.update(hop_figures(measured["hop"]))
         found, labels = time_domain(dco, detector, temp_c, folder)
         figures.update(found)
         own_end, _ = cpu_minutes()

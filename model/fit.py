@@ -523,36 +523,72 @@ def run_isf(runner, band, fine, period, temp):
 
 
 # ------------------------------------------------------------------------------ hop kick
-HOP_PAIRS = ((15, 16), (16, 15))
-HOP_SKEWS = {"high bit first": {4: 0, 3: 40, 2: 50, 1: 60, 0: 70},
-             "high bit last": {4: 70, 3: 0, 2: 10, 1: 20, 0: 30}}
-HOP_PHASES = 2
-HOP_SPACING = 12
+# A round walks every carry level up and down (0/1, 1/2, 3/4, 7/8, 15/16, 31/32); the moves
+# between the levels' pairs set or clear one bit and are read but carry no level. The rounds go
+# up and back down in turn, each with its own skew and its own offset of the ring's phase.
+HOP_ROUND = (1, 2, 1, 0, 1, 3, 4, 3, 7, 8, 7, 15, 16, 15, 31, 32, 31)
+HOP_ROUNDS = ("high bit first", "high bit last")
+HOP_LEVELS = 6
+HOP_SKEW_PS = 70                   # the logic's bit skew, first bit to last
+HOP_SKEW_STEP_PS = 10
+HOP_SETTLE = 2.5                   # periods from a hop to its first read edge
+HOP_WINDOW = 5                     # periods read on each side of a hop
+HOP_SPACING = 8                    # the read windows of neighbouring hops meet
+HOP_EDGES = 3                      # at least, in a window at band 32 (1.4-1.5 periods of band 16)
 HOP_START = 25
-HOP_TAIL = 9
+HOP_TAIL = 8
+
+
+def carry_level(start, end):
+    """Number of low bits that change with the top one in a hop between neighbouring bands."""
+    if abs(end - start) != 1:
+        return None
+    low = min(start, end)
+    return (low ^ (low + 1)).bit_length() - 1
+
+
+def bit_delays(start, end, skew):
+    """Delay of each changing band bit in ps: the top bit first or last by HOP_SKEW_PS, the
+    others HOP_SKEW_STEP_PS apart."""
+    changed = [k for k in range(HOP_LEVELS) if ((start ^ end) >> k) & 1]
+    if not changed:
+        raise FitError(f"hop from band {start} to itself")
+    top = changed[-1]
+    if skew == "high bit first":
+        delays = {k: HOP_SKEW_PS - HOP_SKEW_STEP_PS * k for k in changed[:-1]}
+        delays[top] = 0
+    elif skew == "high bit last":
+        delays = {k: HOP_SKEW_STEP_PS * (top - 1 - k) for k in changed[:-1]}
+        delays[top] = HOP_SKEW_PS
+    else:
+        raise FitError(f"unknown skew {skew!r}")
+    return delays
 
 
 def hop_schedule(period):
-    """Hops (time, from, to, skew) at HOP_PHASES ring phases for each direction and skew, and the
-    stop time, HOP_TAIL periods after the last hop (hop_kicks reads 8.5 periods after each)."""
-    hops, t = [], HOP_START * period
-    for skew in HOP_SKEWS:
-        for j in range(HOP_PHASES):
-            for start, end in HOP_PAIRS:
-                hops.append((t, start, end, skew))
-                t += (HOP_SPACING + (j + 1) / (HOP_PHASES + 1) / 2) * period
+    """Moves (time, from, to, skew) of every round and the stop time, HOP_TAIL periods after the
+    last move (hop_kicks reads up to 7.5 periods after each)."""
+    hops, t, band = [], HOP_START * period, HOP_ROUND[0]
+    for r, skew in enumerate(HOP_ROUNDS):
+        path = HOP_ROUND if r % 2 == 0 else HOP_ROUND[::-1]
+        if path[0] != band:
+            raise FitError(f"round {r} starts at band {path[0]}, the last ended at {band}")
+        for end in path[1:]:
+            hops.append((t, band, end, skew))
+            band = end
+            t += (HOP_SPACING + (r + 1) / (len(HOP_ROUNDS) + 1)) * period
     return hops, hops[-1][0] + HOP_TAIL * period
 
 
 def hop_pwl(hops, fine, vdd, edge=100e-12):
     lines = []
-    for k in range(6):
+    for k in range(HOP_LEVELS):
         level = (hops[0][1] >> k) & 1
         points = [(0.0, level * vdd)]
         for t, start, end, skew in hops:
             new = (end >> k) & 1
             if new != level:
-                at = t + HOP_SKEWS[skew].get(k, 0) * 1e-12
+                at = t + bit_delays(start, end, skew)[k] * 1e-12
                 points += [(at, level * vdd), (at + edge, new * vdd)]
                 level = new
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
@@ -564,28 +600,46 @@ def hop_pwl(hops, fine, vdd, edge=100e-12):
     return "\n".join(lines)
 
 
-def hop_kicks(time_s, ck, b4, vdd, hops, period):
-    """Phase kick of each hop in seconds (positive: the edges come late)."""
+def hop_kicks(time_s, ck, pins, vdd, hops, period):
+    """Phase kick of each move in seconds (positive: the edges come late), read at the instant
+    its top changing bit crosses mid-rail at the dco's pin; pins holds each band bit's pin."""
     edges = waves.crossings(time_s, ck, vdd / 2, "rise")
-    pin = waves.crossings(time_s, b4, vdd / 2, "both")
     kicks = []
     for t, start, end, skew in hops:
+        top = (start ^ end).bit_length() - 1
+        if top not in pins:
+            raise FitError(f"hop at {t * 1e9:.3f} ns: no waveform of band bit {top}")
+        pin = waves.crossings(time_s, pins[top], vdd / 2, "both")
         at = pin[(pin > t - 1e-12) & (pin < t + 1e-9)]
         if at.size == 0:
-            raise FitError(f"hop at {t * 1e9:.3f} ns: band bit 4 did not switch")
+            raise FitError(f"hop at {t * 1e9:.3f} ns: band bit {top} did not switch")
         switch = float(at[0])
-        before = edges[(edges < switch - 0.5 * period) & (edges > switch - 6.5 * period)]
-        after = edges[(edges > switch + 2.5 * period) & (edges < switch + 8.5 * period)]
-        if before.size < 4 or after.size < 4:
+        before = edges[(edges < switch - 0.5 * period) & (edges > switch - (0.5 + HOP_WINDOW) * period)]
+        after = edges[(edges > switch + HOP_SETTLE * period) & (edges < switch + (HOP_SETTLE + HOP_WINDOW) * period)]
+        if before.size < HOP_EDGES or after.size < HOP_EDGES:
             raise FitError(f"hop at {t * 1e9:.3f} ns: too few edges around it")
         a1, t1 = line_fit(before)
         a2, t2 = line_fit(after)
         count = np.count_nonzero((edges >= before[0]) & (edges < after[0]))
         phase_before = (switch - a1) / t1
         phase_after = (switch - a2) / t2 + count
-        kicks.append(dict(time_s=t, start=start, end=end, skew=skew,
+        kicks.append(dict(time_s=t, start=start, end=end, skew=skew, level=carry_level(start, end),
                           phase=float(phase_before % 1.0), kick_s=float(-(phase_after - phase_before) * t2)))
     return kicks
+
+
+def worst_by_level(kicks):
+    """The kick of largest size at each carry level, signed, with the worst of each direction."""
+    rows = []
+    for level in range(HOP_LEVELS):
+        up = [k["kick_s"] for k in kicks if k["level"] == level and k["end"] > k["start"]]
+        down = [k["kick_s"] for k in kicks if k["level"] == level and k["end"] < k["start"]]
+        if not up or not down:
+            raise FitError(f"no hop {'up' if not up else 'down'} at carry level {level}")
+        worst_up, worst_down = max(up, key=abs), max(down, key=abs)
+        rows.append(dict(level=level, kick_ps=max(worst_up, worst_down, key=abs) * 1e12,
+                         up_ps=worst_up * 1e12, down_ps=worst_down * 1e12))
+    return rows
 
 
 def run_hop(runner, period, temp):
@@ -595,10 +649,12 @@ def run_hop(runner, period, temp):
     folder, log = runner.run("hop", "hop.sp", {"hops.inc": inc})
     if abs(printed(log, "temp_read") - temp) > 0.01:
         raise FitError("hop: ran at the wrong temperature")
-    t, (ck, b4, _) = waves.read_wrdata(folder / "hop_wave.txt", 3)
-    kicks = hop_kicks(t, ck, b4, runner.setup.vdd, hops, period)
-    worst = max(kicks, key=lambda k: abs(k["kick_s"]))
-    return dict(kicks=kicks, hop_kick_ps=abs(worst["kick_s"]) * 1e12, worst=worst)
+    t, (ck, *bands) = waves.read_wrdata(folder / "hop_wave.txt", 1 + HOP_LEVELS)
+    pins = {HOP_LEVELS - 1 - j: wave for j, wave in enumerate(bands)}
+    kicks = hop_kicks(t, ck, pins, runner.setup.vdd, hops, period)
+    levels = worst_by_level(kicks)
+    worst = max((k for k in kicks if k["level"] is not None), key=lambda k: abs(k["kick_s"]))
+    return dict(kicks=kicks, levels=levels, hop_kick_ps=abs(worst["kick_s"]) * 1e12, worst=worst)
 
 
 # ------------------------------------------------------------------------------ noise sources

@@ -252,36 +252,117 @@ def test_kick_shifts_recover_shift_sign_and_phase():
 
 
 # ------------------------------------------------------------------------------ hop kicks
+def stepped_clock(switch, kick, t1=1.00e-9, t2=0.97e-9, t_stop=50e-9):
+    """A clock of period t1 that jumps by kick (late: positive) at switch and runs at t2 after."""
+    def phase(t):
+        return np.where(t < switch, t / t1, switch / t1 + (t - switch) / t2 - kick / t2)
+
+    return clock(phase, t_stop, 0.5e-12)
+
+
 @pytest.mark.parametrize("kick", [-30e-12, 12e-12])
 def test_hop_kick_recovers_a_phase_jump_between_periods(kick):
-    t1, t2, switch = 1.00e-9, 0.97e-9, 30.37e-9
-
-    def phase(t):
-        before = t / t1
-        at = switch / t1
-        return np.where(t < switch, before, at + (t - switch) / t2 - kick / t2)
-
-    t, ck = clock(phase, 50e-9, 0.5e-12)
-    b4 = np.where(t < switch, 0.0, VDD)
+    switch = 30.37e-9
+    t, ck = stepped_clock(switch, kick)
+    pins = {4: np.where(t < switch, 0.0, VDD), 0: np.where(t < switch - 40e-12, VDD, 0.0)}
     hops = [(switch - 60e-12, 15, 16, "high bit first")]
-    found = fit.hop_kicks(t, ck, b4, VDD, hops, t1)
+    found = fit.hop_kicks(t, ck, pins, VDD, hops, 1.00e-9)
     assert found[0]["kick_s"] == pytest.approx(kick, abs=0.2e-12)
+    assert found[0]["level"] == 4
+
+
+def test_hop_kick_reads_at_the_top_bit_of_the_level():
+    # bit 0 falls 300 ps before bit 1 rises; read at bit 0 the period change would add 9 ps
+    switch, kick = 30.37e-9, 20e-12
+    t, ck = stepped_clock(switch, kick)
+    pins = {1: np.where(t < switch, 0.0, VDD), 0: np.where(t < switch - 300e-12, VDD, 0.0)}
+    found = fit.hop_kicks(t, ck, pins, VDD, [(switch - 320e-12, 1, 2, "high bit last")], 1.00e-9)
+    assert found[0]["kick_s"] == pytest.approx(kick, abs=0.2e-12)
+    assert found[0]["level"] == 1
 
 
 def test_hop_kick_refuses_a_hop_that_never_switched():
     t, ck = clock(lambda t: t / 1e-9, 50e-9, 1e-12)
     with pytest.raises(fit.FitError):
-        fit.hop_kicks(t, ck, np.zeros_like(t), VDD, [(30e-9, 15, 16, "high bit first")], 1e-9)
+        fit.hop_kicks(t, ck, {4: np.zeros_like(t)}, VDD, [(30e-9, 15, 16, "high bit first")], 1e-9)
 
 
+def test_hop_kick_refuses_a_hop_without_its_top_bit():
+    t, ck = clock(lambda t: t / 1e-9, 50e-9, 1e-12)
+    pins = {0: np.where(t < 30e-9, VDD, 0.0)}
+    with pytest.raises(fit.FitError):
+        fit.hop_kicks(t, ck, pins, VDD, [(30e-9, 31, 32, "high bit first")], 1e-9)
 
-def test_hop_run_stops_after_the_last_hop_has_been_read():
+
+@pytest.mark.parametrize("start, end, level", [(0, 1, 0), (2, 1, 1), (3, 4, 2), (8, 7, 3), (15, 16, 4),
+                                               (32, 31, 5), (5, 6, 1), (1, 3, None), (15, 31, None)])
+def test_carry_level_counts_the_low_bits_that_change(start, end, level):
+    assert fit.carry_level(start, end) == level
+
+
+def test_bit_skews_put_the_top_bit_first_or_last():
+    assert fit.bit_delays(15, 16, "high bit first") == {4: 0, 3: 40, 2: 50, 1: 60, 0: 70}
+    assert fit.bit_delays(16, 15, "high bit last") == {4: 70, 3: 0, 2: 10, 1: 20, 0: 30}
+    assert fit.bit_delays(32, 31, "high bit first") == {5: 0, 4: 30, 3: 40, 2: 50, 1: 60, 0: 70}
+    assert fit.bit_delays(0, 1, "high bit last") == {0: 70}
+    with pytest.raises(fit.FitError):
+        fit.bit_delays(15, 16, "no skew")
+    with pytest.raises(fit.FitError):
+        fit.bit_delays(7, 7, "high bit first")
+
+
+def test_hop_schedule_walks_every_level_both_ways_in_every_round():
     period = 1e-9
     hops, tstop = fit.hop_schedule(period)
-    assert len(hops) == 2 * len(fit.HOP_SKEWS) * fit.HOP_PHASES
-    # hop_kicks reads edges up to 8.5 periods after the switch, which comes up to 170 ps after the hop
-    assert tstop - hops[-1][0] >= 8.5 * period + 170e-12
-    assert tstop - hops[-1][0] < fit.HOP_SPACING * period
+    for skew in fit.HOP_ROUNDS:
+        rounds = fit.HOP_ROUNDS.count(skew)
+        for level in range(fit.HOP_LEVELS):
+            pair = (2 ** level - 1, 2 ** level)
+            for start, end in (pair, pair[::-1]):
+                assert sum(h[1:] == (start, end, skew) for h in hops) == rounds
+    # every move changes a code the previous one left, and the moves between pairs change one bit
+    assert all(a[2] == b[1] for a, b in zip(hops, hops[1:]))
+    assert all(bin(h[1] ^ h[2]).count("1") == 1 for h in hops if fit.carry_level(h[1], h[2]) is None)
+    times = np.array([h[0] for h in hops])
+    assert np.diff(times).min() >= fit.HOP_SPACING * period
+    # hop_kicks reads edges up to 7.5 periods after the top bit, which comes up to 170 ps after the move
+    assert (fit.HOP_SETTLE + fit.HOP_WINDOW) * period + 170e-12 <= tstop - hops[-1][0] <= (fit.HOP_SPACING + 1e-6) * period
+
+
+def test_hop_sources_switch_each_bit_at_its_skew():
+    hops = [(10e-9, 15, 16, "high bit last"), (20e-9, 16, 15, "high bit first")]
+    lines = fit.hop_pwl(hops, 1024, VDD).split("\n")
+    bit0 = [float(x) for x in lines[0].split("pwl(")[1].rstrip(")").split()]
+    bit4 = [float(x) for x in lines[4].split("pwl(")[1].rstrip(")").split()]
+    assert bit0[:2] == [0.0, VDD]
+    assert bit0[2] == pytest.approx(10e-9 + 30e-12) and bit0[6] == pytest.approx(20e-9 + 70e-12)
+    assert bit4[2] == pytest.approx(10e-9 + 70e-12) and bit4[6] == pytest.approx(20e-9)
+    assert bit4[1] == 0.0 and bit4[5] == VDD
+
+
+def kick(start, end, kick_ps):
+    return dict(start=start, end=end, level=fit.carry_level(start, end), kick_s=kick_ps * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_level_keeps_the_largest_kick_and_its_sign(order):
+    kicks = [kick(a, b, k) for a, b, k in [(2 ** level - 1, 2 ** level, -10.0 - level) for level in range(6)]
+             + [(2 ** level, 2 ** level - 1, 5.0) for level in range(6)]]
+    kicks += [kick(15, 16, -80.0), kick(16, 15, 120.0), kick(1, 3, 500.0)][::order]
+    rows = fit.worst_by_level(kicks[::order])
+    assert [r["level"] for r in rows] == list(range(6))
+    assert rows[4]["kick_ps"] == pytest.approx(120.0)
+    assert (rows[4]["up_ps"], rows[4]["down_ps"]) == (pytest.approx(-80.0), pytest.approx(120.0))
+    assert rows[5]["kick_ps"] == pytest.approx(-15.0)
+    assert max(abs(r["kick_ps"]) for r in rows) < 500.0
+
+
+def test_worst_by_level_refuses_a_level_missing_a_direction():
+    kicks = [kick(2 ** level - 1, 2 ** level, 1.0) for level in range(6)]
+    kicks += [kick(2 ** level, 2 ** level - 1, 1.0) for level in range(5)]
+    with pytest.raises(fit.FitError):
+        fit.worst_by_level(kicks)
+
 
 # ------------------------------------------------------------------------------ raw files
 RAW = """Title: noise

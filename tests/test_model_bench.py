@@ -209,6 +209,22 @@ def test_gear_figures_name_the_cause_of_the_worst_shift_in_either_order(bench, c
     assert bench.gear_figures([]) == {"gear_shifts": 0}
 
 
+def test_hop_figures_keep_each_level_and_its_sign(bench):
+    levels = [dict(level=k, kick_ps=-20.0 * k + 5.0, up_ps=0.0, down_ps=0.0) for k in range(6)]
+    figures = bench.hop_figures(dict(levels=levels))
+    assert figures["hop_kick_level0_ps"] == 5.0
+    assert figures["hop_kick_level5_ps"] == -95.0
+    assert len(figures) == 6
+
+
+def test_hop_figures_refuse_a_missing_level(bench):
+    levels = [dict(level=k, kick_ps=1.0) for k in (0, 1, 2, 4, 5)]
+    with pytest.raises(ValueError):
+        bench.hop_figures(dict(levels=levels))
+    with pytest.raises(KeyError):
+        bench.hop_figures(dict(hop_kick_ps=150.0))
+
+
 # ------------------------------------------------------------------------------ ramps
 class Bank:
     def with_mismatch(self, seed):
