@@ -79,7 +79,27 @@ named (ngspice, kit models, the corner given).
   every run cost 28 % of the CPU (fix: only in the last three runs).
 - **Every band hop kicks the phase by 100-249 ps** (hop bench, schematic), always an advance,
   worst when the low bits clear before the new ones set and the ring passes through band 0.
-  Open (pending: dco_hop_kick): setting new bits first gives 53-120 ps.
+  Setting the new bits first in the logic gave 53-120 ps but held the OR code for a reference
+  period (RV4-2); the order is now made in the band drivers (the entries below).
+- **At every carry level the old drivers kicked up to 276 ps (tt) and 294 ps (ss).** The hop
+  bench, now across 0/1 to 31/32 in both directions with the logic's two skews, read a worst of
+  -17 / -27 / -51 / -51 / -128 / -276 ps at levels 0 to 5 at tt and -28 / -30 / -56 / -100 /
+  -225 / -294 ps at ss (design runs of the hop deck with the drivers of main). Cause: the moves
+  that set or clear one bit show the ring taking a new plate 0.49-0.72 ns after its pin and
+  letting one go after 0.40-0.48 ns, so at a carry the low bits left before the top bit came
+  and the ring ran at band 0 (2.2 times band 32's frequency) in between.
+- **A clear delay of about 160 ps at the switch gates still let band 0 through at the top
+  levels.** With bsw = band OR delayed band and each bit's clear 150-175 ps after its set at the
+  switch gates (tt), levels 0 to 4 fell to 40 ps or less at tt, but 31/32 kicked -140 ps at tt
+  and -255 ps at ss and 15/16 -151 ps at ss (design runs). Cause: the ring takes a new plate
+  0.2-0.3 ns later than it lets one go, beyond the gates' timing. A clear 0.28-0.30 ns past the
+  set (tt) balanced the kicks: worst 59.9 ps at tt, 56.5 ps at ss, 40.9 ps at ff -40 C. With
+  every delay PMOS 0.1 um shorter the worst at tt rose to 65.2 ps, at 31/32 (design runs). Open
+  (pending: dco_hop_kick): the kicks left come from the ring's own lag of 0.6-0.9 ns behind the
+  pins and its spread with the ring's phase, so even a single-bit level-0 hop kicks 16-36 ps.
+- **The hop bench stopped with too few edges at band 32.** Windows of 5 periods of band 16
+  hold 3 edges of band 32, whose period is 1.4-1.45 times longer, and the bench asked for 4.
+  Fix: 3 edges, enough for the line fit of a run without noise.
 - **Flicker noise of the starving current sets the loop's noise.** The bias core below about
   100 kHz and the dco's mirror diode (xmnd, xmb, xmnp) above it give L(1 MHz) of -86 dBc/Hz
   against the ring's own -97, a self-consistent detector jitter of 65-87 ps and rj 62-87 ps
