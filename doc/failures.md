@@ -92,11 +92,15 @@ named (ngspice, kit models, the corner given).
   levels.** With bsw = band OR delayed band and each bit's clear 150-175 ps after its set at the
   switch gates (tt), levels 0 to 4 fell to 40 ps or less at tt, but 31/32 kicked -140 ps at tt
   and -255 ps at ss and 15/16 -151 ps at ss (design runs). Cause: the ring takes a new plate
-  0.2-0.3 ns later than it lets one go, beyond the gates' timing. A clear 0.28-0.30 ns past the
+  0.2-0.3 ns later than it lets one go, beyond the gates' timing. A clear 0.25-0.30 ns past the
   set (tt) balanced the kicks: worst 59.9 ps at tt, 56.5 ps at ss, 40.9 ps at ff -40 C. With
-  every delay PMOS 0.1 um shorter the worst at tt rose to 65.2 ps, at 31/32 (design runs). Open
-  (pending: dco_hop_kick): the kicks left come from the ring's own lag of 0.6-0.9 ns behind the
-  pins and its spread with the ring's phase, so even a single-bit level-0 hop kicks 16-36 ps.
+  every delay PMOS 0.1 um shorter the worst at tt rose to 65.2 ps, at 31/32 (design runs).
+- **Bit 5 cleared 40 ps after the other bits (tt), and 31/32 kicked +56.5 ps at ss.** Its delay
+  PMOS drives the doubled NAND. Fix: its length trimmed so the six clears land within 6 ps at
+  tt: 31/32 then kicked 41.2 ps at ss, and the worst was 59.9 ps at tt (15/16), 52.6 ps at ss
+  (3/4) and 49.3 ps at ff -40 C (31/32, was 40.9) (design runs). Open (pending: dco_hop_kick):
+  the kicks left come from the ring's own lag of 0.6-0.9 ns behind the pins and its spread with
+  the ring's phase, so even a single-bit level-0 hop kicks 15-36 ps.
 - **The hop bench stopped with too few edges at band 32.** Windows of 5 periods of band 16
   hold 3 edges of band 32, whose period is 1.4-1.45 times longer, and the bench asked for 4.
   Fix: 3 edges, enough for the line fit of a run without noise.
