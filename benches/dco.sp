@@ -32,6 +32,14 @@ dco bench: band table from the fast bands and the carries, fixed-code temperatur
 * at tt, 27 C and 2.5e-3 at ss, 125 C, and ends 3.4e-3 (tt) or 3.6e-3 (ss) lower when reached
 * from band 31 than from band 33. The figures are those of bands within ~10 to 40 ns of a
 * start or a band step, as the lists run them.
+* Hop steps. A drift hop leaves band b at fine 256 (the logic's hop word) for band b + 1 and
+* adds the level's step to the fine word so that the frequency holds. At each end of
+* temperature, -40 and 125 C (this point's own, and the other by `option temp` in this run),
+* three lists run: bands 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 at fine 256, then bands 0, 1, 2, 4,
+* 8, 16, 32 at fine 1024 and at 1792. They hold both bands of every carry at the hop word and the
+* upper band at three codes across the span where a hop lands; benches/dco_post.py finds each
+* level's step from them. An end that is not this point's temperature starts with a probe of
+* band 0 at fine 256, which scales the expected periods there.
 * At the loop's code (the band and fine code nearest 1.0 GHz) two short runs, at vdd and at
 * vdd + 20 mV, give the supply pushing, and they and one at that band's full fine code give the
 * starving devices' saturation margin (vds - vdsat) over the part of each edge in which a device
@@ -129,15 +137,24 @@ let est_hi = vector(64)*0
 let est_lo = vector(64)*0
 * the windows of one transient: band, fine code, kind of step (0 band, 1 operating point,
 * 2 fine code), expected period, start time (and the end, tw[nw])
-let wb = vector(8)*0
-let wf = vector(8)*0
-let wk = vector(8)*0
-let te = vector(8)*0
-let tw = vector(9)*0
-* PWL points of one code source (2 + 4*7 values)
-let pv = vector(30)*0
+let wb = vector(11)*0
+let wf = vector(11)*0
+let wk = vector(11)*0
+let te = vector(11)*0
+let tw = vector(12)*0
+* PWL points of one code source (2 + 4*10 values)
+let pv = vector(42)*0
 * the bands after band 8 in the second list of each fine code
 compose upper values 8 15 16 31 32 63
+* hop steps: the bands of the 256 list (both bands of every carry) and of the 1024 and 1792
+* lists (band 0, then the upper band of every carry), and their measured periods at the first
+* end, index code*64 + band (codes 256, 1024, 1792)
+compose hop_bands values 0 1 2 3 4 7 8 15 16 31 32
+compose land_bands values 0 1 2 4 8 16 32
+compose hop_codes values 256 1024 1792
+let per_end = vector(192)*0
+let probe7 = 0
+let scale = 1
 * one window's results
 let w_f = 0
 let w_settle = 0
@@ -153,6 +170,13 @@ let t0v = v(tsense)
 set t0 = $&t0v
 let t1v = t0v + 10 - 20*(t0v gt 100)
 set t1 = $&t1v
+* the temperature ends of the hop steps, the point's own end first
+let endv = 125*(t0v gt 42.5) - 40*(t0v le 42.5)
+set end1 = $&endv
+let endv = 85 - endv
+set end2 = $&endv
+let ownv = abs(t0v - $end1) lt 0.5
+set own1 = $&ownv
 
 * windows: nwin = 5 expected periods (2 to 3 settle, 2 measured), the first of a transient
 * 10 more, nfine = 8 after a fine-code step (the DAC's current settles to 2e-4 in 5 periods at
@@ -169,48 +193,106 @@ set nmeas = 2
 set nread = 5
 set tedge = 80p
 
-* jobs: 0 probe (band 0 at full fine, 4 ns at 8 ps steps: the first list's step and windows);
-* 1 bands 0..7 at fine 2047, 2 bands 8, 15, 16, 31, 32 at fine 2047, 3 and 4 the same at fine 0
-* (4 adds band 63); 5, 6 the temperature runs at the loop's band, fine 1024, at this point's
-* temperature and 10 C away; 7 the loop's band at full fine from the operating point, then at
-* fine 0 where no list holds it; 8, 9 the loop's code (that band, the fine code nearest
-* 1.0 GHz) at vdd and at vdd + 20 mV, for the supply pushing. Jobs 7 and 8 also read the
-* starving devices' saturation margin.
+* jobs: 0 probe (bands 0 and 7 at full fine, 4 ns each at 8 ps steps: the first list's step and
+* windows); 1 bands 0..7 at fine 2047, 2 bands 8, 15, 16, 31, 32 at fine 2047, 3 and 4 the same
+* at fine 0 (4 adds band 63); 5 to 8 the hop steps at the first temperature end, 9 to 12 at the
+* second (a probe of band 0 at fine 256 where the end is not this point's temperature, then the
+* lists at fine 256, 1024 and 1792); 13, 14 the temperature runs at the loop's band, fine 1024,
+* at this point's temperature and 10 C away; 15 the loop's band at full fine from the operating
+* point, then at fine 0 where no list holds it; 16, 17 the loop's code (that band, the fine code
+* nearest 1.0 GHz) at vdd and at vdd + 20 mV, for the supply pushing. Jobs 15 and 16 also read
+* the starving devices' saturation margin, saved from job 15 on.
 set bb = 0
 set fb = 1024
 set job = 0
-while $job < 10
+while $job < 18
   * ---- this job's windows, codes and step
-  * kind 0: probe, 1: list of bands, 2: temperature run, 3: loop's code, 4: loop's band
+  * kind 0: probe, 1: list of bands, 2: temperature run, 3: loop's code, 4: loop's band,
+  * 5: probe at a temperature end, 6: hop-step list
+  if ($job = 5) and ($own1 = 1)
+    set job = 6
+  end
   set kind = 1
   if $job = 0
     set kind = 0
   end
-  if $job > 4
+  if $job gt 4
+    let kv = 6 - ($job = 5) - ($job = 9)
+    set kind = $&kv
+    let sv = 0 + ($job gt 8)
+    set second = $&sv
+    set tend = $end1
+    if $second = 1
+      set tend = $end2
+    end
+  end
+  if $job gt 12
     set kind = 2
   end
-  if $job = 7
+  if $job = 15
     set kind = 4
   end
-  if $job > 7
+  if $job gt 15
     set kind = 3
   end
-  let wf = vector(8)*0
-  let wk = vector(8)*0
+  let wf = vector(11)*0
+  let wk = vector(11)*0
   if $kind = 0
+    set nw = 2
+    let wb[0] = 0
+    let wb[1] = 7
+    let wf[0] = 2047
+    let wf[1] = 2047
+    let wk[0] = 1
+    let te[0] = 4n/($nwin + $nfirst)
+    let te[1] = 4n/$nwin
+    set tmax = 8p
+  end
+  if $kind = 5
+    option temp = $tend
     set nw = 1
     let wb[0] = 0
-    let wf[0] = 2047
+    let wf[0] = 256
     let wk[0] = 1
     let te[0] = 4n/($nwin + $nfirst)
     set tmax = 8p
+  end
+  if $kind = 6
+    * codes 256 (ci 0), 1024, 1792; expected periods: at the first end from the band table's two
+    * fine codes (frequency linear in the code), at the second from the first end's readings,
+    * each scaled by its probe of band 0 at fine 256
+    option temp = $tend
+    let civ = $job - 6 - 4*$second
+    set ci = $&civ
+    let code = hop_codes[$ci]
+    let nwv = 11 - 4*($ci gt 0)
+    set nw = $&nwv
+    let k = 0
+    while k lt $nw
+      let b = hop_bands[k]
+      if $ci gt 0
+        let b = land_bands[k]
+      end
+      let wb[$&k] = b
+      let wf[$&k] = code
+      let ix = $ci*64 + b
+      if $second = 1
+        let te[$&k] = 1.03*scale*per_end[$&ix]
+      else
+        let te[$&k] = 1.03*scale/(1/est_lo[b] + (1/est_hi[b] - 1/est_lo[b])*code/2047)
+      end
+      let k = k + 1
+    end
+    let wk[0] = 1
+    let tmv = te[0]/1.03/50/1.02
+    set tmax = $&tmv
   end
   if $kind = 1
     set fcode = 2047
     if $job > 2
       set fcode = 0
     end
-    let wf = vector(8)*0 + $fcode
+    let wf = vector(11)*0 + $fcode
     let wk[0] = 1
     if ($job = 1) or ($job = 3)
       set nw = 8
@@ -230,26 +312,27 @@ while $job < 10
     end
     if $fcode = 2047
       if $job = 1
-        * expected periods: the period grows about linearly with the band's capacitance (5 % a
-        * band from the probe)
-        let slope = 0.05*per_hi[0]
-        let base = per_hi[0] - slope
+        * expected periods: the period grows about linearly with the band's capacitance, at the
+        * probe's step from band 0 to band 7
+        let slope = (probe7 - per_hi[0])/7
         let tmv = per_hi[0]/50
         let k = 0
         while k < 8
-          let te[$&k] = 1.03*(base + slope*(k + 1))
+          let te[$&k] = 1.03*(per_hi[0] + slope*k)
           let k = k + 1
         end
       else
-        * band 8 from the mean step of bands 0..7; the later bands from that step scaled by
-        * their place in the bank (bands 15, 16, 31, 32 lie 1.22-1.24, 1.43-1.44, 3.74-3.78 and
-        * 3.96-3.99 of the span of bands 0..7 above band 7 at tt -40 C and ss 125 C)
+        * the later bands from the span of bands 0..7 raised to a power of their place in the
+        * bank, T(b) = T(0) + span*(b/7)^1.12. Bands 15, 16, 31 and 32 lie at powers 1.05-1.07
+        * (tt -40 C, ss 125 C); 1.12 keeps their windows long enough for powers up to about
+        * 1.22 and costs about 7 % on bands 31 and 32 at 1.05.
         let span = per_hi[7] - per_hi[0]
-        let te[0] = 1.03*(per_hi[7] + span/7)
-        let te[1] = 1.03*(per_hi[7] + 1.25*span)
-        let te[2] = 1.03*(per_hi[7] + 1.46*span)
-        let te[3] = 1.03*(per_hi[7] + 3.80*span)
-        let te[4] = 1.03*(per_hi[7] + 4.02*span)
+        let k = 0
+        while k lt 5
+          let b = upper[k]
+          let te[$&k] = 1.03*(per_hi[0] + span*(b/7)^1.12)
+          let k = k + 1
+        end
         let tmv = per_hi[7]/50
       end
     else
@@ -283,7 +366,7 @@ while $job < 10
     let tmv = te[0]/1.03/50/1.05
     set tmax = $&tmv
     set tc = $t0
-    if $job = 6
+    if $job = 14
       set tc = $t1
     end
     option temp = $tc
@@ -316,7 +399,7 @@ while $job < 10
   if $kind = 3
     set nw = 1
     set vrun = $vh
-    if $job = 9
+    if $job = 17
       let vv = $vh + 0.02
       set vrun = $&vv
     end
@@ -363,11 +446,11 @@ while $job < 10
       let code = wf
     end
     let p = floor(code[0]/2^i) - 2*floor(code[0]/2^(i + 1))
-    let pv = vector(30)*0
+    let pv = vector(42)*0
     let pv[1] = p*$vh
     let j = 2
     let k = 1
-    while j < 30
+    while j < 42
       let j1 = j + 1
       let j2 = j + 2
       let j3 = j + 3
@@ -503,10 +586,49 @@ while $job < 10
       print band fine f_hz settle start >> dco_runs.txt
     end
     if $kind = 0
-      let per_hi[0] = 1/(4n/($nwin + $nfirst))
-      if w_f > 0
-        let per_hi[0] = 1/w_f
+      * a probe window that measured nothing leaves band 0 at 4 periods in its window and band 7
+      * at 5 % a band above it
+      if k = 0
+        let per_hi[0] = te[0]
+        if w_f > 0
+          let per_hi[0] = 1/w_f
+        end
+      else
+        let probe7 = 1.35*per_hi[0]
+        if w_f > 0
+          let probe7 = 1/w_f
+        end
       end
+    end
+    if $kind = 5
+      * the scale of the expected periods at this end: its probe over the first end's reading of
+      * band 0 at fine 256 (at the first end, over that band's expected period)
+      let pk = te[0]
+      if w_f > 0
+        let pk = 1/w_f
+      end
+      if $second = 1
+        let scale = pk/per_end[0]
+      else
+        let scale = pk/(1/(1/est_lo[0] + (1/est_hi[0] - 1/est_lo[0])*256/2047))
+      end
+    end
+    if $kind = 6
+      * the first end's periods, for the second end's windows
+      if $second = 0
+        let ix = $ci*64 + band
+        let per_end[$&ix] = te[k]/1.03
+        if w_f > 0
+          let per_end[$&ix] = 1/w_f
+        end
+      end
+      let st_band = band
+      let st_fine = fine
+      let st_temp = $tend
+      let st_f_hz = w_f
+      let st_settle = w_settle
+      let st_start = start
+      print st_band st_fine st_temp st_f_hz st_settle st_start >> dco_runs.txt
     end
     if $kind = 2
       * dco supply current averaged over the measured periods (trapezoids; the two partial
@@ -614,7 +736,7 @@ while $job < 10
   end
 
   * ---- after the loop's band: the fine code nearest 1.0 GHz in it, by linear interpolation
-  if $job = 7
+  if $job = 15
     let fbv = floor(2047*(1e9 - 1/per_lo[$bb])/(1/per_hi[$bb] - 1/per_lo[$bb]) + 0.5)
     let fbv = max(0, min(2047, fbv))
     set fb = $&fbv

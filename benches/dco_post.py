@@ -35,6 +35,15 @@ FIT_TOLERANCE = 0.0075
 BAND_FIELDS = ("band", "fine", "f_hz", "settle", "start")
 TEMP_FIELDS = ("tc_band", "tc_fine", "tc_temp", "tc_f_hz", "tc_settle", "dco_w")
 LOOP_FIELDS = ("lc_band", "lc_fine", "lc_vdd", "lc_f_hz", "lc_settle", "margin_n_v", "margin_p_v")
+STEP_FIELDS = ("st_band", "st_fine", "st_temp", "st_f_hz", "st_settle", "st_start")
+# hop steps: a level's step is the fine code of band b + 1 that runs at band b's frequency at the
+# up hop's word (HOP_LOW in model/ctrl.py), less that word, in fine LSB. Band b + 1's code is
+# read by inverse quadratic interpolation through its three codes across the landing span, and
+# past them linearly from the nearest two, as the model's matching_fine extrapolates past a rail.
+HOP_WORD = 256
+LAND_CODES = (256, 1024, 1792)
+LEVELS = 6
+COLD_C, HOT_C = -40.0, 125.0
 # a margin left at the deck's start value means no period was measured
 NO_MARGIN_V = 10.0
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -222,6 +231,88 @@ def loop_code(runs):
     return pushing, margin_n, margin_p
 
 
+def check_step_settled(runs):
+    """Hop-step records by their kind of step (band, or a start from the operating point)."""
+    for run in runs:
+        if run["st_start"] not in (0, 1):
+            raise BenchError(f"unknown kind of step {run['st_start']:g} in the hop-step lists")
+    for kind in (0, 1):
+        check_settled([run for run in runs if run["st_start"] == kind and run["st_f_hz"] > 0], "st_settle",
+                      SETTLE[kind])
+
+
+def step_readings(runs):
+    """{(temperature, band, fine): frequency} of the hop-step lists, every reading they need."""
+    readings = {}
+    for run in runs:
+        key = (run["st_temp"], int(round(run["st_band"])), int(round(run["st_fine"])))
+        if key[0] not in (COLD_C, HOT_C) or key[2] not in LAND_CODES:
+            raise BenchError(f"unexpected hop-step record: {key[0]:g} C band {key[1]} fine {key[2]}")
+        if run["st_f_hz"] <= 0:
+            raise BenchError(f"no oscillation measured at {key[0]:g} C band/fine {key[1]}/{key[2]}")
+        if key in readings:
+            raise BenchError(f"hop-step record read twice: {key[0]:g} C band/fine {key[1]}/{key[2]}")
+        readings[key] = run["st_f_hz"]
+    needed = [(temp, (1 << level) - 1, HOP_WORD) for temp in (COLD_C, HOT_C) for level in range(LEVELS)]
+    needed += [(temp, 1 << level, code) for temp in (COLD_C, HOT_C) for level in range(LEVELS) for code in LAND_CODES]
+    missing = [f"{t:g} C {b}/{c}" for t, b, c in needed if (t, b, c) not in readings]
+    if missing:
+        raise BenchError(f"missing hop-step records: {', '.join(missing)}")
+    return readings
+
+
+def landing_code(freqs, target_hz):
+    """The fine code at which a band runs at target_hz, from its frequencies at LAND_CODES: the
+    code as a quadratic in frequency through the three points, and outside them a line through
+    the nearest two."""
+    if not all(high > low for low, high in zip(freqs, freqs[1:])):
+        raise BenchError("a band's frequency does not rise over its codes 256, 1024 and 1792")
+    if not freqs[0] <= target_hz <= freqs[-1]:
+        pair = slice(0, 2) if target_hz < freqs[0] else slice(1, 3)
+        (c0, c1), (f0, f1) = LAND_CODES[pair], freqs[pair]
+        return c0 + (target_hz - f0) * (c1 - c0) / (f1 - f0)
+    code = 0.0
+    for j, (c, fj) in enumerate(zip(LAND_CODES, freqs)):
+        weight = 1.0
+        for m, fm in enumerate(freqs):
+            if m != j:
+                weight *= (target_hz - fm) / (fj - fm)
+        code += weight * c
+    return code
+
+
+def hop_steps(readings):
+    """{temperature: [step of level 0..5]} in fine LSB."""
+    steps = {}
+    for temp in (COLD_C, HOT_C):
+        steps[temp] = []
+        for level in range(LEVELS):
+            lower, upper = (1 << level) - 1, 1 << level
+            held = readings[(temp, lower, HOP_WORD)]
+            code = landing_code([readings[(temp, upper, c)] for c in LAND_CODES], held)
+            steps[temp].append(code - HOP_WORD)
+    return steps
+
+
+def step_figures(steps):
+    """Each level's step at both ends, its change from -40 to 125 C in per cent of the cold step,
+    and the largest |change| with its level."""
+    out = {}
+    changes = []
+    for level in range(LEVELS):
+        cold, hot = steps[COLD_C][level], steps[HOT_C][level]
+        if cold <= 0:
+            raise BenchError(f"level {level}'s step at {COLD_C:g} C is {cold:.1f} LSB: no change in per cent")
+        changes.append((hot - cold) / cold * 100.0)
+        out[f"step_l{level}_cold_lsb"] = cold
+        out[f"step_l{level}_hot_lsb"] = hot
+        out[f"step_l{level}_change_pct"] = changes[-1]
+    worst = max(range(LEVELS), key=lambda level: abs(changes[level]))
+    out["step_change_max_pct"] = abs(changes[worst])
+    out["step_change_max_level"] = worst
+    return out
+
+
 def cpu_seconds(text):
     """The deck's CPU time from `ps -o times=` (whole seconds)."""
     words = text.split()
@@ -236,10 +327,13 @@ def figures(text):
     runs = records(pairs, BAND_FIELDS)
     temps = records(pairs, TEMP_FIELDS)
     loops = records(pairs, LOOP_FIELDS)
+    hops = records(pairs, STEP_FIELDS)
     simulated = simulated_table(runs)
     check_band_settled(runs)
     check_settled([run for run in temps if run["tc_f_hz"] > 0], "tc_settle", SETTLE_START)
     check_settled(loops, "lc_settle", SETTLE_START)
+    check_step_settled(hops)
+    readings = step_readings(hops)
     pushing, margin_n, margin_p = loop_code(loops)
     band = int(loops[0]["lc_band"])
     if np.isnan(simulated[band]).any():
@@ -293,6 +387,7 @@ def figures(text):
         raise BenchError("a fitted band lies outside the simulated range")
     if temps and temps[0]["dco_w"] > 0:
         out["dco_power_mw"] = temps[0]["dco_w"] * 1e3
+    out.update(step_figures(hop_steps(readings)))
     return out, table, fitted
 
 
@@ -319,6 +414,9 @@ def write_table(path, table, fitted):
 #   pushing_pct_per_v  (f(vdd + dv) - f(vdd)) / f(vdd) / dv at the loop's code
 #   sat_margin_mv      least vds - vdsat of the starving devices while each carries half its
 #                      peak current or more (sat_margin_n_mv, sat_margin_p_mv by side)
+#   step_lL_cold_lsb, step_lL_hot_lsb  hop step of carry level L (0: 0/1 ... 5: 31/32) at -40
+#                      and 125 C, fine LSB; step_lL_change_pct its change, per cent of the cold
+#   step_change_max_pct  largest |step_lL_change_pct|, at step_change_max_level
 #   cpu_min            the deck's CPU time
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -17,6 +17,8 @@ LIST_A = tuple(range(8))
 LIST_B = (8, 15, 16, 31, 32)
 # the band nearest 1.0 GHz in the default bank below (0.995 GHz mid span)
 LOOP_BAND = 10
+STEP_BANDS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
+LAND_BANDS = (0, 1, 2, 4, 8, 16, 32)
 
 
 def bank(t0=0.7e-9, step=0.05, span=0.09, scales=(1.0, 1.0, 1.0)):
@@ -39,13 +41,49 @@ def linear_overlap(b, step=0.05, span=0.09):
     return (1 - step / (span * (1 + step * b))) * 100
 
 
+def linear_law(table, hot_span=0.075):
+    """Band frequency (Hz) at a temperature end and fine code: the table's fine-0 frequency rising
+    linearly with the code by the table's span at -40 C and by hot_span at 125 C."""
+    span = table[0, 1] / table[0, 0] - 1
+
+    def law(temp, band, code):
+        return table[band, 0] * (1 + (span if temp < 0 else hot_span) * code / 2047)
+    return law
+
+
+def linear_step(table, level, span):
+    """Hop step (LSB) of a level under the linear law: band b + 1 at fine 256 + step runs at band
+    b's frequency at fine 256."""
+    lower, upper = table[(1 << level) - 1, 0], table[1 << level, 0]
+    return (lower / upper * (1 + span * 256 / 2047) - 1) * 2047 / span - 256
+
+
+def step_lines(law, ends=(-40.0, 125.0), settle=None, skip=()):
+    """The hop-step lists' records at both ends (settle: {(temp, band, fine): periods}; skip:
+    records left out)."""
+    settle = settle or {}
+    out = []
+    for temp in ends:
+        for code, bands in ((256, STEP_BANDS), (1024, LAND_BANDS), (1792, LAND_BANDS)):
+            for i, band in enumerate(bands):
+                if (temp, band, code) in skip:
+                    continue
+                start = 1 if i == 0 else 0
+                out += [f"st_band = {band:.10e}", f"st_fine = {code:.10e}", f"st_temp = {temp:.10e}",
+                        f"st_f_hz = {law(temp, band, code):.10e}",
+                        f"st_settle = {settle.get((temp, band, code), 12.6 if start else 2.6):.10e}",
+                        f"st_start = {start:.10e}"]
+    return out
+
+
 def deck_text(table, bands=None, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))), power_w=2.0e-3,
-              settle=None, tc_settle=(12.6, 12.6), loop=None, loop_band=None):
+              settle=None, tc_settle=(12.6, 12.6), loop=None, loop_band=None, steps=None):
     """The text the deck writes for a table: the four lists (fine 2047, then fine 0 with band 63),
     the temperature records, the loop's band at full fine and then at fine 0 where no list holds
     it, then the loop's code at two supplies (settle: {(band, fine): periods}; bands: simulate
     these instead of the lists; loop: three records of (band, fine, vdd, f_hz, settle, margin_n,
-    margin_p); loop_band: the deck's loop band, by default the table's band nearest 1.0 GHz)."""
+    margin_p); loop_band: the deck's loop band, by default the table's band nearest 1.0 GHz; steps:
+    the hop-step lists' lines, by default those of linear_law)."""
     settle = settle or {}
     if loop_band is None:
         loop_band = post.nearest_band(table)
@@ -64,6 +102,7 @@ def deck_text(table, bands=None, tc=((27.0, 1.0e9), (37.0, 1.0e9 * (1 - 0.0005))
             for i, band in enumerate(group):
                 out += band_record(band, fine, 1 if i == 0 else 0)
                 listed.add((band, fine))
+    out += step_lines(linear_law(table)) if steps is None else steps
     for (temp, f), ts in zip(tc, tc_settle):
         out += [f"tc_band = {loop_band:.10e}", "tc_fine = 1.0240000000e+03", f"tc_temp = {temp:.10e}",
                 f"tc_f_hz = {f:.10e}", f"tc_settle = {ts:.10e}", f"dco_w = {power_w:.10e}"]
@@ -337,3 +376,115 @@ def test_cpu_time_read_and_garbled_fails():
     for text in ("", "3:12", "312 s", "12 13"):
         with pytest.raises(post.BenchError):
             post.cpu_seconds(text)
+
+
+def test_hop_steps_known_answer_and_change():
+    table = bank()
+    values = post.figures(deck_text(table))[0]
+    # the fine span shrinks from 9 % cold to 7.5 % hot, so every step grows by about 9/7.5
+    for level in range(6):
+        cold, hot = linear_step(table, level, 0.09), linear_step(table, level, 0.075)
+        assert values[f"step_l{level}_cold_lsb"] == pytest.approx(cold, abs=1e-3)
+        assert values[f"step_l{level}_hot_lsb"] == pytest.approx(hot, abs=1e-3)
+        assert values[f"step_l{level}_change_pct"] == pytest.approx((hot / cold - 1) * 100, abs=1e-4)
+    # by hand: level 0, (1.05 * (1 + 0.09 * 256/2047) - 1) * 2047/0.09 - 256; level 5 the same
+    # with 2.60/2.55 for the ratio of bands 31 and 32
+    assert values["step_l0_cold_lsb"] == pytest.approx(1150.0, abs=0.1)
+    assert values["step_l5_cold_lsb"] == pytest.approx(451.0, abs=0.1)
+    assert values["step_change_max_pct"] > 0
+
+
+def test_hop_step_halves_with_twice_the_lsb_and_change_keeps_its_sign():
+    table = bank()
+    wide = post.figures(deck_text(table, steps=step_lines(linear_law(table, hot_span=0.18))))[0]
+    assert wide["step_l0_hot_lsb"] == pytest.approx(linear_step(table, 0, 0.18), abs=1e-3)
+    # twice the cold span halves the step's share of it: roughly half the step, and a fall
+    assert wide["step_l0_hot_lsb"] < 0.6 * wide["step_l0_cold_lsb"]
+    assert wide["step_l0_change_pct"] < -40
+    narrow = post.figures(deck_text(table, steps=step_lines(linear_law(table, hot_span=0.06))))[0]
+    assert narrow["step_l0_change_pct"] > 40
+
+
+def test_hop_step_follows_a_curved_fine_law():
+    # the frequency bends over the fine code by 3 % of the span: a line through 256 and 1792
+    # would be several LSB off; the quadratic through the three codes is within a fraction of one
+    table = bank()
+
+    def curved(temp, band, code):
+        x = code / 2047
+        return table[band, 0] * (1 + 0.09 * (1.03 * x - 0.03 * x * x))
+
+    def exact(level):
+        held = curved(-40.0, (1 << level) - 1, 256)
+        low, high = 0.0, 2047.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if curved(-40.0, 1 << level, middle) < held else (low, middle)
+        return low - 256
+
+    values = post.figures(deck_text(table, steps=step_lines(curved)))[0]
+    for level in range(6):
+        assert values[f"step_l{level}_cold_lsb"] == pytest.approx(exact(level), abs=0.3)
+
+
+@pytest.mark.parametrize("first, second, worst", [(-0.12, -0.18, 3), (-0.18, -0.12, 1)])
+def test_largest_step_change_in_either_order(first, second, worst):
+    # levels 1 and 3 move by unequal amounts at 125 C; the larger |change| wins in both orders
+    table = bank()
+    law = linear_law(table, hot_span=0.09)
+    base = post.hop_steps(post.step_readings(post.records(post.parse("\n".join(step_lines(law))),
+                                                          post.STEP_FIELDS)))
+    steps = {-40.0: list(base[-40.0]), 125.0: list(base[125.0])}
+    steps[125.0][1] *= 1 + first
+    steps[125.0][3] *= 1 + second
+    values = post.step_figures(steps)
+    assert values["step_change_max_level"] == worst
+    assert values["step_change_max_pct"] == pytest.approx(18.0, abs=1e-6)
+    assert values[f"step_l{worst}_change_pct"] == pytest.approx(-18.0, abs=1e-6)
+    assert values["step_l0_change_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("skip", [(-40.0, 0, 256), (125.0, 31, 256), (125.0, 32, 1792), (-40.0, 16, 1024)])
+def test_missing_hop_step_record_fails(skip):
+    table = bank()
+    with pytest.raises(post.BenchError, match="missing hop-step"):
+        post.figures(deck_text(table, steps=step_lines(linear_law(table), skip=[skip])))
+
+
+def test_hop_step_records_garbled_fail():
+    table = bank()
+    law = linear_law(table)
+    # a temperature that is not an end, a dead band, a record twice, one read early, a code
+    # whose frequency falls, an unknown kind of step, a record cut short
+    cases = {
+        "not what": step_lines(law, ends=(-40.0, 27.0)),
+        "no oscillation": step_lines(lambda t, b, c: 0.0 if (b, c) == (8, 1024) else law(t, b, c)),
+        "twice": step_lines(law) + step_lines(law)[:6],
+        "before settling": step_lines(law, settle={(125.0, 4, 1792): 1.5}),
+        "does not rise": step_lines(lambda t, b, c: law(t, b, 1024 if c == 1792 else c)),
+        "kind of step": [line.replace("st_start = 0.0", "st_start = 2.0") for line in step_lines(law)],
+        "incomplete": step_lines(law)[:-1],
+    }
+    for message, lines in cases.items():
+        match = "unexpected hop-step" if message == "not what" else message
+        with pytest.raises(post.BenchError, match=match):
+            post.figures(deck_text(table, steps=lines))
+
+
+def test_hop_step_not_positive_cold_fails():
+    table = bank()
+    law = linear_law(table)
+    # band 31 runs slower than band 32 at -40 C: the level 5 step is negative, so no per cent
+    lines = step_lines(lambda t, b, c: law(t, 32, c) * 0.99 if (t, b) == (-40.0, 31) else law(t, b, c))
+    with pytest.raises(post.BenchError, match="level 5's step"):
+        post.figures(deck_text(table, steps=lines))
+
+
+def test_main_prints_hop_steps(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "dco_runs.txt").write_text(deck_text(bank()))
+    (tmp_path / "dco_cpu.txt").write_text("    90\n")
+    assert post.main() == 0
+    out = capsys.readouterr().out
+    for name in ("step_l0_cold_lsb", "step_l5_hot_lsb", "step_l3_change_pct", "step_change_max_pct"):
+        assert f"{name} = " in out
