@@ -147,8 +147,8 @@ let pv = vector(42)*0
 * the bands after band 8 in the second list of each fine code
 compose upper values 8 15 16 31 32 63
 * hop steps: the bands of the 256 list (both bands of every carry) and of the 1024 and 1792
-* lists (band 0, then the upper band of every carry), and their measured periods at the first
-* end, index code*64 + band (codes 256, 1024, 1792)
+* lists (band 0, then the upper band of every carry), the codes, and the periods measured at
+* the first end, index ci*64 + band for code hop_codes[ci]
 compose hop_bands values 0 1 2 3 4 7 8 15 16 31 32
 compose land_bands values 0 1 2 4 8 16 32
 compose hop_codes values 256 1024 1792
@@ -337,16 +337,22 @@ while $job < 18
       end
     else
       * fine 0: the full-fine period of the same band times the last fine-0/full-fine ratio;
-      * band 63 from bands 31 and 32, 3 % above their sum (2.1-2.5 % at tt -40 C and ss 125 C)
+      * band 63 is band 32 plus the period of bands 0..31 above band 0, scaled as the larger
+      * of blocks 8 and 16 scale their lower bits at full fine, and 3 % more (the sum alone
+      * falls 2.1-2.5 % short at tt -40 C and ss 125 C, where that scale is about 1.04-1.06)
       let ratio = 1.1
+      let grow = 1.03
       if $job = 4
         let ratio = per_lo[7]/per_hi[7]
+        let s8 = (per_hi[15] - per_hi[8])/(per_hi[7] - per_hi[0])
+        let s16 = (per_hi[31] - per_hi[16])/(per_hi[15] - per_hi[0])
+        let grow = 1.03*max(1, max(s8, s16))
       end
       let k = 0
       while k < $nw
         let b = wb[k]
         if b = 63
-          let te[$&k] = 1.03*ratio*(per_hi[32] + 1.03*(per_hi[31] - per_hi[0]))
+          let te[$&k] = 1.03*ratio*(per_hi[32] + grow*(per_hi[31] - per_hi[0]))
         else
           let te[$&k] = 1.03*ratio*per_hi[b]
         end
