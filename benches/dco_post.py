@@ -255,7 +255,7 @@ def step_readings(runs):
         readings[key] = run["st_f_hz"]
     needed = [(temp, (1 << level) - 1, HOP_WORD) for temp in (COLD_C, HOT_C) for level in range(LEVELS)]
     needed += [(temp, 1 << level, code) for temp in (COLD_C, HOT_C) for level in range(LEVELS) for code in LAND_CODES]
-    missing = [f"{t:g} C {b}/{c}" for t, b, c in needed if (t, b, c) not in readings]
+    missing = [f"{t:g} C {b}/{c}" for t, b, c in dict.fromkeys(needed) if (t, b, c) not in readings]
     if missing:
         raise BenchError(f"missing hop-step records: {', '.join(missing)}")
     return readings
