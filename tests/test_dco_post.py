@@ -488,3 +488,13 @@ def test_main_prints_hop_steps(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     for name in ("step_l0_cold_lsb", "step_l5_hot_lsb", "step_l3_change_pct", "step_change_max_pct"):
         assert f"{name} = " in out
+
+
+def test_landing_code_past_the_outer_codes_is_linear_from_the_nearest_two():
+    # 1 MHz a code from 256 to 1024 and 2 MHz a code from 1024 to 1792
+    freqs = [1.0e9, 1.0e9 + 768e6, 1.0e9 + 768e6 + 1536e6]
+    assert post.landing_code(freqs, 1.0e9 - 100e6) == pytest.approx(156.0)
+    assert post.landing_code(freqs, freqs[2] + 200e6) == pytest.approx(1892.0)
+    assert post.landing_code(freqs, freqs[1]) == pytest.approx(1024.0)
+    with pytest.raises(post.BenchError, match="does not rise"):
+        post.landing_code(freqs[::-1], 1.5e9)
