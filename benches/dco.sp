@@ -153,6 +153,7 @@ compose hop_bands values 0 1 2 3 4 7 8 15 16 31 32
 compose land_bands values 0 1 2 4 8 16 32
 compose hop_codes values 256 1024 1792
 let per_end = vector(192)*0
+let per_now = vector(64)*0
 let probe7 = 0
 let scale = 1
 * one window's results
@@ -258,15 +259,19 @@ while $job < 18
     set tmax = 8p
   end
   if $kind = 6
-    * codes 256 (ci 0), 1024, 1792; expected periods: at the first end from the band table's two
-    * fine codes (frequency linear in the code), at the second from the first end's readings,
-    * each scaled by its probe of band 0 at fine 256
+    * codes 256 (ci 0), 1024, 1792. Expected periods: at the first end from the band table's
+    * two fine codes (frequency linear in the code), at the second from the first end's
+    * readings. The 256 list scales them by the end's probe of band 0; a band's own law over
+    * temperature differs from band 0's by up to 3 % (tt and ss, 1.89 V), so an end reached by
+    * `option temp` takes 8 % on its windows rather than 3 %. The later lists scale each band
+    * by its reading in this end's 256 list.
     option temp = $tend
     let civ = $job - 6 - 4*$second
     set ci = $&civ
     let code = hop_codes[$ci]
     let nwv = 11 - 4*($ci gt 0)
     set nw = $&nwv
+    let margin = 1.08 - 0.05*($second = 0)*($own1 = 1)
     let k = 0
     while k lt $nw
       let b = hop_bands[k]
@@ -277,14 +282,21 @@ while $job < 18
       let wf[$&k] = code
       let ix = $ci*64 + b
       if $second = 1
-        let te[$&k] = 1.03*scale*per_end[$&ix]
+        let ref = per_end[$&ix]
+        let ref0 = per_end[$&b]
       else
-        let te[$&k] = 1.03*scale/(1/est_lo[b] + (1/est_hi[b] - 1/est_lo[b])*code/2047)
+        let ref = 1/(1/est_lo[b] + (1/est_hi[b] - 1/est_lo[b])*code/2047)
+        let ref0 = 1/(1/est_lo[b] + (1/est_hi[b] - 1/est_lo[b])*256/2047)
+      end
+      if $ci = 0
+        let te[$&k] = margin*scale*ref
+      else
+        let te[$&k] = 1.03*ref*per_now[b]/ref0
       end
       let k = k + 1
     end
     let wk[0] = 1
-    let tmv = te[0]/1.03/50/1.02
+    let tmv = te[0]/(margin*($ci = 0) + 1.03*($ci gt 0))/50/1.02
     set tmax = $&tmv
   end
   if $kind = 1
@@ -323,14 +335,15 @@ while $job < 18
         end
       else
         * the later bands from the span of bands 0..7 raised to a power of their place in the
-        * bank, T(b) = T(0) + span*(b/7)^1.12. Bands 15, 16, 31 and 32 lie at powers 1.05-1.07
-        * (tt -40 C, ss 125 C); 1.12 keeps their windows long enough for powers up to about
-        * 1.22 and costs about 7 % on bands 31 and 32 at 1.05.
+        * bank, T(b) = T(0) + span*(b/7)^1.15. Bands 15, 16, 31 and 32 lie at powers 1.05-1.07
+        * (tt -40 C, ss 125 C). A window reads its last 2 periods and is only 3 % longer than
+        * expected, so 1.15 keeps them long enough for powers up to about 1.18, and costs
+        * about 9 % on bands 31 and 32 at 1.05.
         let span = per_hi[7] - per_hi[0]
         let k = 0
         while k lt 5
           let b = upper[k]
-          let te[$&k] = 1.03*(per_hi[0] + span*(b/7)^1.12)
+          let te[$&k] = 1.03*(per_hi[0] + span*(b/7)^1.15)
           let k = k + 1
         end
         let tmv = per_hi[7]/50
@@ -620,13 +633,17 @@ while $job < 18
       end
     end
     if $kind = 6
-      * the first end's periods, for the second end's windows
+      * the first end's periods, for the second end's windows, and this end's at fine 256
+      let pk = te[k]/1.03
+      if w_f > 0
+        let pk = 1/w_f
+      end
       if $second = 0
         let ix = $ci*64 + band
-        let per_end[$&ix] = te[k]/1.03
-        if w_f > 0
-          let per_end[$&ix] = 1/w_f
-        end
+        let per_end[$&ix] = pk
+      end
+      if $ci = 0
+        let per_now[$&band] = pk
       end
       let st_band = band
       let st_fine = fine
