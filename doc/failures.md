@@ -215,6 +215,15 @@ named (ngspice, kit models, the corner given).
   `.control` block are file redirections: files named "0.9)" appeared and the first bisections
   of the bbpd bench were garbage. Fix: `gt`, `lt`, `and`.
 
+- **Hop-step windows too short at the far temperature end.** At ss, -40 C, 1.89 V two windows
+  of the 125 C lists (band 32 at fine 1024 and 1792) were read 1.96 and 1.99 periods after their
+  band step, under the 2 the post script asks. Cause: the lists at the end reached by `option
+  temp` took their periods from the other end's readings scaled by a probe of band 0, with the
+  usual 3 % on each window, while band 32's frequency moves 2.2 % less than band 0's over
+  temperature there (3.1 % at tt, 1.89 V). A window reads its last 2 periods and the phase of
+  its last edge is free, so 3 % is all the margin it has. Fix: 8 % on the windows of a list
+  scaled by a probe, and the lists at 1024 and 1792 scaled band by band from that end's 256 list.
+
 ## Logic and its co-simulation
 
 - **vlnggen build stopped on BADVLTPRAGMA.** A comment that began with "Verilator" was read as
