@@ -345,19 +345,16 @@ def figures(text):
         raise BenchError(f"the fit is {errors[worst] * 100:+.2f} % off simulated band {worst[0]} at fine {worst[1]} "
                          f"(tolerance {FIT_TOLERANCE * 100:g} %)")
 
-    # overlap: a figure of simulated pairs only. A fitted pair must lie clear of it by the fit's
-    # worst error over the least relative span, which is how far that error moves an overlap when
-    # both bands of the pair are off alike (they come from one block and one scale).
+    # overlap: the least of the simulated pairs' overlaps and each fitted pair's less a guard, the
+    # fit's worst error over the least relative span, which is how far that error moves an overlap
+    # when both bands of the pair are off alike (they come from one block and one scale). A fitted
+    # pair thus counts only as the bound it is known to.
     overlaps = overlaps_pct(table)
     measured = ~(fitted[:-1].any(axis=1) | fitted[1:].any(axis=1))
-    least = overlaps[measured].min()
     spans = (table[:, 1] - table[:, 0]) / table.mean(axis=1)
     guard = abs(errors[worst]) / spans.min() * 100.0
-    close = [b for b in np.flatnonzero(~measured) if overlaps[b] < least + guard]
-    if close:
-        b = close[0]
-        raise BenchError(f"fitted pair {b}/{b + 1} overlaps {overlaps[b]:.1f} %, within {guard:.1f} points of the "
-                         f"least simulated overlap {least:.1f} %: the least overlap may lie at a pair not simulated")
+    bound = np.where(measured, overlaps, overlaps - guard)
+    least_pair = int(np.argmin(bound))
 
     lo_sim, hi_sim = simulated[:, 0], simulated[:, 1]
     nearest = nearest_band(table)
@@ -368,8 +365,9 @@ def figures(text):
     out = {
         "f_min_ghz": np.nanmin(lo_sim) / 1e9,
         "f_max_ghz": np.nanmax(hi_sim) / 1e9,
-        "overlap_min_pct": least,
-        "overlap_pair": int(np.flatnonzero(measured)[np.argmin(overlaps[measured])]),
+        "overlap_min_pct": bound[least_pair],
+        "overlap_pair": least_pair,
+        "overlap_pair_fitted": int(not measured[least_pair]),
         "fit_error_pct": errors[worst] * 100.0,
         "tc_pct_per_c": tc_pct_per_c(temps),
         "u_ppm": lsb_ppm(simulated, band),
@@ -401,9 +399,10 @@ def write_table(path, table, fitted):
 # ---------------------------------------------------------------- figures
 #   f_min_ghz          slowest simulated band at fine 0 (band 63)
 #   f_max_ghz          fastest simulated band at full fine (band 0)
-#   overlap_min_pct    least overlap of adjacent simulated bands over the smaller fine span,
-#                      (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower;
-#                      overlap_pair is its b
+#   overlap_min_pct    least overlap of adjacent bands over the smaller fine span,
+#                      (f_hi(b+1) - f_lo(b)) / min(span_b, span_b+1) * 100, band b+1 the slower,
+#                      a pair with a fitted band less the fit's guard; overlap_pair is its b and
+#                      overlap_pair_fitted 1 where that pair holds a fitted band
 #   overlap_fitted_min_pct  the same over pairs with a fitted band
 #   fit_error_pct      the fit's worst error at a simulated band it predicts
 #   tc_pct_per_c       fixed-code temperature coefficient, signed

@@ -217,12 +217,19 @@ def test_worst_overlap_is_the_least_in_either_order():
         assert overlaps[pair] < np.delete(overlaps, pair).min()
 
 
-def test_least_overlap_at_a_fitted_pair_fails():
+def test_least_overlap_at_a_fitted_pair_is_its_bound():
     # block 16 steps 2.2 times as far as bands 0..15: its fitted pairs overlap less than any
-    # simulated pair
+    # simulated pair, and the figure is the least of them less the fit's guard
     table = bank(scales=(1.0, 2.2, 1.0))
-    with pytest.raises(post.BenchError, match="not simulated"):
-        post.figures(deck_text(table))
+    values, fitted_table, fitted = post.figures(deck_text(table))
+    overlaps = post.overlaps_pct(fitted_table)
+    measured = ~(fitted[:-1].any(axis=1) | fitted[1:].any(axis=1))
+    pair = values["overlap_pair"]
+    assert values["overlap_pair_fitted"] == 1 and not measured[pair]
+    spans = (fitted_table[:, 1] - fitted_table[:, 0]) / fitted_table.mean(axis=1)
+    guard = abs(values["fit_error_pct"]) / spans.min()
+    assert values["overlap_min_pct"] == pytest.approx(overlaps[pair] - guard)
+    assert values["overlap_min_pct"] < overlaps[measured].min()
 
 
 def test_swapped_band_order_fails():
