@@ -42,9 +42,9 @@ dco bench: band table from the fast bands and the carries, fixed-code temperatur
 * band 0 at fine 256, which scales the expected periods there.
 * At the loop's code (the band and fine code nearest 1.0 GHz) two short runs, at vdd and at
 * vdd + 20 mV, give the supply pushing, and they and one at that band's full fine code give the
-* starving devices' saturation margin (vds - vdsat) over the part of each edge in which a device
-* carries half its peak current or more. Where no list holds the loop's band, the full-fine run
-* then steps to fine 0, so both ends of its span are simulated.
+* starving devices' saturation margin (vds - vdsat) at each stage output's mid-rail crossing,
+* where the device driving that edge carries its peak current. Where no list holds the loop's
+* band, the full-fine run then steps to fine 0, so both ends of its span are simulated.
 * byp is high: the bias's filter switch is closed, so vbp is the mirror node itself and
 * follows code steps at once; at DC it is the same vbp as with byp low (the filter carries
 * no DC current).
@@ -392,8 +392,9 @@ while $job < 18
   end
   if $kind = 4
     option temp = $t0
-    * starving devices: drain-source voltage, saturation voltage and current over the cycle,
-    * saved for the last three runs only (saving them throughout costs CPU at every step)
+    * starving devices' drain-source and saturation voltages and the stage outputs, saved for
+    * the last three runs only (saving them throughout costs CPU at every step)
+    save v(xdco.n1) v(xdco.n2) v(xdco.n3)
     save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id]
     save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id]
     save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -676,37 +677,44 @@ while $job < 18
       print tc_band tc_fine tc_temp tc_f_hz tc_settle dco_w >> dco_runs.txt
     end
     if ($kind = 3) or (($kind = 4) and (k = 0))
-      * least vds - vdsat of the six starving devices over the measured periods, taken while
-      * the device carries at least half its peak current: a stage's starving device carries
-      * the edge and then idles in deep triode with no current until the next edge
+      * least vds - vdsat of the six starving devices over the measured periods, each read at
+      * its stage output's mid-rail crossings, interpolated: the NMOS on the falling edges, the
+      * PMOS on the rising ones
       let margin_n_v = 10
       let margin_p_v = 10
       if w_f > 0
-        let inwin = (time ge w_first)*(time le w_last)
-        let sid = abs(@m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
-        let sid = abs(@m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
-        let sid = abs(@m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-        let margin_n_v = min(margin_n_v, vecmin(sm*on + 10*(1 - on)))
-        let sid = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
-        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
-        let sid = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat])
-        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
-        let sid = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id])*inwin
-        let on = sid ge 0.5*vecmax(sid)
-        let sm = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat])
-        let margin_p_v = min(margin_p_v, vecmin(sm*on + 10*(1 - on)))
+        let inwin = (ta ge w_first)*(tb le w_last)
+        let st = 1
+        while st < 4
+          if st = 1
+            let x = v(xdco.n1)
+            let smn = @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+            let smp = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
+          end
+          if st = 2
+            let x = v(xdco.n2)
+            let smn = @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+            let smp = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat])
+          end
+          if st = 3
+            let x = v(xdco.n3)
+            let smn = @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+            let smp = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat])
+          end
+          let x0 = x[0,$&na]
+          let x1 = x[1,$&nb]
+          let fall = (x0 gt $vm)*(x1 le $vm)*inwin
+          let rise = (x0 lt $vm)*(x1 ge $vm)*inwin
+          let cross = fall + rise
+          let a = ($vm - x0)/((x1 - x0)*cross + (1 - cross))
+          let sn0 = smn[0,$&na]
+          let sn1 = smn[1,$&nb]
+          let sp0 = smp[0,$&na]
+          let sp1 = smp[1,$&nb]
+          let margin_n_v = min(margin_n_v, vecmin((sn0 + a*(sn1 - sn0))*fall + 10*(1 - fall)))
+          let margin_p_v = min(margin_p_v, vecmin((sp0 + a*(sp1 - sp0))*rise + 10*(1 - rise)))
+          let st = st + 1
+        end
       end
       let lc_band = $bb
       let lc_fine = fine
