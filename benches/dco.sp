@@ -395,12 +395,12 @@ while $job < 18
     * starving devices' drain-source and saturation voltages and the stage outputs, saved for
     * the last three runs only (saving them throughout costs CPU at every step)
     save v(xdco.n1) v(xdco.n2) v(xdco.n3)
-    save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[id]
-    save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[id]
-    save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[id]
-    save @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[id]
-    save @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[id]
-    save @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[id]
+    save @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds] @m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat]
     * full fine from the operating point, then a fine-code step to 0 where no list holds the band
     let nwv = 1 + (per_lo[$bb] = 0)
     set nw = $&nwv
