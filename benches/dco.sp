@@ -684,19 +684,19 @@ while $job < 18
       let margin_p_v = 10
       if w_f > 0
         let inwin = (ta ge w_first)*(tb le w_last)
-        let st = 1
-        while st < 4
-          if st = 1
+        let stage = 1
+        while stage < 4
+          if stage = 1
             let x = v(xdco.n1)
             let smn = @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
             let smp = abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps1.msky130_fd_pr__pfet_01v8[vdsat])
           end
-          if st = 2
+          if stage = 2
             let x = v(xdco.n2)
             let smn = @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
             let smp = abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps2.msky130_fd_pr__pfet_01v8[vdsat])
           end
-          if st = 3
+          if stage = 3
             let x = v(xdco.n3)
             let smn = @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdco.xmns3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
             let smp = abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdco.xmps3.msky130_fd_pr__pfet_01v8[vdsat])
@@ -713,7 +713,7 @@ while $job < 18
           let sp1 = smp[1,$&nb]
           let margin_n_v = min(margin_n_v, vecmin((sn0 + a*(sn1 - sn0))*fall + 10*(1 - fall)))
           let margin_p_v = min(margin_p_v, vecmin((sp0 + a*(sp1 - sp0))*rise + 10*(1 - rise)))
-          let st = st + 1
+          let stage = stage + 1
         end
       end
       let lc_band = $bb
