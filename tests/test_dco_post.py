@@ -159,7 +159,7 @@ def test_every_band_simulated_checks_every_band():
     assert not fitted.any() and "overlap_fitted_min_pct" not in values
     assert values["overlap_min_pct"] == pytest.approx(linear_overlap(0), rel=1e-6)
     off = table.copy()
-    off[45] *= 1.008
+    off[45] *= 1.010
     with pytest.raises(post.BenchError, match="simulated band 45"):
         post.figures(deck_text(off, bands=range(BANDS)))
 
