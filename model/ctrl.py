@@ -85,7 +85,7 @@ SLOPE_SPAN = 64                           # least drift between two measurements
 SINCE_MAX = 65535                         # updates since the drift reference: none held
 
 # each carry level's capacitance step over bit 0's, Q8, and its reciprocal, Q24 (typical dco fit)
-LEVEL_STEP = (256, 313, 333, 386, 379, 434)
+LEVEL_STEP = (256, 296, 319, 364, 369, 396)
 LEVEL_INVERSE = tuple(round((1 << 24) / k) for k in LEVEL_STEP)
 
 FAST, SLOW, NONE = 1, 3, 0                # slip directions as the RTL codes them

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model.dco import BANDS, FINE_MAX, PROCESS, SUPPLY, TABLES, DcoError, DcoModel  # noqa: E402
 
 NAME = re.compile(r"^(?P<corner>[a-z]{2}_\w+?)_temp_(?P<temp>-?\d+(?:\.\d+)?)_vdd_(?P<vdd>\d+(?:\.\d+)?)\.csv$")
-SOURCE = "dco bench, signoff run of 2026-12-20, schematic"
+SOURCE = "dco bench, tools/run_points.py at the 12 points, run of 2026-12-22, schematic"
 
 
 def read_table(path):

@@ -58,22 +58,22 @@ module pll_ctrl #(
   function automatic logic [8:0] level_step(input logic [2:0] level);
     case (level)
       3'd0:    level_step = 9'd256;
-      3'd1:    level_step = 9'd313;
-      3'd2:    level_step = 9'd333;
-      3'd3:    level_step = 9'd386;
-      3'd4:    level_step = 9'd379;
-      default: level_step = 9'd434;
+      3'd1:    level_step = 9'd296;
+      3'd2:    level_step = 9'd319;
+      3'd3:    level_step = 9'd364;
+      3'd4:    level_step = 9'd369;
+      default: level_step = 9'd396;
     endcase
   endfunction
 
   function automatic logic [16:0] level_inverse(input logic [2:0] level);
     case (level)
       3'd0:    level_inverse = 17'd65536;
-      3'd1:    level_inverse = 17'd53601;
-      3'd2:    level_inverse = 17'd50382;
-      3'd3:    level_inverse = 17'd43464;
-      3'd4:    level_inverse = 17'd44267;
-      default: level_inverse = 17'd38657;
+      3'd1:    level_inverse = 17'd56680;
+      3'd2:    level_inverse = 17'd52593;
+      3'd3:    level_inverse = 17'd46091;
+      3'd4:    level_inverse = 17'd45467;
+      default: level_inverse = 17'd42367;
     endcase
   endfunction
 

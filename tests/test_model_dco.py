@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model.dco import BANDS, FINE_MAX, DcoError, DcoModel, span_check
+from model.tables import SOURCE
 
 # t_fixed, t_cap, gain, power, w0..w5 at two temperatures
 COLD = [60e-12, 600e-12, 4.0e-5, 1.05, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28]
@@ -124,7 +125,7 @@ def test_lock_code_finds_every_band_holding_the_target():
 def test_stored_tables_load_and_name_their_source():
     for name in ("slow", "typical", "fast"):
         model = DcoModel.table(name)
-        assert "dco bench, signoff run of 2026-12-20, schematic" in model.source
+        assert SOURCE in model.source
         assert model.temps == [-40.0, 125.0]
     typical = DcoModel.table("typical")
     assert span_check(typical, 27.0)
