@@ -216,8 +216,71 @@ named (ngspice, kit models, the corner given).
   side. With XMPS1-3 at W 7 instead of 5 (design runs on a private copy at the bench's codes,
   so at 1.18 GHz), clk_out came to 49.9 % at tt and 49.2 % at ss -40 C, the node itself to
   48.5 and 46.6 %, and the ring ran 7.6 % faster at the same code; W 6 gave 51.3 and 50.7 %,
-  4.5 % faster. Not made here: the ring core is being resized, and the bank and DAC must
-  follow the faster ring.
+  4.5 % faster. Fix, made with the resized ring below: the PMOS starving devices at W 6.5 (1.3
+  times the PMOS diode's width) and the NMOS at 9 units instead of 10, so the ring's speed
+  stays where range_low needs it. On the resized ring with these taps (design runs of the duty
+  bench) clk_out read 53.3 % at tt before and 49.5 / 48.4 / 49.8 % at tt / ss 125 C / ff -40 C
+  after.
+- **The ring lost range_high at 25 fF of estimated extraction load a node (RV4-6).** With the
+  wire estimate on n1-n3 raised from 5 to 25 fF and nothing else changed, f_max fell from 1.145
+  to 0.874 GHz at ss -40 C 1.71 V and f_min to 0.600 GHz at ff -40 C 1.89 V, so the ratio
+  between the slowest point's top and the fastest point's bottom (1.46) no longer covered
+  1.1/0.7 (1.57); the least overlap rose to 48 % (dco bench at the three binding points, design
+  runs). Steps, each at the same three points:
+  - The inverting pair folded (P six fingers, N two), which halves its drain junction on the
+    node: f_max 0.907 GHz.
+  - The inverting pair 40 % narrower: f_max 0.981 GHz, but the fine LSB fell from 33 to 23-27
+    ppm and the overlap to 14.9 % at ss 125 C, as the pair took part of the edge from the
+    starving devices. Not adopted.
+  - A tight bank, one switch a bit with one W 0.42 finger a unit and drains shared in pairs,
+    which halves the off plates' junction: f_max 0.969 GHz, the range ratio 1.65, overlap 37.6 %.
+  - The starving current 9:1 and the pair scaled with it, units 1 x 1.15 um: 1.120 / 0.660 GHz.
+  - Units 1 x 1.4 um: 1.118 / 0.578 GHz, but the least overlap 28.8 %.
+  - Adopted after these: starving current 10:1 (pair W 28.6 / 11.4), units 1 x 1.35 um. At all
+    12 points f_max was 1.186 GHz or more, f_min 0.663 GHz or less and the least overlap 33.3 %.
+    The duty fix above (PMOS W 6.5, NMOS 9 units) then ran the fastest point's bottom at
+    0.685 GHz, so the units went to 1 x 1.42 um (3.6 fF): 1.172 and 0.662 GHz, overlap 40.1 %.
+  The dco's power at ff 125 C 1.89 V rose from 2.81 to 3.52 mW (dco bench).
+- **With the larger units the 31/32 hop kicked 174 ps early at tt** (hop bench alone on the
+  merged cell, design run). The ring takes a larger plate later, so the clears of bits 0-4 came
+  before bit 5's plate was taken. Fix: every clear delay 0.3 um longer (BM*P): the worst kick
+  53 ps at tt (15/16 down), 31/32 +30 / +8 ps. At the switch gates the OR code now stands
+  0.37-0.42 ns at tt and 0.47-0.54 ns at ss (31/32, both ways, design runs); the ring itself
+  takes a new plate 0.2-0.3 ns after its gate. Clears 0.15 um longer left 31/32 at -118 ps.
+- **Saturation margin at the mid-rail crossing against the output's duty.** The dco bench now
+  reads vds - vdsat at each stage output's mid-rail crossing, as the architecture defines the
+  margin. On the resized ring (L 0.5 starving devices) it reads +104 / +0.1 mV (NMOS / PMOS) at
+  ss -40 C and -25 / -58 mV at ss 125 C, 1.71 V. Starving devices and diodes at L 0.18 (NMOS
+  W 2.58 m 10 on diodes of W 2.7, PMOS W 10 m 10 on a diode of W 11.4) met 150 mV at the six
+  1.71 V points (least +153 NMOS at ff -40 C, +159 PMOS at ss 125 C; design runs of the dco
+  bench), but:
+  - f_max fell to 1.103 GHz at ss -40 C 1.71 V;
+  - the mirror group's and the stages' own current noise rose 2.4-2.6 dB (noise bench, tt);
+  - the margin comes from the edges' balance, a side keeping margin when its own edge is the
+    slower, and the PMOS keeps it at ss 125 C only with the rising edge slow, which leaves
+    clk_out at 53.3 / 51.0 / 56.5 % at tt / ss 125 C / ff -40 C (duty bench);
+  - the PMOS 1.2 times wider for the duty (W 12) gave 51.2 % at tt and 54.1 % at ff -40 C and
+    took the PMOS margin at ss 125 C to +97 mV; with the NMOS 1.1 times wider as well, +120 mV
+    and 55.5 % at ff -40 C.
+  Not adopted: with this stage form the margin at 1.71 V and a centred duty pull the edges'
+  balance opposite ways.
+- **The split starving current, again, on the L 0.18 cell (design runs of a netlist kept off
+  the schematic).** Base through its own diode and a 1.3 Mohm, 11 pF low-pass on each side with
+  a transmission gate across each resistor (closed while a new byp pin is high); the DAC and a
+  pedestal through a W 0.42 L 1 diode at vn to DAC devices beside the stages. The mirror group
+  fell from -140.6 to -151.0 dB/Hz (noise bench, tt), then set by the filter resistors' thermal
+  noise. With byp high the filter node settled within 0.15 us, but opening the bypass moved the
+  ring -86 ppm, and the loop bench stopped at its fit point: the fine path's delay was 3.26 ns
+  against its 2 ns bound (the DAC diode at a few uA is slow). Not adopted.
+- **A hop step's change over temperature is the bank's weight against the fixed node
+  capacitance.** On the resized ring the dco bench prints each carry level's step at -40 and
+  125 C (levels 0 to 5, design runs): level 0 +12 to +21 %, level 5 -2 to -6 % at ss and tt. The
+  model bench's fit of the tt points gives the DAC's gain within 2 % from -40 to 125 C, while
+  bit 0's weight over the fixed capacitance grows 17.6 % and the stages' fixed delay 50 %. The
+  off plates' level rises from 0.40 to 0.58-0.65 V when hot (design runs at tt, band 0), but at
+  about 0.3 fF of the plate's parasitic a unit that moves a unit's step by under 1 %. The cause
+  left is the fixed node capacitance (gates and junctions of the stages) against the MIM units;
+  not changed here.
 
 ## obuf
 
@@ -289,6 +352,15 @@ named (ngspice, kit models, the corner given).
   temperature there (3.1 % at tt, 1.89 V). A window reads its last 2 periods and the phase of
   its last edge is free, so 3 % is all the margin it has. Fix: 8 % on the windows of a list
   scaled by a probe, and the lists at 1024 and 1792 scaled band by band from that end's 256 list.
+
+- **The dco bench refused points of the resized ring.** At ff 125 C 1.89 V a fitted pair
+  overlapped 76.6 % against the least simulated 69.8 %, within the fit's guard of 7.1 points, and
+  the post script refused the point; at ff 125 C 1.71 V the fit was 0.79 % off simulated band 33
+  at fine 0 against a tolerance of 0.75 %. The larger units move the fitted blocks further from
+  the lower bits' scaled periods, and the least band step at the 12 points is now 0.9-1.25 %.
+  Fix: a fitted pair counts as its overlap less the guard, so overlap_min_pct is a bound that
+  carries the fit's error (overlap_pair_fitted says where it came from), and the refusal stands
+  at 0.9 %, still under the least band step, so a bank bit off by a unit fails.
 
 ## Logic and its co-simulation
 
