@@ -412,8 +412,9 @@ def write_table(path, table, fitted):
 #   band_order_errors  adjacent simulated bands whose higher code runs faster at fine 0
 #   loop_band, loop_fine  band and fine code nearest 1.0 GHz
 #   pushing_pct_per_v  (f(vdd + dv) - f(vdd)) / f(vdd) / dv at the loop's code
-#   sat_margin_mv      least vds - vdsat of the starving devices while each carries half its
-#                      peak current or more (sat_margin_n_mv, sat_margin_p_mv by side)
+#   sat_margin_mv      least vds - vdsat of the starving devices at each stage output's
+#                      mid-rail crossing, NMOS on falling and PMOS on rising crossings
+#                      (sat_margin_n_mv, sat_margin_p_mv by side)
 #   step_lL_cold_lsb, step_lL_hot_lsb  hop step of carry level L (0: 0/1 ... 5: 31/32) at -40
 #                      and 125 C, fine LSB; step_lL_change_pct its change, per cent of the cold
 #   step_change_max_pct  largest |step_lL_change_pct|, at step_change_max_level

@@ -48,48 +48,50 @@ since it was measured and relearned after every hop.
 ## 2. Results
 
 Every figure below is from ngspice on the schematic netlists (kit models, junction areas on,
-estimated wire loads) or from the loop model fitted to them at the same corner; none is from an
-extracted layout, since no layout is drawn yet. "CI" is `.ci/run` on a clean clone of commit
-72319ec on 2026-12-22, with `../shared` beside it, an empty HOME and the machine (8 cores)
-otherwise idle; its figures are read from that run's logs under `build/signoff/ashbang/`. The
-cells are those of the earlier CI runs, and every cell figure came out equal to theirs. Corners
-are given as tt / ss (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
+estimated wire loads, 25 fF on each ring node) or from the loop model fitted to them at the same
+corner; none is from an extracted layout, since no layout is drawn yet. "Run" is `signoff run
+signoff/ashbang.toml` on the working tree at commit d2be045 on 2026-12-22 (8 cores, no other
+runs on the machine); its figures are read from that run's logs under `build/signoff/ashbang/`.
+The clean-clone `.ci/run` of the landed commit repeats it. Corners are given as tt / ss
+(125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | met: 127 / 107 / 126 (flag at cycle 104 / 124 / 105, within ± 50 ps from cycle 47 / 62 / 44, limit cycle 36.8 / 33.8 / 43.8 ps p-p over the last 64, reference dither 7.17 / 6.48 / 7.91 ps) | schematic, `loop` run L (transistor receiver, detector and logic interface, oscillator and divider behavioural and fitted in the bench, 230 cycles), CI |
-| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | 3.25 / 2.76 / 2.48 ps over the first 10 cycles; run S's codes held for 41 / 28 / 34 cycles | schematic, `loop` runs S and L's repeat, CI |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 2.67 / 0.98 / 3.07 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), CI |
-| run B's count and correction signs (own row loop_count_sign) | 0 | met: 0 / 0 / 0 | schematic, `loop` run B, CI |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | met: 9.39 / 6.76 / 9.39 %, the model started from the code search's frequency and the fit point's gain (−23.0 / −31.0 / −32.5 ppm), scored on the interpolated zero crossing, the settling to ± 20 ps and the RMS difference; 2.09 / 7.12 / 5.89 % from run S's own start (−1.3 / −42.9 / +4.0 ppm) | schematic and model, `loop` run S (fine 909 / 412 / 1023), CI |
-| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts +21.7 / −11.9 / +36.5 ppm, drifts +19.8 / −5.0 / −44.0 ppm/µs | schematic, `loop` run S, CI |
-| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.26 mW at tt, analog only (2.79 / 3.96 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 14.4 / 18.28 / 17.14 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, CI |
-| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 651 / 828 / 612 cycles (13.0 / 16.6 / 12.2 µs), worst of N = 14, 20, 22 | model, `model` bench, CI |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.469 / 0.662 / 0.247 %, the worst at every corner a shift down at a drift hop | model, `model` bench, CI |
-| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (2 / 2 / 1); **not met**: 2 / 3 / 0 unlocks, lock lost / lost / 5.59 ns | model, `model` bench, CI |
-| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 129 / 221 / 57 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, CI |
-| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.26 / 0.80 / 1.71 MHz | model, `model` bench, CI |
-| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.223 / 0.141 / 0.306 MHz | model, `model` bench, CI |
-| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 45.2 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −97.5, mirror −87.5, bias −94.7, DAC −108.6, total −86.4 dBc/Hz | model, `model` bench, CI |
-| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 41.1 ppm (33.8 / 47.2 ppm at ss / ff); the model's fit within 7.5 / 3.6 / 4.1 % of its measured points | schematic, the `model` bench's oscillator points, CI |
-| fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt; 79.0 ppm with the planted fault fault_circuit_model | schematic, `dac` bench, CI and design runs |
-| hop phase kick (R2-4) | — | 164 / 216 / 100 ps, always an advance | schematic, `benches/hop.sp` in the `model` bench, CI |
-| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 5 listed misses in 27 cases (zero_near_rail, rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, CI |
-| lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.677 GHz at ff −40 °C 1.89 V | schematic, `dco` bench, CI (3 corners × −40, 125 °C × 1.71, 1.89 V) |
-| highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.145 GHz at ss −40 °C 1.71 V | schematic, `dco` bench, CI |
-| least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 31.1 % (ss 125 °C 1.71 V) to 65.8 % | schematic, `dco` bench, CI |
-| starving devices' saturation margin at 1.71 V (own row starving_headroom) | ≥ 150 mV | **not met**: −245 to −348 mV at the six 1.71 V points | schematic, `dco` bench, CI |
-| fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, CI |
-| div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, CI |
-| detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, CI |
-| vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, CI |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | met: loop 15.7 / 14.5 / 18.2 (code search 2.7 / 2.6 / 3.3, run S 6.9 / 5.8 / 7.7, run B at T/100 3.4 / 3.5 / 4.1, run L with its probes and repeat 2.2 / 1.9 / 2.5); model 7.3 / 7.0 / 7.8; dco about 18 for 12 points; the faults 52 s of wall time | CI (printed cpu_min of each run) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met: 19.1 min and 96.2 CPU-min, `.ci/run` 1173 s (CI of 72319ec); 21.4 min and 91.2 CPU-min in the CI of 4ba02bb the same day, with other runs on the machine. Earlier runs on the same cells took 44-47 min and 225-255 CPU-min (CI of 23500bf and 1f79f14) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | **not met**: 105 at ss; no figure at tt and ff, where run L's repeat of run S was 14.0 / 7.3 ps off (5 asked), so run L does not stand in; the off band plates' creep after the code search (lock flag at cycle 108 / — / 90 in run L) | schematic, `loop` runs S, L and L's repeat, run |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | **not met** at tt and ff: 14.0 / — / 7.3 ps | schematic, `loop` runs S and L's repeat, run |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 1.62 / 1.04 / 0.97 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), run |
+| run B's count and correction signs (own row loop_count_sign) | 0 | met: 0 / 0 / 0 | schematic, `loop` run B, run |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: no figure at tt (run S never settles within ± 20 ps), 292 / 11.8 % at ss / ff | schematic and model, `loop` run S (band 15 / 7 / 30), run |
+| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −35.5 / +8.7 / −27.5 ppm, drifts +178 / +31 / +61 ppm/µs | schematic, `loop` run S, run |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.54 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, run |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met** at ss: 18.04 / 26.84 / 15.78 µs | model on the ring's own seeded noise, `model` bench, run |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 675 / 743 / 588 cycles (13.5 / 14.9 / 11.8 µs) | model, `model` bench, run |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.340 / 1.039 / 0.253 % | model, `model` bench, run |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 2 / 2 / 0 unlocks, lock lost / lost / 2.27 ns | model, `model` bench, run |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 84 / 289 / 46 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, run |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.26 / 0.91 / 1.83 MHz | model, `model` bench, run |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.214 / 0.161 / 0.332 MHz | model, `model` bench, run |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 50.0 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −101.4, mirror −86.8, bias −94.0, DAC −106.8, total −85.9 dBc/Hz | model, `model` bench, run |
+| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 43.5 ppm (36.1 / 49.7 ppm at ss / ff); the model's fit within 9.0 / 4.4 / 2.2 % of its measured points | schematic, the `model` bench's oscillator points, run |
+| fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt | schematic, `dac` bench, run |
+| hop phase kick, worst of every carry level both ways (R2-4, RV4-2) | 50 ps (architecture) | 50 / 68 / 58 ps; by level 0–5 at tt 27 / 38 / 42 / 50 / 50 / 27 ps | schematic, `benches/hop.sp` in the `model` bench, run |
+| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 5 listed misses in 27 cases (zero_near_rail, rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, run |
+| lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.662 GHz at ff 125 °C 1.89 V | schematic, 25 fF a ring node, `dco` bench, run (3 corners × −40, 125 °C × 1.71, 1.89 V) |
+| highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
+| least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
+| each carry level's hop step over −40…125 °C | — | +7 to +22 % at level 0, −4 to −14 % at level 5 (about 1 % needed by the ramps) | schematic, `dco` bench, run |
+| output duty cycle at 1.1 GHz (duty_corners, duty_mismatch) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt | schematic, `duty` bench (bias, dco, obuf into 100 fF), run |
+| starving devices' saturation margin at 1.71 V, at each stage output's mid-rail crossing (own row starving_headroom) | ≥ 150 mV | **not met**: PMOS −42 to −153 mV, NMOS +69 to +233 mV at the six 1.71 V points | schematic, `dco` bench, run |
+| fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, run |
+| div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, run |
+| detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, run |
+| vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, run |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.7 / 10.6 / 12.2; **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs | run (printed cpu_min of each run) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | the spec group took 23.6 min (run); `.ci/run` prints both for the landed commit | `tools/timed.py` in `.ci/run` |
 
 The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
-the gear shift), both drawn by `make signoff_plots` from the sign-off run of the CI of 72319ec,
+the gear shift; at tt run L no longer stands in, see the table), both drawn by `make signoff_plots` from the sign-off run of d2be045,
 and the model's `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png`
 (`make model CORNER=tt_27C_1v80` at 98b1f44), all written by `tools/plots.py` and each naming its
 run on the image. What is not met or not built stands in
