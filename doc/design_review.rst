@@ -551,7 +551,7 @@ stands in this tree.
        sets its bank bit at once and clears it late (bsw = band OR delayed band). At the switch
        gates the OR code stands 0.37-0.42 ns at tt and 0.47-0.54 ns at ss (31/32, design runs).
      - Hop bench at every carry level, both ways, in the model bench: worst 50 / 68 / 58 ps at
-       tt / ss / ff against 50 (RUN); the old drivers kicked up to 276 / 294 ps (design runs).
+       tt / ss / ff against 50 (sign-off run of d2be045); the old drivers kicked up to 276 / 294 ps (design runs).
        Pending: dco_hop_kick.
    * - RV4-3
      - A hop step moves 15-19 % over temperature, so a step relearned one hop earlier is 40-80
@@ -559,12 +559,12 @@ stands in this tree.
      - blocks ramp_unlocks, ramp_phase
      - Built in the logic: a slope a level times the thermometer, reset from the typical fit
        and learned from successive measurements. The dco bench prints every level's step at both
-       temperature ends: +7 to +22 % at level 0 and -4 to -14 % at level 5 (RUN). The model
+       temperature ends: +7 to +22 % at level 0 and -4 to -14 % at level 5 (sign-off run of d2be045). The model
        bench's fit at tt holds the DAC's gain within 2 % over temperature, while bit 0's weight
        over the fixed node capacitance grows 17.6 %; that cause is not changed (pending:
        dco_step_temperature).
      - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 84 / 289 / 46 LSB
-       (RUN); the first level-0 hop at tt after a level-0 calibration preloaded within 2.1 LSB
+       (sign-off run of d2be045); the first level-0 hop at tt after a level-0 calibration preloaded within 2.1 LSB
        on the earlier cell (design run, seed 11).
    * - RV4-4
      - An override written in lock lets the loop run blind, and it never relocks.
@@ -584,7 +584,7 @@ stands in this tree.
      - Built on the schematic: 25 fF of estimated extraction load on each ring node, the
        inverting pair and the bank switches folded (one switch a bit, drains shared in pairs),
        1 x 1.42 um units, the starving current 10:1 (NMOS 9 units). The layout is not drawn.
-     - dco bench at 12 points (RUN): f_max at least 1.171 GHz (ss -40 C 1.71 V), f_min at most
+     - dco bench at 12 points (sign-off run of d2be045): f_max at least 1.171 GHz (ss -40 C 1.71 V), f_min at most
        0.662 GHz (ff 125 C 1.89 V), least overlap 40.4 %.
    * - RV4-7
      - The output's duty cycle is 59.6 % with no mismatch.
@@ -592,7 +592,7 @@ stands in this tree.
      - Built: the duty bench (bias, dco, obuf into 100 fF at 1.1 GHz); the tap stages at P/N 3
        and the pass gate at P 3 N 0.5, obuf's first stages wider, and the ring node centred by
        PMOS starving devices 1.3 times the diode's width.
-     - Duty bench (RUN): 49.5 / 48.4 / 49.8 % at tt / ss / ff; 46.3 to 52.6 % at 3 sigma over
+     - Duty bench (sign-off run of d2be045): 49.5 / 48.4 / 49.8 % at tt / ss / ff; 46.3 to 52.6 % at 3 sigma over
        30 samples at tt.
    * - RV4-8
      - A drawn bank loses its binary weights to plate-route parasitics.

@@ -93,7 +93,7 @@ The plots are `doc/plots/tuning.png` (band spans at the typical corner's four po
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
 the gear shift; at tt run L no longer stands in, see the table), both drawn by `make signoff_plots` from the sign-off run of d2be045,
 and the model's `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png`
-(`make model CORNER=tt_27C_1v80` at 98b1f44), all written by `tools/plots.py` and each naming its
+(`make model CORNER=tt_27C_1v80` at 952292e, with only documents changed beside it; the image says 952292e-dirty), all written by `tools/plots.py` and each naming its
 run on the image. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
 
@@ -106,7 +106,7 @@ run on the image. What is not met or not built stands in
 shift, beside the sign-off's runs S, B and L, four simulations at once. Other targets:
 `make logic` (the logic bench), `make model CORNER=...` (the model bench at one corner, with its
 plots), `make dco CORNER=...` (the band table at the corner's four temperature and supply
-points), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...` (block
+points), `make duty CORNER=...` (the output's duty cycle at 1.1 GHz), `make loop CORNER=... N=...`, `make dac|bias|div|rx|bbpd|obuf CORNER=...` (block
 benches), `make div_sweep|bbpd_sweep CORNER=...` (the divider's counts, duty, release setup and
 highest rate, and the detector's resolution, window and power, which no sign-off row reads),
 `make swaps` (the behavioural loop with each block swapped for its cells, tt), `make plots` (from `make dco` and `make loop`), `make signoff_plots` (from the last `make test`),
