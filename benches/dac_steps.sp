@@ -38,11 +38,11 @@ xdco vdd 0 vbp vbn en b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 ck ckb
 
 * replicas of the starving devices
 vgn gn xdco.vn 0
-xrn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=7 m=7
+xrn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=9 m=9
 vrn dns dn 0
 vdn dns 0 0.4
 vgp gp xdco.vp 0
-xrp dp gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=7 m=7
+xrp dp gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 mult=10 m=10
 vrp dp dps 0
 vdp dps 0 {vdd-0.4}
 btemp tsense 0 v=temper
