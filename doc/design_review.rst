@@ -563,8 +563,8 @@ stands in this tree.
        bench's fit at tt holds the DAC's gain within 2 % over temperature, while bit 0's weight
        over the fixed node capacitance grows 17.6 %; that cause is not changed (pending:
        dco_step_temperature).
-     - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 84 / 289 / 46 LSB
-       (sign-off run of d2be045); the first level-0 hop at tt after a level-0 calibration preloaded within 2.1 LSB
+     - Model bench ramp_preload_error_lsb (a project row, at most 6 LSB): 71 / 289 / 46 LSB
+       (model bench of the clean-clone CI of 5a82cbb); the first level-0 hop at tt after a level-0 calibration preloaded within 2.1 LSB
        on the earlier cell (design run, seed 11).
    * - RV4-4
      - An override written in lock lets the loop run blind, and it never relocks.

@@ -52,7 +52,10 @@ estimated wire loads, 25 fF on each ring node) or from the loop model fitted to 
 corner; none is from an extracted layout, since no layout is drawn yet. "Run" is `signoff run
 signoff/ashbang.toml` on the working tree at commit d2be045 on 2026-12-22 (8 cores, no other
 runs on the machine); its figures are read from that run's logs under `build/signoff/ashbang/`.
-The clean-clone `.ci/run` of the landed commit repeats it. Corners are given as tt / ss
+The model bench's figures ("model run") are from a clean-clone `.ci/run` of 5a82cbb, which
+corrected the noise and DAC-step benches' replicas of the starving devices; that run was stopped
+once its model, loop, dco and duty benches had run, and those three other benches gave the same
+figures as the run at d2be045. The clean-clone `.ci/run` of the landed commit repeats them all. Corners are given as tt / ss
 (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
@@ -64,17 +67,17 @@ The clean-clone `.ci/run` of the landed commit repeats it. Corners are given as 
 | model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: no figure at tt (run S never settles within ± 20 ps), 292 / 11.8 % at ss / ff | schematic and model, `loop` run S (band 15 / 7 / 30), run |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −35.5 / +8.7 / −27.5 ppm, drifts +178 / +31 / +61 ppm/µs | schematic, `loop` run S, run |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.54 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, run |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | **not met** at ss: 18.04 / 26.84 / 15.78 µs | model on the ring's own seeded noise, `model` bench, run |
-| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 675 / 743 / 588 cycles (13.5 / 14.9 / 11.8 µs) | model, `model` bench, run |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.340 / 1.039 / 0.253 % | model, `model` bench, run |
-| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 2 / 2 / 0 unlocks, lock lost / lost / 2.27 ns | model, `model` bench, run |
-| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 84 / 289 / 46 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, run |
-| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.26 / 0.91 / 1.83 MHz | model, `model` bench, run |
-| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.214 / 0.161 / 0.332 MHz | model, `model` bench, run |
-| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 50.0 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −101.4, mirror −86.8, bias −94.0, DAC −106.8, total −85.9 dBc/Hz | model, `model` bench, run |
-| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 43.5 ppm (36.1 / 49.7 ppm at ss / ff); the model's fit within 9.0 / 4.4 / 2.2 % of its measured points | schematic, the `model` bench's oscillator points, run |
+| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 18.04 / 18.66 / 15.78 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, model run |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 675 / 743 / 588 cycles (13.5 / 14.9 / 11.8 µs) | model, `model` bench, model run |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.279 / 1.027 / 0.253 % | model, `model` bench, model run |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 1 / 3 / 0 unlocks, 7.48 ns / lock lost / 2.21 ns | model, `model` bench, model run |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 71 / 289 / 46 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, model run |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.23 / 0.88 / 1.79 MHz | model, `model` bench, model run |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.208 / 0.155 / 0.323 MHz | model, `model` bench, model run |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 51.5 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −99.8, mirror −86.8, bias −94.0, DAC −106.8, total −85.8 dBc/Hz | model, `model` bench, model run |
+| fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 43.5 ppm (36.1 / 49.7 ppm at ss / ff); the model's fit within 9.0 / 4.4 / 2.2 % of its measured points | schematic, the `model` bench's oscillator points, model run |
 | fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt | schematic, `dac` bench, run |
-| hop phase kick, worst of every carry level both ways (R2-4, RV4-2) | 50 ps (architecture) | 50 / 68 / 58 ps; by level 0–5 at tt 27 / 38 / 42 / 50 / 50 / 27 ps | schematic, `benches/hop.sp` in the `model` bench, run |
+| hop phase kick, worst of every carry level both ways (R2-4, RV4-2) | 50 ps (architecture) | 50 / 68 / 58 ps; by level 0–5 at tt 27 / 38 / 42 / 50 / 50 / 27 ps | schematic, `benches/hop.sp` in the `model` bench, model run |
 | logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 5 listed misses in 27 cases (zero_near_rail, rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, run |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.662 GHz at ff 125 °C 1.89 V | schematic, 25 fF a ring node, `dco` bench, run (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
@@ -86,7 +89,7 @@ The clean-clone `.ci/run` of the landed commit repeats it. Corners are given as 
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, run |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, run |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, run |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.7 / 10.6 / 12.2; **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs | run (printed cpu_min of each run) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs | run (printed cpu_min of each run) |
 | CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | the spec group took 23.6 min (run); `.ci/run` prints both for the landed commit | `tools/timed.py` in `.ci/run` |
 
 The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
