@@ -362,6 +362,14 @@ named (ngspice, kit models, the corner given).
   carries the fit's error (overlap_pair_fitted says where it came from), and the refusal stands
   at 0.9 %, still under the least band step, so a bank bit off by a unit fails.
 
+- **The noise and DAC-step benches kept the old stage's replicas.** Their starving-device
+  replicas were still seven units of W 2 and W 5 after the stage became nine NMOS units and ten
+  PMOS units of W 6.5, so the model bench scaled the stages' own noise and the DAC's current
+  steps from the wrong devices: the stages' L(1 MHz) at tt read -101.4 dBc/Hz with them and
+  -99.8 after, random jitter 50.0 and 51.5 ps, and cold start at ss 26.84 and 18.66 us (model
+  bench of the sign-off run of d2be045 and of the clean-clone CI of 5a82cbb). Fix: the replicas
+  match the stage.
+
 ## Logic and its co-simulation
 
 - **vlnggen build stopped on BADVLTPRAGMA.** A comment that began with "Verilator" was read as
