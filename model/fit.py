@@ -21,7 +21,7 @@ for path in (ROOT / "tools", ROOT / "benches"):
         sys.path.append(str(path))
 from loop import STEPS_A_CYCLE, Setup, bits  # noqa: E402
 from model import measure as waves  # noqa: E402
-from model.dco import DcoError, DcoModel  # noqa: E402
+from model.dco import BAND_BITS, DcoError, DcoModel  # noqa: E402
 from run_deck import ERROR  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 125.0)
@@ -528,7 +528,7 @@ def run_isf(runner, band, fine, period, temp):
 # up and back down in turn, each with its own skew and its own offset of the ring's phase.
 HOP_ROUND = (1, 2, 1, 0, 1, 3, 4, 3, 7, 8, 7, 15, 16, 15, 31, 32, 31)
 HOP_ROUNDS = ("high bit first", "high bit last")
-HOP_LEVELS = 6
+HOP_LEVELS = BAND_BITS
 HOP_SKEW_PS = 70                   # the logic's bit skew, first bit to last
 HOP_SKEW_STEP_PS = 10
 HOP_SETTLE = 2.5                   # periods from a hop to its first read edge

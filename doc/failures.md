@@ -272,6 +272,15 @@ named (ngspice, kit models, the corner given).
   noise. With byp high the filter node settled within 0.15 us, but opening the bypass moved the
   ring -86 ppm, and the loop bench stopped at its fit point: the fine path's delay was 3.26 ns
   against its 2 ns bound (the DAC diode at a few uA is slow). Not adopted.
+- **The transistor loop stopped locking at tt and ff on the resized ring** (loop bench, sign-off
+  run of d2be045). At tt the code search ended on band 15 right after band 16, so bit 4's plate,
+  released from 0 V, crept up through run S: the ring at fixed code drifted +178 ppm/us, run S
+  never settled within +-20 ps, and run L's repeat was 14.0 ps off (7.3 ps at ff) against 5.
+  Loop-bench variants at tt (design runs): the earlier band drivers +139.5 ppm/us, the earlier
+  taps +132.4 ppm/us, the first resize's starving and bank sizes +11.4 ppm/us with a repeat
+  5.2 ps off, the first resize alone locked for 130 cycles. Cause: the off plates' history
+  (dco_plate_release), not the drivers or the taps. Not mended; the plates held from both
+  sides (RV3-9) are the fix still open.
 - **A hop step's change over temperature is the bank's weight against the fixed node
   capacitance.** On the resized ring the dco bench prints each carry level's step at -40 and
   125 C (levels 0 to 5, design runs): level 0 +12 to +21 %, level 5 -2 to -6 % at ss and tt. The
