@@ -15,7 +15,7 @@ CHECK_CORNER = $(PYTHON) tools/header.py --check '$(CORNER)'
 CHECK_N = if ! [[ '$(N)' =~ ^(1[4-9]|2[0-2])$$ ]]; then \
             echo "N must be a whole number from 14 to 22 in plain decimal, not '$(N)'"; exit 2; fi
 
-.PHONY: all loop model swaps dco dac duty bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
+.PHONY: all loop model swaps dco dac duty plate bias div rx bbpd obuf netlists cosim test pytest signoff pending plots clean
 all: loop
 
 netlists: $(NETLISTS)
@@ -64,6 +64,13 @@ duty:
 	@$(CHECK_CORNER)
 	@$(MAKE) --no-print-directory netlists
 	$(PYTHON) tools/run_deck.py benches/duty.sp '$(CORNER)' --dir build/runs/duty_$(CORNER)
+
+# The off band plates' history at one corner (schematic): band 15 reached from band 16 and from
+# band 14, read 0.1 and 1 us after each step.
+plate:
+	@$(CHECK_CORNER)
+	@$(MAKE) --no-print-directory netlists
+	$(PYTHON) tools/run_deck.py benches/plate.sp '$(CORNER)' --dir build/runs/plate_$(CORNER)
 
 # Block benches at one corner (schematic), for design work.
 bias div rx bbpd obuf:

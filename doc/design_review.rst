@@ -310,7 +310,7 @@ Findings of the model and the loop bench
        about 400 ns at tt but took the bank's range and overlap at ss (f_max 1.072 GHz, overlap
        -4.7 % at -40 C 1.71 V); ten times weaker still 1.098 GHz and 5.5 %. Not adopted.
      - ``dco`` bench at ss (``signoff sim``, -40 C 1.71 V and 125 C); design runs of the ring
-       with the loop's start-up codes (pending: dco_plate_release).
+       with the loop's start-up codes; the ``plate`` bench (pending: plate_history).
    * - M-3
      - Without device noise the transistor loop changes sign a few times in 50 locked cycles,
        so the lock rule's eight changes in 64 cycles never hold.
@@ -502,11 +502,15 @@ The other findings of that review need the cells, the logic or the model; none i
    * - RV3-9
      - The band bank's off plates remember their history by 50-130 LSB.
      - blocks the ramp rows, model_match's settled start
-     - Open: an off plate held from both sides.
-     - Keepers held from both sides tried in design runs and taken out (doc/failures.md); the
-       dco bench's reading from both neighbours is not in the bench yet (its job costs 15-16
-       CPU-minutes a point). Pending rows dco_plate_release and loop_start_drift (run S starts
-       +21.7 / -11.9 / +36.5 ppm, clean-clone CI of 1f79f14).
+     - Open: an off plate held from both sides. Tried in design runs and not adopted
+       (doc/failures.md): keepers with bleeds (range lost); the switch gates held at a replica's
+       level as the bleed (a shared level kicked the ring at every clear; a level a bit left the
+       cleared switch partly on, hop kicks up to 238 ps); a bleed NMOS on every plate at a level
+       no driver moves (history within 1.3 LSB, but the loop bench's fit point read the fine
+       path's delay 2.29 ns at ss against its 2 ns bound).
+     - ``plate`` bench, the project's row plate_history (at most 3 LSB): band 15 reached from
+       band 16 and from band 14, read 0.1 and 1 us after each step. PLATE_FIGURES Pending rows
+       plate_history and loop_start_drift.
    * - RV3-12
      - The starving-headroom row measures the triode tail, not the mid-rail crossing.
      - misreads starving_headroom

@@ -70,7 +70,8 @@ named (ngspice, kit models, the corner given).
   nothing from 375 ns on, but the bank lost its range and overlap at ss: f_max 1.072 GHz and
   overlap -4.7 % at -40 C 1.71 V, overlap -0.4 % at 125 C 1.71 V (dco bench, `signoff sim`).
   Ten times weaker it still gave 1.098 GHz and 5.5 % at ss -40 C 1.71 V. Both were taken out.
-  Open (pending: dco_plate_release): a plate level that the bank's range survives.
+  Open (pending: plate_history): a plate level that the bank's range survives; see the off
+  plates held from both sides below.
 - **Wider starving devices became resistors.** At 3.5 and 5 times the width fmax rose 56 % and the
   fine span fell to 1 % or less at the top bands, while the saturation margin at 1.71 V only
   moved from -269/-337 mV to -128/-188 mV. Not adopted (pending: starving_headroom).
@@ -133,6 +134,32 @@ named (ngspice, kit models, the corner given).
   the small plates (band 0 -4.2 %). History not measured; both taken out. Next, untried: each
   bank switch leaking a set current as its own bleed, its off-gate level raised from a replica,
   so no device is added on the plate.
+- **The off plates held from both sides (RV3-9): the switch gates as the bleed kicked the ring
+  at every clear.** The keepers came out and each band driver's NMOS pulled its switch gates to
+  an off level, a replica finger's vgs, so an off switch leaked a set current from its plate
+  while the plate was above ground and conducted back at its dips; both follow exp(vgs / n Ut),
+  so the plate's lowest point settles about 0.12 V below ground whatever the level is. Band 15
+  at fine 1024 reached from band 16 and from band 14 (design runs, 1.2 us): at tt the two ends
+  differed by 4 ppm, against 946 ppm with the keepers. But with one level (vso) for all bits (a
+  64-finger replica at 0.56 uA, 0.85 pF) the ring at ss 125 C ran +899 ppm 50 ns after 16 -> 15
+  and +308 ppm after 100 ns: a clear dumps its switch gates' charge into vso (+43 mV), and the
+  ring moves about 58 ppm a mV of the level. 256 fingers at four times the current left
+  +2782 ppm 10 ns after the step. One level a bit, each through its own replica, took that to
+  +248 ppm, but the hop bench read 35-238 ps kicks at levels 0-5 at tt (16 -> 15 alone +213 ps):
+  the switch gates fall only to about 0.55 V, through the replica's exponential tail, so a
+  cleared switch stays partly on for 1-2 ns while the new bits are on. Then: the switch gates
+  back to ground (drivers as before), and a bleed NMOS on every plate (8, 4, 2, 1, 1, 1 fingers
+  for bits 5 to 0), its gate at a shared vso that no driver touches (a 32-finger replica fed
+  0.56-1.02 uA). After 16 -> 15 at ss 125 C the ring ran +553 ppm 9 ns and +157 ppm 14 ns after
+  the step and within about 20 ppm from 22 ns (design runs); the plate bench read 1.26 / 0.15 LSB
+  at tt / ss; hop kicks 23 / 35 / 45 / 57 / 96 / 54 ps at levels 0-5 at tt (model bench, design
+  run); f_max 1.134 GHz at ss -40 C 1.71 V against 1.171 GHz with the keepers (dco bench,
+  design run). Keepers kept beside the bleeds gave 107 ps at level 5 in the hop bench alone and
+  a larger 16 -> 15 kick at ss (123 against 51 ps). Not adopted: the loop bench stopped at its
+  fit point at ss, where the fine path's delay read 2293 ps against its 2 ns bound (1845 ps with
+  the keepers, clean-clone CI of bc66e04). A likely cause, not yet traced: a held plate's level
+  follows the ring's edges, so it settles over tens of ns after every fine-code step. The cell
+  stays with its keepers; open (pending: plate_history).
 - **The dco's estimated wire loads doubled (5 to 10 fF on n1-n3, ck and ckb), a margin run for
   the layout.** range_high failed at ss -40 C 1.71 V with 1.063 GHz (1.145 GHz with the
   estimated loads); every other point held range_high (next lowest 1.175 GHz), range_low held
@@ -279,8 +306,8 @@ named (ngspice, kit models, the corner given).
   Loop-bench variants at tt (design runs): the earlier band drivers +139.5 ppm/us, the earlier
   taps +132.4 ppm/us, the first resize's starving and bank sizes +11.4 ppm/us with a repeat
   5.2 ps off, the first resize alone locked for 130 cycles. Cause: the off plates' history
-  (dco_plate_release), not the drivers or the taps. Not mended; the plates held from both
-  sides (RV3-9) are the fix still open.
+  (plate_history), not the drivers or the taps. Not mended; the plates held from both sides
+  (RV3-9) are the fix still open (see the off plates held from both sides above).
 - **A hop step's change over temperature is the bank's weight against the fixed node
   capacitance.** On the resized ring the dco bench prints each carry level's step at -40 and
   125 C (levels 0 to 5, design runs): level 0 +12 to +21 %, level 5 -2 to -6 % at ss and tt. The
