@@ -69,24 +69,15 @@ rf2 f2s f2 1k
 rf1 f1s f1 1k
 rf0 f0s f0 1k
 
-* divider code n = 20, rst low
-vn1 nhi 0 {vdd}
-vn0 nlo 0 0
-rn4 nhi n4 100
-rn3 nlo n3 100
-rn2 nhi n2 100
-rn1 nlo n1 100
-rn0 nlo n0 100
-rrst nlo rst 100
-
 * ---------------------------------------------------------------------------------------------
 * DUT and loads
 * ---------------------------------------------------------------------------------------------
 xbias vdd 0 en byp vbp vbn bias
 xdco vdd 0 vbp vbn en b5 b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 ck ckb dco
-xdiv vdd 0 ck rst n4 n3 n2 n1 n0 div divb div
-xobuf vdd 0 ckb out obuf
-cout out 0 100f
+* ck and ckb into capacitors of about the divider's and obuf's input, not the cells: the
+* history is the bank's, and the running divider more than doubled the run's CPU (ff)
+cck ck 0 5f
+cckb ckb 0 5f
 
 * the ring held stopped for the operating point
 .ic v(xdco.n1)=0
@@ -99,8 +90,8 @@ set num_threads=1
 set numdgt=8
 save v(ck)
 
-* ---- one transient at 30 ps steps (33 a period at 1 GHz; the edges take their own), 2.44 us
-tran 30p 2440n 0 30p
+* ---- one transient at 40 ps steps (25 a period at 1 GHz; the edges take their own), 2.44 us
+tran 40p 2440n 0 40p
 
 * ---- rising ck crossings at vdd/2, linearly interpolated between time points
 let vm = vhc/2

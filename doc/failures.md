@@ -405,6 +405,16 @@ named (ngspice, kit models, the corner given).
   -99.8 after, random jitter 50.0 and 51.5 ps, and cold start at ss 26.84 and 18.66 us (model
   bench of the sign-off run of d2be045 and of the clean-clone CI of 5a82cbb). Fix: the replicas
   match the stage.
+- **The loop bench's start moves the ring for microseconds.** On a cell whose plates were held
+  (the switch gates as the bleed, design runs at tt, band 14 fine 724), dco and bias alone
+  held within 5 ppm from 60 ns to 1.9 us after a start from the operating point; with the loop
+  bench's supply network (0.5 ohm, 1 nH, 1 nF) the ring started -30 ppm with byp high and
+  -73 ppm with byp low and rose over 0.5 and 2 us; the loop bench on the first such cell (one
+  shared level) read +118.5 ppm/us at fixed code at tt. Cause, as these runs read it: at the
+  operating point the ring is stopped and draws less, so vdd steps down at the start, and the
+  DAC's bias nodes (byp high) and the vbp filter (byp low, its pole at 64 kHz) follow it
+  slowly; whether it is all of the loop's drift is not traced. Not mended (pending:
+  loop_start_drift); the product's ring runs through the bias wait and calibration first.
 
 ## Logic and its co-simulation
 
