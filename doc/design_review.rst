@@ -509,7 +509,8 @@ The other findings of that review need the cells, the logic or the model; none i
        no driver moves (history within 1.3 LSB, but the loop bench's fit point read the fine
        path's delay 2.29 ns at ss against its 2 ns bound).
      - ``plate`` bench, the project's row plate_history (at most 3 LSB): band 15 reached from
-       band 16 and from band 14, read 0.1 and 1 us after each step. PLATE_FIGURES Pending rows
+       band 16 and from band 14, read 0.1 and 1 us after each step: 15.2 / 22.8 / 10.0 LSB at tt / ss / ff with the keepers
+       (clean-clone CI of a3c744e). Pending rows
        plate_history and loop_start_drift.
    * - RV3-12
      - The starving-headroom row measures the triode tail, not the mid-rail crossing.

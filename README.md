@@ -55,7 +55,7 @@ runs on the machine); its figures are read from that run's logs under `build/sig
 The model bench's figures ("model run") are from a clean-clone `.ci/run` of 5a82cbb, which
 corrected the noise and DAC-step benches' replicas of the starving devices; that run was stopped
 once its model, loop, dco and duty benches had run, and those three other benches gave the same
-figures as the run at d2be045. The clean-clone `.ci/run` of the landed commit repeats them all. Corners are given as tt / ss
+figures as the run at d2be045. The clean-clone `.ci/run` of a3c744e repeated every figure and added the plate bench's. Corners are given as tt / ss
 (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
@@ -84,14 +84,14 @@ figures as the run at d2be045. The clean-clone `.ci/run` of the landed commit re
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
 | each carry level's hop step over −40…125 °C | — | +7 to +22 % at level 0, −4 to −14 % at level 5 (about 1 % needed by the ramps) | schematic, `dco` bench, run |
 | output duty cycle at 1.1 GHz (duty_corners, duty_mismatch) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt | schematic, `duty` bench (bias, dco, obuf into 100 fF), run |
-| off band plates' history: band 15 from band 16 and from band 14, read 0.1 and 1 µs after each step (own row plate_history, RV3-9) | ≤ 3 LSB | **not met**: 15.2 / 22.8 / 10.0 LSB (the way from above 13.1 / 19.3 / 8.7 LSB slow 0.1 µs after its step); the keepers only lift a released plate. A bleed on every plate read 1.26 / 0.15 LSB but moved the fine path's delay to 2.29 ns at ss, over the loop bench's 2 ns (not adopted) | schematic, `plate` bench, design runs of this deck (the bleed: design runs at tt and ss) |
+| off band plates' history: band 15 from band 16 and from band 14, read 0.1 and 1 µs after each step (own row plate_history, RV3-9) | ≤ 3 LSB | **not met**: 15.2 / 22.8 / 10.0 LSB (the way from above 13.1 / 19.3 / 8.7 LSB slow 0.1 µs after its step); the keepers only lift a released plate. A bleed on every plate read 1.26 / 0.15 LSB but moved the fine path's delay to 2.29 ns at ss, over the loop bench's 2 ns (not adopted) | schematic, `plate` bench, clean-clone CI of a3c744e (the bleed: design runs at tt and ss) |
 | starving devices' saturation margin at 1.71 V, at each stage output's mid-rail crossing (own row starving_headroom) | ≥ 150 mV | **not met**: PMOS −42 to −153 mV, NMOS +69 to +233 mV at the six 1.71 V points | schematic, `dco` bench, run |
 | fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, run |
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, run |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, run |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, run |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs | run (printed cpu_min of each run) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met: 23.4 min and 161.8 CPU-min, `.ci/run` 1424 s (clean-clone CI of bc66e04, SIGNOFF OPEN, 419 tests passed, every figure of this table repeated) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs; plate 3.3 / 3.0 / 11.1 (clean-clone CI of a3c744e) | run (printed cpu_min of each run) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met: 31.7 min and 185.5 CPU-min, `.ci/run` 1936 s (clean-clone CI of a3c744e, SIGNOFF OPEN, 422 tests passed, every figure of this table repeated; the plate bench at ff, 11.1 CPU-min, ran last) | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
