@@ -117,11 +117,11 @@ let starts[4] = 2400n
 let freq = vector(5)*0
 let bad = 0
 let k = 0
-while k < 5
+while k lt 5
   let a = starts[k]
   let w = up*(tx ge a)*(tx lt a + 40n)
   let cnt = mean(w)*length(w)
-  if cnt < 20
+  if cnt lt 20
     let bad = 1
   else
     let first = vecmin(tx*w + 1*(1 - w))

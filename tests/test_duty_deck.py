@@ -2,63 +2,38 @@
 # test_duty_deck.py  known-answer runs of the duty bench's search and reading
 # ---------------------------------------------------------------------------------------------
 import math
-import re
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deck_stand_ins import BAND, FINE, VDD, dco, run_deck as run_with  # noqa: E402
+
 DECK = Path(__file__).resolve().parent.parent / "benches" / "duty.sp"
-VDD = 1.8
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def stand_ins(f0, band_step, fine_lsb, out_duty, ring_duty):
-    """Behavioural cells: a ring whose frequency is f0 (1 - band_step band)(1 + fine_lsb (fine -
+    """Behavioural dco: a ring whose frequency is f0 (1 - band_step band)(1 + fine_lsb (fine -
     1024)); its node n1 high ring_duty % of the period, ckb and out high out_duty %, ck the
     complement, each crossing vdd/2 where sin(2 pi phase) meets a level."""
-    band = " + ".join(f"{2 ** k}*(v(b{k}) > {VDD / 2})" for k in range(6))
-    fine = " + ".join(f"{2 ** k}*(v(f{k}) > {VDD / 2})" for k in range(11))
     def square(duty):
         # sin(2 pi phase) > s for a share 1/2 - asin(s)/pi of each cycle
         level = math.sin(math.pi * (0.5 - duty / 100))
         return f"{VDD / 2}*(1 + tanh(6*(sin(2*pi*v(ph)) - {level:.9f})))"
-    ports = "vdd vss vbp vbn en " + " ".join(f"b{k}" for k in range(5, -1, -1)) + " " + \
-            " ".join(f"f{k}" for k in range(10, -1, -1)) + " ck ckb"
-    return f"""
-.subckt bias vdd vss en byp vbp vbn
-rp vbp vdd 1k
-rn vbn vss 1k
-.ends
-.subckt dco {ports}
-bf 0 ph i = {f0}*(1 - {band_step}*({band}))*(1 + {fine_lsb}*({fine} - 1024))*(v(en) > {VDD / 2})*(time > 0)
-cph ph 0 1
-rph ph 0 1e12
-bn n1s 0 v = {square(ring_duty)}
+    frequency = f"{f0}*(1 - {band_step}*({BAND}))*(1 + {fine_lsb}*({FINE} - 1024))*(v(en) > {VDD / 2})*(time > 0)"
+    return dco(frequency, f"""bn n1s 0 v = {square(ring_duty)}
 rn1 n1s n1 10
 cn1 n1 0 1f
 bck ck 0 v = {square(100 - out_duty)}
-bckb ckb 0 v = {square(out_duty)}
-.ends
-.subckt div vdd vss ck rst n4 n3 n2 n1 n0 div divb
-rl ck vss 1meg
-.ends
-.subckt obuf vdd vss in out
-bo out 0 v = v(in)
-.ends
-"""
+bckb ckb 0 v = {square(out_duty)}""")
 
 
 def run_deck(tmp_path, **law):
-    lines = DECK.read_text().split("\n")
-    text = "\n".join([lines[0], f".param vdd={VDD}", stand_ins(**law)] + lines[1:])
-    (tmp_path / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)", log, re.M)}
-    return figures, log
+    return run_with(DECK, tmp_path, stand_ins(**law), timeout=300)
 
 
 LAW = dict(f0=1.30e9, band_step=0.01, fine_lsb=35e-6)

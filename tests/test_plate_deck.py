@@ -2,56 +2,31 @@
 # test_plate_deck.py  known-answer runs of the plate bench's readings
 # ---------------------------------------------------------------------------------------------
 import math
-import re
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deck_stand_ins import BAND, FINE, VDD, dco, run_deck as run_with  # noqa: E402
+
 DECK = Path(__file__).resolve().parent.parent / "benches" / "plate.sp"
-VDD = 1.8
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def stand_ins(f0, band_step, fine_lsb, history):
-    """Behavioural cells: a ring at f0 (1 - band_step band)(1 + fine_lsb (fine - 1024))(1 +
+    """Behavioural dco: a ring at f0 (1 - band_step band)(1 + fine_lsb (fine - 1024))(1 +
     history(t)), ck a sine about vdd/2 (so a linear interpolation finds its crossings); history
     is a B-source expression in time."""
-    band = " + ".join(f"{2 ** k}*(v(b{k}) > {VDD / 2})" for k in range(6))
-    fine = " + ".join(f"{2 ** k}*(v(f{k}) > {VDD / 2})" for k in range(11))
-    ports = "vdd vss vbp vbn en " + " ".join(f"b{k}" for k in range(5, -1, -1)) + " " + \
-            " ".join(f"f{k}" for k in range(10, -1, -1)) + " ck ckb"
-    return f"""
-.subckt bias vdd vss en byp vbp vbn
-rp vbp vdd 1k
-rn vbn vss 1k
-.ends
-.subckt dco {ports}
-bf 0 ph i = {f0}*(1 - {band_step}*({band}))*(1 + {fine_lsb}*({fine} - 1024))*(1 + {history})*(time > 0)
-cph ph 0 1
-rph ph 0 1e12
-bck ck 0 v = {VDD / 2}*(1 + sin(2*pi*v(ph)))
-bckb ckb 0 v = {VDD / 2}*(1 - sin(2*pi*v(ph)))
-.ends
-.subckt div vdd vss ck rst n4 n3 n2 n1 n0 div divb
-rl ck vss 1meg
-.ends
-.subckt obuf vdd vss in out
-bo out 0 v = v(in)
-.ends
-"""
+    frequency = f"{f0}*(1 - {band_step}*({BAND}))*(1 + {fine_lsb}*({FINE} - 1024))*(1 + {history})*(time > 0)"
+    return dco(frequency, f"""bck ck 0 v = {VDD / 2}*(1 + sin(2*pi*v(ph)))
+bckb ckb 0 v = {VDD / 2}*(1 - sin(2*pi*v(ph)))""")
 
 
 def run_deck(tmp_path, **law):
-    lines = DECK.read_text().split("\n")
-    text = "\n".join([lines[0], f".param vdd={VDD}", stand_ins(**law)] + lines[1:])
-    (tmp_path / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)", log, re.M)}
-    return figures, log
+    return run_with(DECK, tmp_path, stand_ins(**law), timeout=600)
 
 
 LSB = 35e-6

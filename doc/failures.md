@@ -405,6 +405,14 @@ named (ngspice, kit models, the corner given).
   -99.8 after, random jitter 50.0 and 51.5 ps, and cold start at ss 26.84 and 18.66 us (model
   bench of the sign-off run of d2be045 and of the clean-clone CI of 5a82cbb). Fix: the replicas
   match the stage.
+- **The plate bench's first readings.** Its known-answer test read a 10 LSB history as 5.70
+  against 5: a read window ended on the band step, so its last rises belonged to the next band,
+  and a frequency from a window's first and last rise scattered 0.15-0.9 LSB on a sine. Fix: the
+  windows end 2 ns before a step, and each reads the least-squares slope of 40 ns of rises. Its
+  first deck, with the running divider and obuf on ck and ckb at 30 ps steps, took 23.5
+  CPU-minutes at ff and ran last in CI (clean-clone CI of de8c005: 42.7 min); with capacitors in
+  their place at 40 ps steps, 11.1 at ff and 3.0-3.3 elsewhere, the same figures within 0.2 LSB
+  at tt and ss and 10.0 against 11.7 LSB at ff (clean-clone CIs of de8c005 and a3c744e).
 - **The loop bench's start moves the ring for microseconds.** On a cell whose plates were held
   (the switch gates as the bleed, design runs at tt, band 14 fine 724), dco and bias alone
   held within 5 ppm from 60 ns to 1.9 us after a start from the operating point; with the loop
