@@ -25,7 +25,7 @@ from model import loop as loop_model  # noqa: E402
 from model.dco import DcoModel  # noqa: E402
 
 COLD_N = (14, 20, 22)
-COLD_SEEDS = (1, 2, 3)
+COLD_SEEDS = tuple(range(1, 31))   # the ring's noise draws of each cold start
 RAMP_SEEDS = (11, 12, 13, 14)      # MIM mismatch samples of the band bank
 JOBS = 4                           # block simulations at once outside sign-off, one thread each
 
