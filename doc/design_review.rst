@@ -434,8 +434,8 @@ The other findings of that review need the cells, the logic or the model; none i
      - The tracking gear's integral zero sits at its crossover, so its damping and bandwidth
        collapse as the noise rises.
      - blocks random_jitter, bw_tracking
-     - Open: both gears' shifts chosen by the model after the tuning path's noise is fixed.
-     - Not run; pending rows random_jitter, bw_tracking.
+     - Built in part: reset gains from the model's noise analysis and cold starts (failures).
+     - Model bench: rj_ps met at tt; bw_tracking over its bounds at tt and ff (pending).
    * - RV3-3
      - The model's oscillator is fitted from one swept band, which makes the ss figures
        artefacts.
@@ -488,17 +488,14 @@ The other findings of that review need the cells, the logic or the model; none i
      - blocks cold_start at ss
      - Built in part: a point clamped at a rail with no slip is taken as half its bound inside.
        Taking every timed-out point so slowed cold starts at ss (doc/failures.md).
-     - Logic bench case zero_near_rail: home word 50 against 50, lock after 1,084 cycles, over
-       the 1,000 asked (listed miss, pending: logic_failures).
+     - Logic bench case zero_near_rail: home word 50 against 50; passes.
    * - RV3-8
      - Calibration overruns its time (14.1-14.5 us against the plan's 8.8).
      - blocks cold_start
-     - Open: bias wait to the neighbour's word within 8 us. A wider first round was tried and
-       not adopted (doc/failures.md). A rail hop onto the measured neighbour repeats only that
-       band's second round (RV4-1).
-     - The model bench prints each phase's cycles: cal_cycles 651 / 828 / 612 (13.0 / 16.6 /
-       12.2 us) at tt / ss / ff, worst of N = 14, 20, 22 (CI of 72319ec); cold_start met at 14.4 /
-       18.28 / 17.14 us. Pending: calibration_time.
+     - Built in part: 600 LSB offset, a bracketing first round final, the neighbour centred
+       600 LSB from home; boosted acquisition after calibration (doc/failures.md).
+     - Model bench, 30 seeds: cal_cycles 325 / 624 / 326, cold_start 8.50 / 17.04 / 15.42 us.
+       Pending: calibration_time.
    * - RV3-9
      - The band bank's off plates remember their history by 50-130 LSB.
      - blocks the ramp rows, model_match's settled start

@@ -26,7 +26,7 @@ class LoopFilter:
     apply and I also takes (2^alpha1 - 2^alpha2) * s_last * 2^8, so the word stays continuous.
     """
 
-    def __init__(self, alpha1=2, rho1=3, alpha2=1, rho2=2, shift_at=80, integ=None, fine=1024,
+    def __init__(self, alpha1=2, rho1=1, alpha2=2, rho2=2, shift_at=80, integ=None, fine=1024,
                  last_bb=0):
         self.alpha1, self.rho1, self.alpha2, self.rho2 = alpha1, rho1, alpha2, rho2
         self.shift_at = shift_at
@@ -89,6 +89,7 @@ LEVEL_STEP = (256, 296, 319, 364, 369, 396)
 LEVEL_INVERSE = tuple(round((1 << 24) / k) for k in LEVEL_STEP)
 
 FAST, SLOW, NONE = 1, 3, 0                # slip directions as the RTL codes them
+NB_GUESS = 600                            # a typical band step in LSB: the neighbour's first centre
 
 
 def gray(value):
@@ -135,8 +136,8 @@ class Controller:
         where the Gray counter restarts."""
         self.div_zero = div_count
         self.r_n, self.r_en, self.r_hold, self.r_drift = 20, 1, 0, 1
-        self.r_a1, self.r_r1, self.r_a2, self.r_r2 = 2, 3, 1, 2
-        self.r_shift, self.r_near, self.r_limit, self.r_offset = 80, 32, 100, 300
+        self.r_a1, self.r_r1, self.r_a2, self.r_r2 = 2, 1, 2, 2
+        self.r_shift, self.r_near, self.r_limit, self.r_offset = 80, 32, 100, 600
         self.r_band, self.r_override, self.r_frac, self.r_fine, self.r_base = 32, 0, 0, 1024, BASE_RESET
         self.step = [0] * 12                 # index level * 2 + direction (1: down)
         self.step_known = [0] * 12
@@ -149,7 +150,7 @@ class Controller:
         self.ref_cnt = self.e_base = self.e_prev = self.sync1 = self.sync2 = 0
         self.bit_i = self.band_acc = self.home_band = self.point = 0
         self.est = self.w1 = self.w2 = self.w_home = self.w_nb = self.p1 = self.s1 = self.hops = 0
-        self.nb_band = self.cal_index = self.last_up = self.last_down = 0
+        self.nb_band = self.cal_index = self.last_up = self.last_down = self.bracket = 0
 
         self.integ, self.fine_q, self.band_q = 1024 << FRACTION, 1024, 32
         self.gear_q = self.last_bb = self.upd_cnt = self.hop_timer = self.out_cnt = self.rail_cnt = 0
@@ -436,8 +437,10 @@ class Controller:
                         x.p1, x.s1, x.point = p_now, s_now, 1
                         x.measure(s.band_q, s.w2)
                     elif den_s == 0:
-                        x.interpolated(s.est)
+                        x.interpolated(s.est, 0)
                     else:
+                        # both points slipped, to opposite sides: the zero lies between them
+                        x.bracket = int(s.s1 != NONE and s_now != NONE and s.s1 != s_now)
                         x.state, x.div_busy, x.div_step = S_CALC, 1, 20
                         x.div_quo = span * abs(num_s) << 12 & 0xFFFFFFFF
                         x.div_rem, x.div_den, x.div_use = 0, abs(den_s), D_INTERP
@@ -446,7 +449,7 @@ class Controller:
         elif s.state == S_CALC:
             if s.div_step == 1:
                 q_word = min(div_q, 4095)
-                x.interpolated(s.w1 + q_word if s.div_neg else s.w1 - q_word)
+                x.interpolated(s.w1 + q_word if s.div_neg else s.w1 - q_word, s.bracket)
 
         elif s.state == S_RUN:
             if run_upd:
@@ -607,20 +610,22 @@ class _Next:
         self.est, self.w1, self.w2, self.point = est, low, high, 0
         self.measure(band, low)
 
-    def interpolated(self, w0):
+    def interpolated(self, w0, bracket):
+        """A round's zero w0; bracket is set when its two points slipped to opposite sides. Such a
+        first round is final; any other is timed again about its zero."""
         s = self._ctrl
         word = clamp(w0, 0, FINE_MAX)
-        if s.phase == P_HOME:
+        if s.phase == P_HOME and not bracket:
             self.phase = P_HOME2
             self.two_point(s.band_q, word)
-        elif s.phase == P_HOME2:
+        elif s.phase in (P_HOME, P_HOME2):
             self.w_home, self.home_band, self.phase = word, s.band_q, P_NB1
             up = (word < 1024 and s.band_q != 63) or s.band_q == 0
             nb = (s.band_q + 1 if up else s.band_q - 1) & 63
             level = trailing_ones(s.band_q if up else nb)
             self.nb_band, self.cal_index = nb, level * 2 + (0 if up else 1)
-            self.two_point(nb, 1024)
-        elif s.phase == P_NB1 and w0 == word:
+            self.two_point(nb, min(word + NB_GUESS, FINE_MAX) if up else max(word - NB_GUESS, 0))
+        elif s.phase == P_NB1 and w0 == word and not bracket:
             self.phase = P_NB2
             self.two_point(s.band_q, word)
         else:
@@ -628,8 +633,11 @@ class _Next:
             self.measure(s.home_band, s.w_home)
 
     def loop_start(self):
+        """The loop from its word; after a calibration (or a release) the hop's acquisition
+        follows, boosted, since the timed word holds a frequency error."""
         s = self._ctrl
-        self.state, self.gear_q, self.upd_cnt, self.hop_timer, self.out_cnt, self.rail_cnt = S_RUN, 0, 0, 0, 0, 0
+        self.state, self.gear_q, self.upd_cnt, self.out_cnt, self.rail_cnt = S_RUN, 0, 0, 0, 0
+        self.hop_timer = HOP_TIMER if s.phase == P_RETURN else 0
         self.a_prev = s.r_a1
 
     def forget(self):

@@ -9,7 +9,7 @@ import numpy as np
 F_REF = 50e6
 F_OUT = 1.0e9
 LATENCY = 0.5
-GEARS = {"acquisition": dict(alpha=4.0, rho=2.0 ** -3), "tracking": dict(alpha=2.0, rho=2.0 ** -2)}
+GEARS = {"acquisition": dict(alpha=4.0, rho=2.0 ** -1), "tracking": dict(alpha=4.0, rho=2.0 ** -2)}
 BAND = (10e3, 25e6)
 # groups of the starving current's common noise in the noise table, and the names the bench
 # prints the free-running phase noise of each group under

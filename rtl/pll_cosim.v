@@ -28,7 +28,7 @@ module pll_cosim #(
   parameter integer BIAS_WAIT   = 64,      // at least 4: the step preload must land before it ends
   parameter integer ALPHA1      = 2,
   parameter integer RHO1        = 1,
-  parameter integer ALPHA2      = 1,
+  parameter integer ALPHA2      = 2,
   parameter integer RHO2        = 2,
   parameter integer STEP_LSB    = 600,     // band step in fine LSB at the hop word, every level up
   parameter integer BIAS_SETTLED = 0       // 1: byp held low, the bias already released

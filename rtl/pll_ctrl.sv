@@ -52,6 +52,7 @@ module pll_ctrl #(
   localparam int          BLOCK       = 64;          // updates in a window block
   localparam int          AFTER       = 224;         // hop to the centre of the after window
   localparam int          SLOPE_SPAN  = 64;          // least drift between two measurements for a slope
+  localparam logic [10:0] NB_GUESS    = 11'd600;     // a typical band step in LSB: the neighbour's first centre
   localparam logic [15:0] SINCE_MAX   = 16'hFFFF;    // no drift reference held
 
   // each carry level's capacitance step over bit 0's, Q8, and its reciprocal, Q24 (typical dco fit)
@@ -140,6 +141,7 @@ module pll_ctrl #(
   logic [2:0]  bit_i;
   logic [5:0]  band_acc, home_band;
   logic        point;                        // second point of a two-point timing
+  logic        bracket;                      // both points slipped, to opposite sides
   logic [10:0] est, w1, w2, w_home;
   logic signed [13:0] w_nb;                  // may lie beyond the rails
   logic [7:0]  p1;
@@ -463,50 +465,49 @@ module pll_ctrl #(
     measure(at_band, low);
   endtask
 
-  // the word of zero error is known: time again about it, or go on with the calibration
-  task automatic interpolated(input logic signed [13:0] w0);
+  // the word of zero error is known: time again about it, or go on with the calibration; a
+  // first round whose points slipped to opposite sides (bracketed) is final
+  task automatic interpolated(input logic signed [13:0] w0, input logic bracketed);
     logic [10:0] word;
     word = w0 < 0 ? 11'd0 : w0 > 14'sd2047 ? 11'd2047 : w0[10:0];
-    case (phase)
-      P_HOME: begin
-        phase <= P_HOME2;
+    if (phase == P_HOME && !bracketed) begin
+      phase <= P_HOME2;
+      two_point(band_q, word);
+    end else if (phase == P_HOME || phase == P_HOME2) begin
+      w_home    <= word;
+      home_band <= band_q;
+      phase     <= P_NB1;
+      // the neighbour's first round is centred a typical band step from the home word
+      if ((word < 11'd1024 && band_q != 6'd63) || band_q == 6'd0) begin
+        nb_band   <= band_q + 6'd1;
+        cal_index <= {trailing_ones(band_q), 1'b0};
+        two_point(band_q + 6'd1, word > 11'd2047 - NB_GUESS ? 11'd2047 : word + NB_GUESS);
+      end else begin
+        nb_band   <= band_q - 6'd1;
+        cal_index <= {trailing_ones(band_q - 6'd1), 1'b1};
+        two_point(band_q - 6'd1, word < NB_GUESS ? 11'd0 : word - NB_GUESS);
+      end
+    end else begin                           // P_NB1, P_NB2
+      // a neighbour word beyond a rail is kept as extrapolated: it still gives the step
+      if (phase == P_NB1 && w0 == $signed({3'b0, word}) && !bracketed) begin
+        phase <= P_NB2;
         two_point(band_q, word);
+      end else begin
+        w_nb  <= w0;
+        phase <= P_RETURN;
+        integ <= {w_home, 8'd0};
+        measure(home_band, w_home);
       end
-      P_HOME2: begin
-        w_home    <= word;
-        home_band <= band_q;
-        phase     <= P_NB1;
-        if ((word < 11'd1024 && band_q != 6'd63) || band_q == 6'd0) begin
-          nb_band   <= band_q + 6'd1;
-          cal_index <= {trailing_ones(band_q), 1'b0};
-          two_point(band_q + 6'd1, 11'd1024);
-        end else begin
-          nb_band   <= band_q - 6'd1;
-          cal_index <= {trailing_ones(band_q - 6'd1), 1'b1};
-          two_point(band_q - 6'd1, 11'd1024);
-        end
-      end
-      default: begin                         // P_NB1, P_NB2
-        // a neighbour word beyond a rail is kept as extrapolated: it still gives the step
-        if (phase == P_NB1 && w0 == $signed({3'b0, word})) begin
-          phase <= P_NB2;
-          two_point(band_q, word);
-        end else begin
-          w_nb  <= w0;
-          phase <= P_RETURN;
-          integ <= {w_home, 8'd0};
-          measure(home_band, w_home);
-        end
-      end
-    endcase
+    end
   endtask
 
-  // back to the acquisition gear, the word kept
+  // back to the acquisition gear, the word kept; after a calibration (or a release) the hop's
+  // acquisition follows, boosted, since the timed word holds a frequency error
   task automatic loop_start();
     state     <= S_RUN;
     gear_q    <= 1'b0;
     upd_cnt   <= '0;
-    hop_timer <= '0;
+    hop_timer <= phase == P_RETURN ? HOP_TIMER : '0;
     out_cnt   <= '0;
     rail_cnt  <= '0;
     a_prev    <= r_a1;
@@ -525,13 +526,13 @@ module pll_ctrl #(
       r_hold     <= 1'b0;
       r_drift    <= 1'b1;
       r_a1       <= 3'd2;
-      r_r1       <= 3'd3;
-      r_a2       <= 3'd1;
+      r_r1       <= 3'd1;
+      r_a2       <= 3'd2;
       r_r2       <= 3'd2;
       r_shift    <= 10'd80;
       r_near     <= 8'd32;
       r_limit    <= 8'd100;
-      r_offset   <= 10'd300;
+      r_offset   <= 10'd600;
       r_band     <= 6'd32;
       r_override <= 1'b0;
       r_frac     <= 8'd0;
@@ -560,6 +561,7 @@ module pll_ctrl #(
       band_acc   <= '0;
       home_band  <= '0;
       point      <= 1'b0;
+      bracket    <= 1'b0;
       est        <= '0;
       w1         <= '0;
       w2         <= '0;
@@ -776,9 +778,10 @@ module pll_ctrl #(
                   point <= 1'b1;
                   measure(band_q, w2);
                 end else if (den_s == '0) begin
-                  interpolated($signed({3'b0, est}));
+                  interpolated($signed({3'b0, est}), 1'b0);
                 end else begin
                   // the product is below 2^20: twenty steps of the divider suffice
+                  bracket  <= s1 != 2'b00 && s_now != 2'b00 && s1 != s_now;
                   state    <= S_CALC;
                   div_busy <= 1'b1;
                   div_step <= 6'd20;
@@ -795,8 +798,8 @@ module pll_ctrl #(
 
         S_CALC: begin
           if (div_step == 6'd1) begin
-            if (div_neg) interpolated($signed({3'b0, w1}) + $signed({2'b0, q_word}));
-            else interpolated($signed({3'b0, w1}) - $signed({2'b0, q_word}));
+            if (div_neg) interpolated($signed({3'b0, w1}) + $signed({2'b0, q_word}), bracket);
+            else interpolated($signed({3'b0, w1}) - $signed({2'b0, q_word}), bracket);
           end
         end
 

@@ -854,9 +854,11 @@ async def power_down_and_restart(dut):
 # ---------------------------------------------------------------------------------------------
 @cocotb.test()
 async def shift_continuity(dut):
-    """Signs before and at the shift: equal (both signs) keep the word, flipped move it by 2 * 2^a2."""
+    """Signs before and at the shift: equal (both signs) keep the word, flipped move it by 2 * 2^a2
+    (a2 at its reset value)."""
     bench = Bench(dut, "gear shift continuity")
-    cases = {(0, 0): 0, (1, 1): 0, (0, 1): -4, (1, 0): 4}
+    flip = 2 << Controller().r_a2
+    cases = {(0, 0): 0, (1, 1): 0, (0, 1): -flip, (1, 0): flip}
     for (before, at), move in cases.items():
         await bench.reset()
         # integrator at 1000 + 3/8: no carry of its own within these seven updates

@@ -44,12 +44,12 @@ def test_a_deck_without_the_logic_is_refused():
 # the filter's state at run S's step
 # ---------------------------------------------------------------------------------------------
 def test_state_at_step_reads_the_release_update_from_the_code():
-    # DCO slow at the release: +4 LSB proportional, +1/8 LSB integral
+    # DCO slow at the release: +4 LSB proportional, +1/2 LSB integral
     up = bench.state_at_step(914, 918)
-    assert (up.last_bb, up.integ, up.fine) == (0, 914 * 256 + 32, 918)
-    # DCO fast: the integrator drops 1/8 below 964, so its floor is 963, less 4
+    assert (up.last_bb, up.integ, up.fine) == (0, 914 * 256 + 128, 918)
+    # DCO fast: the integrator drops 1/2 below 964, so its floor is 963, less 4
     down = bench.state_at_step(964, 959)
-    assert (down.last_bb, down.integ, down.fine) == (1, 964 * 256 - 32, 959)
+    assert (down.last_bb, down.integ, down.fine) == (1, 964 * 256 - 128, 959)
 
 
 @pytest.mark.parametrize("code", [914, 916, 910, 960])

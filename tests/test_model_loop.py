@@ -304,7 +304,7 @@ def test_a_ramp_moves_the_locked_loop_to_the_plan_band_through_the_override(monk
     assert reason == "" and figures["moved"] == 1 and figures["landed"] == 1
     assert figures["start_band"] == band and abs(figures["start_fine"] - fine) < 30
     assert trace.band[first] == band and trace.lock[first - 1] == 1 and trace.gear[first] == 1
-    assert trace.shift[first] == loop.ACQUIRED
+    assert [cause for cause in trace.shift[:first + 1] if cause][-1] == loop.ACQUIRED
 
 
 def test_a_ramp_from_a_cold_start_in_the_plan_band_writes_nothing():

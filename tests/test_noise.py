@@ -157,7 +157,9 @@ def test_analyse_gives_every_figure_and_wider_acquisition():
     params = white_params(2 * diffusion / 3 / 1000.0 ** 2)
     params["edges"] = dict(rx_s=0.1e-12, pd_s=0.4e-12)
     params["bbpd"] = dict(window_fs=100.0)
-    result = noise.analyse(params)
+    # the plan's first-cut gears: acquisition 4 LSB and 1/8 LSB, tracking 2 LSB and 1/4 LSB
+    first_cut = {"acquisition": dict(alpha=4.0, rho=2.0 ** -3), "tracking": dict(alpha=2.0, rho=2.0 ** -2)}
+    result = noise.analyse(params, gears=first_cut)
     for name in ("bw_acq_mhz", "bw_track_mhz", "rj_ps", "sigma_det_ps", "sigma_det_acq_ps", "l_ring_1mhz_dbc"):
         assert math.isfinite(result[name])
     assert result["l_ring_1mhz_dbc"] == pytest.approx(-92.0, abs=0.1)

@@ -10,9 +10,10 @@ benches in plain ngspice. The datasheet is not built yet.
 A sense-amplifier flip-flop decides at each reference edge whether the divided clock came early
 or late. A proportional-integral filter with shift gains turns that sign into an 11-bit fine
 code for a current-starved ring oscillator, whose coarse band is a 6-bit MIM bank. After a
-band search and a two-point frequency correction, the loop acquires in a fast gear and shifts
-to a quiet tracking gear, adding (α1 − α2)·s_last to the integrator at the instant of the shift
-so that the tuning word stays continuous. In lock it follows temperature drift by hopping bands
+band search and a two-point frequency correction, the loop acquires in a gear with a strong
+integral path (its first 16 updates after a calibration boosted) and shifts to the tracking
+gear, adding (α1 − α2)·s_last to the integrator at the instant of the shift so that the tuning
+word stays continuous; at the reset gains the shift halves the integral step. In lock it follows temperature drift by hopping bands
 with a preloaded step, kept for each carry level and direction, corrected by the word's drift
 since it was measured and relearned after every hop.
 
@@ -55,30 +56,34 @@ runs on the machine); its figures are read from that run's logs under `build/sig
 The model bench's figures ("model run") are from a clean-clone `.ci/run` of 5a82cbb, which
 corrected the noise and DAC-step benches' replicas of the starving devices; that run was stopped
 once its model, loop, dco and duty benches had run, and those three other benches gave the same
-figures as the run at d2be045. The clean-clone `.ci/run` of a3c744e repeated every figure and added the plate bench's. Corners are given as tt / ss
+figures as the run at d2be045. The clean-clone `.ci/run` of a3c744e repeated every figure and added the plate bench's.
+The logic's present gains and calibration came after those runs: "model runs", "loop runs" and
+"logic run" are design runs of this tree on 2026-12-23, the model bench on the block results of
+its own run at 8b8d3e0 (`--fit-json`, the same cells), the loop bench at each corner and the
+logic bench whole. Corners are given as tt / ss
 (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
-| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | **not met**: 105 at ss; no figure at tt and ff, where run L's repeat of run S was 14.0 / 7.3 ps off (5 asked), so run L does not stand in; the off band plates' creep after the code search (lock flag at cycle 108 / — / 90 in run L) | schematic, `loop` runs S, L and L's repeat, run |
-| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | **not met** at tt and ff: 14.0 / — / 7.3 ps | schematic, `loop` runs S and L's repeat, run |
-| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 1.62 / 1.04 / 0.97 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), run |
-| run B's count and correction signs (own row loop_count_sign) | 0 | met: 0 / 0 / 0 | schematic, `loop` run B, run |
-| model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met**: no figure at tt (run S never settles within ± 20 ps), 292 / 11.8 % at ss / ff | schematic and model, `loop` run S (band 15 / 7 / 30), run |
-| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −35.5 / +8.7 / −27.5 ppm, drifts +178 / +31 / +61 ppm/µs | schematic, `loop` run S, run |
-| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.54 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, run |
-| cold start to the lock flag, worst of N = 14, 20, 22 (cold_start) | ≤ 20 µs | met: 18.04 / 18.66 / 15.78 µs (the stretch row's 10 µs missed) | model on the ring's own seeded noise, `model` bench, model run |
-| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | **not met**: 675 / 743 / 588 cycles (13.5 / 14.9 / 11.8 µs) | model, `model` bench, model run |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.279 / 1.027 / 0.253 % | model, `model` bench, model run |
-| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 1 / 3 / 0 unlocks, 7.48 ns / lock lost / 2.21 ns | model, `model` bench, model run |
-| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 71 / 289 / 46 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, model run |
-| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 1.23 / 0.88 / 1.79 MHz | model, `model` bench, model run |
-| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 0.208 / 0.155 / 0.323 MHz | model, `model` bench, model run |
-| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | **not met**: 51.5 ps, an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −99.8, mirror −86.8, bias −94.0, DAC −106.8, total −85.8 dBc/Hz | model, `model` bench, model run |
+| locked cycles at the end of the settling run (lock_typical, lock_corners) | ≥ 40 | **not met**: 101 at ss; no figure at tt and ff, where run L's repeat of run S was 12.4 / 7.2 ps off (5 asked), so run L does not stand in; the off band plates' creep after the code search (lock flag at cycle 140 / 130 / 118 in run L) | schematic, `loop` runs S, L and L's repeat, loop runs |
+| run L's repeat of run S (stands in within 5 ps over 10 cycles, run S's codes held 10 or more) | ≤ 5 ps | **not met** at tt and ff: 12.4 / 3.1 / 7.2 ps | schematic, `loop` runs S and L's repeat, loop runs |
+| period jitter p-p, tracking gear (period_jitter) | ≤ 8 ps | met: 1.10 / 3.84 / 1.95 ps at T/100 (the architecture's bench asks T/200) | schematic, `loop` run B (10 cycles in lock), loop runs |
+| run B's count and correction signs (own row loop_count_sign) | 0 | met: 0 / 0 / 0 | schematic, `loop` run B, loop runs |
+| model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met** at ss: 12.2 / 36.0 / 13.5 % | schematic and model, `loop` run S (band 15 / 7 / 30), loop runs |
+| ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −14.9 / +8.3 / −8.3 ppm, drifts +117.6 / +61.4 / +30.9 ppm/µs | schematic, `loop` run S, loop runs |
+| analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.55 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, loop runs |
+| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | met: 8.50 / 17.04 / 15.42 µs (the stretch row's 10 µs met at tt only) | model on the ring's own seeded noise, `model` bench, model runs |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 325 / 624 / 326 cycles (6.5 / 12.5 / 6.5 µs); **not met** at ss | model, `model` bench, model runs |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.433 / 0.947 / 0.271 % | model, `model` bench, model runs |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 1 / 4 / 0 unlocks, 9.46 ns / lock lost / 2.32 ns | model, `model` bench, model runs |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 115 / 268 / 53 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, model runs |
+| acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 2.13 / 1.45 / 3.01 MHz | model, `model` bench, model runs |
+| tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 1.88 / 1.28 / 2.69 MHz, over the bounds at tt and ff | model, `model` bench, model runs |
+| random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | met: 11.4 ps (the stretch row's 12 ps met), an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −99.8, mirror −86.8, bias −94.0, DAC −106.8, total −85.8 dBc/Hz | model, `model` bench, model runs |
 | fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 43.5 ppm (36.1 / 49.7 ppm at ss / ff); the model's fit within 9.0 / 4.4 / 2.2 % of its measured points | schematic, the `model` bench's oscillator points, model run |
 | fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt | schematic, `dac` bench, run |
 | hop phase kick, worst of every carry level both ways (R2-4, RV4-2) | 50 ps (architecture) | 50 / 68 / 58 ps; by level 0–5 at tt 27 / 38 / 42 / 50 / 50 / 27 ps | schematic, `benches/hop.sp` in the `model` bench, model run |
-| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 5 listed misses in 27 cases (zero_near_rail, rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, run |
+| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 4 listed misses in 27 cases (rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, logic run |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.662 GHz at ff 125 °C 1.89 V | schematic, 25 fF a ring node, `dco` bench, run (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
@@ -140,8 +145,8 @@ matplotlib and cocotb:
 | bench | what it runs | figures |
 |---|---|---|
 | `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
-| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/8, shift at 80 updates, 150 tracking cycles, seeded reference jitter of the corner's ring step, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps, supply_power_mw and count_sign_errors_b (B), model_error_pct (the model started from the code search's figures, against S) and model_error_borrowed_pct (from S's own start), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), CPU time of each run |
-| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts (N = 14, 20, 22) and 165 °C ramps across level 0 and across the worst carry the drift reaches, each from the lock code nearest the rail the drift moves toward, on band tables with seeded MIM mismatch and the measured hop kick, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct (and the worst shift's cause), ramp_unlocks, ramp_phase_ps, ramp_hops, ramp_preload_error_lsb, the cycles of each calibration phase, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
+| `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/2, shift at 80 updates, 150 tracking cycles, seeded reference jitter of the corner's ring step, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps, supply_power_mw and count_sign_errors_b (B), model_error_pct (the model started from the code search's figures, against S) and model_error_borrowed_pct (from S's own start), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), CPU time of each run |
+| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts (N = 14, 20, 22, seeds 1–30 of the ring's noise for each) and 165 °C ramps across level 0 and across the worst carry the drift reaches, each from the lock code nearest the rail the drift moves toward, on band tables with seeded MIM mismatch and the measured hop kick, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct (and the worst shift's cause), ramp_unlocks, ramp_phase_ps, ramp_hops, ramp_preload_error_lsb, the cycles of each calibration phase, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt, and nominal at tt | carry_step_lsb, lsb_share_ppm |
 | `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
@@ -185,10 +190,10 @@ The register port is in the reference domain and works before lock. Writing N re
 | addr | name | fields (reset value) |
 |---|---|---|
 | 0 | CTRL | [4:0] N (20), [8] en (1), [9] hold (0), [10] drift tracking (1), [15] restart (write 1) |
-| 1 | GAIN | [2:0] α1 (2), [5:3] ρ1 (3), [8:6] α2 (1), [11:9] ρ2 (2), as shifts |
+| 1 | GAIN | [2:0] α1 (2), [5:3] ρ1 (1), [8:6] α2 (2), [11:9] ρ2 (2), as shifts: 4 LSB and 1/2 LSB in acquisition, 4 LSB and 1/4 LSB in tracking |
 | 2 | SHIFT | [9:0] acquisition updates before the gear shift (80; 0 never) |
 | 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100) |
-| 4 | OFFSET | [9:0] two-point offset (300 LSB) |
+| 4 | OFFSET | [9:0] two-point offset (600 LSB); a first round whose two points slip to opposite sides is final, any other is timed again about its zero, and the neighbour's first round is centred 600 LSB from the home word |
 | 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0); while the override is set the loop does not update, and clearing it restarts the divider and hands band, fine and fraction to the loop in the acquisition gear |
 | 6 | FINE | [10:0] fine preset or override (1024) |
 | 7 | BASE | base current in fine LSB (20000), which carries the calibration's step from the home word to the hop words (256 up, 1791 down) |

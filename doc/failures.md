@@ -108,7 +108,8 @@ named (ngspice, kit models, the corner given).
 - **Flicker noise of the starving current sets the loop's noise.** The bias core below about
   100 kHz and the dco's mirror diode (xmnd, xmb, xmnp) above it give L(1 MHz) of -86 dBc/Hz
   against the ring's own -97, a self-consistent detector jitter of 65-87 ps and rj 62-87 ps
-  (model bench). Open (pending: random_jitter).
+  (model bench). Open: the tracking gear's gains now follow it, with the model's random jitter
+  at 11.4 ps at tt and the tracking bandwidth over its bounds (pending: bw_tracking).
 - **Starving devices three times wider, diodes scaled alike (MNS/MPS m 21; MND/MNP/MDD W 6;
   MPD W 15), for the headroom and the mirror's flicker.** At ss -40 C 1.71 V f_max rose to
   1.370 GHz and the margin read +303 mV (NMOS) and -42 mV (PMOS); at ss 125 C 1.71 V f_max was
@@ -503,8 +504,9 @@ the logic bench's cases; each figure names its corner and the model's seed.
   word moved by up to 6 LSB and the lock took up to 20.24 and 26.32 us at ss (N = 14 and 22)
   against 15.56 and 12.04 us. Fix: only a point clamped at a rail is taken as half its bound
   (the zero can then lie only inside); elsewhere a point that times out is still taken as the
-  zero (pending). The logic bench's zero 50 LSB above fine 0 then calibrates to 50 but locks
-  after 1,084 cycles, over the 1,000 of 20 us.
+  zero (pending). The logic bench's zero 50 LSB above fine 0 then calibrated to 50 but locked
+  after 1,084 cycles, over the 1,000 of 20 us; with the present calibration and gains (below) it
+  locks within them.
 - **A stronger boost after a hop did not hold the ramps.** After a hop, 8 or 12 updates at an
   integral step of 8 to 16 LSB and a proportional step of 8 to 16 LSB, then the present boost,
   gave gear_excursion 0.40-0.53 / 0.48-0.76 / 0.22-0.33 % and 1 / 2-3 / 0 losses at tt / ss /
@@ -515,6 +517,34 @@ the logic bench's cases; each figure names its corner and the model's seed.
   round's points at twice the offset, cold starts took 17.24 / 18.58 / 16.50 us at tt / ss / ff
   against 14.4 / 18.28 / 17.14 us: the coarser first estimate cost more in the sign path than
   the shorter slips saved. Not adopted.
+- **Cold starts ran past 20 us on most noise draws the model bench did not run.** Over seeds
+  1-30 for each N, 20 / 24 / 15 of 90 starts raised the flag after 20 us at tt / ss / ff, worst
+  46.66 / 48.64 / 64.22 us (the bench's seeds 1-3 gave 18.04 / 18.66 / 15.78 us). Causes: the
+  calibration took 564-776 cycles, home and neighbour each timing two rounds, a first-round
+  point near the zero waiting out its 100 cycles; and the tracking gear (2 LSB, 1/4 LSB, its
+  integral zero at the crossover, RV3-2) slewed after the ring's own frequency wander (about 300
+  ppm rms over 1 us at tt), the phase error swinging up to +-790 ps for tens of microseconds
+  while the flag's eight sign changes waited on the draw. Fix, in the logic and its model
+  together: (1) a two-point offset of 600 LSB, a first round whose two points slip to opposite
+  sides is final, and the neighbour's first round is centred 600 LSB (a typical band step) from
+  the home word; (2) after a calibration the loop starts with a hop's acquisition, its first 16
+  updates boosted and the shift at the 32nd; (3) reset gains of 4 LSB and 1/2 LSB in
+  acquisition and 4 LSB and 1/4 LSB in tracking, phase margin 62 / 61 / 60 degrees at the
+  self-consistent jitter. Worst of 90 starts 8.50 / 17.04 / 15.42 us, calibration 325 / 624 /
+  326 cycles (model bench on the block results of the model bench at 8b8d3e0, design runs).
+  Tried and not adopted: tracking at 4 LSB and 1/8 LSB (both bandwidth rows met, random jitter
+  17.4 ps at tt), whose loop still slewed at ss and ff: 10.18 / 24.32 / 29.66 us; the gains
+  alone on the two-round calibration, best 17.6 / 17.7 us at tt / ss; the neighbour's centre
+  scaled by its carry level's step, no shorter at ss; first rounds at 600 LSB and every later
+  round at 300, the neighbour always timed twice: 17.68 / 19.20 / 15.34 us. Costs left: the ramps'
+  first level-0 hop at tt preloads 15-21 LSB off against 2-14 before, though over 30 seeds the
+  calibrated step's error against the band table is the ring's own wander either way: rms 6.2 /
+  8.3 LSB before and 8.9 / 9.4 LSB after (tt, N = 19 at -40 C and N = 20 at 27 C; the home word
+  taken as the mean of the first two tracking blocks gave 8.7 / 10.6 LSB, not adopted); the
+  tracking bandwidth reads 1.88 / 1.28 / 2.69 MHz, over bw_tracking_typical's 1.4 at tt and
+  bw_tracking's 2.0 at ff; and at ss a home zero within 150 LSB of a first-round point (N = 22)
+  or a neighbour across the 7/8 carry, 1262 LSB away (N = 20), still takes a second round
+  (calibration_time).
 
 
 ## The loop on transistors
@@ -780,6 +810,9 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 
 ## Model bench
 
+- **Three noise draws a start could not bound the cold start.** The bench's seeds 1-3 for each N
+  put the worst start under 20 us at every corner while seeds 1-30 found starts up to 64 us (see
+  Logic). Fix: 30 seeds for each N, about 0.1 CPU-minutes more a corner.
 - **The edges deck cost 3.3 CPU-minutes at ff, against 0.5 at tt and ss.** At ff, -40 C every DC
   operating point of the deck needs dynamic gmin stepping (so does the detector alone with its
   input at mid-supply, and the receiver with its loads and its input at 0 V), so the two sweeps
