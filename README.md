@@ -156,7 +156,8 @@ through Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells
 level, each through an estimated 15 fF route to its pin. A cycle counts as locked when the
 detector's phase error (ref at the bbpd clock pin against div at its input) is within ± 50 ps and
 the logic's lock flag is high. The flag needs e unchanged for 64 cycles and eight sign changes in
-that window. Devices are silent in a transient run, so the reference of runs A and L carries
+that window. It drops when e moves (a cycle slip) or after 512 equal signs, so it does not bound
+the phase error. Devices are silent in a transient run, so the reference of runs A and L carries
 seeded white jitter of the corner's ring step a reference cycle (7.17 / 6.48 / 7.91 ps at tt / ss /
 ff, the model bench's ring_step_ps at a total L(1 MHz) of −86.4 / −87.0 / −85.8 dBc/Hz, schematic)
 to give the detector the dither the rule is built for.
