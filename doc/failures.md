@@ -531,7 +531,8 @@ the logic bench's cases; each figure names its corner and the model's seed.
   updates boosted and the shift at the 32nd; (3) reset gains of 4 LSB and 1/2 LSB in
   acquisition and 4 LSB and 1/4 LSB in tracking, phase margin 62 / 61 / 60 degrees at the
   self-consistent jitter. Worst of 90 starts 8.50 / 17.04 / 15.42 us, calibration 325 / 624 /
-  326 cycles (model bench on the block results of the model bench at 8b8d3e0, design runs).
+  326 cycles (model bench on the block results of the model bench at 8b8d3e0, design runs; the
+  clean-clone CI of 7c82e70 gave the same).
   Tried and not adopted: tracking at 4 LSB and 1/8 LSB (both bandwidth rows met, random jitter
   17.4 ps at tt), whose loop still slewed at ss and ff: 10.18 / 24.32 / 29.66 us; the gains
   alone on the two-round calibration, best 17.6 / 17.7 us at tt / ss; the neighbour's centre
@@ -544,7 +545,8 @@ the logic bench's cases; each figure names its corner and the model's seed.
   tracking bandwidth reads 1.88 / 1.28 / 2.69 MHz, over bw_tracking_typical's 1.4 at tt and
   bw_tracking's 2.0 at ff; and at ss a home zero within 150 LSB of a first-round point (N = 22)
   or a neighbour across the 7/8 carry, 1262 LSB away (N = 20), still takes a second round
-  (calibration_time).
+  (calibration_time). On transistors run L's 300 ps step now swings to -140 ps in the acquisition
+  gear before the shift (clean-clone CI of 7c82e70, tt).
 
 
 ## The loop on transistors
