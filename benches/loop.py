@@ -77,8 +77,8 @@ MATCH_CYCLES = 10
 LOCK_WINDOW = 50e-12   # a cycle counts as locked within +-50 ps with the flag high
 LIMIT_CYCLES = 64      # the limit cycle is read over the lock detector's window at the end
 
-# gains as shifts, the logic's reset values: acquisition 4 LSB and 1/2 LSB, tracking 4 LSB and 1/4 LSB
-GAINS = dict(ALPHA1=2, RHO1=1, ALPHA2=2, RHO2=2)
+# gains as shifts, the logic's reset values (model/ctrl.py)
+GAINS = dict(zip(("ALPHA1", "RHO1", "ALPHA2", "RHO2"), ctrl.RESET_GAINS))
 FINE_MID = 1024
 U_NOMINAL = 35e-6      # fine LSB as a share of the frequency, first guess of the code search
 STALE_LSB = 8          # given codes may run this far from the target at most

@@ -5,6 +5,9 @@
 the whole logic, one clock(bb, div_count) per rising refb."""
 
 FRACTION = 8                              # integrator fraction bits
+# the GAIN register's reset shifts (alpha1, rho1, alpha2, rho2): acquisition 4 LSB and 1/2 LSB,
+# tracking 4 LSB and 1/4 LSB; the RTL's reset values
+RESET_GAINS = (2, 1, 2, 2)
 INTEG_MAX = (1 << (11 + FRACTION)) - 1    # 11.8 bits
 FINE_MAX = 2047
 
@@ -26,8 +29,8 @@ class LoopFilter:
     apply and I also takes (2^alpha1 - 2^alpha2) * s_last * 2^8, so the word stays continuous.
     """
 
-    def __init__(self, alpha1=2, rho1=1, alpha2=2, rho2=2, shift_at=80, integ=None, fine=1024,
-                 last_bb=0):
+    def __init__(self, alpha1=RESET_GAINS[0], rho1=RESET_GAINS[1], alpha2=RESET_GAINS[2], rho2=RESET_GAINS[3],
+                 shift_at=80, integ=None, fine=1024, last_bb=0):
         self.alpha1, self.rho1, self.alpha2, self.rho2 = alpha1, rho1, alpha2, rho2
         self.shift_at = shift_at
         self.integ = (fine << FRACTION) if integ is None else integ
@@ -136,7 +139,7 @@ class Controller:
         where the Gray counter restarts."""
         self.div_zero = div_count
         self.r_n, self.r_en, self.r_hold, self.r_drift = 20, 1, 0, 1
-        self.r_a1, self.r_r1, self.r_a2, self.r_r2 = 2, 1, 2, 2
+        self.r_a1, self.r_r1, self.r_a2, self.r_r2 = RESET_GAINS
         self.r_shift, self.r_near, self.r_limit, self.r_offset = 80, 32, 100, 600
         self.r_band, self.r_override, self.r_frac, self.r_fine, self.r_base = 32, 0, 0, 1024, BASE_RESET
         self.step = [0] * 12                 # index level * 2 + direction (1: down)

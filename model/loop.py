@@ -14,7 +14,8 @@ T_REF = 1.0 / F_REF
 # ---------------------------------------------------------------------------------------------
 # phase step in the tracking gear
 # ---------------------------------------------------------------------------------------------
-def step_response(f_dco_hz, kdco_hz_per_lsb, n, step_ps, cycles, alpha_shift=2, rho_shift=2, fine0=1024,
+def step_response(f_dco_hz, kdco_hz_per_lsb, n, step_ps, cycles, alpha_shift=ctrl.RESET_GAINS[2],
+                  rho_shift=ctrl.RESET_GAINS[3], fine0=1024,
                   sigma_ps=0.0, offset_ps=0.0, seed=1, integ0=None):
     """Phase error (s) at each comparison from the first after the step, positive with the
     divided edge late, as model.measure.phase_errors gives it on a waveform.

@@ -6,10 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from model.ctrl import RESET_GAINS
+
 F_REF = 50e6
 F_OUT = 1.0e9
 LATENCY = 0.5
-GEARS = {"acquisition": dict(alpha=4.0, rho=2.0 ** -1), "tracking": dict(alpha=4.0, rho=2.0 ** -2)}
+# the logic's reset gains in LSB: alpha = 2^shift, rho = 2^-shift
+GEARS = {"acquisition": dict(alpha=2.0 ** RESET_GAINS[0], rho=2.0 ** -RESET_GAINS[1]),
+         "tracking": dict(alpha=2.0 ** RESET_GAINS[2], rho=2.0 ** -RESET_GAINS[3])}
 BAND = (10e3, 25e6)
 # groups of the starving current's common noise in the noise table, and the names the bench
 # prints the free-running phase noise of each group under
