@@ -590,12 +590,14 @@ stands in this tree.
        0.662 GHz (ff 125 C 1.89 V), least overlap 40.4 %.
    * - RV4-7
      - The output's duty cycle is 59.6 % with no mismatch.
-     - blocks duty_corners, duty_mismatch
+     - blocks duty_corners, duty_mismatch, duty_mismatch_slow
      - Built: the duty bench (bias, dco, obuf into 100 fF at 1.1 GHz); the tap stages at P/N 3
        and the pass gate at P 3 N 0.5, obuf's first stages wider, and the ring node centred by
        PMOS starving devices 1.3 times the diode's width.
      - Duty bench (sign-off run of d2be045): 49.5 / 48.4 / 49.8 % at tt / ss / ff; 46.3 to 52.6 % at 3 sigma over
-       30 samples at tt.
+       30 samples at tt. At ss 30 samples read 44.19 % at mean - 3 sigma (duty_mismatch_slow,
+       pending): the tap's mismatch. A restorer NMOS of 1.1 um met it but moved the loop bench's
+       lock rows (doc/failures.md).
    * - RV4-8
      - A drawn bank loses its binary weights to plate-route parasitics.
      - weakens band_overlap

@@ -87,7 +87,7 @@ model, loop and logic figures so marked and repeated every other figure of the t
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
 | each carry level's hop step over −40…125 °C | — | +7 to +22 % at level 0, −4 to −14 % at level 5 (about 1 % needed by the ramps) | schematic, `dco` bench, run |
-| output duty cycle at 1.1 GHz (duty_corners, duty_mismatch) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt | schematic, `duty` bench (bias, dco, obuf into 100 fF), run |
+| output duty cycle at 1.1 GHz (duty_corners, duty_mismatch, own row duty_mismatch_slow) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt. **Not met** at ss: 44.2 to 52.7 % at 3σ over 30 samples, the tap inverter's mismatch on a nominal 1.6 points low | schematic, `duty` bench (bias, dco, obuf into 100 fF), run; at ss `signoff sim` of the duty bench, 30 samples |
 | off band plates' history: band 15 from band 16 and from band 14, read 0.1 and 1 µs after each step (own row plate_history, RV3-9) | ≤ 3 LSB | **not met**: 15.2 / 22.8 / 10.0 LSB (the way from above 13.1 / 19.3 / 8.7 LSB slow 0.1 µs after its step); the keepers only lift a released plate. A bleed on every plate read 1.26 / 0.15 LSB but moved the fine path's delay to 2.29 ns at ss, over the loop bench's 2 ns (not adopted) | schematic, `plate` bench, clean-clone CI of a3c744e (the bleed: design runs at tt and ss) |
 | starving devices' saturation margin at 1.71 V, at each stage output's mid-rail crossing (own row starving_headroom) | ≥ 150 mV | **not met**: PMOS −42 to −153 mV, NMOS +69 to +233 mV at the six 1.71 V points | schematic, `dco` bench, run |
 | fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, run |

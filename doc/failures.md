@@ -249,6 +249,38 @@ named (ngspice, kit models, the corner given).
   stays where range_low needs it. On the resized ring with these taps (design runs of the duty
   bench) clk_out read 53.3 % at tt before and 49.5 / 48.4 / 49.8 % at tt / ss 125 C / ff -40 C
   after.
+- **duty_mismatch_slow misses at ss_125C_1v71: 44.19 % against 45 % (not mended).** Over 30
+  mismatch samples of the duty bench at ss (`signoff sim`, schematic) clk_out reads mean
+  48.45 %, sigma 1.42 points, on a nominal of 48.39 %. The ring node n1 spreads 0.17 points and
+  ckb, the buffer's input, 1.28. A 10 mV gate shift on each device at nominal ss (design runs)
+  moved the duty -0.25 points for T1P and for T1N, +0.21 for O1N, +0.15 for O1P, and 0.1 or
+  less for the other tap devices and the ck and ckb drivers. Cause: the tap inverter, at 3 um
+  of gate, switches on the ring node's slow edges, so its devices' mismatch reaches the duty in
+  full; from the spread's fall with a 1.5 times larger tap (attempt 2) it makes about 1.37 of
+  the 1.42 points. The chain after it leaves the nominal 1.6 points low at ss. Attempts, each
+  with 30 samples at ss:
+  (1) T1-T3 1.5 times wider and O1N 1.6 um: sigma 1.09, but the nominal rose to 53.95 % (design
+  run).
+  (2) The same taps with O1N, O2N and O3N at 1.12 um: 46.22 % at mean - 3 sigma, 53.30 % at
+  mean + 3 sigma, sigma 1.18 (design run). The wider tap loads every ring node, and the model
+  bench of a clean-clone CI of the change (stopped after the model bench; the change was not
+  kept) read hop kicks of 123 / 81 / 73 ps at tt / ss / ff against 50 / 68 / 58 ps, ramp unlocks
+  2 / 2 / 1 against 1 / 4 / 0, and gear excursions of 0.657 / 9.39 / 0.671 % against 0.433 /
+  0.947 / 0.271 %.
+  (3) The taps as before, O1N, O2N and O3N at 1.1 um (1.15, 1.2 and 1.25 um read 50.64, 51.24
+  and 51.78 % at nominal ss): at ss mean 50.07 %, sigma 1.37, 45.94-54.19 % at 3 sigma; at tt
+  47.36-53.55 %; nominal 50.47 / 49.98 / 50.43 % at tt / ss / ff (design runs). In a clean-clone
+  CI of the change (stopped after the model and loop benches; not kept) the model bench's
+  figures stayed within a tenth or improved (hop kicks 47.8 / 67.6 / 58.0 ps, ramp unlocks
+  1 / 3 / 0, cold start 8.56 / 16.94 / 12.28 us), and model_match read 14.6 / 4.3 / 12.7 %, but
+  at ss the loop bench's code search ended on band 7 fine 666 instead of 668, the ring at fixed
+  code started +39.4 ppm off instead of +8.3, and run L's repeat of run S came 7.48 ps off
+  against 3.10 and its 5 ps bound, so lock_corners lost its one figure, 101 cycles at ss (ff's
+  repeat came 5.67 ps off against 7.19).
+  Attempts 2 and 3 are left out, as they make a listed miss worse by over a tenth. Any change to
+  the tap path moves the ring's frequency and code a little, and the loop bench's lock rows
+  follow the code through the off plates' history (plate_history, loop_start_drift). Attempt 3
+  is the change to take again once the plates are held.
 - **The ring lost range_high at 25 fF of estimated extraction load a node (RV4-6).** With the
   wire estimate on n1-n3 raised from 5 to 25 fF and nothing else changed, f_max fell from 1.145
   to 0.874 GHz at ss -40 C 1.71 V and f_min to 0.600 GHz at ff -40 C 1.89 V, so the ratio
