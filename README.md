@@ -59,7 +59,10 @@ once its model, loop, dco and duty benches had run, and those three other benche
 figures as the run at d2be045. The clean-clone `.ci/run` of a3c744e repeated every figure and added the plate bench's.
 The logic's present gains and calibration came after those runs: "CI of 7c82e70" is the
 clean-clone `.ci/run` of 7c82e70 on 2026-12-23 (SIGNOFF OPEN, 422 tests passed), which gave the
-model, loop and logic figures so marked and repeated every other figure of the table. Corners are given as tt / ss
+model, loop and logic figures so marked and repeated every other figure of the table. "CI of
+5656bd3" is the clean-clone `.ci/run` of 5656bd3 on 2026-12-24 (SIGNOFF OPEN, 422 tests passed):
+the circuit and logic of 7c82e70 with the own row duty_mismatch_slow; it gave that row's figure
+and repeated every other row's figure of the CI of 7c82e70. Corners are given as tt / ss
 (125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
@@ -87,15 +90,15 @@ model, loop and logic figures so marked and repeated every other figure of the t
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
 | each carry level's hop step over −40…125 °C | — | +7 to +22 % at level 0, −4 to −14 % at level 5 (about 1 % needed by the ramps) | schematic, `dco` bench, run |
-| output duty cycle at 1.1 GHz (duty_corners, duty_mismatch, own row duty_mismatch_slow) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt. **Not met** at ss: 44.2 to 52.7 % at 3σ over 30 samples, the tap inverter's mismatch on a nominal 1.6 points low | schematic, `duty` bench (bias, dco, obuf into 100 fF), run; at ss `signoff sim` of the duty bench, 30 samples |
+| output duty cycle at 1.1 GHz (duty_corners, duty_mismatch, own row duty_mismatch_slow) | 45–55 % | met: 49.5 / 48.4 / 49.8 %; 46.3 to 52.6 % at 3σ over 30 samples at tt. **Not met** at ss: 44.2 to 52.7 % at 3σ over 30 samples, the tap inverter's mismatch on a nominal 1.6 points low | schematic, `duty` bench (bias, dco, obuf into 100 fF), run; at ss CI of 5656bd3 |
 | off band plates' history: band 15 from band 16 and from band 14, read 0.1 and 1 µs after each step (own row plate_history, RV3-9) | ≤ 3 LSB | **not met**: 15.2 / 22.8 / 10.0 LSB (the way from above 13.1 / 19.3 / 8.7 LSB slow 0.1 µs after its step); the keepers only lift a released plate. A bleed on every plate read 1.26 / 0.15 LSB but moved the fine path's delay to 2.29 ns at ss, over the loop bench's 2 ns (not adopted) | schematic, `plate` bench, clean-clone CI of a3c744e (the bleed: design runs at tt and ss) |
 | starving devices' saturation margin at 1.71 V, at each stage output's mid-rail crossing (own row starving_headroom) | ≥ 150 mV | **not met**: PMOS −42 to −153 mV, NMOS +69 to +233 mV at the six 1.71 V points | schematic, `dco` bench, run |
 | fine DAC carries, 30 mismatch samples (own row dac_carry) | ≤ 5 LSB at 3σ | met: 3.77 LSB | schematic, `dac` bench, run |
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, run |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, run |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, run |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs; plate 3.3 / 3.0 / 11.1 (clean-clone CI of a3c744e). **On the machine of the CI of 7c82e70 every bench took 2.2-3.3 times these**: loop 54.6 / 46.9 / 60.8 (code search, which the logic does not touch, 9.0 / 8.4 / 14.1; run S 23.9 / 22.6 / 26.7; run B 12.9 / 10.7 / 12.8), model 29.9 / 29.6 / 34.2, dco 146.5, duty 71.1, plate 9.4 / 7.9 / 24.6 | run (printed cpu_min of each run) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met on the machine of the CI of 7c82e70**: 85.8 min and 535.5 CPU-min, `.ci/run` 5187 s (SIGNOFF OPEN, 422 tests passed), with every bench 2.2-3.3 times slower a run than on the machine of the CI of a3c744e (31.7 min and 185.5 CPU-min, `.ci/run` 1936 s), the benches the logic does not touch alike | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs; plate 3.3 / 3.0 / 11.1 (clean-clone CI of a3c744e). **On the machine of the CI of 7c82e70 every bench took 2.2-3.3 times these**: loop 54.6 / 46.9 / 60.8 (code search, which the logic does not touch, 9.0 / 8.4 / 14.1; run S 23.9 / 22.6 / 26.7; run B 12.9 / 10.7 / 12.8), model 29.9 / 29.6 / 34.2, dco 146.5, duty 71.1, plate 9.4 / 7.9 / 24.6; on the CI of 5656bd3 duty 118.7 for 63 runs, with the 30 samples at ss | run (printed cpu_min of each run) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met on the machine of the CIs of 7c82e70 and 5656bd3**: 89.1 min and 564.7 CPU-min with the 30 samples of duty_mismatch_slow, `.ci/run` 5408 s (CI of 5656bd3; 85.8 min, 535.5 CPU-min and 5187 s without them, CI of 7c82e70), with every bench 2.2-3.3 times slower a run than on the machine of the CI of a3c744e (31.7 min and 185.5 CPU-min, `.ci/run` 1936 s), the benches the logic does not touch alike | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
