@@ -334,9 +334,12 @@ def main(argv=None):
         # the plant's is divided minus reference edge, so its sign turns
         detector = loop_model.Detector(sigma_ps=noise.detector_input_sigma(measured)[0] * 1e12,
                                        offset_ps=-measured["offset_ps"],
-                                       window_ps=measured["window_ps"], kick_ps=measured["kick_ps"], ring=ring)
+                                       window_ps=measured["window_ps"], kick_ps=measured["kick_ps"], ring=ring,
+                                       t_cq_ps=measured["restart"]["t_cq_s"] * 1e12,
+                                       t_ckdiv_ps=measured["restart"]["t_ckdiv_s"] * 1e12)
         figures.update(detector_offset_ps=detector.offset_ps, detector_sigma_ps=detector.sigma_ps,
-                       hop_kick_ps=detector.kick_ps)
+                       hop_kick_ps=detector.kick_ps, restart_t_cq_ps=detector.t_cq_ps,
+                       restart_t_ckdiv_ps=detector.t_ckdiv_ps)
         figures.update(hop_figures(measured["hop"]))
         found, labels = time_domain(dco, detector, temp_c, folder)
         figures.update(found)

@@ -784,6 +784,18 @@ def run_bbpd(runner):
     return dict(figures, sigma_ps=figures["window_fs"] * 1e-3 / np.sqrt(12))
 
 
+# ------------------------------------------------------------------------------ the divider's restart
+def run_restart(runner):
+    """The release flop's clock-to-q and the div cell's ck-to-div at its first edge (seconds)."""
+    _, log = runner.run("restart", "restart.sp")
+    if printed(log, "count") != 20:
+        raise FitError(f"restart: the div cell's first edge came on ck edge {printed(log, 'count'):g}, not the 20th")
+    figures = {name: printed(log, name) * 1e-12 for name in ("t_cq_ps", "t_ckdiv_ps")}
+    if min(figures.values()) <= 0:
+        raise FitError(f"restart: a delay is not positive: {figures}")
+    return dict(t_cq_s=figures["t_cq_ps"], t_ckdiv_s=figures["t_ckdiv_ps"])
+
+
 # ------------------------------------------------------------------------------ fits of the points
 def carry_steps(rows, temp):
     """Fine DAC steps in LSB at the carries, from the replicas' fractional current, at one temperature."""
@@ -814,6 +826,7 @@ def block_runs(pool, runner, corner_temp, temps):
     probe = pool.submit(probe_fastest, runner, corner_temp)
     dac = pool.submit(run_dac, runner)
     bbpd = pool.submit(run_bbpd, runner)
+    restart = pool.submit(run_restart, runner)
     edges = pool.submit(run_edges, runner, corner_temp)
     fastest = SAME_MARGIN * probe.result()
     jobs = submit_by_fine(pool, runner, corner_temp, list(BANK), fastest, "points")
@@ -832,7 +845,7 @@ def block_runs(pool, runner, corner_temp, temps):
     hop = pool.submit(run_hop, runner, period_16, corner_temp)
     noise = pool.submit(run_noise, runner, band, fine, corner_temp)
     points = measure_targets(pool, runner, points, temps, corner_temp)
-    results = dict(dac=dac.result(), bbpd=bbpd.result(), edges=edges.result(), isf=isf.result(),
+    results = dict(dac=dac.result(), bbpd=bbpd.result(), restart=restart.result(), edges=edges.result(), isf=isf.result(),
                    hop=hop.result(), noise=noise.result())
     return results, points
 

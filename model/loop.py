@@ -5,7 +5,7 @@ import numpy as np
 
 from model import ctrl
 from model.ctrl import LoopFilter
-from model.plant import LinearDco, Plant
+from model.plant import T_CKDIV_PS, T_CQ_PS, LinearDco, Plant
 
 F_REF = 50e6
 T_REF = 1.0 / F_REF
@@ -149,18 +149,21 @@ class Detector:
     """The detector and ring figures a run needs, from the block fits and the noise analysis.
 
     ring draws the free-running ring's seeded noise for each run (model.noise.RingNoise); None
-    leaves the ring silent.
+    leaves the ring silent. t_cq_ps and t_ckdiv_ps are the divider restart's delays (Plant).
     """
 
-    def __init__(self, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0, ring=None):
+    def __init__(self, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0, ring=None,
+                 t_cq_ps=T_CQ_PS, t_ckdiv_ps=T_CKDIV_PS):
         self.sigma_ps, self.offset_ps = sigma_ps, offset_ps
         self.window_ps, self.kick_ps = window_ps, kick_ps
         self.ring = ring
+        self.t_cq_ps, self.t_ckdiv_ps = t_cq_ps, t_ckdiv_ps
 
     def plant(self, dco, n, temp_c, seed, cycles):
         ring_s = None if self.ring is None else self.ring.sequence(cycles + 1, seed)
         return Plant(dco, n, temp_c=temp_c, sigma_ps=self.sigma_ps, offset_ps=self.offset_ps,
-                     window_ps=self.window_ps, kick_ps=self.kick_ps, seed=seed, f_ref=F_REF, ring_s=ring_s)
+                     window_ps=self.window_ps, kick_ps=self.kick_ps, seed=seed, f_ref=F_REF, ring_s=ring_s,
+                     t_cq_ps=self.t_cq_ps, t_ckdiv_ps=self.t_ckdiv_ps)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -5,6 +5,9 @@ import math
 
 import numpy as np
 
+T_CQ_PS = 220.0                # release flop, ref to rst at the div cell (restart bench, tt)
+T_CKDIV_PS = 336.0             # div cell, ck to the first divided edge (restart bench, tt)
+
 
 class Plant:
     """Oscillator, divider and detector in the phase domain, one reference cycle a call.
@@ -13,9 +16,14 @@ class Plant:
     k T - T/2 (refb), the detector decides at k T, and the logic's next edge is at k T + T/2, so
     a decision reaches the code half a reference period after it is taken.
 
-    div_rst passes a flip-flop on the rising reference. Its release at k T restarts the count
-    there, so the first divided edge comes N DCO cycles later (zero-phase restart), and its
-    assertion holds the divider low from k T.
+    div_rst passes the release flop on the rising reference, and its assertion holds the divider
+    low from k T. Its release at k T reaches the div cell t_cq later; the cell counts ring edges
+    from the next one, and its first divided edge follows the N-th of them by t_ckdiv. With the
+    ring's phase theta_r at k T (rising edges at whole cycles) the first divided edge is at phase
+        ceil(theta_r + f t_cq) + N - 1 + f t_ckdiv,
+    so it lands anywhere within a ring period, as the ring runs free against the reference. The
+    div cell's release setup is not modelled. T_CQ_PS and T_CKDIV_PS are the restart bench's
+    figures at tt; the model bench gives each corner's own.
 
     The detector samples the divided clock at k T + offset + noise: bb = 1 (divided edge first)
     when the phase error, divided edge minus reference edge, is at most offset + noise. Within
@@ -27,7 +35,8 @@ class Plant:
     """
 
     def __init__(self, dco, n, temp_c=27.0, sigma_ps=0.0, offset_ps=0.0, window_ps=0.0, kick_ps=0.0,
-                 seed=1, f_ref=50e6, walk_ps=0.0, duty=None, ring_s=None):
+                 seed=1, f_ref=50e6, walk_ps=0.0, duty=None, ring_s=None, t_cq_ps=T_CQ_PS,
+                 t_ckdiv_ps=T_CKDIV_PS):
         if not 1 <= n <= 64:
             raise ValueError(f"divide ratio {n} out of range")
         self.dco, self.n, self.temp_c = dco, int(n), float(temp_c)
@@ -36,6 +45,9 @@ class Plant:
         self.window = window_ps * 1e-12
         self.kick = kick_ps * 1e-12
         self.walk = walk_ps * 1e-12              # white walk per reference cycle
+        if not (t_cq_ps >= 0 and t_ckdiv_ps >= 0):
+            raise ValueError("the restart's delays must be zero or more")
+        self.t_cq, self.t_ckdiv = t_cq_ps * 1e-12, t_ckdiv_ps * 1e-12
         self.ring = None if ring_s is None else np.asarray(ring_s, dtype=float)
         if self.ring is not None and (self.ring.ndim != 1 or self.ring.size < 2 or not np.all(np.isfinite(self.ring))):
             raise ValueError("the ring's noise sequence needs two finite values or more")
@@ -93,7 +105,8 @@ class Plant:
             self.rising.clear()
         elif not div_rst and not self.running:
             self.running = True
-            self.next_edge = self.theta + f * (compare - start) + self.n
+            released = self.theta + f * (compare - start)
+            self.next_edge = math.ceil(released + f * self.t_cq) + self.n - 1 + f * self.t_ckdiv
         self._edges(f, compare, end)
         bb = self._decide(f, compare)
         self.phase_error_s = self._nearest(compare)

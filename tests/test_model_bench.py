@@ -97,6 +97,7 @@ def counted(monkeypatch):
         probe_fastest=lambda runner, temp: log.run("probe", 1.6e9),
         run_dac=lambda runner: log.run("dac", dac_rows()),
         run_bbpd=lambda runner: log.run("bbpd", dict(offset_ps=0.9, window_fs=110.0)),
+        run_restart=lambda runner: log.run("restart", dict(t_cq_s=220e-12, t_ckdiv_s=336e-12)),
         run_edges=lambda runner, temp: log.run("edges", {}),
         run_points=lambda runner, temp, codes, fastest, kind="points", expected=None:
             log.run(f"{kind} {temp:g}", points(temp, codes)),
@@ -116,7 +117,7 @@ class Corner:
 def test_measure_runs_one_block_at_a_time(counted, tmp_path):
     measured = fit.measure(Corner(tmp_path), jobs=1)
     assert counted.most == 1
-    assert counted.order == ["probe", "dac", "bbpd", "edges", "points_f0 27", "points_f2047 27", "points_f0 -40",
+    assert counted.order == ["probe", "dac", "bbpd", "restart", "edges", "points_f0 27", "points_f2047 27", "points_f0 -40",
                              "points_f2047 -40", "points_f0 125", "points_f2047 125", "isf", "hop", "noise",
                              "targets_f0 -40", "targets_f2047 -40", "targets_f0 27", "targets_f2047 27",
                              "targets_f0 125", "targets_f2047 125"]
@@ -129,7 +130,7 @@ def test_measure_runs_one_block_at_a_time(counted, tmp_path):
 def test_measure_at_the_desk_runs_no_more_than_its_jobs(counted, tmp_path):
     fit.measure(Corner(tmp_path), jobs=4)
     assert 1 < counted.most <= 4
-    assert sorted(counted.order) == sorted(["probe", "dac", "bbpd", "edges", "isf", "hop", "noise"]
+    assert sorted(counted.order) == sorted(["probe", "dac", "bbpd", "restart", "edges", "isf", "hop", "noise"]
                                            + [f"{kind}_f{fine} {temp}" for kind in ("points", "targets")
                                               for fine in (0, 2047) for temp in (-40, 27, 125)])
 

@@ -12,17 +12,31 @@ from model.plant import LinearDco, Plant
 T = 20e-9
 
 
-def test_zero_phase_restart_puts_the_first_edge_n_periods_after_the_release():
-    f = 1.004e9
-    plant = Plant(LinearDco(f, 0.0), 20)
+def test_restart_puts_the_first_edge_on_the_nth_ring_edge_after_the_release_flop():
+    f, t_cq, t_ckdiv = 1.004e9, 200e-12, 300e-12
+    plant = Plant(LinearDco(f, 0.0), 20, t_cq_ps=t_cq * 1e12, t_ckdiv_ps=t_ckdiv * 1e12)
     assert plant.cycle(0, 1024, 1) == (0, 0)
     assert plant.cycle(0, 1024, 0) == (0, 0)          # released at this comparison: divider still low
     assert math.isnan(plant.phase_error_s)
     bb, count = plant.cycle(0, 1024, 0)
     assert count == 1
-    # the edge comes 20 periods after the release at 1 T: 20/f - T early, so the DCO reads fast
-    assert plant.phase_error_s == pytest.approx(20 / f - T, abs=1e-15)
-    assert bb == 1
+    # the ring's phase is 0 at -T/2 and its rising edges at whole cycles; released at 1 T
+    released = f * 1.5 * T
+    edge = (math.ceil(released + f * t_cq) + 19 + f * t_ckdiv) / f - T / 2
+    assert plant.phase_error_s == pytest.approx(edge - 2 * T, abs=1e-15)
+    assert bb == (1 if edge <= 2 * T else 0)
+
+
+@pytest.mark.parametrize("f", np.linspace(0.98e9, 1.02e9, 9))
+def test_restart_lands_the_first_edge_within_a_ring_period(f):
+    t_cq, t_ckdiv = 220e-12, 336e-12
+    plant = Plant(LinearDco(f, 0.0), 20)
+    plant.cycle(0, 1024, 1)
+    plant.cycle(0, 1024, 0)
+    plant.cycle(0, 1024, 0)
+    late = plant.phase_error_s + 2 * T - T        # after the release at 1 T
+    assert t_cq + 19 / f + t_ckdiv <= late + 1e-15
+    assert late < t_cq + 20 / f + t_ckdiv
 
 
 def test_slow_dco_makes_the_phase_error_grow_late_and_the_sign_zero():

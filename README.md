@@ -74,7 +74,7 @@ and repeated every other row's figure of the CI of 7c82e70. Corners are given as
 | model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met** at ss: 12.2 / 36.0 / 13.5 % | schematic and model, `loop` run S (band 15 / 7 / 30), CI of 7c82e70 |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −14.9 / +8.3 / −8.3 ppm, drifts +117.6 / +61.4 / +30.9 ppm/µs | schematic, `loop` run S, CI of 7c82e70 |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.55 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI of 7c82e70 |
-| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | met: 8.50 / 17.04 / 15.42 µs (the stretch row's 10 µs met at tt only) | model on the ring's own seeded noise, `model` bench, CI of 7c82e70 |
+| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | **not met**: 66.94 / 58.86 / 63.96 µs on a plant that restarts the divider as the cells do (8.50 / 17.04 / 15.42 µs on the earlier zero-phase restart, CI of 7c82e70) | model on the ring's own seeded noise, `model` bench, design runs |
 | calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 325 / 624 / 326 cycles (6.5 / 12.5 / 6.5 µs); **not met** at ss | model, `model` bench, CI of 7c82e70 |
 | gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.433 / 0.947 / 0.271 % | model, `model` bench, CI of 7c82e70 |
 | 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 1 / 4 / 0 unlocks, 9.46 ns / lock lost / 2.32 ns | model, `model` bench, CI of 7c82e70 |

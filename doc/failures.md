@@ -841,6 +841,18 @@ every block on transistors (`benches/loop.py`). What broke on the way:
 - **Overlap read against the wrong band end.** The first cut measured the slower band at
   fine 0; a pair's overlap is the slower band's top less the faster band's bottom. Fix: the
   slower band at the top code.
+- **The plant restarted the divider more kindly than the cells.** It put the first divided
+  edge exactly N ring cycles after the releasing reference edge (zero phase). The cells pass
+  div_rst through the release flop, and the div cell counts ring edges from the next one, so the
+  first divided edge follows the N-th of them by the div cell's delay: it lands anywhere within
+  a ring period plus the two delays. On the zero-phase plant the logic of 5656bd3 read
+  cold_start 8.50 / 17.04 / 15.42 us at tt / ss / ff; on a plant that restarts as the cells do,
+  18 / 44 / 14 of 90 starts raised the flag after 20 us, worst 66.94 / 58.86 / 63.96 us, and
+  the logic bench's end_63_reachable locked after 1,000 cycles (see Logic). Fix: the plant
+  restarts on the N-th ring edge after the release flop, with the flop's clock-to-q and the div
+  cell's ck-to-div from the restart bench at each corner (220 / 314 / 165 ps and 336 / 432 /
+  268 ps at tt / ss / ff), run among the model bench's block runs (design runs on the model
+  bench's block results of this tree's cells).
 
 ## Model bench
 
