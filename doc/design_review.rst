@@ -27,10 +27,10 @@ First review (DR-1 to DR-11)
      - Zero-phase restarts of the divider and a slip-timed frequency correction, then the sign
        path. The divider's zero-phase restart is built (``cells/div.sch``, first divided edge N
        periods after the release).
-     - Built: two-point slip timing after zero-phase restarts (``rtl/pll_ctrl.sv``,
-       ``model/ctrl.py``). Logic bench (``make logic``, cocotb around the bit-true model): cold
-       starts on the slow, typical and fast tables at N = 14, 20, 22 lock in 11.6-15.4 us. Model
-       bench cold_start at every corner: met at ff, not at tt and ss (``signoff/pending``).
+     - Built: the home word's points timed from the zero's sign change to the slip, so the
+       restart's phase drops out; a boosted pull to the lock flag (``rtl/pll_ctrl.sv``,
+       ``model/ctrl.py``). On a plant restarting as the cells do, cold_start 9.16 / 14.62 /
+       9.08 us (design runs).
    * - DR-2
      - Band search by 32-cycle counts can end one band off, beyond the fine code's reach.
      - blocks cold_start

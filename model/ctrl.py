@@ -82,6 +82,7 @@ SLOPE_RESET = -137                        # step change per LSB of drift, Q12 (t
 HOP_LOW, HOP_HIGH = 256, 1791             # words at which drift hops are taken
 HOP_TIMER = 32                            # acquisition updates after a hop
 BOOST = 16                                # of them in the boosted gear
+PULL_SHIFT = 2                            # proportional shift over alpha1 from a calibration to the lock flag
 BLOCK = 64                                # updates in a window block
 AFTER = 224                               # hop to the centre of the after window
 SLOPE_SPAN = 64                           # least drift between two measurements for a slope
@@ -92,6 +93,8 @@ LEVEL_STEP = (256, 296, 319, 364, 369, 396)
 LEVEL_INVERSE = tuple(round((1 << 24) / k) for k in LEVEL_STEP)
 
 FAST, SLOW, NONE = 1, 3, 0                # slip directions as the RTL codes them
+ZERO_WINDOW = 4                           # a change up to this cycle of a timing is the zero's
+ZERO_FIRST, SLIP_FIRST = 1, 2             # the two events' latencies, cycles
 NB_GUESS = 600                            # a typical band step in LSB: the neighbour's first centre
 
 
@@ -157,6 +160,7 @@ class Controller:
 
         self.integ, self.fine_q, self.band_q = 1024 << FRACTION, 1024, 32
         self.gear_q = self.last_bb = self.upd_cnt = self.hop_timer = self.out_cnt = self.rail_cnt = 0
+        self.pull = self.ev = self.ev_zero = self.c_ev = self.s_slip = 0
         self.a_prev = self.r_a1
         self.hop_sum = 0
         self.blk_cnt = self.blk_acc = self.blk_a = self.blk_b = self.blk_n = 0
@@ -242,9 +246,37 @@ class Controller:
         limit = (s.r_near if s.phase in (P_SEARCH, P_END)
                  else min(2 * s.r_limit, 255) if s.phase in (P_HOME2, P_NB2) else s.r_limit)
         timed_out = s.cnt >= 2 and e_diff == 0 and s.cnt - 1 >= limit
-        timing_done = s.state == S_TIME and s.cnt >= 2 and (e_diff != 0 or timed_out)
-        s_now = NONE if e_diff == 0 else SLOW if e_diff & 128 else FAST
-        p_now = limit if e_diff == 0 else (s.cnt - 1) & 255
+        slip_s = NONE if e_diff == 0 else SLOW if e_diff & 128 else FAST
+        change = bb != s.bb_prev
+        # A point of the home word is timed over half a period between two clean events, so that
+        # the divider's restart phase drops out: from the sign's change at the zero (where the
+        # phase starts toward it) to the slip, or from the first slip to the sign's next change.
+        # The slip is seen two cycles late and the sign at once (ZERO_FIRST, SLIP_FIRST). A point
+        # that first slips in the second half of its bound, or whose second event has not come
+        # within it, keeps the slip's time from the release, as the neighbour's points do.
+        home = s.phase in (P_HOME, P_HOME2)
+        age = (s.cnt - s.c_ev) & 511
+        zero_start = home and s.state == S_TIME and not s.ev and change and 2 <= s.cnt <= ZERO_WINDOW
+        late_slip = s.cnt >= 2 and e_diff != 0 and s.cnt - 1 >= limit >> 1
+        slip_start = home and s.state == S_TIME and not s.ev and not zero_start and s.cnt >= 2 and e_diff != 0 \
+            and not late_slip
+        zero_end = change and age >= 2
+        if not home:
+            timing_done = s.state == S_TIME and s.cnt >= 2 and (e_diff != 0 or timed_out)
+            s_now = slip_s
+            p_now = limit if e_diff == 0 else (s.cnt - 1) & 255
+        elif s.ev and s.ev_zero:
+            timing_done = s.state == S_TIME and (e_diff != 0 or timed_out)
+            s_now = slip_s
+            p_now = limit if e_diff == 0 else clamp(age - ZERO_FIRST, 1, 255)
+        elif s.ev:
+            timing_done = s.state == S_TIME and (zero_end or s.cnt - 1 >= limit)
+            s_now = s.s_slip
+            p_now = min(age + SLIP_FIRST, limit) if zero_end else (s.c_ev - 1) & 255
+        else:
+            timing_done = s.state == S_TIME and (timed_out or (late_slip and not zero_start))
+            s_now = slip_s
+            p_now = limit if e_diff == 0 else (s.cnt - 1) & 255
 
         # a point at a rail with no slip holds the zero inside: half its bound, against the other's sign
         edge1 = s.s1 == NONE and s_now != NONE and s.w1 == 0
@@ -258,7 +290,6 @@ class Controller:
         span = (s.w2 - s.w1) & 2047
 
         # ---- lock detector
-        change = bb != s.bb_prev
         changes_d = s.changes + change - (s.history >> 63 & 1)
         run_d = 1 if change else min(s.run_len + 1, 1023)
         stable_d = 0 if (s.state != S_RUN or moved) else min(s.stable + 1, 64)
@@ -306,7 +337,8 @@ class Controller:
                     and ((s.r_shift != 0 and s.upd_cnt == s.r_shift and s.hop_timer == 0) or s.hop_timer == 1))
         tracking = (s.gear_q and not shift_down) or shift_up
         boost = not tracking and (hop or s.hop_timer > HOP_TIMER - BOOST + 1)
-        alpha = s.r_a2 if tracking else min(s.r_a1 + 1, 7) if boost else s.r_a1
+        pulling = s.pull and not s.lock_q
+        alpha = s.r_a2 if tracking else min(s.r_a1 + (PULL_SHIFT if pulling else 1), 7) if boost else s.r_a1
         rho = s.r_r2 if tracking else max(s.r_r1 - 3, 0) if boost else s.r_r1
         sign = -1 if bb else 1
         last = -1 if s.last_bb else 1
@@ -409,6 +441,8 @@ class Controller:
             x.cnt = s.cnt + 1
             if s.cnt == 1:
                 x.e_base = (e - 1) & 255
+            if zero_start or slip_start:
+                x.ev, x.ev_zero, x.c_ev, x.s_slip = 1, int(zero_start), s.cnt, slip_s
             if timing_done:
                 chosen = s.band_q if s_now == FAST else s.band_acc
                 if s.phase == P_SEARCH:
@@ -458,8 +492,11 @@ class Controller:
             if run_upd:
                 x.integ, x.fine_q, x.last_bb, x.a_prev = i_next, f_next, bb, alpha
                 x.upd_cnt = min(s.upd_cnt + 1, 1023)
-                if s.hop_timer:
+                # after a calibration the pull holds until the lock flag
+                if s.hop_timer and not pulling:
                     x.hop_timer = s.hop_timer - 1
+                if s.pull and s.lock_q:
+                    x.pull = 0
                 if shift_up:
                     x.gear_q = 1
                 if shift_down:
@@ -563,7 +600,7 @@ class Controller:
         if s.state != S_RUN:
             x.lock_q = 0
 
-        # ---- override released: the loop goes on from the override code after a zero-phase restart
+        # ---- override released: the loop goes on from the override code after a divider restart
         if release:
             x.integ, x.rl_on, x.phase = s.r_fine << FRACTION | data >> 8, 0, P_RETURN
             x.measure(data & 63, s.r_fine)
@@ -605,6 +642,7 @@ class _Next:
     # ---- the RTL's tasks
     def measure(self, band, fine):
         self.band_q, self.fine_q, self.state, self.cnt, self.div_rst_q = band & 63, fine, S_HOLD, 0, 1
+        self.ev = 0
 
     def two_point(self, band, est):
         s = self._ctrl
@@ -636,11 +674,13 @@ class _Next:
             self.measure(s.home_band, s.w_home)
 
     def loop_start(self):
-        """The loop from its word; after a calibration (or a release) the hop's acquisition
-        follows, boosted, since the timed word holds a frequency error."""
+        """The loop from its word. After a calibration (or a release) the timed word holds a
+        frequency error: the loop pulls in, boosted at PULL_SHIFT, until the lock flag, then the
+        hop's acquisition follows and the gear shifts on the 32nd update after the flag."""
         s = self._ctrl
         self.state, self.gear_q, self.upd_cnt, self.out_cnt, self.rail_cnt = S_RUN, 0, 0, 0, 0
         self.hop_timer = HOP_TIMER if s.phase == P_RETURN else 0
+        self.pull = int(s.phase == P_RETURN)
         self.a_prev = s.r_a1
 
     def forget(self):

@@ -49,9 +49,13 @@ module pll_ctrl #(
   localparam int          HOP_HIGH    = 1791;
   localparam logic [5:0]  HOP_TIMER   = 6'd32;       // acquisition updates after a hop
   localparam logic [5:0]  BOOST_END   = 6'd17;       // the first 16 of them boosted
+  localparam int          PULL_SHIFT  = 2;           // proportional shift over alpha1 from a calibration to the lock flag
   localparam int          BLOCK       = 64;          // updates in a window block
   localparam int          AFTER       = 224;         // hop to the centre of the after window
   localparam int          SLOPE_SPAN  = 64;          // least drift between two measurements for a slope
+  localparam logic [8:0]  ZERO_WINDOW = 9'd4;        // a change up to this cycle of a timing is the zero's
+  localparam int          ZERO_FIRST  = 1;           // the two events' latencies, cycles
+  localparam int          SLIP_FIRST  = 2;
   localparam logic [10:0] NB_GUESS    = 11'd600;     // a typical band step in LSB: the neighbour's first centre
   localparam logic [15:0] SINCE_MAX   = 16'hFFFF;    // no drift reference held
 
@@ -146,6 +150,9 @@ module pll_ctrl #(
   logic signed [13:0] w_nb;                  // may lie beyond the rails
   logic [7:0]  p1;
   logic [1:0]  s1;                           // slip direction: 01 fast, 11 slow, 00 none
+  logic        ev, ev_zero;                  // a two-point point's first clean event seen, the zero's
+  logic [8:0]  c_ev;                         // cnt at that event
+  logic [1:0]  s_slip;                       // the first slip's direction
   logic [1:0]  hops;
   logic [5:0]  nb_band;
   logic [3:0]  cal_index, last_up, last_down;
@@ -157,6 +164,7 @@ module pll_ctrl #(
   logic        gear_q, last_bb;
   logic [9:0]  upd_cnt;
   logic [5:0]  hop_timer;
+  logic        pull;                         // after a calibration: boosted until the lock flag
   logic [4:0]  out_cnt, rail_cnt;
   logic [2:0]  a_prev;                       // alpha of the last update
   logic signed [15:0] hop_sum;               // preloads since calibration
@@ -211,8 +219,12 @@ module pll_ctrl #(
   logic [7:0] e, e_diff;
   logic       moved, timed_out, timing_done;
   logic [7:0] limit;
-  logic [1:0] s_now;
+  logic [1:0] s_now, slip_s;
   logic [7:0] p_now;
+  logic       home_pt, zero_start, slip_start, zero_end, late_slip;
+  logic [8:0] age;
+  logic [9:0] p_slip;
+  logic [7:0] p_slip_w;
 
   assign e           = div_seen - ref_cnt;
   assign moved       = e != e_prev;
@@ -221,9 +233,42 @@ module pll_ctrl #(
   assign limit       = (phase == P_SEARCH || phase == P_END) ? r_near :
                        (phase == P_HOME2 || phase == P_NB2) ? (r_limit[7] ? 8'd255 : {r_limit[6:0], 1'b0}) : r_limit;
   assign timed_out   = cnt >= 9'd2 && e_diff == '0 && cnt - 9'd1 >= {1'b0, limit};
-  assign timing_done = state == S_TIME && cnt >= 9'd2 && (e_diff != '0 || timed_out);
-  assign s_now       = e_diff == '0 ? 2'b00 : e_diff[7] ? 2'b11 : 2'b01;
-  assign p_now       = e_diff == '0 ? limit : 8'(cnt - 9'd1);
+  assign slip_s      = e_diff == '0 ? 2'b00 : e_diff[7] ? 2'b11 : 2'b01;
+  // A point of the home word is timed over half a period between two clean events, so that the
+  // divider's restart phase drops out: from the sign's change at the zero (where the phase starts
+  // toward it) to the slip, or from the first slip to the sign's next change. The slip is seen two
+  // cycles late and the sign at once (ZERO_FIRST, SLIP_FIRST). A point that first slips in the
+  // second half of its bound, or whose second event has not come within it, keeps the slip's
+  // time from the release, as the neighbour's points do.
+  assign home_pt      = phase == P_HOME || phase == P_HOME2;
+  assign age         = cnt - c_ev;
+  assign zero_start  = home_pt && state == S_TIME && !ev && bb != bb_prev && cnt >= 9'd2 && cnt <= ZERO_WINDOW;
+  assign late_slip   = cnt >= 9'd2 && e_diff != '0 && cnt - 9'd1 >= {2'b0, limit[7:1]};
+  assign slip_start  = home_pt && state == S_TIME && !ev && !zero_start && cnt >= 9'd2 && e_diff != '0 &&
+                       !late_slip;
+  assign zero_end    = bb != bb_prev && age >= 9'd2;
+  assign p_slip      = {1'b0, age} + 10'(SLIP_FIRST);
+  assign p_slip_w    = p_slip[7:0];
+  always_comb begin
+    if (!home_pt) begin
+      timing_done = state == S_TIME && cnt >= 9'd2 && (e_diff != '0 || timed_out);
+      s_now       = slip_s;
+      p_now       = e_diff == '0 ? limit : 8'(cnt - 9'd1);
+    end else if (ev && ev_zero) begin
+      timing_done = state == S_TIME && (e_diff != '0 || timed_out);
+      s_now       = slip_s;
+      p_now       = e_diff == '0 ? limit : age <= 9'(ZERO_FIRST + 1) ? 8'd1 :
+                    age - 9'(ZERO_FIRST) > 9'd255 ? 8'd255 : 8'(age - 9'(ZERO_FIRST));
+    end else if (ev) begin
+      timing_done = state == S_TIME && (zero_end || cnt - 9'd1 >= {1'b0, limit});
+      s_now       = s_slip;
+      p_now       = !zero_end ? 8'(c_ev - 9'd1) : p_slip < {2'b0, limit} ? p_slip_w : limit;
+    end else begin
+      timing_done = state == S_TIME && (timed_out || (late_slip && !zero_start));
+      s_now       = slip_s;
+      p_now       = e_diff == '0 ? limit : 8'(cnt - 9'd1);
+    end
+  end
 
   // two-point result: w0 = w1 - (w2 - w1) * s1 * P2 / (s2 * P1 - s1 * P2)
   logic signed [10:0] num_s, den_s;
@@ -251,7 +296,7 @@ module pll_ctrl #(
   // filter: I <- sat(I + s 2^(8-r) + continuity + hop step), fine <- clamp(I/2^8 + s 2^a)
   // ------------------------------------------------------------------------------------------
   logic        run_upd, loss, lock_set, shift_up, shift_down, hop, up;
-  logic        tracking, boost;
+  logic        tracking, boost, pulling;
   logic [2:0]  a_sh, r_sh;
   logic signed [IW+4:0] i_unit, i_step, i_cont, i_hop, i_sum, cont_lsb;
   logic [IW-1:0] i_next;
@@ -266,7 +311,10 @@ module pll_ctrl #(
                       ((r_shift != '0 && upd_cnt == r_shift && hop_timer == '0) || hop_timer == 6'd1);
   assign tracking   = (gear_q && !shift_down) || shift_up;
   assign boost      = !tracking && (hop || hop_timer > BOOST_END);
-  assign a_sh       = tracking ? r_a2 : boost ? (r_a1 == 3'd7 ? 3'd7 : r_a1 + 3'd1) : r_a1;
+  assign pulling    = pull && !lock_q;
+  assign a_sh       = tracking ? r_a2 :
+                      boost ? (pulling ? (r_a1 > 3'(7 - PULL_SHIFT) ? 3'd7 : r_a1 + 3'(PULL_SHIFT))
+                                       : (r_a1 == 3'd7 ? 3'd7 : r_a1 + 3'd1)) : r_a1;
   assign r_sh       = tracking ? r_r2 : boost ? (r_r1 > 3'd3 ? r_r1 - 3'd3 : 3'd0) : r_r1;
 
   // the divider's last step gives the quotient's low bit on this cycle
@@ -451,6 +499,7 @@ module pll_ctrl #(
     state     <= S_HOLD;
     cnt       <= '0;
     div_run   <= 1'b0;
+    ev        <= 1'b0;
   endtask
 
   // the first point of a two-point timing about est_in
@@ -501,13 +550,15 @@ module pll_ctrl #(
     end
   endtask
 
-  // back to the acquisition gear, the word kept; after a calibration (or a release) the hop's
-  // acquisition follows, boosted, since the timed word holds a frequency error
+  // back to the acquisition gear, the word kept. After a calibration (or a release) the timed
+  // word holds a frequency error: the loop pulls in, boosted at PULL_SHIFT, until the lock flag,
+  // then the hop's acquisition follows and the gear shifts on the 32nd update after the flag
   task automatic loop_start();
     state     <= S_RUN;
     gear_q    <= 1'b0;
     upd_cnt   <= '0;
     hop_timer <= phase == P_RETURN ? HOP_TIMER : '0;
+    pull      <= phase == P_RETURN;
     out_cnt   <= '0;
     rail_cnt  <= '0;
     a_prev    <= r_a1;
@@ -552,6 +603,10 @@ module pll_ctrl #(
       bias_done  <= 1'b0;
       div_run    <= 1'b0;
       cnt        <= '0;
+      ev         <= 1'b0;
+      ev_zero    <= 1'b0;
+      c_ev       <= '0;
+      s_slip     <= '0;
       ref_cnt    <= '0;
       e_base     <= '0;
       e_prev     <= '0;
@@ -582,6 +637,7 @@ module pll_ctrl #(
       last_bb    <= 1'b0;
       upd_cnt    <= '0;
       hop_timer  <= '0;
+      pull       <= 1'b0;
       out_cnt    <= '0;
       rail_cnt   <= '0;
       a_prev     <= 3'd2;
@@ -736,6 +792,12 @@ module pll_ctrl #(
         S_TIME: begin
           cnt <= cnt + 9'd1;
           if (cnt == 9'd1) e_base <= e - 8'd1;
+          if (zero_start || slip_start) begin
+            ev      <= 1'b1;
+            ev_zero <= zero_start;
+            c_ev    <= cnt;
+            s_slip  <= slip_s;
+          end
           if (timing_done) begin
             case (phase)
               P_SEARCH: begin
@@ -810,7 +872,9 @@ module pll_ctrl #(
             last_bb <= bb;
             a_prev  <= a_sh;
             if (upd_cnt != '1) upd_cnt <= upd_cnt + 10'd1;
-            if (hop_timer != '0) hop_timer <= hop_timer - 6'd1;
+            // after a calibration the pull holds until the lock flag
+            if (hop_timer != '0 && !pulling) hop_timer <= hop_timer - 6'd1;
+            if (pull && lock_q) pull <= 1'b0;
             if (shift_up) gear_q <= 1'b1;
             if (shift_down) gear_q <= 1'b0;
             if (loss) upd_cnt <= '0;
@@ -965,7 +1029,7 @@ module pll_ctrl #(
       if (state != S_RUN) lock_q <= 1'b0;
 
       // ---------------------------------------------------------------- override released
-      // the loop goes on from the override code after a zero-phase restart
+      // the loop goes on from the override code after a divider restart
       if (override_off) begin
         integ <= {r_fine, reg_wdata[15:8]};
         rl_on <= 1'b0;

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,7 @@ import test_logic as cases  # noqa: E402
 from model import ctrl  # noqa: E402
 from model.ctrl import Controller, LoopFilter  # noqa: E402
 from model.dco import DcoModel  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import LinearDco, Plant  # noqa: E402
 
 
 # ---------------------------------------------------------------------------------------------
@@ -84,13 +85,75 @@ def test_cold_start_on_the_typical_table():
     plant = Plant(DcoModel.table("typical"), 20, sigma_ps=2.0, walk_ps=3.6, seed=3)
     c = Controller()
     out = c.outputs()
+    freqs = []
     for k in range(1200):
         bb, count = plant.cycle(out.band, out.fine, out.div_rst)
+        freqs.append(plant.freq_hz)
         out = c.clock(bb, count)
         if out.lock:
             break
     assert out.lock and not out.cal_fail
-    assert abs(plant.freq_hz / 1e9 - 1.0) < 5e-4
+    # the flag can rise in the pull's gear, whose 16 LSB proportional step dithers the frequency
+    assert abs(np.mean(freqs[-10:]) / 1e9 - 1.0) < 5e-4
+
+
+def time_one_point(eps, theta0, limit=250):
+    """The first point of a home round on a ring eps off N f_ref, released at ring phase theta0:
+    its (cycles, direction)."""
+    plant = Plant(LinearDco(20 * 50e6 * (1 + eps), 0.0), 20)
+    plant.theta = theta0
+    c = Controller()
+    c.state, c.phase, c.cnt, c.div_rst_q = ctrl.S_HOLD, ctrl.P_HOME, 0, 1
+    c.w1, c.w2, c.point, c.r_limit = 0, 2047, 0, limit
+    out = c.outputs()
+    for _ in range(3 * limit):
+        bb, count = plant.cycle(out.band, out.fine, out.div_rst)
+        out = c.clock(bb, count)
+        if c.point:
+            return c.p1, c.s1
+    raise AssertionError("the point was never timed")
+
+
+@pytest.mark.parametrize("eps", [0.01, -0.01, 0.02, -0.02, 0.04])
+def test_a_two_point_time_does_not_hang_on_the_restart_phase(eps):
+    """Half a period, 1 / (2 |eps|) cycles, within a cycle whatever the ring's phase at the
+    release, though the first divided edge lands anywhere within a ring period."""
+    rng = np.random.default_rng(7)
+    found = [time_one_point(eps, 1000 * rng.random()) for _ in range(60)]
+    assert {s for _, s in found} == {ctrl.SLOW if eps < 0 else ctrl.FAST}
+    times = np.array([p for p, _ in found], dtype=float)
+    assert np.all(np.abs(times - 1 / (2 * abs(eps))) <= 1.0)
+
+
+def test_a_late_first_slip_keeps_its_time_from_the_release():
+    """A point whose first slip comes in the second half of its bound is taken there: its time,
+    about 83 cycles, then moves with the restart's phase by up to the ring period's share."""
+    rng = np.random.default_rng(8)
+    found = [time_one_point(0.006, 1000 * rng.random(), limit=100) for _ in range(40)]
+    assert {s for _, s in found} == {ctrl.FAST}
+    times = [p for p, _ in found]
+    assert 78 <= min(times) and max(times) <= 90 and max(times) - min(times) >= 4
+
+
+def test_after_a_calibration_the_boosted_gear_holds_to_the_lock_flag():
+    """The gear shifts on the 32nd update after the lock flag rises, the first 15 boosted."""
+    plant = Plant(DcoModel.table("typical"), 20, sigma_ps=2.0, walk_ps=3.6, seed=3)
+    c = Controller()
+    out = c.outputs()
+    lock_at = shift_at = None
+    for k in range(1500):
+        bb, count = plant.cycle(out.band, out.fine, out.div_rst)
+        before = c.hop_timer
+        out = c.clock(bb, count)
+        if c.state == ctrl.S_RUN and lock_at is None:
+            assert c.gear_q == 0 and (c.hop_timer == ctrl.HOP_TIMER or c.lock_q)
+            assert before in (0, ctrl.HOP_TIMER)
+        if out.lock and lock_at is None:
+            lock_at = k
+        if out.gear and shift_at is None:
+            shift_at = k
+            break
+    assert lock_at is not None and shift_at == lock_at + ctrl.HOP_TIMER
 
 
 def preset(c, band, fine, *steps):

@@ -114,7 +114,8 @@ def test_cold_start_locks_on_the_typical_table_and_is_seeded():
     assert trace.lock[first - 1] == 1 and not any(trace.lock[:first - 1])
     locked_at = np.asarray(trace.error_s[first - 10:first])
     assert np.all(np.abs(locked_at) < 100e-12)
-    assert abs(trace.freq_hz[first - 1] / (20 * loop.F_REF) - 1) < 5e-4
+    # the flag can rise in the pull's gear, whose 16 LSB proportional step dithers the frequency
+    assert abs(np.mean(trace.freq_hz[first - 10:first]) / (20 * loop.F_REF) - 1) < 5e-4
 
 
 # ---------------------------------------------------------------------------------------------

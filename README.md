@@ -11,7 +11,7 @@ A sense-amplifier flip-flop decides at each reference edge whether the divided c
 or late. A proportional-integral filter with shift gains turns that sign into an 11-bit fine
 code for a current-starved ring oscillator, whose coarse band is a 6-bit MIM bank. After a
 band search and a two-point frequency correction, the loop acquires in a gear with a strong
-integral path (its first 16 updates after a calibration boosted) and shifts to the tracking
+integral path (after a calibration it pulls in at a boosted step until the lock flag) and shifts to the tracking
 gear, adding (α1 − α2)·s_last to the integrator at the instant of the shift so that the tuning
 word stays continuous; at the reset gains the shift halves the integral step. In lock it follows temperature drift by hopping bands
 with a preloaded step, kept for each carry level and direction, corrected by the word's drift
@@ -74,11 +74,11 @@ and repeated every other row's figure of the CI of 7c82e70. Corners are given as
 | model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met** at ss: 12.2 / 36.0 / 13.5 % | schematic and model, `loop` run S (band 15 / 7 / 30), CI of 7c82e70 |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −14.9 / +8.3 / −8.3 ppm, drifts +117.6 / +61.4 / +30.9 ppm/µs | schematic, `loop` run S, CI of 7c82e70 |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.55 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI of 7c82e70 |
-| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | **not met**: 66.94 / 58.86 / 63.96 µs on a plant that restarts the divider as the cells do (8.50 / 17.04 / 15.42 µs on the earlier zero-phase restart, CI of 7c82e70) | model on the ring's own seeded noise, `model` bench, design runs |
-| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 325 / 624 / 326 cycles (6.5 / 12.5 / 6.5 µs); **not met** at ss | model, `model` bench, CI of 7c82e70 |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.433 / 0.947 / 0.271 % | model, `model` bench, CI of 7c82e70 |
-| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 1 / 4 / 0 unlocks, 9.46 ns / lock lost / 2.32 ns | model, `model` bench, CI of 7c82e70 |
-| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 115 / 268 / 53 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, CI of 7c82e70 |
+| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | met: 9.16 / 14.62 / 9.08 µs (the stretch row's 10 µs met at tt and ff), on a plant that restarts the divider as the cells do | model on the ring's own seeded noise, `model` bench, design runs |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 367 / 634 / 356 cycles (7.3 / 12.7 / 7.1 µs); **not met** at ss | model, `model` bench, design runs |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.274 / 1.043 / 0.190 % | model, `model` bench, design runs |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 0 / 3 / 0 unlocks, 4.75 ns / lock lost / 0.33 ns | model, `model` bench, design runs |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 80 / 295 / 33 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, design runs |
 | acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 2.13 / 1.45 / 3.01 MHz | model, `model` bench, CI of 7c82e70 |
 | tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 1.88 / 1.28 / 2.69 MHz, over the bounds at tt and ff | model, `model` bench, CI of 7c82e70 |
 | random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | met: 11.4 ps (the stretch row's 12 ps met), an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −99.8, mirror −86.8, bias −94.0, DAC −106.8, total −85.8 dBc/Hz | model, `model` bench, CI of 7c82e70 |
@@ -148,7 +148,7 @@ matplotlib and cocotb:
 |---|---|---|
 | `dco` | bias, oscillator, divider and buffer at the corner's four temperature and supply points; bands 0-8, both bands of every carry, band 63 at fine 0 and the loop's band simulated, the bands between fitted and checked against simulated ones; the loop's code at vdd and vdd + 20 mV | f_min_ghz, f_max_ghz, overlap_min_pct (simulated pairs), tc_pct_per_c, u_ppm, pushing_pct_per_v, sat_margin_mv, fit_error_pct |
 | `loop` | one simulation at a time: the code search (one transient through three bands, then fine code points, the last of them the fit point: gain, DAC delay, pin load, divider delay); run S (60 ps step in the tracking gear, 40 cycles, transistors); run B (11 cycles in lock, the last 10 read at T/100, transistors); the probes of run S's start, run L's repeat of run S and run L (the settling run: 300 ps step, acquisition α 4 LSB ρ 1/2, shift at 80 updates, 150 tracking cycles, seeded reference jitter of the corner's ring step, oscillator and divider behavioural and fitted in the same bench) | lock_cycles (L), pj_pp_ps, supply_power_mw and count_sign_errors_b (B), model_error_pct (the model started from the code search's figures, against S) and model_error_borrowed_pct (from S's own start), start_error_ppm and drift_ppm_per_us (S), l_vs_s_ps, l_vs_s_cycles and l_vs_s_start_ps (the repeat against S), CPU time of each run |
-| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts (N = 14, 20, 22, seeds 1–30 of the ring's noise for each) and 165 °C ramps across level 0 and across the worst carry the drift reaches, each from the lock code nearest the rail the drift moves toward, on band tables with seeded MIM mismatch and the measured hop kick, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct (and the worst shift's cause), ramp_unlocks, ramp_phase_ps, ramp_hops, ramp_preload_error_lsb, the cycles of each calibration phase, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
+| `model` | block runs at the corner (the fine span at band 0 and at the bands that hold 0.7, 1.0 and 1.1 GHz at −40, 27 and 125 °C, DAC steps, detector window, the divider restart's two delays, ISF kicks, `.noise`, band hops), the model fitted to them (it fails more than 10 % off a measured fine LSB or overlap), then its cold starts (N = 14, 20, 22, seeds 1–30 of the ring's noise for each) and 165 °C ramps across level 0 and across the worst carry the drift reaches, each from the lock code nearest the rail the drift moves toward, on band tables with seeded MIM mismatch and the measured hop kick, each drawing the ring's own seeded noise from its spectrum | cold_start_us, gear_excursion_pct (and the worst shift's cause), ramp_unlocks, ramp_phase_ps, ramp_hops, ramp_preload_error_lsb, the cycles of each calibration phase, bw_acq_mhz, bw_track_mhz, rj_ps, u_ppm; also fit_error_pct, the phase noise at 1 MHz by group (pn_stages_dbc, pn_mirror_dbc, pn_bias_dbc, pn_dac_dbc, pn_rest_dbc, pn_total_dbc) and the ring's rms step a reference cycle (ring_step_ps) |
 | `logic` | cocotb cases around the bit-true model in Icarus, and the Icarus reset test | failures, cases, reset_unknown_bits |
 | `dac` | bias and fine DAC at the operating point, 30 seeded mismatch samples at tt, and nominal at tt | carry_step_lsb, lsb_share_ppm |
 | `div`, `bbpd`, `bias` | block benches loaded as in the loop | skew_ps, offset_ps, vbp_err_mv |
@@ -195,9 +195,9 @@ The register port is in the reference domain and works before lock. Writing N re
 | 0 | CTRL | [4:0] N (20), [8] en (1), [9] hold (0), [10] drift tracking (1), [15] restart (write 1) |
 | 1 | GAIN | [2:0] α1 (2), [5:3] ρ1 (1), [8:6] α2 (2), [11:9] ρ2 (2), as shifts: 4 LSB and 1/2 LSB in acquisition, 4 LSB and 1/4 LSB in tracking |
 | 2 | SHIFT | [9:0] acquisition updates before the gear shift (80; 0 never) |
-| 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100) |
+| 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100); a point of the home word is timed over half a period, from the detector sign's change at the zero to the slip or from the first slip to the next change, so the divider's restart phase drops out; the neighbour's points, and a home point whose first slip comes in the second half of the limit, are timed from the release |
 | 4 | OFFSET | [9:0] two-point offset (600 LSB); a first round whose two points slip to opposite sides is final, any other is timed again about its zero, and the neighbour's first round is centred 600 LSB from the home word |
-| 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0); while the override is set the loop does not update, and clearing it restarts the divider and hands band, fine and fraction to the loop in the acquisition gear |
+| 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0); while the override is set the loop does not update, and clearing it restarts the divider and hands band, fine and fraction to the loop, which pulls in as after a calibration |
 | 6 | FINE | [10:0] fine preset or override (1024) |
 | 7 | BASE | base current in fine LSB (20000), which carries the calibration's step from the home word to the hop words (256 up, 1791 down) |
 | 8 | STEP | [11:0] hop step in fine LSB at the hop word, [12] direction (0 to band + 1, 1 to band − 1), [15:13] carry level (7 every level); a write sets cal_done and skips calibration; read: level 0 upward |

@@ -580,6 +580,30 @@ the logic bench's cases; each figure names its corner and the model's seed.
   (calibration_time). On transistors run L's 300 ps step now swings to -140 ps in the acquisition
   gear before the shift (clean-clone CI of 7c82e70, tt).
 
+- **Cold starts ran past 20 us once the plant restarted the divider as the cells do** (see
+  Model): 18 / 44 / 14 of 90 starts at tt / ss / ff, worst 66.94 / 58.86 / 63.96 us. Causes:
+  each two-point time ran from the divider's release, whose first divided edge lands anywhere
+  within a ring period, so a first round that bracketed the zero left the home word 23.5-25.7
+  LSB rms off (worst 58-68); after a calibration the acquisition gear ran 32 updates only, and
+  the tracking gear's 1/4 LSB integral step slewed and rang for tens of microseconds. Fix, in
+  the logic and its model together: (1) a point of the home word is timed over half a period
+  between two clean events, from the sign's change at the zero to the slip, or else from the
+  first slip to the sign's next change; a point whose first slip comes in the second half of its
+  bound keeps its time from the release, as the neighbour's points do; (2) after a calibration
+  or a release the loop pulls in at a 16 LSB proportional and 1 LSB integral step until the
+  lock flag, then a hop's acquisition follows and the gear shifts on the 32nd update after the
+  flag. Home word 12.5 / 13.8 / 12.5 LSB rms off the settled word; worst of 90 starts 9.16 /
+  14.62 / 9.08 us, the longest pull from the loop's start to the flag 98 / 116 / 105 cycles,
+  calibration 367 / 634 / 356 cycles; the settled word at the flag, from which the steps are
+  formed, 6.6 / 6.9 / 6.3 LSB rms off against 6.3 / 6.1 / 6.4 before (model bench on the block
+  results of this tree's cells, design runs). Tried and not adopted: the pull alone at the
+  hop's boost (8 LSB), 13.00 / 16.38 / 18.46 us; the half-period timing alone, home and
+  neighbour, 7 / 40 / 6 starts over 20 us; both, every point waiting for its second event,
+  21.40 us at ss (calibration 899 cycles); the neighbour's points also timed between clean
+  events, neighbour word 11.8 / 10.3 / 13.1 LSB rms off the band table against 14.5 / 15.6 /
+  17.0, but calibration 404 / 673 / 408 cycles (over 8 us at tt and ff), cold start 9.52 /
+  15.22 / 9.54 us and ramp unlocks 2 / 4 / 0; the pull at 32 LSB, 9.46 / 14.84 / 9.54 us with
+  the neighbour so timed, but the settled word at the flag 7.7-8.2 LSB rms off.
 
 ## The loop on transistors
 
