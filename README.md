@@ -104,7 +104,7 @@ The plots are `doc/plots/tuning.png` (band spans at the typical corner's four po
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
 the gear shift; at tt run L no longer stands in, see the table), both drawn by `make signoff_plots` from the clean-clone CI of 7c82e70,
 and the model's `doc/plots/model_phase_noise.png`, `model_cold_start.png` and `model_ramp.png`
-(`make model CORNER=tt_27C_1v80` at 8710c8c), all written by `tools/plots.py` and each naming its
+(`make model CORNER=tt_27C_1v80` at e8c245c), all written by `tools/plots.py` and each naming its
 run on the image. What is not met or not built stands in
 `signoff/pending`, with its figure, its cause and the attempts made.
 
