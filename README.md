@@ -194,7 +194,7 @@ The register port is in the reference domain and works before lock. Writing N re
 |---|---|---|
 | 0 | CTRL | [4:0] N (20), [8] en (1), [9] hold (0), [10] drift tracking (1), [15] restart (write 1) |
 | 1 | GAIN | [2:0] α1 (2), [5:3] ρ1 (1), [8:6] α2 (2), [11:9] ρ2 (2), as shifts: 4 LSB and 1/2 LSB in acquisition, 4 LSB and 1/4 LSB in tracking |
-| 2 | SHIFT | [9:0] acquisition updates before the gear shift (80; 0 never) |
+| 2 | SHIFT | [9:0] acquisition updates before the gear shift after a preset load or a loss of lock (80; 0 never). After a calibration or a release of the override the loop pulls in, boosted, until the lock flag and the gear shifts on the 32nd update after the flag, the first 15 of them boosted; after a drift hop it shifts on the 32nd update after the hop, the first 16 boosted; whatever this field holds |
 | 3 | SLIP | [7:0] search "near" limit (32), [15:8] slip-timing limit (100); a point of the home word is timed over half a period, from the detector sign's change at the zero to the slip or from the first slip to the next change, so the divider's restart phase drops out; the neighbour's points, and a home point whose first slip comes in the second half of the limit, are timed from the release |
 | 4 | OFFSET | [9:0] two-point offset (600 LSB); a first round whose two points slip to opposite sides is final, any other is timed again about its zero, and the neighbour's first round is centred 600 LSB from the home word |
 | 5 | BAND | [5:0] band preset or override (32), [7] override (0), [15:8] integrator fraction (0); while the override is set the loop does not update, and clearing it restarts the divider and hands band, fine and fraction to the loop, which pulls in as after a calibration |
