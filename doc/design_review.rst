@@ -30,7 +30,7 @@ First review (DR-1 to DR-11)
      - Built: the home word's points timed from the zero's sign change to the slip, so the
        restart's phase drops out; a boosted pull to the lock flag (``rtl/pll_ctrl.sv``,
        ``model/ctrl.py``). On a plant restarting as the cells do, cold_start 9.16 / 14.62 /
-       9.08 us (design runs).
+       9.08 us (clean-clone CI of 7373fd6).
    * - DR-2
      - Band search by 32-cycle counts can end one band off, beyond the fine code's reach.
      - blocks cold_start

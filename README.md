@@ -62,8 +62,12 @@ clean-clone `.ci/run` of 7c82e70 on 2026-12-23 (SIGNOFF OPEN, 422 tests passed),
 model, loop and logic figures so marked and repeated every other figure of the table. "CI of
 5656bd3" is the clean-clone `.ci/run` of 5656bd3 on 2026-12-24 (SIGNOFF OPEN, 422 tests passed):
 the circuit and logic of 7c82e70 with the own row duty_mismatch_slow; it gave that row's figure
-and repeated every other row's figure of the CI of 7c82e70. Corners are given as tt / ss
-(125 °C, 1.71 V) / ff (−40 °C, 1.89 V).
+and repeated every other row's figure of the CI of 7c82e70. "CI of 7373fd6" is the clean-clone
+`.ci/run` of 7373fd6 on 2026-12-24 (SIGNOFF OPEN, 438 tests passed): the model's plant restarts
+the divider as the cells do, and the logic times its home word between clean events and pulls in
+to the lock flag; it gave the model and logic figures so marked and repeated every other row's
+figure of the CIs of 7c82e70 and 5656bd3. Corners are given as tt / ss (125 °C, 1.71 V) / ff
+(−40 °C, 1.89 V).
 
 | Figure (row) | Limit | Result | Source and run |
 |---|---|---|---|
@@ -74,18 +78,18 @@ and repeated every other row's figure of the CI of 7c82e70. Corners are given as
 | model against transistors on a 60 ps step (model_match) | ≤ 20 % | **not met** at ss: 12.2 / 36.0 / 13.5 % | schematic and model, `loop` run S (band 15 / 7 / 30), CI of 7c82e70 |
 | ring at fixed code in the loop against the code points (10 ppm asked) | — | **not met**: starts −14.9 / +8.3 / −8.3 ppm, drifts +117.6 / +61.4 / +30.9 ppm/µs | schematic, `loop` run S, CI of 7c82e70 |
 | analog supply power at 1.0 GHz (power, with the logic) | ≤ 22 mW | 3.77 mW at tt, analog only (3.21 / 4.55 mW at ss / ff); the logic's part needs the flow | schematic, `loop` run B, CI of 7c82e70 |
-| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | met: 9.16 / 14.62 / 9.08 µs (the stretch row's 10 µs met at tt and ff), on a plant that restarts the divider as the cells do | model on the ring's own seeded noise, `model` bench, design runs |
-| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 367 / 634 / 356 cycles (7.3 / 12.7 / 7.1 µs); **not met** at ss | model, `model` bench, design runs |
-| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.274 / 1.043 / 0.190 % | model, `model` bench, design runs |
-| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 0 / 3 / 0 unlocks, 4.75 ns / lock lost / 0.33 ns | model, `model` bench, design runs |
-| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 80 / 295 / 33 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, design runs |
+| cold start to the lock flag, worst of N = 14, 20, 22 and seeds 1–30 of the ring's noise (cold_start) | ≤ 20 µs | met: 9.16 / 14.62 / 9.08 µs (the stretch row's 10 µs met at tt and ff), on a plant that restarts the divider as the cells do | model on the ring's own seeded noise, `model` bench, CI of 7373fd6 |
+| calibration, bias wait to the end of the neighbour's timing (8 µs asked) | — | 367 / 634 / 356 cycles (7.3 / 12.7 / 7.1 µs); **not met** at ss | model, `model` bench, CI of 7373fd6 |
+| gear-shift excursion (gear_excursion) | ≤ 0.2 % | **not met**: 0.274 / 1.043 / 0.190 % | model, `model` bench, CI of 7373fd6 |
+| 165 °C ramp in 1 ms across level 0 and the worst carry: unlocks, peak phase, hops | 0, ≤ 150 ps, ≥ 1 | hops met (4 / 2 / 4); **not met**: 0 / 3 / 0 unlocks, 4.75 ns / lock lost / 0.33 ns | model, `model` bench, CI of 7373fd6 |
+| worst hop preload error in those ramps (own row ramp_preload_error_lsb) | ≤ 6 LSB | **not met**: 80 / 295 / 33 LSB, at first crossings of carry levels the calibration did not measure | model, `model` bench, CI of 7373fd6 |
 | acquisition bandwidth (bw_acquisition) | ≤ 5 MHz | met: 2.13 / 1.45 / 3.01 MHz | model, `model` bench, CI of 7c82e70 |
 | tracking bandwidth (bw_tracking_typical, bw_tracking) | 0.7–1.4 at tt, 0.5–2 MHz | **not met**: 1.88 / 1.28 / 2.69 MHz, over the bounds at tt and ff | model, `model` bench, CI of 7c82e70 |
 | random jitter 10 kHz–25 MHz at 1.0 GHz (random_jitter) | ≤ 15 ps at tt | met: 11.4 ps (the stretch row's 12 ps met), an estimate from device noise and simulated sensitivities; L(1 MHz) by group at tt: stages −99.8, mirror −86.8, bias −94.0, DAC −106.8, total −85.8 dBc/Hz | model, `model` bench, CI of 7c82e70 |
 | fine LSB at tt, band 16, mid code (own row fine_lsb_typical) | 24.5–49 ppm | met: 43.5 ppm (36.1 / 49.7 ppm at ss / ff); the model's fit within 9.0 / 4.4 / 2.2 % of its measured points | schematic, the `model` bench's oscillator points, model run |
 | fine LSB as a share of the starving current at mid code (own row dac_lsb_share) | 35–70 ppm | met: 58.7 ppm at tt | schematic, `dac` bench, run |
 | hop phase kick, worst of every carry level both ways (R2-4, RV4-2) | 50 ps (architecture) | 50 / 68 / 58 ps; by level 0–5 at tt 27 / 38 / 42 / 50 / 50 / 27 ps | schematic, `benches/hop.sp` in the `model` bench, model run |
-| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 4 listed misses in 27 cases (rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, CI of 7c82e70 |
+| logic bench: failures, cases, unknown bits after reset (logic_*) | 0, ≥ 8, 0 | **not met**: 4 listed misses in 27 cases (rail_hop_then_drift_hop, two_hops_down, ramp_up_moving_steps, ramp_down_moving_steps; `signoff/pending` gives each cause); 0 unknown bits; the RTL equal to the bit-true model on every cycle of every case | RTL in Icarus around the bit-true model, `logic` bench, CI of 7373fd6 |
 | lowest band frequency (range_low) | ≤ 0.7 GHz at 12 points | met: highest 0.662 GHz at ff 125 °C 1.89 V | schematic, 25 fF a ring node, `dco` bench, run (3 corners × −40, 125 °C × 1.71, 1.89 V) |
 | highest band frequency (range_high) | ≥ 1.1 GHz at 12 points | met: lowest 1.171 GHz at ss −40 °C 1.71 V | schematic, 25 fF a ring node, `dco` bench, run |
 | least band overlap (band_overlap) | ≥ 25 % at 12 points | met: 40.4 % (ss 125 °C 1.71 V) to 71.5 % | schematic, 25 fF a ring node, `dco` bench, run |
@@ -97,8 +101,8 @@ and repeated every other row's figure of the CI of 7c82e70. Corners are given as
 | div/divb skew (own row div_skew) | ± 5 ps | met: −4.9 to +4.69 ps, both temperature ends | schematic, `div` bench, run |
 | detector offset (own row bbpd_offset) | ± 10 ps | met: −0.90 / −8.71 / +6.78 ps | schematic, `bbpd` bench, run |
 | vbp error at the end of the bias wait (own row bias_settle) | ≤ 1 mV | met: 0.0004 / 0.022 / 0.0004 mV | schematic, `bias` bench, run |
-| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs; plate 3.3 / 3.0 / 11.1 (clean-clone CI of a3c744e). **On the machine of the CI of 7c82e70 every bench took 2.2-3.3 times these**: loop 54.6 / 46.9 / 60.8 (code search, which the logic does not touch, 9.0 / 8.4 / 14.1; run S 23.9 / 22.6 / 26.7; run B 12.9 / 10.7 / 12.8), model 29.9 / 29.6 / 34.2, dco 146.5, duty 71.1, plate 9.4 / 7.9 / 24.6; on the CI of 5656bd3 duty 118.7 for 63 runs, with the 30 samples at ss | run (printed cpu_min of each run) |
-| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | **not met on the machine of the CIs of 7c82e70 and 5656bd3**: 89.1 min and 564.7 CPU-min with the 30 samples of duty_mismatch_slow, `.ci/run` 5408 s (CI of 5656bd3; 85.8 min, 535.5 CPU-min and 5187 s without them, CI of 7c82e70), with every bench 2.2-3.3 times slower a run than on the machine of the CI of a3c744e (31.7 min and 185.5 CPU-min, `.ci/run` 1936 s), the benches the logic does not touch alike | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
+| CPU a corner, one thread a run | loop ≤ 25, model ≤ 15, dco ≤ 40 for 12 points, faults ≤ 30 (aims) | loop 19.1 / 17.8 / 23.5 (code search 3.5 / 2.7 / 5.0, run S 8.5 / 8.0 / 10.6, run B at T/100 4.3 / 4.4 / 5.3, run L with its probes and repeat 1.7 / 1.6 / 1.6); model 11.8 / 10.2 / 11.1 (model run); **dco 49.8 for 12 points**, over its aim, since each point now runs the carry lists at both temperature ends; duty 21.4 for 33 runs; plate 3.3 / 3.0 / 11.1 (clean-clone CI of a3c744e). **On the machine of the CI of 7c82e70 every bench took 2.2-3.3 times these**: loop 54.6 / 46.9 / 60.8 (code search, which the logic does not touch, 9.0 / 8.4 / 14.1; run S 23.9 / 22.6 / 26.7; run B 12.9 / 10.7 / 12.8), model 29.9 / 29.6 / 34.2, dco 146.5, duty 71.1, plate 9.4 / 7.9 / 24.6; on the CI of 5656bd3 duty 118.7 for 63 runs, with the 30 samples at ss. **On the machine of the CI of 7373fd6**: loop 15.9 / 14.8 / 18.6, model 8.9 / 8.3 / 9.7, dco 41.8 for 12 points, duty 39.0 for 63 runs, plate 3.0 / 2.8 / 9.9 | run (printed cpu_min of each run) |
+| CI wall time and CPU of `signoff run` | ≤ 45 min on 8 cores, ≤ 230 CPU-min | met on the machine of the CI of 7373fd6: 30.4 min and 180.1 CPU-min, `.ci/run` 1845 s. **Not met on the machine of the CIs of 7c82e70 and 5656bd3**: 89.1 min and 564.7 CPU-min with the 30 samples of duty_mismatch_slow, `.ci/run` 5408 s (CI of 5656bd3; 85.8 min, 535.5 CPU-min and 5187 s without them, CI of 7c82e70), with every bench 2.2-3.3 times slower a run than on the machine of the CI of a3c744e (31.7 min and 185.5 CPU-min, `.ci/run` 1936 s), the benches the logic does not touch alike | clean-clone `.ci/run` (`tools/timed.py`: wall time, and CPU of the run and every simulation it waited for) |
 
 The plots are `doc/plots/tuning.png` (band spans at the typical corner's four points, `dco`
 bench) and `doc/plots/lock.png` (run L at tt: phase error, the ± 50 ps window, the lock flag and
@@ -158,7 +162,8 @@ through Verilator, and its outputs reach the cells through sky130_fd_sc_hd cells
 level, each through an estimated 15 fF route to its pin. A cycle counts as locked when the
 detector's phase error (ref at the bbpd clock pin against div at its input) is within ± 50 ps and
 the logic's lock flag is high. The flag needs e unchanged for 64 cycles and eight sign changes in
-that window. It drops when e moves (a cycle slip) or after 512 equal signs, so it does not bound
+that window; after a calibration it rises while the loop still pulls in at the boosted step (16 LSB
+at the reset gains), and the gear shifts to tracking 32 updates later. It drops when e moves (a cycle slip) or after 512 equal signs, so it does not bound
 the phase error. Devices are silent in a transient run, so the reference of runs A and L carries
 seeded white jitter of the corner's ring step a reference cycle (7.17 / 6.48 / 7.91 ps at tt / ss /
 ff, the model bench's ring_step_ps at a total L(1 MHz) of −86.4 / −87.0 / −85.8 dBc/Hz, schematic)

@@ -596,7 +596,8 @@ the logic bench's cases; each figure names its corner and the model's seed.
   14.62 / 9.08 us, the longest pull from the loop's start to the flag 98 / 116 / 105 cycles,
   calibration 367 / 634 / 356 cycles; the settled word at the flag, from which the steps are
   formed, 6.6 / 6.9 / 6.3 LSB rms off against 6.3 / 6.1 / 6.4 before (model bench on the block
-  results of this tree's cells, design runs). Tried and not adopted: the pull alone at the
+  results of this tree's cells, design runs; the clean-clone CI of 7373fd6 gave the same cold
+  start and calibration figures). Tried and not adopted: the pull alone at the
   hop's boost (8 LSB), 13.00 / 16.38 / 18.46 us; the half-period timing alone, home and
   neighbour, 7 / 40 / 6 starts over 20 us; both, every point waiting for its second event,
   21.40 us at ss (calibration 899 cycles); the neighbour's points also timed between clean
