@@ -150,7 +150,7 @@ module pll_ctrl #(
   logic signed [13:0] w_nb;                  // may lie beyond the rails
   logic [7:0]  p1;
   logic [1:0]  s1;                           // slip direction: 01 fast, 11 slow, 00 none
-  logic        ev, ev_zero;                  // a two-point point's first clean event seen, the zero's
+  logic        ev, ev_zero;                  // a home point's first clean event seen, the zero's
   logic [8:0]  c_ev;                         // cnt at that event
   logic [1:0]  s_slip;                       // the first slip's direction
   logic [1:0]  hops;
@@ -240,7 +240,7 @@ module pll_ctrl #(
   // cycles late and the sign at once (ZERO_FIRST, SLIP_FIRST). A point that first slips in the
   // second half of its bound, or whose second event has not come within it, keeps the slip's
   // time from the release, as the neighbour's points do.
-  assign home_pt      = phase == P_HOME || phase == P_HOME2;
+  assign home_pt     = phase == P_HOME || phase == P_HOME2;
   assign age         = cnt - c_ev;
   assign zero_start  = home_pt && state == S_TIME && !ev && bb != bb_prev && cnt >= 9'd2 && cnt <= ZERO_WINDOW;
   assign late_slip   = cnt >= 9'd2 && e_diff != '0 && cnt - 9'd1 >= {2'b0, limit[7:1]};
