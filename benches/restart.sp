@@ -2,8 +2,8 @@ restart bench: release flop clock-to-q and div cell ck-to-div, N = 20, 1.0 GHz
 * ---------------------------------------------------------------------------------------------
 * restart.sp  the divider restart's two delays, for the loop model's plant
 * ---------------------------------------------------------------------------------------------
-* t_cq_ps     ref rising (flop pin) to rst falling (div cell pin): the release flop of
-*             spice/logic_if.spice (div_release), with its route load
+* t_cq_ps     ref rising (flop pin) to rst falling (div cell pin): the release flop with its
+*             route load, div_release of spice/logic_if.spice
 * t_ckdiv_ps  ck rising (div cell pin) to the first div rising after the release
 * count       ck edges (pin) from the first one after rst falls to the one that makes that div
 *             edge, that edge included: N when the release is caught
@@ -11,6 +11,7 @@ restart bench: release flop clock-to-q and div cell ck-to-div, N = 20, 1.0 GHz
 * include
 * ---------------------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/logic_if.spice
 
 * ---------------------------------------------------------------------------------------------
 * parameters
@@ -55,8 +56,7 @@ Rn0 nb0 n0 1k
 * ---------------------------------------------------------------------------------------------
 * DUT
 * ---------------------------------------------------------------------------------------------
-Xff refp dp 0 0 vdd vdd rstp sky130_fd_sc_hd__dfxtp_1
-Cw_rst rstp 0 15f
+Xrel vdd 0 refp dp rstp div_release
 Xdut vddiv 0 ckp rstp n4 n3 n2 n1 n0 div divb div
 
 * loads as in the loop: the detector (clk held low), the logic's input cell on div and its dummy

@@ -456,6 +456,11 @@ named (ngspice, kit models, the corner given).
   DAC's bias nodes (byp high) and the vbp filter (byp low, its pole at 64 kHz) follow it
   slowly; whether it is all of the loop's drift is not traced. Not mended (pending:
   loop_start_drift); the product's ring runs through the bias wait and calibration first.
+- **The restart deck read no release, then the wrong divided edge.** The release flop starts
+  from an operating point with its output low, so rst never fell; and the first div rising edge
+  came at the start, before the flop held the divider (count -3). Fix: a first reference edge
+  loads div_rst high into the flop before the release, and the divided edge is read after rst
+  falls (count 20 at tt, ss and ff).
 
 ## Logic and its co-simulation
 
